@@ -1,0 +1,71 @@
+sg13g2 standard-cell delay at 0.8 V against 1.08 V, ss, -20 C
+
+.lib cornerMOSlv.lib mos_ss
+.include sg13g2_stdcell.spice
+.temp -20
+.param supply = 1.08
+
+vdd vdd 0 {supply}
+vin in 0 pulse(0 {supply} 1n 100p 100p 9.9n 20n)
+
+* inverter with a fan-out of 4, behind a shaping stage
+xshape inv_in in vdd 0 sg13g2_inv_1
+xinv inv_out inv_in vdd 0 sg13g2_inv_1
+xload1 load1 inv_out vdd 0 sg13g2_inv_1
+xload2 load2 inv_out vdd 0 sg13g2_inv_1
+xload3 load3 inv_out vdd 0 sg13g2_inv_1
+xload4 load4 inv_out vdd 0 sg13g2_inv_1
+
+* flip-flop clock to q, d toggled every cycle, fan-out of 4
+xclk clk in vdd 0 sg13g2_buf_1
+xdff q clk qn vdd vdd 0 sg13g2_dfrbpq_1
+xback qn q vdd 0 sg13g2_inv_1
+xqload1 qload1 q vdd 0 sg13g2_inv_1
+xqload2 qload2 q vdd 0 sg13g2_inv_1
+xqload3 qload3 q vdd 0 sg13g2_inv_1
+
+* controller clock path of the top level: buffer, two delay cells and the open clock gate
+xckb clk_b in vdd 0 sg13g2_buf_2
+xdly0 dly0 clk_b vdd 0 sg13g2_dlygate4sd3_1
+xdly1 dly1 dly0 vdd 0 sg13g2_dlygate4sd3_1
+xgate clk_ctl dly1 vdd vdd 0 sg13g2_lgcp_1
+cctl clk_ctl 0 10f
+
+.control
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+set num_threads = 1
+option method = gear reltol = 1e-4
+
+* supplies: 1.08 V, as the slow Liberty, then 0.8 V
+foreach corner 108 080
+  if $corner = 80
+    alterparam supply = 0.8
+  end
+  reset
+  tran 5p 60n
+  let half = v(vdd)[0] / 2
+  meas tran inv_fall trig v(inv_in) val=half rise=2 targ v(inv_out) val=half fall=2
+  meas tran inv_rise trig v(inv_in) val=half fall=2 targ v(inv_out) val=half rise=2
+  meas tran dff_first trig v(clk) val=half rise=2 targ v(q) val=half td=20n cross=1
+  meas tran dff_second trig v(clk) val=half rise=3 targ v(q) val=half td=40n cross=1
+  meas tran path_rise trig v(in) val=half rise=2 targ v(clk_ctl) val=half rise=2
+  let inv = (inv_fall + inv_rise) / 2
+  let dff = (dff_first + dff_second) / 2
+  set inv_{$corner} = "$&inv"
+  set dff_{$corner} = "$&dff"
+  set path_{$corner} = "$&path_rise"
+end
+
+echo "inv_fo4_108_ps = $inv_108"
+echo "inv_fo4_080_ps = $inv_080"
+echo "dff_clk_q_108_s = $dff_108"
+echo "dff_clk_q_080_s = $dff_080"
+echo "clock_path_108_s = $path_108"
+echo "clock_path_080_s = $path_080"
+let inv_ratio = $inv_080 / $inv_108
+let dff_ratio = $dff_080 / $dff_108
+let path_ratio = $path_080 / $path_108
+print inv_ratio dff_ratio path_ratio
+.endc
+
+.end

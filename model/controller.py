@@ -1,0 +1,178 @@
+"""ldo_ctrl at the cycle level, one call per controller clock."""
+
+from collections import deque
+
+COARSE_UNITS = 8
+FINE_UNITS = 20
+COARSE_LSB = 16
+FULL_SCALE = COARSE_UNITS * COARSE_LSB + FINE_UNITS
+FIRST_STEP = 16
+INSIDE_FOR_NEW = 8
+QUIET_CLOCKS = 4
+PRESCALE = 4
+FREEZE_COUNT = 16
+WINDOW = 32
+
+
+def move(coarse, fine, delta):
+    """Move the total code with carry and borrow, saturating at 0 and full scale."""
+    fine += delta
+    while fine > FINE_UNITS:
+        if coarse == COARSE_UNITS:
+            fine = FINE_UNITS
+            break
+        coarse += 1
+        fine -= COARSE_LSB
+    while fine < 0:
+        if coarse == 0:
+            fine = 0
+            break
+        coarse -= 1
+        fine += COARSE_LSB
+    return coarse, fine
+
+
+class Controller:
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.coarse = 0
+        self.fine = 0
+        self.applied = (0, 0)
+        self.step = FIRST_STEP
+        self.frozen = False
+        self.count = 0
+        self.prescale = 0
+        self.inside_clocks = 0
+        self.quiet = 0
+        self.last_low = True
+        self.above_once = False
+        self.window = deque(maxlen=WINDOW)
+        self.freezes = 0
+        self.unfreezes = 0
+        self.estimate = None
+
+    @property
+    def code(self):
+        return COARSE_LSB * self.coarse + self.fine
+
+    @property
+    def applied_code(self):
+        return COARSE_LSB * self.applied[0] + self.applied[1]
+
+    @property
+    def sink_en(self):
+        return self.frozen
+
+    @property
+    def park(self):
+        return not self.frozen
+
+    @property
+    def run(self):
+        return not self.frozen or self.above_once
+
+    def _move(self, delta):
+        self.coarse, self.fine = move(self.coarse, self.fine, delta)
+
+    def _new_disturbance(self):
+        self.step = FIRST_STEP
+        self.count = 0
+        self.prescale = 0
+        self.quiet = 0
+        self.window.clear()
+        self.frozen = False
+        self.above_once = False
+
+    def _clear_count(self):
+        self.count = 0
+        self.prescale = 0
+
+    def _outside(self, below):
+        self._move(self.step if below else -self.step)
+        self._clear_count()
+        self.quiet = 0
+        self.inside_clocks = 0
+
+    def _freeze(self):
+        total = sum(self.window)
+        self.estimate = total / len(self.window)
+        target = -(-total // len(self.window)) + 1
+        self._move(target - self.code)
+        self.frozen = True
+        self.freezes += 1
+
+    def clock(self, below, low, above):
+        """One controller clock on the three decisions; returns the applied (coarse, fine)."""
+        inside = not below and not above
+
+        # the zone decisions overrule a stale or offset mid decision
+        if not inside:
+            low = below
+        crossing = low != self.last_low
+        self.last_low = low
+
+        # frozen, woken by one sample below or two above
+        if self.frozen:
+            if not (below or (above and self.above_once)):
+                self.above_once = above
+                return self.applied
+            self.unfreezes += 1
+            self._new_disturbance()
+            self._outside(below)
+            return self._apply((self.coarse, self.fine))
+
+        # new disturbance
+        if not inside and self.inside_clocks >= INSIDE_FOR_NEW:
+            self._new_disturbance()
+            self._outside(below)
+            return self._apply((self.coarse, self.fine))
+
+        # mid crossing, inside or outside the zone
+        if crossing and self.step > 1:
+            self._move(self.step // 2 if low else -(self.step // 2))
+            self.step //= 2
+            self.quiet = 0
+            if not inside:
+                self._clear_count()
+                self.inside_clocks = 0
+            else:
+                self.inside_clocks = min(self.inside_clocks + 1, INSIDE_FOR_NEW)
+            return self._apply((self.coarse, self.fine))
+
+        # outside the zone
+        if not inside:
+            self._outside(below)
+            return self._apply((self.coarse, self.fine))
+
+        self.inside_clocks = min(self.inside_clocks + 1, INSIDE_FOR_NEW)
+
+        # coarse search inside the zone
+        if self.step > 1:
+            self.quiet += 1
+            if self.quiet >= QUIET_CLOCKS:
+                self.step //= 2
+                self._move(self.step if low else -self.step)
+                self.quiet = 0
+            return self._apply((self.coarse, self.fine))
+
+        # fine tracking and freeze
+        # the integral code moves on every second clock only, to shrink the fine limit cycle
+        integrate = self.prescale % 2 == 1
+        self.prescale += 1
+        if self.prescale == PRESCALE:
+            self.prescale = 0
+            self.count += 1
+        if self.count == FREEZE_COUNT:
+            self._freeze()
+            self.applied = (self.coarse, self.fine)
+            return self.applied
+        if integrate:
+            self._move(1 if low else -1)
+        return self._apply(move(self.coarse, self.fine, 1 if low else -1))
+
+    def _apply(self, applied):
+        self.applied = applied
+        self.window.append(self.applied_code)
+        return applied

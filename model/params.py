@@ -1,0 +1,227 @@
+"""Model parameters: the power_array block bench at each corner, plus the architecture's budgets."""
+
+import argparse
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_OUTPUT = ROOT / "model" / "params.json"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BENCH = "power_array_dc"
+
+# cap corner of each process corner, as the limits file pairs them
+COUT_F = {"tt": 200e-12, "ss_cold": 220e-12, "ff_hot": 180e-12}
+
+# sinking-loop crossover at 0.2 mA from the architecture, until its own bench exists
+CROSSOVER_HZ = {"ss_cold": 300e3, "tt": 1.0e6}
+
+GRID_STEP = 0.05
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+HEADER = re.compile(r"^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C")
+
+
+class ParamsError(Exception):
+    pass
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def grid_tag(vout):
+    return f"{vout:.2f}".replace(".", "p")
+
+
+def corner_tables(figures, vdd):
+    """Unit currents on the 50 mV grid from 0 V up to the supply."""
+    points = int(round(vdd / GRID_STEP)) + 1
+    vout = [round(k * GRID_STEP, 3) for k in range(points)]
+    tables = {"vout": vout, "lsb_a": [], "coarse_a": [], "leak_a": []}
+    for v in vout:
+        tag = grid_tag(v)
+        for key, name, scale in (("lsb_a", "lsb_ua_", 1e-6), ("coarse_a", "coarse_ua_", 1e-6),
+                                 ("leak_a", "leak_na_", 1e-9)):
+            if name + tag not in figures:
+                raise ParamsError(f"{name}{tag} missing from the bench output")
+            tables[key].append(figures[name + tag] * scale)
+    return tables
+
+
+def check_superposition(figures, tables):
+    """The model sums unit currents, so the bench totals must agree with the sum."""
+    k = tables["vout"].index(0.6)
+    lsb = tables["lsb_a"][k]
+    coarse = tables["coarse_a"][k]
+    leak = tables["leak_a"][k]
+    expected = {
+        "code20_ua_0p60": (20 * lsb + leak) * 1e6,
+        "code36_ua_0p60": (coarse + 20 * lsb + leak) * 1e6,
+        "code148_ma_0p60": (8 * coarse + 20 * lsb + leak) * 1e3,
+    }
+    for name, value in expected.items():
+        if name not in figures:
+            raise ParamsError(f"{name} missing from the bench output")
+        if abs(figures[name] / value - 1) > 0.02:
+            raise ParamsError(f"{name} is {figures[name]}, the unit sum gives {value:.4g}")
+
+
+def run_corner(config, corner):
+    command = ["signoff", "sim", str(config), BENCH, "--corner", corner]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise ParamsError(f"{' '.join(command)} failed:\n{output}")
+    match = re.search(r"runs in (\S+)", output)
+    if not match:
+        raise ParamsError(f"no run folder in the output of {' '.join(command)}:\n{output}")
+    folder = ROOT / match.group(1) / BENCH / corner
+    log = (folder / "run.log").read_text()
+    deck = (folder / "run.sp").read_text()
+    header = HEADER.match(deck)
+    if not header or header.group(1) not in ("tt", "ss", "ff"):
+        raise ParamsError(f"unexpected deck header in {folder / 'run.sp'}")
+    return {"command": " ".join(command), "process": header.group(1),
+            "vdd": float(header.group(2)), "temp": float(header.group(3)),
+            "figures": read_figures(log)}
+
+
+def sink_placeholders(corner):
+    return {
+        "source": "placeholder from the architecture (Budgets, Sinking loop) until the sink_loop block bench provides it",
+        "park_lsb": 1.5,
+        "gm_over_i_per_v": 15.0,
+        "crossover_hz_0p2ma": CROSSOVER_HZ.get(corner),
+        "ota_gain": 100.0,
+        "ota_slope_factor": 1.3,
+        "limit_a": 300e-6,
+        "offset_v": 0.0,
+    }
+
+
+def build(config):
+    corners = {}
+    for corner in CORNERS:
+        run = run_corner(config, corner)
+        figures = run["figures"]
+        tables = corner_tables(figures, run["vdd"])
+        check_superposition(figures, tables)
+        for name in ("lsb_gds_us_0p60", "coarse_gds_us_0p60", "coarse_ratio_0p60"):
+            if name not in figures:
+                raise ParamsError(f"{name} missing from the bench output")
+        corners[corner] = {
+            "process": run["process"],
+            "vdd": run["vdd"],
+            "temp": run["temp"],
+            "cout_f": COUT_F[corner],
+            "array": dict(tables, coarse_ratio=figures["coarse_ratio_0p60"],
+                          lsb_gds_s=figures["lsb_gds_us_0p60"] * 1e-6,
+                          coarse_gds_s=figures["coarse_gds_us_0p60"] * 1e-6),
+            "sink": sink_placeholders(corner),
+            "bench_command": run["command"],
+        }
+
+    # ff_hot has no budget figure, so its crossover follows the lsb as the replica tail does
+    lsb = {c: corners[c]["array"]["lsb_a"][corners[c]["array"]["vout"].index(0.6)] for c in CORNERS}
+    corners["ff_hot"]["sink"]["crossover_hz_0p2ma"] = round(CROSSOVER_HZ["tt"] * lsb["ff_hot"] / lsb["tt"], -3)
+
+    return {
+        "note": "generated by model/params.py (make model-params) from the power_array_dc bench; do not edit",
+        "vref_v": 0.3,
+        "divider_ohm": 240e3,
+        "taps": {"below": 13 / 24, "low": 12 / 24, "above": 11 / 24},
+        "timing": {
+            "source": "architecture (Operation, Budgets)",
+            "clock_period_s": 20e-9,
+            "controller_delay_s": 4e-9,
+            "code_delay_s": 5e-9,
+            "decision_delay_s": 2e-9,
+            "tap_lag_s": 2e-9,
+        },
+        "comparator": {
+            "source": "placeholder from the architecture (Budgets, Mismatch) until the comparator block bench and its .noise estimate",
+            "offset_sigma_v": 3e-3,
+            "noise_sigma_v": 0.5e-3,
+        },
+        "corners": corners,
+    }
+
+
+def rounded(value):
+    if isinstance(value, float):
+        return float(f"{value:.6g}")
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    return value
+
+
+def dump(params):
+    """JSON with every list of numbers on one line."""
+    text = json.dumps(rounded(params), indent=1)
+    return re.sub(r"\[\s*([-0-9.e,\s]+?)\s*\]",
+                  lambda match: "[" + ", ".join(match.group(1).split()).replace(",,", ",") + "]", text) + "\n"
+
+
+def load(path=DEFAULT_OUTPUT):
+    """Read params.json and check that every field the model uses is there."""
+    path = Path(path)
+    try:
+        params = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ParamsError(f"{path} not found; run make model-params") from None
+    except json.JSONDecodeError as error:
+        raise ParamsError(f"{path} is not valid JSON: {error}") from None
+    try:
+        for key in ("vref_v", "divider_ohm", "taps", "timing", "comparator"):
+            params[key]
+        for corner in CORNERS:
+            entry = params["corners"][corner]
+            array = entry["array"]
+            lengths = {len(array[key]) for key in ("vout", "lsb_a", "coarse_a", "leak_a")}
+            if len(lengths) != 1 or lengths.pop() < 3:
+                raise ParamsError(f"{path}: {corner} array tables are ragged or short")
+            values = [entry["vdd"], entry["cout_f"], array["lsb_gds_s"]]
+            values += [entry["sink"][key] for key in ("park_lsb", "gm_over_i_per_v", "crossover_hz_0p2ma",
+                                                     "ota_gain", "ota_slope_factor", "limit_a", "offset_v")]
+            values += array["lsb_a"] + array["coarse_a"]
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+                raise ParamsError(f"{path}: {corner} holds a value that is not a number")
+            if 0.6 not in array["vout"]:
+                raise ParamsError(f"{path}: {corner} has no 0.6 V point")
+    except (KeyError, TypeError) as error:
+        raise ParamsError(f"{path} lacks {error}") from None
+    return params
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/spur_sink.toml",
+                        help="signoff configuration that holds the power_array_dc bench")
+    parser.add_argument("--output", default=str(DEFAULT_OUTPUT))
+    args = parser.parse_args(argv)
+    try:
+        params = build(args.config)
+    except ParamsError as error:
+        print(f"model-params: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(dump(params))
+    for corner in CORNERS:
+        array = params["corners"][corner]["array"]
+        k = array["vout"].index(0.6)
+        print(f"{corner}: lsb {array['lsb_a'][k] * 1e6:.2f} uA, coarse {array['coarse_a'][k] * 1e6:.1f} uA "
+              f"at 0.6 V, coarse unit {16 * array['coarse_ratio']:.2f} LSB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

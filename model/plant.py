@@ -1,0 +1,172 @@
+"""Output node, switch array, divider, comparators and sinking loop."""
+
+import math
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+VOUT_TARGET = 0.6
+
+# the load falls linearly to zero below this, as a transistor current sink does
+LOAD_COMPLIANCE = 0.1
+
+
+class ArrayCurrent:
+    """I(coarse, fine, VOUT) = coarse*i_coarse(VOUT) + fine*i_lsb(VOUT) + leakage."""
+
+    def __init__(self, table):
+        self.vout = list(table["vout"])
+        self.lsb = list(table["lsb_a"])
+        self.coarse = list(table["coarse_a"])
+        self.leak = list(table["leak_a"])
+        self.v0 = self.vout[0]
+        self.step = self.vout[1] - self.vout[0]
+        spacing = [b - a for a, b in zip(self.vout, self.vout[1:])]
+        if any(abs(d - self.step) > 1e-9 for d in spacing):
+            raise ValueError("array table needs a uniform VOUT grid")
+        self.last = len(self.vout) - 2
+        self.lsb_gds = table["lsb_gds_s"]
+        self.coarse_gds = table["coarse_gds_s"]
+
+    def curve(self, coarse, fine):
+        return [coarse * c + fine * f + leak for c, f, leak in zip(self.coarse, self.lsb, self.leak)]
+
+    def interpolate(self, curve, v):
+        # linear past either end of the table
+        x = (v - self.v0) / self.step
+        k = int(x) if x > 0 else 0
+        if k > self.last:
+            k = self.last
+        return curve[k] + (curve[k + 1] - curve[k]) * (x - k)
+
+    def __call__(self, coarse, fine, v):
+        return self.interpolate(self.curve(coarse, fine), v)
+
+    def lsb_at(self, v=VOUT_TARGET):
+        return self.interpolate(self.lsb, v)
+
+    def coarse_at(self, v=VOUT_TARGET):
+        return self.interpolate(self.coarse, v)
+
+    def conductance(self, coarse, fine):
+        return coarse * self.coarse_gds + fine * self.lsb_gds
+
+    def need_fraction(self, demand, coarse):
+        """Code at which the array meets demand at 0.6 V exactly, with coarse units fixed."""
+        leak = self.interpolate(self.leak, VOUT_TARGET)
+        return 16 * coarse + (demand - coarse * self.coarse_at() - leak) / self.lsb_at()
+
+    def need(self, demand, coarse=None):
+        """Lowest total code that holds demand at 0.6 V, with coarse units fixed if given."""
+        lsb = self.lsb_at()
+        leak = self.interpolate(self.leak, VOUT_TARGET)
+        if coarse is None:
+            for code in range(0, 149):
+                units, fine = split(code)
+                if units * self.coarse_at() + fine * lsb + leak >= demand:
+                    return code
+            return None
+        fine = math.ceil((demand - coarse * self.coarse_at() - leak) / lsb - 1e-9)
+        return 16 * coarse + fine
+
+
+def split(code):
+    """Canonical split of a total code: fine units first, coarse units as needed."""
+    coarse = max(0, -(-(code - 20) // 16))
+    return coarse, code - 16 * coarse
+
+
+class SinkLoop:
+    """OTA integrating the mid-tap error on Cc, NMOS sink, output pole left to the plant.
+
+    The sink gate follows VOUT through Cc, so the sink acts as gm_sink above the
+    dominant pole and the second pole (gm_sink + G)/Cout comes from the plant itself.
+    """
+
+    def __init__(self, sink, lsb, cout, g_light, temp_c):
+        self.park = sink["park_lsb"] * lsb
+        self.gm = sink["gm_over_i_per_v"] * self.park
+        self.limit = sink["limit_a"]
+        self.offset = sink["offset_v"]
+        omega = 2 * math.pi * sink["crossover_hz_0p2ma"]
+        self.rate = omega * abs(complex(g_light + self.gm, omega * cout)) / self.gm
+        self.leak = 2 * self.rate / sink["ota_gain"]
+        thermal = BOLTZMANN_OVER_Q * (temp_c + 273.15)
+        self.linear_range = 4 * sink["ota_slope_factor"] * thermal
+        self.x_low = -self.park / self.gm
+        self.x_high = (self.limit - self.park) / self.gm
+        self.released = False
+        self.x = 0.0
+
+    def release(self):
+        self.released = True
+        self.x = 0.0
+
+    def park_gate(self):
+        self.released = False
+        self.x = 0.0
+
+    def current(self):
+        if not self.released:
+            return 0.0
+        return self.park + self.gm * self.x
+
+    def step(self, v, dv, dt):
+        if not self.released:
+            return
+        error = v - VOUT_TARGET - 2 * self.offset
+        drive = self.rate * self.linear_range * math.tanh(error / self.linear_range)
+        x = self.x + dv + (drive - self.leak * self.x) * dt
+        self.x = min(max(x, self.x_low), self.x_high)
+
+    def crossover(self, g, cout):
+        """Loop gain magnitude crossing and phase margin for an output conductance g."""
+        low, high = 1e3, 1e9
+        for _ in range(100):
+            f = math.sqrt(low * high)
+            omega = 2 * math.pi * f
+            gain = self.rate * self.gm / (omega * abs(complex(g + self.gm, omega * cout)))
+            low, high = (f, high) if gain > 1 else (low, f)
+        omega = 2 * math.pi * f
+        margin = 90 - math.degrees(math.atan2(omega * cout, g + self.gm))
+        return f, margin
+
+
+class Comparator:
+    """Divider tap against VREF, referred to VOUT, with offset and seeded noise."""
+
+    def __init__(self, threshold, offset=0.0, noise=0.0, rng=None):
+        self.threshold = threshold + offset
+        self.noise = noise
+        self.rng = rng
+
+    def below(self, v):
+        if self.noise:
+            v += self.noise * self.rng.standard_normal()
+        return v < self.threshold
+
+
+class Plant:
+    """dVOUT/dt = (I_array - I_load - I_sink - I_divider)/Cout."""
+
+    def __init__(self, array, cout, divider_ohm, sink, v=0.0):
+        self.array = array
+        self.cout = cout
+        self.divider = 1.0 / divider_ohm
+        self.sink = sink
+        self.v = v
+        self.set_code(0, 0)
+
+    def set_code(self, coarse, fine):
+        self.code = (coarse, fine)
+        self.curve = self.array.curve(coarse, fine)
+
+    def derivative(self, i_load):
+        if self.v < LOAD_COMPLIANCE:
+            i_load *= max(self.v, 0.0) / LOAD_COMPLIANCE
+        i_array = self.array.interpolate(self.curve, self.v)
+        return (i_array - i_load - self.sink.current() - self.v * self.divider) / self.cout
+
+    def step(self, dt, i_load):
+        dv = self.derivative(i_load) * dt
+        self.v += dv
+        self.sink.step(self.v, dv, dt)
+        return self.v

@@ -1,0 +1,516 @@
+"""Cycle-model sweep: load steps at every sampling phase, start-up, freeze rule, stuck states, offsets."""
+
+import argparse
+import json
+import multiprocessing
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import params as parameters
+from model.plant import VOUT_TARGET, split
+from model.simulate import DT, Corner, Load, Simulation, peak, result_after, settle_time, settled
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("ss_cold", "tt", "ff_hot")
+STEPS = ((0.2e-3, 1.2e-3), (1.2e-3, 0.2e-3), (0.2e-3, 2e-3), (2e-3, 0.2e-3))
+PHASES = 20
+STARTUP_LOADS = (0.2e-3, 1e-3, 2e-3)
+CYCLE_LOADS = tuple(round(0.2e-3 * k, 6) for k in range(1, 11))
+FREEZE_LOADS = (0.2e-3, 0.5e-3, 1e-3, 2e-3)
+MID_OFFSET = 10e-3
+SETTLE = 8e-6
+AFTER_STEP = 5e-6
+
+# acceptance
+ERROR_MV = 4
+RECOVERY_US = 3
+STARTUP_US = 6
+UNDERSHOOT_MV = 300
+ZONE_MV = 50
+
+
+class Context:
+    params = None
+    corners = {}
+
+
+def corner(name):
+    if name not in Context.corners:
+        Context.corners[name] = Corner(Context.params, name)
+    return Context.corners[name]
+
+
+def sigma3():
+    return 3 * Context.params["comparator"]["offset_sigma_v"]
+
+
+def judge(figures, recovery=None, settle=None, undershoot=None, cycle=None):
+    failures = []
+    if figures["freezes"] != 1:
+        failures.append(f"froze {figures['freezes']} times")
+    if not figures["frozen"]:
+        failures.append("not frozen at the end")
+    elif figures["code"] != figures["need"] + 1:
+        failures.append(f"froze at {figures['code']} against need {figures['need']}")
+    if abs(figures["error_mv"]) > ERROR_MV:
+        failures.append(f"error {figures['error_mv']:.1f} mV")
+    if recovery is not None:
+        value = figures.get("recovery_us")
+        if value is None or value > recovery:
+            failures.append("no recovery" if value is None else f"recovery {value:.2f} us")
+    if settle is not None:
+        value = figures.get("settle_us")
+        if value is None or value > settle:
+            failures.append("never settled" if value is None else f"settling {value:.2f} us")
+    if undershoot is not None and figures.get("undershoot_mv", 0) > undershoot:
+        failures.append(f"undershoot {figures['undershoot_mv']:.0f} mV")
+    if cycle is not None and (figures["cycle_mv"] is None or figures["cycle_mv"] > cycle):
+        failures.append("no cycle" if figures["cycle_mv"] is None else f"cycle {figures['cycle_mv']:.1f} mV")
+    return failures
+
+
+def step_job(name, start, end, seed):
+    """One settled state at the first load, then the step at each sampling phase."""
+    c = corner(name)
+    base = settled(c, start, seed=seed, duration=SETTLE)
+    base.forget()
+    results = []
+    for phase in range(PHASES):
+        sim = base.copy()
+        t0 = sim.time + phase * 1e-9
+        sim.run(AFTER_STEP, Load(start, [(t0, end)]))
+        start_tick = round(t0 / DT)
+        figures = result_after(sim, c, end, start_tick)
+        vout = sim.window(start_tick)
+        figures.update(
+            phase_ns=phase,
+            undershoot_mv=peak(vout, up=True) * 1e3,
+            overshoot_mv=peak(vout, up=False) * 1e3,
+            recovery_us=_us(settle_time(vout)),
+            settled_before=base.controller.frozen,
+        )
+        up = end > start
+        failures = judge(figures, recovery=RECOVERY_US, undershoot=UNDERSHOOT_MV if up else None)
+        if not base.controller.frozen:
+            failures.insert(0, "not frozen before the step")
+        results.append(dict(kind="step", corner=name, start_ma=start * 1e3, end_ma=end * 1e3,
+                            figures=figures, failures=failures))
+    return results
+
+
+def startup_job(name, load, seed, offsets=None, kind="startup"):
+    c = corner(name)
+    sim = settled(c, load, seed=seed, duration=SETTLE, offsets=offsets)
+    figures = result_after(sim, c, load, 0)
+    figures["settle_us"] = _us(settle_time(sim.window(0)))
+    return figures, sim
+
+
+def startup_case(name, load, seed):
+    figures, _ = startup_job(name, load, seed)
+    return [dict(kind="startup", corner=name, load_ma=load * 1e3, figures=figures,
+                 failures=judge(figures, settle=STARTUP_US))]
+
+
+def freeze_case(name, need, tenth, seed):
+    c = corner(name)
+    demand = (need - 1 + (tenth - 0.5) / 10) * c.lsb
+    load = demand - c.divider_current()
+    figures, _ = startup_job(name, load, seed)
+    return [dict(kind="freeze", corner=name, target_need=need, tenth=tenth, load_ma=load * 1e3,
+                 figures=figures, failures=judge(figures))]
+
+
+def cycle_case(name, load, narrowed, seed):
+    offset = sigma3() if narrowed else 0.0
+    figures, _ = startup_job(name, load, seed, offsets={"below": offset, "above": -offset})
+    limit = (ZONE_MV - sigma3() * 1e3)
+    return [dict(kind="cycle", corner=name, load_ma=load * 1e3, narrowed=narrowed, figures=figures,
+                 failures=judge(figures, cycle=limit))]
+
+
+def rest_voltage(c, coarse, fine, load):
+    low, high = 0.3, c.vdd
+    for _ in range(60):
+        v = (low + high) / 2
+        surplus = c.array(coarse, fine, v) - load - v / c.divider_ohm
+        low, high = (v, high) if surplus > 0 else (low, v)
+    return (low + high) / 2
+
+
+def rests_inside(c, load, offset_code):
+    code = c.array.need(c.demand(load)) + offset_code
+    v = rest_voltage(c, *split(code), load)
+    return c.thresholds["below"] < v < c.thresholds["above"]
+
+
+def stuck_case(name, load, offset_code, step, seed):
+    """The output at rest inside the zone with s above 1 and no mid crossing to come."""
+    c = corner(name)
+    need = c.array.need(c.demand(load))
+    code = need + offset_code
+    coarse, fine = split(code)
+    v = rest_voltage(c, coarse, fine, load)
+    sim = Simulation(c, seed=seed)
+    controller = sim.controller
+    controller.coarse, controller.fine = coarse, fine
+    controller.applied = (coarse, fine)
+    controller.step = step
+    controller.inside_clocks = 8
+    controller.last_low = v < VOUT_TARGET
+    sim.low = controller.last_low
+    sim.plant.set_code(coarse, fine)
+    sim.plant.v = v
+    sim.tap = v
+    sim.run(SETTLE, Load(load))
+    figures = result_after(sim, c, load, 0)
+    figures.update(rest_v=v, start_code=code, step=step, settle_us=_us(settle_time(sim.window(0))))
+    failures = judge(figures)
+    if figures["settle_us"] is None or figures["settle_us"] > RECOVERY_US:
+        failures.append("no recovery" if figures["settle_us"] is None else
+                        f"recovery {figures['settle_us']:.2f} us")
+    return [dict(kind="stuck", corner=name, load_ma=load * 1e3, figures=figures, failures=failures)]
+
+
+def mid_offset_case(name, load, offset, seed):
+    c = corner(name)
+    results = []
+    figures, _ = startup_job(name, load, seed, offsets={"low": offset})
+    results.append(dict(kind="mid_offset", corner=name, load_ma=load * 1e3, offset_mv=offset * 1e3,
+                        event="start-up", figures=figures, failures=judge(figures, settle=STARTUP_US)))
+    base = settled(c, 0.2e-3, seed=seed, duration=SETTLE, offsets={"low": offset})
+    base.forget()
+    t0 = base.time
+    base.run(AFTER_STEP, Load(0.2e-3, [(t0, load)]))
+    start_tick = round(t0 / DT)
+    figures = result_after(base, c, load, start_tick)
+    figures.update(undershoot_mv=peak(base.window(start_tick), up=True) * 1e3,
+                   recovery_us=_us(settle_time(base.window(start_tick))))
+    results.append(dict(kind="mid_offset", corner=name, load_ma=load * 1e3, offset_mv=offset * 1e3,
+                        event="step from 0.2 mA", figures=figures,
+                        failures=judge(figures, recovery=RECOVERY_US)))
+    return results
+
+
+def _us(seconds):
+    return None if seconds is None else seconds * 1e6
+
+
+def jobs():
+    seed = 0
+    listed = []
+
+    def add(function, *args):
+        nonlocal seed
+        seed += 1
+        listed.append((function.__name__, args + (seed,)))
+
+    for name in CORNERS:
+        for start, end in STEPS:
+            add(step_job, name, start, end)
+        for load in STARTUP_LOADS:
+            add(startup_case, name, load)
+        c = Corner(Context.params, name)
+        for load in FREEZE_LOADS:
+            need = c.array.need(c.demand(load))
+            for tenth in range(1, 11):
+                add(freeze_case, name, need, tenth)
+        for load in CYCLE_LOADS:
+            add(cycle_case, name, load, False)
+            add(cycle_case, name, load, True)
+        for offset_code in (-2, -1, 1, 2):
+            if rests_inside(c, 2e-3, offset_code):
+                for step in (4, 8):
+                    add(stuck_case, name, 2e-3, offset_code, step)
+    for offset in (-MID_OFFSET, MID_OFFSET):
+        add(mid_offset_case, "ss_cold", 2e-3, offset)
+    return listed
+
+
+def run_job(job):
+    name, args = job
+    return globals()[name](*args)
+
+
+def _init(path):
+    Context.params = parameters.load(path)
+    Context.corners = {}
+
+
+def worst(results, key):
+    """The result with the largest figure under key; the first one on a tie."""
+    best = None
+    for result in results:
+        if best is None or result["figures"][key] > best["figures"][key]:
+            best = result
+    return best
+
+
+def table(header, rows):
+    """A simple reST table."""
+    cells = [[str(cell) for cell in row] for row in [header] + rows]
+    widths = [max(len(row[k]) for row in cells) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(cells[0], widths)).rstrip(), rule]
+    for row in cells[1:]:
+        lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def number(value, digits=1):
+    if value is None:
+        return "none"
+    return f"{value:.{digits}f}"
+
+
+def code_offsets(results):
+    offsets = sorted({r["figures"]["code"] - r["figures"]["need"] for r in results if r["figures"]["frozen"]})
+    text = ", ".join(f"{offset:+d}" for offset in offsets) or "none"
+    unfrozen = sum(1 for r in results if not r["figures"]["frozen"])
+    return text + (f" ({unfrozen} not frozen)" if unfrozen else "")
+
+
+def where(result):
+    kind = result["kind"]
+    if kind == "step":
+        return (f"{result['start_ma']:.1f} to {result['end_ma']:.1f} mA, "
+                f"phase {result['figures']['phase_ns']} ns")
+    if kind == "freeze":
+        return f"need {result['target_need']}, {result['load_ma']:.4f} mA"
+    if kind == "cycle":
+        return f"{result['load_ma']:.1f} mA, zone {'narrowed by 3 sigma' if result['narrowed'] else 'nominal'}"
+    if kind == "stuck":
+        figures = result["figures"]
+        return f"{result['load_ma']:.1f} mA, start {figures['start_code']}, s {figures['step']}"
+    if kind == "mid_offset":
+        return f"{result['load_ma']:.1f} mA, mid {result['offset_mv']:+.0f} mV, {result['event']}"
+    return f"{result['load_ma']:.1f} mA"
+
+
+def report(results, cpu_seconds, wall_seconds, params):
+    sections = []
+    comparator = params["comparator"]
+    sigma_mv = comparator["offset_sigma_v"] * 1e3
+    sections.append(f"""Model sweep
+===========
+
+These are model figures from the cycle-level model in ``model/``, made by ``make sweep``
+(``python3 -m model.sweep``). The array currents come from the power_array_dc bench at each corner,
+and the comparator, timing and sinking-loop figures are placeholders from the architecture, recorded in
+``model/params.json`` until their block benches exist. Comparator noise is {comparator['noise_sigma_v'] * 1e3:.1f} mV rms
+at the output, an estimate, with a fixed seed for every case. Each event must freeze once, at
+exactly one LSB above the lowest code that holds the rail with the coarse units it froze with, with
+an error within {ERROR_MV} mV over the last 0.2 us of the run. A load step must recover within {RECOVERY_US} us and undershoot by at most
+{UNDERSHOOT_MV} mV, and start-up must settle within {STARTUP_US} us of the start of the 1 us supply ramp
+(reset is released 1.1 us after its start). Settling and recovery use a 5 mV band.
+
+The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two processes) for {len(results)} runs.""")
+
+    # summary
+    rows = []
+    for name in CORNERS:
+        steps = [r for r in results if r["kind"] == "step" and r["corner"] == name]
+        up = [r for r in steps if r["start_ma"] < r["end_ma"] and abs(r["end_ma"] - 1.2) < 1e-6]
+        deepest = worst(up, "undershoot_mv")
+        recoveries = [r["figures"]["recovery_us"] for r in steps]
+        slowest = None if None in recoveries else max(recoveries)
+        events = [r for r in results if r["corner"] == name and r["kind"] != "mid_offset"]
+        exact = sum(1 for r in events if r["figures"]["frozen"] and r["figures"]["code"] == r["figures"]["need"] + 1)
+        cycles = [r["figures"]["cycle_mv"] for r in results
+                  if r["kind"] == "cycle" and r["corner"] == name and not r["narrowed"]]
+        cycle = None if None in cycles else max(cycles)
+        failing = sum(1 for r in results if r["corner"] == name and r["failures"])
+        rows.append([name, f"{deepest['figures']['undershoot_mv']:.0f} at {deepest['figures']['phase_ns']} ns",
+                     number(slowest, 2), f"{exact} of {len(events)}", number(cycle), failing])
+    sections.append("Summary\n-------\n\nThe undershoot is that of the 0.2 to 1.2 mA step at its worst sampling phase. "
+                    "Recovery is the worst over all steps and phases, and the limit cycle is the largest "
+                    "peak deviation over the estimator window with nominal thresholds.\n\n" +
+                    table(["Corner", "Undershoot (mV)", "Recovery (us)", "Frozen at need + 1",
+                           "Limit cycle (mV)", "Failing runs"], rows))
+
+    # load steps
+    rows = []
+    for name in CORNERS:
+        for start, end in STEPS:
+            group = [r for r in results if r["kind"] == "step" and r["corner"] == name
+                     and abs(r["start_ma"] - start * 1e3) < 1e-6 and abs(r["end_ma"] - end * 1e3) < 1e-6]
+            up = end > start
+            key = "undershoot_mv" if up else "overshoot_mv"
+            highest = worst(group, key)
+            recoveries = [(r["figures"]["recovery_us"], r["figures"]["phase_ns"]) for r in group]
+            missing = [phase for value, phase in recoveries if value is None]
+            if missing:
+                recovery = f"none at {len(missing)} phases"
+            else:
+                value, phase = max(recoveries)
+                recovery = f"{value:.2f} at {phase} ns"
+            sinks = [r["figures"]["sink_lsb"] for r in group]
+            rows.append([name, f"{start * 1e3:.1f} to {end * 1e3:.1f}",
+                         f"{'under' if up else 'over'} {highest['figures'][key]:.0f} at {highest['figures']['phase_ns']} ns",
+                         recovery, code_offsets(group), f"{min(sinks):.2f} to {max(sinks):.2f}",
+                         sum(1 for r in group if r["failures"])])
+    sections.append("Load steps\n----------\n\nEach step starts from a frozen state settled at the first load, "
+                    f"and is run at {PHASES} sampling phases 1 ns apart. The phase is the time from a sampling "
+                    "edge to the start of the step.\n\n" +
+                    table(["Corner", "Step (mA)", "Peak (mV)", "Recovery (us)", "Code - need", "Sink (LSB)",
+                           "Failing phases"], rows))
+
+    # phases of the specified step
+    rows = []
+    for phase in range(PHASES):
+        row = [phase]
+        for name in CORNERS:
+            match = [r for r in results if r["kind"] == "step" and r["corner"] == name
+                     and r["figures"]["phase_ns"] == phase and abs(r["start_ma"] - 0.2) < 1e-6
+                     and abs(r["end_ma"] - 1.2) < 1e-6][0]["figures"]
+            row += [f"{match['undershoot_mv']:.0f}", number(match["recovery_us"], 2)]
+        rows.append(row)
+    header = ["Phase (ns)"]
+    for name in CORNERS:
+        header += [f"{name} (mV)", f"{name} (us)"]
+    sections.append("Undershoot and recovery of the 0.2 to 1.2 mA step by phase\n"
+                    "----------------------------------------------------------\n\n" + table(header, rows))
+
+    # sinking loop
+    rows = []
+    for name in CORNERS:
+        c = Corner(params, name)
+        sink = c.sink()
+        for load in (0.2e-3, 2e-3):
+            code = c.array.need(c.demand(load)) + 1
+            g = c.array.conductance(*split(code)) + 1 / c.divider_ohm
+            frequency, margin = sink.crossover(g, c.cout)
+            rows.append([name, f"{load * 1e3:.1f}", code, f"{g * 1e3:.2f}", f"{frequency / 1e3:.0f}",
+                         f"{margin:.0f}"])
+    sections.append("Sinking loop\n------------\n\nThe sinking loop is the architecture's two-pole placeholder, "
+                    "with the array's output conductance G at the frozen code taken from the power_array_dc "
+                    "bench.\n\n" + table(["Corner", "Load (mA)", "Frozen code", "G (mS)", "Crossover (kHz)",
+                                            "Phase margin (deg)"], rows))
+
+    # start-up
+    rows = []
+    for r in (r for r in results if r["kind"] == "startup"):
+        f = r["figures"]
+        rows.append([r["corner"], f"{r['load_ma']:.1f}", number(f["settle_us"], 2), f["code"], f["need"],
+                     number(f["error_mv"], 2), number(f["sink_lsb"], 2), number(f["cycle_mv"]),
+                     "; ".join(r["failures"]) or "pass"])
+    sections.append("Start-up\n--------\n\n" + table(
+        ["Corner", "Load (mA)", "Settling (us)", "Code", "Need", "Error (mV)", "Sink (LSB)", "Limit cycle (mV)",
+         "Result"], rows))
+
+    # freeze rule
+    rows = []
+    for name in CORNERS:
+        group = [r for r in results if r["kind"] == "freeze" and r["corner"] == name]
+        for need in sorted({r["target_need"] for r in group}):
+            runs = sorted((r for r in group if r["target_need"] == need), key=lambda r: r["tenth"])
+            offsets = " ".join("--" if not r["figures"]["frozen"] else
+                               f"{r['figures']['code'] - r['figures']['need']:+d}" for r in runs)
+            loads = f"{runs[0]['load_ma']:.3f} to {runs[-1]['load_ma']:.3f}"
+            rows.append([name, need, loads, offsets, sum(1 for r in runs if r["failures"])])
+    estimates = []
+    for name in CORNERS:
+        errors = np.array([r["figures"]["estimate_error"] for r in results if r["corner"] == name
+                           and r["kind"] != "mid_offset" and r["figures"]["estimate_error"] is not None])
+        estimates.append([name, len(errors), f"{errors.mean():+.3f}", f"{errors.std():.3f}",
+                          f"{errors.min():+.3f}", f"{errors.max():+.3f}"])
+    sections.append("Freeze rule\n-----------\n\nStart-up from reset at loads that put the demand (load and "
+                    "divider) at 0.05 to 0.95 LSB above need - 1, in tenths of an LSB. The column lists the "
+                    "frozen code less the need, in that order.\n\n" +
+                    table(["Corner", "Need", "Load (mA)", "Code - need by tenth", "Failing"], rows) +
+                    "\n\nThe estimate error is the window mean at the freeze less the code that would meet the "
+                    "demand exactly at 0.6 V with the frozen coarse units, over every event of the corner "
+                    "except the mid-offset runs. The freeze lands one LSB above need only where the demand "
+                    "lies further than this error from a whole LSB.\n\n" +
+                    table(["Corner", "Events", "Mean (LSB)", "Sigma (LSB)", "Lowest (LSB)", "Highest (LSB)"],
+                          estimates))
+
+    # limit cycle
+    rows = []
+    for name in CORNERS:
+        for load in CYCLE_LOADS:
+            pair = {r["narrowed"]: r for r in results if r["kind"] == "cycle" and r["corner"] == name
+                    and abs(r["load_ma"] - load * 1e3) < 1e-6}
+            nominal, narrowed = pair[False]["figures"], pair[True]["figures"]
+            rows.append([name, f"{load * 1e3:.1f}", number(nominal["cycle_mv"]), nominal["fine_exits"],
+                         number(narrowed["cycle_mv"]), narrowed["fine_exits"], number(narrowed["freeze_us"], 2),
+                         "; ".join(pair[False]["failures"] + pair[True]["failures"]) or "pass"])
+    sections.append(f"Limit cycle\n-----------\n\nThe amplitude is the peak deviation from 0.6 V over the 32 clocks "
+                    f"before the freeze. It must stay within {ZONE_MV} mV less three sigma of the dead-zone "
+                    f"comparators' offsets ({sigma_mv:.0f} mV sigma at the output). The narrowed runs move both "
+                    f"dead-zone thresholds inward by three sigma. Exits count the clocks outside the zone after "
+                    f"the step first reached 1 LSB.\n\n" +
+                    table(["Corner", "Load (mA)", "Nominal (mV)", "Exits", "Narrowed (mV)", "Exits",
+                           "Freeze (us)", "Result"], rows))
+
+    # stuck
+    rows = []
+    for r in (r for r in results if r["kind"] == "stuck"):
+        f = r["figures"]
+        rows.append([r["corner"], f"{r['load_ma']:.1f}", f["start_code"] - f["need_fine_only"], f["step"],
+                     f"{f['rest_v']:.4f}", number(f["settle_us"], 2), f"{f['code']} / {f['need']}",
+                     "; ".join(r["failures"]) or "pass"])
+    sections.append("Output at rest inside the zone\n------------------------------\n\nThe run starts with the "
+                    "output at rest inside the zone below or above 0.6 V, s above 1, and no mid crossing to come. "
+                    "Settling is from the start of the run.\n\n" +
+                    table(["Corner", "Load (mA)", "Start - need", "s", "Rest (V)", "Settling (us)",
+                           "Code / need", "Result"], rows))
+
+    # mid offset
+    rows = []
+    for r in (r for r in results if r["kind"] == "mid_offset"):
+        f = r["figures"]
+        rows.append([r["corner"], f"{r['offset_mv']:+.0f}", r["event"], f"{f['code']} / {f['need']}",
+                     number(f["error_mv"], 2), number(f["sink_lsb"], 2), "; ".join(r["failures"]) or "pass"])
+    sections.append("Mid comparator offset\n---------------------\n\n" + table(
+        ["Corner", "Offset (mV)", "Event", "Code / need", "Error (mV)", "Sink (LSB)", "Result"], rows))
+
+    # failures
+    failing = [r for r in results if r["failures"]]
+    if failing:
+        rows = [[r["kind"], r["corner"], where(r), "; ".join(r["failures"])] for r in failing]
+        sections.append(f"Failures\n--------\n\n{len(failing)} of {len(results)} runs fail.\n\n" +
+                        table(["Group", "Corner", "Case", "Failure"], rows))
+    else:
+        sections.append(f"Failures\n--------\n\nNone of the {len(results)} runs fails.")
+    return "\n\n\n".join(sections) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", default=str(parameters.DEFAULT_OUTPUT))
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "model_sweep.rst"))
+    parser.add_argument("--record", default=str(ROOT / "build" / "model" / "sweep.json"))
+    parser.add_argument("--processes", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    try:
+        _init(args.params)
+    except parameters.ParamsError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 2
+    listed = jobs()
+    wall = time.time()
+    with multiprocessing.Pool(args.processes, initializer=_init, initargs=(args.params,)) as pool:
+        results = [result for batch in pool.imap(run_job, listed) for result in batch]
+    wall = time.time() - wall
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(u.ru_utime + u.ru_stime for u in usage)
+
+    Path(args.record).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.record).write_text(json.dumps(results, indent=1, default=float) + "\n")
+    Path(args.doc).write_text(report(results, cpu, wall, Context.params))
+    failing = [r for r in results if r["failures"]]
+    print(f"sweep: {len(results)} runs, {len(failing)} failing, {cpu:.0f} s CPU, {wall:.0f} s wall")
+    for r in failing:
+        print(f"  {r['kind']} {r['corner']} {where(r)}: {'; '.join(r['failures'])}")
+    return 1 if failing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,251 @@
+module ldo_ctrl #(
+  parameter int STALL_CLOCKS = 4,
+  parameter int SETTLED_CLOCKS = 8,
+  parameter int COUNT_DIVIDE = 4,
+  parameter int FREEZE_COUNT = 16,
+  parameter int WINDOW_COUNTS = 8
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        below,
+  input  logic        low,
+  input  logic        above,
+  output logic [7:0]  coarse,
+  output logic [19:0] fine,
+  output logic        sink_en,
+  output logic        park,
+  output logic        run
+);
+
+  localparam int FULL_SCALE = 148;
+  localparam int WINDOW_CLOCKS = WINDOW_COUNTS * COUNT_DIVIDE;
+  localparam int SUM_BITS = $clog2(FULL_SCALE * WINDOW_CLOCKS + WINDOW_CLOCKS);
+  localparam int COUNT_BITS = $clog2(FREEZE_COUNT);
+  localparam int DIVIDE_BITS = COUNT_DIVIDE > 2 ? $clog2(COUNT_DIVIDE) : 1;
+  localparam int STALL_BITS = STALL_CLOCKS > 2 ? $clog2(STALL_CLOCKS) : 1;
+  localparam int SETTLED_BITS = $clog2(SETTLED_CLOCKS + 1);
+  localparam logic [COUNT_BITS-1:0] WINDOW_START = COUNT_BITS'(FREEZE_COUNT - WINDOW_COUNTS);
+
+  // coarse units for a total code: the one nearest to prefer that leaves fine in 0 to 20
+  function automatic logic [3:0] place(input logic [7:0] total, input logic [3:0] prefer);
+    logic [3:0] lowest;
+    logic [3:0] highest;
+    highest = total >= 8'd128 ? 4'd8 : 4'(total >> 4);
+    lowest = total > 8'd20 ? 4'((total - 8'd5) >> 4) : 4'd0;
+    if (prefer < lowest)
+      place = lowest;
+    else if (prefer > highest)
+      place = highest;
+    else
+      place = prefer;
+  endfunction
+
+  function automatic logic [7:0] saturate(input logic signed [9:0] value);
+    if (value < 10'sd0)
+      saturate = 8'd0;
+    else if (value > 10'sd148)
+      saturate = 8'd148;
+    else
+      saturate = 8'(value);
+  endfunction
+
+  // reset synchroniser
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // state
+  logic [3:0]              coarse_count;
+  logic [4:0]              fine_count;
+  logic [2:0]              step_shift;
+  logic                    kick_on;
+  logic                    kick_up;
+  logic                    frozen;
+  logic                    above_once;
+  logic                    low_last;
+  logic [SETTLED_BITS-1:0] inside_clocks;
+  logic [STALL_BITS-1:0]   stall_clocks;
+  logic [DIVIDE_BITS-1:0]  divide;
+  logic [COUNT_BITS-1:0]   count;
+  logic [SUM_BITS-1:0]     window_sum;
+
+  // next state
+  logic                    in_zone;
+  logic                    level_low;
+  logic                    crossing;
+  logic                    wake;
+  logic                    disturbance;
+  logic                    outside_move;
+  logic                    freeze;
+  logic [7:0]              integral;
+  logic [7:0]              applied;
+  logic [4:0]              step;
+  logic [4:0]              half;
+  logic [4:0]              move;
+  logic                    move_up;
+  logic [SUM_BITS-1:0]     window_total;
+  logic [7:0]              freeze_code;
+  logic [7:0]              integral_next;
+  logic [7:0]              applied_next;
+  logic [3:0]              coarse_next;
+  logic [3:0]              applied_coarse;
+  logic [4:0]              applied_fine;
+  logic [2:0]              step_shift_next;
+  logic                    kick_on_next;
+  logic                    frozen_next;
+  logic                    above_once_next;
+  logic [SETTLED_BITS-1:0] inside_clocks_next;
+  logic [STALL_BITS-1:0]   stall_clocks_next;
+  logic [DIVIDE_BITS-1:0]  divide_next;
+  logic [COUNT_BITS-1:0]   count_next;
+  logic [SUM_BITS-1:0]     window_sum_next;
+
+  always_comb begin
+    // outside the zone the zone decisions stand in for the mid one
+    in_zone = !below && !above;
+    level_low = below || (low && !above);
+    crossing = level_low != low_last;
+    integral = {coarse_count, 4'b0000} + {3'b000, fine_count};
+    applied = saturate(10'(integral) + (kick_on ? (kick_up ? 10'sd1 : -10'sd1) : 10'sd0));
+    step = 5'd1 << step_shift;
+    half = step >> 1;
+
+    wake = frozen && (below || (above && above_once));
+    disturbance = wake || (!frozen && !in_zone && inside_clocks >= SETTLED_BITS'(SETTLED_CLOCKS));
+    outside_move = wake || (!frozen && !in_zone);
+
+    window_total = window_sum + SUM_BITS'(applied);
+    freeze_code = 8'((window_total + SUM_BITS'(WINDOW_CLOCKS - 1)) / SUM_BITS'(WINDOW_CLOCKS)) + 8'd1;
+    if (freeze_code > 8'd148)
+      freeze_code = 8'd148;
+
+    // hold unless a rule below moves the code
+    move = 5'd0;
+    move_up = 1'b0;
+    freeze = 1'b0;
+    kick_on_next = 1'b0;
+    step_shift_next = disturbance ? 3'd4 : step_shift;
+    frozen_next = frozen && !wake;
+    above_once_next = 1'b0;
+    inside_clocks_next = '0;
+    stall_clocks_next = '0;
+    divide_next = '0;
+    count_next = '0;
+    window_sum_next = '0;
+
+    if (in_zone && inside_clocks < SETTLED_BITS'(SETTLED_CLOCKS))
+      inside_clocks_next = inside_clocks + 1'b1;
+    else if (in_zone)
+      inside_clocks_next = inside_clocks;
+
+    // a crossing moves against itself, a stall moves by the new step
+    if (frozen && !wake) begin
+      above_once_next = above;
+    end else if (!disturbance && crossing && step_shift != 3'd0) begin
+      move = half;
+      move_up = level_low;
+      step_shift_next = step_shift - 3'd1;
+    end else if (outside_move) begin
+      move = disturbance ? 5'd16 : step;
+      move_up = below;
+    end else if (step_shift != 3'd0) begin
+      if (stall_clocks == STALL_BITS'(STALL_CLOCKS - 1)) begin
+        move = half;
+        move_up = low;
+        step_shift_next = step_shift - 3'd1;
+      end else begin
+        stall_clocks_next = stall_clocks + 1'b1;
+      end
+    end else begin
+      divide_next = divide + 1'b1;
+      count_next = count;
+      window_sum_next = window_sum;
+      if (divide == DIVIDE_BITS'(COUNT_DIVIDE - 1)) begin
+        divide_next = '0;
+        count_next = count + 1'b1;
+      end
+      if (count >= WINDOW_START)
+        window_sum_next = window_total;
+      if (divide == DIVIDE_BITS'(COUNT_DIVIDE - 1) && count == COUNT_BITS'(FREEZE_COUNT - 1)) begin
+        freeze = 1'b1;
+        frozen_next = 1'b1;
+        count_next = '0;
+        window_sum_next = '0;
+      end else begin
+        // the integral moves on the second and fourth clocks of the divider only
+        move = 5'(divide & DIVIDE_BITS'(1));
+        move_up = low;
+        kick_on_next = 1'b1;
+      end
+    end
+
+    if (freeze)
+      integral_next = freeze_code;
+    else
+      integral_next = saturate(10'(integral) + (move_up ? 10'(move) : -10'(move)));
+    coarse_next = place(integral_next, coarse_count);
+
+    // the proportional term rides on the applied code for this clock only
+    applied_next = saturate(10'(integral_next) + (kick_on_next ? (move_up ? 10'sd1 : -10'sd1) : 10'sd0));
+    applied_coarse = place(applied_next, coarse_next);
+    applied_fine = 5'(applied_next - {applied_coarse, 4'b0000});
+  end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      coarse_count <= 4'd0;
+      fine_count <= 5'd0;
+      step_shift <= 3'd4;
+      kick_on <= 1'b0;
+      kick_up <= 1'b0;
+      frozen <= 1'b0;
+      above_once <= 1'b0;
+      low_last <= 1'b1;
+      inside_clocks <= '0;
+      stall_clocks <= '0;
+      divide <= '0;
+      count <= '0;
+      window_sum <= '0;
+      coarse <= 8'd0;
+      fine <= 20'd0;
+      run <= 1'b1;
+    end else begin
+      coarse_count <= coarse_next;
+      fine_count <= 5'(integral_next - {coarse_next, 4'b0000});
+      step_shift <= step_shift_next;
+      kick_on <= kick_on_next;
+      kick_up <= move_up;
+      frozen <= frozen_next;
+      above_once <= above_once_next;
+      low_last <= level_low;
+      inside_clocks <= inside_clocks_next;
+      stall_clocks <= stall_clocks_next;
+      divide <= divide_next;
+      count <= count_next;
+      window_sum <= window_sum_next;
+      coarse <= 8'((9'd1 << applied_coarse) - 9'd1);
+      fine <= 20'((21'd1 << applied_fine) - 21'd1);
+      run <= !frozen_next || above_once_next;
+    end
+
+  // sink control changes only at a freeze or a new disturbance
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      sink_en <= 1'b0;
+      park <= 1'b1;
+    end else if (freeze) begin
+      sink_en <= 1'b1;
+      park <= 1'b0;
+    end else if (disturbance) begin
+      sink_en <= 1'b0;
+      park <= 1'b1;
+    end
+
+endmodule

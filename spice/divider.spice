@@ -1,0 +1,37 @@
+* divider: rppd string from VOUT with the three comparator taps
+.subckt divider VOUT VSS tap_lo tap_mid tap_hi
+
+* 24 units of 10 kOhm (w 2u l 77u, 38.5 sq at 260 Ohm/sq), 240 kOhm and 2.5 uA at 0.6 V
+* tap_lo = 13/24 (trips at 0.554 V), tap_mid = 12/24, tap_hi = 11/24 (trips at 0.655 V)
+xr1 VOUT n1 VSS rppd w=2u l=77u
+xr2 n1 n2 VSS rppd w=2u l=77u
+xr3 n2 n3 VSS rppd w=2u l=77u
+xr4 n3 n4 VSS rppd w=2u l=77u
+xr5 n4 n5 VSS rppd w=2u l=77u
+xr6 n5 n6 VSS rppd w=2u l=77u
+xr7 n6 n7 VSS rppd w=2u l=77u
+xr8 n7 n8 VSS rppd w=2u l=77u
+xr9 n8 n9 VSS rppd w=2u l=77u
+xr10 n9 n10 VSS rppd w=2u l=77u
+xr11 n10 tap_lo VSS rppd w=2u l=77u
+xr12 tap_lo tap_mid VSS rppd w=2u l=77u
+xr13 tap_mid tap_hi VSS rppd w=2u l=77u
+xr14 tap_hi n14 VSS rppd w=2u l=77u
+xr15 n14 n15 VSS rppd w=2u l=77u
+xr16 n15 n16 VSS rppd w=2u l=77u
+xr17 n16 n17 VSS rppd w=2u l=77u
+xr18 n17 n18 VSS rppd w=2u l=77u
+xr19 n18 n19 VSS rppd w=2u l=77u
+xr20 n19 n20 VSS rppd w=2u l=77u
+xr21 n20 n21 VSS rppd w=2u l=77u
+xr22 n21 n22 VSS rppd w=2u l=77u
+xr23 n22 n23 VSS rppd w=2u l=77u
+xr24 n23 VSS VSS rppd w=2u l=77u
+
+* feed-forward
+* the taps carry about 0.6 pF of preamp and ota gates, so the top plate gets that much more than the bottom
+* to keep the fast ratio near 1/2 and the tap lag under 2 ns
+xcf_top VOUT tap_lo cap_cmim w=44u l=44u
+xcf_bot tap_hi VSS cap_cmim w=36u l=36u
+
+.ends divider

@@ -1,0 +1,45 @@
+* sink_loop: pmos-input current-mirror ota driving an nmos sink, miller-compensated at the sink gate
+.subckt sink_loop VDD VSS VOUT fb vref vbp sink_en park park_n
+
+* ota tail from a replica of the lsb unit, so gm_ota and the mirror's vgs follow the sink across corners
+* minimum-width unit, about 0.15 lsb, divided by 8 into the tail
+* two diodes hold its drain near 0.6 v, so it sees the array's vsd
+xpl lsb VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xnl0 lsb lsb lmid VSS sg13_lv_nmos w=8u l=2u
+xnl1 lmid lmid VSS VSS sg13_lv_nmos w=8u l=2u
+xnm pt lmid VSS VSS sg13_lv_nmos w=1u l=2u
+xpm pt pt VDD VDD sg13_lv_pmos w=4u l=1u
+xpt tail pt VDD VDD sg13_lv_pmos w=4u l=1u
+* fixed 0.5 uA beside it, because the replica alone swings the crossover more than the second pole moves
+xpb tail vbp VDD VDD sg13_lv_pmos w=2u l=2u
+
+* input pair, fb = vout/2 against vref
+* w/l 29 at 0.5 uA each sits near 17 nA/sq, so vsg stays near 0.4 v and the tail keeps 0.1 v at ss_cold
+* l 1.66u rather than 0.83u doubles the output resistance, which sets the error at 2 mA
+xp1 d1 fb tail tail sg13_lv_pmos w=48u l=1.66u ng=4
+xp2 gate vref tail tail sg13_lv_pmos w=48u l=1.66u ng=4
+
+* mirror load, 20 um2 each for matching
+* w/l 0.45 runs at the current density of the sink at 1.5 lsb at tt, so the diode sits near the sink gate
+* and the systematic offset stays small
+xn1 d1 d1 VSS VSS sg13_lv_nmos w=2.4u l=8u
+xn2 gate d1 VSS VSS sg13_lv_nmos w=2.4u l=8u
+
+* miller capacitor, gate to vout; 3.3 pF sets the crossover near 300 kHz at ss_cold
+xcc VOUT gate cap_cmim w=47u l=47u
+
+* sink, 300 uA at vgs 0.45 v at ss_cold, inside the ota swing
+* l 2u like the mirror load, so its vgs follows the ota's diode across corners and the systematic offset stays small
+xsink VOUT gate src VSS sg13_lv_nmos w=80u l=2u ng=8
+* source switch; an nmos at the drain would see only 0.2 v of vgs at 0.8 v
+xsw src sink_en VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+* park replica, an eighth of the sink as a diode fed by a fraction of one lsb unit
+* the diode's gate stays on the sink gate and only its drain is switched, so the switch drop sits in vds
+xpr rep park_n VDD VDD sg13_lv_pmos w=0.38u l=0.13u
+xnd rep gate srd VSS sg13_lv_nmos w=10u l=2u
+xswd srd VDD VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+xtgn rep park gate VSS sg13_lv_nmos w=1u l=0.13u
+xtgp rep park_n gate VDD sg13_lv_pmos w=2u l=0.13u
+
+.ends sink_loop

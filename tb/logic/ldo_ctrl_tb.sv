@@ -1,0 +1,628 @@
+`timescale 1ns / 1ps
+
+module ldo_ctrl_tb;
+
+  logic        clk;
+  logic        enable;
+  logic        gated_clk;
+  logic        rst_n = 1'b1;
+  logic        below = 1'b0;
+  logic        low = 1'b1;
+  logic        above = 1'b0;
+  logic [7:0]  coarse;
+  logic [19:0] fine;
+  logic        sink_en;
+  logic        park;
+  logic        run;
+
+  ldo_ctrl dut (
+    .clk     (gated_clk),
+    .rst_n   (rst_n),
+    .below   (below),
+    .low     (low),
+    .above   (above),
+    .coarse  (coarse),
+    .fine    (fine),
+    .sink_en (sink_en),
+    .park    (park),
+    .run     (run)
+  );
+
+  // 50 MHz clock through a latch-based gate as in the top level
+  initial begin
+    clk = 1'b0;
+    forever #10 clk = ~clk;
+  end
+
+  always_latch
+    if (!clk)
+      enable = run | below | above;
+
+  assign gated_clk = clk & enable;
+
+  int    failures = 0;
+  int    checks = 0;
+  string context_name = "start";
+
+  function automatic void fail(string message);
+    failures++;
+    if (failures <= 30)
+      $display("FAIL %s at %0t ns: %s", context_name, $time, message);
+  endfunction
+
+  function automatic void check(bit condition, string message);
+    checks++;
+    if (!condition)
+      fail(message);
+  endfunction
+
+  // output decode
+  function automatic int ones(logic [19:0] bits);
+    int total = 0;
+    for (int i = 0; i < 20; i++)
+      total += int'(bits[i]);
+    return total;
+  endfunction
+
+  function automatic bit thermometer(logic [19:0] bits);
+    return ((bits + 20'd1) & bits) == 20'd0;
+  endfunction
+
+  function automatic int coarse_units();
+    return ones({12'd0, coarse});
+  endfunction
+
+  function automatic int fine_units();
+    return ones(fine);
+  endfunction
+
+  function automatic int code();
+    return 16 * coarse_units() + fine_units();
+  endfunction
+
+  // reference model, written from the rule table with whole-number codes
+  int       model_integral;
+  int       model_coarse;
+  int       model_applied;
+  int       model_applied_coarse;
+  int       model_step;
+  int       model_inside;
+  int       model_stall;
+  int       model_history[$];
+  bit       model_frozen;
+  bit       model_above_once;
+  bit       model_low_last;
+  bit       model_sink_en;
+  bit       model_run;
+  bit [1:0] model_sync;
+
+  function automatic int carry_units(int total, int prefer);
+    int units = prefer;
+    while (total - 16 * units > 20)
+      units++;
+    while (total - 16 * units < 0)
+      units--;
+    return units;
+  endfunction
+
+  function automatic int clamp_code(int value);
+    return value < 0 ? 0 : (value > 148 ? 148 : value);
+  endfunction
+
+  function automatic void model_reset();
+    model_integral = 0;
+    model_coarse = 0;
+    model_applied = 0;
+    model_applied_coarse = 0;
+    model_step = 16;
+    model_inside = 0;
+    model_stall = 0;
+    model_history.delete();
+    model_frozen = 1'b0;
+    model_above_once = 1'b0;
+    model_low_last = 1'b1;
+    model_sink_en = 1'b0;
+    model_run = 1'b1;
+    model_sync = 2'b00;
+  endfunction
+
+  function automatic void model_clock(bit b, bit l, bit a);
+    bit zone = !b && !a;
+    bit level = b || (l && !a);
+    bit crossing = level != model_low_last;
+    bit settled = model_inside >= 8;
+    int delta = 0;
+    int kick = 0;
+    int sum = 0;
+
+    if (!model_sync[1]) begin
+      model_sync = {model_sync[0], 1'b1};
+      return;
+    end
+    model_low_last = level;
+    model_inside = zone ? (model_inside < 8 ? model_inside + 1 : 8) : 0;
+
+    if (model_frozen) begin
+      if (!(b || (a && model_above_once))) begin
+        model_above_once = a;
+        model_run = a;
+        return;
+      end
+      model_frozen = 1'b0;
+      settled = 1'b1;
+    end
+    model_above_once = 1'b0;
+    model_run = 1'b1;
+
+    if (!zone && settled) begin
+      model_step = 16;
+      model_sink_en = 1'b0;
+      delta = b ? 16 : -16;
+      model_stall = 0;
+      model_history.delete();
+    end else if (crossing && model_step > 1) begin
+      model_step = model_step / 2;
+      delta = level ? model_step : -model_step;
+      model_stall = 0;
+    end else if (!zone) begin
+      delta = b ? model_step : -model_step;
+      model_stall = 0;
+      model_history.delete();
+    end else if (model_step > 1) begin
+      if (model_stall == 3) begin
+        model_step = model_step / 2;
+        delta = l ? model_step : -model_step;
+        model_stall = 0;
+      end else begin
+        model_stall++;
+      end
+    end else begin
+      model_history.push_back(model_applied);
+      if (model_history.size() == 64) begin
+        for (int i = 32; i < 64; i++)
+          sum += model_history[i];
+        model_integral = clamp_code((sum + 31) / 32 + 1);
+        model_coarse = carry_units(model_integral, model_coarse);
+        model_applied = model_integral;
+        model_applied_coarse = model_coarse;
+        model_frozen = 1'b1;
+        model_sink_en = 1'b1;
+        model_run = 1'b0;
+        model_history.delete();
+        return;
+      end
+
+      // the integral moves on the even clocks of the run at step 1
+      kick = l ? 1 : -1;
+      delta = model_history.size() % 2 == 0 ? kick : 0;
+    end
+
+    model_integral = clamp_code(model_integral + delta);
+    model_coarse = carry_units(model_integral, model_coarse);
+    model_applied = clamp_code(model_integral + kick);
+    model_applied_coarse = carry_units(model_applied, model_coarse);
+  endfunction
+
+  always @(posedge gated_clk or negedge rst_n)
+    if (!rst_n)
+      model_reset();
+    else
+      model_clock(below, low, above);
+
+  // codes held before each controller clock, for the freeze check
+  int observed[$];
+
+  always @(posedge gated_clk) begin
+    observed.push_back(code());
+    if (observed.size() > 32)
+      void'(observed.pop_front());
+  end
+
+  int freezes = 0;
+  int wakes_below = 0;
+  int wakes_above = 0;
+  int single_aboves = 0;
+  int full_scale_clocks = 0;
+  int zero_clocks = 0;
+
+  function automatic void compare(bit sink_before, bit run_before);
+    int expected;
+    int sum = 0;
+    int applied_fine = model_applied - 16 * model_applied_coarse;
+
+    check(thermometer({12'd0, coarse}) && thermometer(fine), "outputs are not thermometer codes");
+    check(coarse_units() == model_applied_coarse && fine_units() == applied_fine,
+          $sformatf("units %0d %0d, model %0d %0d", coarse_units(), fine_units(),
+                    model_applied_coarse, applied_fine));
+    check(sink_en == model_sink_en && run == model_run,
+          $sformatf("sink_en %0b run %0b, model %0b %0b", sink_en, run, model_sink_en, model_run));
+    check(park == !sink_en, "park is not the inverse of sink_en");
+
+    // freeze code from the observed outputs alone
+    if (sink_en && !sink_before) begin
+      freezes++;
+      foreach (observed[i])
+        sum += observed[i];
+      expected = (sum + 31) / 32 + 1;
+      if (expected > 148)
+        expected = 148;
+      check(observed.size() == 32 && code() == expected,
+            $sformatf("froze at %0d, observed window mean %0d/32 asks %0d", code(), sum, expected));
+      check(!run, "run stays high after a freeze");
+    end
+    if (sink_before && !sink_en) begin
+      if (below)
+        wakes_below++;
+      else
+        wakes_above++;
+    end
+    if (sink_en && run && !run_before)
+      single_aboves++;
+    if (code() == 148)
+      full_scale_clocks++;
+    if (code() == 0)
+      zero_clocks++;
+  endfunction
+
+  // one clock with the given decisions, entered while the clock is high; outputs must hold between edges
+  task automatic clock(input bit b, input bit l, input bit a);
+    logic [30:0] held;
+    bit          sink_before;
+    bit          run_before;
+    below = b;
+    low = l;
+    above = a;
+    held = {run, park, sink_en, fine, coarse};
+    sink_before = sink_en;
+    run_before = run;
+    @(negedge clk);
+    #9;
+    check({run, park, sink_en, fine, coarse} === held, "outputs moved between clock edges");
+    @(posedge clk);
+    #1;
+    compare(sink_before, run_before);
+  endtask
+
+  // reset asserted and released away from the clock edges
+  task automatic do_reset();
+    #5;
+    rst_n = 1'b0;
+    #1;
+    check(code() == 0 && !sink_en && park && run, "reset did not act at once");
+    clock(1'b1, 1'b1, 1'b0);
+    clock(1'b1, 1'b1, 1'b0);
+    #5;
+    rst_n = 1'b1;
+    clock(1'b1, 1'b1, 1'b0);
+    clock(1'b1, 1'b1, 1'b0);
+    check(code() == 0, "controller moved before the reset synchroniser released");
+  endtask
+
+  function automatic void expect_units(int want_coarse, int want_fine, string where);
+    check(coarse_units() == want_coarse && fine_units() == want_fine,
+          $sformatf("%s: units %0d %0d, expected %0d %0d", where, coarse_units(), fine_units(),
+                    want_coarse, want_fine));
+  endfunction
+
+  function automatic void expect_code(int want, string where);
+    check(code() == want, $sformatf("%s: code %0d, expected %0d", where, code(), want));
+  endfunction
+
+  // recorded sequences
+  task automatic run_case(input string path);
+    int    file;
+    int    line_number = 0;
+    int    fields;
+    int    b;
+    int    l;
+    int    a;
+    int    count;
+    int    value;
+    int    second;
+    string line;
+    string word;
+    string what;
+    string where;
+
+    context_name = path;
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      fail("cannot open the case file");
+      return;
+    end
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      where = $sformatf("line %0d", line_number);
+      word = "";
+      if ($sscanf(line, "%s", word) != 1 || word.len() == 0 || word.substr(0, 0) == "#")
+        continue;
+      if (word == "reset") begin
+        do_reset();
+      end else if (word == "clock") begin
+        fields = $sscanf(line, "%s %d %d %d %d", word, b, l, a, count);
+        if (fields != 5 || count < 1)
+          fail({where, ": malformed clock line"});
+        else
+          repeat (count) clock(b != 0, l != 0, a != 0);
+      end else if (word == "expect") begin
+        // a line without its last number must not pass, and Verilator returns -1 for it
+        what = "";
+        fields = $sscanf(line, "%s %s %d", word, what, value);
+        if (what == "units")
+          fields = $sscanf(line, "%s %s %d %d", word, what, value, second);
+        if (what == "units" && fields == 4)
+          expect_units(value, second, where);
+        else if (what == "code" && fields == 3)
+          expect_code(value, where);
+        else if (what == "sink_en" && fields == 3)
+          check(sink_en == value[0], $sformatf("%s: sink_en %0b", where, sink_en));
+        else if (what == "park" && fields == 3)
+          check(park == value[0], $sformatf("%s: park %0b", where, park));
+        else if (what == "run" && fields == 3)
+          check(run == value[0], $sformatf("%s: run %0b", where, run));
+        else
+          fail({where, ": malformed expect line"});
+      end else begin
+        fail({where, ": unknown line"});
+      end
+    end
+    $fclose(file);
+    if (line_number == 0)
+      fail("empty case file");
+  endtask
+
+  // fixed-seed generator for the long runs
+  int unsigned seed = 32'h2545f491;
+
+  function automatic int unsigned next_random();
+    seed ^= seed << 13;
+    seed ^= seed >> 17;
+    seed ^= seed << 5;
+    return seed;
+  endfunction
+
+  function automatic bit chance(int per_mille);
+    return (next_random() % 1000) < per_mille;
+  endfunction
+
+  string case_dir = "tests/cases";
+  string single_case;
+
+  function automatic void report();
+    $display("freezes = %0d", freezes);
+    $display("wakes_below = %0d", wakes_below);
+    $display("wakes_above = %0d", wakes_above);
+    $display("single_aboves = %0d", single_aboves);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+  endfunction
+
+  initial begin
+    void'($value$plusargs("case_dir=%s", case_dir));
+    model_reset();
+    @(posedge clk);
+    #1;
+
+    // one recorded sequence alone, for records made elsewhere
+    if ($value$plusargs("case=%s", single_case)) begin
+      run_case(single_case);
+      report();
+      if (failures != 0)
+        $fatal(1, "%0d failed checks", failures);
+      $finish;
+    end
+
+    context_name = "saturation and carry";
+    do_reset();
+    for (int k = 1; k <= 11; k++) begin
+      clock(1'b1, 1'b1, 1'b0);
+      if (k <= 9)
+        expect_units(k - 1, 16, $sformatf("climb %0d", k));
+      else
+        expect_units(8, 20, $sformatf("climb %0d", k));
+    end
+    clock(1'b0, 1'b0, 1'b1);
+    expect_units(8, 12, "above straight from below halves the step");
+    clock(1'b0, 1'b0, 1'b1);
+    expect_units(8, 4, "first fall by 8");
+    clock(1'b0, 1'b0, 1'b1);
+    expect_units(7, 12, "borrow on the way down");
+    for (int k = 0; k < 16; k++)
+      clock(1'b0, 1'b0, 1'b1);
+    expect_units(0, 0, "floor");
+    clock(1'b0, 1'b0, 1'b1);
+    expect_units(0, 0, "floor held");
+
+    context_name = "halving at crossings";
+    do_reset();
+    repeat (3) clock(1'b1, 1'b1, 1'b0);
+    expect_units(2, 16, "three steps up");
+    clock(1'b0, 1'b0, 1'b0);
+    expect_units(2, 8, "rising crossing moves down 8");
+    clock(1'b0, 1'b1, 1'b0);
+    expect_units(2, 12, "falling crossing moves up 4");
+    clock(1'b0, 1'b0, 1'b0);
+    expect_units(2, 10, "rising crossing moves down 2");
+    clock(1'b0, 1'b1, 1'b0);
+    expect_units(2, 11, "falling crossing moves up 1");
+
+    context_name = "proportional term";
+    clock(1'b0, 1'b1, 1'b0);
+    expect_code(44, "integral holds on the first clock, the term adds 1");
+    clock(1'b0, 1'b1, 1'b0);
+    expect_code(45, "integral 44 plus 1");
+    clock(1'b0, 1'b0, 1'b1);
+    expect_code(43, "outside with step 1 drops the term");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(44, "below with step 1");
+    for (int k = 1; k <= 8; k++)
+      clock(1'b0, 1'b1, 1'b0);
+    expect_units(2, 17, "integral 48 plus 1");
+
+    context_name = "carry by the proportional term";
+    do_reset();
+    repeat (3) clock(1'b1, 1'b1, 1'b0);
+    clock(1'b0, 1'b0, 1'b0);
+    clock(1'b0, 1'b1, 1'b0);
+    clock(1'b0, 1'b0, 1'b0);
+    clock(1'b0, 1'b1, 1'b0);
+    for (int k = 1; k <= 20; k++) begin
+      clock(1'b0, 1'b1, 1'b0);
+      if (k == 17)
+        expect_units(2, 20, "integral 51 plus 1");
+      if (k == 18)
+        expect_units(3, 5, "integral 52 at fine 20 plus 1 carries");
+    end
+    expect_units(3, 6, "integral 53 carried");
+    clock(1'b0, 1'b0, 1'b0);
+    clock(1'b0, 1'b0, 1'b0);
+    expect_units(3, 3, "integral 52 minus 1");
+    for (int k = 1; k <= 8; k++)
+      clock(1'b0, 1'b0, 1'b0);
+    expect_units(2, 15, "integral 48 at 3 0 minus 1 borrows");
+    clock(1'b0, 1'b0, 1'b0);
+    clock(1'b0, 1'b0, 1'b0);
+    expect_units(2, 14, "integral 47 minus 1");
+
+    context_name = "new disturbance";
+    clock(1'b1, 1'b1, 1'b0);
+    expect_units(3, 15, "below after eight clocks inside moves 16 from 47");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(79, "step stays 16");
+
+    context_name = "stall rule";
+    do_reset();
+    clock(1'b1, 1'b1, 1'b0);
+    for (int k = 1; k <= 3; k++) begin
+      clock(1'b0, 1'b1, 1'b0);
+      expect_code(16, $sformatf("hold %0d without a crossing", k));
+    end
+    clock(1'b0, 1'b1, 1'b0);
+    expect_units(1, 8, "fourth clock halves to 8 and moves up");
+    for (int k = 1; k <= 3; k++)
+      clock(1'b0, 1'b1, 1'b0);
+    expect_code(24, "held again");
+    clock(1'b0, 1'b1, 1'b0);
+    expect_code(28, "halves to 4 and moves up");
+    clock(1'b0, 1'b1, 1'b0);
+    clock(1'b0, 1'b1, 1'b0);
+    clock(1'b0, 1'b0, 1'b0);
+    expect_code(26, "crossing after two quiet clocks moves down 2");
+    for (int k = 1; k <= 3; k++)
+      clock(1'b0, 1'b0, 1'b0);
+    expect_code(26, "stall count restarted by the crossing");
+    clock(1'b0, 1'b0, 1'b0);
+    expect_code(25, "halves to 1 and moves down");
+    clock(1'b0, 1'b0, 1'b0);
+    expect_code(24, "step 1, integral holds, the term takes 1");
+    clock(1'b0, 1'b0, 1'b0);
+    expect_code(23, "integral 24 minus 1");
+
+    context_name = "crossing through the zone";
+    do_reset();
+    repeat (3) clock(1'b1, 1'b1, 1'b0);
+    clock(1'b0, 1'b0, 1'b1);
+    expect_units(2, 8, "above straight from below moves down 8");
+    clock(1'b0, 1'b0, 1'b1);
+    expect_units(2, 0, "outside moves by the new step");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_units(2, 4, "below straight from above moves up 4");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_units(2, 8, "outside moves by the new step");
+    clock(1'b0, 1'b1, 1'b0);
+    expect_units(2, 8, "no crossing on entering the zone low");
+
+    context_name = "stale mid decision";
+    do_reset();
+    clock(1'b1, 1'b1, 1'b0);
+    clock(1'b0, 1'b1, 1'b0);
+    clock(1'b0, 1'b1, 1'b0);
+    clock(1'b0, 1'b1, 1'b1);
+    expect_code(8, "above with low still set is a rising crossing");
+    clock(1'b0, 1'b1, 1'b1);
+    expect_code(0, "then the outside rule");
+
+    run_case({case_dir, "/ldo_ctrl_cycle_14_19.txt"});
+    run_case({case_dir, "/ldo_ctrl_cycle_fraction.txt"});
+    run_case({case_dir, "/ldo_ctrl_ends.txt"});
+    run_case({case_dir, "/ldo_ctrl_cycle_integer.txt"});
+
+    context_name = "reset while frozen";
+    check(sink_en && !run, "the last case should leave the controller frozen");
+    #5;
+    rst_n = 1'b0;
+    #1;
+    check(code() == 0 && !sink_en && park && run, "reset did not act at once");
+    clock(1'b1, 1'b1, 1'b0);
+    #5;
+    rst_n = 1'b1;
+    clock(1'b1, 1'b1, 1'b0);
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(0, "synchroniser");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(16, "first clock after release");
+
+    context_name = "reset mid-run";
+    repeat (3) clock(1'b1, 1'b1, 1'b0);
+    expect_code(64, "running");
+    #7;
+    rst_n = 1'b0;
+    #1;
+    check(code() == 0 && !sink_en && park && run, "reset did not act at once");
+    clock(1'b1, 1'b1, 1'b0);
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(0, "held in reset");
+    #3;
+    rst_n = 1'b1;
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(0, "first synchroniser clock");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(0, "second synchroniser clock");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(16, "first clock after release");
+
+    // a crude plant: 6 mV per LSB of surplus per clock, the sink takes up to two LSB while frozen
+    context_name = "plant";
+    begin
+      automatic real volts = 0.3;
+      automatic real need = 17.0;
+      automatic real surplus = 0.0;
+      do_reset();
+      for (int k = 0; k < 60000; k++) begin
+        if (k % 700 == 0)
+          need = 1.0 + real'(next_random() % 14000) / 100.0;
+        clock(volts < 0.55, volts < 0.6, volts > 0.65);
+        surplus = real'(code()) - need;
+        if (sink_en)
+          surplus = surplus > 2.0 ? surplus - 2.0 : (surplus > 0.0 ? 0.0 : surplus);
+        volts += 0.006 * surplus;
+        if (volts < 0.0)
+          volts = 0.0;
+        if (volts > 0.9)
+          volts = 0.9;
+      end
+    end
+
+    context_name = "random";
+    do_reset();
+    for (int k = 0; k < 200000; k++) begin
+      automatic int rate = (k / 5000) % 2 == 0 ? 15 : 2;
+      if (k % 50000 == 17)
+        do_reset();
+      clock(chance(rate), chance(500), chance(rate));
+    end
+
+    context_name = "coverage";
+    check(freezes >= 20, $sformatf("only %0d freezes", freezes));
+    check(wakes_below >= 5, $sformatf("only %0d wakes by below", wakes_below));
+    check(wakes_above >= 5, $sformatf("only %0d wakes by above", wakes_above));
+    check(single_aboves >= 5, $sformatf("only %0d single samples above while frozen", single_aboves));
+    check(full_scale_clocks > 0 && zero_clocks > 0, "the long runs never reached both ends");
+
+    report();
+    if (failures != 0)
+      $fatal(1, "%0d failed checks", failures);
+    $finish;
+  end
+
+endmodule

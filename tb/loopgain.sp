@@ -1,0 +1,43 @@
+loopgain: code search, then the sinking loop's gain with the loop broken at the ota input
+
+.param iload=2e-4
+.option method=gear reltol=1e-4
+.include tb/frozen_core.inc
+
+* loop break, closed at dc and open at ac
+lbreak tap_mid fb 1g
+cbreak fb inject 1
+vinject inject 0 dc 0 ac 1
+
+.control
+* lowest code that holds 0.6 v with the sink parked
+let lo = 0
+let hi = 148
+while hi - lo > 1
+  let mid = floor((lo + hi) / 2)
+  alterparam code = $&mid
+  reset
+  op
+  if v(VOUT) >= 0.6
+    let hi = mid
+  else
+    let lo = mid
+  end
+end
+let frozen = hi + 1
+alterparam code = $&frozen
+alterparam live = 1
+reset
+op
+let vout_op = v(VOUT)
+echo "code = $&frozen"
+echo "vout_v = $&vout_op"
+
+ac dec 40 100 100meg
+let gain = db(v(tap_mid) / v(fb))
+let phase = 180 + 180 / pi * cph(-v(tap_mid) / v(fb))
+meas ac ugf_hz when gain = 0 fall = 1
+meas ac pm_deg find phase at = ugf_hz
+meas ac gain_db find gain at = 100
+.endc
+.end

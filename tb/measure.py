@@ -1,0 +1,198 @@
+"""Figures of the transient benches, computed from ngspice wrdata files."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+TARGET_V = 0.6
+PHASE_WINDOW_NS = 5.0
+SINK_CURRENT = "@n.xdut.xcore.xsink.xsink.nsg13_lv_nmos[ids]"
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    columns = {name.lower(): index for index, name in enumerate(header)}
+    out = {}
+    for name in ["time"] + list(names):
+        if name.lower() not in columns:
+            raise MeasureError(f"{path}: no column {name}")
+        out[name] = data[:, columns[name.lower()]]
+    steps = np.diff(out["time"])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice repeats a time point at some breakpoints; the later sample stands
+    keep = np.append(steps > 0, True)
+    return {name: values[keep] for name, values in out.items()}
+
+
+def window_mean(t, y, start, stop):
+    # trapezoidal mean, because ngspice steps are uneven
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} s is outside the run")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    values = np.interp(grid, t, y)
+    return np.trapezoid(values, grid) / (stop - start)
+
+
+def settle_time(t, v, band, target=TARGET_V):
+    """Time from which v stays within band of target; None when it is outside at the end."""
+    outside = np.abs(v - target) > band
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return t[0]
+    last = np.nonzero(outside)[0][-1]
+    return t[last + 1]
+
+
+def crossings(t, y, level, rising):
+    above = y > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    y0, y1 = y[index], y[index + 1]
+    return t[index] + (level - y0) / (y1 - y0) * (t[index + 1] - t[index])
+
+
+def read_logged(path, name):
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    value = None
+    with open(path) as handle:
+        for line in handle:
+            fields = line.replace("=", " = ").split()
+            if len(fields) == 3 and fields[0] == name and fields[1] == "=":
+                try:
+                    value = float(fields[2])
+                except ValueError:
+                    raise MeasureError(f"{path}: {name} is not a number")
+    if value is None:
+        raise MeasureError(f"{path}: {name} was not printed")
+    return value
+
+
+def freeze_time(t, enable, threshold):
+    high = enable > threshold
+    if not high[-1]:
+        raise MeasureError("the controller is not frozen at the end of the run")
+    low = np.nonzero(~high)[0]
+    if len(low) == 0:
+        raise MeasureError("sink_en is high from the start, so no freeze was seen")
+    return t[low[-1] + 1]
+
+
+def startup_figures(data, iload, vdd, window=0.5e-6, average=2e-6):
+    t = data["time"]
+    vout = data["v(vout)"]
+    t_end = t[-1]
+    t_freeze = freeze_time(t, data["v(xdut.sink_en)"], vdd / 2)
+    if t_freeze > t_end - window:
+        raise MeasureError(f"froze at {t_freeze * 1e6:.2f} us, too late for the error window")
+    figures = {}
+    figures["freeze_us"] = t_freeze * 1e6
+    settled = settle_time(t, vout, 5e-3)
+    if settled is None:
+        # reported as the run's length, a lower bound, so that the row fails with a figure
+        print(f"measure: not settled within 5 mV by {t_end * 1e6:.2f} us", file=sys.stderr)
+        settled = t_end
+    figures["settle_us"] = settled * 1e6
+    figures["error_mv"] = abs(window_mean(t, vout, t_end - window, t_end) - TARGET_V) * 1e3
+    if t_freeze + average <= t_end:
+        supply = -window_mean(t, data["i(vdd)"], t_freeze, t_freeze + average)
+        figures["excess_ua"] = (supply - iload) * 1e6
+    lsb = abs(window_mean(t, data["i(vlsb_d)"], t_end - window, t_end))
+    sink = window_mean(t, data[SINK_CURRENT], t_end - window, t_end)
+    figures["sink_lsb"] = abs(sink) / lsb
+    return figures
+
+
+def loadstep_figures(data, t_step, hold, vdd, tap_level=0.3):
+    t = data["time"]
+    vout = data["v(vout)"]
+    if not (t[0] < t_step - 100e-9 and t_step + hold < t[-1]):
+        raise MeasureError("the step and its hold time are not inside the run")
+    before = window_mean(t, vout, t_step - 100e-9, t_step)
+    during = (t >= t_step) & (t <= t_step + hold)
+    after = t > t_step + hold
+    enable = np.interp(t_step, t, data["v(xdut.sink_en)"])
+    if enable < vdd / 2:
+        raise MeasureError("the controller was not frozen when the step came")
+    figures = {"undershoot_mv": (before - vout[during].min()) * 1e3}
+
+    settled = settle_time(t[during], vout[during], 5e-3)
+    if settled is None:
+        print(f"measure: not within 5 mV by {hold * 1e6:.2f} us after the step", file=sys.stderr)
+        settled = t_step + hold
+    figures["recovery_us"] = (settled - t_step) * 1e6
+
+    tap = data["v(xdut.xcore.tap_lo)"]
+    falls = crossings(t, tap, tap_level, rising=False)
+    falls = falls[falls > t_step]
+    if len(falls) == 0:
+        raise MeasureError("the lower tap never crossed the reference after the step")
+    edges = crossings(t, data["v(xdut.clk_b)"], vdd / 2, rising=True)
+    edges = edges[edges <= falls[0]]
+    if len(edges) == 0:
+        raise MeasureError("no sampling edge before the crossing")
+    figures["step_phase_ns"] = (falls[0] - edges[-1]) * 1e9
+    if not 0 <= figures["step_phase_ns"] <= PHASE_WINDOW_NS:
+        raise MeasureError(f"the crossing came {figures['step_phase_ns']:.2f} ns after its sampling edge, "
+                           f"outside the worst-phase window of {PHASE_WINDOW_NS} ns")
+
+    figures["overshoot_mv"] = (vout[after].max() - TARGET_V) * 1e3
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["startup", "loadstep"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    iload = float(os.environ.get("SIGNOFF_ILOAD", "1e-3"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
+    try:
+        if vdd <= 0:
+            raise MeasureError("SIGNOFF_VDD is not set")
+        if args.bench == "startup":
+            names = ["v(vout)", "i(vdd)", "i(vlsb_d)", "v(xdut.sink_en)", SINK_CURRENT]
+            data = read_wrdata(os.path.join(args.dir, "startup.dat"), names)
+            figures = startup_figures(data, iload, vdd)
+        else:
+            names = ["v(vout)", "v(xdut.clk_b)", "v(xdut.xcore.tap_lo)", "v(xdut.sink_en)",
+                     "v(mark_step)", "v(mark_hold)"]
+            data = read_wrdata(os.path.join(args.dir, "loadstep.dat"), names)
+            t_step = data["v(mark_step)"][0]
+            hold = data["v(mark_hold)"][0]
+            figures = loadstep_figures(data, t_step, hold, vdd)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

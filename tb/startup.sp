@@ -1,0 +1,44 @@
+startup: 1 us supply ramp with reset, load iload, 8 us
+
+.param iload=1m
+* xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
+.option method=gear xtrtol=7
+
+* supply ramp, reset released once the supply is up
+vdd VDD 0 PWL(0 0 1u {vdd})
+vrst rst_s 0 PWL(0 0 1.1u 0 1.101u {vdd})
+rrst rst_s RST_N 1k
+
+* bench clock, 50 MHz through a kit buffer on its own supply
+vdd_bench VDDB 0 {vdd}
+vclk clk_s 0 PULSE(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)
+rclk clk_s clk_r 200
+xclkdrv CLK clk_r VDDB 0 sg13g2_buf_4
+
+* reference and bias with their source impedance
+vref vref_s 0 0.3
+rref vref_s VREF 10k
+cref VREF 0 1p
+ibias VDDB IBIAS 1u
+rbias VDDB IBIAS 100meg
+
+* lsb unit at the array's bias on the bench supply, for sink_lsb
+vlsb_d lsb_d 0 0.6
+xlsb lsb_d 0 VDDB VDDB sg13_lv_pmos w=1u l=0.13u
+
+* load, fading out below 0.1 V so that the ramp does not drive the output negative
+bload VOUT 0 I=iload * tanh(max(v(VOUT), 0) / 0.05)
+
+.include spice/spur_sink.spice
+xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
+.model ldo_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/ldo_ctrl_cosim.so" delay=50p
+
+.control
+save v(VOUT) i(vdd) i(vlsb_d) v(xdut.sink_en) @n.xdut.xcore.xsink.xsink.nsg13_lv_nmos[ids]
+tran 2n 8u
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata startup.dat v(VOUT) i(vdd) i(vlsb_d) v(xdut.sink_en) @n.xdut.xcore.xsink.xsink.nsg13_lv_nmos[ids]
+.endc
+.end

@@ -1,0 +1,171 @@
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)\s*$")
+LOGIC_BENCH = ROOT / "build/rtl/logic_obj/ldo_ctrl_tb"
+CASES = sorted((ROOT / "tests/cases").glob("ldo_ctrl_*.txt"))
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def make(target):
+    result = subprocess.run(
+        ["make", "--no-print-directory", "-f", "rtl/rtl.mk", target],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    return result.returncode, result.stdout + result.stderr
+
+
+def smoke_passes(found):
+    expected = {
+        "run_at_reset_v": 0.9,
+        "park_at_reset_v": 0.9,
+        "code_before_release": 0,
+        "code_clock1": 16,
+        "code_clock2": 32,
+        "code_clock3": 48,
+        "code_clock4": 64,
+        "coarse_units_clock2": 1,
+        "fine_units_clock2": 16,
+        "code_clock10": 148,
+        "climb_lsb_per_clock": 16,
+        "f15_clock1_v": 0.9,
+        "f16_clock1_v": 0,
+        "c0_clock2_v": 0.9,
+        "c1_clock2_v": 0,
+        "run_v": 0.9,
+        "park_v": 0.9,
+        "sink_en_v": 0,
+    }
+    return all(
+        name in found and found[name] == pytest.approx(value, abs=0.01)
+        for name, value in expected.items()
+    )
+
+
+@pytest.fixture(scope="module")
+def logic_run():
+    return make("logic-test")
+
+
+@pytest.mark.parametrize("tool", ["make", "patch", "verilator", "iverilog", "vvp", "ngspice"])
+def test_tool_installed(tool):
+    assert shutil.which(tool), f"{tool} is not installed"
+
+
+def test_cosim_smoke():
+    status, output = make("cosim-smoke")
+    assert status == 0, output
+    assert (ROOT / "build/cosim/ldo_ctrl_cosim.so").is_file()
+    assert smoke_passes(figures(output)), output
+
+
+def test_cosim_smoke_fails_without_library(tmp_path):
+    # ngspice only warns when d_cosim cannot load its library, so the figures must show it
+    deck = (ROOT / "tb/logic/cosim_smoke.sp").read_text()
+    missing = deck.replace("build/cosim/ldo_ctrl_cosim.so", str(tmp_path / "absent.so"))
+    assert missing != deck
+    (tmp_path / "smoke.sp").write_text(missing)
+    result = subprocess.run(
+        ["ngspice", "-b", str(tmp_path / "smoke.sp")], cwd=ROOT, capture_output=True, text=True,
+    )
+    assert not smoke_passes(figures(result.stdout))
+
+
+def test_logic_bench(logic_run):
+    status, output = logic_run
+    assert status == 0, output
+    found = figures(output)
+    assert found.get("failures") == 0, output
+    assert found.get("checks", 0) > 1e6
+    assert found.get("freezes", 0) >= 20
+
+
+def test_case_files_present():
+    names = {path.name for path in CASES}
+    assert names == {
+        "ldo_ctrl_cycle_14_19.txt",
+        "ldo_ctrl_cycle_fraction.txt",
+        "ldo_ctrl_cycle_integer.txt",
+        "ldo_ctrl_ends.txt",
+    }
+
+
+def run_bench(case_dir):
+    result = subprocess.run(
+        [str(LOGIC_BENCH), f"+case_dir={case_dir}"], cwd=ROOT, capture_output=True, text=True,
+    )
+    return result.returncode, figures(result.stdout)
+
+
+def test_logic_bench_fails_on_missing_cases(logic_run, tmp_path):
+    assert LOGIC_BENCH.is_file(), logic_run[1]
+    status, found = run_bench(tmp_path)
+    assert status != 0
+    assert found.get("failures", 0) >= len(CASES)
+
+
+@pytest.mark.parametrize("garble", ["drop_number", "unknown_word", "wrong_code"])
+def test_logic_bench_fails_on_garbled_case(logic_run, tmp_path, garble):
+    assert LOGIC_BENCH.is_file(), logic_run[1]
+    for path in CASES:
+        shutil.copy(path, tmp_path / path.name)
+    target = tmp_path / "ldo_ctrl_cycle_14_19.txt"
+    text = target.read_text()
+    if garble == "drop_number":
+        text = text.replace("expect units 0 18\n", "expect units 0\n", 1)
+    elif garble == "unknown_word":
+        text = text.replace("clock 0 1 0 5\n", "clocks 0 1 0 5\n", 1)
+    else:
+        text = text.replace("expect code 18\n", "expect code 17\n", 1)
+    assert text != target.read_text()
+    target.write_text(text)
+    status, found = run_bench(tmp_path)
+    assert status != 0
+    assert found.get("failures", 0) >= 1
+
+
+def test_rtl_replays_model_record(logic_run, tmp_path):
+    # the cycle model's recorded decisions must freeze the controller at the model's code
+    assert LOGIC_BENCH.is_file(), logic_run[1]
+    record = json.loads((ROOT / "tests/cases/limit_cycle_tt_0p99ma.json").read_text())
+    lines = ["reset"]
+    for word in record["decisions"].split():
+        assert len(word) == 3 and set(word) <= set("BLA-"), word
+        lines.append(f"clock {int(word[0] == 'B')} {int(word[1] == 'L')} {int(word[2] == 'A')} 1")
+    lines += ["expect sink_en 1", f"expect code {record['freeze_code']}"]
+    case = tmp_path / "record.txt"
+    case.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(
+        [str(LOGIC_BENCH), f"+case={case}"], cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stdout
+    found = figures(result.stdout)
+    assert found.get("failures") == 0 and found.get("freezes") == 1, result.stdout
+
+
+def test_reset():
+    status, output = make("reset-test")
+    assert status == 0, output
+    found = figures(output)
+    assert found.get("unknown_outputs") == 0, output
+    assert found.get("samples", 0) >= 100
+
+
+def test_reset_catches_planted_fault():
+    status, output = make("reset-fault")
+    assert status == 0, output
+    assert figures(output).get("planted_unknown_outputs", 0) >= 1, output

@@ -1,0 +1,133 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tb"))
+import measure  # noqa: E402
+
+SINK = measure.SINK_CURRENT
+
+
+def write(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def startup_data(t_freeze=3e-6, vfinal=0.602, supply=1.15e-3, sink=90e-6, lsb=60e-6):
+    t = np.linspace(0, 8e-6, 8001)
+    vout = np.where(t < 2e-6, 0.6 * t / 2e-6, vfinal)
+    vout = np.where((t > 2.5e-6) & (t < 2.6e-6), 0.62, vout)
+    enable = np.where(t >= t_freeze, 0.9, 0.0)
+    return {
+        "time": t,
+        "v(vout)": vout,
+        "i(vdd)": -np.full_like(t, supply),
+        "i(vlsb_d)": np.full_like(t, lsb),
+        "v(xdut.sink_en)": enable,
+        SINK: np.full_like(t, sink),
+    }
+
+
+def test_startup_known_answer():
+    figures = measure.startup_figures(startup_data(), iload=1e-3, vdd=0.9)
+    assert figures["error_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["excess_ua"] == pytest.approx(150.0, rel=1e-6)
+    assert figures["sink_lsb"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["freeze_us"] == pytest.approx(3.0, abs=2e-3)
+    assert figures["settle_us"] == pytest.approx(2.6, abs=2e-3)
+
+
+def test_startup_error_sign_and_scale():
+    low = measure.startup_figures(startup_data(vfinal=0.596), iload=1e-3, vdd=0.9)
+    high = measure.startup_figures(startup_data(vfinal=0.604), iload=1e-3, vdd=0.9)
+    assert low["error_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert high["error_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_startup_never_frozen_fails():
+    data = startup_data()
+    data["v(xdut.sink_en)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(data, iload=1e-3, vdd=0.9)
+
+
+def test_startup_not_settled_reports_run_length():
+    data = startup_data(vfinal=0.62)
+    figures = measure.startup_figures(data, iload=1e-3, vdd=0.9)
+    assert figures["settle_us"] == pytest.approx(8.0)
+
+
+def test_settle_takes_last_exit_in_either_order():
+    t = np.linspace(0, 10, 11)
+    early_high = np.array([0, 0.7, 0.6, 0.6, 0.55, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6])
+    early_low = np.array([0, 0.55, 0.6, 0.6, 0.7, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6])
+    assert measure.settle_time(t, early_high, 0.005) == 5
+    assert measure.settle_time(t, early_low, 0.005) == 5
+
+
+def loadstep_data(t_step=4.5e-6, dip=0.25, phase=0.5e-9):
+    t = np.arange(0, 10e-6, 0.1e-9)
+    period = 20e-9
+    clock = np.where(((t - 5e-9) % period) < period / 2, 0.9, 0.0)
+    vout = np.full_like(t, 0.6)
+    falling = (t >= t_step) & (t < t_step + 50e-9)
+    vout[falling] = 0.6 - dip * (t[falling] - t_step) / 50e-9
+    recovering = (t >= t_step + 50e-9) & (t < t_step + 1e-6)
+    vout[recovering] = 0.6 - dip * (1 - (t[recovering] - t_step - 50e-9) / 0.95e-6)
+    vout[(t > t_step + 3.5e-6) & (t < t_step + 3.6e-6)] = 0.65
+    # the tap crosses 0.3 v the given time after the edge at 4.505 us
+    tap = np.where(t < 4.505e-6 + phase, 0.31, 0.29)
+    return {"time": t, "v(vout)": vout, "v(xdut.clk_b)": clock, "v(xdut.xcore.tap_lo)": tap,
+            "v(xdut.sink_en)": np.where(t < t_step + 1e-7, 0.9, 0.0)}
+
+
+def test_loadstep_known_answer():
+    figures = measure.loadstep_figures(loadstep_data(), 4.5e-6, 3.5e-6, 0.9)
+    assert figures["undershoot_mv"] == pytest.approx(250, abs=1)
+    assert figures["recovery_us"] == pytest.approx(1.0, abs=0.03)
+    assert figures["step_phase_ns"] == pytest.approx(0.5, abs=0.11)
+    assert figures["overshoot_mv"] == pytest.approx(50, abs=1e-6)
+
+
+def test_loadstep_phase_follows_crossing():
+    late = measure.loadstep_figures(loadstep_data(phase=4e-9), 4.5e-6, 3.5e-6, 0.9)
+    assert late["step_phase_ns"] == pytest.approx(4.0, abs=0.11)
+
+
+def test_loadstep_outside_worst_phase_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.loadstep_figures(loadstep_data(phase=12e-9), 4.5e-6, 3.5e-6, 0.9)
+
+
+def test_loadstep_not_frozen_fails():
+    data = loadstep_data()
+    data["v(xdut.sink_en)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.loadstep_figures(data, 4.5e-6, 3.5e-6, 0.9)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "none.dat"), ["v(vout)"])
+    path = tmp_path / "garbled.dat"
+    write(path, ["time", "v(vout)"], [[0, 0.6], [1e-9, 0.6]])
+    with open(path, "a") as handle:
+        handle.write("2e-9 nan-ish\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["v(vout)"])
+    short = tmp_path / "short.dat"
+    write(short, ["time", "v(vout)"], [[0, 0.6], [1e-9, 0.6]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(short), ["i(vdd)"])
+
+
+def test_logged_value(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\ntstep_s = 4.52e-06\n")
+    assert measure.read_logged(str(log), "tstep_s") == pytest.approx(4.52e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.read_logged(str(log), "thold_s")
