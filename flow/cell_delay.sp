@@ -32,40 +32,55 @@ xgate clk_ctl dly1 vdd vdd 0 sg13g2_lgcp_1
 cctl clk_ctl 0 10f
 
 .control
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 set num_threads = 1
 option method = gear reltol = 1e-4
 
-* supplies: 1.08 V, as the slow Liberty, then 0.8 V
-foreach corner 108 080
-  if $corner = 80
+* runs: 1.08 V at -20 C, 0.8 V at -20 C, and 1.08 V at 125 C as in the slow Liberty
+foreach run 1 2 3
+  if $run = 2
     alterparam supply = 0.8
   end
+  if $run = 3
+    alterparam supply = 1.08
+  end
   reset
+  if $run = 3
+    option temp = 125
+  end
   tran 5p 60n
   let half = v(vdd)[0] / 2
+
+  * a failed measure keeps its old value, so clear them and check each one
+  let inv_fall = 0
+  let inv_rise = 0
+  let dff_first = 0
+  let dff_second = 0
+  let path_rise = 0
   meas tran inv_fall trig v(inv_in) val=half rise=2 targ v(inv_out) val=half fall=2
   meas tran inv_rise trig v(inv_in) val=half fall=2 targ v(inv_out) val=half rise=2
   meas tran dff_first trig v(clk) val=half rise=2 targ v(q) val=half td=20n cross=1
   meas tran dff_second trig v(clk) val=half rise=3 targ v(q) val=half td=40n cross=1
   meas tran path_rise trig v(in) val=half rise=2 targ v(clk_ctl) val=half rise=2
+  if inv_fall <= 0 | inv_rise <= 0 | dff_first <= 0 | dff_second <= 0 | path_rise <= 0
+    echo "error: a delay of run $run was not measured"
+    quit 1
+  end
   let inv = (inv_fall + inv_rise) / 2
   let dff = (dff_first + dff_second) / 2
-  set inv_{$corner} = "$&inv"
-  set dff_{$corner} = "$&dff"
-  set path_{$corner} = "$&path_rise"
+  set inv_{$run} = "$&inv"
+  set dff_{$run} = "$&dff"
+  set path_{$run} = "$&path_rise"
 end
 
-echo "inv_fo4_108_ps = $inv_108"
-echo "inv_fo4_080_ps = $inv_080"
-echo "dff_clk_q_108_s = $dff_108"
-echo "dff_clk_q_080_s = $dff_080"
-echo "clock_path_108_s = $path_108"
-echo "clock_path_080_s = $path_080"
-let inv_ratio = $inv_080 / $inv_108
-let dff_ratio = $dff_080 / $dff_108
-let path_ratio = $path_080 / $path_108
-print inv_ratio dff_ratio path_ratio
+echo "inv_fo4_s = $inv_1 $inv_2 $inv_3"
+echo "dff_clk_q_s = $dff_1 $dff_2 $dff_3"
+echo "clock_path_s = $path_1 $path_2 $path_3"
+let inv_ratio = $inv_2 / $inv_1
+let dff_ratio = $dff_2 / $dff_1
+let path_ratio = $path_2 / $path_1
+let inv_ratio_liberty = $inv_2 / $inv_3
+let dff_ratio_liberty = $dff_2 / $dff_3
+print inv_ratio dff_ratio path_ratio inv_ratio_liberty dff_ratio_liberty
 .endc
 
 .end

@@ -19,10 +19,6 @@ export CORE_AREA = 20.16 22.68 199.68 196.56
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
-# Timing-driven placement is off because its buffering added 30% to the area and left the
-# worst slack where it was.
-export GPL_TIMING_DRIVEN = 0
-
 # clock tree within the fan-out limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

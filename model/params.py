@@ -1,4 +1,5 @@
-"""Model parameters: the power_array block bench at each corner, plus the architecture's budgets."""
+"""Model parameters: the power_array bench at each corner and supply, the comparator's preamp, and the
+architecture's budgets."""
 
 import argparse
 import json
@@ -11,7 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_OUTPUT = ROOT / "model" / "params.json"
 CORNERS = ("tt", "ss_cold", "ff_hot")
+SUPPLIES = (0.8, 0.9, 1.0)
 BENCH = "power_array_dc"
+PREAMP_BENCH = "comparator_noise"
 
 # cap corner of each process corner, as the limits file pairs them
 COUT_F = {"tt": 200e-12, "ss_cold": 220e-12, "ff_hot": 180e-12}
@@ -74,8 +77,16 @@ def check_superposition(figures, tables):
             raise ParamsError(f"{name} is {figures[name]}, the unit sum gives {value:.4g}")
 
 
-def run_corner(config, corner):
-    command = ["signoff", "sim", str(config), BENCH, "--corner", corner]
+def supply_key(vdd):
+    return f"{vdd:.1f}"
+
+
+def run_bench(config, bench, corner, vdd=None):
+    command = ["signoff", "sim", str(config), bench, "--corner", corner]
+    folder_name = corner
+    if vdd is not None:
+        command += ["--at", f"vdd={supply_key(vdd)}"]
+        folder_name = f"{corner}_vdd_{supply_key(vdd)}"
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0:
@@ -83,15 +94,33 @@ def run_corner(config, corner):
     match = re.search(r"runs in (\S+)", output)
     if not match:
         raise ParamsError(f"no run folder in the output of {' '.join(command)}:\n{output}")
-    folder = ROOT / match.group(1) / BENCH / corner
-    log = (folder / "run.log").read_text()
-    deck = (folder / "run.sp").read_text()
+    folder = ROOT / match.group(1) / bench / folder_name
+    try:
+        log = (folder / "run.log").read_text()
+        deck = (folder / "run.sp").read_text()
+    except FileNotFoundError as error:
+        raise ParamsError(f"{' '.join(command)} left no {error.filename}") from None
     header = HEADER.match(deck)
     if not header or header.group(1) not in ("tt", "ss", "ff"):
         raise ParamsError(f"unexpected deck header in {folder / 'run.sp'}")
+    if vdd is not None and abs(float(header.group(2)) - vdd) > 1e-6:
+        raise ParamsError(f"{folder / 'run.sp'} ran at {header.group(2)} V, not {vdd} V")
     return {"command": " ".join(command), "process": header.group(1),
             "vdd": float(header.group(2)), "temp": float(header.group(3)),
             "figures": read_figures(log)}
+
+
+def array_entry(run):
+    figures = run["figures"]
+    tables = corner_tables(figures, run["vdd"])
+    check_superposition(figures, tables)
+    for name in ("lsb_gds_us_0p60", "coarse_gds_us_0p60", "coarse_ratio_0p60"):
+        if name not in figures:
+            raise ParamsError(f"{name} missing from the bench output")
+    return dict(tables, coarse_ratio=figures["coarse_ratio_0p60"],
+                lsb_gds_s=figures["lsb_gds_us_0p60"] * 1e-6,
+                coarse_gds_s=figures["coarse_gds_us_0p60"] * 1e-6,
+                bench_command=run["command"])
 
 
 def sink_placeholders(corner):
@@ -110,31 +139,37 @@ def sink_placeholders(corner):
 def build(config):
     corners = {}
     for corner in CORNERS:
-        run = run_corner(config, corner)
-        figures = run["figures"]
-        tables = corner_tables(figures, run["vdd"])
-        check_superposition(figures, tables)
-        for name in ("lsb_gds_us_0p60", "coarse_gds_us_0p60", "coarse_ratio_0p60"):
-            if name not in figures:
-                raise ParamsError(f"{name} missing from the bench output")
+        arrays = {}
+        for vdd in SUPPLIES:
+            run = run_bench(config, BENCH, corner, vdd)
+            arrays[supply_key(vdd)] = array_entry(run)
+        preamp = run_bench(config, PREAMP_BENCH, corner)
+        if "pre_tau_ns" not in preamp["figures"]:
+            raise ParamsError(f"pre_tau_ns missing from the {PREAMP_BENCH} output at {corner}")
+        nominal = supply_key(preamp["vdd"])
+        if nominal not in arrays:
+            raise ParamsError(f"{corner} runs at {preamp['vdd']} V, outside the supplies {SUPPLIES}")
         corners[corner] = {
-            "process": run["process"],
-            "vdd": run["vdd"],
-            "temp": run["temp"],
+            "process": preamp["process"],
+            "vdd": preamp["vdd"],
+            "temp": preamp["temp"],
             "cout_f": COUT_F[corner],
-            "array": dict(tables, coarse_ratio=figures["coarse_ratio_0p60"],
-                          lsb_gds_s=figures["lsb_gds_us_0p60"] * 1e-6,
-                          coarse_gds_s=figures["coarse_gds_us_0p60"] * 1e-6),
+            "arrays": arrays,
+            "preamp_tau_s": preamp["figures"]["pre_tau_ns"] * 1e-9,
+            "preamp_command": preamp["command"],
             "sink": sink_placeholders(corner),
-            "bench_command": run["command"],
         }
 
     # ff_hot has no budget figure, so its crossover follows the lsb as the replica tail does
-    lsb = {c: corners[c]["array"]["lsb_a"][corners[c]["array"]["vout"].index(0.6)] for c in CORNERS}
+    lsb = {}
+    for c in CORNERS:
+        array = corners[c]["arrays"][supply_key(corners[c]["vdd"])]
+        lsb[c] = array["lsb_a"][array["vout"].index(0.6)]
     corners["ff_hot"]["sink"]["crossover_hz_0p2ma"] = round(CROSSOVER_HZ["tt"] * lsb["ff_hot"] / lsb["tt"], -3)
 
     return {
-        "note": "generated by model/params.py (make model-params) from the power_array_dc bench; do not edit",
+        "note": "generated by model/params.py (make model-params) from the power_array_dc and comparator_noise "
+                "benches; do not edit",
         "vref_v": 0.3,
         "divider_ohm": 240e3,
         "taps": {"below": 13 / 24, "low": 12 / 24, "above": 11 / 24},
@@ -186,18 +221,21 @@ def load(path=DEFAULT_OUTPUT):
             params[key]
         for corner in CORNERS:
             entry = params["corners"][corner]
-            array = entry["array"]
-            lengths = {len(array[key]) for key in ("vout", "lsb_a", "coarse_a", "leak_a")}
-            if len(lengths) != 1 or lengths.pop() < 3:
-                raise ParamsError(f"{path}: {corner} array tables are ragged or short")
-            values = [entry["vdd"], entry["cout_f"], array["lsb_gds_s"]]
+            if supply_key(entry["vdd"]) not in entry["arrays"]:
+                raise ParamsError(f"{path}: {corner} has no array table at its own supply")
+            values = [entry["vdd"], entry["cout_f"], entry["preamp_tau_s"]]
             values += [entry["sink"][key] for key in ("park_lsb", "gm_over_i_per_v", "crossover_hz_0p2ma",
                                                      "ota_gain", "ota_slope_factor", "limit_a", "offset_v")]
-            values += array["lsb_a"] + array["coarse_a"]
+            for vdd in SUPPLIES:
+                array = entry["arrays"][supply_key(vdd)]
+                lengths = {len(array[key]) for key in ("vout", "lsb_a", "coarse_a", "leak_a")}
+                if len(lengths) != 1 or lengths.pop() < 3:
+                    raise ParamsError(f"{path}: {corner} array tables at {vdd} V are ragged or short")
+                values += [array["lsb_gds_s"], array["coarse_gds_s"]] + array["lsb_a"] + array["coarse_a"]
+                if 0.6 not in array["vout"]:
+                    raise ParamsError(f"{path}: {corner} has no 0.6 V point at {vdd} V")
             if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
                 raise ParamsError(f"{path}: {corner} holds a value that is not a number")
-            if 0.6 not in array["vout"]:
-                raise ParamsError(f"{path}: {corner} has no 0.6 V point")
     except (KeyError, TypeError) as error:
         raise ParamsError(f"{path} lacks {error}") from None
     return params
@@ -216,10 +254,13 @@ def main(argv=None):
         return 1
     Path(args.output).write_text(dump(params))
     for corner in CORNERS:
-        array = params["corners"][corner]["array"]
-        k = array["vout"].index(0.6)
-        print(f"{corner}: lsb {array['lsb_a'][k] * 1e6:.2f} uA, coarse {array['coarse_a'][k] * 1e6:.1f} uA "
-              f"at 0.6 V, coarse unit {16 * array['coarse_ratio']:.2f} LSB")
+        entry = params["corners"][corner]
+        for vdd in SUPPLIES:
+            array = entry["arrays"][supply_key(vdd)]
+            k = array["vout"].index(0.6)
+            print(f"{corner} {vdd:.1f} V: lsb {array['lsb_a'][k] * 1e6:.2f} uA, coarse {array['coarse_a'][k] * 1e6:.1f} uA "
+                  f"at 0.6 V, coarse unit {16 * array['coarse_ratio']:.2f} LSB")
+        print(f"{corner}: preamp time constant {entry['preamp_tau_s'] * 1e9:.1f} ns")
     return 0
 
 

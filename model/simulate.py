@@ -16,17 +16,18 @@ RESET_RELEASE = 1.1e-6
 
 
 class Corner:
-    """One corner of params.json, with its array, sink loop and thresholds."""
+    """One corner of params.json at one supply, with its array, sink loop and thresholds."""
 
-    def __init__(self, params, name):
+    def __init__(self, params, name, vdd=None):
         entry = params["corners"][name]
         self.name = name
         self.params = params
-        self.vdd = entry["vdd"]
+        self.vdd = entry["vdd"] if vdd is None else vdd
         self.temp = entry["temp"]
         self.cout = entry["cout_f"]
+        self.preamp_tau = entry["preamp_tau_s"]
         self.divider_ohm = params["divider_ohm"]
-        self.array = ArrayCurrent(entry["array"])
+        self.array = ArrayCurrent(entry["arrays"][f"{self.vdd:.1f}"])
         self.sink_params = entry["sink"]
         self.lsb = self.array.lsb_at()
         taps = params["taps"]
@@ -46,7 +47,7 @@ class Corner:
 
 
 class Simulation:
-    def __init__(self, corner, seed=1, offsets=None, noise=None):
+    def __init__(self, corner, seed=1, offsets=None, noise=None, preamp_tau=None):
         params = corner.params
         timing = params["timing"]
         self.corner = corner
@@ -54,6 +55,8 @@ class Simulation:
         self.code_delay = round(timing["code_delay_s"] / DT)
         self.late_decision = timing["decision_delay_s"] >= timing["controller_delay_s"]
         self.lag = DT / timing["tap_lag_s"]
+        self.preamp_tau = corner.preamp_tau if preamp_tau is None else preamp_tau
+        self.preamp_lag = DT / self.preamp_tau
 
         offsets = offsets or {}
         if noise is None:
@@ -65,6 +68,8 @@ class Simulation:
         self.plant = Plant(corner.array, corner.cout, corner.divider_ohm, corner.sink())
         self.controller = Controller()
         self.tap = 0.0
+        # the preamps are one linear cell on taps of VOUT, so one lagged copy of the tap serves all three
+        self.seen = 0.0
         self.low = True
         self.decisions = (True, True, False)
         self.tick = 0
@@ -86,11 +91,11 @@ class Simulation:
 
     def _sample(self):
         comparators = self.comparators
-        below = comparators["below"].below(self.tap)
-        above = not comparators["above"].below(self.tap)
+        below = comparators["below"].below(self.seen)
+        above = not comparators["above"].below(self.seen)
         controller = self.controller
         if controller.run:
-            self.low = comparators["low"].below(self.tap)
+            self.low = comparators["low"].below(self.seen)
         decisions = (below, self.low, above)
         if self.late_decision:
             decisions, self.decisions = self.decisions, decisions
@@ -122,6 +127,7 @@ class Simulation:
         plant = self.plant
         record = self.vout.append
         lag = self.lag
+        preamp_lag = self.preamp_lag
         period = self.period
         for n in range(ticks):
             if self.tick % period == 0:
@@ -130,6 +136,7 @@ class Simulation:
                 self._apply()
             v = plant.step(DT, currents[n])
             self.tap += (v - self.tap) * lag
+            self.seen += (self.tap - self.seen) * preamp_lag
             record(v)
             self.tick += 1
 

@@ -2,24 +2,24 @@
 .subckt comparator VDD VSS inp inn clk vbp outp outn
 
 * preamp tail
-* two fingers of the 4u/2u bias diode, about 2 uA
-xtail tail vbp VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+* four fingers of the 4u/2u bias diode, about 4 uA; 2 uA left a 12 ns preamp lag in the controller's loop
+xtail tail vbp VDD VDD sg13_lv_pmos w=16u l=2u ng=4
 
 * preamp input pair, amp_p rises with inp
-* w/l 67 keeps 15 nA/sq, so vsg is 0.38 V and the tail keeps 0.12 V at ss_cold
-* 24 um2 each for 0.65 mV of pair offset
-xin_p amp_n inp tail tail sg13_lv_pmos w=40u l=0.6u ng=4
-xin_n amp_p inn tail tail sg13_lv_pmos w=40u l=0.6u ng=4
+* w/l 133 keeps 15 nA/sq, so vsg is 0.38 V and the tail keeps 0.12 V at ss_cold
+* 48 um2 each, so the pair's offset stays near 0.5 mV
+xin_p amp_n inp tail tail sg13_lv_pmos w=80u l=0.6u ng=8
+xin_n amp_p inn tail tail sg13_lv_pmos w=80u l=0.6u ng=8
 
 * preamp load
-* w/l 0.083 puts the output common mode at 0.50 V at ss_cold, 140 mV over the strongarm's vth
-* l 6u for matching, since longer loads slow the preamp further
-xload_p amp_p amp_p VSS VSS sg13_lv_nmos w=0.5u l=6u
-xload_n amp_n amp_n VSS VSS sg13_lv_nmos w=0.5u l=6u
+* w/l 0.167 puts the output common mode at 0.51 V at ss_cold, 140 mV over the strongarm's vth
+* l 3u rather than 6u halves the load's gate capacitance, for a 6 ns time constant
+xload_p amp_p amp_p VSS VSS sg13_lv_nmos w=0.5u l=3u
+xload_n amp_n amp_n VSS VSS sg13_lv_nmos w=0.5u l=3u
 * cross-coupled pair at a fifth of the diode's w/l, for a gain near 5
 * minimum width, so the ratio is taken in l
-xcross_p amp_p amp_n VSS VSS sg13_lv_nmos w=0.15u l=10u
-xcross_n amp_n amp_p VSS VSS sg13_lv_nmos w=0.15u l=10u
+xcross_p amp_p amp_n VSS VSS sg13_lv_nmos w=0.15u l=4.5u
+xcross_n amp_n amp_p VSS VSS sg13_lv_nmos w=0.15u l=4.5u
 
 * strongarm, evaluates while clk is high
 * foot sized so that it adds little to the input pair's source resistance

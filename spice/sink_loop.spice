@@ -36,7 +36,7 @@ xsw src sink_en VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * park replica, an eighth of the sink as a diode fed by a fraction of one lsb unit
 * the diode's gate stays on the sink gate and only its drain is switched, so the switch drop sits in vds
-xpr rep park_n VDD VDD sg13_lv_pmos w=0.38u l=0.13u
+xpr rep park_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnd rep gate srd VSS sg13_lv_nmos w=10u l=2u
 xswd srd VDD VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 xtgn rep park gate VSS sg13_lv_nmos w=1u l=0.13u

@@ -11,26 +11,30 @@ vinject inject 0 dc 0 ac 1
 
 .control
 * lowest code that holds 0.6 v with the sink parked
-let lo = 0
-let hi = 148
-while hi - lo > 1
-  let mid = floor((lo + hi) / 2)
-  alterparam code = $&mid
+set lo = 0
+set hi = 148
+let span = $hi - $lo
+while span > 1
+  let middle = floor(($lo + $hi) / 2)
+  set mid = "$&middle"
+  alterparam code = $mid
   reset
   op
   if v(VOUT) >= 0.6
-    let hi = mid
+    set hi = $mid
   else
-    let lo = mid
+    set lo = $mid
   end
+  let span = $hi - $lo
 end
-let frozen = hi + 1
-alterparam code = $&frozen
+let frozen_code = $hi + 1
+set frozen = "$&frozen_code"
+alterparam code = $frozen
 alterparam live = 1
 reset
 op
 let vout_op = v(VOUT)
-echo "code = $&frozen"
+echo "code = $frozen"
 echo "vout_v = $&vout_op"
 
 ac dec 40 100 100meg

@@ -6,27 +6,31 @@ mismatch: code search with the sink parked, then one lsb more with the sink live
 rfb tap_mid fb 1
 
 .control
-let lo = 0
-let hi = 148
-while hi - lo > 1
-  let mid = floor((lo + hi) / 2)
-  alterparam code = $&mid
+set lo = 0
+set hi = 148
+let span = $hi - $lo
+while span > 1
+  let middle = floor(($lo + $hi) / 2)
+  set mid = "$&middle"
+  alterparam code = $mid
   reset
   op
   if v(VOUT) >= 0.6
-    let hi = mid
+    set hi = $mid
   else
-    let lo = mid
+    set lo = $mid
   end
+  let span = $hi - $lo
 end
-let frozen = hi + 1
-alterparam code = $&frozen
+let frozen_code = $hi + 1
+set frozen = "$&frozen_code"
+alterparam code = $frozen
 alterparam live = 1
 reset
 op
 let error = abs(v(VOUT) - 0.6) * 1000
-let within = error < 10
-echo "code = $&frozen"
+let within = error lt 10
+echo "code = $frozen"
 echo "error_mv = $&error"
 echo "within_10mv = $&within"
 .endc

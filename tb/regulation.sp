@@ -6,37 +6,41 @@ regulation: frozen output at 0.2 and 2 mA, each after its own code search
 rfb tap_mid fb 1
 
 .control
-let loads = vector(2)
-let loads[0] = 2e-4
-let loads[1] = 2e-3
-let vout_at = vector(2)
-let index = 0
-while index < 2
-  let load = loads[index]
-  alterparam iload = $&load
+* lowest holding code with the sink parked, then one lsb more with the sink live, at each load
+set first = 1
+foreach load 2e-4 2e-3
+  alterparam iload = $load
   alterparam live = 0
-  let lo = 0
-  let hi = 148
-  while hi - lo > 1
-    let mid = floor((lo + hi) / 2)
-    alterparam code = $&mid
+  set lo = 0
+  set hi = 148
+  let span = $hi - $lo
+  while span > 1
+    let middle = floor(($lo + $hi) / 2)
+    set mid = "$&middle"
+    alterparam code = $mid
     reset
     op
     if v(VOUT) >= 0.6
-      let hi = mid
+      set hi = $mid
     else
-      let lo = mid
+      set lo = $mid
     end
+    let span = $hi - $lo
   end
-  let frozen = hi + 1
-  alterparam code = $&frozen
+  let frozen_code = $hi + 1
+  set frozen = "$&frozen_code"
+  alterparam code = $frozen
   alterparam live = 1
   reset
   op
-  let vout_at[index] = v(VOUT)
-  let index = index + 1
+  let vout_now = v(VOUT)
+  if $first = 1
+    set vout_light = "$&vout_now"
+    set first = 0
+  else
+    let slope = abs(vout_now - $vout_light) * 1000 / 1.8
+    echo "mv_per_ma = $&slope"
+  end
 end
-let slope = abs(vout_at[1] - vout_at[0]) * 1000 / 1.8
-echo "mv_per_ma = $&slope"
 .endc
 .end

@@ -1,0 +1,60 @@
+# spur-sink
+
+spur-sink is a hybrid low-dropout regulator in IHP SG13G2 for a 0.6 V near-threshold logic rail. It
+runs from 0.8 to 1.0 V over -20 to 85 C and feeds 0.2 to 2 mA into its own 200 pF output capacitor. A
+coarse-fine digital LDO answers load steps with a PMOS switch array, then freezes one LSB above the lowest
+code that holds the rail. A small sinking loop (an OTA driving an NMOS sink) pulls the surplus of one to
+two LSB out of the output, so the residual error is set by the sinking loop and not by the array's
+quantization. The technique follows "A Hybrid Low-Dropout Regulator With Load Regulation Correction"
+(Woo et al., IEEE Access, 2021), Sections II and III.
+
+```
+ VDD ──┬─────────────────────────────┬──────────────────────────────┐
+       │   power_array (8 x 16 + 20 LSB PMOS, kit inverters as drivers)│
+       │                             │ VOUT ─┬─ 200 pF cap_cmim ── load
+       │                      divider (rppd) ├─ tap_lo, tap_mid, tap_hi
+ VREF ─┼── comparator x3 (preamp, StrongARM, RS latch) ── below, low, above
+       │                             │                              │
+ CLK ──┼── buffer, delay, clock gates ── ldo_ctrl (SystemVerilog, d_cosim) ── code, sink_en, park
+       │                             │                              │
+ IBIAS ┴── bias ── sink_loop (OTA, NMOS sink, Miller capacitor, park replica) ┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures come from the schematic (transistors with junction areas and estimated wire loads), the cycle
+model, or the logic simulation, as the table says. No block has an extracted layout yet.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machines (read
+`signoff help`). It runs every bench at the typical, slow-cold and fast-hot corners and holds each figure
+to the specification's limits in `signoff/spur_sink.limits.toml`. Only `SIGNOFF PASS` on its last line
+is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its
+best figure and reason.
+
+## Use
+
+On a fresh machine with the design tools, two commands do all the set-up:
+
+```
+make startup     # builds the controller and runs the startup bench at tt, printing its figures
+make test        # builds everything and runs the tests (pytest)
+```
+
+`make signoff` runs `signoff run` on every configuration in `signoff/`. `make sweep` runs the cycle
+model's long sweep (about a minute) and writes doc/model_sweep.rst. `bash .ci/run` is the CI job.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block: power_array, divider, comparator, sink_loop, bias, and the top level spur_sink |
+| rtl/ | the controller ldo_ctrl and its d_cosim wrapper |
+| tb/ | ngspice testbenches, the measurement script, the logic testbenches |
+| model/ | the cycle model of the plant and the controller |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | block descriptions, the design review, the design notes and the model sweep |
+| tests/ | pytest tests, recorded cases and planted faults |
