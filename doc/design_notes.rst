@@ -27,9 +27,14 @@ the replica's drain near 0.6 V, and a fixed 0.5 uA from the bias is added to the
 drive at 0.8 V. Fix: the switch is in the sink's source, and the park diode has a matching always-on
 device in its own source.
 
-**Park current too high.** The first park replica (0.38u) parked the sink at 113 uA at tt, 1.9 LSB, and
-the output dipped 21 mV below 0.6 V after release while the OTA pulled the sink down to 82 uA (startup
-bench, tt, 1 mA). Fix: the replica is 0.3u wide, which parks near 1.5 LSB.
+**Park current too high, then pushed by the OTA.** The first park replica (0.38u into an eighth-size
+diode) parked the sink at 113 uA at tt, 1.9 LSB, and the output dipped 21 mV below 0.6 V after release
+while the OTA pulled the sink down to 82 uA (startup bench, tt, 1 mA). A release testbench at a fixed code
+(parked, then released at 0.5 us, no controller) showed a second cause: while parked the OTA still drives
+the gate, and against an eighth-size diode it moved the park current to 2.1 to 2.5 LSB. Fix: the diode is
+a full-size copy of the sink, which the OTA moves little, and the replica unit is 1.5u wide. The park
+current is now 1.36 to 1.47 LSB at tt, 1.6 to 1.7 at ss_cold and 1.2 to 1.3 at ff_hot (0.2, 1.2 and
+2 mA), and the phase margin is 60 to 98 degrees (loopgain bench, all corners).
 
 Power array
 -----------

@@ -56,12 +56,16 @@ foreach run 1 2 3
   let dff_first = 0
   let dff_second = 0
   let path_rise = 0
+  let buffer_rise = 0
+  let delay_rise = 0
   meas tran inv_fall trig v(inv_in) val=half rise=2 targ v(inv_out) val=half fall=2
   meas tran inv_rise trig v(inv_in) val=half fall=2 targ v(inv_out) val=half rise=2
   meas tran dff_first trig v(clk) val=half rise=2 targ v(q) val=half td=20n cross=1
   meas tran dff_second trig v(clk) val=half rise=3 targ v(q) val=half td=40n cross=1
   meas tran path_rise trig v(in) val=half rise=2 targ v(clk_ctl) val=half rise=2
-  if inv_fall <= 0 | inv_rise <= 0 | dff_first <= 0 | dff_second <= 0 | path_rise <= 0
+  meas tran buffer_rise trig v(in) val=half rise=2 targ v(clk_b) val=half rise=2
+  meas tran delay_rise trig v(clk_b) val=half rise=2 targ v(dly1) val=half rise=2
+  if inv_fall <= 0 | inv_rise <= 0 | dff_first <= 0 | dff_second <= 0 | path_rise <= 0 | buffer_rise <= 0 | delay_rise <= 0
     echo "error: a delay of run $run was not measured"
     quit 1
   end
@@ -70,11 +74,15 @@ foreach run 1 2 3
   set inv_{$run} = "$&inv"
   set dff_{$run} = "$&dff"
   set path_{$run} = "$&path_rise"
+  set buffer_{$run} = "$&buffer_rise"
+  set delay_{$run} = "$&delay_rise"
 end
 
 echo "inv_fo4_s = $inv_1 $inv_2 $inv_3"
 echo "dff_clk_q_s = $dff_1 $dff_2 $dff_3"
 echo "clock_path_s = $path_1 $path_2 $path_3"
+echo "clock_buffer_s = $buffer_1 $buffer_2 $buffer_3"
+echo "delay_cells_s = $delay_1 $delay_2 $delay_3"
 let inv_ratio = $inv_2 / $inv_1
 let dff_ratio = $dff_2 / $dff_1
 let path_ratio = $path_2 / $path_1

@@ -13,7 +13,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# floorplan, the core on the site grid and 20 um inside the power ring's die
+# floorplan
+# The power ring needs a core of 100 um or more, 20 um inside the die. The core sits on the site grid.
 export DIE_AREA = 0 0 220 220
 export CORE_AREA = 20.16 22.68 199.68 196.56
 export PLACE_DENSITY = 0.6

@@ -7,12 +7,12 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # the controller clock comes from the kit's clock gate in the top level
 set_driving_cell -lib_cell sg13g2_lgcp_1 -pin GCLK [get_ports clk]
 
-# The decisions come from the comparators' rs latches, which CLK clocks about 2.9 ns ahead of the
-# controller clock at ss_cold. They settle 2.3 to 2.9 ns after CLK there, so they reach this block
-# at most 0.6 ns (0.15 ns on this clock's quarter scale) ahead of the edge that takes them in.
+# The decisions reach this block between 0.6 ns ahead of the controller's clock edge and 0.3 ns
+# after it at ss_cold, so they are given the whole period. They change no earlier than the
+# comparators' clock edge, which leads the controller's by the top level's delay cells.
 set decisions [get_ports {below low above}]
 set_driving_cell -lib_cell sg13g2_buf_1 $decisions
-set_input_delay -clock clk -max 4.85 $decisions
+set_input_delay -clock clk -max $clk_period $decisions
 set_input_delay -clock clk -min 4.0 $decisions
 
 # rst_n is asynchronous and released through the two-stage synchroniser
@@ -26,5 +26,6 @@ set_load 0.01 [all_outputs]
 set_output_delay -clock clk -max 1.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
+# 5% derate, early and late
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -7,8 +7,10 @@ FINE_UNITS = 20
 COARSE_LSB = 16
 FULL_SCALE = COARSE_UNITS * COARSE_LSB + FINE_UNITS
 FIRST_STEP = 16
-INSIDE_FOR_NEW = 8
 QUIET_CLOCKS = 4
+RUN_CLOCKS = 5
+STEADY_CLOCKS = 16
+GROW_AFTER = 3
 PRESCALE = 4
 FREEZE_COUNT = 16
 WINDOW = 32
@@ -44,8 +46,13 @@ class Controller:
         self.frozen = False
         self.count = 0
         self.prescale = 0
-        self.inside_clocks = 0
         self.quiet = 0
+        self.run_clocks = 0
+        self.steady = 0
+        self.side = None
+        self.outside_clocks = 0
+        self.exit_code = 0
+        self.grow = False
         self.last_low = True
         self.above_once = False
         self.window = deque(maxlen=WINDOW)
@@ -76,24 +83,28 @@ class Controller:
     def _move(self, delta):
         self.coarse, self.fine = move(self.coarse, self.fine, delta)
 
-    def _new_disturbance(self):
-        self.step = FIRST_STEP
-        self.count = 0
-        self.prescale = 0
-        self.quiet = 0
-        self.window.clear()
-        self.frozen = False
-        self.above_once = False
-
     def _clear_count(self):
         self.count = 0
         self.prescale = 0
 
+    def _leave_fine(self):
+        self.run_clocks = 0
+        self.steady = 0
+
     def _outside(self, below):
+        # the first clock of an excursion on either side records where it started
+        if self.side != below:
+            self.side = below
+            self.exit_code = self.code
+            self.grow = self.step == 1
+            self.outside_clocks = 0
+        self.outside_clocks += 1
+        if self.grow and self.outside_clocks > GROW_AFTER and self.step < FIRST_STEP:
+            self.step *= 2
         self._move(self.step if below else -self.step)
         self._clear_count()
         self.quiet = 0
-        self.inside_clocks = 0
+        self._leave_fine()
 
     def _freeze(self):
         total = sum(self.window)
@@ -119,15 +130,25 @@ class Controller:
                 self.above_once = above
                 return self.applied
             self.unfreezes += 1
-            self._new_disturbance()
+            self.step = FIRST_STEP
+            self.window.clear()
+            self.frozen = False
+            self.above_once = False
+            self.side = None
             self._outside(below)
             return self._apply((self.coarse, self.fine))
 
-        # new disturbance
-        if not inside and self.inside_clocks >= INSIDE_FOR_NEW:
-            self._new_disturbance()
-            self._outside(below)
-            return self._apply((self.coarse, self.fine))
+        # back in the zone: the need lies near the middle of the excursion
+        if inside and self.side is not None:
+            self.side = None
+            travel = self.code - self.exit_code
+            if abs(travel) > self.step:
+                back = abs(travel) // 2
+                self._move(-back if travel > 0 else back)
+                self.step = max(self.step // 2, 1)
+                self.quiet = 0
+                self._leave_fine()
+                return self._apply((self.coarse, self.fine))
 
         # mid crossing, inside or outside the zone
         if crossing and self.step > 1:
@@ -136,17 +157,12 @@ class Controller:
             self.quiet = 0
             if not inside:
                 self._clear_count()
-                self.inside_clocks = 0
-            else:
-                self.inside_clocks = min(self.inside_clocks + 1, INSIDE_FOR_NEW)
             return self._apply((self.coarse, self.fine))
 
         # outside the zone
         if not inside:
             self._outside(below)
             return self._apply((self.coarse, self.fine))
-
-        self.inside_clocks = min(self.inside_clocks + 1, INSIDE_FOR_NEW)
 
         # coarse search inside the zone
         if self.step > 1:
@@ -158,17 +174,27 @@ class Controller:
             return self._apply((self.coarse, self.fine))
 
         # fine tracking and freeze
-        # the integral code moves on every second clock only, to shrink the fine limit cycle
-        integrate = self.prescale % 2 == 1
-        self.prescale += 1
-        if self.prescale == PRESCALE:
-            self.prescale = 0
-            self.count += 1
-        if self.count == FREEZE_COUNT:
-            self._freeze()
-            self.applied = (self.coarse, self.fine)
-            return self.applied
-        if integrate:
+        self.run_clocks = 1 if crossing else self.run_clocks + 1
+        self.steady = 0 if crossing else min(self.steady + 1, STEADY_CLOCKS)
+
+        # no freeze while the output drifts on one side of 0.6 V
+        if self.steady == STEADY_CLOCKS:
+            self._clear_count()
+            self.window.clear()
+        else:
+            self.prescale += 1
+            if self.prescale == PRESCALE:
+                self.prescale = 0
+                self.count += 1
+            if self.count == FREEZE_COUNT:
+                self._freeze()
+                self._leave_fine()
+                self.applied = (self.coarse, self.fine)
+                return self.applied
+
+        # the integral follows only a decision that has held for RUN_CLOCKS clocks
+        if self.run_clocks == RUN_CLOCKS:
+            self.run_clocks = 0
             self._move(1 if low else -1)
         return self._apply(move(self.coarse, self.fine, 1 if low else -1))
 

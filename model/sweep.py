@@ -17,13 +17,18 @@ from model.simulate import DT, Corner, Load, Simulation, peak, result_after, set
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("ss_cold", "tt", "ff_hot")
 STEPS = ((0.2e-3, 1.2e-3), (1.2e-3, 0.2e-3), (0.2e-3, 2e-3), (2e-3, 0.2e-3))
+LAG_STEPS = ((0.2e-3, 1.2e-3), (1.2e-3, 0.2e-3))
 PHASES = 20
 STARTUP_LOADS = (0.2e-3, 1e-3, 2e-3)
 CYCLE_LOADS = tuple(round(0.2e-3 * k, 6) for k in range(1, 11))
 FREEZE_LOADS = (0.2e-3, 0.5e-3, 1e-3, 2e-3)
+EXTRA_SUPPLIES = (0.8, 1.0)
 MID_OFFSET = 10e-3
 SETTLE = 8e-6
 AFTER_STEP = 5e-6
+
+# preamp time constants besides each corner's bench figure; None stands for the bench figure
+LAGS = (None, 4e-9, 8e-9, 12e-9)
 
 # acceptance
 ERROR_MV = 4
@@ -38,10 +43,26 @@ class Context:
     corners = {}
 
 
-def corner(name):
-    if name not in Context.corners:
-        Context.corners[name] = Corner(Context.params, name)
-    return Context.corners[name]
+def corner(name, vdd=None):
+    key = (name, vdd)
+    if key not in Context.corners:
+        Context.corners[key] = Corner(Context.params, name, vdd)
+    return Context.corners[key]
+
+
+def supplies(name):
+    nominal = Context.params["corners"][name]["vdd"]
+    return tuple(sorted({nominal, *EXTRA_SUPPLIES}))
+
+
+def extra_lags(name):
+    """The listed lags, less one that repeats the corner's own bench figure."""
+    bench = Context.params["corners"][name]["preamp_tau_s"]
+    return tuple(lag for lag in LAGS[1:] if abs(lag - bench) > 0.5e-9)
+
+
+def lag_of(c, lag):
+    return c.preamp_tau if lag is None else lag
 
 
 def sigma3():
@@ -73,10 +94,15 @@ def judge(figures, recovery=None, settle=None, undershoot=None, cycle=None):
     return failures
 
 
-def step_job(name, start, end, seed):
+def cycle_limit_mv():
+    return ZONE_MV - sigma3() * 1e3
+
+
+def step_job(name, start, end, lag, seed):
     """One settled state at the first load, then the step at each sampling phase."""
     c = corner(name)
-    base = settled(c, start, seed=seed, duration=SETTLE)
+    tau = lag_of(c, lag)
+    base = settled(c, start, seed=seed, duration=SETTLE, preamp_tau=tau)
     base.forget()
     results = []
     for phase in range(PHASES):
@@ -97,40 +123,43 @@ def step_job(name, start, end, seed):
         failures = judge(figures, recovery=RECOVERY_US, undershoot=UNDERSHOOT_MV if up else None)
         if not base.controller.frozen:
             failures.insert(0, "not frozen before the step")
-        results.append(dict(kind="step", corner=name, start_ma=start * 1e3, end_ma=end * 1e3,
-                            figures=figures, failures=failures))
+        results.append(dict(kind="step", corner=name, vdd=c.vdd, lag_ns=tau * 1e9, bench_lag=lag is None,
+                            start_ma=start * 1e3, end_ma=end * 1e3, figures=figures, failures=failures))
     return results
 
 
-def startup_job(name, load, seed, offsets=None, kind="startup"):
-    c = corner(name)
-    sim = settled(c, load, seed=seed, duration=SETTLE, offsets=offsets)
+def startup_job(name, vdd, load, seed, lag=None, offsets=None):
+    c = corner(name, vdd)
+    sim = settled(c, load, seed=seed, duration=SETTLE, offsets=offsets, preamp_tau=lag_of(c, lag))
     figures = result_after(sim, c, load, 0)
     figures["settle_us"] = _us(settle_time(sim.window(0)))
     return figures, sim
 
 
-def startup_case(name, load, seed):
-    figures, _ = startup_job(name, load, seed)
-    return [dict(kind="startup", corner=name, load_ma=load * 1e3, figures=figures,
-                 failures=judge(figures, settle=STARTUP_US))]
+def startup_case(name, vdd, load, lag, seed):
+    c = corner(name, vdd)
+    figures, _ = startup_job(name, vdd, load, seed, lag=lag)
+    return [dict(kind="startup", corner=name, vdd=c.vdd, lag_ns=lag_of(c, lag) * 1e9, bench_lag=lag is None,
+                 load_ma=load * 1e3, figures=figures,
+                 failures=judge(figures, settle=STARTUP_US, cycle=cycle_limit_mv()))]
 
 
-def freeze_case(name, need, tenth, seed):
-    c = corner(name)
+def freeze_case(name, vdd, need, tenth, seed):
+    c = corner(name, vdd)
     demand = (need - 1 + (tenth - 0.5) / 10) * c.lsb
     load = demand - c.divider_current()
-    figures, _ = startup_job(name, load, seed)
-    return [dict(kind="freeze", corner=name, target_need=need, tenth=tenth, load_ma=load * 1e3,
-                 figures=figures, failures=judge(figures))]
+    figures, _ = startup_job(name, vdd, load, seed)
+    return [dict(kind="freeze", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                 target_need=need, tenth=tenth, load_ma=load * 1e3, figures=figures, failures=judge(figures))]
 
 
-def cycle_case(name, load, narrowed, seed):
+def cycle_case(name, vdd, load, narrowed, seed):
+    c = corner(name, vdd)
     offset = sigma3() if narrowed else 0.0
-    figures, _ = startup_job(name, load, seed, offsets={"below": offset, "above": -offset})
-    limit = (ZONE_MV - sigma3() * 1e3)
-    return [dict(kind="cycle", corner=name, load_ma=load * 1e3, narrowed=narrowed, figures=figures,
-                 failures=judge(figures, cycle=limit))]
+    figures, _ = startup_job(name, vdd, load, seed, offsets={"below": offset, "above": -offset})
+    return [dict(kind="cycle", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                 load_ma=load * 1e3, narrowed=narrowed, figures=figures,
+                 failures=judge(figures, cycle=cycle_limit_mv()))]
 
 
 def rest_voltage(c, coarse, fine, load):
@@ -160,12 +189,12 @@ def stuck_case(name, load, offset_code, step, seed):
     controller.coarse, controller.fine = coarse, fine
     controller.applied = (coarse, fine)
     controller.step = step
-    controller.inside_clocks = 8
     controller.last_low = v < VOUT_TARGET
     sim.low = controller.last_low
     sim.plant.set_code(coarse, fine)
     sim.plant.v = v
     sim.tap = v
+    sim.seen = v
     sim.run(SETTLE, Load(load))
     figures = result_after(sim, c, load, 0)
     figures.update(rest_v=v, start_code=code, step=step, settle_us=_us(settle_time(sim.window(0))))
@@ -173,15 +202,17 @@ def stuck_case(name, load, offset_code, step, seed):
     if figures["settle_us"] is None or figures["settle_us"] > RECOVERY_US:
         failures.append("no recovery" if figures["settle_us"] is None else
                         f"recovery {figures['settle_us']:.2f} us")
-    return [dict(kind="stuck", corner=name, load_ma=load * 1e3, figures=figures, failures=failures)]
+    return [dict(kind="stuck", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                 load_ma=load * 1e3, figures=figures, failures=failures)]
 
 
 def mid_offset_case(name, load, offset, seed):
     c = corner(name)
+    common = dict(kind="mid_offset", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                  load_ma=load * 1e3, offset_mv=offset * 1e3)
     results = []
-    figures, _ = startup_job(name, load, seed, offsets={"low": offset})
-    results.append(dict(kind="mid_offset", corner=name, load_ma=load * 1e3, offset_mv=offset * 1e3,
-                        event="start-up", figures=figures, failures=judge(figures, settle=STARTUP_US)))
+    figures, _ = startup_job(name, None, load, seed, offsets={"low": offset})
+    results.append(dict(common, event="start-up", figures=figures, failures=judge(figures, settle=STARTUP_US)))
     base = settled(c, 0.2e-3, seed=seed, duration=SETTLE, offsets={"low": offset})
     base.forget()
     t0 = base.time
@@ -190,8 +221,7 @@ def mid_offset_case(name, load, offset, seed):
     figures = result_after(base, c, load, start_tick)
     figures.update(undershoot_mv=peak(base.window(start_tick), up=True) * 1e3,
                    recovery_us=_us(settle_time(base.window(start_tick))))
-    results.append(dict(kind="mid_offset", corner=name, load_ma=load * 1e3, offset_mv=offset * 1e3,
-                        event="step from 0.2 mA", figures=figures,
+    results.append(dict(common, event="step from 0.2 mA", figures=figures,
                         failures=judge(figures, recovery=RECOVERY_US)))
     return results
 
@@ -211,17 +241,25 @@ def jobs():
 
     for name in CORNERS:
         for start, end in STEPS:
-            add(step_job, name, start, end)
-        for load in STARTUP_LOADS:
-            add(startup_case, name, load)
+            add(step_job, name, start, end, None)
+        for lag in extra_lags(name):
+            for start, end in LAG_STEPS:
+                add(step_job, name, start, end, lag)
+        for vdd in supplies(name):
+            for load in STARTUP_LOADS:
+                for lag in (None,) + extra_lags(name):
+                    add(startup_case, name, vdd, load, lag)
+        for vdd in supplies(name):
+            c = Corner(Context.params, name, vdd)
+            for load in FREEZE_LOADS:
+                need = c.array.need(c.demand(load))
+                for tenth in range(1, 11):
+                    add(freeze_case, name, vdd, need, tenth)
+        for vdd in supplies(name):
+            for load in CYCLE_LOADS:
+                add(cycle_case, name, vdd, load, False)
+                add(cycle_case, name, vdd, load, True)
         c = Corner(Context.params, name)
-        for load in FREEZE_LOADS:
-            need = c.array.need(c.demand(load))
-            for tenth in range(1, 11):
-                add(freeze_case, name, need, tenth)
-        for load in CYCLE_LOADS:
-            add(cycle_case, name, load, False)
-            add(cycle_case, name, load, True)
         for offset_code in (-2, -1, 1, 2):
             if rests_inside(c, 2e-3, offset_code):
                 for step in (4, 8):
@@ -275,46 +313,87 @@ def code_offsets(results):
     return text + (f" ({unfrozen} not frozen)" if unfrozen else "")
 
 
+def conditions(result):
+    return f"{result['vdd']:.1f} V, {result['lag_ns']:.1f} ns"
+
+
 def where(result):
     kind = result["kind"]
     if kind == "step":
-        return (f"{result['start_ma']:.1f} to {result['end_ma']:.1f} mA, "
+        case = (f"{result['start_ma']:.1f} to {result['end_ma']:.1f} mA, "
                 f"phase {result['figures']['phase_ns']} ns")
-    if kind == "freeze":
-        return f"need {result['target_need']}, {result['load_ma']:.4f} mA"
-    if kind == "cycle":
-        return f"{result['load_ma']:.1f} mA, zone {'narrowed by 3 sigma' if result['narrowed'] else 'nominal'}"
-    if kind == "stuck":
+    elif kind == "freeze":
+        case = f"need {result['target_need']}, {result['load_ma']:.4f} mA"
+    elif kind == "cycle":
+        case = f"{result['load_ma']:.1f} mA, zone {'narrowed' if result['narrowed'] else 'nominal'}"
+    elif kind == "stuck":
         figures = result["figures"]
-        return f"{result['load_ma']:.1f} mA, start {figures['start_code']}, s {figures['step']}"
-    if kind == "mid_offset":
-        return f"{result['load_ma']:.1f} mA, mid {result['offset_mv']:+.0f} mV, {result['event']}"
-    return f"{result['load_ma']:.1f} mA"
+        case = f"{result['load_ma']:.1f} mA, start {figures['start_code']}, s {figures['step']}"
+    elif kind == "mid_offset":
+        case = f"{result['load_ma']:.1f} mA, mid {result['offset_mv']:+.0f} mV, {result['event']}"
+    else:
+        case = f"{result['load_ma']:.1f} mA"
+    return f"{conditions(result)}, {case}"
+
+
+def select(results, kind, name=None, **match):
+    """Results of one kind, corner and matching fields (floats compared to 1e-6)."""
+    chosen = []
+    for r in results:
+        if r["kind"] != kind or (name is not None and r["corner"] != name):
+            continue
+        if all(abs(r[key] - value) < 1e-6 if isinstance(value, float) else r[key] == value
+               for key, value in match.items()):
+            chosen.append(r)
+    return chosen
+
+
+def step_summary(group, up):
+    key = "undershoot_mv" if up else "overshoot_mv"
+    highest = worst(group, key)
+    recoveries = [(r["figures"]["recovery_us"], r["figures"]["phase_ns"]) for r in group]
+    missing = [phase for value, phase in recoveries if value is None]
+    if missing:
+        recovery = f"none at {len(missing)} phases"
+    else:
+        value, phase = max(recoveries)
+        recovery = f"{value:.2f} at {phase} ns"
+    peak_text = f"{'under' if up else 'over'} {highest['figures'][key]:.0f} at {highest['figures']['phase_ns']} ns"
+    return peak_text, recovery
 
 
 def report(results, cpu_seconds, wall_seconds, params):
     sections = []
     comparator = params["comparator"]
     sigma_mv = comparator["offset_sigma_v"] * 1e3
+    taus = ", ".join(f"{params['corners'][name]['preamp_tau_s'] * 1e9:.1f} ns at {name}" for name in CORNERS)
+    extra = ", ".join(f"{lag * 1e9:.0f}" for lag in LAGS[1:])
     sections.append(f"""Model sweep
 ===========
 
 These are model figures from the cycle-level model in ``model/``, made by ``make sweep``
-(``python3 -m model.sweep``). The array currents come from the power_array_dc bench at each corner,
-and the comparator, timing and sinking-loop figures are placeholders from the architecture, recorded in
-``model/params.json`` until their block benches exist. Comparator noise is {comparator['noise_sigma_v'] * 1e3:.1f} mV rms
-at the output, an estimate, with a fixed seed for every case. Each event must freeze once, at
-exactly one LSB above the lowest code that holds the rail with the coarse units it froze with, with
-an error within {ERROR_MV} mV over the last 0.2 us of the run. A load step must recover within {RECOVERY_US} us and undershoot by at most
-{UNDERSHOOT_MV} mV, and start-up must settle within {STARTUP_US} us of the start of the 1 us supply ramp
-(reset is released 1.1 us after its start). Settling and recovery use a 5 mV band.
+(``python3 -m model.sweep``) from ``model/params.json`` as ``make model-params`` wrote it. The array
+current against code and output voltage comes from the power_array_dc bench at each corner at 0.8, 0.9
+and 1.0 V. Each comparator sees the divider tap through a first-order lag of its preamp, whose time
+constant is the comparator_noise bench's figure at the corner ({taus}). Because the preamp may be made
+faster, start-up and the 0.2 to 1.2 mA step are also run with time constants of {extra} ns. The other
+comparator, timing and sinking-loop figures are placeholders from the architecture. Comparator noise is
+{comparator['noise_sigma_v'] * 1e3:.1f} mV rms at the output, an estimate, with a fixed seed for every case.
+
+Each event must freeze once, at exactly one LSB above the lowest code that holds the rail with the
+coarse units it froze with, with an error within {ERROR_MV} mV over the last 0.2 us of the run. A load
+step must recover within {RECOVERY_US} us and undershoot by at most {UNDERSHOOT_MV} mV. Start-up must settle
+within {STARTUP_US} us of the start of the 1 us supply ramp (reset is released 1.1 us after its start), and
+its limit cycle must stay within {ZONE_MV} mV less three sigma of the dead-zone comparators' offsets
+({cycle_limit_mv():.0f} mV). Settling and recovery use a 5 mV band. Load steps, stuck states and the
+offset runs are at each corner's own supply, and the supply column says where the others ran.
 
 The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two processes) for {len(results)} runs.""")
 
     # summary
     rows = []
     for name in CORNERS:
-        steps = [r for r in results if r["kind"] == "step" and r["corner"] == name]
+        steps = select(results, "step", name, bench_lag=True)
         up = [r for r in steps if r["start_ma"] < r["end_ma"] and abs(r["end_ma"] - 1.2) < 1e-6]
         deepest = worst(up, "undershoot_mv")
         recoveries = [r["figures"]["recovery_us"] for r in steps]
@@ -322,41 +401,49 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
         events = [r for r in results if r["corner"] == name and r["kind"] != "mid_offset"]
         exact = sum(1 for r in events if r["figures"]["frozen"] and r["figures"]["code"] == r["figures"]["need"] + 1)
         cycles = [r["figures"]["cycle_mv"] for r in results
-                  if r["kind"] == "cycle" and r["corner"] == name and not r["narrowed"]]
+                  if r["kind"] in ("cycle", "startup") and r["corner"] == name and not r.get("narrowed")]
         cycle = None if None in cycles else max(cycles)
         failing = sum(1 for r in results if r["corner"] == name and r["failures"])
         rows.append([name, f"{deepest['figures']['undershoot_mv']:.0f} at {deepest['figures']['phase_ns']} ns",
                      number(slowest, 2), f"{exact} of {len(events)}", number(cycle), failing])
-    sections.append("Summary\n-------\n\nThe undershoot is that of the 0.2 to 1.2 mA step at its worst sampling phase. "
-                    "Recovery is the worst over all steps and phases, and the limit cycle is the largest "
-                    "peak deviation over the estimator window with nominal thresholds.\n\n" +
+    sections.append("Summary\n-------\n\nThe undershoot is that of the 0.2 to 1.2 mA step at its worst sampling "
+                    "phase and recovery the worst over all four steps and phases, both with the corner's own "
+                    "preamp lag. The limit cycle is the largest peak deviation over the estimator window in "
+                    "every start-up and cycle run of the corner, at every supply and lag, with nominal "
+                    "thresholds.\n\n" +
                     table(["Corner", "Undershoot (mV)", "Recovery (us)", "Frozen at need + 1",
                            "Limit cycle (mV)", "Failing runs"], rows))
+
+    # preamp lag
+    rows = []
+    for name in CORNERS:
+        for start, end in LAG_STEPS:
+            for bench in (True, False):
+                group = select(results, "step", name, bench_lag=bench, start_ma=start * 1e3, end_ma=end * 1e3)
+                for lag in sorted({r["lag_ns"] for r in group}):
+                    runs = [r for r in group if abs(r["lag_ns"] - lag) < 1e-6]
+                    peak_text, recovery = step_summary(runs, end > start)
+                    rows.append([name, f"{start * 1e3:.1f} to {end * 1e3:.1f}",
+                                 f"{lag:.1f}" + (" (bench)" if bench else ""), peak_text, recovery,
+                                 code_offsets(runs), sum(1 for r in runs if r["failures"])])
+    sections.append("Preamp lag\n----------\n\nThe 0.2 to 1.2 mA step and its return at each preamp time "
+                    f"constant, {PHASES} sampling phases each. The lag adds to the undershoot because the lower "
+                    "comparator sees the falling output later.\n\n" +
+                    table(["Corner", "Step (mA)", "Lag (ns)", "Peak (mV)", "Recovery (us)", "Code - need",
+                           "Failing phases"], rows))
 
     # load steps
     rows = []
     for name in CORNERS:
         for start, end in STEPS:
-            group = [r for r in results if r["kind"] == "step" and r["corner"] == name
-                     and abs(r["start_ma"] - start * 1e3) < 1e-6 and abs(r["end_ma"] - end * 1e3) < 1e-6]
-            up = end > start
-            key = "undershoot_mv" if up else "overshoot_mv"
-            highest = worst(group, key)
-            recoveries = [(r["figures"]["recovery_us"], r["figures"]["phase_ns"]) for r in group]
-            missing = [phase for value, phase in recoveries if value is None]
-            if missing:
-                recovery = f"none at {len(missing)} phases"
-            else:
-                value, phase = max(recoveries)
-                recovery = f"{value:.2f} at {phase} ns"
+            group = select(results, "step", name, bench_lag=True, start_ma=start * 1e3, end_ma=end * 1e3)
+            peak_text, recovery = step_summary(group, end > start)
             sinks = [r["figures"]["sink_lsb"] for r in group]
-            rows.append([name, f"{start * 1e3:.1f} to {end * 1e3:.1f}",
-                         f"{'under' if up else 'over'} {highest['figures'][key]:.0f} at {highest['figures']['phase_ns']} ns",
-                         recovery, code_offsets(group), f"{min(sinks):.2f} to {max(sinks):.2f}",
-                         sum(1 for r in group if r["failures"])])
+            rows.append([name, f"{start * 1e3:.1f} to {end * 1e3:.1f}", peak_text, recovery, code_offsets(group),
+                         f"{min(sinks):.2f} to {max(sinks):.2f}", sum(1 for r in group if r["failures"])])
     sections.append("Load steps\n----------\n\nEach step starts from a frozen state settled at the first load, "
-                    f"and is run at {PHASES} sampling phases 1 ns apart. The phase is the time from a sampling "
-                    "edge to the start of the step.\n\n" +
+                    f"and is run at {PHASES} sampling phases 1 ns apart with the corner's own preamp lag. The phase "
+                    "is the time from a sampling edge to the start of the step.\n\n" +
                     table(["Corner", "Step (mA)", "Peak (mV)", "Recovery (us)", "Code - need", "Sink (LSB)",
                            "Failing phases"], rows))
 
@@ -365,9 +452,8 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
     for phase in range(PHASES):
         row = [phase]
         for name in CORNERS:
-            match = [r for r in results if r["kind"] == "step" and r["corner"] == name
-                     and r["figures"]["phase_ns"] == phase and abs(r["start_ma"] - 0.2) < 1e-6
-                     and abs(r["end_ma"] - 1.2) < 1e-6][0]["figures"]
+            match = [r for r in select(results, "step", name, bench_lag=True, start_ma=0.2, end_ma=1.2)
+                     if r["figures"]["phase_ns"] == phase][0]["figures"]
             row += [f"{match['undershoot_mv']:.0f}", number(match["recovery_us"], 2)]
         rows.append(row)
     header = ["Phase (ns)"]
@@ -389,30 +475,49 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
                          f"{margin:.0f}"])
     sections.append("Sinking loop\n------------\n\nThe sinking loop is the architecture's two-pole placeholder, "
                     "with the array's output conductance G at the frozen code taken from the power_array_dc "
-                    "bench.\n\n" + table(["Corner", "Load (mA)", "Frozen code", "G (mS)", "Crossover (kHz)",
-                                            "Phase margin (deg)"], rows))
+                    "bench at the corner's own supply.\n\n" +
+                    table(["Corner", "Load (mA)", "Frozen code", "G (mS)", "Crossover (kHz)",
+                           "Phase margin (deg)"], rows))
 
     # start-up
     rows = []
-    for r in (r for r in results if r["kind"] == "startup"):
-        f = r["figures"]
-        rows.append([r["corner"], f"{r['load_ma']:.1f}", number(f["settle_us"], 2), f["code"], f["need"],
-                     number(f["error_mv"], 2), number(f["sink_lsb"], 2), number(f["cycle_mv"]),
-                     "; ".join(r["failures"]) or "pass"])
-    sections.append("Start-up\n--------\n\n" + table(
-        ["Corner", "Load (mA)", "Settling (us)", "Code", "Need", "Error (mV)", "Sink (LSB)", "Limit cycle (mV)",
-         "Result"], rows))
+    lag_names = ["bench"] + [f"{lag * 1e9:.0f} ns" for lag in LAGS[1:]]
+    for name in CORNERS:
+        for vdd in sorted({r["vdd"] for r in select(results, "startup", name)}):
+            for load in STARTUP_LOADS:
+                runs = select(results, "startup", name, vdd=vdd, load_ma=load * 1e3)
+                row = [name, f"{vdd:.1f}", f"{load * 1e3:.1f}", runs[0]["figures"]["need_fine_only"]]
+                for lag in LAGS:
+                    found = [r for r in runs if r["bench_lag"]] if lag is None else [
+                        r for r in runs if not r["bench_lag"] and abs(r["lag_ns"] - lag * 1e9) < 1e-6]
+                    if not found:
+                        row.append("as bench")
+                        continue
+                    r = found[0]
+                    f = r["figures"]
+                    if not f["frozen"]:
+                        row.append("not frozen")
+                    else:
+                        row.append(f"{number(f['settle_us'], 2)} us, {number(f['cycle_mv'])} mV, "
+                                   f"{f['code'] - f['need']:+d}" + (" *" if r["failures"] else ""))
+                rows.append(row)
+    sections.append("Start-up\n--------\n\nEach cell gives the settling time, the limit cycle over the "
+                    "estimator window and the frozen code less the need, for the corner's own preamp time "
+                    "constant (bench) and for the others. A star marks a failing run, listed under "
+                    "Failures.\n\n" +
+                    table(["Corner", "Supply (V)", "Load (mA)", "Need"] + lag_names, rows))
 
     # freeze rule
     rows = []
     for name in CORNERS:
-        group = [r for r in results if r["kind"] == "freeze" and r["corner"] == name]
-        for need in sorted({r["target_need"] for r in group}):
-            runs = sorted((r for r in group if r["target_need"] == need), key=lambda r: r["tenth"])
-            offsets = " ".join("--" if not r["figures"]["frozen"] else
-                               f"{r['figures']['code'] - r['figures']['need']:+d}" for r in runs)
-            loads = f"{runs[0]['load_ma']:.3f} to {runs[-1]['load_ma']:.3f}"
-            rows.append([name, need, loads, offsets, sum(1 for r in runs if r["failures"])])
+        for vdd in sorted({r["vdd"] for r in select(results, "freeze", name)}):
+            group = select(results, "freeze", name, vdd=vdd)
+            for need in sorted({r["target_need"] for r in group}):
+                runs = sorted((r for r in group if r["target_need"] == need), key=lambda r: r["tenth"])
+                offsets = " ".join("--" if not r["figures"]["frozen"] else
+                                   f"{r['figures']['code'] - r['figures']['need']:+d}" for r in runs)
+                loads = f"{runs[0]['load_ma']:.3f} to {runs[-1]['load_ma']:.3f}"
+                rows.append([name, f"{vdd:.1f}", need, loads, offsets, sum(1 for r in runs if r["failures"])])
     estimates = []
     for name in CORNERS:
         errors = np.array([r["figures"]["estimate_error"] for r in results if r["corner"] == name
@@ -420,9 +525,9 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
         estimates.append([name, len(errors), f"{errors.mean():+.3f}", f"{errors.std():.3f}",
                           f"{errors.min():+.3f}", f"{errors.max():+.3f}"])
     sections.append("Freeze rule\n-----------\n\nStart-up from reset at loads that put the demand (load and "
-                    "divider) at 0.05 to 0.95 LSB above need - 1, in tenths of an LSB. The column lists the "
-                    "frozen code less the need, in that order.\n\n" +
-                    table(["Corner", "Need", "Load (mA)", "Code - need by tenth", "Failing"], rows) +
+                    "divider) at 0.05 to 0.95 LSB above need - 1, in tenths of an LSB, with the corner's own "
+                    "preamp lag. The column lists the frozen code less the need, in that order.\n\n" +
+                    table(["Corner", "Supply (V)", "Need", "Load (mA)", "Code - need by tenth", "Failing"], rows) +
                     "\n\nThe estimate error is the window mean at the freeze less the code that would meet the "
                     "demand exactly at 0.6 V with the frozen coarse units, over every event of the corner "
                     "except the mid-offset runs. The freeze lands one LSB above need only where the demand "
@@ -433,24 +538,25 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
     # limit cycle
     rows = []
     for name in CORNERS:
-        for load in CYCLE_LOADS:
-            pair = {r["narrowed"]: r for r in results if r["kind"] == "cycle" and r["corner"] == name
-                    and abs(r["load_ma"] - load * 1e3) < 1e-6}
-            nominal, narrowed = pair[False]["figures"], pair[True]["figures"]
-            rows.append([name, f"{load * 1e3:.1f}", number(nominal["cycle_mv"]), nominal["fine_exits"],
-                         number(narrowed["cycle_mv"]), narrowed["fine_exits"], number(narrowed["freeze_us"], 2),
-                         "; ".join(pair[False]["failures"] + pair[True]["failures"]) or "pass"])
-    sections.append(f"Limit cycle\n-----------\n\nThe amplitude is the peak deviation from 0.6 V over the 32 clocks "
-                    f"before the freeze. It must stay within {ZONE_MV} mV less three sigma of the dead-zone "
+        for vdd in sorted({r["vdd"] for r in select(results, "cycle", name)}):
+            for load in CYCLE_LOADS:
+                pair = {r["narrowed"]: r for r in select(results, "cycle", name, vdd=vdd, load_ma=load * 1e3)}
+                nominal, narrowed = pair[False]["figures"], pair[True]["figures"]
+                rows.append([name, f"{vdd:.1f}", f"{load * 1e3:.1f}", number(nominal["cycle_mv"]),
+                             nominal["fine_exits"], number(narrowed["cycle_mv"]), narrowed["fine_exits"],
+                             number(narrowed["freeze_us"], 2),
+                             "; ".join(pair[False]["failures"] + pair[True]["failures"]) or "pass"])
+    sections.append(f"Limit cycle\n-----------\n\nThe amplitude is the peak deviation from 0.6 V over the 32 "
+                    f"clocks before the freeze. It must stay within {ZONE_MV} mV less three sigma of the dead-zone "
                     f"comparators' offsets ({sigma_mv:.0f} mV sigma at the output). The narrowed runs move both "
                     f"dead-zone thresholds inward by three sigma. Exits count the clocks outside the zone after "
-                    f"the step first reached 1 LSB.\n\n" +
-                    table(["Corner", "Load (mA)", "Nominal (mV)", "Exits", "Narrowed (mV)", "Exits",
+                    f"the step first reached 1 LSB. Every run uses the corner's own preamp lag.\n\n" +
+                    table(["Corner", "Supply (V)", "Load (mA)", "Nominal (mV)", "Exits", "Narrowed (mV)", "Exits",
                            "Freeze (us)", "Result"], rows))
 
     # stuck
     rows = []
-    for r in (r for r in results if r["kind"] == "stuck"):
+    for r in select(results, "stuck"):
         f = r["figures"]
         rows.append([r["corner"], f"{r['load_ma']:.1f}", f["start_code"] - f["need_fine_only"], f["step"],
                      f"{f['rest_v']:.4f}", number(f["settle_us"], 2), f"{f['code']} / {f['need']}",
@@ -463,7 +569,7 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
 
     # mid offset
     rows = []
-    for r in (r for r in results if r["kind"] == "mid_offset"):
+    for r in select(results, "mid_offset"):
         f = r["figures"]
         rows.append([r["corner"], f"{r['offset_mv']:+.0f}", r["event"], f"{f['code']} / {f['need']}",
                      number(f["error_mv"], 2), number(f["sink_lsb"], 2), "; ".join(r["failures"]) or "pass"])
@@ -474,7 +580,8 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
     failing = [r for r in results if r["failures"]]
     if failing:
         rows = [[r["kind"], r["corner"], where(r), "; ".join(r["failures"])] for r in failing]
-        sections.append(f"Failures\n--------\n\n{len(failing)} of {len(results)} runs fail.\n\n" +
+        sections.append(f"Failures\n--------\n\n{len(failing)} of {len(results)} runs fail. The case gives the "
+                        "supply and the preamp time constant first.\n\n" +
                         table(["Group", "Corner", "Case", "Failure"], rows))
     else:
         sections.append(f"Failures\n--------\n\nNone of the {len(results)} runs fails.")

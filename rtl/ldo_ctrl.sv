@@ -1,6 +1,8 @@
 module ldo_ctrl #(
   parameter int STALL_CLOCKS = 4,
-  parameter int SETTLED_CLOCKS = 8,
+  parameter int RUN_CLOCKS = 5,
+  parameter int STEADY_CLOCKS = 16,
+  parameter int GROW_AFTER = 3,
   parameter int COUNT_DIVIDE = 4,
   parameter int FREEZE_COUNT = 16,
   parameter int WINDOW_COUNTS = 8
@@ -23,7 +25,9 @@ module ldo_ctrl #(
   localparam int COUNT_BITS = $clog2(FREEZE_COUNT);
   localparam int DIVIDE_BITS = COUNT_DIVIDE > 2 ? $clog2(COUNT_DIVIDE) : 1;
   localparam int STALL_BITS = STALL_CLOCKS > 2 ? $clog2(STALL_CLOCKS) : 1;
-  localparam int SETTLED_BITS = $clog2(SETTLED_CLOCKS + 1);
+  localparam int RUN_BITS = $clog2(RUN_CLOCKS + 1);
+  localparam int STEADY_BITS = $clog2(STEADY_CLOCKS + 1);
+  localparam int OUTSIDE_BITS = $clog2(GROW_AFTER + 2);
   localparam logic [COUNT_BITS-1:0] WINDOW_START = COUNT_BITS'(FREEZE_COUNT - WINDOW_COUNTS);
 
   // coarse units for a total code: the one nearest to prefer that leaves fine in 0 to 20
@@ -70,8 +74,14 @@ module ldo_ctrl #(
   logic                    frozen;
   logic                    above_once;
   logic                    low_last;
-  logic [SETTLED_BITS-1:0] inside_clocks;
+  logic                    side_valid;
+  logic                    side_below;
+  logic                    grow;
+  logic [7:0]              exit_code;
+  logic [OUTSIDE_BITS-1:0] outside_clocks;
   logic [STALL_BITS-1:0]   stall_clocks;
+  logic [RUN_BITS-1:0]     run_clocks;
+  logic [STEADY_BITS-1:0]  steady_clocks;
   logic [DIVIDE_BITS-1:0]  divide;
   logic [COUNT_BITS-1:0]   count;
   logic [SUM_BITS-1:0]     window_sum;
@@ -81,14 +91,17 @@ module ldo_ctrl #(
   logic                    level_low;
   logic                    crossing;
   logic                    wake;
-  logic                    disturbance;
   logic                    outside_move;
+  logic                    excursion_start;
+  logic                    returning;
   logic                    freeze;
   logic [7:0]              integral;
   logic [7:0]              applied;
   logic [4:0]              step;
   logic [4:0]              half;
-  logic [4:0]              move;
+  logic signed [8:0]       travel;
+  logic [7:0]              distance;
+  logic [7:0]              move;
   logic                    move_up;
   logic [SUM_BITS-1:0]     window_total;
   logic [7:0]              freeze_code;
@@ -101,8 +114,14 @@ module ldo_ctrl #(
   logic                    kick_on_next;
   logic                    frozen_next;
   logic                    above_once_next;
-  logic [SETTLED_BITS-1:0] inside_clocks_next;
+  logic                    side_valid_next;
+  logic                    side_below_next;
+  logic                    grow_next;
+  logic [7:0]              exit_code_next;
+  logic [OUTSIDE_BITS-1:0] outside_clocks_next;
   logic [STALL_BITS-1:0]   stall_clocks_next;
+  logic [RUN_BITS-1:0]     run_clocks_next;
+  logic [STEADY_BITS-1:0]  steady_clocks_next;
   logic [DIVIDE_BITS-1:0]  divide_next;
   logic [COUNT_BITS-1:0]   count_next;
   logic [SUM_BITS-1:0]     window_sum_next;
@@ -118,8 +137,11 @@ module ldo_ctrl #(
     half = step >> 1;
 
     wake = frozen && (below || (above && above_once));
-    disturbance = wake || (!frozen && !in_zone && inside_clocks >= SETTLED_BITS'(SETTLED_CLOCKS));
     outside_move = wake || (!frozen && !in_zone);
+    excursion_start = wake || !side_valid || side_below != below;
+    returning = !frozen && in_zone && side_valid;
+    travel = 9'(integral) - 9'(exit_code);
+    distance = travel < 0 ? 8'(-travel) : 8'(travel);
 
     window_total = window_sum + SUM_BITS'(applied);
     freeze_code = 8'((window_total + SUM_BITS'(WINDOW_CLOCKS - 1)) / SUM_BITS'(WINDOW_CLOCKS)) + 8'd1;
@@ -127,60 +149,98 @@ module ldo_ctrl #(
       freeze_code = 8'd148;
 
     // hold unless a rule below moves the code
-    move = 5'd0;
+    move = 8'd0;
     move_up = 1'b0;
     freeze = 1'b0;
     kick_on_next = 1'b0;
-    step_shift_next = disturbance ? 3'd4 : step_shift;
+    step_shift_next = step_shift;
     frozen_next = frozen && !wake;
     above_once_next = 1'b0;
-    inside_clocks_next = '0;
+    side_valid_next = side_valid && !in_zone && !wake;
+    side_below_next = side_below;
+    grow_next = grow;
+    exit_code_next = exit_code;
+    outside_clocks_next = outside_clocks;
     stall_clocks_next = '0;
+    run_clocks_next = '0;
+    steady_clocks_next = '0;
     divide_next = '0;
     count_next = '0;
     window_sum_next = '0;
 
-    if (in_zone && inside_clocks < SETTLED_BITS'(SETTLED_CLOCKS))
-      inside_clocks_next = inside_clocks + 1'b1;
-    else if (in_zone)
-      inside_clocks_next = inside_clocks;
-
-    // a crossing moves against itself, a stall moves by the new step
     if (frozen && !wake) begin
       above_once_next = above;
-    end else if (!disturbance && crossing && step_shift != 3'd0) begin
-      move = half;
+    end else if (returning && distance > 8'(step)) begin
+      // back in the zone: undo half of the excursion, where the need lies
+      move = distance >> 1;
+      move_up = travel < 0;
+      step_shift_next = step_shift == 3'd0 ? 3'd0 : step_shift - 3'd1;
+    end else if (!wake && crossing && step_shift != 3'd0) begin
+      move = 8'(half);
       move_up = level_low;
       step_shift_next = step_shift - 3'd1;
     end else if (outside_move) begin
-      move = disturbance ? 5'd16 : step;
+      // an excursion that starts from fine tracking doubles its step after GROW_AFTER clocks
+      if (excursion_start) begin
+        side_valid_next = 1'b1;
+        side_below_next = below;
+        exit_code_next = integral;
+        grow_next = !wake && step_shift == 3'd0;
+        outside_clocks_next = OUTSIDE_BITS'(1);
+        if (wake)
+          step_shift_next = 3'd4;
+      end else begin
+        if (outside_clocks <= OUTSIDE_BITS'(GROW_AFTER))
+          outside_clocks_next = outside_clocks + 1'b1;
+        if (grow && outside_clocks >= OUTSIDE_BITS'(GROW_AFTER) && step_shift != 3'd4)
+          step_shift_next = step_shift + 3'd1;
+      end
+      move = 8'(5'd1 << step_shift_next);
       move_up = below;
     end else if (step_shift != 3'd0) begin
       if (stall_clocks == STALL_BITS'(STALL_CLOCKS - 1)) begin
-        move = half;
+        move = 8'(half);
         move_up = low;
         step_shift_next = step_shift - 3'd1;
       end else begin
         stall_clocks_next = stall_clocks + 1'b1;
       end
     end else begin
-      divide_next = divide + 1'b1;
-      count_next = count;
-      window_sum_next = window_sum;
-      if (divide == DIVIDE_BITS'(COUNT_DIVIDE - 1)) begin
-        divide_next = '0;
-        count_next = count + 1'b1;
+      run_clocks_next = crossing ? RUN_BITS'(1) : run_clocks + 1'b1;
+      if (crossing)
+        steady_clocks_next = '0;
+      else if (steady_clocks == STEADY_BITS'(STEADY_CLOCKS))
+        steady_clocks_next = steady_clocks;
+      else
+        steady_clocks_next = steady_clocks + 1'b1;
+
+      // no count while the output drifts on one side of 0.6 V
+      if (steady_clocks_next != STEADY_BITS'(STEADY_CLOCKS)) begin
+        divide_next = divide + 1'b1;
+        count_next = count;
+        window_sum_next = window_sum;
+        if (divide == DIVIDE_BITS'(COUNT_DIVIDE - 1)) begin
+          divide_next = '0;
+          count_next = count + 1'b1;
+        end
+        if (count >= WINDOW_START)
+          window_sum_next = window_total;
+        if (divide == DIVIDE_BITS'(COUNT_DIVIDE - 1) && count == COUNT_BITS'(FREEZE_COUNT - 1))
+          freeze = 1'b1;
       end
-      if (count >= WINDOW_START)
-        window_sum_next = window_total;
-      if (divide == DIVIDE_BITS'(COUNT_DIVIDE - 1) && count == COUNT_BITS'(FREEZE_COUNT - 1)) begin
-        freeze = 1'b1;
+
+      if (freeze) begin
         frozen_next = 1'b1;
         count_next = '0;
         window_sum_next = '0;
+        run_clocks_next = '0;
+        steady_clocks_next = '0;
       end else begin
-        // the integral moves on the second and fourth clocks of the divider only
-        move = 5'(divide & DIVIDE_BITS'(1));
+        // the integral follows only a mid decision that has held for RUN_CLOCKS clocks
+        if (run_clocks_next == RUN_BITS'(RUN_CLOCKS)) begin
+          move = 8'd1;
+          run_clocks_next = '0;
+        end
         move_up = low;
         kick_on_next = 1'b1;
       end
@@ -208,8 +268,14 @@ module ldo_ctrl #(
       frozen <= 1'b0;
       above_once <= 1'b0;
       low_last <= 1'b1;
-      inside_clocks <= '0;
+      side_valid <= 1'b0;
+      side_below <= 1'b0;
+      grow <= 1'b0;
+      exit_code <= 8'd0;
+      outside_clocks <= '0;
       stall_clocks <= '0;
+      run_clocks <= '0;
+      steady_clocks <= '0;
       divide <= '0;
       count <= '0;
       window_sum <= '0;
@@ -225,8 +291,14 @@ module ldo_ctrl #(
       frozen <= frozen_next;
       above_once <= above_once_next;
       low_last <= level_low;
-      inside_clocks <= inside_clocks_next;
+      side_valid <= side_valid_next;
+      side_below <= side_below_next;
+      grow <= grow_next;
+      exit_code <= exit_code_next;
+      outside_clocks <= outside_clocks_next;
       stall_clocks <= stall_clocks_next;
+      run_clocks <= run_clocks_next;
+      steady_clocks <= steady_clocks_next;
       divide <= divide_next;
       count <= count_next;
       window_sum <= window_sum_next;
@@ -235,7 +307,7 @@ module ldo_ctrl #(
       run <= !frozen_next || above_once_next;
     end
 
-  // sink control changes only at a freeze or a new disturbance
+  // sink control changes only at a freeze or a wake
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       sink_en <= 1'b0;
@@ -243,7 +315,7 @@ module ldo_ctrl #(
     end else if (freeze) begin
       sink_en <= 1'b1;
       park <= 1'b0;
-    end else if (disturbance) begin
+    end else if (wake) begin
       sink_en <= 1'b0;
       park <= 1'b1;
     end

@@ -34,12 +34,14 @@ xsink VOUT gate src VSS sg13_lv_nmos w=80u l=2u ng=8
 * source switch; an nmos at the drain would see only 0.2 v of vgs at 0.8 v
 xsw src sink_en VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
-* park replica, an eighth of the sink as a diode fed by a fraction of one lsb unit
+* park replica, a copy of the sink as a diode fed by a scaled lsb unit
+* the diode is full size so that the ota, which still drives the gate while parked, moves the park current little
 * the diode's gate stays on the sink gate and only its drain is switched, so the switch drop sits in vds
-xpr rep park_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xnd rep gate srd VSS sg13_lv_nmos w=10u l=2u
-xswd srd VDD VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-xtgn rep park gate VSS sg13_lv_nmos w=1u l=0.13u
-xtgp rep park_n gate VDD sg13_lv_pmos w=2u l=0.13u
+* the unit's drain sits near 0.3 v rather than the array's 0.6 v, hence less than 1.5 lsb of width
+xpr rep park_n VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xnd rep gate srd VSS sg13_lv_nmos w=80u l=2u ng=8
+xswd srd VDD VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xtgn rep park gate VSS sg13_lv_nmos w=4u l=0.13u
+xtgp rep park_n gate VDD sg13_lv_pmos w=8u l=0.13u
 
 .ends sink_loop

@@ -113,11 +113,15 @@ cw_gf19 gf19 VSS 3f
 xckb clk_b CLK VDD VSS sg13g2_buf_2
 xckmid clk_mid clk_b run VDD VSS sg13g2_lgcp_1
 
-* controller clock, delayed about 4 ns at tt so that the rs latches have settled, and gated while frozen
+* controller clock, gated while frozen
+* four delay cells give about 3 ns at tt and 5.8 ns at ss_cold, where the decisions settle 2.5 ns after
+* the comparators' clock, so the controller never reads a decision that is still resolving
 xdly0 dly0 clk_b VDD VSS sg13g2_dlygate4sd3_1
 xdly1 dly1 dly0 VDD VSS sg13g2_dlygate4sd3_1
+xdly2 dly2 dly1 VDD VSS sg13g2_dlygate4sd3_1
+xdly3 dly3 dly2 VDD VSS sg13g2_dlygate4sd3_1
 xwake wake run below above VDD VSS sg13g2_or3_1
-xckctl clk_ctl dly1 wake VDD VSS sg13g2_lgcp_1
+xckctl clk_ctl dly3 wake VDD VSS sg13g2_lgcp_1
 
 xcore VDD VSS VOUT VREF IBIAS clk_b clk_mid c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 sink_en park below low above tap_mid tap_mid spur_sink_core
 

@@ -86,9 +86,14 @@ module ldo_ctrl_tb;
   int       model_applied;
   int       model_applied_coarse;
   int       model_step;
-  int       model_inside;
   int       model_stall;
+  int       model_run_length;
+  int       model_steady;
+  int       model_side;
+  int       model_exit_code;
+  int       model_outside;
   int       model_history[$];
+  bit       model_grow;
   bit       model_frozen;
   bit       model_above_once;
   bit       model_low_last;
@@ -115,9 +120,14 @@ module ldo_ctrl_tb;
     model_applied = 0;
     model_applied_coarse = 0;
     model_step = 16;
-    model_inside = 0;
     model_stall = 0;
+    model_run_length = 0;
+    model_steady = 0;
+    model_side = 0;
+    model_exit_code = 0;
+    model_outside = 0;
     model_history.delete();
+    model_grow = 1'b0;
     model_frozen = 1'b0;
     model_above_once = 1'b0;
     model_low_last = 1'b1;
@@ -126,11 +136,20 @@ module ldo_ctrl_tb;
     model_sync = 2'b00;
   endfunction
 
+  function automatic void model_leave_fine();
+    model_run_length = 0;
+    model_steady = 0;
+    model_history.delete();
+  endfunction
+
   function automatic void model_clock(bit b, bit l, bit a);
     bit zone = !b && !a;
     bit level = b || (l && !a);
     bit crossing = level != model_low_last;
-    bit settled = model_inside >= 8;
+    bit wake = 1'b0;
+    bit kick_on = 1'b0;
+    int side = b ? 1 : 2;
+    int travel;
     int delta = 0;
     int kick = 0;
     int sum = 0;
@@ -140,7 +159,6 @@ module ldo_ctrl_tb;
       return;
     end
     model_low_last = level;
-    model_inside = zone ? (model_inside < 8 ? model_inside + 1 : 8) : 0;
 
     if (model_frozen) begin
       if (!(b || (a && model_above_once))) begin
@@ -149,25 +167,48 @@ module ldo_ctrl_tb;
         return;
       end
       model_frozen = 1'b0;
-      settled = 1'b1;
+      model_sink_en = 1'b0;
+      model_step = 16;
+      model_side = 0;
+      wake = 1'b1;
     end
     model_above_once = 1'b0;
     model_run = 1'b1;
 
-    if (!zone && settled) begin
-      model_step = 16;
-      model_sink_en = 1'b0;
-      delta = b ? 16 : -16;
-      model_stall = 0;
-      model_history.delete();
-    end else if (crossing && model_step > 1) begin
+    // back in the zone after an excursion
+    if (zone && model_side != 0) begin
+      model_side = 0;
+      travel = model_integral - model_exit_code;
+      if (travel > model_step || -travel > model_step) begin
+        delta = travel > 0 ? -(travel / 2) : (-travel) / 2;
+        model_step = model_step > 1 ? model_step / 2 : 1;
+        model_stall = 0;
+        model_leave_fine();
+        model_integral = clamp_code(model_integral + delta);
+        model_coarse = carry_units(model_integral, model_coarse);
+        model_applied = model_integral;
+        model_applied_coarse = carry_units(model_applied, model_coarse);
+        return;
+      end
+    end
+
+    if (!wake && crossing && model_step > 1) begin
       model_step = model_step / 2;
       delta = level ? model_step : -model_step;
       model_stall = 0;
     end else if (!zone) begin
+      if (model_side != side) begin
+        model_side = side;
+        model_exit_code = model_integral;
+        model_grow = model_step == 1;
+        model_outside = 0;
+      end
+      model_outside++;
+      if (model_grow && model_outside > 3 && model_step < 16)
+        model_step = model_step * 2;
       delta = b ? model_step : -model_step;
       model_stall = 0;
-      model_history.delete();
+      model_leave_fine();
     end else if (model_step > 1) begin
       if (model_stall == 3) begin
         model_step = model_step / 2;
@@ -177,29 +218,39 @@ module ldo_ctrl_tb;
         model_stall++;
       end
     end else begin
-      model_history.push_back(model_applied);
-      if (model_history.size() == 64) begin
-        for (int i = 32; i < 64; i++)
-          sum += model_history[i];
-        model_integral = clamp_code((sum + 31) / 32 + 1);
-        model_coarse = carry_units(model_integral, model_coarse);
-        model_applied = model_integral;
-        model_applied_coarse = model_coarse;
-        model_frozen = 1'b1;
-        model_sink_en = 1'b1;
-        model_run = 1'b0;
+      model_run_length = crossing ? 1 : model_run_length + 1;
+      model_steady = crossing ? 0 : (model_steady < 16 ? model_steady + 1 : 16);
+      if (model_steady == 16) begin
         model_history.delete();
-        return;
+      end else begin
+        model_history.push_back(model_applied);
+        if (model_history.size() == 64) begin
+          for (int i = 32; i < 64; i++)
+            sum += model_history[i];
+          model_integral = clamp_code((sum + 31) / 32 + 1);
+          model_coarse = carry_units(model_integral, model_coarse);
+          model_applied = model_integral;
+          model_applied_coarse = model_coarse;
+          model_frozen = 1'b1;
+          model_sink_en = 1'b1;
+          model_run = 1'b0;
+          model_leave_fine();
+          return;
+        end
       end
 
-      // the integral moves on the even clocks of the run at step 1
+      // the integral moves after five equal mid decisions, the term rides on every clock
       kick = l ? 1 : -1;
-      delta = model_history.size() % 2 == 0 ? kick : 0;
+      kick_on = 1'b1;
+      if (model_run_length == 5) begin
+        delta = kick;
+        model_run_length = 0;
+      end
     end
 
     model_integral = clamp_code(model_integral + delta);
     model_coarse = carry_units(model_integral, model_coarse);
-    model_applied = clamp_code(model_integral + kick);
+    model_applied = clamp_code(model_integral + (kick_on ? kick : 0));
     model_applied_coarse = carry_units(model_applied, model_coarse);
   endfunction
 
@@ -435,60 +486,76 @@ module ldo_ctrl_tb;
 
     context_name = "halving at crossings";
     do_reset();
-    repeat (3) clock(1'b1, 1'b1, 1'b0);
-    expect_units(2, 16, "three steps up");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_units(0, 16, "one step up");
     clock(1'b0, 1'b0, 1'b0);
-    expect_units(2, 8, "rising crossing moves down 8");
+    expect_units(0, 8, "a return after one step is not halved, the rising crossing moves down 8");
     clock(1'b0, 1'b1, 1'b0);
-    expect_units(2, 12, "falling crossing moves up 4");
+    expect_units(0, 12, "falling crossing moves up 4");
     clock(1'b0, 1'b0, 1'b0);
-    expect_units(2, 10, "rising crossing moves down 2");
+    expect_units(0, 10, "rising crossing moves down 2");
     clock(1'b0, 1'b1, 1'b0);
-    expect_units(2, 11, "falling crossing moves up 1");
+    expect_units(0, 11, "falling crossing moves up 1");
 
     context_name = "proportional term";
     clock(1'b0, 1'b1, 1'b0);
-    expect_code(44, "integral holds on the first clock, the term adds 1");
+    expect_code(12, "integral holds, the term adds 1");
     clock(1'b0, 1'b1, 1'b0);
-    expect_code(45, "integral 44 plus 1");
+    expect_code(12, "integral 11 plus 1");
     clock(1'b0, 1'b0, 1'b1);
-    expect_code(43, "outside with step 1 drops the term");
+    expect_code(10, "outside with step 1 drops the term");
     clock(1'b1, 1'b1, 1'b0);
-    expect_code(44, "below with step 1");
-    for (int k = 1; k <= 8; k++)
+    expect_code(11, "below straight from above with step 1");
+    for (int k = 1; k <= 4; k++)
       clock(1'b0, 1'b1, 1'b0);
-    expect_units(2, 17, "integral 48 plus 1");
+    expect_code(12, "a return after one step is not halved, four clocks low keep the integral");
+    clock(1'b0, 1'b1, 1'b0);
+    expect_code(13, "the fifth clock low moves the integral to 12");
+    for (int k = 1; k <= 3; k++)
+      clock(1'b0, 1'b1, 1'b0);
+    expect_units(0, 13, "integral 12 plus 1");
+
+    context_name = "new disturbance";
+    for (int k = 1; k <= 3; k++)
+      clock(1'b1, 1'b1, 1'b0);
+    expect_code(15, "an exit from fine tracking moves 1 LSB for three clocks");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(17, "then the step doubles to 2");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(21, "4");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_code(29, "8");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_units(2, 13, "16");
+    clock(1'b1, 1'b1, 1'b0);
+    expect_units(3, 13, "and no further");
+    clock(1'b0, 1'b1, 1'b0);
+    expect_units(2, 5, "the return undoes half of the 49 LSB excursion from 12");
 
     context_name = "carry by the proportional term";
     do_reset();
-    repeat (3) clock(1'b1, 1'b1, 1'b0);
-    clock(1'b0, 1'b0, 1'b0);
-    clock(1'b0, 1'b1, 1'b0);
-    clock(1'b0, 1'b0, 1'b0);
-    clock(1'b0, 1'b1, 1'b0);
-    for (int k = 1; k <= 20; k++) begin
+    clock(1'b1, 1'b1, 1'b0);
+    for (int k = 1; k <= 16; k++)
       clock(1'b0, 1'b1, 1'b0);
-      if (k == 17)
-        expect_units(2, 20, "integral 51 plus 1");
-      if (k == 18)
-        expect_units(3, 5, "integral 52 at fine 20 plus 1 carries");
+    expect_units(1, 15, "four stalls bring the step to 1 at 31");
+    for (int k = 1; k <= 30; k++) begin
+      clock(1'b0, 1'b1, 1'b0);
+      if (k == 20)
+        expect_units(1, 20, "integral 35 plus 1");
+      if (k == 25)
+        expect_units(2, 5, "integral 36 at fine 20 plus 1 carries");
     end
-    expect_units(3, 6, "integral 53 carried");
+    expect_units(2, 6, "integral 37 carried");
     clock(1'b0, 1'b0, 1'b0);
-    clock(1'b0, 1'b0, 1'b0);
-    expect_units(3, 3, "integral 52 minus 1");
-    for (int k = 1; k <= 8; k++)
+    expect_units(2, 4, "integral 37 minus 1");
+    for (int k = 1; k <= 23; k++)
       clock(1'b0, 1'b0, 1'b0);
-    expect_units(2, 15, "integral 48 at 3 0 minus 1 borrows");
+    expect_units(2, 0, "integral 33 minus 1");
     clock(1'b0, 1'b0, 1'b0);
-    clock(1'b0, 1'b0, 1'b0);
-    expect_units(2, 14, "integral 47 minus 1");
-
-    context_name = "new disturbance";
-    clock(1'b1, 1'b1, 1'b0);
-    expect_units(3, 15, "below after eight clocks inside moves 16 from 47");
-    clock(1'b1, 1'b1, 1'b0);
-    expect_code(79, "step stays 16");
+    expect_units(1, 15, "integral 32 at 2 0 minus 1 borrows");
+    for (int k = 1; k <= 5; k++)
+      clock(1'b0, 1'b0, 1'b0);
+    expect_units(1, 14, "integral 31 minus 1");
 
     context_name = "stall rule";
     do_reset();
@@ -515,8 +582,11 @@ module ldo_ctrl_tb;
     expect_code(25, "halves to 1 and moves down");
     clock(1'b0, 1'b0, 1'b0);
     expect_code(24, "step 1, integral holds, the term takes 1");
+    for (int k = 1; k <= 3; k++)
+      clock(1'b0, 1'b0, 1'b0);
+    expect_code(24, "four clocks high keep the integral");
     clock(1'b0, 1'b0, 1'b0);
-    expect_code(23, "integral 24 minus 1");
+    expect_code(23, "integral 24 minus 1 on the fifth");
 
     context_name = "crossing through the zone";
     do_reset();
