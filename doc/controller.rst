@@ -6,6 +6,10 @@ and fine in 0 to 20 units of 1 LSB, so that full scale is 148 LSB. It is clocked
 delayed by about 4 ns, which lets the comparators' RS latches settle before the code moves. A new code
 reaches the array about 5 ns after the sample that caused it.
 
+The rules below were settled in the cycle model (``model/controller.py``) and the RTL follows them
+clock for clock. They hold for a comparator preamp time constant of 4 to 12 ns, at every corner, at 0.8
+and 1.0 V, and at 0.2 to 2 mA (Model sweep).
+
 Decisions
 ---------
 
@@ -16,6 +20,10 @@ Input      Asserted when                           Comparator
 ``low``    VOUT under 0.6 V                         mid
 ``above``  VOUT over the upper zone edge (0.65 V)   dz_hi
 =========  ======================================  ==================
+
+Each decision sees VOUT through the divider tap and the comparator's preamp, two first-order lags of
+about 2 ns and 4 to 12 ns. Together with the sampling and the code delay, a change of VOUT reaches the
+code one to one and a half clocks late.
 
 Outside the zone the controller takes ``low`` from the zone decisions, set by ``below`` and cleared by
 ``above``, and registers that value on every controller clock. A crossing is a change of this value since
@@ -29,6 +37,9 @@ Code moves
 Every move acts on the total code. A fine move past 20 carries one coarse unit and takes 16 from fine,
 and a move below 0 borrows one. The code saturates at 0 and 148. The step ``s`` is 16, 8, 4, 2 or 1 LSB.
 
+The controller keeps an integral code. The applied code is the integral code except in fine tracking,
+where a proportional term of 1 LSB by ``low`` is added for that clock only.
+
 Rules
 -----
 
@@ -37,33 +48,108 @@ The rules below are applied on each controller clock, first match wins.
 =====================================================  ===============================================================
 Condition                                              Action
 =====================================================  ===============================================================
-frozen, ``below``                                      unfreeze as a new disturbance, then the outside rule
-frozen, ``above`` on two consecutive samples           unfreeze as a new disturbance, then the outside rule
+frozen, ``below``                                      wake: ``s = 16``, then the outside rule
+frozen, ``above`` on two consecutive samples           wake: ``s = 16``, then the outside rule
 frozen, otherwise                                      hold (the clock is gated off)
-outside the zone after 8 or more clocks inside         new disturbance: ``s = 16``, count and window cleared,
-                                                       then the outside rule
+inside, first clock after an excursion that moved      code moves back by half that distance (rounded down), then
+the code by more than ``s``                            ``s`` halves (not below 1)
 crossing, s > 1, inside or outside the zone            code moves by ``s/2`` against the crossing, then ``s`` halves;
                                                        count cleared when outside
-outside the zone                                       code moves by ``s`` toward the zone, count cleared
+outside the zone                                       code moves by ``s`` toward the zone, count cleared; in an
+                                                       excursion that began at ``s = 1``, ``s`` doubles (at most to
+                                                       16) before the move on its fourth and later clocks
 inside, s > 1, no crossing for 4 clocks                ``s`` halves, then the code moves by the new ``s`` by ``low``
-inside, s = 1                                          integral code moves 1 LSB by ``low`` on every second clock,
-                                                       and the applied code is the integral code plus 1 LSB by
-                                                       ``low`` on every clock, for that clock only; the count
-                                                       advances every fourth clock
+inside, s = 1                                          integral code moves 1 LSB by ``low`` on every fifth clock with
+                                                       the same ``low`` since the last crossing; applied code is the
+                                                       integral code plus 1 LSB by ``low``; the count advances every
+                                                       fourth clock, and is held cleared while ``low`` has not
+                                                       changed for 16 clocks
 inside, s = 1, count reaches 16                        freeze at ``ceil(mean) + 1``, where ``mean`` is the mean applied
                                                        code over the last 8 counts (32 clocks)
 =====================================================  ===============================================================
+
+An excursion is the run of clocks outside the zone on one side. It starts on the first such clock, which
+records the integral code before its move (the exit code). A return to the zone ends it, and so does a
+change of side, which starts a new one. The distance of the return rule is the integral code less the
+exit code.
 
 A rising crossing of 0.6 V means surplus current, so the code moves down, and a falling crossing moves
 it up. The freeze code is the lowest code that holds the rail plus one LSB, because the mean applied
 code of a settled limit cycle equals the need.
 
-The count and the integral code share one clock divider of four, cleared with the count. The integral
-code moves on the clocks on which the divider's low bit is set (its second and fourth clocks), and the
-count advances on its fourth. The clock on which the count would reach 16 moves no fine code: it sets the
-code to the freeze code, and the mean covers the codes applied by the 32 clocks before it. Moving the
-integral code at half rate keeps the fine limit cycle inside the zone at the fast corner, where at full
-rate it left the zone at light load and the count never completed.
+Return to the zone
+~~~~~~~~~~~~~~~~~~
+
+While the code moves at a steady rate through an excursion, the output leaves and re-enters the zone at
+the same voltage, so the mean code over the excursion equals the need. The need therefore lies near the
+middle between the exit code and the code on return, and the return rule puts the code there. The lag
+shifts both ends of the excursion by the same number of clocks, so the estimate is high by about one
+step. An excursion of a single move is left alone, because its middle says nothing about the need. When
+the code rests at 0 or 148 for part of an excursion, the middle lies further from the need than usual,
+and the crossing and stall rules finish the search.
+
+Excursions from fine tracking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An exit at ``s = 1`` is most often the fine limit cycle touching a zone edge, and it returns within two
+or three clocks. Such an exit moves the code by 1 LSB for three clocks, and then by 2, 4, 8 and 16, so that
+a load change during tracking is still caught within seven clocks. Only a wake sets ``s = 16`` at once.
+
+Fine tracking
+~~~~~~~~~~~~~
+
+The count and its divider of four are cleared together. The clock on which the count would reach 16
+moves no code: it sets the code to the freeze code, and the mean covers the codes applied by the 32
+clocks before it. The count is held at zero while the output stays on one side of 0.6 V for 16 clocks,
+because such a drift follows a search that ended away from the need and its mean code is not the need.
+
+The integral code follows only a decision that has lasted five clocks. A shorter run is part of the
+limit cycle itself, whose half period is two to four clocks at the fast corners, and moving the integral
+on it would drive the cycle from the lagged decisions.
+
+Why the rules changed
+~~~~~~~~~~~~~~~~~~~~~
+
+The first rules moved the integral code on every second clock in fine tracking, started every exit
+after eight clocks inside as a new disturbance with ``s = 16``, and had no return rule. With the preamp
+lag they failed in the startup bench at tt, 1.0 V and 1 mA (schematic, with the RTL in d_cosim): the
+code ran from 7 to 15 around a need of 11 in a cycle of 16 clocks and about 55 mV that left the zone
+every period, so the count never completed. The cycle model with a 12 ns preamp lag showed the same
+failure (code 6 to 16, VOUT 0.485 to 0.680 V, a period of 17 to 20 clocks, no freeze in 8 us), and froze
+at tt, 0.9 V and 1 mA as the transistors did. Each change below removed one failing group in the model.
+
+=============================================  ==============================================================
+Change                                         Case that needed it
+=============================================  ==============================================================
+integral moves after five equal decisions      the fine cycle alone, started at the need, reached 38 to 52 mV
+                                               at ff_hot, 1.0 V and 29 to 45 mV at tt, 1.0 V over lags of 4
+                                               to 12 ns, and left the zone at 12 ns; now at most 32 and
+                                               25 mV. With the old integral, 9 of 105 start-up runs still
+                                               failed
+return rule                                    the cycle above, where each exit moved the code 1 LSB per
+                                               clock and the return overshot by as much; without the rule
+                                               20 of 105 start-up runs and 26 of 70 load-step groups failed
+exits from fine tracking grow from 1 LSB       ss_cold, 1.0 V, 1.2 to 0.2 mA at lags of 6 to 12 ns: an exit
+                                               of the limit cycle restarted the search at 16 LSB, and
+                                               recovery took more than 3 us
+growth waits three clocks                      ff_hot, 1.0 V, 1.8 mA with the zone narrowed by three sigma
+                                               and a 12 ns lag: with a two-clock wait a search cycle formed
+                                               that never froze
+count held while ``low`` does not change       tt, 0.8 V, 2 mA: the output rested near 0.65 V, where the
+                                               array current falls steeply with VOUT at low supply, and the
+                                               count completed during the walk down, 3 LSB above need
+=============================================  ==============================================================
+
+With the rules above, the startup bench (schematic, RTL in d_cosim, preamp time constant 6 to 7 ns)
+froze at 0.2, 1 and 2 mA at tt and 1.0 V and at ff_hot at 0.8 and 1.0 V. It settled within 4.2 us and
+left at most 0.74 mV of error, with 1.2 to 1.9 LSB in the sink.
+
+The start-up runs cover every corner at 0.8 and 1.0 V and its own supply, at 0.2, 1 and 2 mA, with lags
+of 4, 6, 8, 10 and 12 ns. The load-step groups are the 0.2 to 1.2 mA step and its return at ten sampling
+phases, over the same corners, supplies and lags.
+
+Frozen state
+------------
 
 While frozen the sink is released (``sink_en``), its park replica is off, and the controller asks for no
 clock (``run`` low). The top level stops the controller clock with a kit clock-gate cell whose enable is
@@ -83,5 +169,16 @@ Output       Width   Description
 ``run``      1       controller clock wanted
 ===========  ======  ====================================================================
 
-Reset (``rst_n`` low) is asserted asynchronously and released on the clock through two flip-flops. It
-clears the code to 0 with ``s = 16``, the sink parked and the clock running.
+Every output is registered. Reset (``rst_n`` low) is asserted asynchronously and released on the clock
+through two flip-flops. It clears the code to 0 with ``s = 16``, the sink parked and the clock running.
+
+Verification
+------------
+
+The self-checking bench (``make logic-test``) runs a reference model written from the rule table beside
+the RTL and compares every output after every clock. It adds directed sequences for each rule, the
+recorded cases in ``tests/cases``, a crude plant and random decisions. ``tests/test_logic.py`` also
+feeds 40,000 clocks of random decisions to the cycle model's controller and to the RTL and requires the
+same code on every clock, and replays the decisions of one recorded start-up of the cycle model (tt,
+0.99 mA, made by ``make model-record``). ``make reset-test`` holds every input unknown through reset in
+Icarus and counts unknown outputs.

@@ -57,3 +57,83 @@ powered from the regulator's VDD and added 60 uA to excess_ua. Fix: it runs from
 rejected time points. Cause: ngspice cuts the truncation tolerance to 1 whenever XSPICE devices are
 present. Fix: ``xtrtol=7`` restores the default tolerance, which halves the time points, and the
 transient's step is 2 ns.
+
+Comparator
+----------
+
+**Input pair out of headroom.** The first pair, 24u/0.83u at 1 uA each, needed 0.456 V from source to
+gate at ss_cold and left the tail 0.044 V. The plan's 17 nA/sq assumed 0.5 uA a device. Fix: a wider pair
+at 15 nA/sq (now 80u/0.6u at 2 uA a side), 0.38 V, which leaves the tail 0.12 V.
+
+**Preamp output too low at ss_cold.** Diode loads of 1u/6u sat at 0.41 V, below the StrongARM's window.
+Fix: a smaller W/L for the loads, which puts the output at 0.51 V at ss_cold.
+
+**Hysteresis from the RS latch.** With the StrongARM driving the NAND gates directly, the trip point moved
+0.5 mV toward the held decision, because a NAND input's load depends on the latch's state. Fix: equal
+inverter pairs between the StrongARM and the latch.
+
+**Offset dominated by the StrongARM.** With 1 um2 input devices the StrongARM gave 1.2 mV of a 1.46 mV
+offset sigma. Fix: 4u/0.5u inputs and 1.5u/0.2u regeneration devices, 1.18 mV in all, at the cost of
+more common-mode kickback (1.8 to 3.3 mV at tt on the tap model).
+
+**Preamp too slow for the controller's loop.** At 2 uA the preamp's time constant was 10 to 12 ns, and at
+tt, 1.0 V the whole regulator then sat in a +-55 mV fine limit cycle that left the zone every 16 clocks
+and never froze (startup bench). Fix: 4 uA with loads of half the length, 5.9 to 6.7 ns
+(comparator_noise bench, pre_tau_ns), at an offset sigma of 1.25 mV over 20 samples at tt
+(comparator_offset bench). The controller's rules were then made to hold for lags of 4 to 12 ns (see
+Controller).
+
+Controller and flow
+-------------------
+
+**vlnggen and SystemVerilog.** ``ngspice vlnggen`` names its output after the first source that ends in
+.v, and exits 0 when Verilator fails. Fix: the wrapper is linked as a .v file, ``-sv`` is passed, and the
+make target checks that the library exists.
+
+**Reset before the first clock.** Verilator's flip-flops start at zero and see no edge from a reset held
+low from time 0, so run and park read 0 until the first clock, which the clock gate then never passes.
+Fix: the library is built with ``--x-initial-edge``, and the smoke deck checks run and park at 5 ns.
+
+**A missing controller library is silent.** d_cosim prints a message, ngspice exits 0 and every output
+stays 0. Fix: every transient bench measures a freeze, which fails without the controller, and a pytest
+case must fail with the library absent.
+
+**One transient a session.** After ``reset`` and a second transient in the same ngspice session, run and
+park stay 0 at the bridge while the model holds 1, because the compiled wrapper keeps its last outputs in
+a static table. Fix: no deck runs two transients with the controller. The loadstep bench places its step
+from the expected slope instead of a first run, and its measurement fails when the phase it got is not
+the worst one.
+
+**Decisions reach the controller at its clock edge.** In the flow, the comparators' decisions arrive
+within 0.6 ns of the controller's clock edge at ss_cold and pass through about 35 cells before the
+registers, and the path between registers takes 8.7 ns routed at the slow corner against a 5 ns clock.
+Setup slack is -6.9 ns. Verilator's zero-delay model cannot show this. Partial fix: the controller clock
+now lags the comparators' clock by four delay cells (5.8 ns at ss_cold). The remaining fix, not made
+yet, is to compute the next state for each decision a clock ahead so that the decisions only select it,
+and to register the applied code.
+
+**Fine limit cycle left the zone at tt, 1.0 V.** With the preamp's lag, an integral that moved on every
+second clock and exits that moved the code 1 LSB a clock, the limit cycle grew to about +-55 mV at tt,
+1.0 V and never froze (startup bench), and the cycle model with a 12 ns lag reproduced it. Fix: the fine
+integral moves only after five clocks with the same mid decision, and a return to the zone after an
+excursion moves the code back by half the distance the excursion moved it. The model's largest cycle is
+now 28 mV, and the startup bench froze at tt, 1.0 V at 2.87 us with 0.5 mV of error.
+
+**Exits from fine tracking restarted the search at 16 LSB.** A limit-cycle exit counted as a new
+disturbance, and at ss_cold, 1.0 V the 1.2 to 0.2 mA step took over 3 us to recover in the model. Fix: an
+exit during fine tracking moves 1 LSB for three clocks and then doubles the step up to 16. A wake from
+the frozen state still starts at 16. A wait of two clocks before doubling formed a search cycle that never
+froze (ff_hot, 1.0 V, 1.8 mA, narrowed zone), so the wait is three.
+
+**Freeze during a walk at low supply.** At tt, 0.8 V, 2 mA the array current falls steeply near 0.65 V,
+the output rested near the upper zone edge, and the freeze landed three LSB above the need in the model.
+Fix: the freeze count is held at zero while the mid decision has not changed for 16 clocks.
+
+**Step placed before its sampling edge.** The loadstep bench first timed the step for VOUT to cross 0.554 V
+1.5 ns after an edge. The lower tap, through its feed-forward capacitor, crossed 3.6 ns earlier than VOUT
+would, so the crossing came 18 ns after the previous edge and the measurement failed. Fix: the step is
+timed for the tap to cross about 28 mV below 0.6 V, 2.5 ns after an edge, and the bench then measured
+phases of 1.8 to 2.4 ns at the three corners.
+
+**No clock period reached ABC.** The platform reads the period only from an SDC variable named
+``clk_period``. Fix: the variable was renamed.

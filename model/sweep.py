@@ -367,18 +367,21 @@ def report(results, cpu_seconds, wall_seconds, params):
     comparator = params["comparator"]
     sigma_mv = comparator["offset_sigma_v"] * 1e3
     taus = ", ".join(f"{params['corners'][name]['preamp_tau_s'] * 1e9:.1f} ns at {name}" for name in CORNERS)
-    extra = ", ".join(f"{lag * 1e9:.0f}" for lag in LAGS[1:])
+    extra = ", ".join(f"{lag * 1e9:.0f}" for lag in LAGS[1:-1]) + f" and {LAGS[-1] * 1e9:.0f}"
     sections.append(f"""Model sweep
 ===========
 
 These are model figures from the cycle-level model in ``model/``, made by ``make sweep``
 (``python3 -m model.sweep``) from ``model/params.json`` as ``make model-params`` wrote it. The array
 current against code and output voltage comes from the power_array_dc bench at each corner at 0.8, 0.9
-and 1.0 V. Each comparator sees the divider tap through a first-order lag of its preamp, whose time
-constant is the comparator_noise bench's figure at the corner ({taus}). Because the preamp may be made
-faster, start-up and the 0.2 to 1.2 mA step are also run with time constants of {extra} ns. The other
-comparator, timing and sinking-loop figures are placeholders from the architecture. Comparator noise is
-{comparator['noise_sigma_v'] * 1e3:.1f} mV rms at the output, an estimate, with a fixed seed for every case.
+and 1.0 V. Each comparator sees the divider tap through a first-order lag of its preamp, with the time
+constant that the comparator_noise bench gives at the corner
+({taus}).
+The controller's rules must hold for any preamp time constant from 4 to 12 ns, so start-up and the
+0.2 to 1.2 mA step are also run at {extra} ns. The lag is linear, so a preamp that saturates on a large
+input recovers faster than the model says. The other comparator, timing and sinking-loop figures are
+placeholders from the architecture. Comparator noise is {comparator['noise_sigma_v'] * 1e3:.1f} mV rms at
+the output, an estimate, with a fixed seed for every case.
 
 Each event must freeze once, at exactly one LSB above the lowest code that holds the rail with the
 coarse units it froze with, with an error within {ERROR_MV} mV over the last 0.2 us of the run. A load

@@ -7,7 +7,7 @@ COSIM_LIBRARY := $(COSIM_BUILD)/ldo_ctrl_cosim.so
 LOGIC_BENCH := $(RTL_BUILD)/logic_obj/ldo_ctrl_tb
 RTL_JOBS := 2
 
-.PHONY: cosim cosim-smoke logic-test reset-test reset-fault
+.PHONY: cosim cosim-smoke logic-test reset-test reset-fault logic-figures
 
 # d_cosim library
 cosim: $(COSIM_LIBRARY)
@@ -48,6 +48,15 @@ reset-test:
 	@vvp -n $(RTL_BUILD)/reset.vvp > $(RTL_BUILD)/reset.log 2>&1 || { cat $(RTL_BUILD)/reset.log; exit 1; }
 	@grep -E '^(error|unknown output|[a-z_]+ = )' $(RTL_BUILD)/reset.log
 	@grep -q '^unknown_outputs = 0$$' $(RTL_BUILD)/reset.log
+
+# figures for sign-off: failed checks and unknown outputs are figures, so only a bench that did not run fails here
+logic-figures: $(LOGIC_BENCH)
+	@mkdir -p $(RTL_BUILD)
+	@$(LOGIC_BENCH) +case_dir=tests/cases > $(RTL_BUILD)/logic_run.log 2>&1; \
+		grep -E '^[a-z_]+ = ' $(RTL_BUILD)/logic_run.log; grep -q '^failures = [0-9]' $(RTL_BUILD)/logic_run.log
+	@iverilog -g2012 -o $(RTL_BUILD)/reset.vvp tb/logic/ldo_ctrl_reset_tb.sv $(RTL_SOURCES)
+	@vvp -n $(RTL_BUILD)/reset.vvp > $(RTL_BUILD)/reset.log 2>&1; \
+		grep -E '^[a-z_]+ = ' $(RTL_BUILD)/reset.log; grep -q '^unknown_outputs = [0-9]' $(RTL_BUILD)/reset.log
 
 # the reset test must catch a register left out of reset, planted in a copy
 reset-fault:

@@ -5,12 +5,13 @@ loadstep: 0.2 to 1.2 mA in 5 ns from the frozen state, placed at the worst sampl
 .option method=gear xtrtol=7
 
 * the controller model keeps state across a reset, so the deck runs one transient and places the step
-* from the slope (ihigh - ilow)/cout: the lower tap crosses 46 mV below 0.6 v about 1.5 ns after
-* a sampling edge, and the measurement checks the phase that it really got
+* from the slope (ihigh - ilow)/cout: on a fast fall the lower tap, through its feed-forward capacitor,
+* crosses when vout is about 28 mV below 0.6 v, and the step is timed for that crossing to come 2.5 ns
+* after a sampling edge; the measurement checks the phase that it really got
 .param cout_est='200p * cap_carea / 1.5e-15'
-.param tcross_est='2.5n + 0.0462 * cout_est / (ihigh - ilow)'
+.param tcross_est='2.5n + 0.028 * cout_est / (ihigh - ilow)'
 .param tedge='5.2n + 225 * 20n'
-.param tstep='tedge + 1.5n - tcross_est'
+.param tstep='tedge + 2.5n - tcross_est'
 
 vdd VDD 0 PWL(0 0 1u {vdd})
 vrst rst_s 0 PWL(0 0 1.1u 0 1.101u {vdd})
@@ -42,7 +43,7 @@ xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
 
 .control
 save v(VOUT) v(xdut.clk_b) v(xdut.xcore.tap_lo) v(xdut.sink_en) v(mark_step) v(mark_hold)
-tran 2n 8.8u
+tran 2n 8.8u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

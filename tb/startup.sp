@@ -35,7 +35,8 @@ xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
 
 .control
 save v(VOUT) i(vdd) i(vlsb_d) v(xdut.sink_en) @n.xdut.xcore.xsink.xsink.nsg13_lv_nmos[ids]
-tran 2n 8u
+* a 1 ns ceiling on the step avoids a time-step collapse during the supply ramp at ss_cold, 0.8 V, 2 mA
+tran 2n 8u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -1,10 +1,13 @@
 import json
+import random
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from model.controller import Controller
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)\s*$")
@@ -169,3 +172,67 @@ def test_reset_catches_planted_fault():
     status, output = make("reset-fault")
     assert status == 0, output
     assert figures(output).get("planted_unknown_outputs", 0) >= 1, output
+
+
+def model_case(seed, clocks):
+    """Random decisions through the cycle model's controller, expecting its code after every clock."""
+    rng = random.Random(seed)
+    controller = Controller()
+    lines = ["reset"]
+    freezes = 0
+    while clocks > 0:
+        regime = rng.choice(["track", "track", "track", "below", "above", "quiet"])
+        if regime == "track":
+            decisions = []
+            low = rng.random() < 0.5
+            for _ in range(rng.randint(40, 160)):
+                decisions += [(False, low, False)] * rng.randint(1, 7)
+                low = not low
+        elif regime == "quiet":
+            decisions = [(False, rng.random() < 0.5, False)] * rng.randint(1, 30)
+        else:
+            decisions = [(regime == "below", regime == "below", regime == "above")] * rng.randint(1, 12)
+        for below, low, above in decisions[:clocks]:
+            if controller.run or below or above:
+                was_frozen = controller.frozen
+                controller.clock(below, low, above)
+                freezes += controller.frozen and not was_frozen
+            lines.append(f"clock {int(below)} {int(low)} {int(above)} 1")
+            lines.append(f"expect code {controller.applied_code}")
+            lines.append(f"expect sink_en {int(controller.sink_en)}")
+        clocks -= min(clocks, len(decisions))
+    return "\n".join(lines) + "\n", freezes
+
+
+def test_rtl_follows_the_cycle_model(logic_run, tmp_path):
+    # the RTL must apply the same code as the model's controller on every clock
+    assert LOGIC_BENCH.is_file(), logic_run[1]
+    text, freezes = model_case(seed=7, clocks=40000)
+    assert freezes >= 20
+    case = tmp_path / "model.txt"
+    case.write_text(text)
+    result = subprocess.run(
+        [str(LOGIC_BENCH), f"+case={case}"], cwd=ROOT, capture_output=True, text=True,
+    )
+    found = figures(result.stdout)
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert found.get("failures") == 0 and found.get("freezes") == freezes, result.stdout[-3000:]
+
+
+def test_model_case_catches_a_wrong_rule(logic_run, tmp_path):
+    # the same comparison must fail when the model's run length differs from the RTL's
+    assert LOGIC_BENCH.is_file(), logic_run[1]
+    import model.controller as rules
+    saved = rules.RUN_CLOCKS
+    rules.RUN_CLOCKS = 4
+    try:
+        text, _ = model_case(seed=7, clocks=3000)
+    finally:
+        rules.RUN_CLOCKS = saved
+    case = tmp_path / "wrong.txt"
+    case.write_text(text)
+    result = subprocess.run(
+        [str(LOGIC_BENCH), f"+case={case}"], cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert figures(result.stdout).get("failures", 0) >= 1

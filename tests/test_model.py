@@ -8,7 +8,7 @@ import pytest
 from model import params
 from model.controller import Controller, move
 from model.plant import ArrayCurrent, Plant, SinkLoop
-from model.simulate import DT, Corner, peak, settle_time
+from model.simulate import DT, Corner, Simulation, peak, settle_time
 from model.sweep import worst
 
 CASES = Path(__file__).parent / "cases"
@@ -97,22 +97,77 @@ def fine_tracking(code):
     controller = Controller()
     controller.coarse, controller.fine = divmod(code, 16)
     controller.step = 1
-    controller.inside_clocks = 8
     return controller
 
 
-@pytest.mark.parametrize("pattern, expected", [((True, True, False, False), 19),
-                                               ((False, False, True, True), 18)])
+@pytest.mark.parametrize("pattern, expected", [((True, True, False, False), 18),
+                                               ((True, True, True, False), 19)])
 def test_freeze_code_on_known_cycle(pattern, expected):
-    # applied codes 18 19 17 16 (mean 17.5) and 16 15 17 18 (mean 16.5) around an integral code of 17
+    # runs shorter than five keep the integral at 17: applied means 17.0 and 17.5
     controller = fine_tracking(17)
     for clock in range(63):
         controller.clock(False, pattern[clock % 4], False)
+    assert controller.code == 17
     assert not controller.frozen
     controller.clock(False, pattern[63 % 4], False)
     assert controller.frozen
     assert controller.code == expected
     assert controller.sink_en and not controller.run
+
+
+def test_integral_moves_after_five_equal_decisions():
+    controller = fine_tracking(17)
+    for _ in range(4):
+        controller.clock(False, True, False)
+    assert (controller.code, controller.applied_code) == (17, 18)
+    controller.clock(False, True, False)
+    assert (controller.code, controller.applied_code) == (18, 19)
+    for _ in range(5):
+        controller.clock(False, False, False)
+    assert (controller.code, controller.applied_code) == (17, 16)
+
+
+def test_no_freeze_while_the_output_stays_on_one_side():
+    controller = fine_tracking(17)
+    for _ in range(400):
+        controller.clock(False, True, False)
+    assert not controller.frozen
+    assert controller.code == 97
+
+
+def test_return_undoes_half_the_excursion():
+    controller = Controller()
+    for _ in range(3):
+        controller.clock(True, True, False)
+    assert controller.code == 48
+    controller.clock(False, True, False)
+    assert (controller.code, controller.step) == (24, 8)
+
+
+def test_return_after_one_step_is_not_halved():
+    controller = Controller()
+    controller.clock(True, True, False)
+    controller.clock(False, True, False)
+    assert (controller.code, controller.step) == (16, 16)
+
+
+def test_exit_from_fine_tracking_grows_after_three_clocks():
+    controller = fine_tracking(12)
+    codes = []
+    for _ in range(8):
+        controller.clock(True, True, False)
+        codes.append(controller.code)
+    assert codes == [13, 14, 15, 17, 21, 29, 45, 61]
+    controller.clock(False, True, False)
+    assert (controller.code, controller.step) == (37, 8)
+
+    # the same exit from the coarse search keeps its step
+    controller = fine_tracking(12)
+    controller.step = 4
+    controller.last_low = False
+    for _ in range(6):
+        controller.clock(False, False, True)
+    assert controller.code == 0 and controller.step == 4
 
 
 def test_freeze_on_recorded_limit_cycle():
@@ -138,6 +193,24 @@ def test_one_sample_above_does_not_wake():
     controller.clock(False, False, True)
     assert not controller.frozen
     assert controller.code == frozen_code - 16
+
+
+# comparator preamp
+
+def test_decisions_see_two_first_order_lags():
+    loaded = params.load()
+    corner = Corner(loaded, "tt")
+    tap = loaded["timing"]["tap_lag_s"]
+    results = {}
+    for tau in (12e-9, 6e-9):
+        sim = Simulation(corner, noise=0.0, preamp_tau=tau)
+        sim.plant.step = lambda dt, load: 0.6
+        sim.run(12e-9, lambda times: np.zeros_like(times))
+        results[tau] = sim.seen / 0.6
+        expected = 1 - (tap * math.exp(-12e-9 / tap) - tau * math.exp(-12e-9 / tau)) / (tap - tau)
+        assert results[tau] == pytest.approx(expected, abs=0.01)
+    assert results[12e-9] == pytest.approx(0.559, abs=0.01)
+    assert results[6e-9] > results[12e-9] + 0.2
 
 
 # measurements
@@ -182,6 +255,10 @@ def test_committed_params_load():
     assert corner.thresholds["above"] == pytest.approx(0.6545, abs=1e-4)
     lsb = {name: Corner(loaded, name).lsb for name in ("ss_cold", "tt", "ff_hot")}
     assert lsb["ss_cold"] < lsb["tt"] < lsb["ff_hot"]
+    for name in ("ss_cold", "tt", "ff_hot"):
+        by_supply = [Corner(loaded, name, vdd).lsb for vdd in params.SUPPLIES]
+        assert by_supply == sorted(by_supply) and by_supply[-1] > 1.5 * by_supply[0]
+        assert 1e-9 < loaded["corners"][name]["preamp_tau_s"] < 20e-9
 
 
 def test_missing_params_fail(tmp_path):
@@ -207,12 +284,30 @@ def test_params_without_a_corner_fail(tmp_path):
 
 def test_params_with_a_bad_number_fail(tmp_path):
     loaded = json.loads(Path(params.DEFAULT_OUTPUT).read_text())
-    loaded["corners"]["tt"]["array"]["lsb_a"][3] = "fast"
+    loaded["corners"]["tt"]["arrays"]["0.9"]["lsb_a"][3] = "fast"
     path = tmp_path / "params.json"
     path.write_text(json.dumps(loaded))
     with pytest.raises(params.ParamsError):
         params.load(path)
-    loaded["corners"]["tt"]["array"]["lsb_a"][3] = math.inf
+    loaded["corners"]["tt"]["arrays"]["0.9"]["lsb_a"][3] = math.inf
+    path.write_text(json.dumps(loaded))
+    with pytest.raises(params.ParamsError):
+        params.load(path)
+
+
+def test_params_without_a_supply_fail(tmp_path):
+    loaded = json.loads(Path(params.DEFAULT_OUTPUT).read_text())
+    del loaded["corners"]["ff_hot"]["arrays"]["0.8"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(loaded))
+    with pytest.raises(params.ParamsError):
+        params.load(path)
+
+
+def test_params_without_a_preamp_lag_fail(tmp_path):
+    loaded = json.loads(Path(params.DEFAULT_OUTPUT).read_text())
+    del loaded["corners"]["ss_cold"]["preamp_tau_s"]
+    path = tmp_path / "params.json"
     path.write_text(json.dumps(loaded))
     with pytest.raises(params.ParamsError):
         params.load(path)
