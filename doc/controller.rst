@@ -3,8 +3,9 @@ Controller
 
 ``ldo_ctrl`` moves one array code, ``code = 16*coarse + fine``, with coarse in 0 to 8 units of 16 LSB
 and fine in 0 to 20 units of 1 LSB, so that full scale is 148 LSB. It is clocked by the 50 MHz CLK
-delayed by about 4 ns, which lets the comparators' RS latches settle before the code moves. A new code
-reaches the array about 5 ns after the sample that caused it.
+delayed by four kit delay cells (about 3 ns at tt and 5.8 ns at ss_cold), which lets the comparators'
+RS latches settle before the code moves. A new code reaches the array about 4 to 7 ns after the sample
+that caused it.
 
 The rules below were settled in the cycle model (``model/controller.py``) and the RTL follows them
 clock for clock. They hold for a comparator preamp time constant of 4 to 12 ns, at every corner, at 0.8
@@ -164,7 +165,7 @@ Output       Width   Description
 ===========  ======  ====================================================================
 ``coarse``   8       thermometer, 1 turns a coarse unit on (after the top level inverter)
 ``fine``     20      thermometer, 1 turns a fine unit on
-``sink_en``  1       sink released, drain switch closed
+``sink_en``  1       sink released, source switch closed
 ``park``     1       sink gate held by the park replica
 ``run``      1       controller clock wanted
 ===========  ======  ====================================================================

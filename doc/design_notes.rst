@@ -55,8 +55,10 @@ powered from the regulator's VDD and added 60 uA to excess_ua. Fix: it runs from
 
 **Simulation time.** An 8 us startup transient took 400 s at tt on one core: 60,000 accepted and 22,000
 rejected time points. Cause: ngspice cuts the truncation tolerance to 1 whenever XSPICE devices are
-present. Fix: ``xtrtol=7`` restores the default tolerance, which halves the time points, and the
-transient's step is 2 ns.
+present. Fix: ``xtrtol=7`` restores the default tolerance, which halved the time points, and the
+transient's step is 2 ns. A later run at ss_cold, 0.8 V, 2 mA stopped with a time-step collapse during the
+supply ramp. Fix: a 1 ns ceiling on the step (``tran 2n 8u 0 1n``), which cost less than a tighter
+``reltol`` (43 s against 54 s for the first 1.5 us).
 
 Comparator
 ----------
@@ -137,3 +139,26 @@ phases of 1.8 to 2.4 ns at the three corners.
 
 **No clock period reached ABC.** The platform reads the period only from an SDC variable named
 ``clk_period``. Fix: the variable was renamed.
+
+Run times
+---------
+
+The CPU time of one run of each bench at tt, on one core of this machine:
+
+====================================  ==========================================================
+Bench                                 CPU time
+====================================  ==========================================================
+startup (8 us transient, 1 mA)        385 s, above the 4 minute aim; not yet reduced
+loadstep (8.8 us transient)           about the same as startup
+loopgain (code search and ac)         about 15 s
+mismatch (code search, one sample)    about 10 s
+regulation (two code searches)        about 20 s
+comparator                            about 14 s
+logic (Verilator and Icarus)          about 45 s with its build
+flow (OpenROAD, two cores)            about 6 minutes wall
+====================================  ==========================================================
+
+The startup figure is from ``/usr/bin/time ngspice -b`` on the tt run's deck. The others are wall times
+of ``signoff sim`` runs on a loaded machine and are rough. One whole ``signoff run`` of the configuration
+took 30.5 minutes of wall time and 166 minutes of CPU time on 8 cores, while other simulations shared the
+machine.

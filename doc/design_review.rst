@@ -35,8 +35,9 @@ First review
      - The fine limit cycle reaches +-103 mV at tt, 0.2 mA and +-168 mV at ff_hot, 0.2 mA, so the
        freeze count never completes.
      - blocking
-     - A 1 LSB proportional term, the code applied about 5 ns after the sample, a +-50 mV dead zone, and
-       a fine integral that moves on every second clock.
+     - A 1 LSB proportional term, the code applied 4 to 7 ns after the sample, a +-50 mV dead zone, a
+       fine integral that moves only after five clocks with the same mid decision, and a return rule that
+       takes back half of an excursion's moves.
      - ``make sweep`` limit-cycle table with 3-sigma zone offsets; startup bench at ff_hot, 0.2 mA
    * - 4
      - The freeze lands at or below the need: at tt, 0.99 mA the code freezes at 16 against a need of 17.
@@ -126,3 +127,12 @@ Second reading
        lowest holding code plus one, with loads in tenths of an LSB.
      - ``make sweep`` freeze table (misses listed near whole-LSB loads); startup rows sink_reserve_low
        and sink_reserve_high
+
+Changes after the review
+------------------------
+
+The fine-loop rules, the park replica (a full-size diode) and the controller's clock delay (four delay
+cells) changed after the review, because of the comparator's preamp lag and the supply's effect on the
+LSB (Design notes, Controller and flow). These changes were checked by the cycle model's sweep and the
+transistor benches listed above. They have not been through an independent review of the kind described
+at the top of this page, which stays open as the item review_of_changes in the pending list.
