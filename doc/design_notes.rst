@@ -161,4 +161,5 @@ flow (OpenROAD, two cores)            about 6 minutes wall
 The startup figure is from ``/usr/bin/time ngspice -b`` on the tt run's deck. The others are wall times
 of ``signoff sim`` runs on a loaded machine and are rough. One whole ``signoff run`` of the configuration
 took 30.5 minutes of wall time and 166 minutes of CPU time on 8 cores, while other simulations shared the
-machine.
+machine. The whole ``bash .ci/run`` on a clean clone took 2349 s (39 minutes) on 8 cores, with one
+flow run of another job sharing two of them.

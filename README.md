@@ -24,27 +24,26 @@ quantization. The technique follows "A Hybrid Low-Dropout Regulator With Load Re
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_typical: error after freeze, 1 mA | at most 4 mV | 0.55 mV | tt | schematic, `signoff run` | met |
-| function: error after freeze, 1 mA | at most 4 mV | 0.10 to 0.55 mV | all three | schematic, `signoff run` | met |
-| error: after freeze, 0.2/1/2 mA, 0.8 and 1.0 V | at most 4 mV | see note 1 | all three | schematic, `signoff run` | met in 17 of 18 runs; see note 1 |
-| undershoot, 0.2 to 1.2 mA in 5 ns | at most 300 mV | 122 to 199 mV | worst ff_hot | schematic, `signoff run` | met |
-| recovery after that step | at most 3 us | 0.58 to 2.30 us | worst tt | schematic, `signoff run` | met |
-| startup from a 1 us ramp | at most 6 us | 1.88 to 3.63 us | worst ff_hot | schematic, `signoff run` | met |
-| mismatch: 40 samples within 10 mV | at least 38 of 40 | 40 of 40 | ss_cold, -20 and 85 C | schematic, `signoff run` | met |
-| phase_margin, 0.2 and 2 mA | at least 55 deg | 60.4 to 98.2 deg | worst ff_hot, 0.2 mA | schematic, `signoff run` | met |
-| current_efficiency, 1 mA | at most 200 uA | 125.6 uA | tt | schematic, `signoff run` | met |
-| model_undershoot | at most 15 % | not measured | | | pending (no model bench yet) |
-| logic_bench | 0 failures | 0 | | logic simulation, `signoff run` | met |
-| logic_reset | 0 unknown outputs | 0 | | Icarus, `signoff run` | met |
-| flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow, `signoff run` | met |
-| setup_slack | at least 0 ns | -7.59 ns | slow Liberty | OpenROAD flow, `signoff run` | missed, pending |
-| hold_slack | at least 0 ns | 0.122 ns | fast Liberty | OpenROAD flow, `signoff run` | met |
-| load_regulation (stretch) | at most 1.5 mV/mA | 0.03 to 0.39 mV/mA | worst ff_hot | schematic, `signoff run` | met |
-| mismatch_6mv (stretch) | at most 6 mV | 4.38 mV | ss_cold, 85 C | schematic, `signoff run` | met |
+| function_typical: error after freeze, 1 mA | at most 4 mV | 0.46 mV | tt | schematic | met |
+| function: error after freeze, 1 mA | at most 4 mV | 0.10 to 0.46 mV | all three | schematic | met |
+| error: after freeze, 0.2/1/2 mA, 0.8 and 1.0 V | at most 4 mV | 0.01 to 1.44 mV | worst tt, 0.8 V, 0.2 mA | schematic | met |
+| undershoot, 0.2 to 1.2 mA in 5 ns | at most 300 mV | 122 to 199 mV | worst ff_hot | schematic | met |
+| recovery after that step | at most 3 us | 0.58 to 2.29 us | worst tt | schematic | met |
+| startup from a 1 us ramp | at most 6 us | 1.88 to 3.66 us | worst ff_hot | schematic | met |
+| mismatch: 40 samples within 10 mV | at least 38 of 40 | 40 of 40 | ss_cold, -20 and 85 C | schematic | met |
+| phase_margin, 0.2 and 2 mA | at least 55 deg | 60.4 to 98.2 deg | worst ff_hot, 0.2 mA | schematic | met |
+| current_efficiency, 1 mA | at most 200 uA | 125.5 uA | tt | schematic | met |
+| model_undershoot | at most 15 % | not measured | | | pending: no model bench yet |
+| logic_bench | 0 failures | 0 | | logic simulation | met |
+| logic_reset | 0 unknown outputs | 0 | | Icarus | met |
+| flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | met |
+| setup_slack | at least 0 ns | -7.59 ns | slow Liberty | OpenROAD flow | missed, pending |
+| hold_slack | at least 0 ns | 0.122 ns | fast Liberty | OpenROAD flow | met |
+| load_regulation (stretch) | at most 1.5 mV/mA | 0.03 to 0.39 mV/mA | worst ff_hot | schematic | met |
+| mismatch_6mv (stretch) | at most 6 mV | 4.38 mV | ss_cold, 85 C | schematic | met |
 
-Note 1: in the recorded run one of the 18 start-up runs (ss_cold, 0.8 V, 2 mA) stopped with a time-step
-collapse during the supply ramp, before the 1 ns ceiling on the transient's step was added; the other
-17 gave errors within 4 mV. The CI run below is the one that counts.
+Every figure is from one `bash .ci/run` on a clean clone (2349 s on 8 cores, SIGNOFF OPEN). The project's
+own rows (comparator_delay, sink_reserve_low, sink_reserve_high) were met in the same run.
 
 Figures come from the schematic (transistors with junction areas and estimated wire loads), the cycle
 model, or the logic simulation, as the table says. No block has an extracted layout yet.
