@@ -3,7 +3,7 @@ Controller
 
 ``ldo_ctrl`` moves one array code, ``code = 16*coarse + fine``, with coarse in 0 to 8 units of 16 LSB
 and fine in 0 to 20 units of 1 LSB, so that full scale is 148 LSB. It is clocked by the 50 MHz CLK
-delayed by four kit delay cells (about 3 ns at tt and 5.8 ns at ss_cold), which lets the comparators'
+delayed by four kit delay cells (about 3 ns at tt and 4.65 ns at ss_cold), which lets the comparators'
 RS latches settle before the code moves. A new code reaches the array about 4 to 7 ns after the sample
 that caused it.
 

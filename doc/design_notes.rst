@@ -110,7 +110,7 @@ the worst one.
 within 0.6 ns of the controller's clock edge at ss_cold and pass through about 35 cells before the
 registers, and the path between registers takes 8.7 ns routed at the slow corner against a 5 ns clock.
 Setup slack is -6.9 ns. Verilator's zero-delay model cannot show this. Partial fix: the controller clock
-now lags the comparators' clock by four delay cells (5.8 ns at ss_cold). The remaining fix, not made
+now lags the comparators' clock by four delay cells (4.65 ns at ss_cold). The remaining fix, not made
 yet, is to compute the next state for each decision a clock ahead so that the decisions only select it,
 and to register the applied code.
 

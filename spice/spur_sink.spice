@@ -114,7 +114,7 @@ xckb clk_b CLK VDD VSS sg13g2_buf_2
 xckmid clk_mid clk_b run VDD VSS sg13g2_lgcp_1
 
 * controller clock, gated while frozen
-* four delay cells give about 3 ns at tt and 5.8 ns at ss_cold, where the decisions settle 2.5 ns after
+* four delay cells give about 3 ns at tt and 4.65 ns at ss_cold, where the decisions settle 2.5 ns after
 * the comparators' clock, so the controller never reads a decision that is still resolving
 xdly0 dly0 clk_b VDD VSS sg13g2_dlygate4sd3_1
 xdly1 dly1 dly0 VDD VSS sg13g2_dlygate4sd3_1
