@@ -3,13 +3,14 @@ CORNER ?= tt
 
 include rtl/rtl.mk
 include model/model.mk
+include layout/layout.mk
 
 .PHONY: deps build test startup signoff clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: deps cosim
+build: deps cosim layout
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -26,3 +27,4 @@ signoff: build
 
 clean:
 	rm -rf build spec
+include tb/crossings.mk

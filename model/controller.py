@@ -14,6 +14,23 @@ GROW_AFTER = 3
 PRESCALE = 4
 FREEZE_COUNT = 16
 WINDOW = 32
+FLAG_CLOCKS = 2
+PARK_CLOCKS = 4
+HOLDOFF_CLOCKS = 32
+WAKE_GROW_AFTER = 1
+
+
+def wake_step(flag_clocks):
+    """First step of a wake, from how many clocks the sink's flag led the zone decision.
+
+    A step far beyond the sink's reserve takes the output out of the zone within a clock of
+    starving or overloading the sink, and a small one takes several clocks.
+    """
+    if flag_clocks >= 3:
+        return 1
+    if flag_clocks == 2:
+        return 4
+    return FIRST_STEP
 
 
 def move(coarse, fine, delta):
@@ -59,6 +76,12 @@ class Controller:
         self.freezes = 0
         self.unfreezes = 0
         self.estimate = None
+        self.starved_clocks = 0
+        self.over_clocks = 0
+        self.park_clocks = 0
+        self.holdoff = 0
+        self.window_moves = 0
+        self.waking = False
 
     @property
     def code(self):
@@ -70,15 +93,15 @@ class Controller:
 
     @property
     def sink_en(self):
-        return self.frozen
+        return self.frozen and self.park_clocks == 0
 
     @property
     def park(self):
-        return not self.frozen
+        return not self.sink_en
 
     @property
     def run(self):
-        return not self.frozen or self.above_once
+        return not self.frozen or self.above_once or self.park_clocks > 0
 
     def _move(self, delta):
         self.coarse, self.fine = move(self.coarse, self.fine, delta)
@@ -99,7 +122,8 @@ class Controller:
             self.grow = self.step == 1
             self.outside_clocks = 0
         self.outside_clocks += 1
-        if self.grow and self.outside_clocks > GROW_AFTER and self.step < FIRST_STEP:
+        grow_after = WAKE_GROW_AFTER if self.waking else GROW_AFTER
+        if (self.grow or self.waking) and self.outside_clocks > grow_after and self.step < FIRST_STEP:
             self.step *= 2
         self._move(self.step if below else -self.step)
         self._clear_count()
@@ -113,9 +137,32 @@ class Controller:
         self._move(target - self.code)
         self.frozen = True
         self.freezes += 1
+        self.starved_clocks = 0
+        self.over_clocks = 0
+        self.park_clocks = 0
+        self.holdoff = HOLDOFF_CLOCKS
 
-    def clock(self, below, low, above):
-        """One controller clock on the three decisions; returns the applied (coarse, fine)."""
+    def _window(self, starved, over):
+        """Frozen: one-LSB moves that keep the sink between its starved and overloaded flags."""
+        if self.park_clocks > 0:
+            self.park_clocks -= 1
+            if self.park_clocks == 0:
+                self.holdoff = HOLDOFF_CLOCKS
+            return
+        if self.holdoff > 0:
+            self.holdoff -= 1
+            return
+        if self.starved_clocks >= FLAG_CLOCKS or self.over_clocks >= FLAG_CLOCKS:
+            self._move(1 if self.starved_clocks >= FLAG_CLOCKS else -1)
+            self.applied = (self.coarse, self.fine)
+            self.park_clocks = PARK_CLOCKS
+            self.window_moves += 1
+
+    def clock(self, below, low, above, starved=False, over=False):
+        """One controller clock on the three decisions and the sink's two flags.
+
+        Returns the applied (coarse, fine).
+        """
         inside = not below and not above
 
         # the zone decisions overrule a stale or offset mid decision
@@ -124,19 +171,28 @@ class Controller:
         crossing = low != self.last_low
         self.last_low = low
 
-        # frozen, woken by one sample below or two above
+        # frozen, woken by one sample below or two above, the first step sized by the sink's flag
         if self.frozen:
+            self.starved_clocks = self.starved_clocks + 1 if starved else 0
+            self.over_clocks = self.over_clocks + 1 if over else 0
             if not (below or (above and self.above_once)):
                 self.above_once = above
+                self._window(starved, over)
                 return self.applied
             self.unfreezes += 1
-            self.step = FIRST_STEP
+            self.step = wake_step(self.starved_clocks if below else self.over_clocks)
             self.window.clear()
             self.frozen = False
             self.above_once = False
+            self.park_clocks = 0
+            self.holdoff = 0
             self.side = None
+            self.waking = True
             self._outside(below)
             return self._apply((self.coarse, self.fine))
+
+        if inside or crossing:
+            self.waking = False
 
         # back in the zone: the need lies near the middle of the excursion
         if inside and self.side is not None:

@@ -8,6 +8,10 @@ VOUT_TARGET = 0.6
 # the load falls linearly to zero below this, as a transistor current sink does
 LOAD_COMPLIANCE = 0.1
 
+# window edges of the sink's current while frozen
+STARVED_LSB = 0.5
+OVERLOADED_LSB = 2.5
+
 
 class ArrayCurrent:
     """I(coarse, fine, VOUT) = coarse*i_coarse(VOUT) + fine*i_lsb(VOUT) + leakage."""
@@ -108,6 +112,11 @@ class SinkLoop:
         if not self.released:
             return 0.0
         return self.park + self.gm * self.x
+
+    def flags(self, lsb):
+        """Starved and overloaded flags of the window copy, which shares the sink's gate and switch."""
+        current = self.current()
+        return current < STARVED_LSB * lsb, current > OVERLOADED_LSB * lsb
 
     def step(self, v, dv, dt):
         if not self.released:

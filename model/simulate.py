@@ -100,11 +100,12 @@ class Simulation:
         if self.late_decision:
             decisions, self.decisions = self.decisions, decisions
         below, low, above = decisions
+        starved, over = self.plant.sink.flags(self.corner.lsb)
         if self.tick < self.reset_until:
             return
-        if not (controller.run or below or above):
+        if not (controller.run or below or above or starved or over):
             return
-        applied = controller.clock(below, low, above)
+        applied = controller.clock(below, low, above, starved, over)
         self.pending = (self.tick + self.code_delay, applied, controller.sink_en)
         self.clocks.append((self.tick, below, low, above, controller.code, controller.applied_code,
                             controller.step, controller.frozen, controller.count))

@@ -5,13 +5,19 @@ module ldo_ctrl #(
   parameter int GROW_AFTER = 3,
   parameter int COUNT_DIVIDE = 4,
   parameter int FREEZE_COUNT = 16,
-  parameter int WINDOW_COUNTS = 8
+  parameter int WINDOW_COUNTS = 8,
+  parameter int FLAG_CLOCKS = 2,
+  parameter int PARK_CLOCKS = 4,
+  parameter int HOLDOFF_CLOCKS = 32,
+  parameter int WAKE_GROW_AFTER = 1
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        below,
   input  logic        low,
   input  logic        above,
+  input  logic        starved,
+  input  logic        over,
   output logic [7:0]  coarse,
   output logic [19:0] fine,
   output logic        sink_en,
@@ -28,6 +34,8 @@ module ldo_ctrl #(
   localparam int RUN_BITS = $clog2(RUN_CLOCKS + 1);
   localparam int STEADY_BITS = $clog2(STEADY_CLOCKS + 1);
   localparam int OUTSIDE_BITS = $clog2(GROW_AFTER + 2);
+  localparam int PARK_BITS = $clog2(PARK_CLOCKS + 1);
+  localparam int HOLDOFF_BITS = $clog2(HOLDOFF_CLOCKS + 1);
   localparam logic [COUNT_BITS-1:0] WINDOW_START = COUNT_BITS'(FREEZE_COUNT - WINDOW_COUNTS);
 
   // coarse units for a total code: the one nearest to prefer that leaves fine in 0 to 20
@@ -85,6 +93,11 @@ module ldo_ctrl #(
   logic [DIVIDE_BITS-1:0]  divide;
   logic [COUNT_BITS-1:0]   count;
   logic [SUM_BITS-1:0]     window_sum;
+  logic [1:0]              starved_clocks;
+  logic [1:0]              over_clocks;
+  logic [PARK_BITS-1:0]    park_clocks;
+  logic [HOLDOFF_BITS-1:0] holdoff;
+  logic                    waking;
 
   // next state
   logic                    in_zone;
@@ -125,6 +138,14 @@ module ldo_ctrl #(
   logic [DIVIDE_BITS-1:0]  divide_next;
   logic [COUNT_BITS-1:0]   count_next;
   logic [SUM_BITS-1:0]     window_sum_next;
+  logic [1:0]              starved_clocks_next;
+  logic [1:0]              over_clocks_next;
+  logic [1:0]              flag_clocks;
+  logic [2:0]              wake_shift;
+  logic [PARK_BITS-1:0]    park_clocks_next;
+  logic [HOLDOFF_BITS-1:0] holdoff_next;
+  logic                    waking_next;
+  logic                    waking_now;
 
   always_comb begin
     // outside the zone the zone decisions stand in for the mid one
@@ -137,6 +158,15 @@ module ldo_ctrl #(
     half = step >> 1;
 
     wake = frozen && (below || (above && above_once));
+
+    // the sink's flags, counted while frozen and saturating at three
+    starved_clocks_next = frozen && starved ? starved_clocks + {1'b0, starved_clocks != 2'd3} : 2'd0;
+    over_clocks_next = frozen && over ? over_clocks + {1'b0, over_clocks != 2'd3} : 2'd0;
+
+    // a wake's first step shrinks with the clocks by which the sink's flag led the zone decision
+    flag_clocks = below ? starved_clocks_next : over_clocks_next;
+    wake_shift = flag_clocks == 2'd3 ? 3'd0 : (flag_clocks == 2'd2 ? 3'd2 : 3'd4);
+    waking_now = waking && !in_zone && !crossing;
     outside_move = wake || (!frozen && !in_zone);
     excursion_start = wake || !side_valid || side_below != below;
     returning = !frozen && in_zone && side_valid;
@@ -167,9 +197,25 @@ module ldo_ctrl #(
     divide_next = '0;
     count_next = '0;
     window_sum_next = '0;
+    park_clocks_next = '0;
+    holdoff_next = '0;
+    waking_next = wake || waking_now;
 
     if (frozen && !wake) begin
       above_once_next = above;
+      waking_next = waking;
+
+      // window: park, hold off, then a one-lsb move on a flag that has held for FLAG_CLOCKS
+      if (park_clocks != '0) begin
+        park_clocks_next = park_clocks - 1'b1;
+        holdoff_next = park_clocks == PARK_BITS'(1) ? HOLDOFF_BITS'(HOLDOFF_CLOCKS) : holdoff;
+      end else if (holdoff != '0) begin
+        holdoff_next = holdoff - 1'b1;
+      end else if (starved_clocks_next >= 2'(FLAG_CLOCKS) || over_clocks_next >= 2'(FLAG_CLOCKS)) begin
+        move = 8'd1;
+        move_up = starved_clocks_next >= 2'(FLAG_CLOCKS);
+        park_clocks_next = PARK_BITS'(PARK_CLOCKS);
+      end
     end else if (returning && distance > 8'(step)) begin
       // back in the zone: undo half of the excursion, where the need lies
       move = distance >> 1;
@@ -185,14 +231,15 @@ module ldo_ctrl #(
         side_valid_next = 1'b1;
         side_below_next = below;
         exit_code_next = integral;
-        grow_next = !wake && step_shift == 3'd0;
+        grow_next = wake ? wake_shift == 3'd0 : step_shift == 3'd0;
         outside_clocks_next = OUTSIDE_BITS'(1);
         if (wake)
-          step_shift_next = 3'd4;
+          step_shift_next = wake_shift;
       end else begin
         if (outside_clocks <= OUTSIDE_BITS'(GROW_AFTER))
           outside_clocks_next = outside_clocks + 1'b1;
-        if (grow && outside_clocks >= OUTSIDE_BITS'(GROW_AFTER) && step_shift != 3'd4)
+        if ((grow || waking_now) && step_shift != 3'd4 &&
+            outside_clocks >= OUTSIDE_BITS'(waking_now ? WAKE_GROW_AFTER : GROW_AFTER))
           step_shift_next = step_shift + 3'd1;
       end
       move = 8'(5'd1 << step_shift_next);
@@ -231,6 +278,7 @@ module ldo_ctrl #(
 
       if (freeze) begin
         frozen_next = 1'b1;
+        holdoff_next = HOLDOFF_BITS'(HOLDOFF_CLOCKS);
         count_next = '0;
         window_sum_next = '0;
         run_clocks_next = '0;
@@ -279,6 +327,11 @@ module ldo_ctrl #(
       divide <= '0;
       count <= '0;
       window_sum <= '0;
+      starved_clocks <= 2'd0;
+      over_clocks <= 2'd0;
+      park_clocks <= '0;
+      holdoff <= '0;
+      waking <= 1'b0;
       coarse <= 8'd0;
       fine <= 20'd0;
       run <= 1'b1;
@@ -302,22 +355,24 @@ module ldo_ctrl #(
       divide <= divide_next;
       count <= count_next;
       window_sum <= window_sum_next;
+      starved_clocks <= starved_clocks_next;
+      over_clocks <= over_clocks_next;
+      park_clocks <= park_clocks_next;
+      holdoff <= holdoff_next;
+      waking <= waking_next;
       coarse <= 8'((9'd1 << applied_coarse) - 9'd1);
       fine <= 20'((21'd1 << applied_fine) - 21'd1);
-      run <= !frozen_next || above_once_next;
+      run <= !frozen_next || above_once_next || park_clocks_next != '0;
     end
 
-  // sink control changes only at a freeze or a wake
+  // the sink is live while frozen, except while a window move parks it
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       sink_en <= 1'b0;
       park <= 1'b1;
-    end else if (freeze) begin
-      sink_en <= 1'b1;
-      park <= 1'b0;
-    end else if (wake) begin
-      sink_en <= 1'b0;
-      park <= 1'b1;
+    end else begin
+      sink_en <= frozen_next && park_clocks_next == '0;
+      park <= !(frozen_next && park_clocks_next == '0);
     end
 
 endmodule

@@ -1,5 +1,5 @@
 * sink_loop: pmos-input current-mirror ota driving an nmos sink, miller-compensated at the sink gate
-.subckt sink_loop VDD VSS VOUT fb vref vbp sink_en park park_n
+.subckt sink_loop VDD VSS VOUT fb vref vbp sink_en park park_n st ov
 
 * ota tail from a replica of the lsb unit, so gm_ota and the mirror's vgs follow the sink across corners
 * minimum-width unit, about 0.15 lsb, divided by 8 into the tail
@@ -43,5 +43,30 @@ xnd rep gate srd VSS sg13_lv_nmos w=80u l=2u ng=8
 xswd srd VDD VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xtgn rep park gate VSS sg13_lv_nmos w=4u l=0.13u
 xtgp rep park_n gate VDD sg13_lv_pmos w=8u l=0.13u
+
+* window copies, one sink finger each, sharing the sink's gate and switch, so each carries an eighth of the sink
+* st rises when the sink carries under 0.5 lsb, ov falls when it carries over 2.5 lsb
+xcst st gate src VSS sg13_lv_nmos w=10u l=2u
+xcov ov gate src VSS sg13_lv_nmos w=10u l=2u
+
+* window references, strings of narrow lsb units; at the inverter threshold a 0.3u unit carries 0.3 lsb
+* five in series give 0.067 lsb against the copy's eighth, an edge of 0.47 to 0.67 lsb over the corners
+* 0.3u rather than minimum width, for 0.02 lsb of mismatch at three sigma
+xrst1 rst1 VSS VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xrst2 rst2 VSS rst1 VDD sg13_lv_pmos w=0.3u l=0.13u
+xrst3 rst3 VSS rst2 VDD sg13_lv_pmos w=0.3u l=0.13u
+xrst4 rst4 VSS rst3 VDD sg13_lv_pmos w=0.3u l=0.13u
+xrst5 st VSS rst4 VDD sg13_lv_pmos w=0.3u l=0.13u
+* three strings of three 0.28u units give 0.31 lsb, an edge of 2.3 to 3.1 lsb over the corners
+* nine units keep the edge's mismatch near 0.2 lsb at three sigma, inside the window's 0.25 lsb
+xrov11 rov11 VSS VDD VDD sg13_lv_pmos w=0.28u l=0.13u
+xrov12 rov12 VSS rov11 VDD sg13_lv_pmos w=0.28u l=0.13u
+xrov13 ov VSS rov12 VDD sg13_lv_pmos w=0.28u l=0.13u
+xrov21 rov21 VSS VDD VDD sg13_lv_pmos w=0.28u l=0.13u
+xrov22 rov22 VSS rov21 VDD sg13_lv_pmos w=0.28u l=0.13u
+xrov23 ov VSS rov22 VDD sg13_lv_pmos w=0.28u l=0.13u
+xrov31 rov31 VSS VDD VDD sg13_lv_pmos w=0.28u l=0.13u
+xrov32 rov32 VSS rov31 VDD sg13_lv_pmos w=0.28u l=0.13u
+xrov33 ov VSS rov32 VDD sg13_lv_pmos w=0.28u l=0.13u
 
 .ends sink_loop

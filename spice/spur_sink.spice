@@ -2,7 +2,7 @@
 
 * analog core with the array code, sink control and decisions as logic-level ports
 * the ota input (fb) is a port of its own so that a testbench can break the loop there
-.subckt spur_sink_core VDD VSS VOUT VREF IBIAS clk_dz clk_mid c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 sink_en park below low above tap_mid fb
+.subckt spur_sink_core VDD VSS VOUT VREF IBIAS clk_dz clk_mid c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 sink_en park below low above tap_mid fb starved over
 
 * gate drivers, one kit inverter per unit; a coarse gate is 16 times a fine one
 xdc0 gc0 c0 VDD VSS sg13g2_inv_2
@@ -65,14 +65,16 @@ xcmp_hi VDD VSS tap_hi VREF clk_dz vbp above above_n comparator
 xbuf_en sink_en_b sink_en VDD VSS sg13g2_buf_1
 xbuf_park park_b park VDD VSS sg13g2_buf_1
 xinv_park park_n park VDD VSS sg13g2_inv_1
-xsink VDD VSS VOUT fb VREF vbp sink_en_b park_b park_n sink_loop
+xsink VDD VSS VOUT fb VREF vbp sink_en_b park_b park_n st ov sink_loop
+
+* window flags
+xinv_st st_n st VDD VSS sg13g2_inv_1
+xinv_st2 starved st_n VDD VSS sg13g2_inv_1
+xinv_ov over ov VDD VSS sg13g2_inv_1
 xbias VDD VSS IBIAS vbp bias
 
 * estimated wire loads
 cw_vout VOUT VSS 0.5p
-cw_lo tap_lo VSS 20f
-cw_mid tap_mid VSS 30f
-cw_hi tap_hi VSS 20f
 cw_vref VREF VSS 40f
 cw_vbp vbp VSS 30f
 cw_gc0 gc0 VSS 8f
@@ -120,15 +122,17 @@ xdly0 dly0 clk_b VDD VSS sg13g2_dlygate4sd3_1
 xdly1 dly1 dly0 VDD VSS sg13g2_dlygate4sd3_1
 xdly2 dly2 dly1 VDD VSS sg13g2_dlygate4sd3_1
 xdly3 dly3 dly2 VDD VSS sg13g2_dlygate4sd3_1
-xwake wake run below above VDD VSS sg13g2_or3_1
+* a window flag opens the gate as a zone decision does
+xflag flag starved over VDD VSS sg13g2_or2_1
+xwake wake run below above flag VDD VSS sg13g2_or4_1
 xckctl clk_ctl dly3 wake VDD VSS sg13g2_lgcp_1
 
-xcore VDD VSS VOUT VREF IBIAS clk_b clk_mid c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 sink_en park below low above tap_mid tap_mid spur_sink_core
+xcore VDD VSS VOUT VREF IBIAS clk_b clk_mid c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 sink_en park below low above tap_mid tap_mid starved over spur_sink_core
 
 * controller
 * vlnggen reorders ports, so the wrapper takes one input and one output vector, listed msb first
-abr_in [above low below RST_N clk_ctl] [d_above d_low d_below d_rst_n d_clk] bridge_in
-actl [d_above d_low d_below d_rst_n d_clk] [d_run d_park d_sink_en d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] ldo_ctrl_cosim
+abr_in [over starved above low below RST_N clk_ctl] [d_over d_starved d_above d_low d_below d_rst_n d_clk] bridge_in
+actl [d_over d_starved d_above d_low d_below d_rst_n d_clk] [d_run d_park d_sink_en d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] ldo_ctrl_cosim
 abr_out [d_run d_park d_sink_en d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [run park sink_en f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 c7 c6 c5 c4 c3 c2 c1 c0] bridge_out
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p

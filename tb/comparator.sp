@@ -32,15 +32,7 @@ xload_p1 load_p1 outp VDD VDD 0 sg13g2_nand2_1
 xload_n0 load_n0 outn VDD 0 sg13g2_inv_1
 xload_n1 load_n1 outn VDD VDD 0 sg13g2_nand2_1
 
-* estimated wire loads, reaching inner nets by their flattened names
-cw_amp_p xdut.amp_p 0 2f
-cw_amp_n xdut.amp_n 0 2f
-cw_tail xdut.tail 0 2f
-cw_foot xdut.foot 0 1f
-cw_int_p xdut.int_p 0 1f
-cw_int_n xdut.int_n 0 1f
-cw_lat_p xdut.lat_p 0 2f
-cw_lat_n xdut.lat_n 0 2f
+* estimated wire loads outside the comparator, whose own wiring comes from its extraction
 cw_outp outp 0 5f
 cw_outn outn 0 5f
 cw_clk clk 0 5f

@@ -85,4 +85,4 @@ rpark park_s park 1k
 iload VOUT 0 {iload}
 
 .include spice/spur_sink.spice
-xcore VDD 0 VOUT VREF IBIAS clk clk c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 sink_en park below low above tap_mid fb spur_sink_core
+xcore VDD 0 VOUT VREF IBIAS clk clk c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 sink_en park below low above tap_mid fb starved over spur_sink_core

@@ -10,32 +10,14 @@ cbreak fb inject 1
 vinject inject 0 dc 0 ac 1
 
 .control
-* lowest code that holds 0.6 v with the sink parked
-set lo = 0
-set hi = 148
-let span = $hi - $lo
-while span > 1
-  let middle = floor(($lo + $hi) / 2)
-  set mid = "$&middle"
-  alterparam code = $mid
-  reset
-  op
-  if v(VOUT) >= 0.6
-    set hi = $mid
-  else
-    set lo = $mid
-  end
-  let span = $hi - $lo
-end
-let frozen_code = $hi + 1
-set frozen = "$&frozen_code"
-alterparam code = $frozen
-alterparam live = 1
-reset
-op
+.include tb/code_search.inc
 let vout_op = v(VOUT)
 echo "code = $frozen"
 echo "vout_v = $&vout_op"
+let starved_v = v(starved)
+let over_v = v(over)
+echo "starved_v = $&starved_v"
+echo "over_v = $&over_v"
 
 ac dec 40 100 100meg
 let gain = db(v(tap_mid) / v(fb))

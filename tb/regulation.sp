@@ -10,29 +10,7 @@ rfb tap_mid fb 1
 set first = 1
 foreach load 2e-4 2e-3
   alterparam iload = $load
-  alterparam live = 0
-  set lo = 0
-  set hi = 148
-  let span = $hi - $lo
-  while span > 1
-    let middle = floor(($lo + $hi) / 2)
-    set mid = "$&middle"
-    alterparam code = $mid
-    reset
-    op
-    if v(VOUT) >= 0.6
-      set hi = $mid
-    else
-      set lo = $mid
-    end
-    let span = $hi - $lo
-  end
-  let frozen_code = $hi + 1
-  set frozen = "$&frozen_code"
-  alterparam code = $frozen
-  alterparam live = 1
-  reset
-  op
+  .include tb/code_search.inc
   let vout_now = v(VOUT)
   if $first = 1
     set vout_light = "$&vout_now"

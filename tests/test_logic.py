@@ -103,6 +103,7 @@ def test_case_files_present():
         "ldo_ctrl_cycle_14_19.txt",
         "ldo_ctrl_cycle_fraction.txt",
         "ldo_ctrl_cycle_integer.txt",
+        "ldo_ctrl_window.txt",
         "ldo_ctrl_ends.txt",
     }
 
@@ -181,23 +182,29 @@ def model_case(seed, clocks):
     lines = ["reset"]
     freezes = 0
     while clocks > 0:
-        regime = rng.choice(["track", "track", "track", "below", "above", "quiet"])
+        regime = rng.choice(["track", "track", "track", "below", "above", "quiet", "starved", "overloaded"])
         if regime == "track":
             decisions = []
             low = rng.random() < 0.5
             for _ in range(rng.randint(40, 160)):
-                decisions += [(False, low, False)] * rng.randint(1, 7)
+                decisions += [(False, low, False, False, False)] * rng.randint(1, 7)
                 low = not low
         elif regime == "quiet":
-            decisions = [(False, rng.random() < 0.5, False)] * rng.randint(1, 30)
+            decisions = [(False, rng.random() < 0.5, False, False, False)] * rng.randint(1, 30)
+        elif regime in ("starved", "overloaded"):
+            # a flag for a while, sometimes ending in the zone decision on its side
+            flag = (regime == "starved", regime == "overloaded")
+            decisions = [(False, False, False) + flag] * rng.randint(1, 60)
+            if rng.random() < 0.3:
+                decisions += [(regime == "starved", True, regime == "overloaded") + flag] * rng.randint(1, 3)
         else:
-            decisions = [(regime == "below", regime == "below", regime == "above")] * rng.randint(1, 12)
-        for below, low, above in decisions[:clocks]:
-            if controller.run or below or above:
+            decisions = [(regime == "below", regime == "below", regime == "above", False, False)] * rng.randint(1, 12)
+        for below, low, above, starved, over in decisions[:clocks]:
+            if controller.run or below or above or starved or over:
                 was_frozen = controller.frozen
-                controller.clock(below, low, above)
+                controller.clock(below, low, above, starved, over)
                 freezes += controller.frozen and not was_frozen
-            lines.append(f"clock {int(below)} {int(low)} {int(above)} 1")
+            lines.append(f"clock {int(below)} {int(low)} {int(above)} 1 {int(starved)} {int(over)}")
             lines.append(f"expect code {controller.applied_code}")
             lines.append(f"expect sink_en {int(controller.sink_en)}")
         clocks -= min(clocks, len(decisions))
@@ -229,6 +236,25 @@ def test_model_case_catches_a_wrong_rule(logic_run, tmp_path):
         text, _ = model_case(seed=7, clocks=3000)
     finally:
         rules.RUN_CLOCKS = saved
+    case = tmp_path / "wrong.txt"
+    case.write_text(text)
+    result = subprocess.run(
+        [str(LOGIC_BENCH), f"+case={case}"], cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert figures(result.stdout).get("failures", 0) >= 1
+
+
+def test_model_case_catches_a_wrong_window_rule(logic_run, tmp_path):
+    # and when the model's hold-off after a window move differs from the RTL's
+    assert LOGIC_BENCH.is_file(), logic_run[1]
+    import model.controller as rules
+    saved = rules.HOLDOFF_CLOCKS
+    rules.HOLDOFF_CLOCKS = 16
+    try:
+        text, _ = model_case(seed=7, clocks=6000)
+    finally:
+        rules.HOLDOFF_CLOCKS = saved
     case = tmp_path / "wrong.txt"
     case.write_text(text)
     result = subprocess.run(

@@ -9,22 +9,27 @@ vrst rst_src 0 pwl(0 0 25n 0 25.1n {vdd})
 vbelow below_src 0 {vdd}
 vlow low_src 0 {vdd}
 vabove above_src 0 0
+vflags flags_src 0 0
 rclk clk_src clk 100
 rrst rst_src rst_n 100
 rbelow below_src below 100
 rlow low_src low 100
 rabove above_src above 100
+rstarved flags_src starved 100
+rover flags_src over 100
 cclk clk 0 5f
 crst rst_n 0 5f
 cbelow below 0 5f
 clow low 0 5f
 cabove above 0 5f
+cstarved starved 0 5f
+cover over 0 5f
 
-* decisions in, msb first: din[4] above ... din[0] clk
-aadc [clk rst_n below low above] [d_clk d_rst_n d_below d_low d_above] adc_in
+* decisions in, msb first: din[6] over, din[5] starved, din[4] above ... din[0] clk
+aadc [clk rst_n below low above starved over] [d_clk d_rst_n d_below d_low d_above d_starved d_over] adc_in
 .model adc_in adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=50p fall_delay=50p)
 
-actrl [d_above d_low d_below d_rst_n d_clk]
+actrl [d_over d_starved d_above d_low d_below d_rst_n d_clk]
 + [d_run d_park d_sink_en
 +  d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10
 +  d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0

@@ -7,6 +7,8 @@ module ldo_ctrl_reset_tb;
   logic        below;
   logic        low;
   logic        above;
+  logic        starved;
+  logic        over;
   logic [7:0]  coarse;
   logic [19:0] fine;
   logic        sink_en;
@@ -19,6 +21,8 @@ module ldo_ctrl_reset_tb;
     .below   (below),
     .low     (low),
     .above   (above),
+    .starved (starved),
+    .over    (over),
     .coarse  (coarse),
     .fine    (fine),
     .sink_en (sink_en),
@@ -65,12 +69,16 @@ module ldo_ctrl_reset_tb;
     below = 1'bx;
     low = 1'bx;
     above = 1'bx;
+    starved = 1'bx;
+    over = 1'bx;
     #7;
     rst_n = 1'b0;
     #100;
     below = 1'b1;
     low = 1'b1;
     above = 1'b0;
+    starved = 1'b0;
+    over = 1'b0;
     #33;
     rst_n = 1'b1;
     released = 1'b1;

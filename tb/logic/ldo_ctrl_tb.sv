@@ -9,6 +9,8 @@ module ldo_ctrl_tb;
   logic        below = 1'b0;
   logic        low = 1'b1;
   logic        above = 1'b0;
+  logic        starved = 1'b0;
+  logic        over = 1'b0;
   logic [7:0]  coarse;
   logic [19:0] fine;
   logic        sink_en;
@@ -21,6 +23,8 @@ module ldo_ctrl_tb;
     .below   (below),
     .low     (low),
     .above   (above),
+    .starved (starved),
+    .over    (over),
     .coarse  (coarse),
     .fine    (fine),
     .sink_en (sink_en),
@@ -36,7 +40,7 @@ module ldo_ctrl_tb;
 
   always_latch
     if (!clk)
-      enable = run | below | above;
+      enable = run | below | above | starved | over;
 
   assign gated_clk = clk & enable;
 
@@ -94,6 +98,11 @@ module ldo_ctrl_tb;
   int       model_outside;
   int       model_history[$];
   bit       model_grow;
+  bit       model_waking;
+  int       model_starved;
+  int       model_over;
+  int       model_park;
+  int       model_holdoff;
   bit       model_frozen;
   bit       model_above_once;
   bit       model_low_last;
@@ -128,6 +137,11 @@ module ldo_ctrl_tb;
     model_outside = 0;
     model_history.delete();
     model_grow = 1'b0;
+    model_waking = 1'b0;
+    model_starved = 0;
+    model_over = 0;
+    model_park = 0;
+    model_holdoff = 0;
     model_frozen = 1'b0;
     model_above_once = 1'b0;
     model_low_last = 1'b1;
@@ -142,7 +156,7 @@ module ldo_ctrl_tb;
     model_history.delete();
   endfunction
 
-  function automatic void model_clock(bit b, bit l, bit a);
+  function automatic void model_clock(bit b, bit l, bit a, bit s, bit o);
     bit zone = !b && !a;
     bit level = b || (l && !a);
     bit crossing = level != model_low_last;
@@ -161,16 +175,44 @@ module ldo_ctrl_tb;
     model_low_last = level;
 
     if (model_frozen) begin
+      model_starved = s ? model_starved + 1 : 0;
+      model_over = o ? model_over + 1 : 0;
       if (!(b || (a && model_above_once))) begin
         model_above_once = a;
-        model_run = a;
+        // window: park for four clocks, hold off for 32, move one lsb on a flag held for two
+        if (model_park > 0) begin
+          model_park--;
+          if (model_park == 0)
+            model_holdoff = 32;
+        end else if (model_holdoff > 0) begin
+          model_holdoff--;
+        end else if (model_starved >= 2 || model_over >= 2) begin
+          model_integral = clamp_code(model_integral + (model_starved >= 2 ? 1 : -1));
+          model_coarse = carry_units(model_integral, model_coarse);
+          model_applied = model_integral;
+          model_applied_coarse = model_coarse;
+          model_park = 4;
+        end
+        model_sink_en = model_park == 0;
+        model_run = a || model_park > 0;
         return;
       end
+      // the first step of a wake: 16, or 4 and 1 when the flag led by two and three clocks
       model_frozen = 1'b0;
       model_sink_en = 1'b0;
-      model_step = 16;
+      model_park = 0;
+      model_holdoff = 0;
+      if ((b ? model_starved : model_over) >= 3)
+        model_step = 1;
+      else if ((b ? model_starved : model_over) == 2)
+        model_step = 4;
+      else
+        model_step = 16;
       model_side = 0;
+      model_waking = 1'b1;
       wake = 1'b1;
+    end else if (zone || crossing) begin
+      model_waking = 1'b0;
     end
     model_above_once = 1'b0;
     model_run = 1'b1;
@@ -204,7 +246,7 @@ module ldo_ctrl_tb;
         model_outside = 0;
       end
       model_outside++;
-      if (model_grow && model_outside > 3 && model_step < 16)
+      if ((model_grow || model_waking) && model_outside > (model_waking ? 1 : 3) && model_step < 16)
         model_step = model_step * 2;
       delta = b ? model_step : -model_step;
       model_stall = 0;
@@ -233,6 +275,10 @@ module ldo_ctrl_tb;
           model_applied_coarse = model_coarse;
           model_frozen = 1'b1;
           model_sink_en = 1'b1;
+          model_starved = 0;
+          model_over = 0;
+          model_park = 0;
+          model_holdoff = 32;
           model_run = 1'b0;
           model_leave_fine();
           return;
@@ -258,7 +304,7 @@ module ldo_ctrl_tb;
     if (!rst_n)
       model_reset();
     else
-      model_clock(below, low, above);
+      model_clock(below, low, above, starved, over);
 
   // codes held before each controller clock, for the freeze check
   int observed[$];
@@ -273,10 +319,11 @@ module ldo_ctrl_tb;
   int wakes_below = 0;
   int wakes_above = 0;
   int single_aboves = 0;
+  int window_moves = 0;
   int full_scale_clocks = 0;
   int zero_clocks = 0;
 
-  function automatic void compare(bit sink_before, bit run_before);
+  function automatic void compare(bit sink_before, bit run_before, bit frozen_before);
     int expected;
     int sum = 0;
     int applied_fine = model_applied - 16 * model_applied_coarse;
@@ -290,7 +337,7 @@ module ldo_ctrl_tb;
     check(park == !sink_en, "park is not the inverse of sink_en");
 
     // freeze code from the observed outputs alone
-    if (sink_en && !sink_before) begin
+    if (sink_en && !sink_before && !frozen_before) begin
       freezes++;
       foreach (observed[i])
         sum += observed[i];
@@ -301,7 +348,7 @@ module ldo_ctrl_tb;
             $sformatf("froze at %0d, observed window mean %0d/32 asks %0d", code(), sum, expected));
       check(!run, "run stays high after a freeze");
     end
-    if (sink_before && !sink_en) begin
+    if (sink_before && !sink_en && !model_frozen) begin
       if (below)
         wakes_below++;
       else
@@ -309,6 +356,8 @@ module ldo_ctrl_tb;
     end
     if (sink_en && run && !run_before)
       single_aboves++;
+    if (frozen_before && model_frozen && sink_before && !sink_en)
+      window_moves++;
     if (code() == 148)
       full_scale_clocks++;
     if (code() == 0)
@@ -316,22 +365,26 @@ module ldo_ctrl_tb;
   endfunction
 
   // one clock with the given decisions, entered while the clock is high; outputs must hold between edges
-  task automatic clock(input bit b, input bit l, input bit a);
+  task automatic clock(input bit b, input bit l, input bit a, input bit s = 1'b0, input bit o = 1'b0);
     logic [30:0] held;
     bit          sink_before;
     bit          run_before;
+    bit          frozen_before;
     below = b;
     low = l;
     above = a;
+    starved = s;
+    over = o;
     held = {run, park, sink_en, fine, coarse};
     sink_before = sink_en;
     run_before = run;
+    frozen_before = model_frozen;
     @(negedge clk);
     #9;
     check({run, park, sink_en, fine, coarse} === held, "outputs moved between clock edges");
     @(posedge clk);
     #1;
-    compare(sink_before, run_before);
+    compare(sink_before, run_before, frozen_before);
   endtask
 
   // reset asserted and released away from the clock edges
@@ -368,6 +421,8 @@ module ldo_ctrl_tb;
     int    l;
     int    a;
     int    count;
+    int    s;
+    int    o;
     int    value;
     int    second;
     string line;
@@ -390,11 +445,21 @@ module ldo_ctrl_tb;
       if (word == "reset") begin
         do_reset();
       end else if (word == "clock") begin
-        fields = $sscanf(line, "%s %d %d %d %d", word, b, l, a, count);
-        if (fields != 5 || count < 1)
+        // the sink's flags are optional and default to clear
+        s = 0;
+        o = 0;
+        fields = $sscanf(line, "%s %d %d %d %d %d %d", word, b, l, a, count, s, o);
+        if (fields != 7) begin
+          s = 0;
+          o = 0;
+          fields = $sscanf(line, "%s %d %d %d %d", word, b, l, a, count);
+          if (fields == 5)
+            fields = 7;
+        end
+        if (fields != 7 || count < 1)
           fail({where, ": malformed clock line"});
         else
-          repeat (count) clock(b != 0, l != 0, a != 0);
+          repeat (count) clock(b != 0, l != 0, a != 0, s != 0, o != 0);
       end else if (word == "expect") begin
         // a line without its last number must not pass, and Verilator returns -1 for it
         what = "";
@@ -444,6 +509,7 @@ module ldo_ctrl_tb;
     $display("wakes_below = %0d", wakes_below);
     $display("wakes_above = %0d", wakes_above);
     $display("single_aboves = %0d", single_aboves);
+    $display("window_moves = %0d", window_moves);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
   endfunction
@@ -615,6 +681,7 @@ module ldo_ctrl_tb;
     run_case({case_dir, "/ldo_ctrl_cycle_14_19.txt"});
     run_case({case_dir, "/ldo_ctrl_cycle_fraction.txt"});
     run_case({case_dir, "/ldo_ctrl_ends.txt"});
+    run_case({case_dir, "/ldo_ctrl_window.txt"});
     run_case({case_dir, "/ldo_ctrl_cycle_integer.txt"});
 
     context_name = "reset while frozen";
@@ -657,14 +724,21 @@ module ldo_ctrl_tb;
       automatic real volts = 0.3;
       automatic real need = 17.0;
       automatic real surplus = 0.0;
+      automatic real taken = 1.0;
       do_reset();
       for (int k = 0; k < 60000; k++) begin
         if (k % 700 == 0)
           need = 1.0 + real'(next_random() % 14000) / 100.0;
-        clock(volts < 0.55, volts < 0.6, volts > 0.65);
+        // small load changes while frozen, for the window
+        if (k % 700 == 350)
+          need = need + real'(int'(next_random() % 300) - 150) / 100.0;
+        clock(volts < 0.55, volts < 0.6, volts > 0.65, sink_en && taken < 0.5, sink_en && taken > 2.5);
         surplus = real'(code()) - need;
-        if (sink_en)
-          surplus = surplus > 2.0 ? surplus - 2.0 : (surplus > 0.0 ? 0.0 : surplus);
+        taken = 0.0;
+        if (sink_en) begin
+          taken = surplus > 3.0 ? 3.0 : (surplus > 0.0 ? surplus : 0.0);
+          surplus = surplus - taken;
+        end
         volts += 0.006 * surplus;
         if (volts < 0.0)
           volts = 0.0;
@@ -679,7 +753,7 @@ module ldo_ctrl_tb;
       automatic int rate = (k / 5000) % 2 == 0 ? 15 : 2;
       if (k % 50000 == 17)
         do_reset();
-      clock(chance(rate), chance(500), chance(rate));
+      clock(chance(rate), chance(500), chance(rate), chance(rate * 20), chance(rate * 20));
     end
 
     context_name = "coverage";
@@ -687,6 +761,7 @@ module ldo_ctrl_tb;
     check(wakes_below >= 5, $sformatf("only %0d wakes by below", wakes_below));
     check(wakes_above >= 5, $sformatf("only %0d wakes by above", wakes_above));
     check(single_aboves >= 5, $sformatf("only %0d single samples above while frozen", single_aboves));
+    check(window_moves >= 20, $sformatf("only %0d window moves", window_moves));
     check(full_scale_clocks > 0 && zero_clocks > 0, "the long runs never reached both ends");
 
     report();
