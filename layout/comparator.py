@@ -55,11 +55,16 @@ def shapes_of(cell, layer):
 
 # devices
 
-def mos(kind, w, l, ng, x, y, strip_nets, gate_net, gate_track, strip_tracks, mirror=False):
+def pcell(kind, w, l, ng=None):
     key = (kind, w, l, ng)
     if key not in pcells:
-        pcells[key] = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-    cell = pcells[key]
+        parameters = {"w": f"{w}u", "l": f"{l}u"} | ({"ng": ng} if ng else {})
+        pcells[key] = layout.create_cell(kind, "SG13_dev", parameters)
+    return pcells[key]
+
+
+def mos(kind, w, l, ng, x, y, strip_nets, gate_net, gate_track, strip_tracks, mirror=False):
+    cell = pcell(kind, w, l, ng)
     width = shapes_of(cell, ACTIV)[-1].right
     place = pya.DTrans(pya.DTrans.M90, pya.DVector(x + width, y)) if mirror else pya.DTrans(pya.DVector(x, y))
     top.insert(pya.DCellInstArray(cell.cell_index(), place))
@@ -108,35 +113,26 @@ def gate_bar(fingers, y, net, track):
 
 
 def tap(kind, size, x, y, net, track):
-    key = (kind, size)
-    if key not in pcells:
-        pcells[key] = layout.create_cell(kind, "SG13_dev", {"w": f"{size}u", "l": f"{size}u"})
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(pya.DVector(x, y))))
-    metal = shapes_of(pcells[key], METAL1)[0].moved(x, y)
+    cell = pcell(kind, size, size)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    metal = shapes_of(cell, METAL1)[0].moved(x, y)
     connect(net, metal.center().x, metal.bottom, metal.top, track)
 
 
 def row(y, center, sides, gap, strip_tracks, gate_tracks):
-    """Devices outward from the axis: the centre one, then mirrored pairs (left unmirrored, right mirrored)."""
+    """Devices outward from the axis: the center one, then each pair with its right device mirrored."""
     edge = 0.0
     if center:
         kind, w, l, ng, nets, gate = center
-        width = activ_width(kind, w, l, ng)
+        width = shapes_of(pcell(kind, w, l, ng), ACTIV)[-1].right
         mos(kind, w, l, ng, -width / 2, y, nets, gate, gate_tracks[gate], strip_tracks)
         edge = width / 2
     for kind, w, l, ng, left_nets, left_gate, right_nets, right_gate in sides:
-        width = activ_width(kind, w, l, ng)
+        width = shapes_of(pcell(kind, w, l, ng), ACTIV)[-1].right
         mos(kind, w, l, ng, -edge - gap - width, y, left_nets, left_gate, gate_tracks[left_gate], strip_tracks)
         mos(kind, w, l, ng, edge + gap, y, right_nets, right_gate, gate_tracks[right_gate], strip_tracks, mirror=True)
         edge += gap + width
     return edge
-
-
-def activ_width(kind, w, l, ng):
-    key = (kind, w, l, ng)
-    if key not in pcells:
-        pcells[key] = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-    return shapes_of(pcells[key], ACTIV)[-1].right
 
 
 # standard cells
@@ -220,7 +216,7 @@ stack(inv_n0(pin_a).x, pin_level)
 lat_x = -inv_p0(pin_a).x
 
 # channel tracks, bottom to top
-# every channel reads the same from either side, so each p net and its n twin see the same neighbours;
+# every channel reads the same from either side, so each p net and its n twin see the same neighbors;
 # the grounded shields keep the latch nodes off the preamp outputs
 def channel(base, names):
     return [(name, base + 0.5 * n) for n, name in enumerate(names)]
@@ -229,12 +225,12 @@ def channel(base, names):
 shields = {"VSS": set(), "VDD": set()}
 
 
-def tracks_of(pairs, aliases={}):
+def tracks_of(pairs, aliases=None):
     found = {}
     for name, y in pairs:
         if name in shields:
             shields[name].add(y)
-        for net in aliases.get(name, [name]):
+        for net in (aliases or {}).get(name, [name]):
             found.setdefault(net, y)
     return found
 
@@ -243,12 +239,12 @@ twins = {"int": ["int_p", "int_n"], "amp": ["amp_p", "amp_n"], "lat": ["lat_p", 
 below_nmos = channel(4.4, ["VSS", "lat_p", "clk", "lat_n", "VSS", "amp_p", "amp_n", "VSS"])
 n_gates = tracks_of(below_nmos)
 y_nmos = below_nmos[-1][1] + 0.9
-below_pmos = channel(y_nmos + 4.4, ["VSS", "foot", "int", "amp", "VSS", "lat_p", "clk", "lat_n", "VSS", "vbp"])
+below_pmos = channel(y_nmos + 4.4, ["VSS", "foot", "int", "amp", "VSS", "lat_p", "lat_n", "VSS", "clk", "vbp"])
 n_strips = p_gates = tracks_of(below_pmos, twins)
 y_pmos = below_pmos[-1][1] + 0.9
 above_pmos = channel(y_pmos + 4.4, ["VDD", "tail", "int", "lat", "VDD", "inp", "tail", "inn"])
 p_strips = tracks_of(above_pmos[:5], twins)
-between_pairs = channel(above_pmos[-1][1] + 11.3, ["inn", "tail", "inp"])
+between_pairs = channel(above_pmos[-1][1] + 11.3, ["VDD", "inn", "tail", "inp"])
 pair_gates = [tracks_of(above_pmos[5:]), tracks_of(between_pairs)]
 y_pairs = [above_pmos[-1][1] + 0.9, between_pairs[-1][1] + 0.9]
 
@@ -260,11 +256,12 @@ nmos_edge = row(y_nmos, ("nmos", 2, 0.13, 1, ["VSS", "foot"], "clk"), [
     ("nmos", 0.15, 4.5, 1, ["VSS", "amp_p"], "amp_n", ["VSS", "amp_n"], "amp_p"),
 ], 0.6, n_strips, n_gates)
 
-# preamp tail, latch pmos and precharge
-pmos_edge = row(y_pmos, ("pmos", 16, 2, 4, ["VDD", "tail", "VDD", "tail", "VDD"], "vbp"), [
+# latch pmos and precharge at the axis, the preamp tail in two halves outside them
+pmos_edge = row(y_pmos, None, [
     ("pmos", 1.5, 0.2, 1, ["lat_p", "VDD"], "lat_n", ["lat_n", "VDD"], "lat_p"),
     ("pmos", 0.5, 0.13, 1, ["lat_p", "VDD"], "clk", ["lat_n", "VDD"], "clk"),
     ("pmos", 0.5, 0.13, 1, ["int_p", "VDD"], "clk", ["int_n", "VDD"], "clk"),
+    ("pmos", 8, 2, 2, ["VDD", "tail", "VDD"], "vbp", ["VDD", "tail", "VDD"], "vbp"),
 ], 0.6, p_strips, p_gates)
 box(PSD, -pmos_edge - 0.18, y_pmos - 0.3, pmos_edge + 0.18, y_pmos + 4.3)
 
@@ -272,9 +269,10 @@ box(PSD, -pmos_edge - 0.18, y_pmos - 0.3, pmos_edge + 0.18, y_pmos + 4.3)
 # the end dummies have every terminal at tail, so they are off and drop out of the netlist
 A, B = ("amp_n", "inp"), ("amp_p", "inn")
 pair_rows = [[A, B, B, A], [B, A, A, B]]
-pair_edge = 0
+pair_strips = []
 for y, gates, units in zip(y_pairs, pair_gates, pair_rows):
     strips = {"tail": y + 2, units[0][0]: y + 4, units[1][0]: y + 6}
+    pair_strips.append(strips)
     sides = [("pmos", 20, 0.6, 2, ["tail", drain, "tail"], gate, ["tail", other_drain, "tail"], other_gate)
              for (drain, gate), (other_drain, other_gate) in zip(reversed(units[:2]), units[2:])]
     sides.append(("pmos", 10, 0.6, 1, ["tail", "tail"], "tail", ["tail", "tail"], "tail"))
@@ -302,11 +300,10 @@ for side in (-1, 1):
     riser("VDD", side * (edge + 0.5), [3.78, *sorted(shields["VDD"])])
 
 # risers between channels
-for side, suffix, other in ((-1, "p", "n"), (1, "n", "p")):
-    riser("lat_" + suffix, side * lat_x, [pin_level, n_gates["lat_" + suffix], n_strips["lat_" + suffix], p_strips["lat_" + suffix]])
-    riser("amp_" + suffix, side * 1.5, [n_gates["amp_" + suffix], n_strips["amp_" + suffix], y_pairs[0] + (6 if suffix == "p" else 4),
-                                         y_pairs[1] + (4 if suffix == "p" else 6)])
-    riser("int_" + suffix, side * 4.5, [n_strips["int_" + suffix], p_strips["int_" + suffix]])
+for side, suffix in ((-1, "_p"), (1, "_n")):
+    riser("lat" + suffix, side * lat_x, [pin_level, n_gates["lat" + suffix], n_strips["lat" + suffix], p_strips["lat" + suffix]])
+    riser("amp" + suffix, side * 1.5, [n_gates["amp" + suffix], n_strips["amp" + suffix]] + [strips["amp" + suffix] for strips in pair_strips])
+    riser("int" + suffix, side * 4.5, [n_strips["int" + suffix], p_strips["int" + suffix]])
 riser("inp", -5.2, [gates["inp"] for gates in pair_gates])
 riser("inn", 5.2, [gates["inn"] for gates in pair_gates])
 riser("tail", 0.0, [p_strips["tail"], pair_gates[0]["tail"], y_pairs[0] + 2, pair_gates[1]["tail"], y_pairs[1] + 2])

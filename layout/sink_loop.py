@@ -62,7 +62,7 @@ class Row:
     """Devices placed left to right from x at height y, gates to tracks below, strips to tracks above or across."""
 
     def __init__(self, x, y, strip_tracks, gate_tracks, widths={}):
-        self.x, self.y, self.left = x, y, x
+        self.x, self.y = x, y
         self.strip_tracks, self.gate_tracks, self.widths = strip_tracks, gate_tracks, widths
 
     def skip(self, gap):
@@ -83,7 +83,6 @@ class Row:
                 box(METAL1, strip.left, strip.bottom, strip.right, strip.bottom + 0.6)
         gate_bar([place * finger for finger in shapes_of(cell, GATPOLY)], self.y, gate_net, self.gate_tracks[gate_net])
         self.x += width + gap
-        return x
 
     def tap(self, kind, net, gap=0.8):
         cell = cell_of(kind, w="1u", l="1u")
@@ -124,10 +123,6 @@ def gate_bar(fingers, y, net, track):
     box(METAL1, middle - 0.08, y - 0.4, middle + 0.08, track)
     via1(middle, track)
     use(net, middle, track)
-
-
-def well(layer, x0, y0, x1, y1):
-    box(layer, x0, y0, x1, y1)
 
 
 # wiring between rows
@@ -171,12 +166,17 @@ def label(text, x, y):
     top.shapes(layout.layer(*METAL2_LABEL)).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
 
+def track_start(net, y):
+    return min(tracks[round(y, 3)]["nets"][net])
+
+
 def channel(base, names, pitch=0.5):
     return {name: base + pitch * n for n, name in enumerate(names)}
 
 
 # sink row: sink (S), park diode (P) and window copies (C, O) as single 10u fingers, dummies (X) at the ends
-# each group's centroid lies at the row's centre; the right half is mirrored
+# the sink's and the park diode's centroids lie at the row's centre, the copies half a pitch either side;
+# the right half is mirrored
 PATTERN = "XSPPSSPPSCOSPPSSPPSX"
 FINGER = {"S": ("src", "VOUT"), "P": ("srd", "rep"), "C": ("src", "st"), "O": ("src", "ov"), "X": ("VSS", "VSS")}
 sink_strips = {"VSS": 0.6, "src": 1.5, "srd": 2.5, "st": 3.4, "ov": 4.1, "VOUT": 6.0, "rep": 7.5}
@@ -238,16 +238,16 @@ pmos.mos("pmos", 8, 0.13, 1, ["gate", "rep"], "park_n")
 
 # reference strings side by side, each one pcell with its inner nodes left on the shared diffusion
 pmos.mos("pmos", 1.5, 0.13, 5, ["VDD", None, None, None, None, "st"], "VSS")
-for string in range(3):
+for _ in range(3):
     pmos.mos("pmos", 0.84, 0.13, 3, ["VDD", None, None, "ov"], "VSS")
 p_right = pmos.x - 0.5
 pmos.skip(0.7)
 pmos.tap("ntap1", "VDD")
 box(PSD, p_left - 0.18, Y3 - 0.3, p_right + 0.18, Y3 + 8.3)
-well(NWELL, -0.5, Y3 - 0.7, pmos.x - 0.3, Y3 + 8.5)
+box(NWELL, -0.5, Y3 - 0.7, pmos.x - 0.3, Y3 + 8.5)
 
 # input pair in a well of its own at tail, common centroid: A B B A over B A A B (A xp1, B xp2)
-# the end dummies have every terminal at tail, so they drop out of the netlist
+# every terminal of the end dummies is at tail, so LVS drops them
 Y4 = Y3 + 15.0
 pair_rows = []
 for index, order in enumerate(["ABBA", "BAAB"]):
@@ -268,26 +268,32 @@ for index, order in enumerate(["ABBA", "BAAB"]):
     pair.tap("ntap1", "tail")
     box(PSD, left - 0.18, y - 0.3, right + 0.18, y + 12.3)
     pair_rows.append((y, gates, strips, pair.x))
-well(NWELL, -0.5, Y4 - 2.9, max(row[3] for row in pair_rows) - 0.3, Y4 + 15.0 + 12.7)
+box(NWELL, -0.5, Y4 - 2.9, max(row[3] for row in pair_rows) - 0.3, Y4 + 15.0 + 12.7)
 
-# miller capacitor right of the switches, top plate VOUT, bottom plate gate
-CAP_X = switch_end + 3.5
+# miller capacitor above the ota nmos row, right of the wells; top plate VOUT, bottom plate gate
 CAP_SIZE = 47.0
-vout_spine, gate_spine = switch_end + 0.6, switch_end + 2.1
-via_stack(vout_spine, sink_strips["VOUT"], 2, 5)
-use("VOUT", vout_spine, sink_strips["VOUT"], 0.6)
-box(TOPVIA1, vout_spine - 0.21, sink_strips["VOUT"] - 0.21, vout_spine + 0.21, sink_strips["VOUT"] + 0.21)
-box(METAL5, vout_spine - 0.5, sink_strips["VOUT"] - 0.5, vout_spine + 0.5, sink_strips["VOUT"] + 0.5)
+CAP_X = max(pmos.x, max(row[3] for row in pair_rows)) + 2.5
+CAP_Y = ota_strips["rep"] + 2.0
 cap = cell_of("cmim", w=f"{CAP_SIZE:g}u", l=f"{CAP_SIZE:g}u")
-top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(CAP_X, 0.0))))
-# the pcell's TopMetal1 lies inside the MIM for some sizes, so the plate is covered whole
-box(TOPMETAL1, vout_spine - 0.9, -0.05, CAP_X + CAP_SIZE + 0.05, CAP_SIZE + 0.05)
-strap = 1.5
-via_stack(gate_spine, sink_gates["gate"], 2, 3)
-use("gate", gate_spine, sink_gates["gate"])
-box(METAL3, gate_spine - 0.3, sink_gates["gate"], gate_spine + 0.3, strap)
-via_stack(gate_spine, strap, 3, 5)
-box(METAL5, gate_spine - 0.3, strap - 0.5, CAP_X, strap + 0.5)
+top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(CAP_X, CAP_Y))))
+
+# top plate: TopMetal1 down to a TopVia1 at the end of the output track
+# The pcell's TopMetal1 lies inside the MIM for some sizes, which leaves an edge
+# facing the MIM, so the plate is covered whole, 0.05 beyond the MIM.
+vout_spine = switch_end + 0.6
+landing = sink_strips["VOUT"]
+via_stack(vout_spine, landing, 2, 5)
+use("VOUT", vout_spine, landing, 0.6)
+box(METAL5, vout_spine - 0.5, landing - 0.5, vout_spine + 0.5, landing + 0.5)
+box(TOPVIA1, vout_spine - 0.21, landing - 0.21, vout_spine + 0.21, landing + 0.21)
+box(TOPMETAL1, CAP_X - 0.05, CAP_Y - 0.05, CAP_X + CAP_SIZE + 0.05, CAP_Y + CAP_SIZE + 0.05)
+box(TOPMETAL1, vout_spine - 1.0, landing - 1.0, vout_spine + 1.0, CAP_Y + 1.0)
+
+# bottom plate: Metal5 strap from the gate track of the pmos row
+gate_spine = CAP_X - 1.2
+via_stack(gate_spine, p_strips["gate"], 2, 5)
+use("gate", gate_spine, p_strips["gate"])
+box(METAL5, gate_spine - 0.3, p_strips["gate"] - 0.5, CAP_X, p_strips["gate"] + 0.5)
 
 # risers left of the rows
 bus = ["VSS", "VDD", "gate", "rep", "st", "ov", "d1", "lsb", "lmid", "pt", "tail", "fb", "vref"]
@@ -320,10 +326,10 @@ label("VSS", column["VSS"], sink_strips["VSS"])
 label("VOUT", vout_spine, sink_strips["VOUT"])
 label("fb", column["fb"], pair_levels["fb"][0])
 label("vref", column["vref"], pair_levels["vref"][0])
-label("vbp", min(tracks[round(p_gates["vbp"], 3)]["nets"]["vbp"]), p_gates["vbp"])
-label("sink_en", min(tracks[round(sink_gates["sink_en"], 3)]["nets"]["sink_en"]), sink_gates["sink_en"])
-label("park", min(tracks[round(ota_gates["park"], 3)]["nets"]["park"]), ota_gates["park"])
-label("park_n", min(tracks[round(p_gates["park_n"], 3)]["nets"]["park_n"]), p_gates["park_n"])
+label("vbp", track_start("vbp", p_gates["vbp"]), p_gates["vbp"])
+label("sink_en", track_start("sink_en", sink_gates["sink_en"]), sink_gates["sink_en"])
+label("park", track_start("park", ota_gates["park"]), ota_gates["park"])
+label("park_n", track_start("park_n", p_gates["park_n"]), p_gates["park_n"])
 label("st", column["st"], sink_strips["st"])
 label("ov", column["ov"], sink_strips["ov"])
 

@@ -18,6 +18,8 @@ FLAG_CLOCKS = 2
 PARK_CLOCKS = 4
 HOLDOFF_CLOCKS = 32
 WAKE_GROW_AFTER = 1
+GRADED_LEAD = 4
+WAKE_STEP = 8
 
 
 def wake_step(flag_clocks):
@@ -26,11 +28,9 @@ def wake_step(flag_clocks):
     A step far beyond the sink's reserve takes the output out of the zone within a clock of
     starving or overloading the sink, and a small one takes several clocks.
     """
-    if flag_clocks >= 3:
+    if flag_clocks >= GRADED_LEAD:
         return 1
-    if flag_clocks == 2:
-        return 4
-    return FIRST_STEP
+    return WAKE_STEP
 
 
 def move(coarse, fine, delta):

@@ -21,6 +21,10 @@ COUT_F = {"tt": 200e-12, "ss_cold": 220e-12, "ff_hot": 180e-12}
 
 # sinking-loop crossover at 0.2 mA from the architecture, until its own bench exists
 LOOP_BENCH = "loopgain"
+
+# the sink's gate follows VOUT through Cc against its own capacitance: in the disturb bench at tt, 1 mA
+# (schematic) the sink fell from 1.34 to 0.83 LSB while VOUT fell 45 mV, 10.6/V against gm/I of 15/V
+GATE_COUPLING = 0.7
 LIGHT_LOAD = "iload=0.0002"
 
 GRID_STEP = 0.05
@@ -136,6 +140,7 @@ def sink_entry(run):
         "loop_command": run["command"],
         "park_lsb": 1.5,
         "gm_over_i_per_v": 15.0,
+        "gate_coupling": GATE_COUPLING,
         "crossover_hz_0p2ma": run["figures"]["ugf_hz"],
         "ota_gain": 100.0,
         "ota_slope_factor": 1.3,
@@ -225,7 +230,7 @@ def load(path=DEFAULT_OUTPUT):
             if supply_key(entry["vdd"]) not in entry["arrays"]:
                 raise ParamsError(f"{path}: {corner} has no array table at its own supply")
             values = [entry["vdd"], entry["cout_f"], entry["preamp_tau_s"]]
-            values += [entry["sink"][key] for key in ("park_lsb", "gm_over_i_per_v", "crossover_hz_0p2ma",
+            values += [entry["sink"][key] for key in ("park_lsb", "gm_over_i_per_v", "gate_coupling", "crossover_hz_0p2ma",
                                                      "ota_gain", "ota_slope_factor", "limit_a", "offset_v")]
             for vdd in SUPPLIES:
                 array = entry["arrays"][supply_key(vdd)]

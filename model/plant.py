@@ -81,13 +81,17 @@ def split(code):
 class SinkLoop:
     """OTA integrating the mid-tap error on Cc, NMOS sink, output pole left to the plant.
 
-    The sink gate follows VOUT through Cc, so the sink acts as gm_sink above the
-    dominant pole and the second pole (gm_sink + G)/Cout comes from the plant itself.
+    I_sink = I_park * exp(gm_over_i * x), where x is the sink gate's move since release.
+    The gate follows VOUT through Cc against its own capacitance, by the factor
+    gate_coupling = Cc / (Cc + C_gate), so above the dominant pole the sink acts as
+    gate_coupling * gm_sink, and the second pole (gm_sink + G)/Cout comes from the plant.
     """
 
     def __init__(self, sink, lsb, cout, g_light, temp_c):
         self.park = sink["park_lsb"] * lsb
-        self.gm = sink["gm_over_i_per_v"] * self.park
+        self.gm_over_i = sink["gm_over_i_per_v"]
+        self.gm = self.gm_over_i * self.park
+        self.coupling = sink["gate_coupling"]
         self.limit = sink["limit_a"]
         self.offset = sink["offset_v"]
         omega = 2 * math.pi * sink["crossover_hz_0p2ma"]
@@ -95,8 +99,9 @@ class SinkLoop:
         self.leak = 2 * self.rate / sink["ota_gain"]
         thermal = BOLTZMANN_OVER_Q * (temp_c + 273.15)
         self.linear_range = 4 * sink["ota_slope_factor"] * thermal
-        self.x_low = -self.park / self.gm
-        self.x_high = (self.limit - self.park) / self.gm
+        # below x_low the sink carries under a thousandth of its park current
+        self.x_low = -math.log(1e3) / self.gm_over_i
+        self.x_high = math.log(self.limit / self.park) / self.gm_over_i
         self.released = False
         self.x = 0.0
 
@@ -111,7 +116,7 @@ class SinkLoop:
     def current(self):
         if not self.released:
             return 0.0
-        return self.park + self.gm * self.x
+        return self.park * math.exp(self.gm_over_i * self.x)
 
     def flags(self, lsb):
         """Starved and overloaded flags of the window copy, which shares the sink's gate and switch."""
@@ -123,7 +128,7 @@ class SinkLoop:
             return
         error = v - VOUT_TARGET - 2 * self.offset
         drive = self.rate * self.linear_range * math.tanh(error / self.linear_range)
-        x = self.x + dv + (drive - self.leak * self.x) * dt
+        x = self.x + self.coupling * dv + (drive - self.leak * self.x) * dt
         self.x = min(max(x, self.x_low), self.x_high)
 
     def crossover(self, g, cout):

@@ -30,12 +30,24 @@ AFTER_STEP = 5e-6
 # preamp time constants besides each corner's bench figure; None stands for the bench figure
 LAGS = (None, 4e-9, 8e-9, 12e-9)
 
+# disturbances after freeze, in lsb of the corner, and the sampling phases they start at
+AFTER_FREEZE_LSB = (1, 2, 4, 8, 16, 32)
+AFTER_FREEZE_PHASES = (0, 5, 10, 15)
+LOAD_RANGE = (0.2e-3, 2e-3)
+HOLD = 3e-6
+SLOW_RAMP = 1e-6
+SPECIFIED_STEP = (0.2e-3, 1.2e-3)
+FULL_STEP = (0.2e-3, 2e-3)
+
 # acceptance
 ERROR_MV = 4
 RECOVERY_US = 3
 STARTUP_US = 6
 UNDERSHOOT_MV = 300
 ZONE_MV = 50
+SMALL_STEP_LSB = 4
+SMALL_STEP_MV = 100
+WINDOW_LSB = (0.5, 2.5)
 
 
 class Context:
@@ -226,6 +238,80 @@ def mid_offset_case(name, load, offset, seed):
     return results
 
 
+def after_freeze_case(name, vdd, size, phase, ramp, seed):
+    """From a freeze at the base load, a load change held for HOLD, then back; both events judged."""
+    c = corner(name, vdd)
+    if size == "specified":
+        base, changed = SPECIFIED_STEP
+    elif size == "full":
+        base, changed = FULL_STEP
+    else:
+        delta = size * c.lsb
+        base = 1e-3 if 1e-3 + delta <= LOAD_RANGE[1] else LOAD_RANGE[0]
+        changed = base + delta
+        if changed > LOAD_RANGE[1]:
+            return [dict(kind="after_freeze", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                         size=size, phase_ns=phase, ramp_us=ramp * 1e6, load_ma=base * 1e3, outside=True,
+                         figures={}, failures=[])]
+    sim = settled(c, base, seed=seed, duration=SETTLE)
+    controller = sim.controller
+    frozen_before = controller.frozen
+    sim.forget()
+    results = []
+    for event, (start, end) in (("up", (base, changed)), ("down", (changed, base))):
+        t0 = sim.time + phase * 1e-9
+        wakes, moves = controller.unfreezes, controller.window_moves
+        load = Load(start, [(t0 + k * ramp / 8, start + (end - start) * (k + 1) / 8) for k in range(8)]) \
+            if ramp else Load(start, [(t0, end)])
+        sim.run(HOLD, load)
+        vout = sim.window(round(t0 / DT))
+        tail = vout[-round(0.2e-6 / DT):]
+        figures = {
+            "peak_mv": float(np.max(np.abs(vout - VOUT_TARGET))) * 1e3,
+            "woke": controller.unfreezes - wakes,
+            "moves": controller.window_moves - moves,
+            "frozen": controller.frozen,
+            "error_mv": (float(np.mean(tail)) - VOUT_TARGET) * 1e3,
+            "sink_lsb": sim.plant.sink.current() / c.lsb,
+        }
+        failures = []
+        if not frozen_before:
+            failures.append("not frozen before the change")
+        if not controller.frozen:
+            failures.append("not frozen at the end of the hold")
+        elif not WINDOW_LSB[0] <= figures["sink_lsb"] <= WINDOW_LSB[1]:
+            failures.append(f"sink {figures['sink_lsb']:.2f} LSB")
+        if abs(figures["error_mv"]) > ERROR_MV:
+            failures.append(f"error {figures['error_mv']:.1f} mV")
+        if name == "tt" and isinstance(size, int) and size <= SMALL_STEP_LSB and figures["peak_mv"] > SMALL_STEP_MV:
+            failures.append(f"peak {figures['peak_mv']:.0f} mV for a small step")
+        results.append(dict(kind="after_freeze", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                            size=size, phase_ns=phase, ramp_us=ramp * 1e6, load_ma=base * 1e3, outside=False,
+                            event=event, figures=figures, failures=failures))
+        base = end
+    return results
+
+
+def compare_after_freeze(results):
+    """A disturbance's peak must not exceed the specified step's, nor that of a larger step, at its corner."""
+    groups = {}
+    for r in results:
+        if r["kind"] == "after_freeze" and not r["outside"]:
+            groups.setdefault((r["corner"], r["vdd"], r["phase_ns"], r["ramp_us"], r["event"]), []).append(r)
+    for group in groups.values():
+        specified = [r for r in group if r["size"] == "specified"]
+        sized = sorted((r for r in group if isinstance(r["size"], int)), key=lambda r: r["size"])
+        for r in sized:
+            peak = r["figures"]["peak_mv"]
+            if specified and peak > specified[0]["figures"]["peak_mv"]:
+                r["failures"].append(f"peak {peak:.0f} mV above the specified step's "
+                                     f"{specified[0]['figures']['peak_mv']:.0f} mV")
+            larger = [other for other in sized if other["size"] > r["size"] and other["figures"]["peak_mv"] < peak]
+            if larger:
+                r["failures"].append(f"peak {peak:.0f} mV above the {larger[0]['size']} LSB step's "
+                                     f"{larger[0]['figures']['peak_mv']:.0f} mV")
+
+
 def _us(seconds):
     return None if seconds is None else seconds * 1e6
 
@@ -266,6 +352,13 @@ def jobs():
                     add(stuck_case, name, 2e-3, offset_code, step)
     for offset in (-MID_OFFSET, MID_OFFSET):
         add(mid_offset_case, "ss_cold", 2e-3, offset)
+    for name in CORNERS:
+        for vdd in supplies(name):
+            for phase in AFTER_FREEZE_PHASES:
+                for size in AFTER_FREEZE_LSB + ("specified", "full"):
+                    add(after_freeze_case, name, vdd, size, phase, 0.0)
+            for size in (2, 8):
+                add(after_freeze_case, name, vdd, size, 0, SLOW_RAMP)
     return listed
 
 
@@ -329,6 +422,10 @@ def where(result):
     elif kind == "stuck":
         figures = result["figures"]
         case = f"{result['load_ma']:.1f} mA, start {figures['start_code']}, s {figures['step']}"
+    elif kind == "after_freeze":
+        size = result["size"] if isinstance(result["size"], str) else f"{result['size']} LSB"
+        ramp = f", {result['ramp_us']:.0f} us ramp" if result["ramp_us"] else ""
+        case = f"{size} {result.get('event', '')} from {result['load_ma']:.1f} mA, phase {result['phase_ns']} ns{ramp}"
     elif kind == "mid_offset":
         case = f"{result['load_ma']:.1f} mA, mid {result['offset_mv']:+.0f} mV, {result['event']}"
     else:
@@ -401,7 +498,7 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
         deepest = worst(up, "undershoot_mv")
         recoveries = [r["figures"]["recovery_us"] for r in steps]
         slowest = None if None in recoveries else max(recoveries)
-        events = [r for r in results if r["corner"] == name and r["kind"] != "mid_offset"]
+        events = [r for r in results if r["corner"] == name and r["kind"] not in ("mid_offset", "after_freeze")]
         exact = sum(1 for r in events if r["figures"]["frozen"] and r["figures"]["code"] == r["figures"]["need"] + 1)
         cycles = [r["figures"]["cycle_mv"] for r in results
                   if r["kind"] in ("cycle", "startup") and r["corner"] == name and not r.get("narrowed")]
@@ -524,7 +621,7 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
     estimates = []
     for name in CORNERS:
         errors = np.array([r["figures"]["estimate_error"] for r in results if r["corner"] == name
-                           and r["kind"] != "mid_offset" and r["figures"]["estimate_error"] is not None])
+                           and r["kind"] not in ("mid_offset", "after_freeze") and r["figures"]["estimate_error"] is not None])
         estimates.append([name, len(errors), f"{errors.mean():+.3f}", f"{errors.std():.3f}",
                           f"{errors.min():+.3f}", f"{errors.max():+.3f}"])
     sections.append("Freeze rule\n-----------\n\nStart-up from reset at loads that put the demand (load and "
@@ -579,6 +676,31 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
     sections.append("Mid comparator offset\n---------------------\n\n" + table(
         ["Corner", "Offset (mV)", "Event", "Code / need", "Error (mV)", "Sink (LSB)", "Result"], rows))
 
+    # after freeze
+    rows = []
+    for name in CORNERS:
+        for r in select(results, "after_freeze", name):
+            if r["outside"] or r["phase_ns"] != 0:
+                continue
+            f = r["figures"]
+            size = r["size"] if isinstance(r["size"], str) else f"{r['size']} LSB"
+            rows.append([name, f"{r['vdd']:.1f}", size + (" ramp" if r["ramp_us"] else ""), r["event"],
+                         f"{r['load_ma']:.2f}", number(f["peak_mv"], 0), f["woke"], f["moves"],
+                         number(f["error_mv"], 2), number(f["sink_lsb"], 2), "; ".join(r["failures"]) or "pass"])
+    outside = sorted({(r["corner"], r["size"]) for r in select(results, "after_freeze") if r["outside"]})
+    skipped = ", ".join(f"{size} LSB at {name}" for name, size in outside) or "none"
+    sections.append("After freeze\n------------\n\nFrom a freeze at 1 mA (0.2 mA where the step would leave the "
+                    "load range), the load changes by the given number of the corner's LSB with 5 ns edges, or "
+                    "over a 1 us ramp, is held 3 us and changes back. Each event must end frozen with the sink "
+                    "between 0.5 and 2.5 LSB and the error within 4 mV, its peak must not exceed the specified "
+                    "step's or a larger step's at the same corner, supply and phase, and at tt a step of up to "
+                    "4 LSB must stay within 100 mV. The table shows phase 0; the failures below cover the "
+                    "phases 0, 5, 10 and 15 ns. Steps that would leave the load range of 0.2 to 2 mA are not "
+                    f"run: {skipped}. Supply ramps while frozen are not modelled, because the plant's array "
+                    "table is taken at fixed supplies.\n\n" +
+                    table(["Corner", "VDD", "Change", "Event", "From (mA)", "Peak (mV)", "Wakes", "Moves",
+                           "Error (mV)", "Sink (LSB)", "Result"], rows))
+
     # failures
     failing = [r for r in results if r["failures"]]
     if failing:
@@ -608,6 +730,7 @@ def main(argv=None):
     wall = time.time()
     with multiprocessing.Pool(args.processes, initializer=_init, initargs=(args.params,)) as pool:
         results = [result for batch in pool.imap(run_job, listed) for result in batch]
+    compare_after_freeze(results)
     wall = time.time() - wall
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     cpu = sum(u.ru_utime + u.ru_stime for u in usage)

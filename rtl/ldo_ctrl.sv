@@ -9,7 +9,9 @@ module ldo_ctrl #(
   parameter int FLAG_CLOCKS = 2,
   parameter int PARK_CLOCKS = 4,
   parameter int HOLDOFF_CLOCKS = 32,
-  parameter int WAKE_GROW_AFTER = 1
+  parameter int WAKE_GROW_AFTER = 1,
+  parameter int GRADED_LEAD = 4,
+  parameter int WAKE_SHIFT = 3
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -93,8 +95,8 @@ module ldo_ctrl #(
   logic [DIVIDE_BITS-1:0]  divide;
   logic [COUNT_BITS-1:0]   count;
   logic [SUM_BITS-1:0]     window_sum;
-  logic [1:0]              starved_clocks;
-  logic [1:0]              over_clocks;
+  logic [2:0]              starved_clocks;
+  logic [2:0]              over_clocks;
   logic [PARK_BITS-1:0]    park_clocks;
   logic [HOLDOFF_BITS-1:0] holdoff;
   logic                    waking;
@@ -138,9 +140,9 @@ module ldo_ctrl #(
   logic [DIVIDE_BITS-1:0]  divide_next;
   logic [COUNT_BITS-1:0]   count_next;
   logic [SUM_BITS-1:0]     window_sum_next;
-  logic [1:0]              starved_clocks_next;
-  logic [1:0]              over_clocks_next;
-  logic [1:0]              flag_clocks;
+  logic [2:0]              starved_clocks_next;
+  logic [2:0]              over_clocks_next;
+  logic [2:0]              flag_clocks;
   logic [2:0]              wake_shift;
   logic [PARK_BITS-1:0]    park_clocks_next;
   logic [HOLDOFF_BITS-1:0] holdoff_next;
@@ -159,13 +161,13 @@ module ldo_ctrl #(
 
     wake = frozen && (below || (above && above_once));
 
-    // the sink's flags, counted while frozen and saturating at three
-    starved_clocks_next = frozen && starved ? starved_clocks + {1'b0, starved_clocks != 2'd3} : 2'd0;
-    over_clocks_next = frozen && over ? over_clocks + {1'b0, over_clocks != 2'd3} : 2'd0;
+    // the sink's flags, counted while frozen and saturating at seven
+    starved_clocks_next = frozen && starved ? starved_clocks + {2'b00, starved_clocks != 3'd7} : 3'd0;
+    over_clocks_next = frozen && over ? over_clocks + {2'b00, over_clocks != 3'd7} : 3'd0;
 
-    // a wake's first step shrinks with the clocks by which the sink's flag led the zone decision
+    // a wake starts at one lsb when the sink's flag led the zone decision by GRADED_LEAD - 1 clocks
     flag_clocks = below ? starved_clocks_next : over_clocks_next;
-    wake_shift = flag_clocks == 2'd3 ? 3'd0 : (flag_clocks == 2'd2 ? 3'd2 : 3'd4);
+    wake_shift = flag_clocks >= 3'(GRADED_LEAD) ? 3'd0 : 3'(WAKE_SHIFT);
     waking_now = waking && !in_zone && !crossing;
     outside_move = wake || (!frozen && !in_zone);
     excursion_start = wake || !side_valid || side_below != below;
@@ -211,9 +213,9 @@ module ldo_ctrl #(
         holdoff_next = park_clocks == PARK_BITS'(1) ? HOLDOFF_BITS'(HOLDOFF_CLOCKS) : holdoff;
       end else if (holdoff != '0) begin
         holdoff_next = holdoff - 1'b1;
-      end else if (starved_clocks_next >= 2'(FLAG_CLOCKS) || over_clocks_next >= 2'(FLAG_CLOCKS)) begin
+      end else if (starved_clocks_next >= 3'(FLAG_CLOCKS) || over_clocks_next >= 3'(FLAG_CLOCKS)) begin
         move = 8'd1;
-        move_up = starved_clocks_next >= 2'(FLAG_CLOCKS);
+        move_up = starved_clocks_next >= 3'(FLAG_CLOCKS);
         park_clocks_next = PARK_BITS'(PARK_CLOCKS);
       end
     end else if (returning && distance > 8'(step)) begin
@@ -327,8 +329,8 @@ module ldo_ctrl #(
       divide <= '0;
       count <= '0;
       window_sum <= '0;
-      starved_clocks <= 2'd0;
-      over_clocks <= 2'd0;
+      starved_clocks <= 3'd0;
+      over_clocks <= 3'd0;
       park_clocks <= '0;
       holdoff <= '0;
       waking <= 1'b0;

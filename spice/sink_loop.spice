@@ -22,8 +22,9 @@ xp2 gate vref tail tail sg13_lv_pmos w=48u l=1.66u ng=4
 * mirror load, 20 um2 each for matching
 * w/l 0.45 runs at the current density of the sink at 1.5 lsb at tt, so the diode sits near the sink gate
 * and the systematic offset stays small
-xn1 d1 d1 VSS VSS sg13_lv_nmos w=2.4u l=8u
-xn2 gate d1 VSS VSS sg13_lv_nmos w=2.4u l=8u
+* two fingers each, drawn apart as a common centroid
+xn1 d1 d1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=2
+xn2 gate d1 VSS VSS sg13_lv_nmos w=2.4u l=8u ng=2
 
 * miller capacitor, gate to vout; 3.3 pF sets the crossover near 300 kHz at ss_cold
 xcc VOUT gate cap_cmim w=47u l=47u

@@ -15,17 +15,21 @@ $(CROSSINGS_BUILD)/figures.csv: $(addprefix $(CROSSINGS_BUILD)/,$(addsuffix .csv
 	@echo "bench,run,figure,value" > $@
 	@cat $^ >> $@
 	@echo "figures of $(words $^) runs in $@"
+	@! grep ',exit_status,[1-9]' $@
 
 # one bench at one crossing
 # no samples are drawn, so the mismatch bench runs once on the corner's plain models
+# a missed row or a failed run is kept as its exit status, so that every figure is collected
 $(CROSSINGS_BUILD)/%.csv: $(CROSSINGS_SOURCES)
 	@mkdir -p $(CROSSINGS_BUILD)
 	@echo "signoff sim $(CROSSINGS_CONFIG) $(basename $*) --corner $(patsubst .%,%,$(suffix $*))"
 	@signoff sim $(CROSSINGS_CONFIG) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) \
 	  --samples 0 -j $(CROSSINGS_JOBS) --out $(CROSSINGS_BUILD)/$* > $(CROSSINGS_BUILD)/$*.log 2>&1; \
-	  status=$$?; cat $(CROSSINGS_BUILD)/$*.log; test $$status -eq 0
+	  echo "$(basename $*),$(patsubst .%,%,$(suffix $*)),exit_status,$$?" > $@.part; \
+	  cat $(CROSSINGS_BUILD)/$*.log
 	@for log in $(CROSSINGS_BUILD)/$*/spec/$(basename $*)/*/run.log; do \
+	  test -f $$log || continue; \
 	  run=$$(basename $$(dirname $$log)); \
 	  sed -n 's/^\([A-Za-z_][A-Za-z0-9_]*\) *= *\([-+0-9.eE]*\).*$$/$(basename $*),'"$$run"',\1,\2/p' $$log; \
-	done > $@.part
+	done >> $@.part
 	@mv $@.part $@

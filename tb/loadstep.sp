@@ -14,6 +14,8 @@ loadstep: 0.2 to 1.2 mA in 5 ns from the frozen state, placed at the worst sampl
 .param tstep='tedge + 2.5n - tcross_est'
 
 vdd VDD 0 PWL(0 0 1u {vdd})
+* the controller's bridges take their levels from the final vdd, so during this ramp the kit cells
+* see a logic high up to 0.2 V away from their own supply
 vrst rst_s 0 PWL(0 0 1.1u 0 1.101u {vdd})
 rrst rst_s RST_N 1k
 

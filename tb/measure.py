@@ -8,7 +8,7 @@ import numpy as np
 
 TARGET_V = 0.6
 PHASE_WINDOW_NS = 5.0
-SINK_CURRENT = "@n.xdut.xcore.xsink.xsink.nsg13_lv_nmos[ids]"
+SINK_CURRENT = "i(emeter_d)"
 
 
 class MeasureError(Exception):
@@ -119,6 +119,12 @@ def startup_figures(data, iload, vdd, window=0.5e-6, average=2e-6):
         settled = t_end
     figures["settle_us"] = settled * 1e6
     figures["error_mv"] = abs(window_mean(t, vout, t_end - window, t_end) - TARGET_V) * 1e3
+    after = t >= t_freeze
+    held = settle_time(t[after], vout[after], 4e-3)
+    if held is None:
+        print(f"measure: error not within 4 mV by {t_end * 1e6:.2f} us", file=sys.stderr)
+        held = t_end
+    figures["error_settle_us"] = (held - t_freeze) * 1e6
     if t_freeze + average <= t_end:
         supply = -window_mean(t, data["i(vdd)"], t_freeze, t_freeze + average)
         figures["excess_ua"] = (supply - iload) * 1e6
@@ -165,9 +171,55 @@ def loadstep_figures(data, t_step, hold, vdd, tap_level=0.3):
     return figures
 
 
+def disturb_event(data, start, hold, lsb, vdd, tail=0.2e-6, wake_ns=300):
+    """Peak deviation, wake, final error and sink current of one load change held for hold."""
+    t = data["time"]
+    vout = data["v(vout)"]
+    inside = (t >= start) & (t <= start + hold)
+    figures = {"peak_mv": np.abs(vout[inside] - TARGET_V).max() * 1e3}
+
+    # a window move parks the sink for a few clocks, a wake for the whole search and freeze count
+    parked = data["v(xdut.sink_en)"][inside] < vdd / 2
+    times = t[inside]
+    longest = 0.0
+    began = None
+    for time, low in zip(times, parked):
+        if low and began is None:
+            began = time
+        elif not low and began is not None:
+            longest = max(longest, time - began)
+            began = None
+    if began is not None:
+        longest = max(longest, times[-1] - began)
+    figures["woke"] = float(longest > wake_ns * 1e-9)
+
+    stop = start + hold
+    figures["error_mv"] = abs(window_mean(t, vout, stop - tail, stop) - TARGET_V) * 1e3
+    figures["sink_lsb"] = abs(window_mean(t, data[SINK_CURRENT], stop - tail, stop)) / lsb
+    return figures
+
+
+def disturb_figures(data, t_up, hold, vdd, tail=0.2e-6):
+    t = data["time"]
+    if not (t[0] < t_up - tail and t_up + 2 * hold <= t[-1] + 1e-12):
+        raise MeasureError("the two steps and their holds are not inside the run")
+    if np.interp(t_up, t, data["v(xdut.sink_en)"]) < vdd / 2:
+        raise MeasureError("the controller was not frozen when the load stepped up")
+    lsb = abs(window_mean(t, data["i(vlsb_d)"], t_up - tail, t_up))
+    figures = {}
+    for name, start in (("up", t_up), ("down", t_up + hold)):
+        for key, value in disturb_event(data, start, hold, lsb, vdd, tail).items():
+            figures[f"{name}_{key}"] = value
+    figures["peak_mv"] = max(figures["up_peak_mv"], figures["down_peak_mv"])
+    figures["error_mv"] = max(figures["up_error_mv"], figures["down_error_mv"])
+    figures["sink_low_lsb"] = min(figures["up_sink_lsb"], figures["down_sink_lsb"])
+    figures["sink_high_lsb"] = max(figures["up_sink_lsb"], figures["down_sink_lsb"])
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["startup", "loadstep"])
+    parser.add_argument("bench", choices=["startup", "loadstep", "disturb"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     iload = float(os.environ.get("SIGNOFF_ILOAD", "1e-3"))
@@ -179,6 +231,10 @@ def main(argv=None):
             names = ["v(vout)", "i(vdd)", "i(vlsb_d)", "v(xdut.sink_en)", SINK_CURRENT]
             data = read_wrdata(os.path.join(args.dir, "startup.dat"), names)
             figures = startup_figures(data, iload, vdd)
+        elif args.bench == "disturb":
+            names = ["v(vout)", "i(vlsb_d)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)", SINK_CURRENT]
+            data = read_wrdata(os.path.join(args.dir, "disturb.dat"), names)
+            figures = disturb_figures(data, data["v(mark_up)"][0], data["v(mark_hold)"][0], vdd)
         else:
             names = ["v(vout)", "v(xdut.clk_b)", "v(xdut.xcore.tap_lo)", "v(xdut.sink_en)",
                      "v(mark_step)", "v(mark_hold)"]

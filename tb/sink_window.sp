@@ -5,6 +5,13 @@ sink_window: starved and overloaded edges of the sink's window, in lsb, from a l
 .include tb/frozen_core.inc
 rfb tap_mid fb 1
 
+* sink meter: a bench copy of the sink whose gate, source and drain follow the sink's own nets,
+* because the sink's fingers are renumbered in its extraction
+emeter_g meter_g 0 xcore.xsink.gate 0 1
+emeter_s meter_s 0 xcore.xsink.src 0 1
+emeter_d meter_d 0 VOUT 0 1
+xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
+
 * lsb unit at the array's bias
 vlsb_d lsb_d 0 0.6
 xlsb lsb_d 0 VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -16,7 +23,7 @@ set lsb = "$&lsb"
 let half = v(VDD) / 2
 set half = "$&half"
 let frozen_load = @iload[dc]
-let frozen_sink = @n.xcore.xsink.xsink.nsg13_lv_nmos[ids]
+let frozen_sink = abs(i(emeter_d))
 set frozen_sink = "$&frozen_sink"
 set frozen_load = "$&frozen_load"
 

@@ -1,4 +1,4 @@
-startup: 1 us supply ramp with reset, load iload, 8 us
+startup: 1 us supply ramp with reset, load iload, 7.5 us
 
 .param iload=1m
 * xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
@@ -6,6 +6,8 @@ startup: 1 us supply ramp with reset, load iload, 8 us
 
 * supply ramp, reset released once the supply is up
 vdd VDD 0 PWL(0 0 1u {vdd})
+* the controller's bridges take their levels from the final vdd, so during this ramp the kit cells
+* see a logic high up to 0.2 V away from their own supply
 vrst rst_s 0 PWL(0 0 1.1u 0 1.101u {vdd})
 rrst rst_s RST_N 1k
 
@@ -29,17 +31,24 @@ xlsb lsb_d 0 VDDB VDDB sg13_lv_pmos w=1u l=0.13u
 * load, fading out below 0.1 V so that the ramp does not drive the output negative
 bload VOUT 0 I=iload * tanh(max(v(VOUT), 0) / 0.05)
 
+* sink meter: a bench copy of the sink whose gate, source and drain follow the sink's own nets,
+* because the sink's fingers are renumbered in its extraction
+emeter_g meter_g 0 xdut.xcore.xsink.gate 0 1
+emeter_s meter_s 0 xdut.xcore.xsink.src 0 1
+emeter_d meter_d 0 VOUT 0 1
+xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
+
 .include spice/spur_sink.spice
 xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
 .model ldo_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/ldo_ctrl_cosim.so" delay=50p
 
 .control
-save v(VOUT) i(vdd) i(vlsb_d) v(xdut.sink_en) @n.xdut.xcore.xsink.xsink.nsg13_lv_nmos[ids]
+save v(VOUT) i(vdd) i(vlsb_d) v(xdut.sink_en) i(emeter_d)
 * a 1 ns ceiling on the step avoids a time-step collapse during the supply ramp at ss_cold, 0.8 V, 2 mA
-tran 2n 8u 0 1n
+tran 2n 7.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata startup.dat v(VOUT) i(vdd) i(vlsb_d) v(xdut.sink_en) @n.xdut.xcore.xsink.xsink.nsg13_lv_nmos[ids]
+wrdata startup.dat v(VOUT) i(vdd) i(vlsb_d) v(xdut.sink_en) i(emeter_d)
 .endc
 .end

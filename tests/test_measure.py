@@ -39,6 +39,15 @@ def test_startup_known_answer():
     assert figures["sink_lsb"] == pytest.approx(1.5, rel=1e-6)
     assert figures["freeze_us"] == pytest.approx(3.0, abs=2e-3)
     assert figures["settle_us"] == pytest.approx(2.6, abs=2e-3)
+    assert figures["error_settle_us"] == pytest.approx(0.0, abs=2e-3)
+
+
+def test_startup_error_settle_after_freeze():
+    data = startup_data()
+    t = data["time"]
+    data["v(vout)"] = np.where((t > 3.2e-6) & (t < 4.1e-6), 0.595, data["v(vout)"])
+    figures = measure.startup_figures(data, iload=1e-3, vdd=0.9)
+    assert figures["error_settle_us"] == pytest.approx(1.1, abs=2e-3)
 
 
 def test_startup_error_sign_and_scale():
@@ -131,3 +140,71 @@ def test_logged_value(tmp_path):
     assert measure.read_logged(str(log), "tstep_s") == pytest.approx(4.52e-6)
     with pytest.raises(measure.MeasureError):
         measure.read_logged(str(log), "thold_s")
+
+
+def disturb_data(up_dip=0.04, down_peak=0.03, wake=False, sink_up=80e-6, sink_down=110e-6, lsb=60e-6):
+    t = np.linspace(0, 10e-6, 10001)
+    vout = np.full_like(t, 0.6)
+    vout = np.where((t > 4.1e-6) & (t < 4.2e-6), 0.6 - up_dip, vout)
+    vout = np.where((t > 7.1e-6) & (t < 7.2e-6), 0.6 + down_peak, vout)
+    vout = np.where((t > 6.75e-6) & (t < 7e-6), 0.603, vout)
+    enable = np.where(t > 2e-6, 0.9, 0.0)
+    # a window move parks the sink for 80 ns; a wake for a microsecond
+    enable = np.where((t > 4.5e-6) & (t < 4.58e-6), 0.0, enable)
+    if wake:
+        enable = np.where((t > 5e-6) & (t < 6e-6), 0.0, enable)
+    sink = np.where(t < 7e-6, sink_up, sink_down)
+    return {
+        "time": t,
+        "v(vout)": vout,
+        "i(vlsb_d)": np.full_like(t, lsb),
+        "v(xdut.sink_en)": enable,
+        SINK: sink,
+    }
+
+
+def test_disturb_known_answer():
+    figures = measure.disturb_figures(disturb_data(), t_up=4e-6, hold=3e-6, vdd=0.9)
+    assert figures["up_peak_mv"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["down_peak_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["peak_mv"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["up_woke"] == 0 and figures["down_woke"] == 0
+    assert figures["up_error_mv"] == pytest.approx(3.0, abs=0.1)
+    assert figures["down_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["up_sink_lsb"] == pytest.approx(80 / 60, rel=2e-3)
+    assert figures["down_sink_lsb"] == pytest.approx(110 / 60, rel=2e-3)
+    assert figures["sink_low_lsb"] == pytest.approx(80 / 60, rel=2e-3)
+    assert figures["sink_high_lsb"] == pytest.approx(110 / 60, rel=2e-3)
+
+
+def test_disturb_worst_in_both_orders():
+    first = measure.disturb_figures(disturb_data(up_dip=0.05, down_peak=0.02), t_up=4e-6, hold=3e-6, vdd=0.9)
+    second = measure.disturb_figures(disturb_data(up_dip=0.02, down_peak=0.05), t_up=4e-6, hold=3e-6, vdd=0.9)
+    assert first["peak_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert second["peak_mv"] == pytest.approx(50.0, abs=1e-6)
+    swapped = measure.disturb_figures(disturb_data(sink_up=110e-6, sink_down=80e-6), t_up=4e-6, hold=3e-6, vdd=0.9)
+    assert swapped["sink_low_lsb"] == pytest.approx(80 / 60, rel=2e-3)
+    assert swapped["sink_high_lsb"] == pytest.approx(110 / 60, rel=2e-3)
+
+
+def test_disturb_wake_is_seen_and_a_move_is_not():
+    figures = measure.disturb_figures(disturb_data(wake=True), t_up=4e-6, hold=3e-6, vdd=0.9)
+    assert figures["up_woke"] == 1 and figures["down_woke"] == 0
+
+
+def test_disturb_not_frozen_or_short_run_fails():
+    data = disturb_data()
+    data["v(xdut.sink_en)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.disturb_figures(data, t_up=4e-6, hold=3e-6, vdd=0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.disturb_figures(disturb_data(), t_up=4e-6, hold=4e-6, vdd=0.9)
+
+
+def test_disturb_garbled_file_fails(tmp_path):
+    path = tmp_path / "disturb.dat"
+    names = ["v(vout)", "i(vlsb_d)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)", SINK]
+    write(path, ["time"] + names[:-1], [[0, 0.6, 6e-5, 0.9, 4e-6, 3e-6], [1e-9, 0.6, 6e-5, 0.9, 4e-6, 3e-6]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), names)
+    assert measure.main(["disturb", "--dir", str(tmp_path / "missing")]) == 1

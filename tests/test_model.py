@@ -52,7 +52,7 @@ def test_array_sums_coarse_and_fine_units():
 
 
 def test_sink_loop_meets_its_crossover():
-    sink = {"park_lsb": 1.5, "gm_over_i_per_v": 15.0, "crossover_hz_0p2ma": 1e6, "ota_gain": 100.0,
+    sink = {"park_lsb": 1.5, "gm_over_i_per_v": 15.0, "gate_coupling": 0.7, "crossover_hz_0p2ma": 1e6, "ota_gain": 100.0,
             "ota_slope_factor": 1.3, "limit_a": 300e-6, "offset_v": 0.0}
     loop = SinkLoop(sink, 60e-6, 200e-12, 0.45e-3, 27.0)
     frequency, margin = loop.crossover(0.45e-3, 200e-12)
@@ -192,7 +192,7 @@ def test_one_sample_above_does_not_wake():
     controller.clock(False, False, True)
     controller.clock(False, False, True)
     assert not controller.frozen
-    assert controller.code == frozen_code - 16
+    assert controller.code == frozen_code - 8
 
 
 # comparator preamp

@@ -197,17 +197,12 @@ module ldo_ctrl_tb;
         model_run = a || model_park > 0;
         return;
       end
-      // the first step of a wake: 16, or 4 and 1 when the flag led by two and three clocks
+      // the first step of a wake: 8, or 1 when the flag led by three clocks or more
       model_frozen = 1'b0;
       model_sink_en = 1'b0;
       model_park = 0;
       model_holdoff = 0;
-      if ((b ? model_starved : model_over) >= 3)
-        model_step = 1;
-      else if ((b ? model_starved : model_over) == 2)
-        model_step = 4;
-      else
-        model_step = 16;
+      model_step = (b ? model_starved : model_over) >= 4 ? 1 : 8;
       model_side = 0;
       model_waking = 1'b1;
       wake = 1'b1;
