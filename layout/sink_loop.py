@@ -238,8 +238,8 @@ pmos.mos("pmos", 8, 0.13, 1, ["gate", "rep"], "park_n")
 
 # reference strings side by side, each one pcell with its inner nodes left on the shared diffusion
 pmos.mos("pmos", 1.5, 0.13, 5, ["VDD", None, None, None, None, "st"], "VSS")
-for _ in range(3):
-    pmos.mos("pmos", 0.84, 0.13, 3, ["VDD", None, None, "ov"], "VSS")
+for _ in range(4):
+    pmos.mos("pmos", 1.08, 0.13, 4, ["VDD", None, None, None, "ov"], "VSS")
 p_right = pmos.x - 0.5
 pmos.skip(0.7)
 pmos.tap("ntap1", "VDD")

@@ -51,23 +51,29 @@ xcst st gate src VSS sg13_lv_nmos w=10u l=2u
 xcov ov gate src VSS sg13_lv_nmos w=10u l=2u
 
 * window references, strings of narrow lsb units; at the inverter threshold a 0.3u unit carries 0.3 lsb
-* five in series give 0.067 lsb against the copy's eighth, an edge of 0.47 to 0.67 lsb over the corners
+* five in series give 0.067 lsb against the copy's eighth, an edge of 0.4 to 0.6 lsb over the corners
 * 0.3u rather than minimum width, for 0.02 lsb of mismatch at three sigma
 xrst1 rst1 VSS VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xrst2 rst2 VSS rst1 VDD sg13_lv_pmos w=0.3u l=0.13u
 xrst3 rst3 VSS rst2 VDD sg13_lv_pmos w=0.3u l=0.13u
 xrst4 rst4 VSS rst3 VDD sg13_lv_pmos w=0.3u l=0.13u
 xrst5 st VSS rst4 VDD sg13_lv_pmos w=0.3u l=0.13u
-* three strings of three 0.28u units give 0.31 lsb, an edge of 2.3 to 3.1 lsb over the corners
-* nine units keep the edge's mismatch near 0.2 lsb at three sigma, inside the window's 0.25 lsb
-xrov11 rov11 VSS VDD VDD sg13_lv_pmos w=0.28u l=0.13u
-xrov12 rov12 VSS rov11 VDD sg13_lv_pmos w=0.28u l=0.13u
-xrov13 ov VSS rov12 VDD sg13_lv_pmos w=0.28u l=0.13u
-xrov21 rov21 VSS VDD VDD sg13_lv_pmos w=0.28u l=0.13u
-xrov22 rov22 VSS rov21 VDD sg13_lv_pmos w=0.28u l=0.13u
-xrov23 ov VSS rov22 VDD sg13_lv_pmos w=0.28u l=0.13u
-xrov31 rov31 VSS VDD VDD sg13_lv_pmos w=0.28u l=0.13u
-xrov32 rov32 VSS rov31 VDD sg13_lv_pmos w=0.28u l=0.13u
-xrov33 ov VSS rov32 VDD sg13_lv_pmos w=0.28u l=0.13u
-
+* four strings of four 0.27u units give 0.31 lsb, an edge of 2.3 to 3.3 lsb over the corners and their crossings
+* sixteen units keep the edge's mismatch near 0.2 lsb at three sigma, inside the window's 0.25 lsb
+xrov11 rov11 VSS VDD VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov12 rov12 VSS rov11 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov13 rov13 VSS rov12 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov14 ov VSS rov13 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov21 rov21 VSS VDD VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov22 rov22 VSS rov21 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov23 rov23 VSS rov22 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov24 ov VSS rov23 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov31 rov31 VSS VDD VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov32 rov32 VSS rov31 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov33 rov33 VSS rov32 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov34 ov VSS rov33 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov41 rov41 VSS VDD VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov42 rov42 VSS rov41 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov43 rov43 VSS rov42 VDD sg13_lv_pmos w=0.27u l=0.13u
+xrov44 ov VSS rov43 VDD sg13_lv_pmos w=0.27u l=0.13u
 .ends sink_loop
