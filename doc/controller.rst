@@ -49,9 +49,11 @@ The rules below are applied on each controller clock, first match wins.
 =====================================================  ===============================================================
 Condition                                              Action
 =====================================================  ===============================================================
-frozen, ``below``                                      wake: ``s = 16``, then the outside rule
-frozen, ``above`` on two consecutive samples           wake: ``s = 16``, then the outside rule
-frozen, otherwise                                      hold (the clock is gated off)
+frozen, ``below``                                      wake: ``s = 8`` (1 after a long starved flag), then the
+                                                       outside rule
+frozen, ``above`` on two consecutive samples           wake: ``s = 8`` (1 after a long overloaded flag), then the
+                                                       outside rule
+frozen, otherwise                                      the sink window below (the clock is gated off between flags)
 inside, first clock after an excursion that moved      code moves back by half that distance (rounded down), then
 the code by more than ``s``                            ``s`` halves (not below 1)
 crossing, s > 1, inside or outside the zone            code moves by ``s/2`` against the crossing, then ``s`` halves;
@@ -94,7 +96,8 @@ Excursions from fine tracking
 
 An exit at ``s = 1`` is most often the fine limit cycle touching a zone edge, and it returns within two
 or three clocks. Such an exit moves the code by 1 LSB for three clocks, and then by 2, 4, 8 and 16, so that
-a load change during tracking is still caught within seven clocks. Only a wake sets ``s = 16`` at once.
+a load change during tracking is still caught within seven clocks. A wake starts at ``s = 8`` and doubles
+on its next clock outside.
 
 Fine tracking
 ~~~~~~~~~~~~~
@@ -154,8 +157,43 @@ Frozen state
 
 While frozen the sink is released (``sink_en``), its park replica is off, and the controller asks for no
 clock (``run`` low). The top level stops the controller clock with a kit clock-gate cell whose enable is
-``run | below | above``, so a dead-zone decision wakes the controller. After one sample above the zone,
-``run`` stays high for one more clock so that the second sample is seen.
+``run | below | above | starved | over``, so a dead-zone decision or a window flag wakes the controller.
+After one sample above the zone, ``run`` stays high for one more clock so that the second sample is seen.
+
+Sink window
+~~~~~~~~~~~
+
+Two current comparisons in the sinking loop watch the sink while frozen. Each is a copy of one of the
+sink's eight fingers, sharing its gate and switched source, against a string of narrow LSB units.
+``starved`` is asserted when the sink carries less than about 0.5 LSB and ``over`` when it carries more
+than about 2.5 LSB (sink_window bench). A normal freeze leaves the sink at 1 to 2 LSB, between the two.
+
+=====================================================  ===============================================================
+Condition, frozen                                      Action
+=====================================================  ===============================================================
+a move's park running                                  count it down over four clocks (``run`` high), then release the
+                                                       sink and start a hold-off of 32 clocks
+hold-off running                                       count it down on each clock that a flag opens
+a flag held for two clocks, no park or hold-off        code moves 1 LSB (up when starved, down when overloaded); the
+                                                       sink is parked for four clocks
+=====================================================  ===============================================================
+
+A freeze also starts the hold-off. The hold-off counts only clocks that a flag opens, because ``run`` is
+low once the park has ended, so a flag must persist for 34 clocks after a release or a freeze before the
+next move. The park makes each move behave like a freeze: the step meets a sink that the replica holds
+at about 1.5 LSB, which is the surplus when the move is made at a window edge, and the OTA trims only the
+rest. A move made with the sink live at ff_hot, 0.2 mA takes the output 73 to 91 mV above 0.6 V.
+
+Wake
+~~~~
+
+A sample below the zone, or two consecutive samples above it, wake the controller as before, with a first
+step of 8 LSB that doubles on the next clock outside the zone, or of 1 LSB when the flag on that side
+(``starved`` below, ``over`` above) has been asserted for four clocks including the waking one. A wake
+clears the park and the hold-off. The step of 8 halves the excursion of a small disturbance against a
+step of 16, at a cost of about 35 mV of undershoot for the specified step at ss_cold (Design notes,
+Frozen state). The flag's lead is seldom seen: the sink's gate follows VOUT through Cc only in part and
+the OTA is slow, so the sink still carries about 0.8 LSB when the output reaches the zone edge.
 
 Outputs
 -------
@@ -170,6 +208,16 @@ Output       Width   Description
 ``run``      1       controller clock wanted
 ===========  ======  ====================================================================
 
+==============  ======================================================================
+Input           Description
+==============  ======================================================================
+``below``       VOUT under the lower zone edge
+``low``         VOUT under 0.6 V (mid comparator, stopped while frozen)
+``above``       VOUT over the upper zone edge
+``starved``     the sink carries less than about 0.5 LSB (continuous, sink window)
+``over``        the sink carries more than about 2.5 LSB (continuous, sink window)
+==============  ======================================================================
+
 Every output is registered. Reset (``rst_n`` low) is asserted asynchronously and released on the clock
 through two flip-flops. It clears the code to 0 with ``s = 16``, the sink parked and the clock running.
 
@@ -178,8 +226,10 @@ Verification
 
 The self-checking bench (``make logic-test``) runs a reference model written from the rule table beside
 the RTL and compares every output after every clock. It adds directed sequences for each rule, the
-recorded cases in ``tests/cases``, a crude plant and random decisions. ``tests/test_logic.py`` also
-feeds 40,000 clocks of random decisions to the cycle model's controller and to the RTL and requires the
+recorded cases in ``tests/cases`` (``ldo_ctrl_window.txt`` holds the window's moves, the graded wake and a
+wake during a move), a crude plant whose sink raises the flags and whose need changes while frozen, and
+random decisions and flags. ``tests/test_logic.py`` also
+feeds 40,000 clocks of random decisions and flags to the cycle model's controller and to the RTL and requires the
 same code on every clock, and replays the decisions of one recorded start-up of the cycle model (tt,
 0.99 mA, made by ``make model-record``). ``make reset-test`` holds every input unknown through reset in
 Icarus and counts unknown outputs.

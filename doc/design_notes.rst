@@ -36,6 +36,72 @@ a full-size copy of the sink, which the OTA moves little, and the replica unit i
 current is now 1.36 to 1.47 LSB at tt, 1.6 to 1.7 at ss_cold and 1.2 to 1.3 at ff_hot (0.2, 1.2 and
 2 mA), and the phase margin is 60 to 98 degrees (loopgain bench, all corners).
 
+Frozen state
+------------
+
+**A small load rise after freeze woke the controller with a whole coarse unit.** At tt, 1.0 to 1.12 mA
+(disturb bench, schematic) the output reached the lower zone edge 160 ns after the step, the wake
+added 16 LSB (1 mA) for a need of two, and the output swung to 0.72 V and then down to 0.28 V, 321 mV in
+all. Cause: the sink cannot give up its reserve in time. Its gate follows VOUT through Cc only in part,
+against its own capacitance, and the OTA is slow, so the sink still carried 0.83 of its 1.34 LSB when
+the output had fallen 45 mV. The cycle model, whose sink followed VOUT one for one, showed no wake at
+all. Fix in the model: the sink's current is exponential in its gate, and the gate follows VOUT by a
+factor of 0.7 (gate_coupling, from that run). The model then woke for the case as the transistors did.
+Fix in the design: a wake starts at 8 LSB and doubles on its next clock outside the zone. The case now
+peaks at 68 mV and freezes again with the sink at 1.36 LSB (disturb bench, tt, schematic). The
+specified step's undershoot at ss_cold rose from 177 to 213 mV (loadstep bench, ss_cold, schematic).
+
+**A wake graded by the starved flag's lead gave no help.** The first attempt started a wake at 1 LSB
+after a starved flag that led the zone decision by two clocks and at 4 LSB after one. In the cycle model
+it engaged for the specified step at some sampling phases, and the undershoot at ss_cold reached
+309 mV. Cause: the flag rises when the sink has lost most of its current, which takes about as large a
+fall of VOUT as the zone edge does, whatever the step's size. Kept: a start at 1 LSB after a lead of
+three clocks, which does not touch the specified step and seldom engages. The wake at ff_hot is still
+too strong for a one-LSB load change (180 mV, disturb bench, ff_hot, schematic), and stays listed as
+graded_wake.
+
+**Window edges moved with the supply.** The overloaded edge reached 3.41 LSB at ff, 85 C, 0.8 V
+(``make crossings``). Cause: the reference strings end at the flag inverter's threshold, near VDD/2,
+while the LSB unit has VDD - 0.6 V across it, so at a low supply the references lose less than the LSB.
+Fix: the overloaded reference is four strings of four 0.27u units, and the edge rows hold at 0.8 and
+1.0 V. The edges are 0.40 to 0.54 LSB and 2.22 to 3.32 LSB over the three corners at both supplies
+(sink_window bench, extracted sinking loop).
+
+**Mismatch of the window's edges read high.** Over 40 samples at tt the overloaded edge had a sigma of
+0.092 LSB with nine reference units and again with sixteen. Cause: the bench divided by a single
+1u/0.13u LSB device, whose own mismatch is 3.2 %. Fix: the bench's LSB is a sixteenth of a 16-finger
+unit, closer to the array's average LSB. The sigma is now 0.085 LSB at the overloaded edge and 0.028 LSB
+at the starved edge (sink_window bench, tt, 40 samples, extracted sinking loop), 0.25 LSB at three sigma
+at the plan's limit. The bench's reference still varies by 2 % sigma and is part of that figure.
+
+**The sink's current could not be probed on its extraction.** Magic renumbers the sink's eight fingers,
+so the device name that the startup and disturb benches read was gone. Fix: a meter on the bench, a copy
+of the sink whose gate, source and drain follow the sink's own nets through unity-gain sources, which
+load nothing in the IP.
+
+**A window move made while the sink lags leaves it short.** At tt, 1.12 to 1.0 mA the sink rose slowly
+past the overloaded edge while the output was still 17 mV high, the move released the sink at the park
+level of 1.36 LSB where 2.36 was needed, and the output was 8.5 mV high 3 us after the step (disturb
+bench, tt, schematic). Not mended: the sinking loop's crossover at 1 mA is near 150 kHz, and a faster
+loop at heavy load, where the phase margin is 86 to 98 degrees, is the lever. Listed as the row
+disturb_error_tt.
+
+Drawn blocks
+------------
+
+**Comparator decided 5 mV wrongly after its first drawing.** The first layout passed DRC, LVS and the
+delay row, but at ss_cold the output had not settled 4 ns after the clock and at ff_hot the decision
+flipped over later cycles (comparator bench, extracted). Cause: uneven coupling, for example 1.7 fF from
+clk to lat_n against 0.27 fF to lat_p. Fix: tracks in the same order seen from either side, and supply
+shields between the latch nodes and the preamp. The row comparator_correct now holds every decision at
+5 mV. The preamp is slower on the extraction (8.3 ns against 6.5 ns at tt), because each of its output
+nodes carries about 22 fF of wiring against the 2 fF estimate.
+
+**Upper divider tap lags.** The feed-forward capacitors make tap_lo lead (its lag reads -0.02 ns) while
+tap_hi lags 17 to 22 ns, because the 20 kOhm between the taps has to recharge both capacitors (divider
+bench, extracted). The lower edge, which sets the undershoot, is early; the upper comparator sees an
+overshoot about a clock late, and the wake above the zone waits for two samples anyway. Not mended.
+
 Power array
 -----------
 

@@ -90,13 +90,15 @@ Second reading
      - Fix
      - Test or run
    * - R1
-     - A small load change after freeze (1.0 to 1.12 mA at tt) starves the sink, and the output rests
-       37 mV low inside the zone without waking the controller. A fall from 1.15 to 1.0 mA leaves 260 uA
-       in the sink.
+     - A small load change after freeze (1.0 to 1.12 mA at tt) starves the sink. On transistors it did
+       not rest 37 mV low: the output reached the zone edge 160 ns after the step, the wake's 16 LSB
+       swung it to 0.72 V and down to 0.28 V (321 mV).
      - serious
-     - Not built. The rule is to compare the sink's gate with replica levels for one and two LSB while
-       frozen and restart fine tracking with s = 1 when it leaves them.
-     - pending: sink_window_wake
+     - The sink window (finding 11) and a wake that starts at 8 LSB. The case now peaks at 68 mV and
+       freezes again with the sink at 1.36 LSB. Its return step leaves 8.5 mV after 3 us, because the
+       sinking loop settles slowly at 1 mA, and stays listed.
+     - disturb bench at tt (rows disturb_peak_tt, disturb_error_tt, disturb_sink_low_tt,
+       disturb_sink_high_tt); ``make sweep`` section After freeze
    * - R2
      - The controller hangs when the output rests inside the zone with s above 1, for example ss_cold at
        2 mA with s = 4 and the output at 0.571 V.
@@ -115,9 +117,10 @@ Second reading
      - A 10 mV offset of the mid comparator at ss_cold, 2 mA moves the freeze code by about 2 LSB, so the
        sink turns off and the output rests about 9 mV low.
      - serious
-     - Not built. The comparator's offset sigma is 1.2 mV at tt, which keeps the case below 3 sigma, but
-       no rule corrects it. The rule is to raise the code after release until the sink carries at least
-       one LSB against the replica.
+     - The sink window moves the frozen code by one LSB while the sink is starved or overloaded. In the
+       cycle model both offset cases now freeze with the sink inside its window (0.64 to 2.59 LSB), but
+       the error is still 4.2 to 7.9 mV at the end of the run, because the sinking loop settles slowly
+       at 2 mA and ss_cold. The comparator's offset sigma is 1.25 mV, which keeps the case beyond 3 sigma.
      - ``make sweep`` mid-offset cases (listed failures); pending: mid_offset_reserve
    * - R5
      - The midpoint freeze rule can land one LSB low (need 10.2 LSB gives 11 where 12 is required), and
@@ -128,11 +131,87 @@ Second reading
      - ``make sweep`` freeze table (misses listed near whole-LSB loads); startup rows sink_reserve_low
        and sink_reserve_high
 
-Changes after the review
-------------------------
+Review of the changes after the first landing
+---------------------------------------------
+
+The fine-loop rules, the park replica and the controller's clock delay changed after the first review,
+and the plan added the sink window, a graded wake, a restructured controller, the drawn core and a CI
+budget. A reviewer who had no part in either read the specification, the plan and the built controller,
+sinking loop and flow, and worked cases by arithmetic and a two-node transient model. Findings 10 to 12
+came from that reading. W1 to W4 are cases of the window and the wake met on transistors and in the
+cycle model afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - The controller's register-to-register path does not fit the slow corner: about 35 cells, 8.7 ns
+       routed against 5 ns, and acting on a decision a clock later adds 111 mV at ff_hot.
+     - blocking
+     - Not built yet. The codes become thermometer shift registers, the travel gets its own up/down
+       register, and the freeze code is loaded a clock after the count from a registered sum.
+     - flow bench (setup_slack pending at -7.59 ns, hold_slack, flow_violations); pending:
+       decision_capture
+   * - 11
+     - A one-LSB move of the frozen code with the sink live wakes the controller at ff_hot, 1.0 V, 0.2 mA:
+       the OTA's 2.8 uA tail slews the sink's gate at 0.56 mV/ns and the output peaks 73 to 91 mV high.
+     - serious
+     - Each window move parks the sink at the replica's 1.5 LSB for four clocks and then releases it, as a
+       freeze does. The overloaded reference is sixteen units of 0.27u. Over 40 samples at tt the
+       overloaded edge has a sigma of 0.085 LSB, 0.25 LSB at three sigma, at the plan's limit.
+     - logic bench ``ldo_ctrl_window.txt``; sink_window bench (rows window_starved_edge,
+       window_overloaded_edge, at 0.8 and 1.0 V); sink_loop configuration (drawn); disturb bench at
+       ff_hot
+   * - 12
+     - The CI budget is spent before the extracted netlists and faults are added: 39 minutes at the first
+       landing plus about 19 CPU-minutes a model load step and as much again for a fault on it.
+     - serious
+     - The startup bench ends at 7.5 us, the circuit fault aims at the phase-margin row (loopgain, seconds
+       a run), the layout fault at the comparator's LVS, and each transient bench has a time-out of at
+       least twice its slowest run.
+     - the timed CI run in the design notes (Run times)
+   * - W1
+     - The wake's first step of 16 LSB is 2 mA at ff_hot. A rise of one LSB there (0.2 to 0.33 mA), which
+       the sink cannot follow in time, wakes the controller and peaks at 212 mV, above the specified
+       step's 199 mV.
+     - serious
+     - A wake starts at 8 LSB and doubles on its next clock outside the zone: the case peaks at 180 mV,
+       still above 100 mV, and stays listed. The specified step's undershoot at ss_cold rose from 177 to
+       213 mV.
+     - disturb bench at ff_hot (row disturb_peak_ff, pending); loadstep bench at every corner
+   * - W2
+     - A first wake step sized by the lead of the starved flag over the zone decision (1 LSB after two
+       clocks, 4 after one) also engaged for the specified step at some sampling phases, and its
+       undershoot at ss_cold reached 309 mV in the cycle model.
+     - serious
+     - The lead must be three clocks before the wake starts at 1 LSB; the model shows that this seldom
+       happens, because the sink's gate follows VOUT through Cc and the flag rises with the zone decision.
+       A graded wake stays open.
+     - ``make sweep`` section After freeze; pending: graded_wake
+   * - W3
+     - The window's overloaded edge moves with the supply, because its references sit at the flag gate's
+       threshold near VDD/2 and the LSB unit at VDD - 0.6 V: 3.41 LSB at ff, 85 C, 0.8 V.
+     - minor
+     - The reference was recentred (0.27u units) and its row holds at 0.8 and 1.0 V: 2.22 to 3.32 LSB.
+     - sink_window bench at 0.8 and 1.0 V; ``make crossings``
+   * - W4
+     - After a window move the sink is released at the park level whatever the need, so a move made while
+       the sink still lags leaves it one LSB short and the output settles for another microsecond or more.
+     - minor
+     - None yet: the lever is a faster sinking loop at heavy load, where the phase margin is 86 to 98
+       degrees.
+     - disturb bench at tt (row disturb_error_tt, pending)
+
+Earlier changes
+---------------
 
 The fine-loop rules, the park replica (a full-size diode) and the controller's clock delay (four delay
 cells) changed after the review, because of the comparator's preamp lag and the supply's effect on the
 LSB (Design notes, Controller and flow). These changes were checked by the cycle model's sweep and the
-transistor benches listed above. They have not been through an independent review of the kind described
-at the top of this page, which stays open as the item review_of_changes in the pending list.
+transistor benches listed above. They were read in the review of the changes after the first landing above.

@@ -9,8 +9,10 @@ constant that the comparator_noise bench gives at the corner
 (5.7 ns at ss_cold, 6.5 ns at tt, 5.9 ns at ff_hot).
 The controller's rules must hold for any preamp time constant from 4 to 12 ns, so start-up and the
 0.2 to 1.2 mA step are also run at 4, 8 and 12 ns. The lag is linear, so a preamp that saturates on a large
-input recovers faster than the model says. The other comparator, timing and sinking-loop figures are
-placeholders from the architecture. Comparator noise is 0.5 mV rms at
+input recovers faster than the model says. The sinking loop's crossover at 0.2 mA comes from the
+loopgain bench at each corner, and its sink follows VOUT through Cc by the factor that the disturb bench
+showed at tt. The other comparator, timing and sinking-loop figures are placeholders from the
+architecture. Comparator noise is 0.5 mV rms at
 the output, an estimate, with a fixed seed for every case.
 
 Each event must freeze once, at exactly one LSB above the lowest code that holds the rail with the

@@ -12,13 +12,14 @@ emeter_s meter_s 0 xcore.xsink.src 0 1
 emeter_d meter_d 0 VOUT 0 1
 xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
 
-* lsb unit at the array's bias
+* lsb at the array's bias, as a sixteenth of a coarse-sized unit, so that one finger's mismatch does not
+* move the edges in mismatch runs
 vlsb_d lsb_d 0 0.6
-xlsb lsb_d 0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xlsb lsb_d 0 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=16
 
 .control
 .include tb/code_search.inc
-let lsb = i(vlsb_d)
+let lsb = i(vlsb_d) / 16
 set lsb = "$&lsb"
 let half = v(VDD) / 2
 set half = "$&half"
