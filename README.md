@@ -66,16 +66,20 @@ make test        # builds everything and runs the tests (pytest)
 ```
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`. `make sweep` runs the cycle
-model's long sweep (about a minute) and writes doc/model_sweep.rst. `bash .ci/run` is the CI job.
+model's long sweep (about a minute) and writes doc/model_sweep.rst. `make layout` draws the comparator,
+divider and sinking loop, and `make layout-plots` makes their pictures in doc/plots. `make crossings`
+runs each block's shortest bench at the crossings of the operating ranges (Design notes, Crossings).
+`bash .ci/run` is the CI job.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: power_array, divider, comparator, sink_loop, bias, and the top level spur_sink |
+| layout/ | one KLayout script a drawn block (comparator, divider, sink_loop), run by `make layout` into build/layout |
 | rtl/ | the controller ldo_ctrl and its d_cosim wrapper |
 | tb/ | ngspice testbenches, the measurement script, the logic testbenches |
 | model/ | the cycle model of the plant and the controller |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the models configuration, one analog configuration a drawn block, the locked limits and the pending list |
 | doc/ | block descriptions, the design review, the design notes and the model sweep |
 | tests/ | pytest tests, recorded cases and planted faults |
