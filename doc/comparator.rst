@@ -37,15 +37,15 @@ precharge. The decision for an input of 5 mV is complete 2.6 ns after the edge a
 Design
 ------
 
-The preamp's tail is two fingers of the bias diode (8u/2u), about 2 uA. The input pair (40u/0.6u,
-24 um\ :sup:`2` each) runs at 15 nA/sq, so that at ss_cold its source sits 0.38 V above the input and
+The preamp's tail is four fingers of the bias diode (16u/2u), about 4 uA. The input pair (80u/0.6u,
+48 um\ :sup:`2` each) runs at 15 nA/sq, so that at ss_cold its source sits 0.38 V above the input and
 the tail keeps 0.12 V. The bulk is tied to the source to avoid the body effect.
 
-The loads are NMOS diodes (0.5u/6u) with a cross-coupled pair of about a fifth of their W/L. Because the
+The loads are NMOS diodes (0.5u/3u) with a cross-coupled pair of about a fifth of their W/L. Because the
 cross-coupled devices would be narrower than the minimum width, their ratio is taken in length
-(0.15u/10u). The diodes set the output common mode at 0.50 V at ss_cold, which leaves the StrongARM's
-input pair 144 mV above its threshold. The common mode follows the NMOS threshold to 0.45 V at tt and
-0.40 V at ff_hot.
+(0.15u/4.5u). The diodes set the output common mode at 0.51 V at ss_cold, about 140 mV above the
+StrongARM's threshold. The loads are half the length of the first design's, for a preamp time constant
+near 6 ns on the schematic rather than 10 to 12 ns (Design notes, Comparator).
 
 The StrongARM's input pair is 4u/0.5u. At 1 um\ :sup:`2` per device the StrongARM gave 1.2 mV of a
 1.5 mV offset sigma, so the area was doubled, which also doubled the common-mode kickback. The
@@ -58,29 +58,32 @@ held decision.
 Results
 -------
 
-All figures below are from the schematic, with estimated wire loads of 1 to 5 fF on the inner nets,
-the tap model (60 kOhm with 0.5 pF) on both inputs, and one ``sg13g2_inv_1`` and one
-``sg13g2_nand2_1`` input on each output. The preamp's gain, bandwidth and noise are taken with ``clk``
-low, the state in which the preamp's output is sampled.
+The comparator is drawn (Layout), and the figures below are from its extracted layout (capacitance
+only) with the tap model (60 kOhm with 0.5 pF) on both inputs and one ``sg13g2_inv_1`` and one
+``sg13g2_nand2_1`` input on each output. The first four rows are from the comparator bench in the
+comparator's own configuration (``signoff run signoff/comparator.toml``, CI run of this landing). The
+offset, preamp time constant and noise are from one run each of the comparator_offset and
+comparator_noise benches on the same extraction, with no mismatch drawn, so the offset is the layout's
+systematic part only.
 
 =============================================  =======  =======  =======
 Figure                                         ss_cold  tt       ff_hot
 =============================================  =======  =======  =======
-delay for 5 mV, worst sign (ns)                2.55     1.27     0.86
-delay for 50 mV, worst sign (ns)               2.06     0.96     0.68
+delay for 5 mV, worst sign (ns)                2.62     1.31     0.91
+delay for 50 mV, worst sign (ns)               2.03     0.97     0.71
 correct decisions at 5 mV and 50 mV            yes      yes      yes
-supply current with the clock running (uA)     3.72     4.16     4.85
-preamp current (uA)                            1.95     2.04     2.10
-preamp gain                                    5.25     5.27     4.21
-preamp bandwidth (MHz)                         15.3     13.2     13.6
-preamp time constant (ns)                      10.4     12.0     11.7
-preamp output common mode (V)                  0.496    0.447    0.396
-input capacitance (fF)                         101      100      97
-differential kickback at 5 mV (uV)             225      233      296
-common-mode kickback (mV)                      2.8      3.3      3.8
-input-referred noise, estimate (uV rms)        173      188      238
-noise density at 1 MHz, estimate (nV/rtHz)     35.7     41.6     51.1
+supply current with the clock running (uA)     5.98     6.55     7.35
+preamp current (uA)                            3.92     4.09     4.20
+differential kickback at 5 mV (uV)             379      456      664
+common-mode kickback (mV)                      4.6      5.5      6.1
+systematic offset (mV)                         -0.083   -0.073   -0.093
+preamp time constant (ns)                      7.3      8.3      7.5
+input-referred noise, estimate (uV rms)        138      151      201
 =============================================  =======  =======  =======
+
+On the schematic the preamp's time constant was 5.7 to 6.5 ns. Each of its output nodes carries about
+22 fF of wiring in the layout, against the 2 fF that the schematic benches had assumed, which slows it by
+about a quarter.
 
 The delay runs from the rising edge at the ``clk`` pin to the later of ``outp`` and ``outn`` crossing
 VDD/2, with the RS latch starting in the opposite state. The supply current is that of the
@@ -88,8 +91,9 @@ comparator's own VDD pin, averaged over two clock periods of a transient. The pr
 same pin's current in a quiet part of the precharge phase, so it includes the latches' leakage.
 
 The offset is found by bisection to 10 uV from both latch states, each trial starting from an operating
-point. Over 40 fixed-seed mismatch samples (schematic) its sigma is 1.18 mV at tt and 1.20 mV at
-ss_cold, with a mean within 0.2 mV of zero. The trip points from the two latch states agree within
+point. Over 40 fixed-seed mismatch samples on the first schematic its sigma was 1.18 mV at tt and
+1.20 mV at ss_cold, with a mean within 0.2 mV of zero; the present schematic gave 1.25 mV at tt over 20
+samples (Design notes, Comparator). No mismatch has been run on the extraction. The trip points from the two latch states agree within
 0.08 mV.
 
 The noise is the preamp's output noise from 1 kHz to 10 GHz divided by its gain, with the tap model's
@@ -99,39 +103,22 @@ StrongARM's own noise during regeneration is not simulated.
 Supply and temperature crossings
 --------------------------------
 
-The main bench and the noise bench were run once at the crossings of the specification's ranges
-(schematic). The slow corner at 0.8 V and -20 C is ss_cold itself.
-
-=========================  ===========  ============  ===========  ==========  ==========
-Case                       Delay 5 mV   Delay 50 mV   Current      Preamp      Noise
-                           (ns)         (ns)          (uA)         gain        (uV rms)
-=========================  ===========  ============  ===========  ==========  ==========
-ff, 0.8 V, 85 C            1.12         0.92          4.21         4.24        237
-ss, 0.8 V, 85 C            2.05         1.67          4.02         3.88        256
-ff, 1.0 V, -20 C           1.04         0.69          4.38         5.66        162
-ss, 1.0 V, -20 C           1.47         1.01          4.25         5.33        171
-=========================  ===========  ============  ===========  ==========  ==========
-
-Every case decides correctly at 5 mV and 50 mV of both signs. When hot, the input pair's source-gate
-voltage falls to about 0.2 V at ff and 0.29 V at ss, while the output common mode stays close to its
-cold value. The input pair is then left with 0.09 to 0.10 V across it, so the preamp's gain falls to
-about 4 and the StrongARM's share of the offset rises by the same factor. Lowering the common mode would
-cost the StrongARM's overdrive at ss_cold.
+The comparator and comparator_offset benches were run on the extracted layout at the four crossings of
+the ranges (Design notes, Crossings). The delay at 5 mV is 0.92 to 2.65 ns, every decision is correct,
+and the systematic offset stays within 0.1 mV. The noise bench was not run there.
 
 Limitations
 -----------
 
-The preamp is a pole of 10 to 12 ns. For a tap that ramps through the threshold, the decision lags by
-up to that time on top of the divider's own tap lag, which the cycle model and the undershoot budget
-must include.
+The preamp is a pole of 7 to 8 ns on the extraction. For a tap that ramps through the threshold, the
+decision lags by up to that time on top of the divider's own tap lag, which the cycle model and the
+undershoot budget must include.
 
-The common-mode kickback of 3 to 4 mV on the tap model decays with that model's 30 ns time constant.
-It is common to both inputs only while their source impedances match, so VREF's and the taps' high
-frequency impedances set how much of it becomes an offset in the regulator.
+The common-mode kickback of 4.6 to 6.1 mV on the tap model (extracted) decays with that model's 30 ns
+time constant. It is common to both inputs only while their source impedances match, so VREF's and the
+taps' high frequency impedances set how much of it becomes an offset in the regulator.
 
-The wire loads of the benches are estimates on the schematic's inner nets and are removed once the
-layout is extracted. Memory of one decision into the next, apart from the kickback figures above, is
-not measured.
+Memory of one decision into the next, apart from the kickback figures above, is not measured.
 
 Testbenches
 -----------

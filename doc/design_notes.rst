@@ -206,26 +206,113 @@ phases of 1.8 to 2.4 ns at the three corners.
 **No clock period reached ABC.** The platform reads the period only from an SDC variable named
 ``clk_period``. Fix: the variable was renamed.
 
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at four crossings of the operating ranges, besides
+the signed corners (tt; ss at 0.8 V and -20 C with rppd and cap_cmim at wcs; ff at 1.0 V and 85 C with
+them at bcs). The crossings are corners of a configuration of their own (``tb/crossings.toml``), which
+includes the models configuration and so uses its benches, netlists and rows. ``make crossings`` runs
+``signoff sim tb/crossings.toml BENCH --corner CROSSING`` for each bench and crossing and collects the
+figures in ``build/crossings/figures.csv``; every figure below is from its last run, after the window's
+reference was recentred. No mismatch is drawn. The comparator, divider and sinking loop are simulated
+from their extracted layouts, the power array, bias and kit cells from their schematics. The sink
+window's rows hold at 0.8 and 1.0 V, so it runs at both supplies at every crossing.
+
+=========  =====  ======  ===========  =================
+Crossing   MOS    Supply  Temperature  rppd and cap_cmim
+=========  =====  ======  ===========  =================
+ss_hi      ss     1.0 V   -20 C        wcs
+ff_lo      ff     0.8 V   85 C         bcs
+ss_bcs     ss     0.8 V   -20 C        bcs
+ff_wcs     ff     1.0 V   85 C         wcs
+=========  =====  ======  ===========  =================
+
+=====================  ========  =================  =========  ============================================================  =====
+Block                  Crossing  Bench              Netlist    Figures                                                       Works
+=====================  ========  =================  =========  ============================================================  =====
+power array            ss_hi     power_array_dc     schematic  LSB 72.0 uA, full scale 10.7 mA (12.1 mA at 0.4 V), LSB       yes
+                                                               output conductance 64.5 uS, off leakage 0.01 nA
+power array            ff_lo     power_array_dc     schematic  LSB 49.8 uA, full scale 7.36 mA (10.1 mA at 0.4 V), LSB       yes
+                                                               output conductance 149 uS, off leakage 262 nA
+power array            ss_bcs    power_array_dc     schematic  LSB 21.7 uA, full scale 3.21 mA (4.02 mA at 0.4 V), LSB       yes
+                                                               output conductance 45.1 uS, off leakage 0.01 nA
+power array            ff_wcs    power_array_dc     schematic  LSB 123 uA, full scale 18.1 mA (21.2 mA at 0.4 V), LSB        yes
+                                                               output conductance 142 uS, off leakage 311 nA
+comparator             ss_hi     comparator,        extracted  delay 1.43 ns at 5 mV and 1.00 ns at 50 mV, both signs        yes
+                                 comparator_offset             correct, supply current 6.69 uA, offset -0.07 mV, hysteresis
+                                                               0.00 mV
+comparator             ff_lo     comparator,        extracted  delay 1.22 ns at 5 mV and 0.98 ns at 50 mV, both signs        yes
+                                 comparator_offset             correct, supply current 6.58 uA, offset -0.08 mV, hysteresis
+                                                               0.00 mV
+comparator             ss_bcs    comparator,        extracted  delay 2.65 ns at 5 mV and 2.05 ns at 50 mV, both signs        yes
+                                 comparator_offset             correct, supply current 5.98 uA, offset -0.08 mV, hysteresis
+                                                               0.08 mV
+comparator             ff_wcs    comparator,        extracted  delay 0.92 ns at 5 mV and 0.72 ns at 50 mV, both signs        yes
+                                 comparator_offset             correct, supply current 7.35 uA, offset -0.09 mV, hysteresis
+                                                               0.00 mV
+sinking loop and bias  ss_hi     loopgain           extracted  phase margin 62.6 deg at 0.2 mA (code 4, crossover 344 kHz)   yes
+                                                               and 86.3 deg at 2 mA (code 29, crossover 148 kHz), window
+                                                               flags below 1 mV
+sinking loop and bias  ff_lo     loopgain           extracted  phase margin 79.9 deg at 0.2 mA (code 6, crossover 211 kHz)   yes
+                                                               and 100.6 deg at 2 mA (code 42, crossover 43.4 kHz), window
+                                                               flags below 1 mV
+sinking loop and bias  ss_bcs    loopgain           extracted  phase margin 79.2 deg at 0.2 mA (code 11, crossover 141 kHz)  yes
+                                                               and 97.9 deg at 2 mA (code 94, crossover 28.0 kHz), window
+                                                               flags below 1 mV
+sinking loop and bias  ff_wcs    loopgain           extracted  phase margin 61.2 deg at 0.2 mA (code 3, crossover 439 kHz)   yes
+                                                               and 87.0 deg at 2 mA (code 18, crossover 194 kHz), window
+                                                               flags below 1 mV
+sink window            ss_hi     sink_window        extracted  starved edge 0.48 / 0.40 LSB, overloaded edge 2.22 / 2.35     yes
+                                                               LSB at 1.0 / 0.8 V, sink at freeze 1.08 / 1.76 LSB          
+sink window            ff_lo     sink_window        extracted  starved edge 0.48 / 0.53 LSB, overloaded edge 3.32 / 2.61     yes
+                                                               LSB at 0.8 / 1.0 V, sink at freeze 1.88 / 1.82 LSB          
+sink window            ss_bcs    sink_window        extracted  starved edge 0.41 / 0.48 LSB, overloaded edge 2.36 / 2.22     yes
+                                                               LSB at 0.8 / 1.0 V, sink at freeze 1.73 / 1.07 LSB          
+sink window            ff_wcs    sink_window        extracted  starved edge 0.53 / 0.47 LSB, overloaded edge 2.61 / 3.32     yes
+                                                               LSB at 1.0 / 0.8 V, sink at freeze 1.82 / 1.89 LSB          
+divider, sink and OTA  ss_hi     mismatch           extracted  error 0.38 mV at 1 mA (code 15)                               yes
+divider, sink and OTA  ff_lo     mismatch           extracted  error 0.68 mV at 1 mA (code 22)                               yes
+divider, sink and OTA  ss_bcs    mismatch           extracted  error 0.36 mV at 1 mA (code 48)                               yes
+divider, sink and OTA  ff_wcs    mismatch           extracted  error 0.33 mV at 1 mA (code 10)                               yes
+frozen regulator       ss_hi     regulation         extracted  under 0.001 mV/mA over 0.2 to 2 mA                            yes
+frozen regulator       ff_lo     regulation         extracted  0.102 mV/mA over 0.2 to 2 mA                                  yes
+frozen regulator       ss_bcs    regulation         extracted  0.0139 mV/mA over 0.2 to 2 mA                                 yes
+frozen regulator       ff_wcs    regulation         extracted  0.388 mV/mA over 0.2 to 2 mA                                  yes
+=====================  ========  =================  =========  ============================================================  =====
+
+
+The window flags are the starved and overloaded outputs at the frozen operating point of the loopgain
+bench; both stay below 1 mV, so the sink rests inside its window after every code search. The first run
+found the overloaded edge at 3.41 LSB at ff_lo, which led to the recentred reference (Frozen state). The
+long transient benches were not run at the crossings. The load step at ss_bcs, where the slow array
+meets the smallest output capacitor (180 pF against 220 pF at ss_cold), is the case that these benches
+cannot show.
+
 Run times
 ---------
 
-The CPU time of one run of each bench at tt, on one core of this machine:
+One whole ``bash .ci/run`` on a clean clone with an empty HOME took 2099 s (35 minutes) on 8 cores,
+with nothing else running, and ended SIGNOFF OPEN with exit 0. Its ``signoff run`` of the models
+configuration spent 1965 s on the rows and 39 s on the two planted faults that rerun a row (the bias
+diode on the phase-margin row, the reset fault on the Icarus test); the comparator's configuration,
+with its layout fault, the divider's and the sinking loop's took under a minute each. The transient runs
+took, from deck to log, on a fully loaded machine:
 
-====================================  ==========================================================
-Bench                                 CPU time
-====================================  ==========================================================
-startup (8 us transient, 1 mA)        385 s, above the 4 minute aim; not yet reduced
-loadstep (8.8 us transient)           about the same as startup
-loopgain (code search and ac)         about 15 s
-mismatch (code search, one sample)    about 10 s
-regulation (two code searches)        about 20 s
-comparator                            about 14 s
-logic (Verilator and Icarus)          about 45 s with its build
-flow (OpenROAD, two cores)            about 6 minutes wall
-====================================  ==========================================================
+====================================  ===========  ==========================  ===========
+Bench                                 Runs         Time a run                  Time-out
+====================================  ===========  ==========================  ===========
+startup (7.5 us transient)            21           369 to 551 s                25 minutes
+loadstep (8.8 us transient)           3            487 to 502 s                25 minutes
+disturb (10 us transient)             2            491 to 514 s                30 minutes
+====================================  ===========  ==========================  ===========
 
-The startup figure is from ``/usr/bin/time ngspice -b`` on the tt run's deck. The others are wall times
-of ``signoff sim`` runs on a loaded machine and are rough. One whole ``signoff run`` of the configuration
-took 30.5 minutes of wall time and 166 minutes of CPU time on 8 cores, while other simulations shared the
-machine. The whole ``bash .ci/run`` on a clean clone took 2349 s (39 minutes) on 8 cores, with one
-flow run of another job sharing two of them.
+Each time-out is at least twice the slowest run. The short benches (loopgain, mismatch, sink_window,
+regulation, comparator) take seconds a run, the logic bench about 45 s with its build and the flow
+about 6 minutes on two cores. This run replaces the earlier aim of 4 minutes for one 8 us transient: the
+startup transient now ends at 7.5 us, 3.8 us after its latest freeze (3.69 us at tt, 0.8 V, 0.2 mA),
+where the error holds within 4 mV from 1.83 us after the freeze, the longest of the 21 runs
+(error_settle_us). The error is read over the last 0.5 us, so the run could end near 6 us.
+
+Before this landing, one whole ``signoff run`` took 30.5 minutes of wall time and 166 minutes of CPU
+time on 8 cores with other simulations sharing the machine, and a clean-clone CI run took 2349 s.

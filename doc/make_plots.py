@@ -1,4 +1,4 @@
-"""Datasheet plots from the waveforms of a sign-off run (schematic figures)."""
+"""Datasheet plots from the waveforms of a sign-off run, labelled with the netlist they came from."""
 
 import argparse
 import os
@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tb"))
 import measure  # noqa: E402
 
 
-def startup_plot(run, out):
+def startup_plot(run, out, netlist):
     data = measure.read_wrdata(os.path.join(run, "startup.dat"), ["v(vout)", "v(xdut.sink_en)"])
     t = data["time"] * 1e6
     fig, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1])
@@ -22,7 +22,7 @@ def startup_plot(run, out):
     axes[0].set_ylim(0.4, 0.8)
     axes[0].set_ylabel("VOUT (V)")
     axes[0].legend(loc="upper right")
-    axes[0].set_title("Start-up, tt, 0.9 V, 27 C, 1 mA (schematic)")
+    axes[0].set_title(f"Start-up, tt, 0.9 V, 27 C, 1 mA ({netlist})")
     axes[1].plot(t, data["v(xdut.sink_en)"], lw=0.8, color="tab:orange")
     axes[1].set_ylabel("sink_en (V)")
     axes[1].set_xlabel("time (us)")
@@ -30,7 +30,7 @@ def startup_plot(run, out):
     fig.savefig(out, dpi=90)
 
 
-def loadstep_plot(run, out):
+def loadstep_plot(run, out, netlist):
     names = ["v(vout)", "v(mark_step)", "v(mark_hold)"]
     data = measure.read_wrdata(os.path.join(run, "loadstep.dat"), names)
     t_step = data["v(mark_step)"][0]
@@ -44,8 +44,30 @@ def loadstep_plot(run, out):
     axis.set_ylim(0.35, 0.85)
     axis.set_xlabel("time from the 0.2 to 1.2 mA step (us)")
     axis.set_ylabel("VOUT (V)")
-    axis.set_title("Load step and return, tt, 0.9 V, 27 C (schematic)")
+    axis.set_title(f"Load step and return, tt, 0.9 V, 27 C ({netlist})")
     axis.legend(loc="upper right")
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def disturb_plot(run, out, netlist):
+    names = ["v(vout)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)"]
+    data = measure.read_wrdata(os.path.join(run, "disturb.dat"), names)
+    t_up = data["v(mark_up)"][0]
+    t = (data["time"] - t_up) * 1e6
+    fig, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1])
+    axes[0].plot(t, data["v(vout)"], lw=0.8)
+    axes[0].axhspan(0.596, 0.604, color="tab:green", alpha=0.2, label="0.6 V +- 4 mV")
+    for edge in (0, data["v(mark_hold)"][0] * 1e6):
+        axes[0].axvline(edge, color="grey", lw=0.6)
+    axes[0].set_xlim(-0.5, t[-1])
+    axes[0].set_ylim(0.5, 0.7)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].legend(loc="upper right")
+    axes[0].set_title(f"1.0 to 1.12 mA after freeze and back, tt, 0.9 V, 27 C ({netlist})")
+    axes[1].plot(t, data["v(xdut.sink_en)"], lw=0.8, color="tab:orange")
+    axes[1].set_ylabel("sink_en (V)")
+    axes[1].set_xlabel("time from the load rise (us)")
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 
@@ -54,9 +76,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", help="the spec folder of a sign-off run, e.g. build/signoff/spur_sink/spec")
     parser.add_argument("--out", default=os.path.join(os.path.dirname(__file__), "plots"))
+    parser.add_argument("--netlist", default="extracted core",
+                        help="how the run simulated the blocks, for the titles")
     args = parser.parse_args()
-    startup_plot(os.path.join(args.runs, "startup", "tt_iload_0.001"), os.path.join(args.out, "startup_tt.png"))
-    loadstep_plot(os.path.join(args.runs, "loadstep", "tt"), os.path.join(args.out, "loadstep_tt.png"))
+    startup_plot(os.path.join(args.runs, "startup", "tt_iload_0.001"), os.path.join(args.out, "startup_tt.png"),
+                 args.netlist)
+    loadstep_plot(os.path.join(args.runs, "loadstep", "tt"), os.path.join(args.out, "loadstep_tt.png"), args.netlist)
+    disturb_plot(os.path.join(args.runs, "disturb", "tt_ibase_0.001_idelta_0.00012"),
+                 os.path.join(args.out, "disturb_tt.png"), args.netlist)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,9 @@ runs from 0.8 to 1.0 V over -20 to 85 C and feeds 0.2 to 2 mA into its own 200 p
 coarse-fine digital LDO answers load steps with a PMOS switch array, then freezes one LSB above the lowest
 code that holds the rail. A small sinking loop (an OTA driving an NMOS sink) pulls the surplus of one to
 two LSB out of the output, so the residual error is set by the sinking loop and not by the array's
-quantization. The technique follows "A Hybrid Low-Dropout Regulator With Load Regulation Correction"
-(Woo et al., IEEE Access, 2021), Sections II and III.
+quantization. While frozen, two current comparisons on the sink (its window) move the code by one LSB
+when a small load change starves or overloads the sink. The technique follows "A Hybrid Low-Dropout
+Regulator With Load Regulation Correction" (Woo et al., IEEE Access, 2021), Sections II and III.
 
 ```
  VDD ──┬─────────────────────────────┬──────────────────────────────┐
@@ -22,31 +23,55 @@ quantization. The technique follows "A Hybrid Low-Dropout Regulator With Load Re
 
 ## Results
 
-| Row | Limit | Figure | Corner | Source | Status |
+| Row | Limit | Figure | Worst case | Source | Status |
 |---|---|---|---|---|---|
-| function_typical: error after freeze, 1 mA | at most 4 mV | 0.46 mV | tt | schematic | met |
-| function: error after freeze, 1 mA | at most 4 mV | 0.10 to 0.46 mV | all three | schematic | met |
-| error: after freeze, 0.2/1/2 mA, 0.8 and 1.0 V | at most 4 mV | 0.01 to 1.44 mV | worst tt, 0.8 V, 0.2 mA | schematic | met |
-| undershoot, 0.2 to 1.2 mA in 5 ns | at most 300 mV | 122 to 199 mV | worst ff_hot | schematic | met |
-| recovery after that step | at most 3 us | 0.58 to 2.29 us | worst tt | schematic | met |
-| startup from a 1 us ramp | at most 6 us | 1.88 to 3.66 us | worst ff_hot | schematic | met |
-| mismatch: 40 samples within 10 mV | at least 38 of 40 | 40 of 40 | ss_cold, -20 and 85 C | schematic | met |
-| phase_margin, 0.2 and 2 mA | at least 55 deg | 60.4 to 98.2 deg | worst ff_hot, 0.2 mA | schematic | met |
-| current_efficiency, 1 mA | at most 200 uA | 125.5 uA | tt | schematic | met |
+| function_typical: error after freeze, 1 mA | at most 4 mV | 0.57 mV | tt | extracted core | met |
+| function: error after freeze, 1 mA | at most 4 mV | 0.23 to 0.57 mV | tt | extracted core | met |
+| error: after freeze, 0.2/1/2 mA, 0.8 and 1.0 V | at most 4 mV | 0.01 to 1.65 mV | tt, 0.8 V, 0.2 mA | extracted core | met |
+| undershoot, 0.2 to 1.2 mA in 5 ns | at most 300 mV | 151 to 222 mV | ff_hot | extracted core | met |
+| recovery after that step | at most 3 us | 1.12 to 2.25 us | tt | extracted core | met |
+| startup from a 1 us ramp, 0.2/1/2 mA, 0.8 and 1.0 V | at most 6 us | 1.85 to 5.29 us | tt, 0.8 V, 0.2 mA | extracted core | met |
+| mismatch: 40 samples within 10 mV | at least 38 of 40 | 40 of 40 | ss_cold, -20 and 85 C | extracted core | met |
+| phase_margin, 0.2 and 2 mA | at least 55 deg | 59.9 to 97.9 deg | ff_hot, 0.2 mA | extracted core | met |
+| current_efficiency, 1 mA | at most 200 uA | 141.5 uA | tt | extracted core | met |
 | model_undershoot | at most 15 % | not measured | | | pending: no model bench yet |
 | logic_bench | 0 failures | 0 | | logic simulation | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | met |
-| setup_slack | at least 0 ns | -7.59 ns | slow Liberty | OpenROAD flow | missed, pending |
-| hold_slack | at least 0 ns | 0.122 ns | fast Liberty | OpenROAD flow | met |
-| load_regulation (stretch) | at most 1.5 mV/mA | 0.03 to 0.39 mV/mA | worst ff_hot | schematic | met |
-| mismatch_6mv (stretch) | at most 6 mV | 4.38 mV | ss_cold, 85 C | schematic | met |
+| setup_slack | at least 0 ns | -8.12 ns | slow Liberty | OpenROAD flow | missed, pending |
+| hold_slack | at least 0 ns | 0.113 ns | fast Liberty | OpenROAD flow | met |
+| load_regulation (stretch) | at most 1.5 mV/mA | 0.015 to 0.39 mV/mA | ff_hot | extracted core | met |
+| mismatch_6mv (stretch) | at most 6 mV | 4.39 mV | ss_cold, 85 C | extracted core | met |
 
-Every figure is from one `bash .ci/run` on a clean clone (2349 s on 8 cores, SIGNOFF OPEN). The project's
-own rows (comparator_delay, sink_reserve_low, sink_reserve_high) were met in the same run.
+The project's own rows:
 
-Figures come from the schematic (transistors with junction areas and estimated wire loads), the cycle
-model, or the logic simulation, as the table says. No block has an extracted layout yet.
+| Row | Limit | Figure | Worst case | Source | Status |
+|---|---|---|---|---|---|
+| comparator_delay | at most 4 ns | 0.91 to 2.65 ns | ss_cold | extracted core | met |
+| sink_reserve_low, sink_reserve_high | 1 to 2 LSB | 1.03 to 1.94 LSB | tt, 0.8 V, 0.2 mA | extracted core | met |
+| window_starved_edge, 0.8 and 1.0 V | 0.3 to 0.8 LSB | 0.40 to 0.54 LSB | ss_cold, 0.8 V | extracted core | met |
+| window_overloaded_edge, 0.8 and 1.0 V | 2.2 to 3.4 LSB | 2.22 to 3.32 LSB | ss_cold, 1.0 V | extracted core | met |
+| disturb_peak_tt: 1.0 to 1.12 mA and back | at most 100 mV | 68 mV | tt | extracted core | met |
+| disturb_error_tt | at most 4 mV | 8.15 mV | tt, the return step | extracted core | missed, pending |
+| disturb_sink_low_tt, disturb_sink_high_tt | 0.5 to 2.5 LSB | 1.35 to 2.15 LSB | tt | extracted core | met |
+| disturb_peak_ff: 0.2 to 0.33 mA and back, 1.0 V | at most 100 mV | 180 mV | ff_hot, the rise | extracted core | missed, pending |
+| disturb_error_ff | at most 4 mV | 1.48 mV | ff_hot | extracted core | met |
+| disturb_sink_low_ff, disturb_sink_high_ff | 0.5 to 2.5 LSB | 1.29 to 1.36 LSB | ff_hot | extracted core | met |
+
+The drawn blocks' own configurations (comparator, divider, sink_loop) pass DRC, LVS and extraction
+and their rows: the comparator decides 5 mV correctly within 2.62 ns at ss_cold, the divider's mid tap
+is within 0.00005 % of one half, and the sinking loop's window edges are 0.54 to 0.58 and 2.33 to 2.61
+LSB on the block alone. The planted faults are caught: the comparator's crossed input pair by its LVS,
+a bias diode drawn at a tenth of its width by the phase-margin row (46.6 deg), and a register left out
+of reset by the Icarus reset test.
+
+Every figure above is from one `bash .ci/run` on a clean clone with an empty HOME (2099 s on 8 cores,
+SIGNOFF OPEN, exit 0). "Extracted core" means that the comparator, the divider and the sinking loop were
+simulated from their extracted layouts (capacitance only) and the power array, the bias, the top level
+and the kit's standard cells from their schematics, with estimated wire loads on the top-level nets.
+The cycle model's figures are in doc/model_sweep.rst and are model figures. The benches that move the
+supply (startup, loadstep, disturb) drive the controller's bridges at the final supply's logic levels,
+so during the 1 us ramp the kit cells see a logic high up to 0.2 V away from their own supply.
 
 ## Sign-off
 
