@@ -22,19 +22,15 @@ GRADED_LEAD = 4
 WAKE_STEP = 8
 
 
-def wake_step(flag_clocks, code):
-    """First step of a wake, from the frozen code and how long the sink's flag led the zone decision.
+def wake_step(flag_clocks):
+    """First step of a wake, from how many clocks the sink's flag led the zone decision.
 
     A step far beyond the sink's reserve takes the output out of the zone within a clock of
-    starving or overloading the sink, and a small one may take several. Below one coarse unit of
-    code the load is light, and a step to anywhere in the load range may follow, so the wake keeps
-    the full first step there.
+    starving or overloading the sink, and a small one takes several clocks.
     """
     if flag_clocks >= GRADED_LEAD:
         return 1
-    if code >= COARSE_LSB:
-        return WAKE_STEP
-    return FIRST_STEP
+    return WAKE_STEP
 
 
 def move(coarse, fine, delta):
@@ -184,7 +180,7 @@ class Controller:
                 self._window(starved, over)
                 return self.applied
             self.unfreezes += 1
-            self.step = wake_step(self.starved_clocks if below else self.over_clocks, self.code)
+            self.step = wake_step(self.starved_clocks if below else self.over_clocks)
             self.window.clear()
             self.frozen = False
             self.above_once = False

@@ -165,15 +165,9 @@ module ldo_ctrl #(
     starved_clocks_next = frozen && starved ? starved_clocks + {2'b00, starved_clocks != 3'd7} : 3'd0;
     over_clocks_next = frozen && over ? over_clocks + {2'b00, over_clocks != 3'd7} : 3'd0;
 
-    // a wake starts at one lsb when the sink's flag led the zone decision by GRADED_LEAD - 1 clocks,
-    // and at the full step below one coarse unit of code, where any step of the load range may follow
+    // a wake starts at one lsb when the sink's flag led the zone decision by GRADED_LEAD - 1 clocks
     flag_clocks = below ? starved_clocks_next : over_clocks_next;
-    if (flag_clocks >= 3'(GRADED_LEAD))
-      wake_shift = 3'd0;
-    else if (integral >= 8'd16)
-      wake_shift = 3'(WAKE_SHIFT);
-    else
-      wake_shift = 3'd4;
+    wake_shift = flag_clocks >= 3'(GRADED_LEAD) ? 3'd0 : 3'(WAKE_SHIFT);
     waking_now = waking && !in_zone && !crossing;
     outside_move = wake || (!frozen && !in_zone);
     excursion_start = wake || !side_valid || side_below != below;

@@ -197,16 +197,12 @@ module ldo_ctrl_tb;
         model_run = a || model_park > 0;
         return;
       end
-      // the first step of a wake: 1 when the flag led by three clocks or more, else 8 from a code of
-      // 16 or more and 16 below it
+      // the first step of a wake: 8, or 1 when the flag led by three clocks or more
       model_frozen = 1'b0;
       model_sink_en = 1'b0;
       model_park = 0;
       model_holdoff = 0;
-      if ((b ? model_starved : model_over) >= 4)
-        model_step = 1;
-      else
-        model_step = model_integral >= 16 ? 8 : 16;
+      model_step = (b ? model_starved : model_over) >= 4 ? 1 : 8;
       model_side = 0;
       model_waking = 1'b1;
       wake = 1'b1;
