@@ -14,13 +14,13 @@ and 1.0 V, and at 0.2 to 2 mA (Model sweep).
 Decisions
 ---------
 
-=========  ======================================  ==================
-Input      Asserted when                           Comparator
-=========  ======================================  ==================
+=========  =======================================  ==================
+Input      Asserted when                            Comparator
+=========  =======================================  ==================
 ``below``  VOUT under the lower zone edge (0.55 V)  dz_lo
 ``low``    VOUT under 0.6 V                         mid
 ``above``  VOUT over the upper zone edge (0.65 V)   dz_hi
-=========  ======================================  ==================
+=========  =======================================  ==================
 
 Each decision sees VOUT through the divider tap and the comparator's preamp, two first-order lags of
 about 2 ns and 4 to 12 ns. Together with the sampling and the code delay, a change of VOUT reaches the
@@ -187,13 +187,19 @@ rest. A move made with the sink live at ff_hot, 0.2 mA takes the output 73 to 91
 Wake
 ~~~~
 
-A sample below the zone, or two consecutive samples above it, wake the controller as before, with a first
-step of 8 LSB that doubles on the next clock outside the zone, or of 1 LSB when the flag on that side
-(``starved`` below, ``over`` above) has been asserted for four clocks including the waking one. A wake
-clears the park and the hold-off. The step of 8 halves the excursion of a small disturbance against a
-step of 16, at a cost of about 35 mV of undershoot for the specified step at ss_cold (Design notes,
-Frozen state). The flag's lead is seldom seen: the sink's gate follows VOUT through Cc only in part and
-the OTA is slow, so the sink still carries about 0.8 LSB when the output reaches the zone edge.
+A sample below the zone, or two consecutive samples above it, wake the controller. The first step is
+8 LSB and doubles on the next clock outside the zone, or 1 LSB when the flag on that side (``starved``
+below, ``over`` above) has been asserted for four clocks, the waking one included. A wake clears the park
+and the hold-off.
+
+A first step of 16 took a rise of two LSB at tt, 1 mA to 0.72 V and then to 0.28 V (321 mV); a first
+step of 8 holds it to 68 mV. The cost falls on the large steps, which start from light load: the
+specified step's undershoot at ss_cold rose from 177 to 213 mV, and in the cycle model the full-range step
+(0.2 to 2 mA) undershoots by up to 516 mV at ss_cold against 471 mV with 16. Keeping 16 below one coarse
+unit of code restored the large steps but left the load step's recovery at tt at 3.02 us on the drawn
+core, past the specification's 3 us, so it was not kept (Design notes, Frozen state). The flag's lead is
+seldom seen: the sink's gate follows VOUT through Cc only in part and the OTA is slow, so the sink still
+carries about 0.8 LSB when the output reaches the zone edge.
 
 Outputs
 -------

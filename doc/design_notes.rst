@@ -48,8 +48,20 @@ the output had fallen 45 mV. The cycle model, whose sink followed VOUT one for o
 all. Fix in the model: the sink's current is exponential in its gate, and the gate follows VOUT by a
 factor of 0.7 (gate_coupling, from that run). The model then woke for the case as the transistors did.
 Fix in the design: a wake starts at 8 LSB and doubles on its next clock outside the zone. The case now
-peaks at 68 mV and freezes again with the sink at 1.36 LSB (disturb bench, tt, schematic). The
-specified step's undershoot at ss_cold rose from 177 to 213 mV (loadstep bench, ss_cold, schematic).
+peaks at 68 mV and freezes again with the sink at 1.35 LSB (disturb bench, tt, extracted core, CI run).
+
+**A first wake step of 8 made the large steps worse.** With the wake at 8, the specified step's
+undershoot at ss_cold rose from 177 to 213 mV (loadstep bench, ss_cold, schematic), and in the cycle
+model the full-range step (0.2 to 2 mA) undershot by up to 516 mV at ss_cold against 471 mV, 406 against
+342 mV at tt and 491 against 323 mV at ff_hot (``make sweep``). Cause: both start from 0.2 mA, a code
+below one coarse unit, and need many coarse units at once. Attempted fix: the first step 8 only from a
+frozen code of 16 or more, and 16 below it. The model's full-range step came back to 472, 345 and
+321 mV and its specified step to 226, 188 and 232 mV, and on the drawn core the specified step's
+undershoot was 178 mV at ss_cold (loadstep bench). But the recovery at tt became 3.02 us, past the
+specification's 3 us: the freeze after the 16-LSB search left the released sink 15 mV high, and the
+sinking loop took 1.5 us to bring it within 5 mV (loadstep bench, tt, extracted core). With a first
+step of 8 everywhere the same step recovers in 2.25 us. The attempt was reverted, so the wake starts at 8
+from every code, and the full-range step's cost is listed with graded_wake.
 
 **A wake graded by the starved flag's lead gave no help.** The first attempt started a wake at 1 LSB
 after a starved flag that led the zone decision by two clocks and at 4 LSB after one. In the cycle model

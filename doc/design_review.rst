@@ -118,9 +118,10 @@ Second reading
        sink turns off and the output rests about 9 mV low.
      - serious
      - The sink window moves the frozen code by one LSB while the sink is starved or overloaded. In the
-       cycle model both offset cases now freeze with the sink inside its window (0.64 to 2.59 LSB), but
-       the error is still 4.2 to 7.9 mV at the end of the run, because the sinking loop settles slowly
-       at 2 mA and ss_cold. The comparator's offset sigma is 1.25 mV, which keeps the case beyond 3 sigma.
+       cycle model three of the four offset runs end with the sink inside its window (0.64 to 2.12 LSB);
+       the start-up at +10 mV ends at 2.59 LSB with the window's move still to come, and the error is
+       4.2 to 7.9 mV at the end of every run, because the sinking loop settles slowly at 2 mA and
+       ss_cold. The comparator's offset sigma is 1.25 mV, which keeps the case beyond 3 sigma.
      - ``make sweep`` mid-offset cases (listed failures); pending: mid_offset_reserve
    * - R5
      - The midpoint freeze rule can land one LSB low (need 10.2 LSB gives 11 where 12 is required), and
@@ -183,7 +184,8 @@ cycle model afterwards.
      - serious
      - A wake starts at 8 LSB and doubles on its next clock outside the zone: the case peaks at 180 mV,
        still above 100 mV, and stays listed. The specified step's undershoot at ss_cold rose from 177 to
-       213 mV.
+       213 mV, and the model's full-range step from 471 to 516 mV. Keeping 16 below one coarse unit of
+       code restored both but left the tt recovery at 3.02 us, so it was reverted.
      - disturb bench at ff_hot (row disturb_peak_ff, pending); loadstep bench at every corner
    * - W2
      - A first wake step sized by the lead of the starved flag over the zone decision (1 LSB after two

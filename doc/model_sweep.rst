@@ -23,7 +23,7 @@ its limit cycle must stay within 50 mV less three sigma of the dead-zone compara
 (41 mV). Settling and recovery use a 5 mV band. Load steps, stuck states and the
 offset runs are at each corner's own supply, and the supply column says where the others ran.
 
-The sweep took 151 s of CPU time (75 s on two processes) for 1582 runs.
+The sweep took 127 s of CPU time (42 s on two processes) for 1582 runs.
 
 
 Summary
