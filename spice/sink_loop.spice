@@ -52,14 +52,14 @@ xcov ov gate src VSS sg13_lv_nmos w=10u l=2u
 
 * window references, strings of narrow lsb units; at the inverter threshold a 0.3u unit carries 0.3 lsb
 * five in series give 0.067 lsb against the copy's eighth, an edge of 0.4 to 0.6 lsb over the corners
-* 0.3u rather than minimum width, for 0.02 lsb of mismatch at three sigma
+* 0.3u rather than minimum width, for 0.09 lsb of edge mismatch at three sigma (40 samples at tt)
 xrst1 rst1 VSS VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xrst2 rst2 VSS rst1 VDD sg13_lv_pmos w=0.3u l=0.13u
 xrst3 rst3 VSS rst2 VDD sg13_lv_pmos w=0.3u l=0.13u
 xrst4 rst4 VSS rst3 VDD sg13_lv_pmos w=0.3u l=0.13u
 xrst5 st VSS rst4 VDD sg13_lv_pmos w=0.3u l=0.13u
-* four strings of four 0.27u units give 0.31 lsb, an edge of 2.3 to 3.3 lsb over the corners and their crossings
-* sixteen units keep the edge's mismatch near 0.2 lsb at three sigma, inside the window's 0.25 lsb
+* four strings of four 0.27u units give 0.31 lsb, an edge of 2.2 to 3.3 lsb over the corners at 0.8 and 1.0 v
+* sixteen units rather than one, for 0.25 lsb of edge mismatch at three sigma (40 samples at tt)
 xrov11 rov11 VSS VDD VDD sg13_lv_pmos w=0.27u l=0.13u
 xrov12 rov12 VSS rov11 VDD sg13_lv_pmos w=0.27u l=0.13u
 xrov13 rov13 VSS rov12 VDD sg13_lv_pmos w=0.27u l=0.13u

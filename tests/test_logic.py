@@ -226,35 +226,17 @@ def test_rtl_follows_the_cycle_model(logic_run, tmp_path):
     assert found.get("failures") == 0 and found.get("freezes") == freezes, result.stdout[-3000:]
 
 
-def test_model_case_catches_a_wrong_rule(logic_run, tmp_path):
-    # the same comparison must fail when the model's run length differs from the RTL's
+@pytest.mark.parametrize("rule, value, clocks", [
+    # the fine integral's run length, and the hold-off after a window move
+    ("RUN_CLOCKS", 4, 3000),
+    ("HOLDOFF_CLOCKS", 16, 6000),
+])
+def test_model_case_catches_a_wrong_rule(logic_run, tmp_path, monkeypatch, rule, value, clocks):
+    # the same comparison must fail when one of the model's rules differs from the RTL's
     assert LOGIC_BENCH.is_file(), logic_run[1]
     import model.controller as rules
-    saved = rules.RUN_CLOCKS
-    rules.RUN_CLOCKS = 4
-    try:
-        text, _ = model_case(seed=7, clocks=3000)
-    finally:
-        rules.RUN_CLOCKS = saved
-    case = tmp_path / "wrong.txt"
-    case.write_text(text)
-    result = subprocess.run(
-        [str(LOGIC_BENCH), f"+case={case}"], cwd=ROOT, capture_output=True, text=True,
-    )
-    assert result.returncode != 0
-    assert figures(result.stdout).get("failures", 0) >= 1
-
-
-def test_model_case_catches_a_wrong_window_rule(logic_run, tmp_path):
-    # and when the model's hold-off after a window move differs from the RTL's
-    assert LOGIC_BENCH.is_file(), logic_run[1]
-    import model.controller as rules
-    saved = rules.HOLDOFF_CLOCKS
-    rules.HOLDOFF_CLOCKS = 16
-    try:
-        text, _ = model_case(seed=7, clocks=6000)
-    finally:
-        rules.HOLDOFF_CLOCKS = saved
+    monkeypatch.setattr(rules, rule, value)
+    text, _ = model_case(seed=7, clocks=clocks)
     case = tmp_path / "wrong.txt"
     case.write_text(text)
     result = subprocess.run(
