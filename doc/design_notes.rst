@@ -86,6 +86,11 @@ unit, closer to the array's average LSB. The sigma is now 0.085 LSB at the overl
 at the starved edge (sink_window bench, tt, 40 samples, extracted sinking loop), 0.25 LSB at three sigma
 at the plan's limit. The bench's reference still varies by 2 % sigma and is part of that figure.
 
+**The window costs current while frozen.** The window's copies and reference strings draw about 16 uA
+at tt, 1 mA, and input current less load rose from 126 to 141.5 uA against the specification's 200 uA
+(startup bench, tt, extracted core, CI run). The plan allowed for gating the comparisons around a slow
+tick; they stay on, because the flags open the controller's clock at once.
+
 **The sink's current could not be probed on its extraction.** Magic renumbers the sink's eight fingers,
 so the device name that the startup and disturb benches read was gone. Fix: a meter on the bench, a copy
 of the sink whose gate, source and drain follow the sink's own nets through unity-gain sources, which
@@ -297,9 +302,11 @@ frozen regulator       ff_wcs    regulation         extracted  0.388 mV/mA over 
 The window flags are the starved and overloaded outputs at the frozen operating point of the loopgain
 bench; both stay below 1 mV, so the sink rests inside its window after every code search. The first run
 found the overloaded edge at 3.41 LSB at ff_lo, which led to the recentred reference (Frozen state). The
-long transient benches were not run at the crossings. The load step at ss_bcs, where the slow array
-meets the smallest output capacitor (180 pF against 220 pF at ss_cold), is the case that these benches
-cannot show.
+long transient benches were run at one crossing only: at ss_bcs, where the slow array meets the
+smallest output capacitor (180 pF against 220 pF at ss_cold), the 0.2 to 1.2 mA step undershoots by
+250 mV and recovers in 0.57 us (``signoff sim tb/crossings.toml loadstep --corner ss_bcs``, extracted
+core, wake at 8). It is the deepest undershoot seen, 50 mV inside the specification's 300 mV, and it is
+not a row.
 
 Run times
 ---------
@@ -325,6 +332,9 @@ about 6 minutes on two cores. This run replaces the earlier aim of 4 minutes for
 startup transient now ends at 7.5 us, 3.8 us after its latest freeze (3.69 us at tt, 0.8 V, 0.2 mA),
 where the error holds within 4 mV from 1.83 us after the freeze, the longest of the 21 runs
 (error_settle_us). The error is read over the last 0.5 us, so the run could end near 6 us.
+
+A second clean-clone run on the final commit of this landing took 2030 s and gave the same figure for
+every row.
 
 Before this landing, one whole ``signoff run`` took 30.5 minutes of wall time and 166 minutes of CPU
 time on 8 cores with other simulations sharing the machine, and a clean-clone CI run took 2349 s.

@@ -14,7 +14,7 @@ Block       Area (um2)      Wiring (fF)      Row of its own configuration
 ==========  ==============  ===============  ===============================================
 comparator  1677            131              decision at 5 mV within 4 ns, and correct
 divider     13307           634              mid-tap ratio within 0.001 % of one half
-sink_loop   7192            410              window edges, 0.3 to 0.8 and 2.2 to 3.4 LSB
+sink_loop   7192            414              window edges, 0.3 to 0.8 and 2.2 to 3.4 LSB
 ==========  ==============  ===============  ===============================================
 
 Areas and wiring are from the pex check of each block's configuration. Every port is labelled as text on

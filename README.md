@@ -66,7 +66,8 @@ a bias diode drawn at a tenth of its width by the phase-margin row (46.6 deg), a
 of reset by the Icarus reset test.
 
 Every figure above is from one `bash .ci/run` on a clean clone with an empty HOME (2099 s on 8 cores,
-SIGNOFF OPEN, exit 0). "Extracted core" means that the comparator, the divider and the sinking loop were
+SIGNOFF OPEN, exit 0). A second such run on the final commit (2030 s) gave the same figure for every
+row. "Extracted core" means that the comparator, the divider and the sinking loop were
 simulated from their extracted layouts (capacitance only) and the power array, the bias, the top level
 and the kit's standard cells from their schematics, with estimated wire loads on the top-level nets.
 The cycle model's figures are in doc/model_sweep.rst and are model figures. The benches that move the
