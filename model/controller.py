@@ -142,7 +142,7 @@ class Controller:
         self.park_clocks = 0
         self.holdoff = HOLDOFF_CLOCKS
 
-    def _window(self, starved, over):
+    def _window(self):
         """Frozen: one-LSB moves that keep the sink between its starved and overloaded flags."""
         if self.park_clocks > 0:
             self.park_clocks -= 1
@@ -177,7 +177,7 @@ class Controller:
             self.over_clocks = self.over_clocks + 1 if over else 0
             if not (below or (above and self.above_once)):
                 self.above_once = above
-                self._window(starved, over)
+                self._window()
                 return self.applied
             self.unfreezes += 1
             self.step = wake_step(self.starved_clocks if below else self.over_clocks)

@@ -241,6 +241,8 @@ def mid_offset_case(name, load, offset, seed):
 def after_freeze_case(name, vdd, size, phase, ramp, seed):
     """From a freeze at the base load, a load change held for HOLD, then back; both events judged."""
     c = corner(name, vdd)
+    common = dict(kind="after_freeze", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                  size=size, phase_ns=phase, ramp_us=ramp * 1e6)
     if size == "specified":
         base, changed = SPECIFIED_STEP
     elif size == "full":
@@ -250,9 +252,7 @@ def after_freeze_case(name, vdd, size, phase, ramp, seed):
         base = 1e-3 if 1e-3 + delta <= LOAD_RANGE[1] else LOAD_RANGE[0]
         changed = base + delta
         if changed > LOAD_RANGE[1]:
-            return [dict(kind="after_freeze", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
-                         size=size, phase_ns=phase, ramp_us=ramp * 1e6, load_ma=base * 1e3, outside=True,
-                         figures={}, failures=[])]
+            return [dict(common, load_ma=base * 1e3, outside=True, figures={}, failures=[])]
     sim = settled(c, base, seed=seed, duration=SETTLE)
     controller = sim.controller
     frozen_before = controller.frozen
@@ -285,9 +285,8 @@ def after_freeze_case(name, vdd, size, phase, ramp, seed):
             failures.append(f"error {figures['error_mv']:.1f} mV")
         if name == "tt" and isinstance(size, int) and size <= SMALL_STEP_LSB and figures["peak_mv"] > SMALL_STEP_MV:
             failures.append(f"peak {figures['peak_mv']:.0f} mV for a small step")
-        results.append(dict(kind="after_freeze", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
-                            size=size, phase_ns=phase, ramp_us=ramp * 1e6, load_ma=base * 1e3, outside=False,
-                            event=event, figures=figures, failures=failures))
+        results.append(dict(common, load_ma=base * 1e3, outside=False, event=event, figures=figures,
+                            failures=failures))
         base = end
     return results
 
