@@ -24,11 +24,16 @@ xqload1 qload1 q vdd 0 sg13g2_inv_1
 xqload2 qload2 q vdd 0 sg13g2_inv_1
 xqload3 qload3 q vdd 0 sg13g2_inv_1
 
-* controller clock path of the top level: buffer, two delay cells and the open clock gate
+* controller clock path of the top level: buffer, seven delay cells and the open clock gate
 xckb clk_b in vdd 0 sg13g2_buf_2
 xdly0 dly0 clk_b vdd 0 sg13g2_dlygate4sd3_1
 xdly1 dly1 dly0 vdd 0 sg13g2_dlygate4sd3_1
-xgate clk_ctl dly1 vdd vdd 0 sg13g2_lgcp_1
+xdly2 dly2 dly1 vdd 0 sg13g2_dlygate4sd3_1
+xdly3 dly3 dly2 vdd 0 sg13g2_dlygate4sd3_1
+xdly4 dly4 dly3 vdd 0 sg13g2_dlygate4sd3_1
+xdly5 dly5 dly4 vdd 0 sg13g2_dlygate4sd3_1
+xdly6 dly6 dly5 vdd 0 sg13g2_dlygate4sd3_1
+xgate clk_ctl dly6 vdd vdd 0 sg13g2_lgcp_1
 cctl clk_ctl 0 10f
 
 .control
@@ -64,7 +69,7 @@ foreach run 1 2 3
   meas tran dff_second trig v(clk) val=half rise=3 targ v(q) val=half td=40n cross=1
   meas tran path_rise trig v(in) val=half rise=2 targ v(clk_ctl) val=half rise=2
   meas tran buffer_rise trig v(in) val=half rise=2 targ v(clk_b) val=half rise=2
-  meas tran delay_rise trig v(clk_b) val=half rise=2 targ v(dly1) val=half rise=2
+  meas tran delay_rise trig v(clk_b) val=half rise=2 targ v(dly6) val=half rise=2
   if inv_fall <= 0 | inv_rise <= 0 | dff_first <= 0 | dff_second <= 0 | path_rise <= 0 | buffer_rise <= 0 | delay_rise <= 0
     echo "error: a delay of run $run was not measured"
     quit 1

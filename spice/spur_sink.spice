@@ -116,16 +116,19 @@ xckb clk_b CLK VDD VSS sg13g2_buf_2
 xckmid clk_mid clk_b run VDD VSS sg13g2_lgcp_1
 
 * controller clock, gated while frozen
-* four delay cells give about 3 ns at tt and 4.65 ns at ss_cold, where the decisions settle 2.5 ns after
-* the comparators' clock, so the controller never reads a decision that is still resolving
+* seven delay cells put the controller's edge 7.9 ns after clk_b at ss_cold, 0.8 V, where a 0.5 mV
+* decision of the mid comparator resolves 5.5 ns after it, so the routed controller has 2.4 ns to take it
 xdly0 dly0 clk_b VDD VSS sg13g2_dlygate4sd3_1
 xdly1 dly1 dly0 VDD VSS sg13g2_dlygate4sd3_1
 xdly2 dly2 dly1 VDD VSS sg13g2_dlygate4sd3_1
 xdly3 dly3 dly2 VDD VSS sg13g2_dlygate4sd3_1
+xdly4 dly4 dly3 VDD VSS sg13g2_dlygate4sd3_1
+xdly5 dly5 dly4 VDD VSS sg13g2_dlygate4sd3_1
+xdly6 dly6 dly5 VDD VSS sg13g2_dlygate4sd3_1
 * a window flag opens the gate as a zone decision does
 xflag flag starved over VDD VSS sg13g2_or2_1
 xwake wake run below above flag VDD VSS sg13g2_or4_1
-xckctl clk_ctl dly3 wake VDD VSS sg13g2_lgcp_1
+xckctl clk_ctl dly6 wake VDD VSS sg13g2_lgcp_1
 
 xcore VDD VSS VOUT VREF IBIAS clk_b clk_mid c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 sink_en park below low above tap_mid tap_mid starved over spur_sink_core
 
