@@ -197,6 +197,16 @@ now lags the comparators' clock by four delay cells (4.65 ns at ss_cold). The re
 yet, is to compute the next state for each decision a clock ahead so that the decisions only select it,
 and to register the applied code.
 
+**A 0.5 mV mid decision resolved after the controller's edge.** The decision capture bench drives a zone
+and the mid comparator with 0.5 mV through the top level's own clock tree. With four delay cells the
+controller's edge came 4.6 ns after the buffered clock at ss_cold, 0.8 V, and the mid decision, which
+also passes its own clock gate and resolves slowly near its latch's metastable point, came 0.57 ns after
+the edge. A decision that late can reach some state registers and not others. Fix: seven delay cells.
+The edge now comes 7.94 ns after the buffered clock at ss_cold, 4.44 ns at tt and 3.22 ns at ff_hot, and
+the 0.5 mV decisions resolve 3.09 ns (zone) and 2.43 ns (mid) ahead of it at ss_cold (decision_capture
+bench, comparators extracted, ``signoff sim`` at each corner). The flow's input delays are set from these
+margins, and the rows decision_margin_zone and decision_margin_mid hold the transistors to them.
+
 **Fine limit cycle left the zone at tt, 1.0 V.** With the preamp's lag, an integral that moved on every
 second clock and exits that moved the code 1 LSB a clock, the limit cycle grew to about +-55 mV at tt,
 1.0 V and never froze (startup bench), and the cycle model with a 12 ns lag reproduced it. Fix: the fine

@@ -1,10 +1,17 @@
-"""Datasheet plots from the waveforms of a sign-off run, labelled with the netlist they came from."""
+"""Datasheet plots from the outputs of a sign-off run and the cycle model's records.
+
+Every title names its source (extracted core, schematic or model) and the run that made it.
+"""
 
 import argparse
+import glob
+import json
 import os
+import re
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -12,74 +19,266 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tb"))
 import measure  # noqa: E402
 
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNER_TEXT = {"tt": "tt, 0.9 V, 27 C", "ss_cold": "ss_cold, 0.8 V, -20 C", "ff_hot": "ff_hot, 1.0 V, 85 C"}
 
-def output_and_sink(t, data, band_mv, ylim, title, xlabel, out, edges=()):
-    """VOUT over the sink's enable, the two panels of the start-up and disturbance plots."""
-    fig, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1])
+
+class PlotError(Exception):
+    pass
+
+
+def run_folder(runs, bench, corner, tags=""):
+    """The folder of one bench run, named by corner and its row's at values."""
+    path = os.path.join(runs, bench, corner + tags)
+    if not os.path.isdir(path):
+        raise PlotError(f"{path}: no such run")
+    return path
+
+
+def save(fig, out, name):
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, name), dpi=80)
+    plt.close(fig)
+
+
+def figures_in(folder):
+    """The `name = value` lines that a deck printed into its log."""
+    figures = {}
+    log = os.path.join(folder, "run.log")
+    if not os.path.exists(log):
+        raise PlotError(f"{log}: no such file")
+    with open(log) as handle:
+        for line in handle:
+            match = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+    return figures
+
+
+# start-up and fine tracking
+
+def output_and_sink(t, data, band_mv, ylim, title, xlabel, fig_axes=None, edges=()):
+    fig, axes = fig_axes or plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1])
     axes[0].plot(t, data["v(vout)"], lw=0.8)
     band = band_mv * 1e-3
     axes[0].axhspan(0.6 - band, 0.6 + band, color="tab:green", alpha=0.2, label=f"0.6 V +- {band_mv:g} mV")
     for edge in edges:
         axes[0].axvline(edge, color="grey", lw=0.6)
-    if edges:
-        axes[0].set_xlim(-0.5, t[-1])
     axes[0].set_ylim(*ylim)
     axes[0].set_ylabel("VOUT (V)")
     axes[0].legend(loc="upper right")
-    axes[0].set_title(title)
+    axes[0].set_title(title, fontsize=10)
     axes[1].plot(t, data["v(xdut.sink_en)"], lw=0.8, color="tab:orange")
     axes[1].set_ylabel("sink_en (V)")
     axes[1].set_xlabel(xlabel)
-    fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    return fig, axes
 
 
-def startup_plot(run, out, netlist):
-    data = measure.read_wrdata(os.path.join(run, "startup.dat"), ["v(vout)", "v(xdut.sink_en)"])
-    output_and_sink(data["time"] * 1e6, data, 5, (0.4, 0.8), f"Start-up, tt, 0.9 V, 27 C, 1 mA ({netlist})",
-                    "time (us)", out)
+def startup_plot(runs, out, source):
+    folder = run_folder(runs, "startup", "tt", "_iload_0.001")
+    data = measure.read_wrdata(os.path.join(folder, "startup.dat"), ["v(vout)", "v(xdut.sink_en)"])
+    fig, _ = output_and_sink(data["time"] * 1e6, data, 5, (0.4, 0.8),
+                             f"Start-up, {CORNER_TEXT['tt']}, 1 mA ({source})", "time (us)")
+    save(fig, out, "startup_tt.png")
 
 
-def loadstep_plot(run, out, netlist):
-    names = ["v(vout)", "v(mark_step)", "v(mark_hold)"]
-    data = measure.read_wrdata(os.path.join(run, "loadstep.dat"), names)
-    t_step = data["v(mark_step)"][0]
-    t = (data["time"] - t_step) * 1e6
-    fig, axis = plt.subplots(figsize=(7, 3.5))
-    axis.plot(t, data["v(vout)"], lw=0.8)
-    axis.axhspan(0.595, 0.605, color="tab:green", alpha=0.2, label="0.6 V +- 5 mV")
+def limit_cycle_plot(runs, out, source):
+    """The fine loop's limit cycle before freeze, from the start-up at tt, 1 mA."""
+    folder = run_folder(runs, "startup", "tt", "_iload_0.001")
+    data = measure.read_wrdata(os.path.join(folder, "startup.dat"), ["v(vout)", "v(xdut.sink_en)"])
+    t = data["time"] * 1e6
+    enabled = np.nonzero(data["v(xdut.sink_en)"] > 0.45)[0]
+    if len(enabled) == 0:
+        raise PlotError(f"{folder}: the start-up never froze")
+    t_freeze = t[enabled[0]]
+    fig, _ = output_and_sink(t, data, 4, (0.55, 0.65),
+                             f"Fine tracking and freeze, {CORNER_TEXT['tt']}, 1 mA ({source})", "time (us)")
+    fig.axes[0].set_xlim(t_freeze - 1.5, t_freeze + 1.0)
+    save(fig, out, "limit_cycle_tt.png")
+
+
+# load steps
+
+def step_plot(runs, out, source, bench, name, title, ylim):
+    fig, axis = plt.subplots(figsize=(7, 3.6))
+    for corner in CORNERS:
+        folder = run_folder(runs, bench, corner)
+        data = measure.read_wrdata(os.path.join(folder, f"{bench}.dat"), ["v(vout)", "v(mark_step)"])
+        t = (data["time"] - data["v(mark_step)"][0]) * 1e6
+        axis.plot(t, data["v(vout)"], lw=0.8, label=CORNER_TEXT[corner])
+    axis.axhspan(0.595, 0.605, color="tab:green", alpha=0.2)
     axis.axvline(0, color="grey", lw=0.6)
-    axis.axvline(data["v(mark_hold)"][0] * 1e6, color="grey", lw=0.6)
-    axis.set_xlim(-0.5, t[-1])
-    axis.set_ylim(0.35, 0.85)
-    axis.set_xlabel("time from the 0.2 to 1.2 mA step (us)")
+    axis.set_xlim(-0.5, None)
+    axis.set_ylim(*ylim)
+    axis.set_xlabel("time from the step (us)")
     axis.set_ylabel("VOUT (V)")
-    axis.set_title(f"Load step and return, tt, 0.9 V, 27 C ({netlist})")
-    axis.legend(loc="upper right")
-    fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    axis.set_title(f"{title} ({source})", fontsize=10)
+    axis.legend(loc="upper right", fontsize=8)
+    save(fig, out, name)
 
 
-def disturb_plot(run, out, netlist):
+def disturb_plot(runs, out, source):
     names = ["v(vout)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)"]
-    data = measure.read_wrdata(os.path.join(run, "disturb.dat"), names)
+    folder = run_folder(runs, "disturb", "tt", "_ibase_0.001_idelta_0.00012")
+    data = measure.read_wrdata(os.path.join(folder, "disturb.dat"), names)
     t = (data["time"] - data["v(mark_up)"][0]) * 1e6
-    output_and_sink(t, data, 4, (0.5, 0.7), f"1.0 to 1.12 mA after freeze and back, tt, 0.9 V, 27 C ({netlist})",
-                    "time from the load rise (us)", out, edges=(0, data["v(mark_hold)"][0] * 1e6))
+    fig, axes = output_and_sink(t, data, 4, (0.5, 0.7),
+                                f"1.0 to 1.12 mA after freeze and back, {CORNER_TEXT['tt']} ({source})",
+                                "time from the load rise (us)", edges=(0, data["v(mark_hold)"][0] * 1e6))
+    axes[0].set_xlim(-0.5, t[-1])
+    save(fig, out, "disturb_tt.png")
+
+
+def line_plot(runs, out, source):
+    fig, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1])
+    for corner in CORNERS:
+        folder = run_folder(runs, "line", corner)
+        data = measure.read_wrdata(os.path.join(folder, "line.dat"), ["v(vout)", "v(vdd)", "v(mark_ramp)"])
+        t = (data["time"] - data["v(mark_ramp)"][0]) * 1e6
+        axes[0].plot(t, data["v(vout)"], lw=0.8, label=CORNER_TEXT[corner].split(",")[0])
+        axes[1].plot(t, data["v(vdd)"], lw=0.8)
+    axes[0].axhspan(0.596, 0.604, color="tab:green", alpha=0.2, label="0.6 V +- 4 mV")
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].set_title(f"Supply ramp while frozen, 1 mA ({source})", fontsize=10)
+    axes[0].legend(loc="upper right", fontsize=8)
+    axes[1].set_ylabel("VDD (V)")
+    axes[1].set_xlabel("time from the start of the ramp (us)")
+    save(fig, out, "line.png")
+
+
+# sinking loop
+
+def read_ac(path):
+    """wrdata of real ac vectors: frequency and value pairs, one pair a vector."""
+    if not os.path.exists(path):
+        raise PlotError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [[float(field) for field in line.split()] for line in handle if line.strip()]
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise PlotError(f"{path}: no ac data")
+    return header, data
+
+
+def bode_plot(runs, out, source):
+    fig, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for corner in CORNERS:
+        for tag, style in (("0.0002", "-"), ("0.002", "--")):
+            folder = run_folder(runs, "loopgain", corner, f"_iload_{tag}")
+            header, data = read_ac(os.path.join(folder, "loopgain.dat"))
+            gain_col = header.index("gain")
+            phase_col = header.index("phase")
+            label = f"{corner}, {float(tag) * 1e3:g} mA"
+            axes[0].semilogx(data[:, 0], data[:, gain_col], style, lw=0.8, label=label)
+            axes[1].semilogx(data[:, 0], data[:, phase_col], style, lw=0.8)
+    axes[0].axhline(0, color="grey", lw=0.6)
+    axes[0].set_ylabel("loop gain (dB)")
+    axes[0].set_ylim(-40, 80)
+    axes[0].legend(fontsize=7, ncol=2)
+    axes[0].set_title(f"Sinking loop, code frozen one LSB above need ({source})", fontsize=10)
+    axes[1].set_ylabel("phase margin at f (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[1].set_ylim(-90, 180)
+    save(fig, out, "bode.png")
+
+
+# statistics and regulation
+
+def mismatch_samples(runs):
+    """error_mv of every mismatch sample at ss_cold, both temperatures."""
+    errors = []
+    for folder in sorted(glob.glob(os.path.join(runs, "mismatch", "ss_cold*"))):
+        for log in sorted(glob.glob(os.path.join(folder, "**", "run.log"), recursive=True)):
+            figures = figures_in(os.path.dirname(log))
+            if "error_mv" not in figures:
+                raise PlotError(f"{log}: no error_mv")
+            errors.append(figures["error_mv"])
+    if not errors:
+        raise PlotError(f"{runs}/mismatch: no ss_cold samples")
+    return np.array(errors)
+
+
+def mismatch_plot(runs, records, out, source, model_run):
+    transistors = mismatch_samples(runs)
+    with open(os.path.join(records, "mismatch.json")) as handle:
+        model = np.array(json.load(handle)["error_mv"])
+    fig, axis = plt.subplots(figsize=(7, 3.6))
+    bins = np.linspace(0, max(12, transistors.max(), np.percentile(model, 99.9)), 40)
+    axis.hist(np.abs(model), bins=bins, density=True, alpha=0.6, label=f"model, {len(model)} samples")
+    axis.hist(transistors, bins=bins, density=True, histtype="step", lw=1.4,
+              label=f"{source}, {len(transistors)} samples")
+    axis.axvline(10, color="tab:red", lw=0.8)
+    axis.axvline(4, color="grey", lw=0.6, ls="--")
+    axis.set_xlabel("error after freeze (mV)")
+    axis.set_ylabel("density")
+    axis.set_title(f"Mismatch, ss_cold, 0.8 V ({source}; model {model_run})", fontsize=10)
+    axis.legend(fontsize=8)
+    save(fig, out, "mismatch.png")
+
+
+def regulation_plot(runs, records, out, source, model_run):
+    with open(os.path.join(records, "regulation.json")) as handle:
+        model = json.load(handle)
+    fig, axis = plt.subplots(figsize=(7, 3.6))
+    for index, corner in enumerate(CORNERS):
+        color = f"C{index}"
+        curve = model[corner]
+        axis.plot(np.array(curve["load_ma"]), np.array(curve["vout_mv"]) - 600, lw=0.8, color=color,
+                  label=f"{corner}, model")
+        for tag in ("_vdd_0.8", "_vdd_1.0", ""):
+            folder = os.path.join(runs, "regulation", corner + tag)
+            if os.path.isdir(folder):
+                figures = figures_in(folder)
+                axis.plot([0.2, 2.0], [figures["vout_light_v"] * 1e3 - 600, figures["vout_heavy_v"] * 1e3 - 600],
+                          "o", color=color, ms=4)
+    axis.axhspan(-4, 4, color="tab:green", alpha=0.15)
+    axis.set_xlabel("load (mA)")
+    axis.set_ylabel("VOUT - 0.6 V (mV)")
+    axis.set_title(f"Load regulation while frozen (lines model {model_run}; dots {source})", fontsize=10)
+    axis.legend(fontsize=8)
+    save(fig, out, "regulation.png")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", help="the spec folder of a sign-off run, e.g. build/signoff/spur_sink/spec")
+    parser.add_argument("--records", default="build/records", help="the output of make records")
     parser.add_argument("--out", default=os.path.join(os.path.dirname(__file__), "plots"))
-    parser.add_argument("--netlist", default="extracted core",
-                        help="how the run simulated the blocks, for the titles")
+    parser.add_argument("--run", required=True, help="the run's name for the titles, e.g. 'CI run of 1a2b3c4'")
+    parser.add_argument("--model-run", required=True, help="the model run's name, e.g. 'make records at 1a2b3c4'")
+    parser.add_argument("--source", default="extracted core", help="how the run simulated the blocks")
+    parser.add_argument("--only", nargs="*", help="plots to make, by function name without _plot")
     args = parser.parse_args()
-    startup_plot(os.path.join(args.runs, "startup", "tt_iload_0.001"), os.path.join(args.out, "startup_tt.png"),
-                 args.netlist)
-    loadstep_plot(os.path.join(args.runs, "loadstep", "tt"), os.path.join(args.out, "loadstep_tt.png"), args.netlist)
-    disturb_plot(os.path.join(args.runs, "disturb", "tt_ibase_0.001_idelta_0.00012"),
-                 os.path.join(args.out, "disturb_tt.png"), args.netlist)
+
+    source = f"{args.source}, {args.run}"
+    plots = {
+        "startup": lambda: startup_plot(args.runs, args.out, source),
+        "limit_cycle": lambda: limit_cycle_plot(args.runs, args.out, source),
+        "loadstep": lambda: step_plot(args.runs, args.out, source, "loadstep", "loadstep.png",
+                                      "0.2 to 1.2 mA in 5 ns and back", (0.3, 0.9)),
+        "fullstep": lambda: step_plot(args.runs, args.out, source, "fullstep", "fullstep.png",
+                                      "0.2 to 2 mA in 5 ns and back", (0.0, 1.0)),
+        "disturb": lambda: disturb_plot(args.runs, args.out, source),
+        "line": lambda: line_plot(args.runs, args.out, source),
+        "bode": lambda: bode_plot(args.runs, args.out, source),
+        "mismatch": lambda: mismatch_plot(args.runs, args.records, args.out, source, args.model_run),
+        "regulation": lambda: regulation_plot(args.runs, args.records, args.out, source, args.model_run),
+    }
+    failed = []
+    for name, plot in plots.items():
+        if args.only and name not in args.only:
+            continue
+        try:
+            plot()
+        except (PlotError, measure.MeasureError, OSError, KeyError, ValueError) as error:
+            failed.append(f"{name}: {error}")
+    for line in failed:
+        print(f"not plotted: {line}", file=sys.stderr)
+    sys.exit(1 if failed else 0)
 
 
 if __name__ == "__main__":

@@ -25,5 +25,6 @@ let phase = 180 + 180 / pi * cph(-v(tap_mid) / v(fb))
 meas ac ugf_hz when gain = 0 fall = 1
 meas ac pm_deg find phase at = ugf_hz
 meas ac gain_db find gain at = 100
+wrdata loopgain.dat gain phase
 .endc
 .end

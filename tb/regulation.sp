@@ -14,9 +14,11 @@ foreach load 2e-4 2e-3
   let vout_now = v(VOUT)
   if $first = 1
     set vout_light = "$&vout_now"
+    echo "vout_light_v = $&vout_now"
     set first = 0
   else
     let slope = abs(vout_now - $vout_light) * 1000 / 1.8
+    echo "vout_heavy_v = $&vout_now"
     echo "mv_per_ma = $&slope"
   end
 end
