@@ -152,29 +152,33 @@ def line_plot(runs, out, source):
 # sinking loop
 
 def read_ac(path):
-    """wrdata of real ac vectors: frequency and value pairs, one pair a vector."""
+    """wrdata of real ac vectors, gain and phase: frequency and value pairs, one pair a vector."""
     if not os.path.exists(path):
         raise PlotError(f"{path}: no such file")
+    rows = []
     with open(path) as handle:
-        header = handle.readline().split()
-        rows = [[float(field) for field in line.split()] for line in handle if line.strip()]
+        for line in handle:
+            fields = line.split()
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                continue
     data = np.array(rows)
-    if data.ndim != 2 or data.shape[0] < 2:
-        raise PlotError(f"{path}: no ac data")
-    return header, data
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 4:
+        raise PlotError(f"{path}: not two ac vectors")
+    return data[:, 0], data[:, 1], data[:, 3]
 
 
 def bode_plot(runs, out, source):
     fig, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
+        color = f"C{index}"
         for tag, style in (("0.0002", "-"), ("0.002", "--")):
             folder = run_folder(runs, "loopgain", corner, f"_iload_{tag}")
-            header, data = read_ac(os.path.join(folder, "loopgain.dat"))
-            gain_col = header.index("gain")
-            phase_col = header.index("phase")
+            frequency, gain, phase = read_ac(os.path.join(folder, "loopgain.dat"))
             label = f"{corner}, {float(tag) * 1e3:g} mA"
-            axes[0].semilogx(data[:, 0], data[:, gain_col], style, lw=0.8, label=label)
-            axes[1].semilogx(data[:, 0], data[:, phase_col], style, lw=0.8)
+            axes[0].semilogx(frequency, gain, style, lw=0.8, label=label, color=color)
+            axes[1].semilogx(frequency, phase, style, lw=0.8, color=color)
     axes[0].axhline(0, color="grey", lw=0.6)
     axes[0].set_ylabel("loop gain (dB)")
     axes[0].set_ylim(-40, 80)
@@ -229,12 +233,13 @@ def regulation_plot(runs, records, out, source, model_run):
         curve = model[corner]
         axis.plot(np.array(curve["load_ma"]), np.array(curve["vout_mv"]) - 600, lw=0.8, color=color,
                   label=f"{corner}, model")
-        for tag in ("_vdd_0.8", "_vdd_1.0", ""):
-            folder = os.path.join(runs, "regulation", corner + tag)
-            if os.path.isdir(folder):
-                figures = figures_in(folder)
-                axis.plot([0.2, 2.0], [figures["vout_light_v"] * 1e3 - 600, figures["vout_heavy_v"] * 1e3 - 600],
-                          "o", color=color, ms=4)
+        folders = sorted(glob.glob(os.path.join(runs, "regulation", corner + "*")))
+        if not folders:
+            raise PlotError(f"{runs}/regulation: no {corner} run")
+        for folder in folders:
+            figures = figures_in(folder)
+            axis.plot([0.2, 2.0], [figures["vout_light_v"] * 1e3 - 600, figures["vout_heavy_v"] * 1e3 - 600],
+                      "o", color=color, ms=4)
     axis.axhspan(-4, 4, color="tab:green", alpha=0.15)
     axis.set_xlabel("load (mA)")
     axis.set_ylabel("VOUT - 0.6 V (mV)")
