@@ -1,0 +1,1007 @@
+"""Long records of the cycle model: mismatch, load regulation, ripple spectra and drift while frozen."""
+
+import argparse
+import json
+import math
+import multiprocessing
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.signal import get_window
+
+from model import params as parameters
+from model.controller import FREEZE_COUNT, Controller, move
+from model.plant import OVERLOADED_LSB, STARVED_LSB, VOUT_TARGET, ArrayCurrent, Plant, SinkLoop, split
+from model.simulate import DT, Corner, Load, Simulation, RESET_RELEASE
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "model" / "records_benches.json"
+OUTPUT = ROOT / "build" / "records"
+CORNERS = ("ss_cold", "tt", "ff_hot")
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+HEADER = re.compile(r"^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C")
+
+# mismatch record
+MISMATCH_SAMPLES = 1000
+MISMATCH_TEMPS = (-20, 85)
+MISMATCH_LOAD = 1e-3
+MISMATCH_SEED = 20261222
+STARTUP_RUN = 6e-6
+STARTUP_LONGEST = 12e-6
+WITHIN_MV = (10, 6)
+
+# load regulation and spectra
+REGULATION_LOADS = tuple(round(0.2e-3 * k, 6) for k in range(1, 11))
+SPECTRUM_LOAD = 1e-3
+SPECTRUM_SETTLE = 12e-6
+SPECTRUM_RECORD = 40e-6
+
+# drift while frozen
+DRIFT_TIME = 100e-6
+DRIFT_LOADS = (0.2e-3, 2e-3)
+DRIFT_SUPPLIES = (0.8, 1.0)
+DRIFT_LOAD_AT_SUPPLY = 1e-3
+DRIFT_SETTLE = 10e-6
+DRIFT_TAIL = 10e-6
+SUPPLY_UPDATE = 20e-9
+
+# tap ratios of the three comparators, which sample tap_lo, tap_mid and tap_hi against VREF
+TAP = {"below": "tap_lo", "low": "tap_mid", "above": "tap_hi"}
+
+# the divider as drawn: 24 units of 10 kOhm, tap_lo after 11, tap_mid after 12 and tap_hi after 13,
+# feed-forward capacitors of 44 and 36 um square at 1.5 fF/um2
+DIVIDER_UNIT_OHM = 10e3
+CF_TOP = 44e-6 * 44e-6 * 1.5e-3
+CF_BOTTOM = 36e-6 * 36e-6 * 1.5e-3
+# ota input pair, 48u/1.66u, with a gate capacitance of 2/3 Cox W L at the kit's 2.2 nm oxide
+OTA_GATE_F = 2 / 3 * 15.7e-3 * 48e-6 * 1.66e-6
+
+
+class RecordsError(Exception):
+    pass
+
+
+# transistor runs
+
+def bench_runs():
+    """Commands of the transistor runs that the records read, with their output folders."""
+    sims = [
+        ("sigma", "model/records.toml",
+         ["comparator_offset", "sink_window", "power_array_dc", "ota_offset", "divider"], "ss_cold", []),
+        ("ss_85", "signoff/spur_sink.toml", ["power_array_dc", "comparator_noise", "loopgain"], "ss_cold",
+         ["--at", "temp=85"]),
+        ("comparator", "signoff/spur_sink.toml", ["comparator", "comparator_noise"], "tt,ss_cold,ff_hot", []),
+        ("regulation", "signoff/spur_sink.toml", ["regulation"], "tt,ss_cold,ff_hot", []),
+        ("mismatch", "signoff/spur_sink.toml", ["mismatch"], "ss_cold", []),
+    ]
+    runs = []
+    for key, config, benches, corner, extra in sims:
+        out = f"build/records_{key}"
+        command = ["signoff", "sim", config, *benches, "--corner", corner, *extra, "--out", out, "-j", "2"]
+        runs.append((key, out, command))
+    return runs
+
+
+def read_runs(out, root=ROOT):
+    """Every run under a signoff output folder: bench, conditions, sample and printed figures."""
+    folder = root / out
+    logs = sorted(folder.rglob("run.log"))
+    if not logs:
+        raise RecordsError(f"{out} holds no run.log")
+    runs = []
+    for log in logs:
+        deck = log.parent / "run.sp"
+        if not deck.exists():
+            raise RecordsError(f"{log.parent} has no run.sp")
+        header = HEADER.match(deck.read_text())
+        if not header:
+            raise RecordsError(f"unexpected deck header in {deck}")
+        name = log.parent.name
+        sample = re.search(r"_sample_(\d+)$", name)
+        iload = re.search(r"iload_([-+0-9.e]+)", name)
+        figures = {key: float(value) for key, value in FIGURE.findall(log.read_text())}
+        runs.append({"bench": log.parent.parent.name, "folder": str(log.parent.relative_to(root)),
+                     "corner": name.split("_temp")[0].split("_vdd")[0].split("_iload")[0].split("_sample")[0],
+                     "process": header.group(1), "vdd": float(header.group(2)), "temp": float(header.group(3)),
+                     "sample": int(sample.group(1)) if sample else None,
+                     "iload": float(iload.group(1)) if iload else None, "figures": figures})
+    return runs
+
+
+def pick(runs, bench, figure, **match):
+    values = []
+    for run in runs:
+        if run["bench"] != bench or any(run[key] != value for key, value in match.items()):
+            continue
+        if figure not in run["figures"]:
+            raise RecordsError(f"{run['folder']} printed no {figure}")
+        values.append(run["figures"][figure])
+    if not values:
+        raise RecordsError(f"no {bench} run with {figure} at {match}")
+    return values
+
+
+def spread(values, command, out):
+    values = np.asarray(values, dtype=float)
+    return {"mean": float(values.mean()), "sigma": float(values.std(ddof=1)), "samples": int(values.size),
+            "command": command, "out": out}
+
+
+def sample_runs(runs, bench, temp):
+    return [run for run in runs if run["bench"] == bench and run["sample"] is not None and run["temp"] == temp]
+
+
+def collect(commands):
+    """Sigmas, the 85 C model corner, kickback figures and transistor samples from the runs' folders."""
+    runs = {key: (out, " ".join(command), read_runs(out)) for key, out, command in commands}
+    record = {"note": "generated by model/records.py (make records-benches) from the transistor runs named "
+                      "in each entry; do not edit"}
+
+    # mismatch draws at ss_cold, 0.8 V
+    out, command, sigma_runs = runs["sigma"]
+    draws = {}
+    for temp in MISMATCH_TEMPS:
+        entry = {}
+        for key, bench, figure in (("comparator_offset_mv", "comparator_offset", "offset_mv"),
+                                   ("starved_edge_lsb", "sink_window", "starved_edge_lsb"),
+                                   ("overloaded_edge_lsb", "sink_window", "over_edge_lsb"),
+                                   ("lsb_ua", "power_array_dc", "lsb_ua_0p60"),
+                                   ("coarse_ua", "power_array_dc", "coarse_ua_0p60"),
+                                   ("ota_offset_mv", "ota_offset", "offset_mv"),
+                                   ("mid_ratio", "divider", "mid_ratio")):
+            chosen = [run["figures"].get(figure) for run in sample_runs(sigma_runs, bench, temp)]
+            if len(chosen) < 2 or None in chosen:
+                raise RecordsError(f"{out}: {bench} has no {figure} samples at {temp} C")
+            entry[key] = spread(chosen, command, out)
+        draws[str(temp)] = entry
+    record["draws"] = draws
+
+    # model corner at ss, 85 C, 0.8 V
+    out, command, hot = runs["ss_85"]
+    array_run = [run for run in hot if run["bench"] == "power_array_dc" and run["temp"] == 85]
+    if len(array_run) != 1:
+        raise RecordsError(f"{out}: expected one power_array_dc run at 85 C")
+    array = parameters.array_entry({"command": command, "vdd": array_run[0]["vdd"], "figures": array_run[0]["figures"]})
+    loop = [run for run in hot if run["bench"] == "loopgain" and run["iload"] is not None
+            and abs(run["iload"] - 2e-4) < 1e-9]
+    if len(loop) != 1:
+        raise RecordsError(f"{out}: expected one loopgain run at 0.2 mA")
+    record["ss_85"] = {
+        "process": "ss", "vdd": 0.8, "temp": 85.0, "cout_f": parameters.COUT_F["ss_cold"],
+        "arrays": {"0.8": array},
+        "preamp_tau_s": pick(hot, "comparator_noise", "pre_tau_ns")[0] * 1e-9,
+        "preamp_command": command,
+        "sink": parameters.sink_entry({"command": command, "figures": loop[0]["figures"]}),
+    }
+
+    # kickback: common-mode kick on the bench's tap model and the comparator's input capacitance
+    out, command, comparator = runs["comparator"]
+    kick = {}
+    for name in CORNERS:
+        kick[name] = {"kick_cm_uv": pick(comparator, "comparator", "kick_cm_uv", corner=name)[0],
+                      "cin_ff": pick(comparator, "comparator_noise", "cin_ff", corner=name)[0],
+                      "command": command, "out": out}
+    record["kick"] = kick
+
+    out, command, regulation = runs["regulation"]
+    record["regulation"] = {name: {"mv_per_ma": pick(regulation, "regulation", "mv_per_ma", corner=name)[0],
+                                   "command": command, "out": out} for name in CORNERS}
+
+    out, command, mismatch = runs["mismatch"]
+    record["mismatch"] = {str(temp): {"error_mv": [run["figures"]["error_mv"] for run in
+                                                   sorted(sample_runs(mismatch, "mismatch", temp),
+                                                          key=lambda run: run["sample"])],
+                                      "command": command, "out": out} for temp in MISMATCH_TEMPS}
+    for temp, entry in record["mismatch"].items():
+        if len(entry["error_mv"]) != 40:
+            raise RecordsError(f"{out}: {len(entry['error_mv'])} mismatch samples at {temp} C, not 40")
+    return record
+
+
+def run_benches(reuse=False):
+    commands = bench_runs()
+    for key, out, command in commands:
+        if reuse and (ROOT / out).exists():
+            print(f"records: reading {out}")
+            continue
+        print("records: " + " ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (ROOT / out).mkdir(parents=True, exist_ok=True)
+        (ROOT / out / "signoff_sim.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise RecordsError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    record = collect(commands)
+    BENCHES.write_text(parameters.dump(record))
+    return record
+
+
+def load_benches(path=BENCHES):
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise RecordsError(f"{path} not found; run make records-benches") from None
+    except json.JSONDecodeError as error:
+        raise RecordsError(f"{path} is not valid JSON: {error}") from None
+    try:
+        for temp in MISMATCH_TEMPS:
+            for key in ("comparator_offset_mv", "starved_edge_lsb", "overloaded_edge_lsb", "lsb_ua", "coarse_ua",
+                        "ota_offset_mv", "mid_ratio"):
+                entry = record["draws"][str(temp)][key]
+                if not all(math.isfinite(entry[field]) for field in ("mean", "sigma")):
+                    raise RecordsError(f"{path}: {key} at {temp} C is not a number")
+            if len(record["mismatch"][str(temp)]["error_mv"]) != 40:
+                raise RecordsError(f"{path}: the transistor mismatch run at {temp} C does not hold 40 samples")
+        for name in CORNERS:
+            record["kick"][name]["kick_cm_uv"] + record["kick"][name]["cin_ff"]
+            record["regulation"][name]["mv_per_ma"] + 0
+        record["ss_85"]["arrays"]["0.8"]
+    except (KeyError, TypeError) as error:
+        raise RecordsError(f"{path} lacks {error}") from None
+    return record
+
+
+# model parts for the records
+
+class SampledArray(ArrayCurrent):
+    """The switch array with a current factor of its own for every coarse and fine unit."""
+
+    def __init__(self, table, coarse_factors, fine_factors):
+        super().__init__(table)
+        self.coarse_sums = np.concatenate(([0.0], np.cumsum(coarse_factors)))
+        self.fine_sums = np.concatenate(([0.0], np.cumsum(fine_factors)))
+
+    def curve(self, coarse, fine):
+        a = self.coarse_sums[coarse]
+        b = self.fine_sums[fine]
+        return [a * c + b * f + leak for c, f, leak in zip(self.coarse, self.lsb, self.leak)]
+
+
+class SampledSink(SinkLoop):
+    """The sinking loop with its own window edges, in LSB."""
+
+    def __init__(self, sink, lsb, cout, g_light, temp_c, starved_lsb, overloaded_lsb):
+        super().__init__(sink, lsb, cout, g_light, temp_c)
+        self.edges = (starved_lsb, overloaded_lsb)
+
+    def flags(self, lsb):
+        current = self.current()
+        return current < self.edges[0] * lsb, current > self.edges[1] * lsb
+
+
+class SupplySink(SinkLoop):
+    """The sinking loop with its window references and park replica on the drifting supply's LSB."""
+
+    def __init__(self, sink, lsb, cout, g_light, temp_c):
+        super().__init__(sink, lsb, cout, g_light, temp_c)
+        self.park_lsb = sink["park_lsb"]
+        self.lsb_now = lsb
+
+    def follow(self, lsb):
+        self.lsb_now = lsb
+
+    def _repark(self):
+        self.park = self.park_lsb * self.lsb_now
+        self.gm = self.gm_over_i * self.park
+        self.x_high = math.log(self.limit / self.park) / self.gm_over_i
+
+    def release(self):
+        self._repark()
+        super().release()
+
+    def park_gate(self):
+        self._repark()
+        super().park_gate()
+
+    def flags(self, lsb):
+        current = self.current()
+        return current < STARVED_LSB * self.lsb_now, current > OVERLOADED_LSB * self.lsb_now
+
+
+class Tracking(Controller):
+    """ldo_ctrl with its freeze count held one short, so that fine tracking goes on."""
+
+    @property
+    def count(self):
+        return self._count
+
+    @count.setter
+    def count(self, value):
+        self._count = min(value, FREEZE_COUNT - 1)
+
+
+class KickedPlant(Plant):
+    """The plant with the comparators' kickback added at the sinking loop's input, periodic in the clock."""
+
+    def __init__(self, plant, mid_kick, start_tick):
+        super().__init__(plant.array, plant.cout, 1.0 / plant.divider, plant.sink, plant.v)
+        self.set_code(*plant.code)
+        self.mid_kick = mid_kick
+        self.phase = start_tick % len(mid_kick)
+
+    def step(self, dt, i_load):
+        dv = self.derivative(i_load) * dt
+        self.v += dv
+        # the ota compares tap_mid with VREF, so a tap disturbance counts twice at the output
+        self.sink.step(self.v - 2 * self.mid_kick[self.phase], dv, dt)
+        self.phase = (self.phase + 1) % len(self.mid_kick)
+        return self.v
+
+
+class SupplyArray(ArrayCurrent):
+    """The array's tables blended linearly between the supplies that the power_array_dc bench ran at."""
+
+    def __init__(self, tables, vdd):
+        supplies = sorted(float(key) for key in tables)
+        grid = len(tables[f"{supplies[0]:.1f}"]["vout"])
+        self.tables = {s: {key: np.asarray(tables[f"{s:.1f}"][key][:grid]) for key in ("lsb_a", "coarse_a", "leak_a")}
+                       for s in supplies}
+        self.supplies = supplies
+        base = dict(tables[f"{supplies[0]:.1f}"])
+        super().__init__(base)
+        self.set_supply(vdd)
+
+    def set_supply(self, vdd):
+        supplies = self.supplies
+        k = max(0, min(len(supplies) - 2, int(np.searchsorted(supplies, vdd)) - 1))
+        low, high = supplies[k], supplies[k + 1]
+        share = (vdd - low) / (high - low)
+        for key, attribute in (("lsb_a", "lsb"), ("coarse_a", "coarse"), ("leak_a", "leak")):
+            blended = self.tables[low][key] * (1 - share) + self.tables[high][key] * share
+            setattr(self, attribute, blended.tolist())
+
+
+def model_params(benches):
+    params = parameters.load()
+    params["corners"]["ss_85"] = benches["ss_85"]
+    return params
+
+
+def corner_for(params, name, temp=None):
+    if temp == 85 and name == "ss_cold":
+        return Corner(params, "ss_85")
+    return Corner(params, name)
+
+
+def rest_point(corner, array, applied, load, sink, low=0.2, high=None):
+    """VOUT at which the frozen code, the load, the divider and the settled sinking loop balance.
+
+    At rest the OTA's drive equals its leak, so x = rate*L*tanh(e/L)/leak with e = VOUT - 0.6 - 2*offset;
+    the net current into VOUT falls monotonically with VOUT, so bisection finds the one root.
+    """
+    high = corner.vdd if high is None else high
+    curve = array.curve(*applied)
+    divider = 1.0 / corner.divider_ohm
+
+    def sink_current(v):
+        if not sink.released:
+            return 0.0
+        error = v - VOUT_TARGET - 2 * sink.offset
+        x = sink.rate * sink.linear_range * math.tanh(error / sink.linear_range) / sink.leak
+        x = min(max(x, sink.x_low), sink.x_high)
+        return sink.park * math.exp(sink.gm_over_i * x)
+
+    for _ in range(60):
+        v = (low + high) / 2
+        net = array.interpolate(curve, v) - load - v * divider - sink_current(v)
+        low, high = (v, high) if net > 0 else (low, v)
+    v = (low + high) / 2
+    return v, sink_current(v)
+
+
+def settle_window(corner, array, applied, load, sink, edges, moves=20):
+    """Rest point after the window's one-LSB moves that the controller would make while frozen."""
+    made = 0
+    v, current = rest_point(corner, array, applied, load, sink)
+    while made < moves:
+        if current < edges[0] * corner.lsb:
+            step = 1
+        elif current > edges[1] * corner.lsb:
+            step = -1
+        else:
+            break
+        applied = move(*applied, step)
+        made += 1
+        v, current = rest_point(corner, array, applied, load, sink)
+    return v, current, applied, made
+
+
+# record 1: mismatch
+
+def draw(benches, temp, index):
+    """One sample's offsets, window edges, unit factors and OTA offset, from the bench sigmas."""
+    entry = benches["draws"][str(temp)]
+    rng = np.random.default_rng([MISMATCH_SEED, temp + 100, index])
+
+    def normal(key, size=None):
+        return rng.normal(entry[key]["mean"], entry[key]["sigma"], size)
+
+    comparator = normal("comparator_offset_mv", 3) * 1e-3
+    lsb_sigma = entry["lsb_ua"]["sigma"] / entry["lsb_ua"]["mean"]
+    coarse_sigma = entry["coarse_ua"]["sigma"] / entry["coarse_ua"]["mean"]
+    return {
+        "comparator_v": dict(zip(("below", "low", "above"), comparator.tolist())),
+        "starved_lsb": float(normal("starved_edge_lsb")),
+        "overloaded_lsb": float(normal("overloaded_edge_lsb")),
+        "fine_factors": (1 + rng.normal(0, lsb_sigma, 20)).tolist(),
+        "coarse_factors": (1 + rng.normal(0, coarse_sigma, 8)).tolist(),
+        "ota_offset_v": float(normal("ota_offset_mv")) * 1e-3,
+        "mid_ratio_error": float(normal("mid_ratio")) / 0.5 - 1,
+        "noise_seed": int(rng.integers(1 << 30)),
+    }
+
+
+def output_offsets(corner, comparator_v):
+    """Input offsets of the comparators referred to VOUT, with each one's input order in the top level.
+
+    below and low take VREF at inp and their tap at inn, so a positive offset lowers the trip point;
+    above takes its tap at inp and raises it.
+    """
+    ratios = corner.params["taps"]
+    return {"below": -comparator_v["below"] / ratios["below"],
+            "low": -comparator_v["low"] / ratios["low"],
+            "above": comparator_v["above"] / ratios["above"]}
+
+
+def sampled_simulation(corner, sample, tracking=False):
+    sim = Simulation(corner, seed=sample["noise_seed"], offsets=output_offsets(corner, sample["comparator_v"]))
+    if tracking:
+        sim.controller = Tracking()
+    # the divider's ratio error at tap_mid moves the rest point as an ota offset of -0.3 V times the error
+    sink_params = dict(corner.sink_params, offset_v=sample["ota_offset_v"] - 0.3 * sample["mid_ratio_error"])
+    sim.plant.sink = SampledSink(sink_params, corner.lsb, corner.cout, corner.g_light, corner.temp,
+                                 sample["starved_lsb"], sample["overloaded_lsb"])
+    table = corner.params["corners"][corner.name]["arrays"][f"{corner.vdd:.1f}"]
+    sim.plant.array = SampledArray(table, sample["coarse_factors"], sample["fine_factors"])
+    sim.plant.set_code(0, 0)
+    return sim
+
+
+def mismatch_job(args):
+    temp, index = args
+    benches = Context.benches
+    corner = corner_for(Context.params, "ss_cold", temp)
+    sample = draw(benches, temp, index)
+    sim = sampled_simulation(corner, sample)
+    sim.hold_reset(RESET_RELEASE)
+    load = Load(MISMATCH_LOAD)
+    sim.run(STARTUP_RUN, load)
+    while not sim.controller.frozen and sim.time < STARTUP_LONGEST:
+        sim.run(1e-6, load)
+    controller = sim.controller
+    tail = np.asarray(sim.vout[-round(0.2e-6 / DT):])
+    figures = {"temp": temp, "index": index, "frozen": controller.frozen, "freezes": controller.freezes,
+               "run_error_mv": (float(tail.mean()) - VOUT_TARGET) * 1e3, "window_moves": controller.window_moves}
+    if controller.frozen:
+        edges = (sample["starved_lsb"], sample["overloaded_lsb"])
+        v, current, applied, made = settle_window(corner, sim.plant.array, controller.applied, MISMATCH_LOAD,
+                                                  sim.plant.sink, edges)
+        figures.update(error_mv=(v - VOUT_TARGET) * 1e3, sink_lsb=current / corner.lsb,
+                       code=16 * applied[0] + applied[1], rest_moves=made,
+                       need=sampled_need(sim.plant.array, corner.demand(MISMATCH_LOAD), applied[0]))
+    else:
+        figures.update(error_mv=None, sink_lsb=None, code=None, rest_moves=0, need=None)
+    return figures
+
+
+def sampled_need(array, demand, coarse):
+    """Lowest code with the given coarse units that holds demand at 0.6 V."""
+    for fine in range(21):
+        if array.interpolate(array.curve(coarse, fine), VOUT_TARGET) >= demand:
+            return 16 * coarse + fine
+    return 16 * coarse + 21
+
+
+def share_within(errors, limit):
+    return float(np.mean(np.abs(errors) <= limit))
+
+
+def mismatch_summary(results, benches):
+    summary = {}
+    for temp in MISMATCH_TEMPS:
+        group = [r for r in results if r["temp"] == temp]
+        frozen = [r for r in group if r["error_mv"] is not None]
+        errors = np.array([r["error_mv"] for r in frozen])
+        transistor = np.array(benches["mismatch"][str(temp)]["error_mv"])
+        summary[str(temp)] = {
+            "samples": len(group), "not_frozen": len(group) - len(frozen),
+            "mean_mv": float(errors.mean()), "sigma_mv": float(errors.std(ddof=1)),
+            "mean_abs_mv": float(np.abs(errors).mean()), "rms_mv": float(np.sqrt(np.mean(errors ** 2))),
+            "worst_mv": float(np.abs(errors).max()),
+            "within_10mv": share_within(errors, 10) * len(frozen) / len(group),
+            "within_6mv": share_within(errors, 6) * len(frozen) / len(group),
+            "window_moves": int(sum(r["window_moves"] for r in frozen)),
+            "rest_moves": int(sum(r["rest_moves"] for r in frozen)),
+            "code_minus_need": {str(k): int(v) for k, v in zip(*np.unique(
+                [r["code"] - r["need"] for r in frozen], return_counts=True))},
+            "run_error_sigma_mv": float(np.std([r["run_error_mv"] for r in frozen], ddof=1)),
+            "transistor": {"samples": int(transistor.size), "mean_abs_mv": float(transistor.mean()),
+                           "rms_mv": float(np.sqrt(np.mean(transistor ** 2))), "worst_mv": float(transistor.max()),
+                           "within_10mv": share_within(transistor, 10), "within_6mv": share_within(transistor, 6)},
+        }
+    return summary
+
+
+# record 2: load regulation
+
+def regulation_job(args):
+    name, load = args
+    corner = corner_for(Context.params, name)
+    sim = Simulation(corner, seed=7)
+    sim.hold_reset(RESET_RELEASE)
+    sim.run(8e-6, Load(load))
+    controller = sim.controller
+    tail = np.asarray(sim.vout[-round(0.2e-6 / DT):])
+    figures = {"corner": name, "load_ma": load * 1e3, "frozen": controller.frozen,
+               "run_mv": (float(tail.mean()) - VOUT_TARGET) * 1e3}
+    if controller.frozen:
+        edges = (STARVED_LSB, OVERLOADED_LSB)
+        v, current, applied, made = settle_window(corner, corner.array, controller.applied, load, sim.plant.sink,
+                                                  edges)
+        figures.update(rest_mv=(v - VOUT_TARGET) * 1e3, sink_lsb=current / corner.lsb,
+                       code=16 * applied[0] + applied[1], rest_moves=made)
+    else:
+        figures.update(rest_mv=None, sink_lsb=None, code=None, rest_moves=0)
+    return figures
+
+
+def regulation_summary(results, benches):
+    summary = {}
+    for name in CORNERS:
+        group = sorted((r for r in results if r["corner"] == name), key=lambda r: r["load_ma"])
+        if any(r["rest_mv"] is None for r in group):
+            summary[name] = {"frozen_everywhere": False}
+            continue
+        loads = np.array([r["load_ma"] for r in group])
+        rest = np.array([r["rest_mv"] for r in group])
+        run = np.array([r["run_mv"] for r in group])
+        summary[name] = {
+            "frozen_everywhere": True,
+            "endpoint_mv_per_ma": float((rest[-1] - rest[0]) / (loads[-1] - loads[0])),
+            "fit_mv_per_ma": float(np.polyfit(loads, rest, 1)[0]),
+            "run_endpoint_mv_per_ma": float((run[-1] - run[0]) / (loads[-1] - loads[0])),
+            "spread_mv": float(rest.max() - rest.min()),
+            "transistor_mv_per_ma": benches["regulation"][name]["mv_per_ma"],
+        }
+    return summary
+
+
+# record 3: ripple spectra
+
+def divider_network(cin_f):
+    """Nodes VOUT, tap_lo, tap_mid, tap_hi as conductance and capacitance matrices.
+
+    VOUT carries the output capacitor; each tap carries one comparator input, tap_mid also the OTA's gate.
+    """
+    g_top = 1 / (11 * DIVIDER_UNIT_OHM)
+    g_unit = 1 / DIVIDER_UNIT_OHM
+    g_bottom = 1 / (11 * DIVIDER_UNIT_OHM)
+    g = np.zeros((4, 4))
+    for a, b, value in ((0, 1, g_top), (1, 2, g_unit), (2, 3, g_unit)):
+        g[a, a] += value
+        g[b, b] += value
+        g[a, b] -= value
+        g[b, a] -= value
+    g[3, 3] += g_bottom
+    c = np.diag([200e-12, cin_f, cin_f + OTA_GATE_F, cin_f + CF_BOTTOM])
+    c[0, 0] += CF_TOP
+    c[1, 1] += CF_TOP
+    c[0, 1] -= CF_TOP
+    c[1, 0] -= CF_TOP
+    return g, c
+
+
+def kick_charge(kick):
+    """Charge that one comparator decision puts on its tap, from the comparator bench's kickback.
+
+    The bench's tap model is 60 kOhm with 0.5 pF, whose 30 ns time constant is far longer than the
+    injection, so its peak kick times the model's capacitance and the comparator's own input
+    capacitance gives the charge.
+    """
+    return kick["kick_cm_uv"] * 1e-6 * (0.5e-12 + kick["cin_ff"] * 1e-15)
+
+
+def kick_waveforms(kick, period_ticks, clocked, periods=60):
+    """Periodic tap and output disturbances from +Q on every rising clock edge and -Q at the falling one.
+
+    The precharge at the falling edge returns the charge that evaluation took, so each comparator puts a
+    doublet on its tap every clock; the network is linear and its time constants are far below a period
+    except for VOUT's, so many periods from rest give the periodic state.
+    """
+    g, c = divider_network(kick["cin_ff"] * 1e-15)
+    inverse = np.linalg.inv(c)
+    step = expm(-inverse @ g * DT)
+    q = kick_charge(kick)
+    inject = np.zeros(4)
+    for name in clocked:
+        inject[{"tap_lo": 1, "tap_mid": 2, "tap_hi": 3}[TAP[name]]] += q
+    jump = inverse @ inject
+    state = np.zeros(4)
+    half = period_ticks // 2
+    trace = np.zeros((period_ticks, 4))
+    for _ in range(periods):
+        for k in range(period_ticks):
+            if k == 0:
+                state = state + jump
+            elif k == half:
+                state = state - jump
+            state = step @ state
+            trace[k] = state
+    return trace
+
+
+def spectrum(vout, window_name="hann"):
+    """Single-sided amplitude spectrum in dBV rms, with the window's coherent gain taken out."""
+    vout = np.asarray(vout) - np.mean(vout)
+    window = get_window(window_name, vout.size)
+    amplitude = np.abs(np.fft.rfft(vout * window)) * 2 / window.sum() / math.sqrt(2)
+    frequency = np.fft.rfftfreq(vout.size, DT)
+    return frequency, 20 * np.log10(np.maximum(amplitude, 1e-12))
+
+
+def spectrum_job(args):
+    name, mode = args
+    corner = corner_for(Context.params, name)
+    kick = Context.benches["kick"][name]
+    period = round(Context.params["timing"]["clock_period_s"] / DT)
+    sim = Simulation(corner, seed=11)
+    if mode == "tracking":
+        sim.controller = Tracking()
+    sim.hold_reset(RESET_RELEASE)
+    load = Load(SPECTRUM_LOAD)
+    sim.run(SPECTRUM_SETTLE, load)
+    frozen = sim.controller.frozen
+    clocked = ("below", "above") if frozen else ("below", "low", "above")
+    trace = kick_waveforms(kick, period, clocked)
+    start = sim.tick
+    plain = sim.copy()
+    sim.plant = KickedPlant(sim.plant, trace[:, 2], start)
+    sim.forget()
+    plain.forget()
+    sim.run(SPECTRUM_RECORD, load)
+    plain.run(SPECTRUM_RECORD, load)
+    phase = (start + np.arange(len(sim.vout))) % period
+    kicked = np.asarray(sim.vout) + trace[phase, 0]
+    result = {"corner": name, "mode": mode, "frozen": bool(sim.controller.frozen), "frozen_before": bool(frozen),
+              "clocked": list(clocked), "charge_fc": kick_charge(kick) * 1e15,
+              "tap_mid_kick_mv": float(np.abs(trace[:, 2]).max()) * 1e3,
+              "vout_kick_uv": float(np.abs(trace[:, 0]).max()) * 1e6}
+    spectra = {}
+    for key, vout in (("with_kickback", kicked), ("without_kickback", np.asarray(plain.vout))):
+        frequency, dbv = spectrum(vout)
+        spectra[key] = (frequency, dbv)
+        result[f"{key}_rms_uv"] = float(np.std(vout)) * 1e6
+        result[f"{key}_peak_mv"] = float(np.abs(vout - VOUT_TARGET).max()) * 1e3
+    frequency, dbv = spectra["with_kickback"]
+    clock = 1 / Context.params["timing"]["clock_period_s"]
+    near = np.abs(frequency - clock) < 2 / SPECTRUM_RECORD
+    result["clock_line_dbv"] = float(dbv[near].max())
+    low = (frequency > 0) & (frequency < 20e6)
+    strongest = int(np.argmax(np.where(low, spectra["without_kickback"][1], -400)))
+    result["strongest_below_20mhz_hz"] = float(frequency[strongest])
+    result["strongest_below_20mhz_dbv"] = float(spectra["without_kickback"][1][strongest])
+    keep = frequency <= 200e6
+    result["frequency_hz"] = frequency[keep][::4].tolist()
+    result["with_kickback_dbv"] = spectra["with_kickback"][1][keep][::4].tolist()
+    result["without_kickback_dbv"] = spectra["without_kickback"][1][keep][::4].tolist()
+    return result
+
+
+# record 4: drift while frozen
+
+def drift_job(args):
+    name, kind, direction = args
+    corner = corner_for(Context.params, name)
+    if kind == "load":
+        first, last = DRIFT_LOADS if direction == "up" else DRIFT_LOADS[::-1]
+        vdd = corner.vdd
+    else:
+        first, last = DRIFT_SUPPLIES if direction == "up" else DRIFT_SUPPLIES[::-1]
+        vdd = first
+    base = Corner(Context.params, "ss_85" if name == "ss_85" else name, vdd)
+    sim = Simulation(base, seed=13)
+    if kind == "supply":
+        sim.plant.array = SupplyArray(Context.params["corners"][name]["arrays"], vdd)
+        sim.plant.set_code(0, 0)
+        sim.plant.sink = SupplySink(base.sink_params, base.lsb, base.cout, base.g_light, base.temp)
+    start_load = first if kind == "load" else DRIFT_LOAD_AT_SUPPLY
+    sim.hold_reset(RESET_RELEASE)
+    sim.run(DRIFT_SETTLE, Load(start_load))
+    frozen_before = sim.controller.frozen
+    sim.forget()
+    t0 = sim.time
+    controller = sim.controller
+    moves_before, wakes_before = controller.window_moves, controller.unfreezes
+    samples = []
+    chunk = round(SUPPLY_UPDATE / DT)
+    ticks = round((DRIFT_TIME + DRIFT_TAIL) / DT)
+    sink = []
+    codes = []
+    supply = []
+    moves = []
+    wakes = []
+    for k in range(0, ticks, chunk):
+        counted = (controller.window_moves, controller.unfreezes, controller.applied_code)
+        t = sim.time - t0
+        share = min(max(t / DRIFT_TIME, 0.0), 1.0)
+        if kind == "load":
+            level = first + (last - first) * share
+            load = Load(level, [(sim.time, first + (last - first) * min((t + SUPPLY_UPDATE) / DRIFT_TIME, 1.0))])
+            supply.append(vdd)
+        else:
+            level = DRIFT_LOAD_AT_SUPPLY
+            load = Load(level)
+            now = first + (last - first) * share
+            sim.plant.array.set_supply(now)
+            sim.plant.set_code(*sim.plant.code)
+            sim.plant.sink.follow(sim.plant.array.lsb_at())
+            supply.append(now)
+        sim.run(SUPPLY_UPDATE, load)
+        lsb = sim.plant.array.lsb_at() if kind == "supply" else base.lsb
+        sink.append(sim.plant.sink.current() / lsb)
+        codes.append(controller.applied_code)
+        samples.append(level)
+        when = round(t * 1e6, 3)
+        if controller.window_moves != counted[0]:
+            moves.append([when, controller.applied_code - counted[2]])
+        if controller.unfreezes != counted[1]:
+            wakes.append(when)
+    vout = np.asarray(sim.vout)
+    error = (vout - VOUT_TARGET) * 1e3
+    per_chunk = error[: len(sink) * chunk].reshape(len(sink), chunk).mean(axis=1)
+    tail = error[-round(0.2e-6 / DT):]
+    worst = int(np.argmax(np.abs(error)))
+    return {
+        "corner": name, "kind": kind, "direction": direction, "first": first, "last": last,
+        "frozen_before": bool(frozen_before), "frozen_after": bool(controller.frozen),
+        "wakes": controller.unfreezes - wakes_before, "window_moves": controller.window_moves - moves_before,
+        "peak_mv": float(error[worst]), "peak_us": worst * DT * 1e6,
+        "end_error_mv": float(tail.mean()), "end_sink_lsb": sink[-1],
+        "sink_range_lsb": [float(min(sink)), float(max(sink))],
+        "time_us": [round(k * SUPPLY_UPDATE * 1e6, 4) for k in range(len(sink))][::5],
+        "error_mv": per_chunk[::5].tolist(), "sink_lsb": sink[::5], "code": codes[::5], "moves": moves, "wake_us": wakes,
+        "input": samples[::5], "supply": supply[::5],
+        "lsb_ua": base.lsb * 1e6, "limit_lsb": base.sink_params["limit_a"] / base.lsb,
+    }
+
+
+# plots and the reference page
+
+def plots(results, summary, benches, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    label = f"model, make records at {summary['commit']}"
+
+    # mismatch histogram
+    figure, axes = plt.subplots(1, len(MISMATCH_TEMPS), figsize=(7.5, 3.2), sharey=True)
+    for axis, temp in zip(axes, MISMATCH_TEMPS):
+        errors = np.abs([r["error_mv"] for r in results["mismatch"] if r["temp"] == temp and r["error_mv"] is not None])
+        transistor = np.asarray(benches["mismatch"][str(temp)]["error_mv"])
+        top = max(10.5, float(errors.max()) * 1.05, float(transistor.max()) * 1.05)
+        bins = np.linspace(0, top, 43)
+        axis.hist(errors, bins=bins, density=True, histtype="stepfilled", alpha=0.5,
+                  label=f"model, {errors.size} start-ups")
+        axis.hist(transistor, bins=bins, density=True, histtype="step", linewidth=1.5,
+                  label=f"extracted core, {transistor.size} samples")
+        for limit in WITHIN_MV:
+            axis.axvline(limit, color="grey", linestyle=":", linewidth=1)
+        axis.set_title(f"ss_cold, 0.8 V, {temp} C", fontsize=9)
+        axis.set_xlabel("|error| after freeze (mV)")
+    axes[0].set_ylabel("density (1/mV)")
+    axes[0].legend(fontsize=7)
+    figure.suptitle(f"Frozen error under mismatch ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "mismatch.png", dpi=90)
+    plt.close(figure)
+
+    # load regulation
+    figure, axis = plt.subplots(figsize=(5.5, 3.2))
+    for name in CORNERS:
+        group = sorted((r for r in results["regulation"] if r["corner"] == name and r["rest_mv"] is not None),
+                       key=lambda r: r["load_ma"])
+        axis.plot([r["load_ma"] for r in group], [r["rest_mv"] for r in group], marker="o", markersize=3, label=name)
+    axis.set_xlabel("load (mA)")
+    axis.set_ylabel("VOUT - 0.6 V after freeze (mV)")
+    axis.set_title(f"Load regulation ({label})", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "regulation.png", dpi=90)
+    plt.close(figure)
+
+    # ripple spectra
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, mode in zip(axes, ("tracking", "frozen")):
+        for r in results["spectrum"]:
+            if r["mode"] != mode:
+                continue
+            frequency = np.asarray(r["frequency_hz"])
+            keep = frequency > 0
+            axis.semilogx(frequency[keep], np.asarray(r["with_kickback_dbv"])[keep], linewidth=0.7, label=r["corner"])
+        axis.set_title("fine tracking, freeze held off" if mode == "tracking" else "frozen", fontsize=9)
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_ylim(-200, -20)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (dBV rms, Hann window)")
+    axes[0].legend(fontsize=7)
+    figure.suptitle(f"Output spectrum at 1 mA with comparator kickback ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "spectrum.png", dpi=90)
+    plt.close(figure)
+
+    # drift while frozen
+    for kind in ("load", "supply"):
+        figure, axes = plt.subplots(2, 1, figsize=(6.5, 4.6), sharex=True)
+        for r in results["drift"]:
+            if r["kind"] != kind:
+                continue
+            style = "-" if r["direction"] == "up" else "--"
+            line, = axes[0].plot(r["time_us"], r["error_mv"], style, linewidth=0.8,
+                                 label=f"{r['corner']} {r['direction']}")
+            axes[1].plot(r["time_us"], r["sink_lsb"], style, linewidth=0.8, color=line.get_color())
+            for when, _ in r["moves"]:
+                axes[1].axvline(when, color=line.get_color(), alpha=0.25, linewidth=0.6)
+        axes[0].set_ylabel("VOUT - 0.6 V (mV)")
+        axes[1].set_ylabel("sink (LSB)")
+        axes[1].set_xlabel("time from the start of the drift (us)")
+        for edge in (0.5, 2.5):
+            axes[1].axhline(edge, color="grey", linestyle=":", linewidth=1)
+        axes[0].legend(fontsize=6, ncol=3)
+        for axis in axes:
+            axis.grid(alpha=0.3)
+        title = "load 0.2 to 2 mA" if kind == "load" else "supply 0.8 to 1.0 V at 1 mA"
+        figure.suptitle(f"Drift of the {title} over 100 us while frozen ({label})", fontsize=9)
+        figure.tight_layout()
+        figure.savefig(out / f"drift_{kind}.png", dpi=90)
+        plt.close(figure)
+
+
+def document(summary, benches):
+    from model.sweep import table
+
+    commit_text = summary["commit"]
+    run = f"``make records`` at commit {commit_text}"
+    sections = []
+    samples = summary["samples"]
+    sections.append(f"""Model records
+=============
+
+The long records run the cycle model of ``model/`` far past what CI can afford on transistors. Every
+figure on this page is a model figure from one run of {run} ({samples} mismatch start-ups at each
+temperature, {summary['cpu_s']:.0f} s of CPU time, {summary['wall_s']:.0f} s on {summary['processes']}
+processes), unless it is marked as an extracted-core figure. Extracted-core figures come from
+``make records-benches``, which runs the transistor benches named in each table through
+``signoff sim`` and writes ``model/records_benches.json``. The model takes the rest of its parameters
+from ``model/params.json`` (Model sweep). The results and plots are written to ``build/records``.""")
+    return "\n\n\n".join(sections) + "\n"
+
+
+# running
+
+class Context:
+    params = None
+    benches = None
+
+
+def _init(params_path, benches_path):
+    Context.benches = load_benches(benches_path)
+    Context.params = parameters.load(params_path)
+    Context.params["corners"]["ss_85"] = Context.benches["ss_85"]
+
+
+def run_job(job):
+    kind, args = job
+    return kind, {"mismatch": mismatch_job, "regulation": regulation_job, "spectrum": spectrum_job,
+                  "drift": drift_job}[kind](args)
+
+
+def jobs(samples):
+    listed = []
+    for name in CORNERS:
+        for kind in ("load", "supply"):
+            for direction in ("up", "down"):
+                listed.append(("drift", (name, kind, direction)))
+        for mode in ("tracking", "frozen"):
+            listed.append(("spectrum", (name, mode)))
+        for load in REGULATION_LOADS:
+            listed.append(("regulation", (name, load)))
+    for temp in MISMATCH_TEMPS:
+        for index in range(samples):
+            listed.append(("mismatch", (temp, index)))
+    return listed
+
+
+def run_records(samples, processes, params_path, benches_path):
+    listed = jobs(samples)
+    results = {"mismatch": [], "regulation": [], "spectrum": [], "drift": []}
+    with multiprocessing.Pool(processes, initializer=_init, initargs=(params_path, benches_path)) as pool:
+        for kind, result in pool.imap(run_job, listed, chunksize=4):
+            results[kind].append(result)
+    return results
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=10", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "model", "tb", "signoff"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="command")
+    benches = sub.add_parser("benches", help="run the transistor benches and write model/records_benches.json")
+    benches.add_argument("--reuse", action="store_true", help="read the runs' folders that already exist")
+    run = sub.add_parser("run", help="run the model's records into build/records")
+    run.add_argument("--samples", type=int, default=MISMATCH_SAMPLES, help="mismatch samples at each temperature")
+    run.add_argument("--processes", type=int, default=2)
+    run.add_argument("--params", default=str(parameters.DEFAULT_OUTPUT))
+    run.add_argument("--benches", default=str(BENCHES))
+    run.add_argument("--out", default=str(OUTPUT))
+    run.add_argument("--doc", default=str(ROOT / "doc" / "records.rst"))
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "benches":
+            run_benches(args.reuse)
+            print(f"records: wrote {BENCHES.relative_to(ROOT)}")
+            return 0
+        if args.command != "run":
+            parser.print_help()
+            return 2
+        _init(args.params, args.benches)
+        wall = time.time()
+        results = run_records(args.samples, args.processes, args.params, args.benches)
+        wall = time.time() - wall
+    except (RecordsError, parameters.ParamsError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(u.ru_utime + u.ru_stime for u in usage)
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    summary = {
+        "commit": commit(), "cpu_s": cpu, "wall_s": wall, "samples": args.samples, "processes": args.processes,
+        "mismatch": mismatch_summary(results["mismatch"], Context.benches),
+        "regulation": regulation_summary(results["regulation"], Context.benches),
+        "spectrum": [{key: value for key, value in r.items() if not isinstance(value, list) or key == "clocked"}
+                     for r in results["spectrum"]],
+        "drift": [{key: value for key, value in r.items() if key not in
+                   ("time_us", "error_mv", "sink_lsb", "code", "input", "supply")} for r in results["drift"]],
+    }
+    (out / "records.json").write_text(json.dumps(summary, indent=1) + "\n")
+    (out / "mismatch.json").write_text(json.dumps(results["mismatch"]) + "\n")
+    (out / "regulation.json").write_text(json.dumps(results["regulation"], indent=1) + "\n")
+    (out / "spectrum.json").write_text(json.dumps(results["spectrum"]) + "\n")
+    (out / "drift.json").write_text(json.dumps(results["drift"]) + "\n")
+    plots(results, summary, Context.benches, out)
+    Path(args.doc).write_text(document(summary, Context.benches))
+    print(f"records: {len(results['mismatch'])} mismatch start-ups, {cpu:.0f} s CPU, {wall:.0f} s wall, "
+          f"results in {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
+    for temp, entry in summary["mismatch"].items():
+        print(f"  mismatch {temp} C: mean {entry['mean_mv']:+.2f} mV, sigma {entry['sigma_mv']:.2f} mV, "
+              f"within 10 mV {entry['within_10mv']:.4f}, within 6 mV {entry['within_6mv']:.4f}")
+    for name, entry in summary["regulation"].items():
+        if entry["frozen_everywhere"]:
+            print(f"  regulation {name}: {entry['endpoint_mv_per_ma']:+.3f} mV/mA")
+    for r in summary["drift"]:
+        print(f"  drift {r['corner']} {r['kind']} {r['direction']}: peak {r['peak_mv']:+.1f} mV, "
+              f"end {r['end_error_mv']:+.2f} mV, moves {r['window_moves']}, wakes {r['wakes']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
