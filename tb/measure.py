@@ -134,6 +134,20 @@ def startup_figures(data, iload, vdd, window=0.5e-6, average=2e-6):
     return figures
 
 
+def step_phase(data, t_step, vdd, tap_level):
+    """Time from the last sampling edge to the lower tap's first fall through the reference after the step."""
+    t = data["time"]
+    falls = crossings(t, data["v(xdut.xcore.tap_lo)"], tap_level, rising=False)
+    falls = falls[falls > t_step]
+    if len(falls) == 0:
+        raise MeasureError("the lower tap never crossed the reference after the step")
+    edges = crossings(t, data["v(xdut.clk_b)"], vdd / 2, rising=True)
+    edges = edges[edges <= falls[0]]
+    if len(edges) == 0:
+        raise MeasureError("no sampling edge before the crossing")
+    return (falls[0] - edges[-1]) * 1e9
+
+
 def loadstep_figures(data, t_step, hold, vdd, tap_level=0.3):
     t = data["time"]
     vout = data["v(vout)"]
@@ -153,21 +167,64 @@ def loadstep_figures(data, t_step, hold, vdd, tap_level=0.3):
         settled = t_step + hold
     figures["recovery_us"] = (settled - t_step) * 1e6
 
-    tap = data["v(xdut.xcore.tap_lo)"]
-    falls = crossings(t, tap, tap_level, rising=False)
-    falls = falls[falls > t_step]
-    if len(falls) == 0:
-        raise MeasureError("the lower tap never crossed the reference after the step")
-    edges = crossings(t, data["v(xdut.clk_b)"], vdd / 2, rising=True)
-    edges = edges[edges <= falls[0]]
-    if len(edges) == 0:
-        raise MeasureError("no sampling edge before the crossing")
-    figures["step_phase_ns"] = (falls[0] - edges[-1]) * 1e9
+    figures["step_phase_ns"] = step_phase(data, t_step, vdd, tap_level)
     if not 0 <= figures["step_phase_ns"] <= PHASE_WINDOW_NS:
         raise MeasureError(f"the crossing came {figures['step_phase_ns']:.2f} ns after its sampling edge, "
                            f"outside the worst-phase window of {PHASE_WINDOW_NS} ns")
 
     figures["overshoot_mv"] = (vout[after].max() - TARGET_V) * 1e3
+    return figures
+
+
+def fullstep_figures(data, t_step, hold, vdd, tap_level=0.3):
+    """Undershoot and recovery of the step, overshoot and recovery of the release after hold."""
+    t = data["time"]
+    vout = data["v(vout)"]
+    release = t_step + hold
+    if not (t[0] < t_step - 100e-9 and release + 100e-9 < t[-1]):
+        raise MeasureError("the step and its release are not inside the run")
+    if np.interp(t_step, t, data["v(xdut.sink_en)"]) < vdd / 2:
+        raise MeasureError("the controller was not frozen when the step came")
+    if np.interp(release, t, data["v(xdut.sink_en)"]) < vdd / 2:
+        print("measure: the controller was not frozen again when the release came", file=sys.stderr)
+    before = window_mean(t, vout, t_step - 100e-9, t_step)
+    figures = {}
+    for name, start, stop in (("step", t_step, release), ("release", release, t[-1])):
+        inside = (t >= start) & (t <= stop)
+        if name == "step":
+            figures["undershoot_mv"] = (before - vout[inside].min()) * 1e3
+        else:
+            figures["overshoot_mv"] = (vout[inside].max() - TARGET_V) * 1e3
+        settled = settle_time(t[inside], vout[inside], 5e-3)
+        if settled is None:
+            # reported as the time to the end of the event, a lower bound, so that it reads as unsettled
+            print(f"measure: not within 5 mV by {(stop - start) * 1e6:.2f} us after the {name}", file=sys.stderr)
+            settled = stop
+        figures[f"{name}_recovery_us"] = (settled - start) * 1e6
+    figures["step_phase_ns"] = step_phase(data, t_step, vdd, tap_level)
+    return figures
+
+
+def line_figures(data, t_up, hold, vdd, tail=0.2e-6):
+    """Peak, wake, final error and sink of the supply's ramp up and of its ramp down, each held for hold."""
+    t = data["time"]
+    if not (t[0] < t_up - tail and t_up + 2 * hold <= t[-1] + 1e-12):
+        raise MeasureError("the two ramps and their holds are not inside the run")
+    supply = data["v(vdd)"]
+    rise = window_mean(t, supply, t_up + hold - tail, t_up + hold) - window_mean(t, supply, t_up - tail, t_up)
+    fall = window_mean(t, supply, t_up + hold - tail, t_up + hold) - window_mean(t, supply, t[-1] - tail, t[-1])
+    if rise < 0.1 or fall < 0.1:
+        raise MeasureError(f"the supply moved {rise:.3f} V up and {fall:.3f} V down, not a ramp and its return")
+    if np.interp(t_up, t, data["v(xdut.sink_en)"]) < vdd / 2:
+        raise MeasureError("the controller was not frozen when the supply ramp began")
+    figures = {}
+    for name, start in (("up", t_up), ("down", t_up + hold)):
+        # the lsb follows the ramped supply, so each event reads its own
+        lsb = abs(window_mean(t, data["i(vlsb_d)"], start + hold - tail, start + hold))
+        for key, value in disturb_event(data, start, hold, lsb, vdd, tail).items():
+            figures[f"{name}_{key}"] = value
+    figures["peak_mv"] = max(figures["up_peak_mv"], figures["down_peak_mv"])
+    figures["error_mv"] = max(figures["up_error_mv"], figures["down_error_mv"])
     return figures
 
 
@@ -219,7 +276,7 @@ def disturb_figures(data, t_up, hold, vdd, tail=0.2e-6):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["startup", "loadstep", "disturb"])
+    parser.add_argument("bench", choices=["startup", "loadstep", "disturb", "line", "fullstep"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     iload = float(os.environ.get("SIGNOFF_ILOAD", "1e-3"))
@@ -235,13 +292,20 @@ def main(argv=None):
             names = ["v(vout)", "i(vlsb_d)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)", SINK_CURRENT]
             data = read_wrdata(os.path.join(args.dir, "disturb.dat"), names)
             figures = disturb_figures(data, data["v(mark_up)"][0], data["v(mark_hold)"][0], vdd)
+        elif args.bench == "line":
+            names = ["v(vout)", "v(vdd)", "i(vlsb_d)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)", SINK_CURRENT]
+            data = read_wrdata(os.path.join(args.dir, "line.dat"), names)
+            figures = line_figures(data, data["v(mark_up)"][0], data["v(mark_hold)"][0], vdd)
         else:
             names = ["v(vout)", "v(xdut.clk_b)", "v(xdut.xcore.tap_lo)", "v(xdut.sink_en)",
                      "v(mark_step)", "v(mark_hold)"]
-            data = read_wrdata(os.path.join(args.dir, "loadstep.dat"), names)
+            data = read_wrdata(os.path.join(args.dir, f"{args.bench}.dat"), names)
             t_step = data["v(mark_step)"][0]
             hold = data["v(mark_hold)"][0]
-            figures = loadstep_figures(data, t_step, hold, vdd)
+            if args.bench == "loadstep":
+                figures = loadstep_figures(data, t_step, hold, vdd)
+            else:
+                figures = fullstep_figures(data, t_step, hold, vdd)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
