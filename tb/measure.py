@@ -190,7 +190,7 @@ def fullstep_figures(data, t_step, hold, vdd, tap_level=0.3):
     before = window_mean(t, vout, t_step - 100e-9, t_step)
     figures = {}
     for name, start, stop in (("step", t_step, release), ("release", release, t[-1])):
-        inside = (t >= start) & (t <= stop)
+        inside = (t >= start) & ((t < stop) if name == "step" else (t <= stop))
         if name == "step":
             figures["undershoot_mv"] = (before - vout[inside].min()) * 1e3
         else:
