@@ -1,6 +1,7 @@
 """Long records of the cycle model: mismatch, load regulation, ripple spectra and drift while frozen."""
 
 import argparse
+import copy
 import json
 import math
 import multiprocessing
@@ -40,6 +41,9 @@ WITHIN_MV = (10, 6)
 REGULATION_LOADS = tuple(round(0.2e-3 * k, 6) for k in range(1, 11))
 SPECTRUM_LOAD = 1e-3
 SPECTRUM_SETTLE = 12e-6
+# the sinking loop's time constant at ss_cold, 1 mA is about 3 us, so the frozen record starts later
+SPECTRUM_SETTLE_FROZEN = 30e-6
+SPECTRUM_FLOOR_DBV = -200
 SPECTRUM_RECORD = 40e-6
 
 # drift while frozen
@@ -357,12 +361,6 @@ class SupplyArray(ArrayCurrent):
             setattr(self, attribute, blended.tolist())
 
 
-def model_params(benches):
-    params = parameters.load()
-    params["corners"]["ss_85"] = benches["ss_85"]
-    return params
-
-
 def corner_for(params, name, temp=None):
     if temp == 85 and name == "ss_cold":
         return Corner(params, "ss_85")
@@ -379,9 +377,8 @@ def rest_point(corner, array, applied, load, sink, low=0.2, high=None):
     curve = array.curve(*applied)
     divider = 1.0 / corner.divider_ohm
 
+    # the sink is taken as released, as it is once a window move's park has ended
     def sink_current(v):
-        if not sink.released:
-            return 0.0
         error = v - VOUT_TARGET - 2 * sink.offset
         x = sink.rate * sink.linear_range * math.tanh(error / sink.linear_range) / sink.leak
         x = min(max(x, sink.x_low), sink.x_high)
@@ -655,7 +652,7 @@ def spectrum_job(args):
         sim.controller = Tracking()
     sim.hold_reset(RESET_RELEASE)
     load = Load(SPECTRUM_LOAD)
-    sim.run(SPECTRUM_SETTLE, load)
+    sim.run(SPECTRUM_SETTLE if mode == "tracking" else SPECTRUM_SETTLE_FROZEN, load)
     frozen = sim.controller.frozen
     clocked = ("below", "above") if frozen else ("below", "low", "above")
     trace = kick_waveforms(kick, period, clocked)
@@ -771,6 +768,30 @@ def drift_job(args):
     }
 
 
+# the sweep's ff_hot load drift, as the parameters stand and with the sink's limit raised
+
+CAUSE_CASE = ("ff_hot", 1.0, 2, 0)
+RAISED_LIMIT = 1e-3
+
+
+def cause_job(variant):
+    from model import sweep
+
+    sweep.Context.params = copy.deepcopy(Context.params)
+    sweep.Context.corners = {}
+    found = [args for name, args in sweep.jobs() if name == "after_freeze_case" and args[:4] == CAUSE_CASE
+             and args[4] == sweep.SLOW_RAMP]
+    if len(found) != 1:
+        raise RecordsError("the model sweep no longer holds the ff_hot slow-ramp case")
+    if variant == "raised_limit":
+        sweep.Context.params["corners"]["ff_hot"]["sink"]["limit_a"] = RAISED_LIMIT
+    results = sweep.after_freeze_case(*found[0])
+    down = [r for r in results if r.get("event") == "down"][0]["figures"]
+    corner = Corner(Context.params, "ff_hot", 1.0)
+    return dict(down, variant=variant, seed=found[0][-1], limit_ua=corner.sink_params["limit_a"] * 1e6,
+                lsb_ua=corner.lsb * 1e6, limit_lsb=corner.sink_params["limit_a"] / corner.lsb)
+
+
 # plots and the reference page
 
 def plots(results, summary, benches, out):
@@ -864,23 +885,225 @@ def plots(results, summary, benches, out):
         plt.close(figure)
 
 
+def number(value, digits=2, signed=False):
+    if value is None:
+        return "none"
+    return f"{value:+.{digits}f}" if signed else f"{value:.{digits}f}"
+
+
 def document(summary, benches):
     from model.sweep import table
 
-    commit_text = summary["commit"]
-    run = f"``make records`` at commit {commit_text}"
-    sections = []
+    run = f"``make records`` at commit {summary['commit']}"
     samples = summary["samples"]
+    sections = []
     sections.append(f"""Model records
 =============
 
-The long records run the cycle model of ``model/`` far past what CI can afford on transistors. Every
-figure on this page is a model figure from one run of {run} ({samples} mismatch start-ups at each
-temperature, {summary['cpu_s']:.0f} s of CPU time, {summary['wall_s']:.0f} s on {summary['processes']}
-processes), unless it is marked as an extracted-core figure. Extracted-core figures come from
-``make records-benches``, which runs the transistor benches named in each table through
-``signoff sim`` and writes ``model/records_benches.json``. The model takes the rest of its parameters
-from ``model/params.json`` (Model sweep). The results and plots are written to ``build/records``.""")
+The long records run the cycle model of ``model/`` much longer than CI can run the transistors: thousands
+of start-ups under mismatch, load regulation at ten loads, output spectra and slow drifts while frozen.
+Every figure on this page is a model figure from one run of {run} ({samples} mismatch start-ups at
+each of two temperatures, {summary['cpu_s']:.0f} s of CPU time, {summary['wall_s']:.0f} s on
+{summary['processes']} processes), unless it is marked as an extracted-core figure. The model takes its
+corners from ``model/params.json`` (Model sweep). ``make records-benches`` runs the transistor benches
+that the records need through ``signoff sim`` and writes what they printed to
+``model/records_benches.json``. Each of those figures is an extracted-core figure: the comparator,
+divider and sinking loop are simulated from their extracted layouts and the rest of the circuit from
+its schematic. ``make records`` writes its results and plots to ``build/records``.""")
+
+    # mismatch
+    draws = benches["draws"]
+    names = (("comparator_offset_mv", "comparator input offset (mV)", "comparator_offset", "offset_mv"),
+             ("starved_edge_lsb", "starved edge (LSB)", "sink_window", "starved_edge_lsb"),
+             ("overloaded_edge_lsb", "overloaded edge (LSB)", "sink_window", "over_edge_lsb"),
+             ("lsb_ua", "fine unit at 0.6 V (uA)", "power_array_dc", "lsb_ua_0p60"),
+             ("coarse_ua", "coarse unit at 0.6 V (uA)", "power_array_dc", "coarse_ua_0p60"),
+             ("ota_offset_mv", "OTA input offset (mV)", "ota_offset", "offset_mv"),
+             ("mid_ratio", "tap_mid ratio", "divider", "mid_ratio"))
+    rows = []
+    for key, label, bench, figure in names:
+        cold, hot = draws["-20"][key], draws["85"][key]
+        digits = 6 if key == "mid_ratio" else 3
+        rows.append([label, f"{bench}.{figure}", f"{cold['mean']:.{digits}f}", f"{cold['sigma']:.{digits}g}",
+                     f"{hot['mean']:.{digits}f}", f"{hot['sigma']:.{digits}g}"])
+    sigma_run = draws["-20"]["comparator_offset_mv"]
+    draws_table = table(["Quantity", "Bench and figure", "Mean, -20 C", "Sigma, -20 C", "Mean, 85 C", "Sigma, 85 C"],
+                        rows)
+    rows = []
+    for temp in MISMATCH_TEMPS:
+        m = summary["mismatch"][str(temp)]
+        t = m["transistor"]
+        rows.append([f"{temp}", "model", m["samples"], number(m["mean_mv"], 2, True), number(m["sigma_mv"]),
+                     number(m["mean_abs_mv"]), number(m["rms_mv"]), f"{m['within_10mv'] * 100:.2f} %",
+                     f"{m['within_6mv'] * 100:.2f} %", number(m["worst_mv"])])
+        rows.append([f"{temp}", "extracted core", t["samples"], "", "", number(t["mean_abs_mv"]), number(t["rms_mv"]),
+                     f"{t['within_10mv'] * 100:.1f} %", f"{t['within_6mv'] * 100:.1f} %", number(t["worst_mv"])])
+    result_table = table(["Temp (C)", "Source", "Samples", "Mean (mV)", "Sigma (mV)", "Mean abs (mV)", "RMS (mV)",
+                          "Within 10 mV", "Within 6 mV", "Worst (mV)"], rows)
+    rows = []
+    for temp in MISMATCH_TEMPS:
+        m = summary["mismatch"][str(temp)]
+        offsets = ", ".join(f"{int(k):+d}: {v}" for k, v in sorted(m["code_minus_need"].items(), key=lambda x: int(x[0])))
+        rows.append([f"{temp}", m["not_frozen"], offsets, m["window_moves"], m["rest_moves"],
+                     number(m["run_error_sigma_mv"])])
+    freeze_table = table(["Temp (C)", "Not frozen", "Code - need (count)", "Window moves in the run",
+                          "Moves at rest", "Sigma at 6 us (mV)"], rows)
+    transistor = benches["mismatch"]["-20"]
+    sections.append(f"""Mismatch
+--------
+
+Each sample is a start-up from reset at ss_cold, 0.8 V and 1 mA, the conditions of the specification's
+mismatch row, at -20 C and at 85 C. The model has temperature only through its corner tables, so the
+85 C runs use a corner of their own (``ss_85`` in ``model/records_benches.json``), built like the others
+from the power_array_dc, comparator_noise and loopgain benches run at ss_cold and 85 C
+(``{benches['ss_85']['preamp_command']}``, extracted core). Each sample draws, with its own fixed seed:
+the input offset of each of the three comparators, the two window edges, the current of each of the 20
+fine and 8 coarse units, the OTA's input offset and the divider's ratio at tap_mid. The draws are
+normal, with the mean and sigma of 40 mismatch samples of the block benches below, run at ss_cold and
+0.8 V with the kit's mismatch models (``{sigma_run['command']}``, extracted core). The offsets are
+referred to VOUT through each comparator's tap ratio and input order, and the divider's ratio error
+enters the sinking loop as an offset of -0.3 V times the error.
+
+{draws_table}
+
+The frozen error is the model's rest point at the code that the start-up froze with: the output voltage
+at which the array, the load, the divider and the settled sinking loop balance, after any one-LSB
+moves that the sample's window edges would still make. This is the counterpart of the mismatch bench's
+operating point. The error at the end of the {STARTUP_RUN * 1e6:.0f} us run is kept as well, but it
+still carries the sinking loop's settling, whose time constant is about 3 us at ss_cold and 1 mA. The
+transistor figures are the 40 samples at each temperature of the mismatch bench
+(``{transistor['command']}``, extracted core), which prints the error's magnitude, so the comparison
+uses the magnitude. The histogram of both is ``build/records/mismatch.png``.
+
+{result_table}
+
+{freeze_table}""")
+
+    # load regulation
+    rows = []
+    for name in CORNERS:
+        r = summary["regulation"][name]
+        if not r["frozen_everywhere"]:
+            rows.append([name, "not frozen at every load", "", "", "", number(benches["regulation"][name]["mv_per_ma"], 3)])
+            continue
+        rows.append([name, number(r["endpoint_mv_per_ma"], 3, True), number(r["fit_mv_per_ma"], 3, True),
+                     number(r["spread_mv"], 3), number(r["run_endpoint_mv_per_ma"], 3, True),
+                     number(r["transistor_mv_per_ma"], 3)])
+    regulation_run = benches["regulation"]["tt"]["command"]
+    sections.append(f"""Load regulation
+---------------
+
+Start-up from reset at ten loads from 0.2 to 2 mA at each corner's own supply, with no mismatch. The
+frozen output is the rest point described under Mismatch, and the regulation is the change between 0.2
+and 2 mA divided by 1.8 mA, as the regulation bench takes it. The fit is the slope of a straight line
+through all ten loads. The transistor figure is the regulation bench's ``mv_per_ma``
+(``{regulation_run}``, extracted core), which is printed as a magnitude. The plot is
+``build/records/regulation.png``.
+
+{table(["Corner", "Model (mV/mA)", "Model fit (mV/mA)", "Spread (mV)", "At 8 us (mV/mA)", "Transistors (mV/mA)"], rows)}""")
+
+    # spectra
+    rows = []
+    for r in summary["spectrum"]:
+        mode = "fine tracking" if r["mode"] == "tracking" else "frozen"
+        rows.append([r["corner"], mode, number(r["charge_fc"]), number(r["tap_mid_kick_mv"], 3),
+                     number(r["vout_kick_uv"], 1), number(r["without_kickback_rms_uv"], 1),
+                     number(r["with_kickback_rms_uv"], 1), number(r["clock_line_dbv"], 1),
+                     f"{r['strongest_below_20mhz_dbv']:.1f} at {r['strongest_below_20mhz_hz'] / 1e6:.3f} MHz"
+                     if r["strongest_below_20mhz_dbv"] > SPECTRUM_FLOOR_DBV else "none"])
+    kick_rows = [[name, number(benches["kick"][name]["kick_cm_uv"], 0), number(benches["kick"][name]["cin_ff"], 1),
+                  number(kick_charge(benches["kick"][name]) * 1e15)] for name in CORNERS]
+    kick_run = benches["kick"]["tt"]["command"]
+    sections.append(f"""Ripple spectra
+--------------
+
+The output is recorded for {SPECTRUM_RECORD * 1e6:.0f} us at 1 mA and each corner's own supply, in fine
+tracking from {SPECTRUM_SETTLE * 1e6:.0f} us after reset and frozen from {SPECTRUM_SETTLE_FROZEN * 1e6:.0f} us
+after reset, once the sinking loop has settled. For fine tracking the
+freeze count is held one short of its end, so that the controller's limit cycle goes on. The spectrum
+is that of the record less its mean, through a Hann window with its coherent gain taken out, in dBV
+rms at the model's 0.1 ns step (25 kHz bins).
+
+Each comparator that is clocked puts a charge Q on its divider tap when it evaluates and takes it back
+when it precharges:
+
+    Q = dV_kick * (C_model + C_in)
+
+where dV_kick is the common-mode kickback that the comparator bench measures on its tap model
+(``kick_cm_uv``), C_model is that model's 0.5 pF, whose 30 ns time constant is far longer than the
+injection, and C_in is the comparator's input capacitance from the comparator_noise bench (``cin_ff``),
+both from ``{kick_run}`` (extracted core). All three comparators are clocked in fine tracking, and
+only the two dead-zone comparators while frozen, because the mid comparator's clock is gated by
+``run``. The charges drive a linear model of the divider as drawn (11 units of 10 kOhm to
+tap_lo, one to each of the next taps, 11 to ground, 2.9 pF of feed-forward from VOUT to tap_lo and
+1.9 pF from tap_hi to ground, C_in on each tap and the OTA's input gate on tap_mid, estimated as 2/3 of
+its oxide capacitance) with VOUT on its 200 pF. The disturbance of tap_mid enters the sinking loop at
+twice its size, since the OTA compares tap_mid with VREF, and the network's own disturbance of VOUT is
+added to the model's output. Apart from this kickback the clock reaches the model's output only through
+the controller's decisions. Any other coupling of the clock and every device noise are left out, so a
+settled frozen output without kickback has no line above {SPECTRUM_FLOOR_DBV} dBV ("none" in the table).
+
+{table(["Corner", "dV_kick (uV)", "C_in (fF)", "Q (fC)"], kick_rows)}
+
+{table(["Corner", "Mode", "Q (fC)", "tap_mid kick (mV)", "VOUT kick (uV)", "RMS, no kickback (uV)",
+        "RMS (uV)", "50 MHz line (dBV)", "Strongest below 20 MHz, no kickback (dBV)"], rows)}
+
+The spectra are plotted in ``build/records/spectrum.png``.""")
+
+    # drift
+    rows = []
+    for r in summary["drift"]:
+        what = ("load, " if r["kind"] == "load" else "supply, ") + (
+            f"{r['first'] * 1e3:.1f} to {r['last'] * 1e3:.1f} mA" if r["kind"] == "load"
+            else f"{r['first']:.1f} to {r['last']:.1f} V")
+        rows.append([r["corner"], what, f"{r['peak_mv']:+.1f} at {r['peak_us']:.1f} us",
+                     number(r["end_error_mv"], 2, True), f"{r['sink_range_lsb'][0]:.2f} to {r['sink_range_lsb'][1]:.2f}",
+                     r["window_moves"], r["wakes"], "yes" if r["frozen_after"] else "no", number(r["limit_lsb"])])
+    sections.append(f"""Drift while frozen
+------------------
+
+From a freeze at the first load (supply drifts at 1 mA), the load or the supply is ramped over
+{DRIFT_TIME * 1e6:.0f} us and held for {DRIFT_TAIL * 1e6:.0f} us more, at each corner. Load drifts run
+at the corner's own supply. For a supply drift the array's current is interpolated between the
+power_array_dc tables at 0.8, 0.9 and 1.0 V every {SUPPLY_UPDATE * 1e9:.0f} ns, and the window's
+references and the park replica follow the LSB at the present supply, as the transistors' LSB replicas
+on VDD do. The peak is the largest deviation from 0.6 V, the end error is the mean over the last
+0.2 us, and the sink is in LSB of the present supply. The limit column gives the sink's largest
+current in the model (``limit_a`` of ``model/params.json``) in LSB. Error and sink against time, with
+the window's moves, are plotted in ``build/records/drift_load.png`` and ``build/records/drift_supply.png``.
+
+{table(["Corner", "Drift", "Peak (mV)", "End error (mV)", "Sink (LSB)", "Window moves", "Wakes",
+        "Frozen at end", "Sink limit (LSB)"], rows)}""")
+
+    cause = summary["cause"]
+    plain, raised = cause["as_params"], cause["raised_limit"]
+    sections.append(f"""Load drift at ff_hot
+--------------------
+
+The model sweep's run at ff_hot, 1.0 V, 2 LSB down from 1.2 mA over a 1 us ramp ends
+{plain['error_mv']:+.1f} mV from 0.6 V (Model sweep, Failures). The cause is the model's sink limit.
+``model/params.json`` gives every corner a ``limit_a`` of {cause['limit_ua']:.0f} uA, a placeholder from
+the architecture for ss_cold, which at ff_hot, 1.0 V is {cause['limit_lsb']:.2f} LSB of
+{cause['lsb_ua']:.1f} uA, below the overloaded edge of {OVERLOADED_LSB} LSB. When the load falls by two
+LSB the sink reaches its limit ({plain['sink_lsb']:.2f} LSB at the end of the hold) before the
+overloaded flag can rise, so the window never moves the code down ({plain['moves']} moves,
+{plain['woke']} wakes) and the output rests high inside the dead zone. The same run with the limit
+raised to 1 mA, far above the overloaded edge, ends {raised['error_mv']:+.1f} mV from 0.6 V with
+{raised['moves']} window move and {raised['woke']} wake, its peak {raised['peak_mv']:.0f} mV, and
+{'frozen' if raised['frozen'] else 'not frozen'} at the end of the hold: the window acts, and its move
+down, with the sink parked for the move, takes the output above the zone. The transistors' overloaded
+edge at ff_hot lies inside the sink's range (window_overloaded_edge row), so this end error is the
+model's, while the wake after a move at ff_hot is the known fault of the disturb_peak_ff row. The
+records above use ``model/params.json`` as it stands, so the ff_hot drifts carry the same limit.""")
+
+    sections.append("""Not run
+-------
+
+The records are not rerun in CI. Temperature enters the model only through each corner's bench
+tables, so within one corner the model does not drift with temperature. The comparators' dead-zone
+taps take no divider mismatch of their own, and the sinking loop's gain, slew and limit other than its
+crossover and gate coupling are the placeholders of ``model/params.json``. The spectra have no device
+noise and no clock coupling other than kickback.""")
     return "\n\n\n".join(sections) + "\n"
 
 
@@ -900,11 +1123,11 @@ def _init(params_path, benches_path):
 def run_job(job):
     kind, args = job
     return kind, {"mismatch": mismatch_job, "regulation": regulation_job, "spectrum": spectrum_job,
-                  "drift": drift_job}[kind](args)
+                  "drift": drift_job, "cause": cause_job}[kind](args)
 
 
 def jobs(samples):
-    listed = []
+    listed = [("cause", "as_params"), ("cause", "raised_limit")]
     for name in CORNERS:
         for kind in ("load", "supply"):
             for direction in ("up", "down"):
@@ -921,7 +1144,7 @@ def jobs(samples):
 
 def run_records(samples, processes, params_path, benches_path):
     listed = jobs(samples)
-    results = {"mismatch": [], "regulation": [], "spectrum": [], "drift": []}
+    results = {"mismatch": [], "regulation": [], "spectrum": [], "drift": [], "cause": []}
     with multiprocessing.Pool(processes, initializer=_init, initargs=(params_path, benches_path)) as pool:
         for kind, result in pool.imap(run_job, listed, chunksize=4):
             results[kind].append(result)
@@ -982,6 +1205,9 @@ def main(argv=None):
         "drift": [{key: value for key, value in r.items() if key not in
                    ("time_us", "error_mv", "sink_lsb", "code", "input", "supply")} for r in results["drift"]],
     }
+    cause = {r["variant"]: r for r in results["cause"]}
+    summary["cause"] = dict(cause, limit_ua=cause["as_params"]["limit_ua"], lsb_ua=cause["as_params"]["lsb_ua"],
+                            limit_lsb=cause["as_params"]["limit_lsb"])
     (out / "records.json").write_text(json.dumps(summary, indent=1) + "\n")
     (out / "mismatch.json").write_text(json.dumps(results["mismatch"]) + "\n")
     (out / "regulation.json").write_text(json.dumps(results["regulation"], indent=1) + "\n")
