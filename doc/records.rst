@@ -1,0 +1,197 @@
+Model records
+=============
+
+The long records run the cycle model of ``model/`` much longer than CI can run the transistors: thousands
+of start-ups under mismatch, load regulation at ten loads, output spectra and slow drifts while frozen.
+Every figure on this page is a model figure from one run of ``make records`` at commit 3db6e71bc9 (1000 mismatch start-ups at
+each of two temperatures, 316 s of CPU time, 156 s on
+2 processes), unless it is marked as an extracted-core figure. The model takes its
+corners from ``model/params.json`` (Model sweep). ``make records-benches`` runs the transistor benches
+that the records need through ``signoff sim`` and writes what they printed to
+``model/records_benches.json``. Each of those figures is an extracted-core figure: the comparator,
+divider and sinking loop are simulated from their extracted layouts and the rest of the circuit from
+its schematic. ``make records`` writes its results and plots to ``build/records``.
+
+
+Mismatch
+--------
+
+Each sample is a start-up from reset at ss_cold, 0.8 V and 1 mA, the conditions of the specification's
+mismatch row, at -20 C and at 85 C. The model has temperature only through its corner tables, so the
+85 C runs use a corner of their own (``ss_85`` in ``model/records_benches.json``), built like the others
+from the power_array_dc, comparator_noise and loopgain benches run at ss_cold and 85 C
+(``signoff sim signoff/spur_sink.toml power_array_dc comparator_noise loopgain --corner ss_cold --at temp=85 --out build/records_ss_85 -j 2``, extracted core). Each sample draws, with its own fixed seed:
+the input offset of each of the three comparators, the two window edges, the current of each of the 20
+fine and 8 coarse units, the OTA's input offset and the divider's ratio at tap_mid. The draws are
+normal, with the mean and sigma of 40 mismatch samples of the block benches below, run at ss_cold and
+0.8 V with the kit's mismatch models (``signoff sim model/records.toml comparator_offset sink_window power_array_dc ota_offset divider --corner ss_cold --out build/records_sigma -j 2``, extracted core). The offsets are
+referred to VOUT through each comparator's tap ratio and input order, and the divider's ratio error
+enters the sinking loop as an offset of -0.3 V times the error.
+
+============================  =============================  ===========  ============  ==========  ===========
+Quantity                      Bench and figure               Mean, -20 C  Sigma, -20 C  Mean, 85 C  Sigma, 85 C
+============================  =============================  ===========  ============  ==========  ===========
+comparator input offset (mV)  comparator_offset.offset_mv    -0.021       1.38          -0.061      1.94
+starved edge (LSB)            sink_window.starved_edge_lsb   0.418        0.0457        0.402       0.0491
+overloaded edge (LSB)         sink_window.over_edge_lsb      2.344        0.0856        2.672       0.0864
+fine unit at 0.6 V (uA)       power_array_dc.lsb_ua_0p60     21.448       0.852         25.025      0.858
+coarse unit at 0.6 V (uA)     power_array_dc.coarse_ua_0p60  345.849      3.25          402.430     4.8
+OTA input offset (mV)         ota_offset.offset_mv           -0.320       0.881         -0.669      0.85
+tap_mid ratio                 divider.mid_ratio              0.499999     0.000142502   0.499999    0.000142555
+============================  =============================  ===========  ============  ==========  ===========
+
+The frozen error is the model's rest point at the code that the start-up froze with: the output voltage
+at which the array, the load, the divider and the settled sinking loop balance, after any one-LSB
+moves that the sample's window edges would still make. This is the counterpart of the mismatch bench's
+operating point. The error at the end of the 6 us run is kept as well, but it
+still carries the sinking loop's settling, whose time constant is about 3 us at ss_cold and 1 mA. The
+transistor figures are the 40 samples at each temperature of the mismatch bench
+(``signoff sim signoff/spur_sink.toml mismatch --corner ss_cold --out build/records_mismatch -j 2``, extracted core), which prints the error's magnitude, so the comparison
+uses the magnitude. The histogram of both is ``build/records/mismatch.png``.
+
+========  ==============  =======  =========  ==========  =============  ========  ============  ===========  ==========
+Temp (C)  Source          Samples  Mean (mV)  Sigma (mV)  Mean abs (mV)  RMS (mV)  Within 10 mV  Within 6 mV  Worst (mV)
+========  ==============  =======  =========  ==========  =============  ========  ============  ===========  ==========
+-20       model           1000     -0.59      1.64        1.38           1.75      100.00 %      99.90 %      6.27
+-20       extracted core  40                              1.34           1.63      100.0 %       100.0 %      3.57
+85        model           1000     -1.31      1.63        1.69           2.09      100.00 %      99.80 %      7.15
+85        extracted core  40                              1.74           2.03      100.0 %       100.0 %      4.39
+========  ==============  =======  =========  ==========  =============  ========  ============  ===========  ==========
+
+========  ==========  =========================  =======================  =============  ==================
+Temp (C)  Not frozen  Code - need (count)        Window moves in the run  Moves at rest  Sigma at 6 us (mV)
+========  ==========  =========================  =======================  =============  ==================
+-20       0           +0: 146, +1: 789, +2: 65   0                        23             2.41
+85        0           +0: 133, +1: 700, +2: 167  0                        15             2.38
+========  ==========  =========================  =======================  =============  ==================
+
+
+Load regulation
+---------------
+
+Start-up from reset at ten loads from 0.2 to 2 mA at each corner's own supply, with no mismatch. The
+frozen output is the rest point described under Mismatch, and the regulation is the change between 0.2
+and 2 mA divided by 1.8 mA, as the regulation bench takes it. The fit is the slope of a straight line
+through all ten loads. The transistor figure is the regulation bench's ``mv_per_ma``
+(``signoff sim signoff/spur_sink.toml regulation --corner tt,ss_cold,ff_hot --out build/records_regulation -j 2``, extracted core), which is printed as a magnitude. The plot is
+``build/records/regulation.png``.
+
+=======  =============  =================  ===========  ===============  ===================
+Corner   Model (mV/mA)  Model fit (mV/mA)  Spread (mV)  At 8 us (mV/mA)  Transistors (mV/mA)
+=======  =============  =================  ===========  ===============  ===================
+ss_cold  -0.031         -0.024             0.741        +0.055           0.015
+tt       +0.048         +0.030             0.735        +0.067           0.076
+ff_hot   +0.153         -0.043             0.885        +0.153           0.389
+=======  =============  =================  ===========  ===============  ===================
+
+
+Ripple spectra
+--------------
+
+The output is recorded for 40 us at 1 mA and each corner's own supply, in fine
+tracking from 12 us after reset and frozen from 30 us
+after reset, once the sinking loop has settled. For fine tracking the
+freeze count is held one short of its end, so that the controller's limit cycle goes on. The spectrum
+is that of the record less its mean, through a Hann window with its coherent gain taken out, in dBV
+rms at the model's 0.1 ns step (25 kHz bins).
+
+Each comparator that is clocked puts a charge Q on its divider tap when it evaluates and takes it back
+when it precharges:
+
+    Q = dV_kick * (C_model + C_in)
+
+where dV_kick is the common-mode kickback that the comparator bench measures on its tap model
+(``kick_cm_uv``), C_model is that model's 0.5 pF, whose 30 ns time constant is far longer than the
+injection, and C_in is the comparator's input capacitance from the comparator_noise bench (``cin_ff``),
+both from ``signoff sim signoff/spur_sink.toml comparator comparator_noise --corner tt,ss_cold,ff_hot --out build/records_comparator -j 2`` (extracted core). All three comparators are clocked in fine tracking, and
+only the two dead-zone comparators while frozen, because the mid comparator's clock is gated by
+``run``. The charges drive a linear model of the divider as drawn (11 units of 10 kOhm to
+tap_lo, one to each of the next taps, 11 to ground, 2.9 pF of feed-forward from VOUT to tap_lo and
+1.9 pF from tap_hi to ground, C_in on each tap and the OTA's input gate on tap_mid, estimated as 2/3 of
+its oxide capacitance) with VOUT on its 200 pF. The disturbance of tap_mid enters the sinking loop at
+twice its size, since the OTA compares tap_mid with VREF, and the network's own disturbance of VOUT is
+added to the model's output. Apart from this kickback the clock reaches the model's output only through
+the controller's decisions. Any other coupling of the clock and every device noise are left out, so a
+settled frozen output without kickback has no line above -200 dBV ("none" in the table).
+
+=======  ============  =========  ======
+Corner   dV_kick (uV)  C_in (fF)  Q (fC)
+=======  ============  =========  ======
+ss_cold  4603          194.7      3.20
+tt       5483          193.4      3.80
+ff_hot   6092          184.7      4.17
+=======  ============  =========  ======
+
+=======  =============  ======  =================  ==============  =====================  ========  =================  =========================================
+Corner   Mode           Q (fC)  tap_mid kick (mV)  VOUT kick (uV)  RMS, no kickback (uV)  RMS (uV)  50 MHz line (dBV)  Strongest below 20 MHz, no kickback (dBV)
+=======  =============  ======  =================  ==============  =====================  ========  =================  =========================================
+ss_cold  fine tracking  3.20    2.186              20.9            1334.4                 1334.4    -102.9             -70.8 at 9.750 MHz
+ss_cold  frozen         3.20    0.451              16.0            0.1                    9.7       -103.9             -152.6 at 0.025 MHz
+tt       fine tracking  3.80    2.603              24.9            4068.8                 4068.8    -103.6             -61.9 at 9.025 MHz
+tt       frozen         3.80    0.537              19.0            0.0                    9.5       -102.5             none
+ff_hot   fine tracking  4.17    2.886              27.3            9414.2                 9414.2    -112.1             -52.7 at 10.550 MHz
+ff_hot   frozen         4.17    0.593              20.8            0.0                    9.5       -101.9             none
+=======  =============  ======  =================  ==============  =====================  ========  =================  =========================================
+
+The spectra are plotted in ``build/records/spectrum.png``.
+
+
+Drift while frozen
+------------------
+
+From a freeze at the first load (supply drifts at 1 mA), the load or the supply is ramped over
+100 us and held for 10 us more, at each corner. Load drifts run
+at the corner's own supply. For a supply drift the array's current is interpolated between the
+power_array_dc tables at 0.8, 0.9 and 1.0 V every 20 ns, and the window's
+references and the park replica follow the LSB at the present supply, as the transistors' LSB replicas
+on VDD do. The peak is the largest deviation from 0.6 V, the end error is the mean over the last
+0.2 us, and the sink is in LSB of the present supply. The limit column gives the sink's largest
+current in the model (``limit_a`` of ``model/params.json``) in LSB. Error and sink against time, with
+the window's moves, are plotted in ``build/records/drift_load.png`` and ``build/records/drift_supply.png``.
+
+=======  ====================  =================  ==============  ============  ============  =====  =============  ================
+Corner   Drift                 Peak (mV)          End error (mV)  Sink (LSB)    Window moves  Wakes  Frozen at end  Sink limit (LSB)
+=======  ====================  =================  ==============  ============  ============  =====  =============  ================
+ss_cold  load, 0.2 to 2.0 mA   -46.3 at 21.5 us   -6.25           0.00 to 1.65  29            10     yes            13.84
+ss_cold  load, 2.0 to 0.2 mA   -57.2 at 93.1 us   +0.13           0.00 to 4.47  62            3      yes            13.84
+ss_cold  supply, 0.8 to 1.0 V  +40.3 at 14.9 us   +0.47           0.00 to 3.46  32            0      yes            13.84
+ss_cold  supply, 1.0 to 0.8 V  -46.0 at 93.3 us   -12.12          0.00 to 1.51  23            2      yes            4.17
+tt       load, 0.2 to 2.0 mA   -17.1 at 4.8 us    -0.86           0.00 to 1.64  29            0      yes            4.98
+tt       load, 2.0 to 0.2 mA   +40.3 at 97.1 us   +0.12           0.00 to 2.72  30            0      yes            4.98
+tt       supply, 0.8 to 1.0 V  +43.8 at 92.5 us   +0.57           0.00 to 2.82  18            0      yes            8.87
+tt       supply, 1.0 to 0.8 V  +32.5 at 10.1 us   -0.20           0.00 to 1.47  19            0      yes            3.24
+ff_hot   load, 0.2 to 2.0 mA   +59.8 at 6.7 us    -1.05           0.00 to 1.50  14            0      yes            2.45
+ff_hot   load, 2.0 to 0.2 mA   +103.6 at 77.6 us  +0.60           0.00 to 2.45  0             7      yes            2.45
+ff_hot   supply, 0.8 to 1.0 V  +59.6 at 95.1 us   +0.30           0.00 to 2.66  12            0      yes            6.03
+ff_hot   supply, 1.0 to 0.8 V  +43.2 at 23.2 us   -0.69           0.00 to 1.82  11            0      yes            2.45
+=======  ====================  =================  ==============  ============  ============  =====  =============  ================
+
+
+Load drift at ff_hot
+--------------------
+
+The model sweep's run at ff_hot, 1.0 V, 2 LSB down from 1.2 mA over a 1 us ramp ends
++26.7 mV from 0.6 V (Model sweep, Failures). The cause is the model's sink limit.
+``model/params.json`` gives every corner a ``limit_a`` of 300 uA, a placeholder from
+the architecture for ss_cold, which at ff_hot, 1.0 V is 2.45 LSB of
+122.6 uA, below the overloaded edge of 2.5 LSB. When the load falls by two
+LSB the sink reaches its limit (2.45 LSB at the end of the hold) before the
+overloaded flag can rise, so the window never moves the code down (0 moves,
+0 wakes) and the output rests high inside the dead zone. The same run with the limit
+raised to 1 mA, far above the overloaded edge, ends -2.2 mV from 0.6 V with
+1 window move and 1 wake, its peak 136 mV, and
+not frozen at the end of the hold: the window acts, and its move
+down, with the sink parked for the move, takes the output above the zone. The transistors' overloaded
+edge at ff_hot lies inside the sink's range (window_overloaded_edge row), so this end error is the
+model's, while the wake after a move at ff_hot is the known fault of the disturb_peak_ff row. The
+records above use ``model/params.json`` as it stands, so the ff_hot drifts carry the same limit.
+
+
+Not run
+-------
+
+The records are not rerun in CI. Temperature enters the model only through each corner's bench
+tables, so within one corner the model does not drift with temperature. The comparators' dead-zone
+taps take no divider mismatch of their own, and the sinking loop's gain, slew and limit other than its
+crossover and gate coupling are the placeholders of ``model/params.json``. The spectra have no device
+noise and no clock coupling other than kickback.
