@@ -17,7 +17,7 @@ from scipy.linalg import expm
 from scipy.signal import get_window
 
 from model import params as parameters
-from model.controller import FREEZE_COUNT, Controller, move
+from model.controller import FLAG_CLOCKS, FREEZE_COUNT, HOLDOFF_CLOCKS, PARK_CLOCKS, Controller, move
 from model.plant import OVERLOADED_LSB, STARVED_LSB, VOUT_TARGET, ArrayCurrent, Plant, SinkLoop, split
 from model.simulate import DT, Corner, Load, Simulation, RESET_RELEASE
 
@@ -754,7 +754,13 @@ def drift_job(args):
     per_chunk = error[: len(sink) * chunk].reshape(len(sink), chunk).mean(axis=1)
     tail = error[-round(0.2e-6 / DT):]
     worst = int(np.argmax(np.abs(error)))
+    if kind == "load":
+        needs = [base.array.need(base.demand(level)) for level in (first, last)]
+    else:
+        needs = [Corner(Context.params, name, level).array.need(base.demand(DRIFT_LOAD_AT_SUPPLY))
+                 for level in (first, last)]
     return {
+        "need_rate_lsb_per_us": (needs[1] - needs[0]) / (DRIFT_TIME * 1e6),
         "corner": name, "kind": kind, "direction": direction, "first": first, "last": last,
         "frozen_before": bool(frozen_before), "frozen_after": bool(controller.frozen),
         "wakes": controller.unfreezes - wakes_before, "window_moves": controller.window_moves - moves_before,
@@ -858,31 +864,57 @@ def plots(results, summary, benches, out):
     figure.savefig(out / "spectrum.png", dpi=90)
     plt.close(figure)
 
-    # drift while frozen
+    # drift while frozen, one column a corner, window moves as ticks above the sink
     for kind in ("load", "supply"):
-        figure, axes = plt.subplots(2, 1, figsize=(6.5, 4.6), sharex=True)
-        for r in results["drift"]:
-            if r["kind"] != kind:
-                continue
-            style = "-" if r["direction"] == "up" else "--"
-            line, = axes[0].plot(r["time_us"], r["error_mv"], style, linewidth=0.8,
-                                 label=f"{r['corner']} {r['direction']}")
-            axes[1].plot(r["time_us"], r["sink_lsb"], style, linewidth=0.8, color=line.get_color())
-            for when, _ in r["moves"]:
-                axes[1].axvline(when, color=line.get_color(), alpha=0.25, linewidth=0.6)
-        axes[0].set_ylabel("VOUT - 0.6 V (mV)")
-        axes[1].set_ylabel("sink (LSB)")
-        axes[1].set_xlabel("time from the start of the drift (us)")
-        for edge in (0.5, 2.5):
-            axes[1].axhline(edge, color="grey", linestyle=":", linewidth=1)
-        axes[0].legend(fontsize=6, ncol=3)
-        for axis in axes:
-            axis.grid(alpha=0.3)
-        title = "load 0.2 to 2 mA" if kind == "load" else "supply 0.8 to 1.0 V at 1 mA"
-        figure.suptitle(f"Drift of the {title} over 100 us while frozen ({label})", fontsize=9)
+        figure, axes = plt.subplots(2, len(CORNERS), figsize=(9, 4.6), sharex=True, sharey="row")
+        for column, name in enumerate(CORNERS):
+            for r in results["drift"]:
+                if r["kind"] != kind or r["corner"] != name:
+                    continue
+                style = "-" if r["direction"] == "up" else "--"
+                line, = axes[0, column].plot(r["time_us"], r["error_mv"], style, linewidth=0.7, label=r["direction"])
+                axes[1, column].plot(r["time_us"], r["sink_lsb"], style, linewidth=0.7, color=line.get_color())
+                moves = [when for when, _ in r["moves"]]
+                level = 4.6 if r["direction"] == "up" else 4.3
+                axes[1, column].plot(moves, [level] * len(moves), "|", color=line.get_color(), markersize=5)
+                axes[0, column].plot(r["wake_us"], [55] * len(r["wake_us"]), "v", color=line.get_color(),
+                                     markersize=3)
+            axes[0, column].set_title(name, fontsize=9)
+            axes[1, column].set_xlabel("time (us)")
+            for edge in (STARVED_LSB, OVERLOADED_LSB):
+                axes[1, column].axhline(edge, color="grey", linestyle=":", linewidth=0.8)
+            for axis in axes[:, column]:
+                axis.grid(alpha=0.3)
+        axes[0, 0].set_ylabel("VOUT - 0.6 V (mV)")
+        axes[1, 0].set_ylabel("sink (LSB)")
+        axes[0, 0].legend(fontsize=7)
+        title = "Load drift, 0.2 to 2 mA (up)" if kind == "load" else "Supply drift at 1 mA, 0.8 to 1.0 V (up)"
+        figure.suptitle(f"{title} and back (down) over 100 us, frozen; ticks window moves, triangles wakes\n"
+                        f"{label}", fontsize=8)
         figure.tight_layout()
-        figure.savefig(out / f"drift_{kind}.png", dpi=90)
+        figure.savefig(out / f"drift_{kind}.png", dpi=80)
         plt.close(figure)
+
+
+def drift_findings(summary):
+    woke = [r for r in summary["drift"] if r["wakes"]]
+    off = [r for r in summary["drift"] if abs(r["end_error_mv"]) > 4]
+
+    def name(r):
+        return f"{r['corner']} {r['kind']} {r['direction']}"
+
+    text = []
+    if woke:
+        text.append("The drifts that woke the controller are " + ", ".join(
+            f"{name(r)} ({r['wakes']})" for r in woke) + ".")
+    else:
+        text.append("No drift woke the controller.")
+    if off:
+        text.append("The drifts that ended more than 4 mV from 0.6 V are " + ", ".join(
+            f"{name(r)} ({r['end_error_mv']:+.1f} mV)" for r in off) + ".")
+    else:
+        text.append("Every drift ended within 4 mV of 0.6 V.")
+    return " ".join(text)
 
 
 def number(value, digits=2, signed=False):
@@ -1051,12 +1083,14 @@ settled frozen output without kickback has no line above {SPECTRUM_FLOOR_DBV} dB
 The spectra are plotted in ``build/records/spectrum.png``.""")
 
     # drift
+    window_clocks = FLAG_CLOCKS + PARK_CLOCKS + HOLDOFF_CLOCKS
+    window_rate = 1 / (window_clocks * 20e-9 * 1e6)
     rows = []
     for r in summary["drift"]:
         what = ("load, " if r["kind"] == "load" else "supply, ") + (
             f"{r['first'] * 1e3:.1f} to {r['last'] * 1e3:.1f} mA" if r["kind"] == "load"
             else f"{r['first']:.1f} to {r['last']:.1f} V")
-        rows.append([r["corner"], what, f"{r['peak_mv']:+.1f} at {r['peak_us']:.1f} us",
+        rows.append([r["corner"], what, f"{r['need_rate_lsb_per_us']:+.2f}", f"{r['peak_mv']:+.1f} at {r['peak_us']:.1f} us",
                      number(r["end_error_mv"], 2, True), f"{r['sink_range_lsb'][0]:.2f} to {r['sink_range_lsb'][1]:.2f}",
                      r["window_moves"], r["wakes"], "yes" if r["frozen_after"] else "no", number(r["limit_lsb"])])
     sections.append(f"""Drift while frozen
@@ -1072,8 +1106,13 @@ on VDD do. The peak is the largest deviation from 0.6 V, the end error is the me
 current in the model (``limit_a`` of ``model/params.json``) in LSB. Error and sink against time, with
 the window's moves, are plotted in ``build/records/drift_load.png`` and ``build/records/drift_supply.png``.
 
-{table(["Corner", "Drift", "Peak (mV)", "End error (mV)", "Sink (LSB)", "Window moves", "Wakes",
-        "Frozen at end", "Sink limit (LSB)"], rows)}""")
+{table(["Corner", "Drift", "Need (LSB/us)", "Peak (mV)", "End error (mV)", "Sink (LSB)", "Window moves", "Wakes",
+        "Frozen at end", "Sink limit (LSB)"], rows)}
+
+The need column is the change of the lowest code that holds the rail over the drift, per microsecond.
+The window makes at most one move of one LSB every {window_clocks} controller clocks (flag, park and hold-off),
+{window_rate:.2f} LSB/us, and the model reads the flags at every clock rather than on the transistors'
+slower tick, so the transistors' window is no faster than the model's. {drift_findings(summary)}""")
 
     cause = summary["cause"]
     plain, raised = cause["as_params"], cause["raised_limit"]

@@ -131,6 +131,29 @@ def test_few_mismatch_startups_freeze(tmp_path):
         assert 0 <= result["code"] - result["need"] <= 2
 
 
+# drift while frozen
+
+def test_supply_array_blends_between_the_bench_supplies():
+    tables = {"0.8": flat_table(lsb=20e-6), "0.9": flat_table(lsb=30e-6), "1.0": flat_table(lsb=50e-6)}
+    array = records.SupplyArray(tables, 0.85)
+    assert array.lsb_at() == pytest.approx(25e-6)
+    array.set_supply(0.95)
+    assert array.lsb_at() == pytest.approx(40e-6)
+    assert array(0, 3, 0.6) == pytest.approx(120e-6)
+
+
+def test_supply_sink_flags_follow_the_present_lsb():
+    sink = records.SupplySink(SINK, 20e-6, 200e-12, 0.4e-3, 27.0)
+    sink.release()
+    assert sink.current() == pytest.approx(30e-6)
+    assert sink.flags(20e-6) == (False, False)
+    sink.follow(70e-6)
+    assert sink.flags(20e-6) == (True, False)
+    sink.park_gate()
+    sink.release()
+    assert sink.current() == pytest.approx(1.5 * 70e-6)
+
+
 # spectra and kickback
 
 def test_spectrum_of_a_known_sine():
