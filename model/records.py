@@ -28,6 +28,8 @@ CORNERS = ("ss_cold", "tt", "ff_hot")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 HEADER = re.compile(r"^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C")
 
+TRANSIENTS = ("line", "fullstep")
+
 # mismatch record
 MISMATCH_SAMPLES = 1000
 MISMATCH_TEMPS = (-20, 85)
@@ -38,7 +40,7 @@ STARTUP_LONGEST = 12e-6
 WITHIN_MV = (10, 6)
 
 # load regulation and spectra
-REGULATION_LOADS = tuple(round(0.2e-3 * k, 6) for k in range(1, 11))
+REGULATION_LOADS = tuple(round(0.05e-3 * k, 6) for k in range(4, 41))
 SPECTRUM_LOAD = 1e-3
 SPECTRUM_SETTLE = 12e-6
 # the sinking loop's time constant at ss_cold, 1 mA is about 3 us, so the frozen record starts later
@@ -89,6 +91,13 @@ def bench_runs():
         out = f"build/records_{key}"
         command = ["signoff", "sim", config, *benches, "--corner", corner, *extra, "--out", out, "-j", "2"]
         runs.append((key, out, command))
+
+    # the datasheet's line and full-range step transients, one corner a run
+    for bench in TRANSIENTS:
+        for corner in CORNERS:
+            out = f"build/records_{bench}_{corner}"
+            command = ["signoff", "sim", "signoff/spur_sink.toml", bench, "--corner", corner, "--out", out, "-j", "1"]
+            runs.append((f"{bench}_{corner}", out, command))
     return runs
 
 
@@ -109,7 +118,12 @@ def read_runs(out, root=ROOT):
         name = log.parent.name
         sample = re.search(r"_sample_(\d+)$", name)
         iload = re.search(r"iload_([-+0-9.e]+)", name)
-        figures = {key: float(value) for key, value in FIGURE.findall(log.read_text())}
+        # a bench's post-processing prints its figures to post.log beside the deck's own
+        text = log.read_text()
+        post = log.parent / "post.log"
+        if post.exists():
+            text += "\n" + post.read_text()
+        figures = {key: float(value) for key, value in FIGURE.findall(text)}
         runs.append({"bench": log.parent.parent.name, "folder": str(log.parent.relative_to(root)),
                      "corner": name.split("_temp")[0].split("_vdd")[0].split("_iload")[0].split("_sample")[0],
                      "process": header.group(1), "vdd": float(header.group(2)), "temp": float(header.group(3)),
@@ -197,6 +211,15 @@ def collect(commands):
     record["regulation"] = {name: {"mv_per_ma": pick(regulation, "regulation", "mv_per_ma", corner=name)[0],
                                    "command": command, "out": out} for name in CORNERS}
 
+    for bench in TRANSIENTS:
+        record[bench] = {}
+        for corner in CORNERS:
+            out, command, transient = runs[f"{bench}_{corner}"]
+            chosen = [run for run in transient if run["bench"] == bench]
+            if len(chosen) != 1 or not chosen[0]["figures"]:
+                raise RecordsError(f"{out}: expected one {bench} run with figures")
+            record[bench][corner] = dict(chosen[0]["figures"], command=command, out=out)
+
     out, command, mismatch = runs["mismatch"]
     record["mismatch"] = {str(temp): {"error_mv": [run["figures"]["error_mv"] for run in
                                                    sorted(sample_runs(mismatch, "mismatch", temp),
@@ -246,6 +269,9 @@ def load_benches(path=BENCHES):
             record["kick"][name]["kick_cm_uv"] + record["kick"][name]["cin_ff"]
             record["regulation"][name]["mv_per_ma"] + 0
         record["ss_85"]["arrays"]["0.8"]
+        for name in CORNERS:
+            record["line"][name]["up_peak_mv"] + record["line"][name]["down_peak_mv"]
+            record["fullstep"][name]["undershoot_mv"] + record["fullstep"][name]["release_settled"]
     except (KeyError, TypeError) as error:
         raise RecordsError(f"{path} lacks {error}") from None
     return record
@@ -896,6 +922,18 @@ def plots(results, summary, benches, out):
         plt.close(figure)
 
 
+def yield_text(summary):
+    """Chance that a 40-sample run meets the mismatch row and its stretch row, at the model's shares."""
+    parts = []
+    for temp in MISMATCH_TEMPS:
+        m = summary["mismatch"][str(temp)]
+        p10, p6 = m["within_10mv"], m["within_6mv"]
+        at_least_38 = sum(math.comb(40, k) * p10 ** k * (1 - p10) ** (40 - k) for k in (38, 39, 40))
+        parts.append(f"{at_least_38 * 100:.1f} % and {p6 ** 40 * 100:.1f} % at {temp} C")
+    return ("At the model's shares, the chance that 40 samples give at least 38 within 10 mV (the mismatch "
+            "row) and 40 within 6 mV (its stretch row) is " + ", and ".join(parts) + ".")
+
+
 def drift_findings(summary):
     woke = [r for r in summary["drift"] if r["wakes"]]
     off = [r for r in summary["drift"] if abs(r["end_error_mv"]) > 4]
@@ -933,7 +971,8 @@ def document(summary, benches):
 =============
 
 The long records run the cycle model of ``model/`` much longer than CI can run the transistors: thousands
-of start-ups under mismatch, load regulation at ten loads, output spectra and slow drifts while frozen.
+of start-ups under mismatch, load regulation across the load range, output spectra and slow drifts
+while frozen.
 Every figure on this page is a model figure from one run of {run} ({samples} mismatch start-ups at
 each of two temperatures, {summary['cpu_s']:.0f} s of CPU time, {summary['wall_s']:.0f} s on
 {summary['processes']} processes), unless it is marked as an extracted-core figure. The model takes its
@@ -1009,7 +1048,13 @@ uses the magnitude. The histogram of both is ``build/records/mismatch.png``.
 
 {result_table}
 
-{freeze_table}""")
+{yield_text(summary)}
+
+{freeze_table}
+
+The code less the need counts the model's freezes, with the need taken from the sample's own array.
+The window moves in the run are those made before the run ended, and the moves at rest are those that
+the rest point still called for.""")
 
     # load regulation
     rows = []
@@ -1025,10 +1070,12 @@ uses the magnitude. The histogram of both is ``build/records/mismatch.png``.
     sections.append(f"""Load regulation
 ---------------
 
-Start-up from reset at ten loads from 0.2 to 2 mA at each corner's own supply, with no mismatch. The
+Start-up from reset at {len(REGULATION_LOADS)} loads 0.05 mA apart from 0.2 to 2 mA at each corner's own
+supply, with no mismatch. The
 frozen output is the rest point described under Mismatch, and the regulation is the change between 0.2
 and 2 mA divided by 1.8 mA, as the regulation bench takes it. The fit is the slope of a straight line
-through all ten loads. The transistor figure is the regulation bench's ``mv_per_ma``
+through every load. Between neighbouring loads the output moves with the sink's share of an LSB, because
+the OTA's finite gain leaves an input error that grows with the gate's move from its park level. The transistor figure is the regulation bench's ``mv_per_ma``
 (``{regulation_run}``, extracted core), which is printed as a magnitude. The plot is
 ``build/records/regulation.png``.
 
@@ -1134,6 +1181,45 @@ down, with the sink parked for the move, takes the output above the zone. The tr
 edge at ff_hot lies inside the sink's range (window_overloaded_edge row), so this end error is the
 model's, while the wake after a move at ff_hot is the known fault of the disturb_peak_ff row. The
 records above use ``model/params.json`` as it stands, so the ff_hot drifts carry the same limit.""")
+
+    rows = []
+    for name in CORNERS:
+        r = benches["line"][name]
+        rows.append([name, number(r["up_peak_mv"], 1), number(r["up_error_mv"]), number(r["up_sink_lsb"]),
+                     "yes" if r["up_woke"] else "no", number(r["down_peak_mv"], 1), number(r["down_error_mv"]),
+                     number(r["down_sink_lsb"]), "yes" if r["down_woke"] else "no"])
+    line_table = table(["Corner", "Up peak (mV)", "Up error (mV)", "Up sink (LSB)", "Up woke", "Down peak (mV)",
+                        "Down error (mV)", "Down sink (LSB)", "Down woke"], rows)
+    rows = []
+    for name in CORNERS:
+        r = benches["fullstep"][name]
+        recoveries = [number(r[f"{event}_recovery_us"]) if r[f"{event}_settled"] else
+                      f"over {number(r[f'{event}_recovery_us'])}" for event in ("step", "release")]
+        rows.append([name, number(r["undershoot_mv"], 1), recoveries[0], number(r["overshoot_mv"], 1),
+                     recoveries[1], number(r["step_phase_ns"])])
+    step_table = table(["Corner", "Undershoot (mV)", "Recovery (us)", "Overshoot on release (mV)",
+                        "Recovery after release (us)", "Phase (ns)"], rows)
+    line_run = benches["line"]["tt"]["command"].replace("--corner tt", "--corner CORNER").replace("_tt", "_CORNER")
+    step_run = benches["fullstep"]["tt"]["command"].replace("--corner tt", "--corner CORNER").replace("_tt", "_CORNER")
+    sections.append(f"""Line and full-range load step on transistors
+--------------------------------------------
+
+These are extracted-core figures of the whole circuit, with the controller in ngspice, which the model
+records above do not replace. The line bench starts up at 0.8 V and 1 mA, and once frozen ramps the
+supply to 1.0 V in 0.5 us, holds it 1.25 us, ramps it back in 0.5 us and holds 1.25 us. The corner sets
+the process, the temperature and the levels of the bench's clock and of the controller's bridges, not
+the supply. Each event's peak is the largest deviation from 0.6 V from the start of its ramp to the end
+of its hold, its error and sink are the means over the last 0.2 us of the hold, and it woke when the
+sink stayed parked for more than 300 ns. Each corner is one run of ``{line_run}``.
+
+{line_table}
+
+The full-range step goes from 0.2 to 2 mA with 5 ns edges from the frozen state, placed as in the
+loadstep bench so that the lower tap crosses the reference just after a sampling edge (the phase
+column), is held 2.5 us and steps back. Recovery is the time until the output stays within 5 mV of
+0.6 V, and "over" marks an event that had not settled by its end (the hold, or the end of the run). Each corner is one run of ``{step_run}``.
+
+{step_table}""")
 
     sections.append("""Not run
 -------

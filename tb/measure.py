@@ -196,8 +196,9 @@ def fullstep_figures(data, t_step, hold, vdd, tap_level=0.3):
         else:
             figures["overshoot_mv"] = (vout[inside].max() - TARGET_V) * 1e3
         settled = settle_time(t[inside], vout[inside], 5e-3)
+        figures[f"{name}_settled"] = float(settled is not None)
         if settled is None:
-            # reported as the time to the end of the event, a lower bound, so that it reads as unsettled
+            # reported as the time to the end of the event, a lower bound
             print(f"measure: not within 5 mV by {(stop - start) * 1e6:.2f} us after the {name}", file=sys.stderr)
             settled = stop
         figures[f"{name}_recovery_us"] = (settled - start) * 1e6

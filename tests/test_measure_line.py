@@ -99,11 +99,13 @@ def test_fullstep_known_answer():
     assert figures["step_recovery_us"] == pytest.approx(0.05 + 1.5 * (1 - 5 / 400), abs=0.01)
     assert figures["release_recovery_us"] == pytest.approx(2 * (1 - 5 / 200), abs=0.01)
     assert figures["step_phase_ns"] == pytest.approx(1.0, abs=0.11)
+    assert figures["step_settled"] == 1 and figures["release_settled"] == 1
 
 
 def test_fullstep_unsettled_release_reads_its_whole_length():
     figures = measure.fullstep_figures(fullstep_data(release_settles=False), 4.5e-6, 2.5e-6, 0.9)
     assert figures["release_recovery_us"] == pytest.approx(9.6 - 7.0 - 0.0001, abs=0.01)
+    assert figures["step_settled"] == 1 and figures["release_settled"] == 0
 
 
 def test_fullstep_not_frozen_fails():
