@@ -46,6 +46,8 @@ def fake_benches(tmp_path):
         "kick": {name: {"kick_cm_uv": 5000.0, "cin_ff": 50.0} for name in records.CORNERS},
         "regulation": {name: {"mv_per_ma": 0.1} for name in records.CORNERS},
         "mismatch": {temp: {"error_mv": [1.0] * 40} for temp in ("-20", "85")},
+        "line": {name: {"up_peak_mv": 50.0, "down_peak_mv": 40.0} for name in records.CORNERS},
+        "fullstep": {name: {"undershoot_mv": 400.0, "release_settled": 1.0} for name in records.CORNERS},
     }
     path = tmp_path / "benches.json"
     path.write_text(json.dumps(benches))
