@@ -177,7 +177,7 @@ def test_kick_on_tap_mid_returns_to_zero_each_clock():
     trace = records.kick_waveforms(kick, 200, ("low",))
     mid = trace[:, 2]
     assert abs(mid.mean()) < 0.02 * np.abs(mid).max()
-    assert np.abs(mid).max() == pytest.approx(2.75e-15 / (50e-15 + records.OTA_GATE_F), rel=0.2)
+    assert np.abs(mid).max() == pytest.approx(2.75e-15 / (50e-15 * (1 + records.OTA_GATE_RATIO)), rel=0.2)
     silent = records.kick_waveforms(kick, 200, ())
     assert np.abs(silent).max() == 0
 
