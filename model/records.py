@@ -935,6 +935,25 @@ def yield_text(summary):
             "row) and 40 within 6 mV (its stretch row) is " + ", and ".join(parts) + ".")
 
 
+def line_findings(benches):
+    events = [(name, event) for name in CORNERS for event in ("up", "down")]
+    woke = [(name, event) for name, event in events if benches["line"][name][f"{event}_woke"]]
+    # the sink's source switch is open while parked, so a sink near zero at the end of a hold means unfrozen
+    parked = [(name, event) for name, event in events if benches["line"][name][f"{event}_sink_lsb"] < 0.05]
+    text = [f"{len(woke)} of the {len(events)} ramps woke the controller"]
+    if parked:
+        text.append(f"and at the end of {len(parked)} holds the sink was still parked (under 0.05 LSB), so the "
+                    "controller had not frozen again and the error there is that of fine tracking")
+    needs = []
+    for name in CORNERS:
+        low, high = (Corner(Context.params, name, vdd) for vdd in (0.8, 1.0))
+        needs.append(f"{low.array.need(low.demand(1e-3))} to {high.array.need(high.demand(1e-3))} at {name}")
+    window = (FLAG_CLOCKS + PARK_CLOCKS + HOLDOFF_CLOCKS) * 20e-9 * 1e6
+    return (", ".join(text) + ". The window cannot follow a ramp this fast: at 1 mA the lowest code that holds "
+            "the rail goes from " + ", ".join(needs) + " between 0.8 and 1.0 V (power_array_dc tables of the "
+            f"model), in 0.5 us, while the window moves one LSB at most every {window:.2f} us.")
+
+
 def drift_findings(summary):
     woke = [r for r in summary["drift"] if r["wakes"]]
     off = [r for r in summary["drift"] if abs(r["end_error_mv"]) > 4]
@@ -1216,6 +1235,8 @@ of its hold, its error and sink are the means over the last 0.2 us of the hold, 
 sink stayed parked for more than 300 ns. Each corner is one run of ``{line_run}``.
 
 {line_table}
+
+{line_findings(benches)}
 
 The full-range step goes from 0.2 to 2 mA with 5 ns edges from the frozen state, placed as in the
 loadstep bench so that the lower tap crosses the reference just after a sampling edge (the phase
