@@ -2,31 +2,33 @@ Model records
 =============
 
 The long records run the cycle model of ``model/`` much longer than CI can run the transistors: thousands
-of start-ups under mismatch, load regulation at ten loads, output spectra and slow drifts while frozen.
-Every figure on this page is a model figure from one run of ``make records`` at commit 3db6e71bc9 (1000 mismatch start-ups at
-each of two temperatures, 316 s of CPU time, 156 s on
-2 processes), unless it is marked as an extracted-core figure. The model takes its
-corners from ``model/params.json`` (Model sweep). ``make records-benches`` runs the transistor benches
-that the records need through ``signoff sim`` and writes what they printed to
-``model/records_benches.json``. Each of those figures is an extracted-core figure: the comparator,
-divider and sinking loop are simulated from their extracted layouts and the rest of the circuit from
-its schematic. ``make records`` writes its results and plots to ``build/records``.
+of start-ups under mismatch, load regulation across the load range, output spectra and slow drifts while
+frozen. Every figure on this page is a model figure from one run of ``make records`` at commit 6383ba2ea3
+(1000 mismatch start-ups at each of two temperatures, 358 s of CPU time, 177 s on 2 processes), unless it
+is marked as an extracted-core figure. The model takes its corners from ``model/params.json`` (Model
+sweep). ``make records-benches`` runs the transistor benches that the records need through ``signoff
+sim`` and writes what they printed to ``model/records_benches.json`` (collected at commit b11a7d1885).
+Each of those figures is an extracted-core figure: the comparator, divider and sinking loop are simulated
+from their extracted layouts and the rest of the circuit from its schematic. ``make records`` writes its
+results and plots to ``build/records``.
 
 
 Mismatch
 --------
 
 Each sample is a start-up from reset at ss_cold, 0.8 V and 1 mA, the conditions of the specification's
-mismatch row, at -20 C and at 85 C. The model has temperature only through its corner tables, so the
-85 C runs use a corner of their own (``ss_85`` in ``model/records_benches.json``), built like the others
-from the power_array_dc, comparator_noise and loopgain benches run at ss_cold and 85 C
-(``signoff sim signoff/spur_sink.toml power_array_dc comparator_noise loopgain --corner ss_cold --at temp=85 --out build/records_ss_85 -j 2``, extracted core). Each sample draws, with its own fixed seed:
-the input offset of each of the three comparators, the two window edges, the current of each of the 20
-fine and 8 coarse units, the OTA's input offset and the divider's ratio at tap_mid. The draws are
-normal, with the mean and sigma of 40 mismatch samples of the block benches below, run at ss_cold and
-0.8 V with the kit's mismatch models (``signoff sim model/records.toml comparator_offset sink_window power_array_dc ota_offset divider --corner ss_cold --out build/records_sigma -j 2``, extracted core). The offsets are
-referred to VOUT through each comparator's tap ratio and input order, and the divider's ratio error
-enters the sinking loop as an offset of -0.3 V times the error.
+mismatch row, at -20 C and at 85 C. The model has temperature only through its corner tables, so the 85 C
+runs use a corner of their own (``ss_85`` in ``model/records_benches.json``), built like the others from
+the power_array_dc, comparator_noise and loopgain benches run at ss_cold and 85 C (``signoff sim
+signoff/spur_sink.toml power_array_dc comparator_noise loopgain --corner ss_cold --at temp=85 --out
+build/records_ss_85 -j 2``, extracted core). Each sample draws, with its own fixed seed: the input offset
+of each of the three comparators, the two window edges, the current of each of the 20 fine and 8 coarse
+units, the OTA's input offset and the divider's ratio at tap_mid. The draws are normal, with the mean and
+sigma of 40 mismatch samples of the block benches below, run at ss_cold and 0.8 V with the kit's mismatch
+models (``signoff sim model/records.toml comparator_offset sink_window power_array_dc ota_offset divider
+--corner ss_cold --out build/records_sigma -j 2``, extracted core). The offsets are referred to VOUT
+through each comparator's tap ratio and input order, and the divider's ratio error enters the sinking
+loop as an offset of -0.3 V times the error.
 
 ============================  =============================  ===========  ============  ==========  ===========
 Quantity                      Bench and figure               Mean, -20 C  Sigma, -20 C  Mean, 85 C  Sigma, 85 C
@@ -41,13 +43,13 @@ tap_mid ratio                 divider.mid_ratio              0.499999     0.0001
 ============================  =============================  ===========  ============  ==========  ===========
 
 The frozen error is the model's rest point at the code that the start-up froze with: the output voltage
-at which the array, the load, the divider and the settled sinking loop balance, after any one-LSB
-moves that the sample's window edges would still make. This is the counterpart of the mismatch bench's
-operating point. The error at the end of the 6 us run is kept as well, but it
-still carries the sinking loop's settling, whose time constant is about 3 us at ss_cold and 1 mA. The
-transistor figures are the 40 samples at each temperature of the mismatch bench
-(``signoff sim signoff/spur_sink.toml mismatch --corner ss_cold --out build/records_mismatch -j 2``, extracted core), which prints the error's magnitude, so the comparison
-uses the magnitude. The histogram of both is ``build/records/mismatch.png``.
+at which the array, the load, the divider and the settled sinking loop balance, after any one-LSB moves
+that the sample's window edges would still make. This is the counterpart of the mismatch bench's
+operating point. The error at the end of the 6 us run is kept as well, but it still carries the sinking
+loop's settling, whose time constant is about 3 us at ss_cold and 1 mA. The transistor figures are the 40
+samples at each temperature of the mismatch bench (``signoff sim signoff/spur_sink.toml mismatch --corner
+ss_cold --out build/records_mismatch -j 2``, extracted core), which prints the error's magnitude, so the
+comparison uses the magnitude. The histogram of both is ``build/records/mismatch.png``.
 
 ========  ==============  =======  =========  ==========  =============  ========  ============  ===========  ==========
 Temp (C)  Source          Samples  Mean (mV)  Sigma (mV)  Mean abs (mV)  RMS (mV)  Within 10 mV  Within 6 mV  Worst (mV)
@@ -58,6 +60,9 @@ Temp (C)  Source          Samples  Mean (mV)  Sigma (mV)  Mean abs (mV)  RMS (mV
 85        extracted core  40                              1.74           2.03      100.0 %       100.0 %      4.39
 ========  ==============  =======  =========  ==========  =============  ========  ============  ===========  ==========
 
+At the model's shares, the chance that 40 samples give at least 38 within 10 mV (the mismatch row) and 40
+within 6 mV (its stretch row) is 100.0 % and 96.1 % at -20 C, and 100.0 % and 92.3 % at 85 C.
+
 ========  ==========  =========================  =======================  =============  ==================
 Temp (C)  Not frozen  Code - need (count)        Window moves in the run  Moves at rest  Sigma at 6 us (mV)
 ========  ==========  =========================  =======================  =============  ==================
@@ -65,54 +70,61 @@ Temp (C)  Not frozen  Code - need (count)        Window moves in the run  Moves 
 85        0           +0: 133, +1: 700, +2: 167  0                        15             2.38
 ========  ==========  =========================  =======================  =============  ==================
 
+The code less the need counts the model's freezes, with the need taken from the sample's own array. The
+window moves in the run are those made before the run ended, and the moves at rest are those that the
+rest point still called for.
+
 
 Load regulation
 ---------------
 
-Start-up from reset at ten loads from 0.2 to 2 mA at each corner's own supply, with no mismatch. The
-frozen output is the rest point described under Mismatch, and the regulation is the change between 0.2
-and 2 mA divided by 1.8 mA, as the regulation bench takes it. The fit is the slope of a straight line
-through all ten loads. The transistor figure is the regulation bench's ``mv_per_ma``
-(``signoff sim signoff/spur_sink.toml regulation --corner tt,ss_cold,ff_hot --out build/records_regulation -j 2``, extracted core), which is printed as a magnitude. The plot is
-``build/records/regulation.png``.
+Start-up from reset at 37 loads 0.05 mA apart from 0.2 to 2 mA at each corner's own supply, with no
+mismatch. The frozen output is the rest point described under Mismatch, and the regulation is the change
+between 0.2 and 2 mA divided by 1.8 mA, as the regulation bench takes it. The fit is the slope of a
+straight line through every load. Between neighbouring loads the output moves with the sink's share of an
+LSB, because the OTA's finite gain leaves an input error that grows with the gate's move from its park
+level. The transistor figure is the regulation bench's ``mv_per_ma`` (``signoff sim
+signoff/spur_sink.toml regulation --corner tt,ss_cold,ff_hot --out build/records_regulation -j 2``,
+extracted core), which is printed as a magnitude. The plot is ``build/records/regulation.png``.
 
 =======  =============  =================  ===========  ===============  ===================
 Corner   Model (mV/mA)  Model fit (mV/mA)  Spread (mV)  At 8 us (mV/mA)  Transistors (mV/mA)
 =======  =============  =================  ===========  ===============  ===================
-ss_cold  -0.031         -0.024             0.741        +0.055           0.015
-tt       +0.048         +0.030             0.735        +0.067           0.076
-ff_hot   +0.153         -0.043             0.885        +0.153           0.389
+ss_cold  -0.031         +0.013             0.831        +0.055           0.015
+tt       +0.048         -0.012             0.899        +0.067           0.076
+ff_hot   +0.153         -0.067             0.971        +0.153           0.389
 =======  =============  =================  ===========  ===============  ===================
 
 
 Ripple spectra
 --------------
 
-The output is recorded for 40 us at 1 mA and each corner's own supply, in fine
-tracking from 12 us after reset and frozen from 30 us
-after reset, once the sinking loop has settled. For fine tracking the
-freeze count is held one short of its end, so that the controller's limit cycle goes on. The spectrum
-is that of the record less its mean, through a Hann window with its coherent gain taken out, in dBV
-rms at the model's 0.1 ns step (25 kHz bins).
+The output is recorded for 40 us at 1 mA and each corner's own supply, in fine tracking from 12 us after
+reset and frozen from 30 us after reset, once the sinking loop has settled. For fine tracking the freeze
+count is held one short of its end, so that the controller's limit cycle goes on. The spectrum is that of
+the record less its mean, through a Hann window with its coherent gain taken out, in dBV rms at the
+model's 0.1 ns step (25 kHz bins).
 
 Each comparator that is clocked puts a charge Q on its divider tap when it evaluates and takes it back
-when it precharges:
+when it precharges::
 
     Q = dV_kick * (C_model + C_in)
 
 where dV_kick is the common-mode kickback that the comparator bench measures on its tap model
 (``kick_cm_uv``), C_model is that model's 0.5 pF, whose 30 ns time constant is far longer than the
 injection, and C_in is the comparator's input capacitance from the comparator_noise bench (``cin_ff``),
-both from ``signoff sim signoff/spur_sink.toml comparator comparator_noise --corner tt,ss_cold,ff_hot --out build/records_comparator -j 2`` (extracted core). All three comparators are clocked in fine tracking, and
-only the two dead-zone comparators while frozen, because the mid comparator's clock is gated by
-``run``. The charges drive a linear model of the divider as drawn (11 units of 10 kOhm to
-tap_lo, one to each of the next taps, 11 to ground, 2.9 pF of feed-forward from VOUT to tap_lo and
-1.9 pF from tap_hi to ground, C_in on each tap and the OTA's input gate on tap_mid, estimated as 2/3 of
-its oxide capacitance) with VOUT on its 200 pF. The disturbance of tap_mid enters the sinking loop at
-twice its size, since the OTA compares tap_mid with VREF, and the network's own disturbance of VOUT is
-added to the model's output. Apart from this kickback the clock reaches the model's output only through
-the controller's decisions. Any other coupling of the clock and every device noise are left out, so a
-settled frozen output without kickback has no line above -200 dBV ("none" in the table).
+both from ``signoff sim signoff/spur_sink.toml comparator comparator_noise --corner tt,ss_cold,ff_hot
+--out build/records_comparator -j 2`` (extracted core). All three comparators are clocked in fine
+tracking, and only the two dead-zone comparators while frozen, because the mid comparator's clock is
+gated by ``run``. The charges drive a linear model of the divider as drawn (11 units of 10 kOhm to
+tap_lo, one to each of the next taps, 11 to ground, 2.9 pF of feed-forward from VOUT to tap_lo and 1.9 pF
+from tap_hi to ground, C_in on each tap, and on tap_mid also the OTA's input gate, estimated as C_in
+scaled by the gate area of its 48u/1.66u input device against the preamp's 80u/0.6u) with VOUT on its 200
+pF. The disturbance of tap_mid enters the sinking loop at twice its size, since the OTA compares tap_mid
+with VREF, and the network's own disturbance of VOUT is added to the model's output. Apart from this
+kickback the clock reaches the model's output only through the controller's decisions. Any other coupling
+of the clock and every device noise are left out, so a settled frozen output without kickback has no line
+above -200 dBV ("none" in the table).
 
 =======  ============  =========  ======
 Corner   dV_kick (uV)  C_in (fF)  Q (fC)
@@ -125,12 +137,12 @@ ff_hot   6092          184.7      4.17
 =======  =============  ======  =================  ==============  =====================  ========  =================  =========================================
 Corner   Mode           Q (fC)  tap_mid kick (mV)  VOUT kick (uV)  RMS, no kickback (uV)  RMS (uV)  50 MHz line (dBV)  Strongest below 20 MHz, no kickback (dBV)
 =======  =============  ======  =================  ==============  =====================  ========  =================  =========================================
-ss_cold  fine tracking  3.20    2.186              20.9            1334.4                 1334.4    -102.9             -70.8 at 9.750 MHz
-ss_cold  frozen         3.20    0.451              16.0            0.1                    9.7       -103.9             -152.6 at 0.025 MHz
-tt       fine tracking  3.80    2.603              24.9            4068.8                 4068.8    -103.6             -61.9 at 9.025 MHz
-tt       frozen         3.80    0.537              19.0            0.0                    9.5       -102.5             none
-ff_hot   fine tracking  4.17    2.886              27.3            9414.2                 9414.2    -112.1             -52.7 at 10.550 MHz
-ff_hot   frozen         4.17    0.593              20.8            0.0                    9.5       -101.9             none
+ss_cold  fine tracking  3.20    5.101              22.1            1334.4                 1334.4    -101.7             -70.8 at 9.750 MHz
+ss_cold  frozen         3.20    0.569              15.6            0.1                    8.9       -104.0             -152.6 at 0.025 MHz
+tt       fine tracking  3.80    6.110              26.3            4068.8                 4068.8    -102.1             -61.9 at 9.025 MHz
+tt       frozen         3.80    0.678              18.6            0.0                    9.0       -102.6             none
+ff_hot   fine tracking  4.17    7.060              28.9            9414.2                 9414.2    -108.1             -52.7 at 10.550 MHz
+ff_hot   frozen         4.17    0.752              20.4            0.0                    9.0       -102.3             none
 =======  =============  ======  =================  ==============  =====================  ========  =================  =========================================
 
 The spectra are plotted in ``build/records/spectrum.png``.
@@ -139,59 +151,104 @@ The spectra are plotted in ``build/records/spectrum.png``.
 Drift while frozen
 ------------------
 
-From a freeze at the first load (supply drifts at 1 mA), the load or the supply is ramped over
-100 us and held for 10 us more, at each corner. Load drifts run
-at the corner's own supply. For a supply drift the array's current is interpolated between the
-power_array_dc tables at 0.8, 0.9 and 1.0 V every 20 ns, and the window's
-references and the park replica follow the LSB at the present supply, as the transistors' LSB replicas
-on VDD do. The peak is the largest deviation from 0.6 V, the end error is the mean over the last
-0.2 us, and the sink is in LSB of the present supply. The limit column gives the sink's largest
-current in the model (``limit_a`` of ``model/params.json``) in LSB. Error and sink against time, with
-the window's moves, are plotted in ``build/records/drift_load.png`` and ``build/records/drift_supply.png``.
+From a freeze at the first load (supply drifts at 1 mA), the load or the supply is ramped over 100 us and
+held for 10 us more, at each corner. Load drifts run at the corner's own supply. For a supply drift the
+array's current is interpolated between the power_array_dc tables at 0.8, 0.9 and 1.0 V every 20 ns, and
+the window's references and the park replica follow the LSB at the present supply, as the transistors'
+LSB replicas on VDD do. The peak is the largest deviation from 0.6 V, the end error is the mean over the
+last 0.2 us, and the sink is in LSB of the present supply. The limit column gives the sink's largest
+current in the model (``limit_a`` of ``model/params.json``) in LSB. Error and sink against time, with the
+window's moves, are plotted in ``build/records/drift_load.png`` and ``build/records/drift_supply.png``.
 
-=======  ====================  =================  ==============  ============  ============  =====  =============  ================
-Corner   Drift                 Peak (mV)          End error (mV)  Sink (LSB)    Window moves  Wakes  Frozen at end  Sink limit (LSB)
-=======  ====================  =================  ==============  ============  ============  =====  =============  ================
-ss_cold  load, 0.2 to 2.0 mA   -46.3 at 21.5 us   -6.25           0.00 to 1.65  29            10     yes            13.84
-ss_cold  load, 2.0 to 0.2 mA   -57.2 at 93.1 us   +0.13           0.00 to 4.47  62            3      yes            13.84
-ss_cold  supply, 0.8 to 1.0 V  +40.3 at 14.9 us   +0.47           0.00 to 3.46  32            0      yes            13.84
-ss_cold  supply, 1.0 to 0.8 V  -46.0 at 93.3 us   -12.12          0.00 to 1.51  23            2      yes            4.17
-tt       load, 0.2 to 2.0 mA   -17.1 at 4.8 us    -0.86           0.00 to 1.64  29            0      yes            4.98
-tt       load, 2.0 to 0.2 mA   +40.3 at 97.1 us   +0.12           0.00 to 2.72  30            0      yes            4.98
-tt       supply, 0.8 to 1.0 V  +43.8 at 92.5 us   +0.57           0.00 to 2.82  18            0      yes            8.87
-tt       supply, 1.0 to 0.8 V  +32.5 at 10.1 us   -0.20           0.00 to 1.47  19            0      yes            3.24
-ff_hot   load, 0.2 to 2.0 mA   +59.8 at 6.7 us    -1.05           0.00 to 1.50  14            0      yes            2.45
-ff_hot   load, 2.0 to 0.2 mA   +103.6 at 77.6 us  +0.60           0.00 to 2.45  0             7      yes            2.45
-ff_hot   supply, 0.8 to 1.0 V  +59.6 at 95.1 us   +0.30           0.00 to 2.66  12            0      yes            6.03
-ff_hot   supply, 1.0 to 0.8 V  +43.2 at 23.2 us   -0.69           0.00 to 1.82  11            0      yes            2.45
-=======  ====================  =================  ==============  ============  ============  =====  =============  ================
+=======  ====================  =============  =================  ==============  ============  ============  =====  =============  ================
+Corner   Drift                 Need (LSB/us)  Peak (mV)          End error (mV)  Sink (LSB)    Window moves  Wakes  Frozen at end  Sink limit (LSB)
+=======  ====================  =============  =================  ==============  ============  ============  =====  =============  ================
+ss_cold  load, 0.2 to 2.0 mA   +0.83          -46.3 at 21.5 us   -6.25           0.00 to 1.65  29            10     yes            13.84
+ss_cold  load, 2.0 to 0.2 mA   -0.83          -57.2 at 93.1 us   +0.13           0.00 to 4.47  62            3      yes            13.84
+ss_cold  supply, 0.8 to 1.0 V  -0.33          +40.3 at 14.9 us   +0.47           0.00 to 3.46  32            0      yes            13.84
+ss_cold  supply, 1.0 to 0.8 V  +0.33          -46.0 at 93.3 us   -12.12          0.00 to 1.51  23            2      yes            4.17
+tt       load, 0.2 to 2.0 mA   +0.30          -17.1 at 4.8 us    -0.86           0.00 to 1.64  29            0      yes            4.98
+tt       load, 2.0 to 0.2 mA   -0.30          +40.3 at 97.1 us   +0.12           0.00 to 2.72  30            0      yes            4.98
+tt       supply, 0.8 to 1.0 V  -0.19          +43.8 at 92.5 us   +0.57           0.00 to 2.82  18            0      yes            8.87
+tt       supply, 1.0 to 0.8 V  +0.19          +32.5 at 10.1 us   -0.20           0.00 to 1.47  19            0      yes            3.24
+ff_hot   load, 0.2 to 2.0 mA   +0.15          +59.8 at 6.7 us    -1.05           0.00 to 1.50  14            0      yes            2.45
+ff_hot   load, 2.0 to 0.2 mA   -0.15          +103.6 at 77.6 us  +0.60           0.00 to 2.45  0             7      yes            2.45
+ff_hot   supply, 0.8 to 1.0 V  -0.12          +59.6 at 95.1 us   +0.30           0.00 to 2.66  12            0      yes            6.03
+ff_hot   supply, 1.0 to 0.8 V  +0.12          +43.2 at 23.2 us   -0.69           0.00 to 1.82  11            0      yes            2.45
+=======  ====================  =============  =================  ==============  ============  ============  =====  =============  ================
+
+The need column is the change of the lowest code that holds the rail over the drift, per microsecond. The
+window makes at most one move of one LSB every 38 controller clocks (flag, park and hold-off), 1.32
+LSB/us, and the model reads the flags at every clock rather than on the transistors' slower tick, so the
+transistors' window is no faster than the model's. The drifts that woke the controller are ss_cold load
+up (10), ss_cold load down (3), ss_cold supply down (2), ff_hot load down (7). The drifts that ended more
+than 4 mV from 0.6 V are ss_cold load up (-6.2 mV), ss_cold supply down (-12.1 mV).
 
 
 Load drift at ff_hot
 --------------------
 
-The model sweep's run at ff_hot, 1.0 V, 2 LSB down from 1.2 mA over a 1 us ramp ends
-+26.7 mV from 0.6 V (Model sweep, Failures). The cause is the model's sink limit.
-``model/params.json`` gives every corner a ``limit_a`` of 300 uA, a placeholder from
-the architecture for ss_cold, which at ff_hot, 1.0 V is 2.45 LSB of
-122.6 uA, below the overloaded edge of 2.5 LSB. When the load falls by two
-LSB the sink reaches its limit (2.45 LSB at the end of the hold) before the
-overloaded flag can rise, so the window never moves the code down (0 moves,
-0 wakes) and the output rests high inside the dead zone. The same run with the limit
-raised to 1 mA, far above the overloaded edge, ends -2.2 mV from 0.6 V with
-1 window move and 1 wake, its peak 136 mV, and
-not frozen at the end of the hold: the window acts, and its move
-down, with the sink parked for the move, takes the output above the zone. The transistors' overloaded
-edge at ff_hot lies inside the sink's range (window_overloaded_edge row), so this end error is the
-model's, while the wake after a move at ff_hot is the known fault of the disturb_peak_ff row. The
-records above use ``model/params.json`` as it stands, so the ff_hot drifts carry the same limit.
+The model sweep's run at ff_hot, 1.0 V, 2 LSB down from 1.2 mA over a 1 us ramp ends +26.7 mV from 0.6 V
+(Model sweep, Failures). The cause is the model's sink limit. ``model/params.json`` gives every corner a
+``limit_a`` of 300 uA, a placeholder from the architecture for ss_cold, which at ff_hot, 1.0 V is 2.45
+LSB of 122.6 uA, below the overloaded edge of 2.5 LSB. When the load falls by two LSB the sink reaches
+its limit (2.45 LSB at the end of the hold) before the overloaded flag can rise, so the window never
+moves the code down (0 moves, 0 wakes) and the output rests high inside the dead zone. The same run with
+the limit raised to 1 mA, far above the overloaded edge, ends -2.2 mV from 0.6 V with 1 window move and 1
+wake, its peak 136 mV, and not frozen at the end of the hold: the window acts, and its move down, with
+the sink parked for the move, takes the output above the zone. The transistors' overloaded edge at ff_hot
+lies inside the sink's range (window_overloaded_edge row), so this end error is the model's, while the
+wake after a move at ff_hot is the known fault of the disturb_peak_ff row. The records above use
+``model/params.json`` as it stands, so the ff_hot drifts carry the same limit.
+
+
+Line and full-range load step on transistors
+--------------------------------------------
+
+These are extracted-core figures of the whole circuit, with the controller in ngspice, which the model
+records above do not replace. The line bench starts up at 0.8 V and 1 mA, and once frozen ramps the
+supply to 1.0 V in 0.5 us, holds it 1.25 us, ramps it back in 0.5 us and holds 1.25 us. The corner sets
+the process, the temperature and the levels of the bench's clock and of the controller's bridges, not the
+supply. Each event's peak is the largest deviation from 0.6 V from the start of its ramp to the end of
+its hold, its error and sink are the means over the last 0.2 us of the hold, and it woke when the sink
+stayed parked for more than 300 ns. Each corner is one run of ``signoff sim signoff/spur_sink.toml line
+--corner CORNER --out build/records_line_CORNER -j 1``.
+
+=======  ============  =============  =============  =======  ==============  ===============  ===============  =========
+Corner   Up peak (mV)  Up error (mV)  Up sink (LSB)  Up woke  Down peak (mV)  Down error (mV)  Down sink (LSB)  Down woke
+=======  ============  =============  =============  =======  ==============  ===============  ===============  =========
+ss_cold  271.4         0.05           0.00           yes      154.2           0.71             0.00             yes
+tt       327.3         3.38           0.00           yes      86.8            1.65             0.00             yes
+ff_hot   160.1         1.64           0.01           yes      77.6            0.44             0.00             yes
+=======  ============  =============  =============  =======  ==============  ===============  ===============  =========
+
+Every ramp woke the controller, and at the end of every hold the sink was still parked (under 0.05 LSB),
+so the controller had not frozen again and the error there is that of fine tracking. The window cannot
+follow a ramp this fast: at 1 mA the lowest code that holds the rail goes from 47 to 14 at ss_cold, 30 to
+11 at tt, 21 to 9 at ff_hot between 0.8 and 1.0 V (power_array_dc tables of the model), in 0.5 us, while
+the window moves one LSB at most every 0.76 us.
+
+The full-range step goes from 0.2 to 2 mA with 5 ns edges from the frozen state, placed as in the
+loadstep bench so that the lower tap crosses the reference just after a sampling edge (the phase column),
+is held 2.5 us and steps back. Recovery is the time until the output stays within 5 mV of 0.6 V, and
+"over" marks an event that had not settled by its end (the hold, or the end of the run). Each corner is
+one run of ``signoff sim signoff/spur_sink.toml fullstep --corner CORNER --out
+build/records_fullstep_CORNER -j 1``.
+
+=======  ===============  =============  =========================  ===========================  ==========
+Corner   Undershoot (mV)  Recovery (us)  Overshoot on release (mV)  Recovery after release (us)  Phase (ns)
+=======  ===============  =============  =========================  ===========================  ==========
+ss_cold  463.2            0.66           184.5                      2.15                         1.83
+tt       302.1            2.26           258.8                      over 2.60                    2.21
+ff_hot   462.3            over 2.50      311.6                      over 2.60                    2.27
+=======  ===============  =============  =========================  ===========================  ==========
 
 
 Not run
 -------
 
-The records are not rerun in CI. Temperature enters the model only through each corner's bench
-tables, so within one corner the model does not drift with temperature. The comparators' dead-zone
-taps take no divider mismatch of their own, and the sinking loop's gain, slew and limit other than its
-crossover and gate coupling are the placeholders of ``model/params.json``. The spectra have no device
-noise and no clock coupling other than kickback.
+The records are not rerun in CI. Temperature enters the model only through each corner's bench tables, so
+within one corner the model does not drift with temperature. The comparators' dead-zone taps take no
+divider mismatch of their own, and the sinking loop's gain, slew and limit other than its crossover and
+gate coupling are the placeholders of ``model/params.json``. The spectra have no device noise and no
+clock coupling other than kickback.

@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+import textwrap
 import time
 from pathlib import Path
 
@@ -940,9 +941,13 @@ def line_findings(benches):
     woke = [(name, event) for name, event in events if benches["line"][name][f"{event}_woke"]]
     # the sink's source switch is open while parked, so a sink near zero at the end of a hold means unfrozen
     parked = [(name, event) for name, event in events if benches["line"][name][f"{event}_sink_lsb"] < 0.05]
-    text = [f"{len(woke)} of the {len(events)} ramps woke the controller"]
+    if len(woke) == len(events):
+        text = ["Every ramp woke the controller"]
+    else:
+        text = [f"{len(woke)} of the {len(events)} ramps woke the controller"]
     if parked:
-        text.append(f"and at the end of {len(parked)} holds the sink was still parked (under 0.05 LSB), so the "
+        holds = "every hold" if len(parked) == len(events) else f"{len(parked)} of the holds"
+        text.append(f"and at the end of {holds} the sink was still parked (under 0.05 LSB), so the "
                     "controller had not frozen again and the error there is that of fine tracking")
     needs = []
     for name in CORNERS:
@@ -1125,7 +1130,7 @@ is that of the record less its mean, through a Hann window with its coherent gai
 rms at the model's 0.1 ns step (25 kHz bins).
 
 Each comparator that is clocked puts a charge Q on its divider tap when it evaluates and takes it back
-when it precharges:
+when it precharges::
 
     Q = dV_kick * (C_model + C_in)
 
@@ -1253,7 +1258,18 @@ tables, so within one corner the model does not drift with temperature. The comp
 taps take no divider mismatch of their own, and the sinking loop's gain, slew and limit other than its
 crossover and gate coupling are the placeholders of ``model/params.json``. The spectra have no device
 noise and no clock coupling other than kickback.""")
-    return "\n\n\n".join(sections) + "\n"
+    return "\n\n\n".join(refill(section) for section in sections) + "\n"
+
+
+def refill(text, width=105):
+    """Prose paragraphs wrapped again; headings, tables and indented blocks as they are."""
+    paragraphs = []
+    for paragraph in text.split("\n\n"):
+        lines = paragraph.split("\n")
+        kept = paragraph.startswith((" ", "=")) or any(line and set(line) <= {"=", "-"} for line in lines)
+        paragraphs.append(paragraph if kept else textwrap.fill(" ".join(lines), width, break_on_hyphens=False,
+                                                               break_long_words=False))
+    return "\n\n".join(paragraphs)
 
 
 # running
@@ -1316,6 +1332,11 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command")
     benches = sub.add_parser("benches", help="run the transistor benches and write model/records_benches.json")
     benches.add_argument("--reuse", action="store_true", help="read the runs' folders that already exist")
+    page = sub.add_parser("page", help="write doc/records.rst again from the last run's build/records")
+    page.add_argument("--out", default=str(OUTPUT))
+    page.add_argument("--doc", default=str(ROOT / "doc" / "records.rst"))
+    page.add_argument("--params", default=str(parameters.DEFAULT_OUTPUT))
+    page.add_argument("--benches", default=str(BENCHES))
     run = sub.add_parser("run", help="run the model's records into build/records")
     run.add_argument("--samples", type=int, default=MISMATCH_SAMPLES, help="mismatch samples at each temperature")
     run.add_argument("--processes", type=int, default=2)
@@ -1329,6 +1350,14 @@ def main(argv=None):
         if args.command == "benches":
             run_benches(args.reuse)
             print(f"records: wrote {BENCHES.relative_to(ROOT)}")
+            return 0
+        if args.command == "page":
+            _init(args.params, args.benches)
+            summary_path = Path(args.out) / "records.json"
+            if not summary_path.exists():
+                raise RecordsError(f"{summary_path} not found; run make records")
+            summary = json.loads(summary_path.read_text())
+            Path(args.doc).write_text(document(summary, Context.benches))
             return 0
         if args.command != "run":
             parser.print_help()
