@@ -19,7 +19,7 @@ from scipy.signal import get_window
 
 from model import params as parameters
 from model.controller import FLAG_CLOCKS, FREEZE_COUNT, HOLDOFF_CLOCKS, PARK_CLOCKS, Controller, move
-from model.plant import OVERLOADED_LSB, STARVED_LSB, VOUT_TARGET, ArrayCurrent, Plant, SinkLoop, split
+from model.plant import OVERLOADED_LSB, STARVED_LSB, VOUT_TARGET, ArrayCurrent, Plant, SinkLoop
 from model.simulate import DT, Corner, Load, Simulation, RESET_RELEASE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -474,10 +474,8 @@ def output_offsets(corner, comparator_v):
             "above": comparator_v["above"] / ratios["above"]}
 
 
-def sampled_simulation(corner, sample, tracking=False):
+def sampled_simulation(corner, sample):
     sim = Simulation(corner, seed=sample["noise_seed"], offsets=output_offsets(corner, sample["comparator_v"]))
-    if tracking:
-        sim.controller = Tracking()
     # the divider's ratio error at tap_mid moves the rest point as an ota offset of -0.3 V times the error
     sink_params = dict(corner.sink_params, offset_v=sample["ota_offset_v"] - 0.3 * sample["mid_ratio_error"])
     sim.plant.sink = SampledSink(sink_params, corner.lsb, corner.cout, corner.g_light, corner.temp,
