@@ -749,6 +749,7 @@ def drift_job(args):
     supply = []
     moves = []
     wakes = []
+    first_move = None
     for k in range(0, ticks, chunk):
         counted = (controller.window_moves, controller.unfreezes, controller.applied_code)
         t = sim.time - t0
@@ -773,6 +774,8 @@ def drift_job(args):
         when = round(t * 1e6, 3)
         if controller.window_moves != counted[0]:
             moves.append([when, controller.applied_code - counted[2]])
+            if first_move is None:
+                first_move = float(np.mean(sim.vout[-chunk:]) - VOUT_TARGET) * 1e3
         if controller.unfreezes != counted[1]:
             wakes.append(when)
     vout = np.asarray(sim.vout)
@@ -786,7 +789,7 @@ def drift_job(args):
         needs = [Corner(Context.params, name, level).array.need(base.demand(DRIFT_LOAD_AT_SUPPLY))
                  for level in (first, last)]
     return {
-        "need_rate_lsb_per_us": (needs[1] - needs[0]) / (DRIFT_TIME * 1e6),
+        "need_rate_lsb_per_us": (needs[1] - needs[0]) / (DRIFT_TIME * 1e6), "first_move_mv": first_move,
         "corner": name, "kind": kind, "direction": direction, "first": first, "last": last,
         "frozen_before": bool(frozen_before), "frozen_after": bool(controller.frozen),
         "wakes": controller.unfreezes - wakes_before, "window_moves": controller.window_moves - moves_before,
@@ -1162,7 +1165,8 @@ The spectra are plotted in ``build/records/spectrum.png``.""")
         what = ("load, " if r["kind"] == "load" else "supply, ") + (
             f"{r['first'] * 1e3:.1f} to {r['last'] * 1e3:.1f} mA" if r["kind"] == "load"
             else f"{r['first']:.1f} to {r['last']:.1f} V")
-        rows.append([r["corner"], what, f"{r['need_rate_lsb_per_us']:+.2f}", f"{r['peak_mv']:+.1f} at {r['peak_us']:.1f} us",
+        rows.append([r["corner"], what, f"{r['need_rate_lsb_per_us']:+.2f}", number(r["first_move_mv"], 1, True),
+                     f"{r['peak_mv']:+.1f} at {r['peak_us']:.1f} us",
                      number(r["end_error_mv"], 2, True), f"{r['sink_range_lsb'][0]:.2f} to {r['sink_range_lsb'][1]:.2f}",
                      r["window_moves"], r["wakes"], "yes" if r["frozen_after"] else "no", number(r["limit_lsb"])])
     sections.append(f"""Drift while frozen
@@ -1178,10 +1182,13 @@ on VDD do. The peak is the largest deviation from 0.6 V, the end error is the me
 current in the model (``limit_a`` of ``model/params.json``) in LSB. Error and sink against time, with
 the window's moves, are plotted in ``build/records/drift_load.png`` and ``build/records/drift_supply.png``.
 
-{table(["Corner", "Drift", "Need (LSB/us)", "Peak (mV)", "End error (mV)", "Sink (LSB)", "Window moves", "Wakes",
+{table(["Corner", "Drift", "Need (LSB/us)", "At first move (mV)", "Peak (mV)", "End error (mV)", "Sink (LSB)", "Window moves", "Wakes",
         "Frozen at end", "Sink limit (LSB)"], rows)}
 
-The need column is the change of the lowest code that holds the rail over the drift, per microsecond.
+The need column is the change of the lowest code that holds the rail over the drift, per microsecond,
+and the next gives the error over the clock in which the window made its first move. The sink's current
+follows the load only as fast as the sinking loop integrates its error, so a steeper drift or a slower
+loop leaves the output further off before a flag rises.
 The window makes at most one move of one LSB every {window_clocks} controller clocks (flag, park and hold-off),
 {window_rate:.2f} LSB/us, and the model reads the flags at every clock rather than on the transistors'
 slower tick, so the transistors' window is no faster than the model's. {drift_findings(summary)}""")
