@@ -3,8 +3,8 @@ Model records
 
 The long records run the cycle model of ``model/`` much longer than CI can run the transistors: thousands
 of start-ups under mismatch, load regulation across the load range, output spectra and slow drifts while
-frozen. Every figure on this page is a model figure from one run of ``make records`` at commit 6383ba2ea3
-(1000 mismatch start-ups at each of two temperatures, 358 s of CPU time, 177 s on 2 processes), unless it
+frozen. Every figure on this page is a model figure from one run of ``make records`` at commit b0d6af78a5
+(1000 mismatch start-ups at each of two temperatures, 351 s of CPU time, 172 s on 2 processes), unless it
 is marked as an extracted-core figure. The model takes its corners from ``model/params.json`` (Model
 sweep). ``make records-benches`` runs the transistor benches that the records need through ``signoff
 sim`` and writes what they printed to ``model/records_benches.json`` (collected at commit b11a7d1885).
@@ -160,29 +160,31 @@ last 0.2 us, and the sink is in LSB of the present supply. The limit column give
 current in the model (``limit_a`` of ``model/params.json``) in LSB. Error and sink against time, with the
 window's moves, are plotted in ``build/records/drift_load.png`` and ``build/records/drift_supply.png``.
 
-=======  ====================  =============  =================  ==============  ============  ============  =====  =============  ================
-Corner   Drift                 Need (LSB/us)  Peak (mV)          End error (mV)  Sink (LSB)    Window moves  Wakes  Frozen at end  Sink limit (LSB)
-=======  ====================  =============  =================  ==============  ============  ============  =====  =============  ================
-ss_cold  load, 0.2 to 2.0 mA   +0.83          -46.3 at 21.5 us   -6.25           0.00 to 1.65  29            10     yes            13.84
-ss_cold  load, 2.0 to 0.2 mA   -0.83          -57.2 at 93.1 us   +0.13           0.00 to 4.47  62            3      yes            13.84
-ss_cold  supply, 0.8 to 1.0 V  -0.33          +40.3 at 14.9 us   +0.47           0.00 to 3.46  32            0      yes            13.84
-ss_cold  supply, 1.0 to 0.8 V  +0.33          -46.0 at 93.3 us   -12.12          0.00 to 1.51  23            2      yes            4.17
-tt       load, 0.2 to 2.0 mA   +0.30          -17.1 at 4.8 us    -0.86           0.00 to 1.64  29            0      yes            4.98
-tt       load, 2.0 to 0.2 mA   -0.30          +40.3 at 97.1 us   +0.12           0.00 to 2.72  30            0      yes            4.98
-tt       supply, 0.8 to 1.0 V  -0.19          +43.8 at 92.5 us   +0.57           0.00 to 2.82  18            0      yes            8.87
-tt       supply, 1.0 to 0.8 V  +0.19          +32.5 at 10.1 us   -0.20           0.00 to 1.47  19            0      yes            3.24
-ff_hot   load, 0.2 to 2.0 mA   +0.15          +59.8 at 6.7 us    -1.05           0.00 to 1.50  14            0      yes            2.45
-ff_hot   load, 2.0 to 0.2 mA   -0.15          +103.6 at 77.6 us  +0.60           0.00 to 2.45  0             7      yes            2.45
-ff_hot   supply, 0.8 to 1.0 V  -0.12          +59.6 at 95.1 us   +0.30           0.00 to 2.66  12            0      yes            6.03
-ff_hot   supply, 1.0 to 0.8 V  +0.12          +43.2 at 23.2 us   -0.69           0.00 to 1.82  11            0      yes            2.45
-=======  ====================  =============  =================  ==============  ============  ============  =====  =============  ================
+=======  ====================  =============  ==================  =================  ==============  ============  ============  =====  =============  ================
+Corner   Drift                 Need (LSB/us)  At first move (mV)  Peak (mV)          End error (mV)  Sink (LSB)    Window moves  Wakes  Frozen at end  Sink limit (LSB)
+=======  ====================  =============  ==================  =================  ==============  ============  ============  =====  =============  ================
+ss_cold  load, 0.2 to 2.0 mA   +0.83          -44.3               -46.3 at 21.5 us   -6.25           0.00 to 1.65  29            10     yes            13.84
+ss_cold  load, 2.0 to 0.2 mA   -0.83          +10.2               -57.2 at 93.1 us   +0.13           0.00 to 4.47  62            3      yes            13.84
+ss_cold  supply, 0.8 to 1.0 V  -0.33          +13.0               +40.3 at 14.9 us   +0.47           0.00 to 3.46  32            0      yes            13.84
+ss_cold  supply, 1.0 to 0.8 V  +0.33          -13.5               -46.0 at 93.3 us   -12.12          0.00 to 1.51  23            2      yes            4.17
+tt       load, 0.2 to 2.0 mA   +0.30          -14.9               -17.1 at 4.8 us    -0.86           0.00 to 1.64  29            0      yes            4.98
+tt       load, 2.0 to 0.2 mA   -0.30          +6.4                +40.3 at 97.1 us   +0.12           0.00 to 2.72  30            0      yes            4.98
+tt       supply, 0.8 to 1.0 V  -0.19          +5.9                +43.8 at 92.5 us   +0.57           0.00 to 2.82  18            0      yes            8.87
+tt       supply, 1.0 to 0.8 V  +0.19          -3.1                +32.5 at 10.1 us   -0.20           0.00 to 1.47  19            0      yes            3.24
+ff_hot   load, 0.2 to 2.0 mA   +0.15          -2.0                +59.8 at 6.7 us    -1.05           0.00 to 1.50  14            0      yes            2.45
+ff_hot   load, 2.0 to 0.2 mA   -0.15          none                +103.6 at 77.6 us  +0.60           0.00 to 2.45  0             7      yes            2.45
+ff_hot   supply, 0.8 to 1.0 V  -0.12          +4.5                +59.6 at 95.1 us   +0.30           0.00 to 2.66  12            0      yes            6.03
+ff_hot   supply, 1.0 to 0.8 V  +0.12          +0.3                +43.2 at 23.2 us   -0.69           0.00 to 1.82  11            0      yes            2.45
+=======  ====================  =============  ==================  =================  ==============  ============  ============  =====  =============  ================
 
-The need column is the change of the lowest code that holds the rail over the drift, per microsecond. The
-window makes at most one move of one LSB every 38 controller clocks (flag, park and hold-off), 1.32
-LSB/us, and the model reads the flags at every clock rather than on the transistors' slower tick, so the
-transistors' window is no faster than the model's. The drifts that woke the controller are ss_cold load
-up (10), ss_cold load down (3), ss_cold supply down (2), ff_hot load down (7). The drifts that ended more
-than 4 mV from 0.6 V are ss_cold load up (-6.2 mV), ss_cold supply down (-12.1 mV).
+The need column is the change of the lowest code that holds the rail over the drift, per microsecond, and
+the next gives the error over the clock in which the window made its first move. The sink's current
+follows the load only as fast as the sinking loop integrates its error, so a steeper drift or a slower
+loop leaves the output further off before a flag rises. The window makes at most one move of one LSB
+every 38 controller clocks (flag, park and hold-off), 1.32 LSB/us, and its clocks run while frozen only
+when a flag or a zone decision opens the controller's clock gate. The drifts that woke the controller are
+ss_cold load up (10), ss_cold load down (3), ss_cold supply down (2), ff_hot load down (7). The drifts
+that ended more than 4 mV from 0.6 V are ss_cold load up (-6.2 mV), ss_cold supply down (-12.1 mV).
 
 
 Load drift at ff_hot

@@ -1189,9 +1189,9 @@ The need column is the change of the lowest code that holds the rail over the dr
 and the next gives the error over the clock in which the window made its first move. The sink's current
 follows the load only as fast as the sinking loop integrates its error, so a steeper drift or a slower
 loop leaves the output further off before a flag rises.
-The window makes at most one move of one LSB every {window_clocks} controller clocks (flag, park and hold-off),
-{window_rate:.2f} LSB/us, and the model reads the flags at every clock rather than on the transistors'
-slower tick, so the transistors' window is no faster than the model's. {drift_findings(summary)}""")
+The window makes at most one move of one LSB every {window_clocks} controller clocks (flag, park and hold-off), {window_rate:.2f} LSB/us, and its
+clocks run while frozen only when a flag or a zone decision opens the controller's clock gate.
+{drift_findings(summary)}""")
 
     cause = summary["cause"]
     plain, raised = cause["as_params"], cause["raised_limit"]
