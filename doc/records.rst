@@ -10,7 +10,7 @@ sweep). ``make records-benches`` runs the transistor benches that the records ne
 sim`` and writes what they printed to ``model/records_benches.json`` (collected at commit b11a7d1885).
 Each of those figures is an extracted-core figure: the comparator, divider and sinking loop are simulated
 from their extracted layouts and the rest of the circuit from its schematic. ``make records`` writes its
-results and plots to ``build/records``.
+results and plots to ``build/records`` and writes this page.
 
 
 Mismatch

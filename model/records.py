@@ -1007,7 +1007,7 @@ that the records need through ``signoff sim`` and writes what they printed to
 ``model/records_benches.json`` (collected at commit {benches.get('commit', 'unknown')}). Each of those
 figures is an extracted-core figure: the comparator,
 divider and sinking loop are simulated from their extracted layouts and the rest of the circuit from
-its schematic. ``make records`` writes its results and plots to ``build/records``.""")
+its schematic. ``make records`` writes its results and plots to ``build/records`` and writes this page.""")
 
     # mismatch
     draws = benches["draws"]
