@@ -1262,7 +1262,9 @@ The records are not rerun in CI. Temperature enters the model only through each 
 tables, so within one corner the model does not drift with temperature. The comparators' dead-zone
 taps take no divider mismatch of their own, and the sinking loop's gain, slew and limit other than its
 crossover and gate coupling are the placeholders of ``model/params.json``. The spectra have no device
-noise and no clock coupling other than kickback.""")
+noise and no clock coupling other than kickback, and no transistor spectrum was run to compare them
+with. The line and full-step benches were run once at each corner, with no mismatch, at one sampling
+phase and not at the crossings of the operating ranges.""")
     return "\n\n\n".join(refill(section) for section in sections) + "\n"
 
 
