@@ -198,10 +198,11 @@ its limit (2.45 LSB at the end of the hold) before the overloaded flag can rise,
 moves the code down (0 moves, 0 wakes) and the output rests high inside the dead zone. The same run with
 the limit raised to 1 mA, far above the overloaded edge, ends -2.2 mV from 0.6 V with 1 window move and 1
 wake, its peak 136 mV, and not frozen at the end of the hold: the window acts, and its move down, with
-the sink parked for the move, takes the output above the zone. The transistors' overloaded edge at ff_hot
-lies inside the sink's range (window_overloaded_edge row), so this end error is the model's, while the
-wake after a move at ff_hot is the known fault of the disturb_peak_ff row. The records above use
-``model/params.json`` as it stands, so the ff_hot drifts carry the same limit.
+the sink parked for the move, takes the output above the zone. On transistors the overloaded edge is
+measured at every corner with the sink carrying past it (window_overloaded_edge row), so the end error
+belongs to the model's placeholder limit, while the wake after a move at ff_hot is the fault that the
+disturb_peak_ff row already records. The records above use ``model/params.json`` as it stands, so the
+ff_hot drifts carry the same limit.
 
 
 Line and full-range load step on transistors

@@ -1209,9 +1209,10 @@ overloaded flag can rise, so the window never moves the code down ({plain['moves
 raised to 1 mA, far above the overloaded edge, ends {raised['error_mv']:+.1f} mV from 0.6 V with
 {raised['moves']} window move and {raised['woke']} wake, its peak {raised['peak_mv']:.0f} mV, and
 {'frozen' if raised['frozen'] else 'not frozen'} at the end of the hold: the window acts, and its move
-down, with the sink parked for the move, takes the output above the zone. The transistors' overloaded
-edge at ff_hot lies inside the sink's range (window_overloaded_edge row), so this end error is the
-model's, while the wake after a move at ff_hot is the known fault of the disturb_peak_ff row. The
+down, with the sink parked for the move, takes the output above the zone. On transistors the
+overloaded edge is measured at every corner with the sink carrying past it (window_overloaded_edge row),
+so the end error belongs to the model's placeholder limit, while the wake after a move at ff_hot is the
+fault that the disturb_peak_ff row already records. The
 records above use ``model/params.json`` as it stands, so the ff_hot drifts carry the same limit.""")
 
     rows = []
