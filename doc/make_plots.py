@@ -4,10 +4,8 @@ Every title names its source (extracted core, schematic or model) and the run th
 """
 
 import argparse
-import glob
-import json
 import os
-import re
+import shutil
 import sys
 
 import matplotlib
@@ -39,23 +37,6 @@ def save(fig, out, name):
     fig.tight_layout()
     fig.savefig(os.path.join(out, name), dpi=80)
     plt.close(fig)
-
-
-def figures_in(folder):
-    """The `name = value` lines that a deck printed into its log."""
-    figures = {}
-    log = os.path.join(folder, "run.log")
-    if not os.path.exists(log):
-        raise PlotError(f"{log}: no such file")
-    with open(log) as handle:
-        for line in handle:
-            match = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pass
-    return figures
 
 
 # start-up and fine tracking
@@ -136,8 +117,8 @@ def line_plot(runs, out, source):
     fig, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1])
     for corner in CORNERS:
         folder = run_folder(runs, "line", corner)
-        data = measure.read_wrdata(os.path.join(folder, "line.dat"), ["v(vout)", "v(vdd)", "v(mark_ramp)"])
-        t = (data["time"] - data["v(mark_ramp)"][0]) * 1e6
+        data = measure.read_wrdata(os.path.join(folder, "line.dat"), ["v(vout)", "v(vdd)", "v(mark_up)"])
+        t = (data["time"] - data["v(mark_up)"][0]) * 1e6
         axes[0].plot(t, data["v(vout)"], lw=0.8, label=CORNER_TEXT[corner].split(",")[0])
         axes[1].plot(t, data["v(vdd)"], lw=0.8)
     axes[0].axhspan(0.596, 0.604, color="tab:green", alpha=0.2, label="0.6 V +- 4 mV")
@@ -145,7 +126,7 @@ def line_plot(runs, out, source):
     axes[0].set_title(f"Supply ramp while frozen, 1 mA ({source})", fontsize=10)
     axes[0].legend(loc="upper right", fontsize=8)
     axes[1].set_ylabel("VDD (V)")
-    axes[1].set_xlabel("time from the start of the ramp (us)")
+    axes[1].set_xlabel("time from the start of the rising ramp (us)")
     save(fig, out, "line.png")
 
 
@@ -190,62 +171,18 @@ def bode_plot(runs, out, source):
     save(fig, out, "bode.png")
 
 
-# statistics and regulation
+# the model's records
 
-def mismatch_samples(runs):
-    """error_mv of every mismatch sample at ss_cold, both temperatures."""
-    errors = []
-    for folder in sorted(glob.glob(os.path.join(runs, "mismatch", "ss_cold*"))):
-        for log in sorted(glob.glob(os.path.join(folder, "**", "run.log"), recursive=True)):
-            figures = figures_in(os.path.dirname(log))
-            if "error_mv" not in figures:
-                raise PlotError(f"{log}: no error_mv")
-            errors.append(figures["error_mv"])
-    if not errors:
-        raise PlotError(f"{runs}/mismatch: no ss_cold samples")
-    return np.array(errors)
+RECORD_PLOTS = ("mismatch.png", "regulation.png", "spectrum.png", "drift_load.png", "drift_supply.png")
 
 
-def mismatch_plot(runs, records, out, source, model_run):
-    transistors = mismatch_samples(runs)
-    with open(os.path.join(records, "mismatch.json")) as handle:
-        model = np.array(json.load(handle)["error_mv"])
-    fig, axis = plt.subplots(figsize=(7, 3.6))
-    bins = np.linspace(0, max(12, transistors.max(), np.percentile(model, 99.9)), 40)
-    axis.hist(np.abs(model), bins=bins, density=True, alpha=0.6, label=f"model, {len(model)} samples")
-    axis.hist(transistors, bins=bins, density=True, histtype="step", lw=1.4,
-              label=f"{source}, {len(transistors)} samples")
-    axis.axvline(10, color="tab:red", lw=0.8)
-    axis.axvline(4, color="grey", lw=0.6, ls="--")
-    axis.set_xlabel("error after freeze (mV)")
-    axis.set_ylabel("density")
-    axis.set_title(f"Mismatch, ss_cold, 0.8 V ({source}; model {model_run})", fontsize=10)
-    axis.legend(fontsize=8)
-    save(fig, out, "mismatch.png")
-
-
-def regulation_plot(runs, records, out, source, model_run):
-    with open(os.path.join(records, "regulation.json")) as handle:
-        model = json.load(handle)
-    fig, axis = plt.subplots(figsize=(7, 3.6))
-    for index, corner in enumerate(CORNERS):
-        color = f"C{index}"
-        curve = model[corner]
-        axis.plot(np.array(curve["load_ma"]), np.array(curve["vout_mv"]) - 600, lw=0.8, color=color,
-                  label=f"{corner}, model")
-        folders = sorted(glob.glob(os.path.join(runs, "regulation", corner + "*")))
-        if not folders:
-            raise PlotError(f"{runs}/regulation: no {corner} run")
-        for folder in folders:
-            figures = figures_in(folder)
-            axis.plot([0.2, 2.0], [figures["vout_light_v"] * 1e3 - 600, figures["vout_heavy_v"] * 1e3 - 600],
-                      "o", color=color, ms=4)
-    axis.axhspan(-4, 4, color="tab:green", alpha=0.15)
-    axis.set_xlabel("load (mA)")
-    axis.set_ylabel("VOUT - 0.6 V (mV)")
-    axis.set_title(f"Load regulation while frozen (lines model {model_run}; dots {source})", fontsize=10)
-    axis.legend(fontsize=8)
-    save(fig, out, "regulation.png")
+def record_plots(records, out):
+    """The plots that make records drew, each titled with its run, copied beside the others."""
+    for name in RECORD_PLOTS:
+        path = os.path.join(records, name)
+        if not os.path.exists(path):
+            raise PlotError(f"{path}: no such file, run make records first")
+        shutil.copyfile(path, os.path.join(out, name))
 
 
 def main():
@@ -254,7 +191,6 @@ def main():
     parser.add_argument("--records", default="build/records", help="the output of make records")
     parser.add_argument("--out", default=os.path.join(os.path.dirname(__file__), "plots"))
     parser.add_argument("--run", required=True, help="the run's name for the titles, e.g. 'CI run of 1a2b3c4'")
-    parser.add_argument("--model-run", required=True, help="the model run's name, e.g. 'make records at 1a2b3c4'")
     parser.add_argument("--source", default="extracted core", help="how the run simulated the blocks")
     parser.add_argument("--only", nargs="*", help="plots to make, by function name without _plot")
     args = parser.parse_args()
@@ -270,8 +206,7 @@ def main():
         "disturb": lambda: disturb_plot(args.runs, args.out, source),
         "line": lambda: line_plot(args.runs, args.out, source),
         "bode": lambda: bode_plot(args.runs, args.out, source),
-        "mismatch": lambda: mismatch_plot(args.runs, args.records, args.out, source, args.model_run),
-        "regulation": lambda: regulation_plot(args.runs, args.records, args.out, source, args.model_run),
+        "records": lambda: record_plots(args.records, args.out),
     }
     failed = []
     for name, plot in plots.items():
