@@ -18,12 +18,14 @@ FLAG_CLOCKS = 2
 PARK_CLOCKS = 4
 HOLDOFF_CLOCKS = 32
 WAKE_GROW_AFTER = 1
-GRADED_LEAD = 4
+GRADED_LEAD = 3
 WAKE_STEP = 8
 
 
 def wake_step(flag_clocks):
     """First step of a wake, from how many clocks the sink's flag led the zone decision.
+
+    The flags pass a synchroniser, so the count holds the clocks before the waking one.
 
     A step far beyond the sink's reserve takes the output out of the zone within a clock of
     starving or overloading the sink, and a small one takes several clocks.
@@ -82,6 +84,9 @@ class Controller:
         self.holdoff = 0
         self.window_moves = 0
         self.waking = False
+        self.freeze_pending = False
+        self.starved_seen = False
+        self.over_seen = False
 
     @property
     def code(self):
@@ -171,6 +176,17 @@ class Controller:
         crossing = low != self.last_low
         self.last_low = low
 
+        # the sink's flags are asynchronous and seen one clock late through their synchroniser
+        starved, self.starved_seen = self.starved_seen, starved
+        over, self.over_seen = self.over_seen, over
+
+        # the clock after the count completes loads the freeze code, whatever the decisions
+        if self.freeze_pending:
+            self.freeze_pending = False
+            self._freeze()
+            self.applied = (self.coarse, self.fine)
+            return self.applied
+
         # frozen, woken by one sample below or two above, the first step sized by the sink's flag
         if self.frozen:
             self.starved_clocks = self.starved_clocks + 1 if starved else 0
@@ -243,9 +259,9 @@ class Controller:
                 self.prescale = 0
                 self.count += 1
             if self.count == FREEZE_COUNT:
-                self._freeze()
+                # no code moves on this clock
+                self.freeze_pending = True
                 self._leave_fine()
-                self.applied = (self.coarse, self.fine)
                 return self.applied
 
         # the integral follows only a decision that has held for RUN_CLOCKS clocks

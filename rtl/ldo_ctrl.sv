@@ -10,7 +10,7 @@ module ldo_ctrl #(
   parameter int PARK_CLOCKS = 4,
   parameter int HOLDOFF_CLOCKS = 32,
   parameter int WAKE_GROW_AFTER = 1,
-  parameter int GRADED_LEAD = 4,
+  parameter int GRADED_LEAD = 3,
   parameter int WAKE_SHIFT = 3
 ) (
   input  logic        clk,
@@ -100,6 +100,9 @@ module ldo_ctrl #(
   logic [PARK_BITS-1:0]    park_clocks;
   logic [HOLDOFF_BITS-1:0] holdoff;
   logic                    waking;
+  logic                    pending;
+  logic                    starved_seen;
+  logic                    over_seen;
 
   // next state
   logic                    in_zone;
@@ -148,6 +151,7 @@ module ldo_ctrl #(
   logic [HOLDOFF_BITS-1:0] holdoff_next;
   logic                    waking_next;
   logic                    waking_now;
+  logic                    pending_next;
 
   always_comb begin
     // outside the zone the zone decisions stand in for the mid one
@@ -162,10 +166,10 @@ module ldo_ctrl #(
     wake = frozen && (below || (above && above_once));
 
     // the sink's flags, counted while frozen and saturating at seven
-    starved_clocks_next = frozen && starved ? starved_clocks + {2'b00, starved_clocks != 3'd7} : 3'd0;
-    over_clocks_next = frozen && over ? over_clocks + {2'b00, over_clocks != 3'd7} : 3'd0;
+    starved_clocks_next = frozen && starved_seen ? starved_clocks + {2'b00, starved_clocks != 3'd7} : 3'd0;
+    over_clocks_next = frozen && over_seen ? over_clocks + {2'b00, over_clocks != 3'd7} : 3'd0;
 
-    // a wake starts at one lsb when the sink's flag led the zone decision by GRADED_LEAD - 1 clocks
+    // a wake starts at one lsb when the sink's flag led the zone decision by GRADED_LEAD clocks
     flag_clocks = below ? starved_clocks_next : over_clocks_next;
     wake_shift = flag_clocks >= 3'(GRADED_LEAD) ? 3'd0 : 3'(WAKE_SHIFT);
     waking_now = waking && !in_zone && !crossing;
@@ -176,7 +180,7 @@ module ldo_ctrl #(
     distance = travel < 0 ? 8'(-travel) : 8'(travel);
 
     window_total = window_sum + SUM_BITS'(applied);
-    freeze_code = 8'((window_total + SUM_BITS'(WINDOW_CLOCKS - 1)) / SUM_BITS'(WINDOW_CLOCKS)) + 8'd1;
+    freeze_code = 8'((window_sum + SUM_BITS'(WINDOW_CLOCKS - 1)) / SUM_BITS'(WINDOW_CLOCKS)) + 8'd1;
     if (freeze_code > 8'd148)
       freeze_code = 8'd148;
 
@@ -202,8 +206,17 @@ module ldo_ctrl #(
     park_clocks_next = '0;
     holdoff_next = '0;
     waking_next = wake || waking_now;
+    pending_next = 1'b0;
 
-    if (frozen && !wake) begin
+    if (pending) begin
+      freeze = 1'b1;
+      frozen_next = 1'b1;
+      waking_next = 1'b0;
+      side_valid_next = 1'b0;
+      holdoff_next = HOLDOFF_BITS'(HOLDOFF_CLOCKS);
+      starved_clocks_next = 3'd0;
+      over_clocks_next = 3'd0;
+    end else if (frozen && !wake) begin
       above_once_next = above;
       waking_next = waking;
 
@@ -275,16 +288,17 @@ module ldo_ctrl #(
         if (count >= WINDOW_START)
           window_sum_next = window_total;
         if (divide == DIVIDE_BITS'(COUNT_DIVIDE - 1) && count == COUNT_BITS'(FREEZE_COUNT - 1))
-          freeze = 1'b1;
+          pending_next = 1'b1;
       end
 
-      if (freeze) begin
-        frozen_next = 1'b1;
-        holdoff_next = HOLDOFF_BITS'(HOLDOFF_CLOCKS);
+      if (pending_next) begin
         count_next = '0;
-        window_sum_next = '0;
+        divide_next = '0;
         run_clocks_next = '0;
         steady_clocks_next = '0;
+        move = 8'd0;
+        move_up = kick_up;
+        kick_on_next = kick_on;
       end else begin
         // the integral follows only a mid decision that has held for RUN_CLOCKS clocks
         if (run_clocks_next == RUN_BITS'(RUN_CLOCKS)) begin
@@ -334,6 +348,9 @@ module ldo_ctrl #(
       park_clocks <= '0;
       holdoff <= '0;
       waking <= 1'b0;
+      pending <= 1'b0;
+      starved_seen <= 1'b0;
+      over_seen <= 1'b0;
       coarse <= 8'd0;
       fine <= 20'd0;
       run <= 1'b1;
@@ -362,6 +379,9 @@ module ldo_ctrl #(
       park_clocks <= park_clocks_next;
       holdoff <= holdoff_next;
       waking <= waking_next;
+      pending <= pending_next;
+      starved_seen <= starved;
+      over_seen <= over;
       coarse <= 8'((9'd1 << applied_coarse) - 9'd1);
       fine <= 20'((21'd1 << applied_fine) - 21'd1);
       run <= !frozen_next || above_once_next || park_clocks_next != '0;

@@ -110,6 +110,10 @@ def test_freeze_code_on_known_cycle(pattern, expected):
     assert controller.code == 17
     assert not controller.frozen
     controller.clock(False, pattern[63 % 4], False)
+    assert not controller.frozen
+    assert controller.code == 17
+    # the freeze code is loaded on the next clock, whatever its decisions
+    controller.clock(True, True, False)
     assert controller.frozen
     assert controller.code == expected
     assert controller.sink_en and not controller.run
@@ -182,7 +186,7 @@ def test_freeze_on_recorded_limit_cycle():
 
 def test_one_sample_above_does_not_wake():
     controller = fine_tracking(17)
-    for clock in range(64):
+    for clock in range(65):
         controller.clock(False, (True, True, False, False)[clock % 4], False)
     frozen_code = controller.code
     controller.clock(False, False, True)

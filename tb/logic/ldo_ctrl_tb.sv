@@ -104,6 +104,10 @@ module ldo_ctrl_tb;
   int       model_park;
   int       model_holdoff;
   bit       model_frozen;
+  bit       model_pending;
+  int       model_freeze_code;
+  bit       model_starved_seen;
+  bit       model_over_seen;
   bit       model_above_once;
   bit       model_low_last;
   bit       model_sink_en;
@@ -143,6 +147,10 @@ module ldo_ctrl_tb;
     model_park = 0;
     model_holdoff = 0;
     model_frozen = 1'b0;
+    model_pending = 1'b0;
+    model_freeze_code = 0;
+    model_starved_seen = 1'b0;
+    model_over_seen = 1'b0;
     model_above_once = 1'b0;
     model_low_last = 1'b1;
     model_sink_en = 1'b0;
@@ -157,6 +165,8 @@ module ldo_ctrl_tb;
   endfunction
 
   function automatic void model_clock(bit b, bit l, bit a, bit s, bit o);
+    bit seen_s = model_starved_seen;
+    bit seen_o = model_over_seen;
     bit zone = !b && !a;
     bit level = b || (l && !a);
     bit crossing = level != model_low_last;
@@ -174,9 +184,30 @@ module ldo_ctrl_tb;
     end
     model_low_last = level;
 
+    // the flags reach the rules through one synchroniser flip-flop
+    model_starved_seen = s;
+    model_over_seen = o;
+
+    // the freeze code is loaded on the clock after the count completes
+    if (model_pending) begin
+      model_pending = 1'b0;
+      model_integral = model_freeze_code;
+      model_coarse = carry_units(model_integral, model_coarse);
+      model_applied = model_integral;
+      model_applied_coarse = model_coarse;
+      model_frozen = 1'b1;
+      model_sink_en = 1'b1;
+      model_starved = 0;
+      model_over = 0;
+      model_park = 0;
+      model_holdoff = 32;
+      model_run = 1'b0;
+      return;
+    end
+
     if (model_frozen) begin
-      model_starved = s ? model_starved + 1 : 0;
-      model_over = o ? model_over + 1 : 0;
+      model_starved = seen_s ? model_starved + 1 : 0;
+      model_over = seen_o ? model_over + 1 : 0;
       if (!(b || (a && model_above_once))) begin
         model_above_once = a;
         // window: park for four clocks, hold off for 32, move one lsb on a flag held for two
@@ -202,7 +233,7 @@ module ldo_ctrl_tb;
       model_sink_en = 1'b0;
       model_park = 0;
       model_holdoff = 0;
-      model_step = (b ? model_starved : model_over) >= 4 ? 1 : 8;
+      model_step = (b ? model_starved : model_over) >= 3 ? 1 : 8;
       model_side = 0;
       model_waking = 1'b1;
       wake = 1'b1;
@@ -262,19 +293,11 @@ module ldo_ctrl_tb;
       end else begin
         model_history.push_back(model_applied);
         if (model_history.size() == 64) begin
+          // this clock moves no code
           for (int i = 32; i < 64; i++)
             sum += model_history[i];
-          model_integral = clamp_code((sum + 31) / 32 + 1);
-          model_coarse = carry_units(model_integral, model_coarse);
-          model_applied = model_integral;
-          model_applied_coarse = model_coarse;
-          model_frozen = 1'b1;
-          model_sink_en = 1'b1;
-          model_starved = 0;
-          model_over = 0;
-          model_park = 0;
-          model_holdoff = 32;
-          model_run = 1'b0;
+          model_freeze_code = clamp_code((sum + 31) / 32 + 1);
+          model_pending = 1'b1;
           model_leave_fine();
           return;
         end
@@ -301,12 +324,12 @@ module ldo_ctrl_tb;
     else
       model_clock(below, low, above, starved, over);
 
-  // codes held before each controller clock, for the freeze check
+  // codes held before each controller clock, for the freeze check; the last one is the loading clock's
   int observed[$];
 
   always @(posedge gated_clk) begin
     observed.push_back(code());
-    if (observed.size() > 32)
+    if (observed.size() > 33)
       void'(observed.pop_front());
   end
 
@@ -334,12 +357,12 @@ module ldo_ctrl_tb;
     // freeze code from the observed outputs alone
     if (sink_en && !sink_before && !frozen_before) begin
       freezes++;
-      foreach (observed[i])
+      for (int i = 0; i < observed.size() - 1; i++)
         sum += observed[i];
       expected = (sum + 31) / 32 + 1;
       if (expected > 148)
         expected = 148;
-      check(observed.size() == 32 && code() == expected,
+      check(observed.size() == 33 && code() == expected,
             $sformatf("froze at %0d, observed window mean %0d/32 asks %0d", code(), sum, expected));
       check(!run, "run stays high after a freeze");
     end
