@@ -27,9 +27,8 @@ module ldo_ctrl #(
   output logic        run
 );
 
-  localparam int FULL_SCALE = 148;
   localparam int WINDOW_CLOCKS = WINDOW_COUNTS * COUNT_DIVIDE;
-  localparam int SUM_BITS = $clog2(FULL_SCALE * WINDOW_CLOCKS + WINDOW_CLOCKS);
+  localparam int SUM_BITS = $clog2(148 * WINDOW_CLOCKS + 2 * WINDOW_CLOCKS);
   localparam int COUNT_BITS = $clog2(FREEZE_COUNT);
   localparam int DIVIDE_BITS = COUNT_DIVIDE > 2 ? $clog2(COUNT_DIVIDE) : 1;
   localparam int STALL_BITS = STALL_CLOCKS > 2 ? $clog2(STALL_CLOCKS) : 1;
@@ -38,30 +37,9 @@ module ldo_ctrl #(
   localparam int OUTSIDE_BITS = $clog2(GROW_AFTER + 2);
   localparam int PARK_BITS = $clog2(PARK_CLOCKS + 1);
   localparam int HOLDOFF_BITS = $clog2(HOLDOFF_CLOCKS + 1);
-  localparam logic [COUNT_BITS-1:0] WINDOW_START = COUNT_BITS'(FREEZE_COUNT - WINDOW_COUNTS);
 
-  // coarse units for a total code: the one nearest to prefer that leaves fine in 0 to 20
-  function automatic logic [3:0] place(input logic [7:0] total, input logic [3:0] prefer);
-    logic [3:0] lowest;
-    logic [3:0] highest;
-    highest = total >= 8'd128 ? 4'd8 : 4'(total >> 4);
-    lowest = total > 8'd20 ? 4'((total - 8'd5) >> 4) : 4'd0;
-    if (prefer < lowest)
-      place = lowest;
-    else if (prefer > highest)
-      place = highest;
-    else
-      place = prefer;
-  endfunction
-
-  function automatic logic [7:0] saturate(input logic signed [9:0] value);
-    if (value < 10'sd0)
-      saturate = 8'd0;
-    else if (value > 10'sd148)
-      saturate = 8'd148;
-    else
-      saturate = 8'(value);
-  endfunction
+  // the sum starts at this bias, so that the freeze code is the sum shifted right
+  localparam logic [SUM_BITS-1:0] SUM_BIAS = SUM_BITS'(2 * WINDOW_CLOCKS - 1);
 
   // reset synchroniser
   logic [1:0] reset_sync;
@@ -75,19 +53,33 @@ module ldo_ctrl #(
 
   assign reset_n = reset_sync[1];
 
+  // flag synchronisers
+  logic starved_seen;
+  logic over_seen;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      starved_seen <= 1'b0;
+      over_seen <= 1'b0;
+    end else begin
+      starved_seen <= starved;
+      over_seen <= over;
+    end
+
   // state
-  logic [3:0]              coarse_count;
-  logic [4:0]              fine_count;
-  logic [2:0]              step_shift;
-  logic                    kick_on;
-  logic                    kick_up;
+  logic [7:0]              code_coarse;
+  logic [19:0]             code_fine;
+  logic [4:0]              step;
+  logic [7:0]              travel;
+  logic                    travel_down;
   logic                    frozen;
+  logic                    pending;
   logic                    above_once;
   logic                    low_last;
   logic                    side_valid;
   logic                    side_below;
   logic                    grow;
-  logic [7:0]              exit_code;
+  logic                    waking;
   logic [OUTSIDE_BITS-1:0] outside_clocks;
   logic [STALL_BITS-1:0]   stall_clocks;
   logic [RUN_BITS-1:0]     run_clocks;
@@ -99,71 +91,480 @@ module ldo_ctrl #(
   logic [2:0]              over_clocks;
   logic [PARK_BITS-1:0]    park_clocks;
   logic [HOLDOFF_BITS-1:0] holdoff;
-  logic                    waking;
-  logic                    pending;
-  logic                    starved_seen;
-  logic                    over_seen;
 
-  // next state
+  // candidates, one for each reading of the decisions: below, above, low inside, high inside
+  logic [7:0]              code_coarse_next [4];
+  logic [19:0]             code_fine_next [4];
+  logic [7:0]              coarse_next [4];
+  logic [19:0]             fine_next [4];
+  logic [4:0]              step_next [4];
+  logic [7:0]              travel_next [4];
+  logic                    travel_down_next [4];
+  logic                    frozen_next [4];
+  logic                    pending_next [4];
+  logic                    above_once_next [4];
+  logic                    low_last_next [4];
+  logic                    side_valid_next [4];
+  logic                    side_below_next [4];
+  logic                    grow_next [4];
+  logic                    waking_next [4];
+  logic [OUTSIDE_BITS-1:0] outside_clocks_next [4];
+  logic [STALL_BITS-1:0]   stall_clocks_next [4];
+  logic [RUN_BITS-1:0]     run_clocks_next [4];
+  logic [STEADY_BITS-1:0]  steady_clocks_next [4];
+  logic [DIVIDE_BITS-1:0]  divide_next [4];
+  logic [COUNT_BITS-1:0]   count_next [4];
+  logic [SUM_BITS-1:0]     window_sum_next [4];
+  logic [2:0]              starved_clocks_next [4];
+  logic [2:0]              over_clocks_next [4];
+  logic [PARK_BITS-1:0]    park_clocks_next [4];
+  logic [HOLDOFF_BITS-1:0] holdoff_next [4];
+  logic                    sink_en_next [4];
+  logic                    run_next [4];
+
+  genvar k;
+
+  for (k = 0; k < 4; k++) begin : reading
+    ldo_ctrl_rules #(
+      .STALL_CLOCKS    (STALL_CLOCKS),
+      .RUN_CLOCKS      (RUN_CLOCKS),
+      .STEADY_CLOCKS   (STEADY_CLOCKS),
+      .GROW_AFTER      (GROW_AFTER),
+      .COUNT_DIVIDE    (COUNT_DIVIDE),
+      .FREEZE_COUNT    (FREEZE_COUNT),
+      .WINDOW_COUNTS   (WINDOW_COUNTS),
+      .FLAG_CLOCKS     (FLAG_CLOCKS),
+      .PARK_CLOCKS     (PARK_CLOCKS),
+      .HOLDOFF_CLOCKS  (HOLDOFF_CLOCKS),
+      .WAKE_GROW_AFTER (WAKE_GROW_AFTER),
+      .GRADED_LEAD     (GRADED_LEAD),
+      .WAKE_SHIFT      (WAKE_SHIFT)
+    ) rules (
+      .below                (k == 0),
+      .above                (k == 1),
+      .low                  (k == 2),
+      .starved_seen         (starved_seen),
+      .over_seen            (over_seen),
+      .code_coarse          (code_coarse),
+      .code_fine            (code_fine),
+      .coarse               (coarse),
+      .fine                 (fine),
+      .step                 (step),
+      .travel               (travel),
+      .travel_down          (travel_down),
+      .frozen               (frozen),
+      .pending              (pending),
+      .above_once           (above_once),
+      .low_last             (low_last),
+      .side_valid           (side_valid),
+      .side_below           (side_below),
+      .grow                 (grow),
+      .waking               (waking),
+      .outside_clocks       (outside_clocks),
+      .stall_clocks         (stall_clocks),
+      .run_clocks           (run_clocks),
+      .steady_clocks        (steady_clocks),
+      .divide               (divide),
+      .count                (count),
+      .window_sum           (window_sum),
+      .starved_clocks       (starved_clocks),
+      .over_clocks          (over_clocks),
+      .park_clocks          (park_clocks),
+      .holdoff              (holdoff),
+      .code_coarse_next     (code_coarse_next[k]),
+      .code_fine_next       (code_fine_next[k]),
+      .coarse_next          (coarse_next[k]),
+      .fine_next            (fine_next[k]),
+      .step_next            (step_next[k]),
+      .travel_next          (travel_next[k]),
+      .travel_down_next     (travel_down_next[k]),
+      .frozen_next          (frozen_next[k]),
+      .pending_next         (pending_next[k]),
+      .above_once_next      (above_once_next[k]),
+      .low_last_next        (low_last_next[k]),
+      .side_valid_next      (side_valid_next[k]),
+      .side_below_next      (side_below_next[k]),
+      .grow_next            (grow_next[k]),
+      .waking_next          (waking_next[k]),
+      .outside_clocks_next  (outside_clocks_next[k]),
+      .stall_clocks_next    (stall_clocks_next[k]),
+      .run_clocks_next      (run_clocks_next[k]),
+      .steady_clocks_next   (steady_clocks_next[k]),
+      .divide_next          (divide_next[k]),
+      .count_next           (count_next[k]),
+      .window_sum_next      (window_sum_next[k]),
+      .starved_clocks_next  (starved_clocks_next[k]),
+      .over_clocks_next     (over_clocks_next[k]),
+      .park_clocks_next     (park_clocks_next[k]),
+      .holdoff_next         (holdoff_next[k]),
+      .sink_en_next         (sink_en_next[k]),
+      .run_next             (run_next[k])
+    );
+  end
+
+  // pack the candidates, select by the decisions next to the flip-flops
+  localparam int STATE_BITS = 8 + 20 + 8 + 20 + 5 + 8 + 11 + OUTSIDE_BITS + STALL_BITS + RUN_BITS + STEADY_BITS +
+                              DIVIDE_BITS + COUNT_BITS + SUM_BITS + 6 + PARK_BITS + HOLDOFF_BITS;
+
+  logic [STATE_BITS-1:0] candidate [4];
+  logic [STATE_BITS-1:0] chosen;
+
+  for (k = 0; k < 4; k++) begin : pack
+    assign candidate[k] = {code_coarse_next[k], code_fine_next[k], coarse_next[k], fine_next[k], step_next[k],
+                           travel_next[k], travel_down_next[k], frozen_next[k], pending_next[k],
+                           above_once_next[k], low_last_next[k], side_valid_next[k], side_below_next[k],
+                           grow_next[k], waking_next[k], sink_en_next[k], run_next[k], outside_clocks_next[k],
+                           stall_clocks_next[k], run_clocks_next[k], steady_clocks_next[k], divide_next[k],
+                           count_next[k], window_sum_next[k], starved_clocks_next[k], over_clocks_next[k],
+                           park_clocks_next[k], holdoff_next[k]};
+  end
+
+  ldo_ctrl_select pick [STATE_BITS-1:0] (
+    .below      (below),
+    .low        (low),
+    .above      (above),
+    .when_below (candidate[0]),
+    .when_above (candidate[1]),
+    .when_low   (candidate[2]),
+    .when_high  (candidate[3]),
+    .chosen     (chosen)
+  );
+
+  logic [7:0]              code_coarse_d;
+  logic [19:0]             code_fine_d;
+  logic [7:0]              coarse_d;
+  logic [19:0]             fine_d;
+  logic [4:0]              step_d;
+  logic [7:0]              travel_d;
+  logic                    travel_down_d;
+  logic                    frozen_d;
+  logic                    pending_d;
+  logic                    above_once_d;
+  logic                    low_last_d;
+  logic                    side_valid_d;
+  logic                    side_below_d;
+  logic                    grow_d;
+  logic                    waking_d;
+  logic                    sink_en_d;
+  logic                    run_d;
+  logic [OUTSIDE_BITS-1:0] outside_clocks_d;
+  logic [STALL_BITS-1:0]   stall_clocks_d;
+  logic [RUN_BITS-1:0]     run_clocks_d;
+  logic [STEADY_BITS-1:0]  steady_clocks_d;
+  logic [DIVIDE_BITS-1:0]  divide_d;
+  logic [COUNT_BITS-1:0]   count_d;
+  logic [SUM_BITS-1:0]     window_sum_d;
+  logic [2:0]              starved_clocks_d;
+  logic [2:0]              over_clocks_d;
+  logic [PARK_BITS-1:0]    park_clocks_d;
+  logic [HOLDOFF_BITS-1:0] holdoff_d;
+
+  assign {code_coarse_d, code_fine_d, coarse_d, fine_d, step_d, travel_d, travel_down_d, frozen_d, pending_d,
+          above_once_d, low_last_d, side_valid_d, side_below_d, grow_d, waking_d, sink_en_d, run_d,
+          outside_clocks_d, stall_clocks_d, run_clocks_d, steady_clocks_d, divide_d, count_d, window_sum_d,
+          starved_clocks_d, over_clocks_d, park_clocks_d, holdoff_d} = chosen;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      code_coarse <= 8'd0;
+      code_fine <= 20'd0;
+      step <= 5'b10000;
+      travel <= 8'd0;
+      travel_down <= 1'b0;
+      frozen <= 1'b0;
+      pending <= 1'b0;
+      above_once <= 1'b0;
+      low_last <= 1'b1;
+      side_valid <= 1'b0;
+      side_below <= 1'b0;
+      grow <= 1'b0;
+      waking <= 1'b0;
+      outside_clocks <= '0;
+      stall_clocks <= '0;
+      run_clocks <= '0;
+      steady_clocks <= '0;
+      divide <= '0;
+      count <= '0;
+      window_sum <= SUM_BIAS;
+      starved_clocks <= 3'd0;
+      over_clocks <= 3'd0;
+      park_clocks <= '0;
+      holdoff <= '0;
+      coarse <= 8'd0;
+      fine <= 20'd0;
+      run <= 1'b1;
+    end else begin
+      code_coarse <= code_coarse_d;
+      code_fine <= code_fine_d;
+      step <= step_d;
+      travel <= travel_d;
+      travel_down <= travel_down_d;
+      frozen <= frozen_d;
+      pending <= pending_d;
+      above_once <= above_once_d;
+      low_last <= low_last_d;
+      side_valid <= side_valid_d;
+      side_below <= side_below_d;
+      grow <= grow_d;
+      waking <= waking_d;
+      outside_clocks <= outside_clocks_d;
+      stall_clocks <= stall_clocks_d;
+      run_clocks <= run_clocks_d;
+      steady_clocks <= steady_clocks_d;
+      divide <= divide_d;
+      count <= count_d;
+      window_sum <= window_sum_d;
+      starved_clocks <= starved_clocks_d;
+      over_clocks <= over_clocks_d;
+      park_clocks <= park_clocks_d;
+      holdoff <= holdoff_d;
+      coarse <= coarse_d;
+      fine <= fine_d;
+      run <= run_d;
+    end
+
+  // the sink is live while frozen, except while a window move parks it
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      sink_en <= 1'b0;
+      park <= 1'b1;
+    end else begin
+      sink_en <= sink_en_d;
+      park <= !sink_en_d;
+    end
+
+endmodule
+
+
+/* verilator lint_off DECLFILENAME */
+
+// one state bit chosen by the decisions; its hierarchy is kept so that synthesis leaves it next to the flip-flop
+module ldo_ctrl_select (
+  input  logic below,
+  input  logic low,
+  input  logic above,
+  input  logic when_below,
+  input  logic when_above,
+  input  logic when_low,
+  input  logic when_high,
+  output logic chosen
+);
+
+  assign chosen = below ? when_below : (above ? when_above : (low ? when_low : when_high));
+
+endmodule
+
+
+module ldo_ctrl_rules #(
+  parameter int STALL_CLOCKS = 4,
+  parameter int RUN_CLOCKS = 5,
+  parameter int STEADY_CLOCKS = 16,
+  parameter int GROW_AFTER = 3,
+  parameter int COUNT_DIVIDE = 4,
+  parameter int FREEZE_COUNT = 16,
+  parameter int WINDOW_COUNTS = 8,
+  parameter int FLAG_CLOCKS = 2,
+  parameter int PARK_CLOCKS = 4,
+  parameter int HOLDOFF_CLOCKS = 32,
+  parameter int WAKE_GROW_AFTER = 1,
+  parameter int GRADED_LEAD = 3,
+  parameter int WAKE_SHIFT = 3,
+  localparam int WINDOW_CLOCKS = WINDOW_COUNTS * COUNT_DIVIDE,
+  localparam int SUM_BITS = $clog2(148 * WINDOW_CLOCKS + 2 * WINDOW_CLOCKS),
+  localparam int COUNT_BITS = $clog2(FREEZE_COUNT),
+  localparam int DIVIDE_BITS = COUNT_DIVIDE > 2 ? $clog2(COUNT_DIVIDE) : 1,
+  localparam int STALL_BITS = STALL_CLOCKS > 2 ? $clog2(STALL_CLOCKS) : 1,
+  localparam int RUN_BITS = $clog2(RUN_CLOCKS + 1),
+  localparam int STEADY_BITS = $clog2(STEADY_CLOCKS + 1),
+  localparam int OUTSIDE_BITS = $clog2(GROW_AFTER + 2),
+  localparam int PARK_BITS = $clog2(PARK_CLOCKS + 1),
+  localparam int HOLDOFF_BITS = $clog2(HOLDOFF_CLOCKS + 1)
+) (
+  input  logic                    below,
+  input  logic                    low,
+  input  logic                    above,
+  input  logic                    starved_seen,
+  input  logic                    over_seen,
+  input  logic [7:0]              code_coarse,
+  input  logic [19:0]             code_fine,
+  input  logic [7:0]              coarse,
+  input  logic [19:0]             fine,
+  input  logic [4:0]              step,
+  input  logic [7:0]              travel,
+  input  logic                    travel_down,
+  input  logic                    frozen,
+  input  logic                    pending,
+  input  logic                    above_once,
+  input  logic                    low_last,
+  input  logic                    side_valid,
+  input  logic                    side_below,
+  input  logic                    grow,
+  input  logic                    waking,
+  input  logic [OUTSIDE_BITS-1:0] outside_clocks,
+  input  logic [STALL_BITS-1:0]   stall_clocks,
+  input  logic [RUN_BITS-1:0]     run_clocks,
+  input  logic [STEADY_BITS-1:0]  steady_clocks,
+  input  logic [DIVIDE_BITS-1:0]  divide,
+  input  logic [COUNT_BITS-1:0]   count,
+  input  logic [SUM_BITS-1:0]     window_sum,
+  input  logic [2:0]              starved_clocks,
+  input  logic [2:0]              over_clocks,
+  input  logic [PARK_BITS-1:0]    park_clocks,
+  input  logic [HOLDOFF_BITS-1:0] holdoff,
+  output logic [7:0]              code_coarse_next,
+  output logic [19:0]             code_fine_next,
+  output logic [7:0]              coarse_next,
+  output logic [19:0]             fine_next,
+  output logic [4:0]              step_next,
+  output logic [7:0]              travel_next,
+  output logic                    travel_down_next,
+  output logic                    frozen_next,
+  output logic                    pending_next,
+  output logic                    above_once_next,
+  output logic                    low_last_next,
+  output logic                    side_valid_next,
+  output logic                    side_below_next,
+  output logic                    grow_next,
+  output logic                    waking_next,
+  output logic [OUTSIDE_BITS-1:0] outside_clocks_next,
+  output logic [STALL_BITS-1:0]   stall_clocks_next,
+  output logic [RUN_BITS-1:0]     run_clocks_next,
+  output logic [STEADY_BITS-1:0]  steady_clocks_next,
+  output logic [DIVIDE_BITS-1:0]  divide_next,
+  output logic [COUNT_BITS-1:0]   count_next,
+  output logic [SUM_BITS-1:0]     window_sum_next,
+  output logic [2:0]              starved_clocks_next,
+  output logic [2:0]              over_clocks_next,
+  output logic [PARK_BITS-1:0]    park_clocks_next,
+  output logic [HOLDOFF_BITS-1:0] holdoff_next,
+  output logic                    sink_en_next,
+  output logic                    run_next
+);
+
+  localparam logic [COUNT_BITS-1:0] WINDOW_START = COUNT_BITS'(FREEZE_COUNT - WINDOW_COUNTS);
+  localparam logic [SUM_BITS-1:0] SUM_BIAS = SUM_BITS'(2 * WINDOW_CLOCKS - 1);
+  localparam int SUM_SHIFT = $clog2(WINDOW_CLOCKS);
+
+  // units switched on in a thermometer code, read at its top unit
+  function automatic logic [4:0] units(input logic [19:0] bits);
+    units = 5'd0;
+    for (int i = 0; i < 20; i++)
+      if (bits[i] && (i == 19 || !bits[(i + 1) % 20]))
+        units = units | 5'(i + 1);
+  endfunction
+
+  // a move by m with carry or borrow, saturating at 0 and full scale
+  function automatic logic [27:0] moved_by(input logic [7:0] c, input logic [19:0] f, input int m, input logic up);
+    if (up) begin
+      if (!f[20 - m])
+        moved_by = {c, (f << m) | 20'((1 << m) - 1)};
+      else if (!c[7])
+        moved_by = {c[6:0], 1'b1, f >> (16 - m)};
+      else
+        moved_by = {c, 20'hfffff};
+    end else begin
+      if (f[m - 1])
+        moved_by = {c, f >> m};
+      else if (c[0])
+        moved_by = {1'b0, c[7:1], (f << (16 - m)) | 20'((1 << (16 - m)) - 1)};
+      else
+        moved_by = {c, 20'd0};
+    end
+  endfunction
+
+  // a move by a one-hot amount, none when the amount is zero
+  function automatic logic [27:0] moved(input logic [7:0] c, input logic [19:0] f, input logic [4:0] amount,
+                                        input logic up);
+    moved = amount == 5'd0 ? {c, f} : 28'd0;
+    for (int j = 0; j < 5; j++)
+      if (amount[j])
+        moved = moved | moved_by(c, f, 1 << j, up);
+  endfunction
+
+  // the code 16 * c + offset placed with the coarse units nearest to c
+  function automatic logic [27:0] placed(input logic [7:0] c, input logic signed [8:0] offset);
+    logic [4:0]        f;
+    logic signed [4:0] shift;
+    logic [7:0]        c_new;
+    if (offset < 0) begin
+      shift = offset[8:4];
+      f = {1'b0, offset[3:0]};
+    end else if (offset <= 9'sd20) begin
+      shift = 5'sd0;
+      f = offset[4:0];
+    end else if (offset[3:0] < 4'd5) begin
+      shift = 5'(offset[7:4]) - 5'sd1;
+      f = {1'b1, offset[3:0]};
+    end else begin
+      shift = 5'(offset[7:4]);
+      f = {1'b0, offset[3:0]};
+    end
+    c_new = c;
+    for (int k = 1; k <= 8; k++) begin
+      if (shift == 5'(k))
+        c_new = (c << k) | 8'((1 << k) - 1);
+      if (shift == -5'(k))
+        c_new = c >> k;
+    end
+    placed = {c_new, 20'((21'd1 << f) - 21'd1)};
+  endfunction
+
+  // one-hot step compares
+  function automatic logic beyond_step(input logic [7:0] distance, input logic [4:0] s);
+    beyond_step = 1'b0;
+    for (int j = 0; j < 5; j++)
+      if (s[j] && distance > 8'(1 << j))
+        beyond_step = 1'b1;
+  endfunction
+
   logic                    in_zone;
   logic                    level_low;
   logic                    crossing;
   logic                    wake;
+  logic                    waking_now;
   logic                    outside_move;
   logic                    excursion_start;
   logic                    returning;
-  logic                    freeze;
-  logic [7:0]              integral;
-  logic [7:0]              applied;
-  logic [4:0]              step;
-  logic [4:0]              half;
-  logic signed [8:0]       travel;
-  logic [7:0]              distance;
-  logic [7:0]              move;
+  logic                    count_done;
+  logic                    fine_step;
+  logic                    load_return;
+  logic                    hold_codes;
+  logic [4:0]              move;
   logic                    move_up;
-  logic [SUM_BITS-1:0]     window_total;
-  logic [7:0]              freeze_code;
-  logic [7:0]              integral_next;
-  logic [7:0]              applied_next;
-  logic [3:0]              coarse_next;
-  logic [3:0]              applied_coarse;
-  logic [4:0]              applied_fine;
-  logic [2:0]              step_shift_next;
-  logic                    kick_on_next;
-  logic                    frozen_next;
-  logic                    above_once_next;
-  logic                    side_valid_next;
-  logic                    side_below_next;
-  logic                    grow_next;
-  logic [7:0]              exit_code_next;
-  logic [OUTSIDE_BITS-1:0] outside_clocks_next;
-  logic [STALL_BITS-1:0]   stall_clocks_next;
-  logic [RUN_BITS-1:0]     run_clocks_next;
-  logic [STEADY_BITS-1:0]  steady_clocks_next;
-  logic [DIVIDE_BITS-1:0]  divide_next;
-  logic [COUNT_BITS-1:0]   count_next;
-  logic [SUM_BITS-1:0]     window_sum_next;
-  logic [2:0]              starved_clocks_next;
-  logic [2:0]              over_clocks_next;
+  logic [4:0]              kick;
+  logic [4:0]              grown;
+  logic [4:0]              lowered;
   logic [2:0]              flag_clocks;
-  logic [2:0]              wake_shift;
-  logic [PARK_BITS-1:0]    park_clocks_next;
-  logic [HOLDOFF_BITS-1:0] holdoff_next;
-  logic                    waking_next;
-  logic                    waking_now;
-  logic                    pending_next;
+  logic [4:0]              wake_step;
+  logic [4:0]              code_units;
+  logic [4:0]              moved_units;
+  logic                    saturates;
+  logic [3:0]              coarse_units;
+  logic [3:0]              coarse_count;
+  logic [7:0]              applied;
+  logic [7:0]              freeze_code;
+  logic signed [8:0]       return_offset;
+  logic signed [8:0]       freeze_offset;
+  logic [27:0]             code_moved;
+  logic [27:0]             code_returned;
+  logic [27:0]             code_frozen;
+  logic [27:0]             code_kicked;
+  logic [7:0]              travel_sum;
+  logic [8:0]              travel_difference;
+  logic [7:0]              travel_start;
 
-  always_comb begin
+  always @* begin
     // outside the zone the zone decisions stand in for the mid one
     in_zone = !below && !above;
     level_low = below || (low && !above);
     crossing = level_low != low_last;
-    integral = {coarse_count, 4'b0000} + {3'b000, fine_count};
-    applied = saturate(10'(integral) + (kick_on ? (kick_up ? 10'sd1 : -10'sd1) : 10'sd0));
-    step = 5'd1 << step_shift;
-    half = step >> 1;
-
     wake = frozen && (below || (above && above_once));
+    waking_now = waking && !in_zone && !crossing;
+    outside_move = wake || (!frozen && !in_zone);
+    excursion_start = wake || !side_valid || side_below != below;
+    returning = !frozen && in_zone && side_valid;
+    grown = step[4] ? step : step << 1;
+    lowered = step[0] ? step : step >> 1;
 
     // the sink's flags, counted while frozen and saturating at seven
     starved_clocks_next = frozen && starved_seen ? starved_clocks + {2'b00, starved_clocks != 3'd7} : 3'd0;
@@ -171,48 +572,48 @@ module ldo_ctrl #(
 
     // a wake starts at one lsb when the sink's flag led the zone decision by GRADED_LEAD clocks
     flag_clocks = below ? starved_clocks_next : over_clocks_next;
-    wake_shift = flag_clocks >= 3'(GRADED_LEAD) ? 3'd0 : 3'(WAKE_SHIFT);
-    waking_now = waking && !in_zone && !crossing;
-    outside_move = wake || (!frozen && !in_zone);
-    excursion_start = wake || !side_valid || side_below != below;
-    returning = !frozen && in_zone && side_valid;
-    travel = 9'(integral) - 9'(exit_code);
-    distance = travel < 0 ? 8'(-travel) : 8'(travel);
+    wake_step = flag_clocks >= 3'(GRADED_LEAD) ? 5'b00001 : 5'(1 << WAKE_SHIFT);
 
-    window_total = window_sum + SUM_BITS'(applied);
-    freeze_code = 8'((window_sum + SUM_BITS'(WINDOW_CLOCKS - 1)) / SUM_BITS'(WINDOW_CLOCKS)) + 8'd1;
-    if (freeze_code > 8'd148)
-      freeze_code = 8'd148;
+    // codes in lsb for the window sum and the loads
+    code_units = units(code_fine);
+    coarse_units = 4'(units({12'd0, code_coarse}));
+    coarse_count = 4'(units({12'd0, coarse}));
+    applied = {coarse_count, 4'b0000} + {3'b000, units(fine)};
+    freeze_code = window_sum[SUM_SHIFT +: 8] > 8'd148 ? 8'd148 : window_sum[SUM_SHIFT +: 8];
+    freeze_offset = 9'(freeze_code) - 9'({coarse_units, 4'b0000});
+    return_offset = travel_down ? 9'(code_units) + 9'(travel[7:1]) : 9'(code_units) - 9'(travel[7:1]);
 
     // hold unless a rule below moves the code
-    move = 8'd0;
+    move = 5'd0;
     move_up = 1'b0;
-    freeze = 1'b0;
-    kick_on_next = 1'b0;
-    step_shift_next = step_shift;
+    fine_step = 1'b0;
+    load_return = 1'b0;
+    hold_codes = 1'b0;
+    count_done = 1'b0;
+    kick = 5'd0;
+    step_next = step;
     frozen_next = frozen && !wake;
+    pending_next = 1'b0;
     above_once_next = 1'b0;
     side_valid_next = side_valid && !in_zone && !wake;
     side_below_next = side_below;
     grow_next = grow;
-    exit_code_next = exit_code;
     outside_clocks_next = outside_clocks;
     stall_clocks_next = '0;
     run_clocks_next = '0;
     steady_clocks_next = '0;
     divide_next = '0;
     count_next = '0;
-    window_sum_next = '0;
+    window_sum_next = SUM_BIAS;
     park_clocks_next = '0;
     holdoff_next = '0;
     waking_next = wake || waking_now;
-    pending_next = 1'b0;
 
     if (pending) begin
-      freeze = 1'b1;
+      // the clock after the count loads the freeze code, whatever the decisions
       frozen_next = 1'b1;
-      waking_next = 1'b0;
       side_valid_next = 1'b0;
+      waking_next = 1'b0;
       holdoff_next = HOLDOFF_BITS'(HOLDOFF_CLOCKS);
       starved_clocks_next = 3'd0;
       over_clocks_next = 3'd0;
@@ -227,43 +628,41 @@ module ldo_ctrl #(
       end else if (holdoff != '0) begin
         holdoff_next = holdoff - 1'b1;
       end else if (starved_clocks_next >= 3'(FLAG_CLOCKS) || over_clocks_next >= 3'(FLAG_CLOCKS)) begin
-        move = 8'd1;
+        move = 5'b00001;
         move_up = starved_clocks_next >= 3'(FLAG_CLOCKS);
         park_clocks_next = PARK_BITS'(PARK_CLOCKS);
       end
-    end else if (returning && distance > 8'(step)) begin
+    end else if (returning && beyond_step(travel, step)) begin
       // back in the zone: undo half of the excursion, where the need lies
-      move = distance >> 1;
-      move_up = travel < 0;
-      step_shift_next = step_shift == 3'd0 ? 3'd0 : step_shift - 3'd1;
-    end else if (!wake && crossing && step_shift != 3'd0) begin
-      move = 8'(half);
+      load_return = 1'b1;
+      step_next = lowered;
+    end else if (!wake && crossing && !step[0]) begin
+      move = step >> 1;
       move_up = level_low;
-      step_shift_next = step_shift - 3'd1;
+      step_next = step >> 1;
     end else if (outside_move) begin
       // an excursion that starts from fine tracking doubles its step after GROW_AFTER clocks
       if (excursion_start) begin
         side_valid_next = 1'b1;
         side_below_next = below;
-        exit_code_next = integral;
-        grow_next = wake ? wake_shift == 3'd0 : step_shift == 3'd0;
+        grow_next = wake ? wake_step[0] : step[0];
         outside_clocks_next = OUTSIDE_BITS'(1);
         if (wake)
-          step_shift_next = wake_shift;
+          step_next = wake_step;
       end else begin
         if (outside_clocks <= OUTSIDE_BITS'(GROW_AFTER))
           outside_clocks_next = outside_clocks + 1'b1;
-        if ((grow || waking_now) && step_shift != 3'd4 &&
+        if ((grow || waking_now) &&
             outside_clocks >= OUTSIDE_BITS'(waking_now ? WAKE_GROW_AFTER : GROW_AFTER))
-          step_shift_next = step_shift + 3'd1;
+          step_next = grown;
       end
-      move = 8'(5'd1 << step_shift_next);
+      move = step_next;
       move_up = below;
-    end else if (step_shift != 3'd0) begin
+    end else if (!step[0]) begin
       if (stall_clocks == STALL_BITS'(STALL_CLOCKS - 1)) begin
-        move = 8'(half);
+        move = step >> 1;
         move_up = low;
-        step_shift_next = step_shift - 3'd1;
+        step_next = step >> 1;
       end else begin
         stall_clocks_next = stall_clocks + 1'b1;
       end
@@ -286,115 +685,83 @@ module ldo_ctrl #(
           count_next = count + 1'b1;
         end
         if (count >= WINDOW_START)
-          window_sum_next = window_total;
+          window_sum_next = window_sum + SUM_BITS'(applied);
         if (divide == DIVIDE_BITS'(COUNT_DIVIDE - 1) && count == COUNT_BITS'(FREEZE_COUNT - 1))
-          pending_next = 1'b1;
+          count_done = 1'b1;
       end
 
-      if (pending_next) begin
-        count_next = '0;
+      if (count_done) begin
+        // no code moves on the clock that completes the count
+        pending_next = 1'b1;
+        hold_codes = 1'b1;
         divide_next = '0;
+        count_next = '0;
         run_clocks_next = '0;
         steady_clocks_next = '0;
-        move = 8'd0;
-        move_up = kick_up;
-        kick_on_next = kick_on;
       end else begin
         // the integral follows only a mid decision that has held for RUN_CLOCKS clocks
+        fine_step = 1'b1;
         if (run_clocks_next == RUN_BITS'(RUN_CLOCKS)) begin
-          move = 8'd1;
+          move = 5'b00001;
           run_clocks_next = '0;
         end
         move_up = low;
-        kick_on_next = 1'b1;
+        kick = move[0] ? 5'b00010 : 5'b00001;
       end
     end
 
-    if (freeze)
-      integral_next = freeze_code;
+    // the excursion's travel follows every move of the code by its saturated size
+    code_moved = moved(code_coarse, code_fine, move, move_up);
+    if (move_up)
+      saturates = code_coarse[7] && |(move & {code_fine[4], code_fine[12], code_fine[16], code_fine[18], code_fine[19]});
     else
-      integral_next = saturate(10'(integral) + (move_up ? 10'(move) : -10'(move)));
-    coarse_next = place(integral_next, coarse_count);
+      saturates = !code_coarse[0] && |(move & ~{code_fine[15], code_fine[7], code_fine[3], code_fine[1], code_fine[0]});
+    if (saturates)
+      moved_units = move_up ? 5'd20 - code_units : code_units;
+    else
+      moved_units = move;
+    travel_start = 8'(moved_units);
+    travel_sum = travel + 8'(moved_units);
+    travel_difference = 9'(travel) - 9'(moved_units);
+    travel_next = travel;
+    travel_down_next = travel_down;
+    if (outside_move && excursion_start && !pending && !(frozen && !wake)) begin
+      travel_next = travel_start;
+      travel_down_next = !move_up;
+    end else if (move != 5'd0 && !pending && !(frozen && !wake)) begin
+      if (travel == 8'd0 || travel_down == !move_up) begin
+        travel_next = travel_sum;
+        travel_down_next = !move_up;
+      end else if (!travel_difference[8]) begin
+        travel_next = travel_difference[7:0];
+      end else begin
+        travel_next = 8'(-travel_difference);
+        travel_down_next = !move_up;
+      end
+    end
+
+    // next codes
+    code_returned = placed(code_coarse, return_offset);
+    code_frozen = placed(code_coarse, freeze_offset);
+    code_kicked = moved(code_coarse, code_fine, kick, move_up);
+    if (pending)
+      {code_coarse_next, code_fine_next} = code_frozen;
+    else if (load_return)
+      {code_coarse_next, code_fine_next} = code_returned;
+    else
+      {code_coarse_next, code_fine_next} = code_moved;
 
     // the proportional term rides on the applied code for this clock only
-    applied_next = saturate(10'(integral_next) + (kick_on_next ? (move_up ? 10'sd1 : -10'sd1) : 10'sd0));
-    applied_coarse = place(applied_next, coarse_next);
-    applied_fine = 5'(applied_next - {applied_coarse, 4'b0000});
+    if (hold_codes)
+      {coarse_next, fine_next} = {coarse, fine};
+    else if (fine_step)
+      {coarse_next, fine_next} = code_kicked;
+    else
+      {coarse_next, fine_next} = {code_coarse_next, code_fine_next};
+
+    low_last_next = level_low;
+    sink_en_next = frozen_next && park_clocks_next == '0;
+    run_next = !frozen_next || above_once_next || park_clocks_next != '0;
   end
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      coarse_count <= 4'd0;
-      fine_count <= 5'd0;
-      step_shift <= 3'd4;
-      kick_on <= 1'b0;
-      kick_up <= 1'b0;
-      frozen <= 1'b0;
-      above_once <= 1'b0;
-      low_last <= 1'b1;
-      side_valid <= 1'b0;
-      side_below <= 1'b0;
-      grow <= 1'b0;
-      exit_code <= 8'd0;
-      outside_clocks <= '0;
-      stall_clocks <= '0;
-      run_clocks <= '0;
-      steady_clocks <= '0;
-      divide <= '0;
-      count <= '0;
-      window_sum <= '0;
-      starved_clocks <= 3'd0;
-      over_clocks <= 3'd0;
-      park_clocks <= '0;
-      holdoff <= '0;
-      waking <= 1'b0;
-      pending <= 1'b0;
-      starved_seen <= 1'b0;
-      over_seen <= 1'b0;
-      coarse <= 8'd0;
-      fine <= 20'd0;
-      run <= 1'b1;
-    end else begin
-      coarse_count <= coarse_next;
-      fine_count <= 5'(integral_next - {coarse_next, 4'b0000});
-      step_shift <= step_shift_next;
-      kick_on <= kick_on_next;
-      kick_up <= move_up;
-      frozen <= frozen_next;
-      above_once <= above_once_next;
-      low_last <= level_low;
-      side_valid <= side_valid_next;
-      side_below <= side_below_next;
-      grow <= grow_next;
-      exit_code <= exit_code_next;
-      outside_clocks <= outside_clocks_next;
-      stall_clocks <= stall_clocks_next;
-      run_clocks <= run_clocks_next;
-      steady_clocks <= steady_clocks_next;
-      divide <= divide_next;
-      count <= count_next;
-      window_sum <= window_sum_next;
-      starved_clocks <= starved_clocks_next;
-      over_clocks <= over_clocks_next;
-      park_clocks <= park_clocks_next;
-      holdoff <= holdoff_next;
-      waking <= waking_next;
-      pending <= pending_next;
-      starved_seen <= starved;
-      over_seen <= over;
-      coarse <= 8'((9'd1 << applied_coarse) - 9'd1);
-      fine <= 20'((21'd1 << applied_fine) - 21'd1);
-      run <= !frozen_next || above_once_next || park_clocks_next != '0;
-    end
-
-  // the sink is live while frozen, except while a window move parks it
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      sink_en <= 1'b0;
-      park <= 1'b1;
-    end else begin
-      sink_en <= frozen_next && park_clocks_next == '0;
-      park <= !(frozen_next && park_clocks_next == '0);
-    end
 
 endmodule
