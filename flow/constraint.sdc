@@ -7,13 +7,22 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # the controller clock comes from the kit's clock gate in the top level
 set_driving_cell -lib_cell sg13g2_lgcp_1 -pin GCLK [get_ports clk]
 
-# The decisions reach this block between 0.6 ns ahead of the controller's clock edge and 0.3 ns
-# after it at ss_cold, so they are given the whole period. They change no earlier than the
-# comparators' clock edge, which leads the controller's by the top level's delay cells.
+# Decision arrival measured at ss_cold, 0.8 V, 0.5 mV on the transistors with seven delay cells in the
+# controller's clock path, scaled to the slow Liberty by 3.21. They change no earlier than the
+# comparators' clock edge.
+set zone_decisions [get_ports {below above}]
 set decisions [get_ports {below low above}]
 set_driving_cell -lib_cell sg13g2_buf_1 $decisions
-set_input_delay -clock clk -max $clk_period $decisions
-set_input_delay -clock clk -min 4.0 $decisions
+set_input_delay -clock clk -max 4.1 $zone_decisions
+set_input_delay -clock clk -max 4.3 [get_ports low]
+set_input_delay -clock clk -min 3.0 $decisions
+
+# the sink's flags come from continuous-time comparators and each meets one synchroniser flip-flop
+set flags [get_ports {starved over}]
+set_driving_cell -lib_cell sg13g2_buf_1 $flags
+set_input_delay -clock clk 0.0 $flags
+set_max_delay -ignore_clock_latency 1.0 -from $flags
+set_false_path -hold -from $flags
 
 # rst_n is asynchronous and released through the two-stage synchroniser
 set_driving_cell -lib_cell sg13g2_buf_1 [get_ports rst_n]

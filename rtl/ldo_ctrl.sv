@@ -338,7 +338,8 @@ endmodule
 
 /* verilator lint_off DECLFILENAME */
 
-// one state bit chosen by the decisions; its hierarchy is kept so that synthesis leaves it next to the flip-flop
+// one state bit chosen by the decisions, kept whole so that synthesis leaves it next to the flip-flop
+(* keep_hierarchy *)
 module ldo_ctrl_select (
   input  logic below,
   input  logic low,
