@@ -69,6 +69,7 @@ module ldo_ctrl #(
   // state
   logic [7:0]              code_coarse;
   logic [19:0]             code_fine;
+  logic [4:0]              code_fine_units;
   logic [4:0]              step;
   logic [7:0]              travel;
   logic                    travel_down;
@@ -95,6 +96,7 @@ module ldo_ctrl #(
   // candidates, one for each reading of the decisions: below, above, low inside, high inside
   logic [7:0]              code_coarse_next [4];
   logic [19:0]             code_fine_next [4];
+  logic [4:0]              code_fine_units_next [4];
   logic [7:0]              coarse_next [4];
   logic [19:0]             fine_next [4];
   logic [4:0]              step_next [4];
@@ -147,6 +149,7 @@ module ldo_ctrl #(
       .over_seen            (over_seen),
       .code_coarse          (code_coarse),
       .code_fine            (code_fine),
+      .code_fine_units      (code_fine_units),
       .coarse               (coarse),
       .fine                 (fine),
       .step                 (step),
@@ -173,6 +176,7 @@ module ldo_ctrl #(
       .holdoff              (holdoff),
       .code_coarse_next     (code_coarse_next[k]),
       .code_fine_next       (code_fine_next[k]),
+      .code_fine_units_next (code_fine_units_next[k]),
       .coarse_next          (coarse_next[k]),
       .fine_next            (fine_next[k]),
       .step_next            (step_next[k]),
@@ -203,14 +207,14 @@ module ldo_ctrl #(
   end
 
   // pack the candidates, select by the decisions next to the flip-flops
-  localparam int STATE_BITS = 8 + 20 + 8 + 20 + 5 + 8 + 11 + OUTSIDE_BITS + STALL_BITS + RUN_BITS + STEADY_BITS +
+  localparam int STATE_BITS = 8 + 20 + 5 + 8 + 20 + 5 + 8 + 11 + OUTSIDE_BITS + STALL_BITS + RUN_BITS + STEADY_BITS +
                               DIVIDE_BITS + COUNT_BITS + SUM_BITS + 6 + PARK_BITS + HOLDOFF_BITS;
 
   logic [STATE_BITS-1:0] candidate [4];
   logic [STATE_BITS-1:0] chosen;
 
   for (k = 0; k < 4; k++) begin : pack
-    assign candidate[k] = {code_coarse_next[k], code_fine_next[k], coarse_next[k], fine_next[k], step_next[k],
+    assign candidate[k] = {code_coarse_next[k], code_fine_next[k], code_fine_units_next[k], coarse_next[k], fine_next[k], step_next[k],
                            travel_next[k], travel_down_next[k], frozen_next[k], pending_next[k],
                            above_once_next[k], low_last_next[k], side_valid_next[k], side_below_next[k],
                            grow_next[k], waking_next[k], sink_en_next[k], run_next[k], outside_clocks_next[k],
@@ -232,6 +236,7 @@ module ldo_ctrl #(
 
   logic [7:0]              code_coarse_d;
   logic [19:0]             code_fine_d;
+  logic [4:0]              code_fine_units_d;
   logic [7:0]              coarse_d;
   logic [19:0]             fine_d;
   logic [4:0]              step_d;
@@ -259,7 +264,7 @@ module ldo_ctrl #(
   logic [PARK_BITS-1:0]    park_clocks_d;
   logic [HOLDOFF_BITS-1:0] holdoff_d;
 
-  assign {code_coarse_d, code_fine_d, coarse_d, fine_d, step_d, travel_d, travel_down_d, frozen_d, pending_d,
+  assign {code_coarse_d, code_fine_d, code_fine_units_d, coarse_d, fine_d, step_d, travel_d, travel_down_d, frozen_d, pending_d,
           above_once_d, low_last_d, side_valid_d, side_below_d, grow_d, waking_d, sink_en_d, run_d,
           outside_clocks_d, stall_clocks_d, run_clocks_d, steady_clocks_d, divide_d, count_d, window_sum_d,
           starved_clocks_d, over_clocks_d, park_clocks_d, holdoff_d} = chosen;
@@ -268,6 +273,7 @@ module ldo_ctrl #(
     if (!reset_n) begin
       code_coarse <= 8'd0;
       code_fine <= 20'd0;
+      code_fine_units <= 5'd0;
       step <= 5'b10000;
       travel <= 8'd0;
       travel_down <= 1'b0;
@@ -296,6 +302,7 @@ module ldo_ctrl #(
     end else begin
       code_coarse <= code_coarse_d;
       code_fine <= code_fine_d;
+      code_fine_units <= code_fine_units_d;
       step <= step_d;
       travel <= travel_d;
       travel_down <= travel_down_d;
@@ -388,6 +395,7 @@ module ldo_ctrl_rules #(
   input  logic                    over_seen,
   input  logic [7:0]              code_coarse,
   input  logic [19:0]             code_fine,
+  input  logic [4:0]              code_fine_units,
   input  logic [7:0]              coarse,
   input  logic [19:0]             fine,
   input  logic [4:0]              step,
@@ -414,6 +422,7 @@ module ldo_ctrl_rules #(
   input  logic [HOLDOFF_BITS-1:0] holdoff,
   output logic [7:0]              code_coarse_next,
   output logic [19:0]             code_fine_next,
+  output logic [4:0]              code_fine_units_next,
   output logic [7:0]              coarse_next,
   output logic [19:0]             fine_next,
   output logic [4:0]              step_next,
@@ -454,36 +463,75 @@ module ldo_ctrl_rules #(
         units = units | 5'(i + 1);
   endfunction
 
-  // a move by m with carry or borrow, saturating at 0 and full scale
-  function automatic logic [27:0] moved_by(input logic [7:0] c, input logic [19:0] f, input int m, input logic up);
-    if (up) begin
-      if (!f[20 - m])
-        moved_by = {c, (f << m) | 20'((1 << m) - 1)};
-      else if (!c[7])
-        moved_by = {c[6:0], 1'b1, f >> (16 - m)};
-      else
-        moved_by = {c, 20'hfffff};
-    end else begin
-      if (f[m - 1])
-        moved_by = {c, f >> m};
-      else if (c[0])
-        moved_by = {1'b0, c[7:1], (f << (16 - m)) | 20'((1 << (16 - m)) - 1)};
-      else
-        moved_by = {c, 20'd0};
-    end
+  // fine units at which a move by the one-hot amount carries (up) or borrows (down)
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic logic wraps(input logic [19:0] f, input logic [4:0] amount, input logic up);
+    if (up)
+      wraps = |(amount & {f[4], f[12], f[16], f[18], f[19]});
+    else
+      wraps = |(amount & ~{f[15], f[7], f[3], f[1], f[0]});
   endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
 
-  // a move by a one-hot amount, none when the amount is zero
+  // a move by a one-hot amount with carry or borrow, saturating at 0 and full scale
   function automatic logic [27:0] moved(input logic [7:0] c, input logic [19:0] f, input logic [4:0] amount,
                                         input logic up);
-    moved = amount == 5'd0 ? {c, f} : 28'd0;
+    logic [19:0] plain;
+    logic [19:0] wrapped;
+    plain = '0;
+    wrapped = '0;
     for (int j = 0; j < 5; j++)
-      if (amount[j])
-        moved = moved | moved_by(c, f, 1 << j, up);
+      if (amount[j]) begin
+        plain = plain | (up ? (f << (1 << j)) | 20'((1 << (1 << j)) - 1) : f >> (1 << j));
+        wrapped = wrapped | (up ? f >> (16 - (1 << j)) : (f << (16 - (1 << j))) | 20'((1 << (16 - (1 << j))) - 1));
+      end
+    if (amount == 5'd0 || !wraps(f, amount, up))
+      moved = {c, amount == 5'd0 ? f : plain};
+    else if (up ? !c[7] : c[0])
+      moved = {up ? {c[6:0], 1'b1} : {1'b0, c[7:1]}, wrapped};
+    else
+      moved = {c, up ? 20'hfffff : 20'd0};
   endfunction
 
-  // the code 16 * c + offset placed with the coarse units nearest to c
-  function automatic logic [27:0] placed(input logic [7:0] c, input logic signed [8:0] offset);
+  // the same move on the fine units in binary
+  function automatic logic [4:0] moved_units(input logic full, input logic empty, input logic [19:0] f,
+                                             input logic [4:0] units_now, input logic [4:0] amount, input logic up);
+    logic [5:0] sum;
+    sum = up ? 6'(units_now) + 6'(amount) : 6'(units_now) - 6'(amount);
+    if (!wraps(f, amount, up))
+      moved_units = sum[4:0];
+    else if (up ? !full : !empty)
+      moved_units = up ? 5'(sum - 6'd16) : 5'(sum + 6'd16);
+    else
+      moved_units = up ? 5'd20 : 5'd0;
+  endfunction
+
+  // how far a move by the one-hot amount takes the code once saturated
+  function automatic logic [4:0] travelled(input logic full, input logic empty, input logic [19:0] f,
+                                           input logic [4:0] units_now, input logic [4:0] amount, input logic up);
+    if (up && full && wraps(f, amount, up))
+      travelled = 5'd20 - units_now;
+    else if (!up && empty && wraps(f, amount, up))
+      travelled = units_now;
+    else
+      travelled = amount;
+  endfunction
+
+  // the travel, in sign and size, after a move
+  function automatic logic [8:0] travel_after(input logic [7:0] size, input logic down, input logic [4:0] amount,
+                                              input logic move_down);
+    logic [8:0] difference;
+    difference = 9'(size) - 9'(amount);
+    if (size == 8'd0 || down == move_down)
+      travel_after = {size + 8'(amount), move_down};
+    else if (!difference[8])
+      travel_after = {difference[7:0], down};
+    else
+      travel_after = {8'(-difference), move_down};
+  endfunction
+
+  // the code 16 * c + offset placed with the coarse units nearest to c, as coarse units and fine units
+  function automatic logic [12:0] placed(input logic [7:0] c, input logic signed [8:0] offset);
     logic [4:0]        f;
     logic signed [4:0] shift;
     logic [7:0]        c_new;
@@ -507,7 +555,11 @@ module ldo_ctrl_rules #(
       if (shift == -5'(k))
         c_new = c >> k;
     end
-    placed = {c_new, 20'((21'd1 << f) - 21'd1)};
+    placed = {c_new, f};
+  endfunction
+
+  function automatic logic [19:0] thermometer(input logic [4:0] value);
+    thermometer = 20'((21'd1 << value) - 21'd1);
   endfunction
 
   // one-hot step compares
@@ -518,41 +570,60 @@ module ldo_ctrl_rules #(
         beyond_step = 1'b1;
   endfunction
 
-  logic                    in_zone;
-  logic                    level_low;
-  logic                    crossing;
-  logic                    wake;
-  logic                    waking_now;
-  logic                    outside_move;
-  logic                    excursion_start;
-  logic                    returning;
-  logic                    count_done;
-  logic                    fine_step;
-  logic                    load_return;
-  logic                    hold_codes;
-  logic [4:0]              move;
-  logic                    move_up;
-  logic [4:0]              kick;
-  logic [4:0]              grown;
-  logic [4:0]              lowered;
-  logic [2:0]              flag_clocks;
-  logic [4:0]              wake_step;
-  logic [4:0]              code_units;
-  logic [4:0]              moved_units;
-  logic                    saturates;
-  logic [3:0]              coarse_units;
-  logic [3:0]              coarse_count;
-  logic [7:0]              applied;
-  logic [7:0]              freeze_code;
-  logic signed [8:0]       return_offset;
-  logic signed [8:0]       freeze_offset;
-  logic [27:0]             code_moved;
-  logic [27:0]             code_returned;
-  logic [27:0]             code_frozen;
-  logic [27:0]             code_kicked;
-  logic [7:0]              travel_sum;
-  logic [8:0]              travel_difference;
-  logic [7:0]              travel_start;
+  logic              in_zone;
+  logic              level_low;
+  logic              crossing;
+  logic              wake;
+  logic              waking_now;
+  logic              outside_move;
+  logic              excursion_start;
+  logic              returning;
+  logic [2:0]        starved_counted;
+  logic [2:0]        over_counted;
+  logic [2:0]        flag_clocks;
+  logic [4:0]        wake_step;
+  logic [4:0]        half;
+  logic [4:0]        grown;
+  logic [4:0]        lowered;
+  logic              grow_now;
+  logic [4:0]        outside_step;
+  logic              window_move;
+  logic              window_up;
+  logic              stall_done;
+  logic [RUN_BITS-1:0] run_counted;
+  logic              run_done;
+  logic              count_done;
+  logic              rule_window;
+  logic              rule_return;
+  logic              rule_cross;
+  logic              rule_outside;
+  logic              rule_stall;
+  logic              rule_done;
+  logic              rule_track;
+  logic              code_full;
+  logic              code_empty;
+  logic [3:0]        coarse_units;
+  logic [3:0]        coarse_count;
+  logic [7:0]        applied;
+  logic [7:0]        freeze_code;
+  logic signed [8:0] return_offset;
+  logic signed [8:0] freeze_offset;
+  logic [12:0]       code_returned;
+  logic [12:0]       code_frozen;
+  logic [27:0]       code_window;
+  logic [27:0]       code_cross;
+  logic [27:0]       code_outside;
+  logic [27:0]       code_stall;
+  logic [27:0]       code_track;
+  logic [27:0]       code_kicked;
+  logic [4:0]        units_window;
+  logic [4:0]        units_cross;
+  logic [4:0]        units_outside;
+  logic [4:0]        units_stall;
+  logic [4:0]        units_track;
+  logic [8:0]        travel_start;
+  logic [8:0]        travel_outside;
+  logic [8:0]        travel_cross;
 
   always @* begin
     // outside the zone the zone decisions stand in for the mid one
@@ -564,34 +635,109 @@ module ldo_ctrl_rules #(
     outside_move = wake || (!frozen && !in_zone);
     excursion_start = wake || !side_valid || side_below != below;
     returning = !frozen && in_zone && side_valid;
-    grown = step[4] ? step : step << 1;
-    lowered = step[0] ? step : step >> 1;
 
     // the sink's flags, counted while frozen and saturating at seven
-    starved_clocks_next = frozen && starved_seen ? starved_clocks + {2'b00, starved_clocks != 3'd7} : 3'd0;
-    over_clocks_next = frozen && over_seen ? over_clocks + {2'b00, over_clocks != 3'd7} : 3'd0;
+    starved_counted = frozen && starved_seen ? starved_clocks + {2'b00, starved_clocks != 3'd7} : 3'd0;
+    over_counted = frozen && over_seen ? over_clocks + {2'b00, over_clocks != 3'd7} : 3'd0;
+    window_up = starved_counted >= 3'(FLAG_CLOCKS);
+    window_move = park_clocks == '0 && holdoff == '0 && (window_up || over_counted >= 3'(FLAG_CLOCKS));
 
     // a wake starts at one lsb when the sink's flag led the zone decision by GRADED_LEAD clocks
-    flag_clocks = below ? starved_clocks_next : over_clocks_next;
+    flag_clocks = below ? starved_counted : over_counted;
     wake_step = flag_clocks >= 3'(GRADED_LEAD) ? 5'b00001 : 5'(1 << WAKE_SHIFT);
 
+    // steps
+    half = step >> 1;
+    grown = step[4] ? step : step << 1;
+    lowered = step[0] ? step : half;
+    grow_now = (grow || waking_now) && outside_clocks >= OUTSIDE_BITS'(waking_now ? WAKE_GROW_AFTER : GROW_AFTER);
+    if (excursion_start)
+      outside_step = wake ? wake_step : step;
+    else
+      outside_step = grow_now ? grown : step;
+    stall_done = stall_clocks == STALL_BITS'(STALL_CLOCKS - 1);
+    run_counted = crossing ? RUN_BITS'(1) : run_clocks + 1'b1;
+    run_done = run_counted == RUN_BITS'(RUN_CLOCKS);
+
+    // rules, first match wins
+    rule_window = !pending && frozen && !wake;
+    rule_return = !pending && returning && beyond_step(travel, step);
+    rule_cross = !pending && !rule_window && !rule_return && !wake && crossing && !step[0];
+    rule_outside = !pending && !rule_window && !rule_return && !rule_cross && outside_move;
+    rule_stall = !pending && !frozen && in_zone && !rule_return && !rule_cross && !step[0];
+
+    // fine tracking: no count while the output drifts on one side of 0.6 V
+    if (crossing)
+      steady_clocks_next = '0;
+    else if (steady_clocks == STEADY_BITS'(STEADY_CLOCKS))
+      steady_clocks_next = steady_clocks;
+    else
+      steady_clocks_next = steady_clocks + 1'b1;
+    count_done = steady_clocks_next != STEADY_BITS'(STEADY_CLOCKS) && divide == DIVIDE_BITS'(COUNT_DIVIDE - 1) &&
+                 count == COUNT_BITS'(FREEZE_COUNT - 1);
+    rule_done = !pending && !frozen && in_zone && !rule_return && step[0] && count_done;
+    rule_track = !pending && !frozen && in_zone && !rule_return && step[0] && !count_done;
+
     // codes in lsb for the window sum and the loads
-    code_units = units(code_fine);
+    code_full = code_coarse[7];
+    code_empty = !code_coarse[0];
     coarse_units = 4'(units({12'd0, code_coarse}));
     coarse_count = 4'(units({12'd0, coarse}));
     applied = {coarse_count, 4'b0000} + {3'b000, units(fine)};
     freeze_code = window_sum[SUM_SHIFT +: 8] > 8'd148 ? 8'd148 : window_sum[SUM_SHIFT +: 8];
     freeze_offset = 9'(freeze_code) - 9'({coarse_units, 4'b0000});
-    return_offset = travel_down ? 9'(code_units) + 9'(travel[7:1]) : 9'(code_units) - 9'(travel[7:1]);
+    return_offset = travel_down ? 9'(code_fine_units) + 9'(travel[7:1]) : 9'(code_fine_units) - 9'(travel[7:1]);
 
-    // hold unless a rule below moves the code
-    move = 5'd0;
-    move_up = 1'b0;
-    fine_step = 1'b0;
-    load_return = 1'b0;
-    hold_codes = 1'b0;
-    count_done = 1'b0;
-    kick = 5'd0;
+    // every candidate code, side by side
+    code_returned = placed(code_coarse, return_offset);
+    code_frozen = placed(code_coarse, freeze_offset);
+    code_window = moved(code_coarse, code_fine, {4'd0, window_move}, window_up);
+    code_cross = moved(code_coarse, code_fine, half, level_low);
+    code_outside = moved(code_coarse, code_fine, outside_step, below);
+    code_stall = moved(code_coarse, code_fine, stall_done ? half : 5'd0, low);
+    code_track = moved(code_coarse, code_fine, {4'd0, run_done}, low);
+    code_kicked = moved(code_coarse, code_fine, run_done ? 5'b00010 : 5'b00001, low);
+    units_window = moved_units(code_full, code_empty, code_fine, code_fine_units, {4'd0, window_move}, window_up);
+    units_cross = moved_units(code_full, code_empty, code_fine, code_fine_units, half, level_low);
+    units_outside = moved_units(code_full, code_empty, code_fine, code_fine_units, outside_step, below);
+    units_stall = moved_units(code_full, code_empty, code_fine, code_fine_units, stall_done ? half : 5'd0, low);
+    units_track = moved_units(code_full, code_empty, code_fine, code_fine_units, {4'd0, run_done}, low);
+
+    {code_coarse_next, code_fine_next, code_fine_units_next} =
+      ({33{pending}} & {code_frozen[12:5], thermometer(code_frozen[4:0]), code_frozen[4:0]}) |
+      ({33{rule_window}} & {code_window, units_window}) |
+      ({33{rule_return}} & {code_returned[12:5], thermometer(code_returned[4:0]), code_returned[4:0]}) |
+      ({33{rule_cross}} & {code_cross, units_cross}) |
+      ({33{rule_outside}} & {code_outside, units_outside}) |
+      ({33{rule_stall}} & {code_stall, units_stall}) |
+      ({33{rule_done}} & {code_coarse, code_fine, code_fine_units}) |
+      ({33{rule_track}} & {code_track, units_track});
+
+    // the proportional term rides on the applied code for this clock only
+    {coarse_next, fine_next} =
+      ({28{pending}} & {code_frozen[12:5], thermometer(code_frozen[4:0])}) |
+      ({28{rule_window}} & code_window) |
+      ({28{rule_return}} & {code_returned[12:5], thermometer(code_returned[4:0])}) |
+      ({28{rule_cross}} & code_cross) |
+      ({28{rule_outside}} & code_outside) |
+      ({28{rule_stall}} & code_stall) |
+      ({28{rule_done}} & {coarse, fine}) |
+      ({28{rule_track}} & code_kicked);
+
+    // the travel counts every move of an excursion; it is read only while the excursion lasts
+    travel_start = {3'd0, travelled(code_full, code_empty, code_fine, code_fine_units, outside_step, below), !below};
+    travel_outside = travel_after(travel, travel_down,
+                                  travelled(code_full, code_empty, code_fine, code_fine_units, outside_step, below), !below);
+    travel_cross = travel_after(travel, travel_down,
+                                travelled(code_full, code_empty, code_fine, code_fine_units, half, level_low), !level_low);
+    if (!wake && crossing && !step[0])
+      {travel_next, travel_down_next} = travel_cross;
+    else if (excursion_start)
+      {travel_next, travel_down_next} = travel_start;
+    else
+      {travel_next, travel_down_next} = travel_outside;
+
+    // the rest of the state, by the same rules
     step_next = step;
     frozen_next = frozen && !wake;
     pending_next = 1'b0;
@@ -602,25 +748,27 @@ module ldo_ctrl_rules #(
     outside_clocks_next = outside_clocks;
     stall_clocks_next = '0;
     run_clocks_next = '0;
-    steady_clocks_next = '0;
     divide_next = '0;
     count_next = '0;
     window_sum_next = SUM_BIAS;
+    starved_clocks_next = starved_counted;
+    over_clocks_next = over_counted;
     park_clocks_next = '0;
     holdoff_next = '0;
     waking_next = wake || waking_now;
 
     if (pending) begin
-      // the clock after the count loads the freeze code, whatever the decisions
       frozen_next = 1'b1;
       side_valid_next = 1'b0;
       waking_next = 1'b0;
       holdoff_next = HOLDOFF_BITS'(HOLDOFF_CLOCKS);
       starved_clocks_next = 3'd0;
       over_clocks_next = 3'd0;
-    end else if (frozen && !wake) begin
+      steady_clocks_next = '0;
+    end else if (rule_window) begin
       above_once_next = above;
       waking_next = waking;
+      steady_clocks_next = '0;
 
       // window: park, hold off, then a one-lsb move on a flag that has held for FLAG_CLOCKS
       if (park_clocks != '0) begin
@@ -628,55 +776,35 @@ module ldo_ctrl_rules #(
         holdoff_next = park_clocks == PARK_BITS'(1) ? HOLDOFF_BITS'(HOLDOFF_CLOCKS) : holdoff;
       end else if (holdoff != '0) begin
         holdoff_next = holdoff - 1'b1;
-      end else if (starved_clocks_next >= 3'(FLAG_CLOCKS) || over_clocks_next >= 3'(FLAG_CLOCKS)) begin
-        move = 5'b00001;
-        move_up = starved_clocks_next >= 3'(FLAG_CLOCKS);
+      end else if (window_move) begin
         park_clocks_next = PARK_BITS'(PARK_CLOCKS);
       end
-    end else if (returning && beyond_step(travel, step)) begin
-      // back in the zone: undo half of the excursion, where the need lies
-      load_return = 1'b1;
+    end else if (rule_return) begin
       step_next = lowered;
-    end else if (!wake && crossing && !step[0]) begin
-      move = step >> 1;
-      move_up = level_low;
-      step_next = step >> 1;
-    end else if (outside_move) begin
+      steady_clocks_next = '0;
+    end else if (rule_cross) begin
+      step_next = half;
+      steady_clocks_next = '0;
+    end else if (rule_outside) begin
       // an excursion that starts from fine tracking doubles its step after GROW_AFTER clocks
+      step_next = outside_step;
+      steady_clocks_next = '0;
       if (excursion_start) begin
         side_valid_next = 1'b1;
         side_below_next = below;
         grow_next = wake ? wake_step[0] : step[0];
         outside_clocks_next = OUTSIDE_BITS'(1);
-        if (wake)
-          step_next = wake_step;
-      end else begin
-        if (outside_clocks <= OUTSIDE_BITS'(GROW_AFTER))
-          outside_clocks_next = outside_clocks + 1'b1;
-        if ((grow || waking_now) &&
-            outside_clocks >= OUTSIDE_BITS'(waking_now ? WAKE_GROW_AFTER : GROW_AFTER))
-          step_next = grown;
+      end else if (outside_clocks <= OUTSIDE_BITS'(GROW_AFTER)) begin
+        outside_clocks_next = outside_clocks + 1'b1;
       end
-      move = step_next;
-      move_up = below;
-    end else if (!step[0]) begin
-      if (stall_clocks == STALL_BITS'(STALL_CLOCKS - 1)) begin
-        move = step >> 1;
-        move_up = low;
-        step_next = step >> 1;
-      end else begin
-        stall_clocks_next = stall_clocks + 1'b1;
-      end
-    end else begin
-      run_clocks_next = crossing ? RUN_BITS'(1) : run_clocks + 1'b1;
-      if (crossing)
-        steady_clocks_next = '0;
-      else if (steady_clocks == STEADY_BITS'(STEADY_CLOCKS))
-        steady_clocks_next = steady_clocks;
+    end else if (rule_stall) begin
+      steady_clocks_next = '0;
+      if (stall_done)
+        step_next = half;
       else
-        steady_clocks_next = steady_clocks + 1'b1;
-
-      // no count while the output drifts on one side of 0.6 V
+        stall_clocks_next = stall_clocks + 1'b1;
+    end else begin
+      run_clocks_next = run_done ? '0 : run_counted;
       if (steady_clocks_next != STEADY_BITS'(STEADY_CLOCKS)) begin
         divide_next = divide + 1'b1;
         count_next = count;
@@ -687,78 +815,17 @@ module ldo_ctrl_rules #(
         end
         if (count >= WINDOW_START)
           window_sum_next = window_sum + SUM_BITS'(applied);
-        if (divide == DIVIDE_BITS'(COUNT_DIVIDE - 1) && count == COUNT_BITS'(FREEZE_COUNT - 1))
-          count_done = 1'b1;
       end
 
+      // the clock that completes the count moves no code and loads the freeze code on the next
       if (count_done) begin
-        // no code moves on the clock that completes the count
         pending_next = 1'b1;
-        hold_codes = 1'b1;
         divide_next = '0;
         count_next = '0;
         run_clocks_next = '0;
         steady_clocks_next = '0;
-      end else begin
-        // the integral follows only a mid decision that has held for RUN_CLOCKS clocks
-        fine_step = 1'b1;
-        if (run_clocks_next == RUN_BITS'(RUN_CLOCKS)) begin
-          move = 5'b00001;
-          run_clocks_next = '0;
-        end
-        move_up = low;
-        kick = move[0] ? 5'b00010 : 5'b00001;
       end
     end
-
-    // the excursion's travel follows every move of the code by its saturated size
-    code_moved = moved(code_coarse, code_fine, move, move_up);
-    if (move_up)
-      saturates = code_coarse[7] && |(move & {code_fine[4], code_fine[12], code_fine[16], code_fine[18], code_fine[19]});
-    else
-      saturates = !code_coarse[0] && |(move & ~{code_fine[15], code_fine[7], code_fine[3], code_fine[1], code_fine[0]});
-    if (saturates)
-      moved_units = move_up ? 5'd20 - code_units : code_units;
-    else
-      moved_units = move;
-    travel_start = 8'(moved_units);
-    travel_sum = travel + 8'(moved_units);
-    travel_difference = 9'(travel) - 9'(moved_units);
-    travel_next = travel;
-    travel_down_next = travel_down;
-    if (outside_move && excursion_start && !pending && !(frozen && !wake)) begin
-      travel_next = travel_start;
-      travel_down_next = !move_up;
-    end else if (move != 5'd0 && !pending && !(frozen && !wake)) begin
-      if (travel == 8'd0 || travel_down == !move_up) begin
-        travel_next = travel_sum;
-        travel_down_next = !move_up;
-      end else if (!travel_difference[8]) begin
-        travel_next = travel_difference[7:0];
-      end else begin
-        travel_next = 8'(-travel_difference);
-        travel_down_next = !move_up;
-      end
-    end
-
-    // next codes
-    code_returned = placed(code_coarse, return_offset);
-    code_frozen = placed(code_coarse, freeze_offset);
-    code_kicked = moved(code_coarse, code_fine, kick, move_up);
-    if (pending)
-      {code_coarse_next, code_fine_next} = code_frozen;
-    else if (load_return)
-      {code_coarse_next, code_fine_next} = code_returned;
-    else
-      {code_coarse_next, code_fine_next} = code_moved;
-
-    // the proportional term rides on the applied code for this clock only
-    if (hold_codes)
-      {coarse_next, fine_next} = {coarse, fine};
-    else if (fine_step)
-      {coarse_next, fine_next} = code_kicked;
-    else
-      {coarse_next, fine_next} = {code_coarse_next, code_fine_next};
 
     low_last_next = level_low;
     sink_en_next = frozen_next && park_clocks_next == '0;
