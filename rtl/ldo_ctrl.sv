@@ -608,22 +608,16 @@ module ldo_ctrl_rules #(
   logic [7:0]        freeze_code;
   logic signed [8:0] return_offset;
   logic signed [8:0] freeze_offset;
+  logic [4:0]        amount;
+  logic              rule_main;
   logic [12:0]       code_returned;
   logic [12:0]       code_frozen;
+  logic [27:0]       code_main;
   logic [27:0]       code_window;
-  logic [27:0]       code_cross;
-  logic [27:0]       code_outside;
-  logic [27:0]       code_stall;
-  logic [27:0]       code_track;
   logic [27:0]       code_kicked;
+  logic [4:0]        units_main;
   logic [4:0]        units_window;
-  logic [4:0]        units_cross;
-  logic [4:0]        units_outside;
-  logic [4:0]        units_stall;
-  logic [4:0]        units_track;
-  logic [8:0]        travel_start;
-  logic [8:0]        travel_outside;
-  logic [8:0]        travel_cross;
+  logic [4:0]        travel_moved;
 
   always @* begin
     // outside the zone the zone decisions stand in for the mid one
@@ -688,54 +682,46 @@ module ldo_ctrl_rules #(
     freeze_offset = 9'(freeze_code) - 9'({coarse_units, 4'b0000});
     return_offset = travel_down ? 9'(code_fine_units) + 9'(travel[7:1]) : 9'(code_fine_units) - 9'(travel[7:1]);
 
-    // every candidate code, side by side
+    // one move for each reading of the decisions, toward level_low; the rules select the loads and holds below
+    if (!wake && crossing && !step[0])
+      amount = half;
+    else if (outside_move)
+      amount = outside_step;
+    else if (!step[0])
+      amount = stall_done ? half : 5'd0;
+    else
+      amount = {4'd0, run_done};
+    code_main = moved(code_coarse, code_fine, amount, level_low);
+    units_main = moved_units(code_full, code_empty, code_fine, code_fine_units, amount, level_low);
+    code_window = moved(code_coarse, code_fine, {4'd0, window_move}, window_up);
+    units_window = moved_units(code_full, code_empty, code_fine, code_fine_units, {4'd0, window_move}, window_up);
+    code_kicked = moved(code_coarse, code_fine, run_done ? 5'b00010 : 5'b00001, low);
     code_returned = placed(code_coarse, return_offset);
     code_frozen = placed(code_coarse, freeze_offset);
-    code_window = moved(code_coarse, code_fine, {4'd0, window_move}, window_up);
-    code_cross = moved(code_coarse, code_fine, half, level_low);
-    code_outside = moved(code_coarse, code_fine, outside_step, below);
-    code_stall = moved(code_coarse, code_fine, stall_done ? half : 5'd0, low);
-    code_track = moved(code_coarse, code_fine, {4'd0, run_done}, low);
-    code_kicked = moved(code_coarse, code_fine, run_done ? 5'b00010 : 5'b00001, low);
-    units_window = moved_units(code_full, code_empty, code_fine, code_fine_units, {4'd0, window_move}, window_up);
-    units_cross = moved_units(code_full, code_empty, code_fine, code_fine_units, half, level_low);
-    units_outside = moved_units(code_full, code_empty, code_fine, code_fine_units, outside_step, below);
-    units_stall = moved_units(code_full, code_empty, code_fine, code_fine_units, stall_done ? half : 5'd0, low);
-    units_track = moved_units(code_full, code_empty, code_fine, code_fine_units, {4'd0, run_done}, low);
+    rule_main = rule_cross || rule_outside || rule_stall || rule_track;
 
     {code_coarse_next, code_fine_next, code_fine_units_next} =
       ({33{pending}} & {code_frozen[12:5], thermometer(code_frozen[4:0]), code_frozen[4:0]}) |
       ({33{rule_window}} & {code_window, units_window}) |
       ({33{rule_return}} & {code_returned[12:5], thermometer(code_returned[4:0]), code_returned[4:0]}) |
-      ({33{rule_cross}} & {code_cross, units_cross}) |
-      ({33{rule_outside}} & {code_outside, units_outside}) |
-      ({33{rule_stall}} & {code_stall, units_stall}) |
       ({33{rule_done}} & {code_coarse, code_fine, code_fine_units}) |
-      ({33{rule_track}} & {code_track, units_track});
+      ({33{rule_main}} & {code_main, units_main});
 
     // the proportional term rides on the applied code for this clock only
     {coarse_next, fine_next} =
       ({28{pending}} & {code_frozen[12:5], thermometer(code_frozen[4:0])}) |
       ({28{rule_window}} & code_window) |
       ({28{rule_return}} & {code_returned[12:5], thermometer(code_returned[4:0])}) |
-      ({28{rule_cross}} & code_cross) |
-      ({28{rule_outside}} & code_outside) |
-      ({28{rule_stall}} & code_stall) |
       ({28{rule_done}} & {coarse, fine}) |
-      ({28{rule_track}} & code_kicked);
+      ({28{rule_track}} & code_kicked) |
+      ({28{rule_main && !rule_track}} & code_main);
 
     // the travel counts every move of an excursion; it is read only while the excursion lasts
-    travel_start = {3'd0, travelled(code_full, code_empty, code_fine, code_fine_units, outside_step, below), !below};
-    travel_outside = travel_after(travel, travel_down,
-                                  travelled(code_full, code_empty, code_fine, code_fine_units, outside_step, below), !below);
-    travel_cross = travel_after(travel, travel_down,
-                                travelled(code_full, code_empty, code_fine, code_fine_units, half, level_low), !level_low);
-    if (!wake && crossing && !step[0])
-      {travel_next, travel_down_next} = travel_cross;
-    else if (excursion_start)
-      {travel_next, travel_down_next} = travel_start;
+    travel_moved = travelled(code_full, code_empty, code_fine, code_fine_units, amount, level_low);
+    if (excursion_start && !(!wake && crossing && !step[0]))
+      {travel_next, travel_down_next} = {3'd0, travel_moved, !level_low};
     else
-      {travel_next, travel_down_next} = travel_outside;
+      {travel_next, travel_down_next} = travel_after(travel, travel_down, travel_moved, !level_low);
 
     // the rest of the state, by the same rules
     step_next = step;

@@ -199,6 +199,26 @@ def test_one_sample_above_does_not_wake():
     assert controller.code == frozen_code - 8
 
 
+
+def frozen_at_18():
+    controller = fine_tracking(17)
+    for clock in range(65):
+        controller.clock(False, (True, True, False, False)[clock % 4], False)
+    assert controller.frozen and controller.code == 18
+    return controller
+
+
+@pytest.mark.parametrize("lead, first_step", [(2, 8), (3, 1)])
+def test_graded_wake_counts_the_synchronised_flag(lead, first_step):
+    # the flag is seen a clock late, so the waking sample's own flag does not count
+    controller = frozen_at_18()
+    for _ in range(lead):
+        controller.clock(False, True, False, True, False)
+    controller.clock(True, True, False, True, False)
+    assert not controller.frozen
+    assert controller.code == 18 + first_step
+
+
 # comparator preamp
 
 def test_decisions_see_two_first_order_lags():
