@@ -67,8 +67,9 @@ inside, s = 1                                          integral code moves 1 LSB
                                                        integral code plus 1 LSB by ``low``; the count advances every
                                                        fourth clock, and is held cleared while ``low`` has not
                                                        changed for 16 clocks
-inside, s = 1, count reaches 16                        freeze at ``ceil(mean) + 1``, where ``mean`` is the mean applied
-                                                       code over the last 8 counts (32 clocks)
+inside, s = 1, count reaches 16                        no code moves; the next clock loads the freeze code
+                                                       ``ceil(mean) + 1``, whatever its decisions, where ``mean`` is
+                                                       the mean applied code over the last 8 counts (32 clocks)
 =====================================================  ===============================================================
 
 An excursion is the run of clocks outside the zone on one side. It starts on the first such clock, which
@@ -103,8 +104,9 @@ Fine tracking
 ~~~~~~~~~~~~~
 
 The count and its divider of four are cleared together. The clock on which the count would reach 16
-moves no code: it sets the code to the freeze code, and the mean covers the codes applied by the 32
-clocks before it. The count is held at zero while the output stays on one side of 0.6 V for 16 clocks,
+moves no code, and the mean covers the codes applied by the 32 clocks before it. The next clock loads
+the freeze code and freezes, whatever its decisions, so the freeze takes two clocks and the window sum
+has a clock of its own before the load. The count is held at zero while the output stays on one side of 0.6 V for 16 clocks,
 because such a drift follows a search that ended away from the need and its mean code is not the need.
 
 The integral code follows only a decision that has lasted five clocks. A shorter run is part of the
@@ -174,9 +176,12 @@ Condition, frozen                                      Action
 a move's park running                                  count it down over four clocks (``run`` high), then release the
                                                        sink and start a hold-off of 32 clocks
 hold-off running                                       count it down on each clock that a flag opens
-a flag held for two clocks, no park or hold-off        code moves 1 LSB (up when starved, down when overloaded); the
+a flag seen on two clocks, no park or hold-off         code moves 1 LSB (up when starved, down when overloaded); the
                                                        sink is parked for four clocks
 =====================================================  ===============================================================
+
+Each flag is seen through a synchroniser flip-flop, one clock after the clock that samples it, so a flag
+that rises once the hold-off has ended moves the code on the third clock that it opens.
 
 A freeze also starts the hold-off. The hold-off counts only clocks that a flag opens, because ``run`` is
 low once the park has ended, so a flag must persist for 34 clocks after a release or a freeze before the
@@ -189,7 +194,8 @@ Wake
 
 A sample below the zone, or two consecutive samples above it, wake the controller. The first step is
 8 LSB and doubles on the next clock outside the zone, or 1 LSB when the flag on that side (``starved``
-below, ``over`` above) has been asserted for four clocks, the waking one included. A wake clears the park
+below, ``over`` above) was seen on the three clocks before the waking one. The flag passes its
+synchroniser first, so its sample on the waking clock itself is not seen. A wake clears the park
 and the hold-off.
 
 A first step of 16 took a rise of two LSB at tt, 1 mA to 0.72 V and then to 0.28 V (321 mV); a first

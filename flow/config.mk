@@ -15,8 +15,8 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
 # The power ring needs a core of 100 um or more, 20 um inside the die. The core sits on the site grid.
-export DIE_AREA = 0 0 340 340
-export CORE_AREA = 20.16 22.68 319.68 317.52
+export DIE_AREA = 0 0 400 400
+export CORE_AREA = 20.16 22.68 379.68 374.22
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 

@@ -4,3 +4,6 @@ foreach corner $::env(CORNERS) {
     [worst_slack -max -corner $corner] [worst_slack -min -corner $corner]]
 }
 close $report
+
+# setup slack of each path group, for the design notes
+source [file join [file dirname [info script]] path_slack.tcl]

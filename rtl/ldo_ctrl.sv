@@ -473,37 +473,60 @@ module ldo_ctrl_rules #(
   endfunction
   /* verilator lint_on UNUSEDSIGNAL */
 
-  // a move by a one-hot amount with carry or borrow, saturating at 0 and full scale
-  function automatic logic [27:0] moved(input logic [7:0] c, input logic [19:0] f, input logic [4:0] amount,
-                                        input logic up);
-    logic [19:0] plain;
-    logic [19:0] wrapped;
-    plain = '0;
-    wrapped = '0;
-    for (int j = 0; j < 5; j++)
-      if (amount[j]) begin
-        plain = plain | (up ? (f << (1 << j)) | 20'((1 << (1 << j)) - 1) : f >> (1 << j));
-        wrapped = wrapped | (up ? f >> (16 - (1 << j)) : (f << (16 - (1 << j))) | 20'((1 << (16 - (1 << j))) - 1));
-      end
-    if (amount == 5'd0 || !wraps(f, amount, up))
-      moved = {c, amount == 5'd0 ? f : plain};
-    else if (up ? !c[7] : c[0])
-      moved = {up ? {c[6:0], 1'b1} : {1'b0, c[7:1]}, wrapped};
-    else
-      moved = {c, up ? 20'hfffff : 20'd0};
+  // a move by m with carry or borrow, saturating at 0 and full scale
+  function automatic logic [27:0] moved_by(input logic [7:0] c, input logic [19:0] f, input int m, input logic up);
+    if (up) begin
+      if (!f[20 - m])
+        moved_by = {c, (f << m) | 20'((1 << m) - 1)};
+      else if (!c[7])
+        moved_by = {c[6:0], 1'b1, f >> (16 - m)};
+      else
+        moved_by = {c, 20'hfffff};
+    end else begin
+      if (f[m - 1])
+        moved_by = {c, f >> m};
+      else if (c[0])
+        moved_by = {1'b0, c[7:1], (f << (16 - m)) | 20'((1 << (16 - m)) - 1)};
+      else
+        moved_by = {c, 20'd0};
+    end
   endfunction
 
-  // the same move on the fine units in binary
+  // a move by a one-hot amount, every size worked out before the amount is known
+  function automatic logic [27:0] moved(input logic [7:0] c, input logic [19:0] f, input logic [4:0] amount,
+                                        input logic up);
+    moved = amount == 5'd0 ? {c, f} : 28'd0;
+    for (int j = 0; j < 5; j++)
+      if (amount[j])
+        moved = moved | moved_by(c, f, 1 << j, up);
+  endfunction
+
+  // the same moves on the fine units in binary
+  function automatic logic [4:0] moved_units_by(input logic full, input logic empty, input logic [19:0] f,
+                                                input logic [4:0] units_now, input int m, input logic up);
+    if (up) begin
+      if (!f[20 - m])
+        moved_units_by = units_now + 5'(m);
+      else if (!full)
+        moved_units_by = units_now + 5'(m - 16);
+      else
+        moved_units_by = 5'd20;
+    end else begin
+      if (f[m - 1])
+        moved_units_by = units_now - 5'(m);
+      else if (!empty)
+        moved_units_by = units_now + 5'(16 - m);
+      else
+        moved_units_by = 5'd0;
+    end
+  endfunction
+
   function automatic logic [4:0] moved_units(input logic full, input logic empty, input logic [19:0] f,
                                              input logic [4:0] units_now, input logic [4:0] amount, input logic up);
-    logic [5:0] sum;
-    sum = up ? 6'(units_now) + 6'(amount) : 6'(units_now) - 6'(amount);
-    if (!wraps(f, amount, up))
-      moved_units = sum[4:0];
-    else if (up ? !full : !empty)
-      moved_units = up ? 5'(sum - 6'd16) : 5'(sum + 6'd16);
-    else
-      moved_units = up ? 5'd20 : 5'd0;
+    moved_units = amount == 5'd0 ? units_now : 5'd0;
+    for (int j = 0; j < 5; j++)
+      if (amount[j])
+        moved_units = moved_units | moved_units_by(full, empty, f, units_now, 1 << j, up);
   endfunction
 
   // how far a move by the one-hot amount takes the code once saturated
@@ -530,32 +553,30 @@ module ldo_ctrl_rules #(
       travel_after = {8'(-difference), move_down};
   endfunction
 
-  // the code 16 * c + offset placed with the coarse units nearest to c, as coarse units and fine units
+  // the code 16 * c + offset placed with the coarse units nearest to c: fine units in 0 to 15, or 16 to 20
+  // where fewer coarse units reach
   function automatic logic [12:0] placed(input logic [7:0] c, input logic signed [8:0] offset);
-    logic [4:0]        f;
-    logic signed [4:0] shift;
-    logic [7:0]        c_new;
-    if (offset < 0) begin
-      shift = offset[8:4];
-      f = {1'b0, offset[3:0]};
-    end else if (offset <= 9'sd20) begin
-      shift = 5'sd0;
-      f = offset[4:0];
-    end else if (offset[3:0] < 4'd5) begin
-      shift = 5'(offset[7:4]) - 5'sd1;
-      f = {1'b1, offset[3:0]};
-    end else begin
-      shift = 5'(offset[7:4]);
-      f = {1'b0, offset[3:0]};
-    end
-    c_new = c;
-    for (int k = 1; k <= 8; k++) begin
-      if (shift == 5'(k))
-        c_new = (c << k) | 8'((1 << k) - 1);
-      if (shift == -5'(k))
-        c_new = c >> k;
-    end
-    placed = {c_new, f};
+    logic       fewer;
+    logic [7:0] c_plain;
+    logic [7:0] c_fewer;
+    fewer = !offset[8] && offset[7:4] != 4'd0 && offset[3:0] < 4'd5;
+    c_plain = c;
+    c_fewer = c;
+    for (int k = -8; k <= 8; k++)
+      if (offset[8:4] == 5'(k)) begin
+        c_plain = k < 0 ? c >> -k : (c << k) | 8'((1 << k) - 1);
+        c_fewer = k < 1 ? c >> (1 - k) : (c << (k - 1)) | 8'((1 << (k - 1)) - 1);
+      end
+    placed = {fewer ? c_fewer : c_plain, fewer, offset[3:0]};
+  endfunction
+
+  // the freeze code placed the same way; its coarse part is read straight from the code
+  function automatic logic [12:0] frozen_at(input logic [7:0] c, input logic [7:0] code);
+    logic [15:0] c_wide;
+    logic        fewer;
+    c_wide = {8'd0, c};
+    fewer = code[7:4] != 4'd0 && !c_wide[code[7:4] - 4'd1] && code[3:0] < 4'd5;
+    frozen_at = {fewer ? 8'((9'd1 << (code[7:4] - 4'd1)) - 9'd1) : 8'((9'd1 << code[7:4]) - 9'd1), fewer, code[3:0]};
   endfunction
 
   function automatic logic [19:0] thermometer(input logic [4:0] value);
@@ -602,12 +623,10 @@ module ldo_ctrl_rules #(
   logic              rule_track;
   logic              code_full;
   logic              code_empty;
-  logic [3:0]        coarse_units;
   logic [3:0]        coarse_count;
   logic [7:0]        applied;
   logic [7:0]        freeze_code;
   logic signed [8:0] return_offset;
-  logic signed [8:0] freeze_offset;
   logic [4:0]        amount;
   logic              rule_main;
   logic [12:0]       code_returned;
@@ -617,7 +636,10 @@ module ldo_ctrl_rules #(
   logic [27:0]       code_kicked;
   logic [4:0]        units_main;
   logic [4:0]        units_window;
-  logic [4:0]        travel_moved;
+  logic [8:0]        travel_half;
+  logic [8:0]        travel_step;
+  logic [8:0]        travel_grown;
+  logic [8:0]        travel_start;
 
   always @* begin
     // outside the zone the zone decisions stand in for the mid one
@@ -675,11 +697,9 @@ module ldo_ctrl_rules #(
     // codes in lsb for the window sum and the loads
     code_full = code_coarse[7];
     code_empty = !code_coarse[0];
-    coarse_units = 4'(units({12'd0, code_coarse}));
     coarse_count = 4'(units({12'd0, coarse}));
     applied = {coarse_count, 4'b0000} + {3'b000, units(fine)};
     freeze_code = window_sum[SUM_SHIFT +: 8] > 8'd148 ? 8'd148 : window_sum[SUM_SHIFT +: 8];
-    freeze_offset = 9'(freeze_code) - 9'({coarse_units, 4'b0000});
     return_offset = travel_down ? 9'(code_fine_units) + 9'(travel[7:1]) : 9'(code_fine_units) - 9'(travel[7:1]);
 
     // one move for each reading of the decisions, toward level_low; the rules select the loads and holds below
@@ -697,7 +717,7 @@ module ldo_ctrl_rules #(
     units_window = moved_units(code_full, code_empty, code_fine, code_fine_units, {4'd0, window_move}, window_up);
     code_kicked = moved(code_coarse, code_fine, run_done ? 5'b00010 : 5'b00001, low);
     code_returned = placed(code_coarse, return_offset);
-    code_frozen = placed(code_coarse, freeze_offset);
+    code_frozen = frozen_at(code_coarse, freeze_code);
     rule_main = rule_cross || rule_outside || rule_stall || rule_track;
 
     {code_coarse_next, code_fine_next, code_fine_units_next} =
@@ -717,11 +737,24 @@ module ldo_ctrl_rules #(
       ({28{rule_main && !rule_track}} & code_main);
 
     // the travel counts every move of an excursion; it is read only while the excursion lasts
-    travel_moved = travelled(code_full, code_empty, code_fine, code_fine_units, amount, level_low);
-    if (excursion_start && !(!wake && crossing && !step[0]))
-      {travel_next, travel_down_next} = {3'd0, travel_moved, !level_low};
+    travel_half = travel_after(travel, travel_down,
+                               travelled(code_full, code_empty, code_fine, code_fine_units, half, level_low), !level_low);
+    travel_step = travel_after(travel, travel_down,
+                               travelled(code_full, code_empty, code_fine, code_fine_units, step, level_low), !level_low);
+    travel_grown = travel_after(travel, travel_down,
+                                travelled(code_full, code_empty, code_fine, code_fine_units, grown, level_low), !level_low);
+    travel_start = {3'd0, travelled(code_full, code_empty, code_fine, code_fine_units, wake ? wake_step : step, level_low),
+                    !level_low};
+    if (in_zone)
+      {travel_next, travel_down_next} = {travel, travel_down};
+    else if (!wake && crossing && !step[0])
+      {travel_next, travel_down_next} = travel_half;
+    else if (excursion_start)
+      {travel_next, travel_down_next} = travel_start;
+    else if (grow_now)
+      {travel_next, travel_down_next} = travel_grown;
     else
-      {travel_next, travel_down_next} = travel_after(travel, travel_down, travel_moved, !level_low);
+      {travel_next, travel_down_next} = travel_step;
 
     // the rest of the state, by the same rules
     step_next = step;
