@@ -226,12 +226,86 @@ Input           Description
 ``below``       VOUT under the lower zone edge
 ``low``         VOUT under 0.6 V (mid comparator, stopped while frozen)
 ``above``       VOUT over the upper zone edge
-``starved``     the sink carries less than about 0.5 LSB (continuous, sink window)
-``over``        the sink carries more than about 2.5 LSB (continuous, sink window)
+``starved``     the sink carries less than about 0.5 LSB (continuous, sink window, synchronised)
+``over``        the sink carries more than about 2.5 LSB (continuous, sink window, synchronised)
 ==============  ======================================================================
 
 Every output is registered. Reset (``rst_n`` low) is asserted asynchronously and released on the clock
 through two flip-flops. It clears the code to 0 with ``s = 16``, the sink parked and the clock running.
+
+Structure
+---------
+
+The controller is built so that no path between its registers has to compute a code in binary and
+convert it back. The integral and applied codes are kept as coarse and fine thermometers, so a move by
+``s`` is a shift of the fine register by ``s`` places. A carry is one more shift of each register: the
+coarse register takes one unit in and the fine register moves back by 16, and a borrow is the mirror.
+At 0 and 148 the code saturates. In fine tracking the applied code is the integral code shifted by 1 or
+2 LSB in the same way.
+
+===================================  =====  ==================================================================
+Register                             Width  Contents
+===================================  =====  ==================================================================
+``code_coarse``, ``code_fine``       8, 20  integral code, thermometers
+``code_fine_units``                  5      the integral code's fine units in binary
+``coarse``, ``fine``                 8, 20  applied code, the outputs
+``step``                             5      ``s``, one-hot from 1 to 16 LSB
+``travel``, ``travel_down``          8, 1   size and sign of the integral code's moves since the excursion began
+``window_sum``                       13     sum of the applied codes of the freeze window, plus 63
+``pending``                          1      count complete, freeze code to be loaded on this clock
+``frozen``, ``above_once``           1, 1   frozen state and the first sample above while frozen
+``low_last``                         1      ``low`` as read on the last clock, for crossings
+``side_valid``, ``side_below``       1, 1   an excursion is running, and its side
+``grow``, ``waking``                 1, 1   the excursion may double its step; the excursion follows a wake
+``outside_clocks``, ``stall_clocks``  3, 2   clocks of the excursion; clocks inside without a crossing
+``run_clocks``, ``steady_clocks``    3, 5   clocks with the same ``low``, for the integral and for the count
+``divide``, ``count``                2, 4   the freeze count and its divider
+``starved_clocks``, ``over_clocks``  3, 3   clocks that each flag has been seen while frozen
+``park_clocks``, ``holdoff``         3, 6   the window's park and hold-off
+``starved_seen``, ``over_seen``      1, 1   flag synchronisers
+===================================  =====  ==================================================================
+
+The excursion's travel is counted in its own register as the code moves, by the size that each move
+actually made once saturation is counted, rather than found from the exit code. It is read only while
+the excursion lasts. The return rule then needs one 9-bit sum, ``code_fine_units`` plus or minus half the
+travel, which is the return code less 16 times the present coarse units. That offset places the code
+directly: its low four bits are the fine units, and its upper bits give the coarse shift, one unit less
+when the fine units can be 16 to 20 instead.
+
+The window sum starts at 63 rather than 0. The freeze code ``ceil(sum / 32) + 1`` is then the sum shifted
+right by five, limited to 148, and its coarse units are read from the code's upper bits, since the
+present coarse units only decide whether one unit fewer is used. The sum is registered on the clock that
+completes the count, and the freeze code is loaded from that register on the next clock.
+
+The rules are evaluated four times in parallel, once for each reading of the decisions: ``below``,
+``above`` without ``below``, and inside the zone with ``low`` set or clear. A reading with both ``below``
+and ``above`` set is taken as ``below``, as the rules do. Every state bit then chooses among its four
+candidates through a select of its own (``ldo_ctrl_select``), which synthesis keeps whole, so the
+decisions pass through that select alone and never through the rules. Within each reading, every move
+size, carry and travel sum is worked out from the registers before the rules choose among them.
+
+Latencies
+~~~~~~~~~
+
+The restructure changed the timing of two events, and the cycle model, the bench's reference model and
+the recorded cases follow it. Decisions act on the clock that samples them, as before.
+
+==============================  =============================================  =============================================
+Event                           Before                                         Now
+==============================  =============================================  =============================================
+freeze                          code loaded on the clock that completes the    code held on that clock and loaded on the
+                                count                                          next, so ``sink_en`` rises one clock later
+sink flags                      counted on the clock that samples them         counted one clock later, after the
+                                                                               synchroniser
+graded wake                     flag on four clocks, the waking one included   flag seen on the three clocks before the
+                                (``GRADED_LEAD = 4``)                          waking one (``GRADED_LEAD = 3``)
+window move                     second clock with the flag                     third clock with the flag
+==============================  =============================================  =============================================
+
+The clock that loads the freeze code ignores its decisions. A sample below the zone on that clock is not
+acted on, and the next sample below wakes the frozen controller. The count completes only after 32
+clocks inside the zone at ``s = 1``, so the case needs the output to leave the zone within one clock of
+a settled limit cycle.
 
 Verification
 ------------

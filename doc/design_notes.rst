@@ -223,6 +223,29 @@ phases of 1.8 to 2.4 ns at the three corners.
 **No clock period reached ABC.** The platform reads the period only from an SDC variable named
 ``clk_period``. Fix: the variable was renamed.
 
+**Restructured controller: the return still converted the code.** The first restructure (thermometer
+code registers, the travel register, the registered window sum and the candidates selected by the
+decisions) gave 5279 cells and 56,051 um2 in synthesis. On a 340 um die the setup slack after global
+routing was -1.21 ns at the slow corner, and the worst path ran from the integral's fine thermometer
+through its conversion to binary, the return's sum and the placement into the applied code
+(``run_flow.sh``, stopped in detailed routing). Fix: the integral's fine units are kept in binary in a
+register of their own beside the thermometer. The same run also showed detailed routing stalling: 1994
+violations, most of them Metal2 shorts and spacing, after its second iteration at 78% of the core in
+cells. Fix: one shift per reading of the decisions in place of one per rule (50,316 um2), and a 400 um die.
+
+**Travel sum behind the rules.** On the 400 um die the flow closed routing with no violation, but the setup
+slack was -0.058 ns at the slow corner (+0.430 fast), from the rules' choice of step through the travel's
+sum into ``travel`` (``run_flow.sh``, 5394 cells, 58,892 um2). The path from ``low`` to its select had
+0.012 ns. Fix: the travel is summed for each step size it can take, and the rules choose among the sums.
+The freeze and return placements lost their subtract of the coarse units, and synthesis then left
+0.45 ns between registers before placement.
+
+**Decisions' paths thin once the rules met.** With the changes above and the flow's repair asked for a
+margin of 0.2 ns (``SETUP_SLACK_MARGIN``), the routed controller met setup by 0.050 ns at the slow corner
+(+0.439 fast), with 0.233 ns between registers, hold 0.121 ns and no violation (``run_flow.sh``, 5545
+cells, 59,991 um2). The worst path ran from ``low`` through four buffers and its select into ``travel``,
+a register that ``low`` cannot move inside the zone.
+
 Crossings
 ---------
 

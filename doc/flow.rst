@@ -54,22 +54,27 @@ Ports
 Port                             Constraint                                       Reason
 ===============================  ===============================================  =====================================
 ``clk``                          5 ns, driven by sg13g2_lgcp_1                    the top level's clock gate drives it
-``below``, ``low``, ``above``    input delay 5.0 ns (max) and 4.0 ns (min),       they arrive at the controller's edge
+``below``, ``above``             input delay 4.1 ns (max) and 3.0 ns (min),       measured arrival, see below
                                  driven by sg13g2_buf_1
+``low``                          input delay 4.3 ns (max) and 3.0 ns (min),       measured arrival, see below
+                                 driven by sg13g2_buf_1
+``starved``, ``over``            max delay 1.0 ns from the port, no hold check    asynchronous, each into one
+                                                                                  synchroniser flip-flop
 ``rst_n``                        max delay 5 ns from the port, no hold check      asynchronous, released through the
                                                                                   two-stage synchroniser
 outputs                          output delay 1.0 ns (max) and 0 (min), 10 fF     the array's gate inverters and the
                                                                                   clock gate enable
 ===============================  ===============================================  =====================================
 
-The decisions are given the whole period. At ss_cold the dead-zone comparators, clocked by the buffered
-CLK, decide 1.99 ns (50 mV overdrive) to 2.37 ns (5 mV) after their clock edge in the comparator bench.
-The controller clock follows that edge by 2.63 ns (the clock path above less its 0.24 ns buffer), so these
-decisions arrive 0.26 to 0.64 ns ahead of the edge that takes them in. The mid comparator is clocked
-through a clock gate, as the controller is, and its decision is compared with the two delay cells alone
-(2.04 ns). It arrives between 0.05 ns ahead of the edge and 0.33 ns after it. On the quarter scale of this
-clock all of these are within 0.2 ns of the edge. The decisions change no earlier than the comparators'
-clock edge, which leads the controller's by the delay cells, and 4.0 ns is a safe lower bound for that.
+The decisions' input delays come from their arrival measured on the transistors at ss_cold and 0.8 V
+with 0.5 mV at the comparators' inputs, with seven delay cells in the controller's clock path, scaled to
+the slow Liberty by 3.21 as above. They change no earlier than the comparators' clock edge, and 3.0 ns
+bounds that from below. The paths from the decisions end at the selects next to the flip-flops, and
+they gain the latency of the block's own clock tree, which the capturing flip-flops see and the input
+delays do not.
+
+The flags come from continuous-time comparators, so they have no arrival time. The 1.0 ns limit keeps
+each flag's wire to its synchroniser short, and the clock's latency is ignored for it.
 
 
 Flow settings
@@ -80,14 +85,22 @@ Setting                                      Value                              
 ===========================================  ===============================================  ==================================================
 ``CORNERS`` and its Liberty lists            slow 1.08 V 125 C, fast 1.32 V -40 C             the stock flow repairs only one corner otherwise
 ``HOLD_SLACK_MARGIN``                        0.1 ns                                           margin on hold at the fast corner
-``DIE_AREA``, ``CORE_AREA``                  220 um square, core 20 um inside, on the grid    the power ring needs a core of 100 um or more
+``SETUP_SLACK_MARGIN``                       0.2 ns                                           repair works on paths that meet by less, which
+                                                                                              includes the decisions' paths
+``DIE_AREA``, ``CORE_AREA``                  400 um square, core 20 um inside, on the grid    a 340 um die left 78% of the core in cells, and
+                                                                                              detailed routing did not converge
 ``MAKE_TRACKS``                              0.48 um in x, 0.42 um in y, Metal1 to Metal5     the platform's tracks miss the cells' grid
 ``FASTROUTE_TCL``                            layer adjustment 0.3                             shorter detailed routing
 ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``   8, 100 um                                        the Liberty fan-out limit of 8 binds the tree too
 ``FILL_CELLS``                               sg13g2_fill_1, sg13g2_fill_2                     decap cells break rule M1.b
 ``OR_SEED``                                  1                                                repeatable routing
-``POST_FINAL_REPORT_TCL``                    ``flow/corner_slack.tcl``                        worst slack of each corner after extraction
+``POST_FINAL_REPORT_TCL``                    ``flow/corner_slack.tcl``                        worst slack of each corner after extraction, and
+                                                                                              of each path group (``6_path_slack.rpt``)
 ===========================================  ===============================================  ==================================================
+
+The select modules (``ldo_ctrl_select``) carry the ``keep_hierarchy`` attribute in the RTL, which the
+slang frontend passes on to Yosys, so ABC never merges a select into the rules before it. The frontend
+names every instance's module apart, so the flow's ``SYNTH_KEEP_MODULES`` cannot name them.
 
 
 Figures
@@ -115,37 +128,32 @@ reading of the reports.
 Results
 -------
 
-From ``bash flow/run_flow.sh`` with ``NUM_CORES=2``, which took 5 min 58 s, and 6 min 17 s as the flow bench
-under ``signoff sim`` with the same figures. The split of the setup slack was read from the final layout in a
-separate OpenSTA session.
+From ``NUM_CORES=2 bash flow/run_flow.sh`` on the restructured controller, which took 19 minutes, most of
+them in detailed routing. The split of the setup slack is ``6_path_slack.rpt``, written by the flow's
+final report on the extracted layout.
 
 =================================  ===========  ==========  ===========
 Figure                             Slow         Fast        Both
 =================================  ===========  ==========  ===========
-Setup slack (ns)                   -6.90        -2.74       -6.90
-Register to register (ns)          -3.20        1.74
-Decisions to registers (ns)        -6.90        -2.74
-To outputs (ns)                    2.77         3.50
-Hold slack (ns)                    0.296        0.124       0.124
+Setup slack (ns)                   0.050        0.439       0.050
+Register to register (ns)          0.233        3.085
+Decisions to registers (ns)        0.050        0.439
+To outputs (ns)                    2.262        3.288
+Hold slack (ns)                    0.286        0.121       0.121
 Violations                                                  0
-Density items                                               12
-Cells                                                       1862
-Cell area (um²)                                             21292
+Density items                                               10
+Cells                                                       5545
+Cell area (um²)                                             59991
 =================================  ===========  ==========  ===========
 
-Synthesis gives 1219 cells and 14913 um², of which 75 are flip-flops.
+The worst path between registers ends at the integral's coarse register, and the worst decision path at
+the travel register. Synthesis gives 5037 cells and 53,561 um², of which 146 are flip-flops. The earlier
+attempts are in the Design notes (Controller and flow).
 
 
 Open failures
 -------------
 
-The setup row fails. The code path from the registered state to the code registers (integral code, applied
-code and its saturation, the freeze code from the window sum, two placements of the coarse units and the
-thermometer decode) is about 35 cells deep. It takes 7.3 ns on the synthesized netlist and 8.7 ns after
-routing at the slow corner. The flow's speed and area scripts for ABC and ``SYNTH_ARGS = -noabc`` all
-left it between 7.2 and 8.0 ns before placement, so no flow setting closes it. The decisions enter the same logic, and
-since they arrive at the clock edge, the whole depth of their path counts against the clock tree's
-latency of 0.6 ns.
-
-The row passes only when the register-to-register path fits 5 ns at the slow corner, 3.2 ns shorter than
-now, and the decisions reach their registers through no more logic than the clock tree's latency covers.
+None of the flow's rows fails. The decisions' paths meet by 0.05 ns at the slow corner, which depends on
+the input delays above and on the latency of the block's clock tree (0.81 ns), and on no flow setting
+beyond those listed.
