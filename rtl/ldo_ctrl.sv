@@ -207,23 +207,31 @@ module ldo_ctrl #(
   end
 
   // pack the candidates, select by the decisions next to the flip-flops
-  localparam int STATE_BITS = 8 + 20 + 5 + 8 + 20 + 5 + 8 + 11 + OUTSIDE_BITS + STALL_BITS + RUN_BITS + STEADY_BITS +
-                              DIVIDE_BITS + COUNT_BITS + SUM_BITS + 6 + PARK_BITS + HOLDOFF_BITS;
+  localparam int LOW_BITS = 8 + 20 + 5 + 8 + 20 + 5 + 3 + STALL_BITS + RUN_BITS + STEADY_BITS + DIVIDE_BITS + COUNT_BITS +
+                            SUM_BITS;
+  localparam int SIDE_BITS = 8 + 8 + OUTSIDE_BITS + 6 + PARK_BITS + HOLDOFF_BITS;
 
-  logic [STATE_BITS-1:0] candidate [4];
-  logic [STATE_BITS-1:0] chosen;
+  logic [LOW_BITS-1:0]  candidate [4];
+  logic [SIDE_BITS-1:0] side_candidate [3];
+  logic [LOW_BITS-1:0]  chosen;
+  logic [SIDE_BITS-1:0] side_chosen;
 
   for (k = 0; k < 4; k++) begin : pack
-    assign candidate[k] = {code_coarse_next[k], code_fine_next[k], code_fine_units_next[k], coarse_next[k], fine_next[k], step_next[k],
-                           travel_next[k], travel_down_next[k], frozen_next[k], pending_next[k],
-                           above_once_next[k], low_last_next[k], side_valid_next[k], side_below_next[k],
-                           grow_next[k], waking_next[k], sink_en_next[k], run_next[k], outside_clocks_next[k],
+    assign candidate[k] = {code_coarse_next[k], code_fine_next[k], code_fine_units_next[k], coarse_next[k],
+                           fine_next[k], step_next[k], pending_next[k], low_last_next[k], waking_next[k],
                            stall_clocks_next[k], run_clocks_next[k], steady_clocks_next[k], divide_next[k],
-                           count_next[k], window_sum_next[k], starved_clocks_next[k], over_clocks_next[k],
-                           park_clocks_next[k], holdoff_next[k]};
+                           count_next[k], window_sum_next[k]};
   end
 
-  ldo_ctrl_select pick [STATE_BITS-1:0] (
+  // inside the zone these bits do not depend on low
+  for (k = 0; k < 3; k++) begin : pack_side
+    assign side_candidate[k] = {travel_next[k], travel_down_next[k], frozen_next[k], above_once_next[k],
+                                side_valid_next[k], side_below_next[k], grow_next[k], sink_en_next[k], run_next[k],
+                                outside_clocks_next[k], starved_clocks_next[k], over_clocks_next[k],
+                                park_clocks_next[k], holdoff_next[k]};
+  end
+
+  ldo_ctrl_select pick [LOW_BITS-1:0] (
     .below      (below),
     .low        (low),
     .above      (above),
@@ -232,6 +240,15 @@ module ldo_ctrl #(
     .when_low   (candidate[2]),
     .when_high  (candidate[3]),
     .chosen     (chosen)
+  );
+
+  ldo_ctrl_select_side pick_side [SIDE_BITS-1:0] (
+    .below       (below),
+    .above       (above),
+    .when_below  (side_candidate[0]),
+    .when_above  (side_candidate[1]),
+    .when_inside (side_candidate[2]),
+    .chosen      (side_chosen)
   );
 
   logic [7:0]              code_coarse_d;
@@ -264,10 +281,10 @@ module ldo_ctrl #(
   logic [PARK_BITS-1:0]    park_clocks_d;
   logic [HOLDOFF_BITS-1:0] holdoff_d;
 
-  assign {code_coarse_d, code_fine_d, code_fine_units_d, coarse_d, fine_d, step_d, travel_d, travel_down_d, frozen_d, pending_d,
-          above_once_d, low_last_d, side_valid_d, side_below_d, grow_d, waking_d, sink_en_d, run_d,
-          outside_clocks_d, stall_clocks_d, run_clocks_d, steady_clocks_d, divide_d, count_d, window_sum_d,
-          starved_clocks_d, over_clocks_d, park_clocks_d, holdoff_d} = chosen;
+  assign {code_coarse_d, code_fine_d, code_fine_units_d, coarse_d, fine_d, step_d, pending_d, low_last_d, waking_d,
+          stall_clocks_d, run_clocks_d, steady_clocks_d, divide_d, count_d, window_sum_d} = chosen;
+  assign {travel_d, travel_down_d, frozen_d, above_once_d, side_valid_d, side_below_d, grow_d, sink_en_d, run_d,
+          outside_clocks_d, starved_clocks_d, over_clocks_d, park_clocks_d, holdoff_d} = side_chosen;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -359,6 +376,22 @@ module ldo_ctrl_select (
 );
 
   assign chosen = below ? when_below : (above ? when_above : (low ? when_low : when_high));
+
+endmodule
+
+
+// the same for a bit that low does not move
+(* keep_hierarchy *)
+module ldo_ctrl_select_side (
+  input  logic below,
+  input  logic above,
+  input  logic when_below,
+  input  logic when_above,
+  input  logic when_inside,
+  output logic chosen
+);
+
+  assign chosen = below ? when_below : (above ? when_above : when_inside);
 
 endmodule
 
