@@ -281,7 +281,10 @@ The rules are evaluated four times in parallel, once for each reading of the dec
 ``above`` without ``below``, and inside the zone with ``low`` set or clear. A reading with both ``below``
 and ``above`` set is taken as ``below``, as the rules do. Every state bit then chooses among its four
 candidates through a select of its own (``ldo_ctrl_select``), which synthesis keeps whole, so the
-decisions pass through that select alone and never through the rules. Within each reading, every move
+decisions pass through that select alone and never through the rules. Inside the zone ``low`` cannot
+move the travel, the frozen and window state, the excursion's side and counter or the outputs ``sink_en``
+and ``run``, so those bits choose among three candidates without ``low`` (``ldo_ctrl_select_side``),
+which keeps ``low``'s fan-out and its paths to the ones that need it. Within each reading, every move
 size, carry and travel sum is worked out from the registers before the rules choose among them.
 
 Latencies
@@ -314,8 +317,23 @@ The self-checking bench (``make logic-test``) runs a reference model written fro
 the RTL and compares every output after every clock. It adds directed sequences for each rule, the
 recorded cases in ``tests/cases`` (``ldo_ctrl_window.txt`` holds the window's moves, the graded wake and a
 wake during a move), a crude plant whose sink raises the flags and whose need changes while frozen, and
-random decisions and flags. ``tests/test_logic.py`` also
-feeds 40,000 clocks of random decisions and flags to the cycle model's controller and to the RTL and requires the
+random decisions and flags. Each freeze in the cases takes one more clock than before the restructure.
+``tests/test_logic.py`` also feeds 40,000 clocks of random decisions and flags to the cycle model's controller and to the RTL and requires the
 same code on every clock, and replays the decisions of one recorded start-up of the cycle model (tt,
 0.99 mA, made by ``make model-record``). ``make reset-test`` holds every input unknown through reset in
 Icarus and counts unknown outputs.
+
+The restructured RTL was run once in the startup bench at tt (``signoff sim signoff/spur_sink.toml
+startup --corner tt``, RTL in d_cosim, rows marked as met on the schematic). Every run froze, between
+2.81 and 3.71 us, and every row at tt was met:
+
+===================================  ==========  ==================================
+Row                                  Worst       Where
+===================================  ==========  ==================================
+error after freeze                   1.66 mV     0.2 mA, 0.8 V (0.57 mV at 1 mA)
+start-up time                        5.32 us     0.2 mA, 0.8 V
+input current less load              142.2 uA    1 mA
+sink after freeze                    1.035 LSB   0.2 mA, 0.8 V (1.815 LSB at most)
+===================================  ==========  ==================================
+
+The other corners were not run with it.
