@@ -67,8 +67,9 @@ inside, s = 1                                          integral code moves 1 LSB
                                                        integral code plus 1 LSB by ``low``; the count advances every
                                                        fourth clock, and is held cleared while ``low`` has not
                                                        changed for 16 clocks
-inside, s = 1, count reaches 16                        freeze at ``ceil(mean) + 1``, where ``mean`` is the mean applied
-                                                       code over the last 8 counts (32 clocks)
+inside, s = 1, count reaches 16                        no code moves; the next clock loads the freeze code
+                                                       ``ceil(mean) + 1``, whatever its decisions, where ``mean`` is
+                                                       the mean applied code over the last 8 counts (32 clocks)
 =====================================================  ===============================================================
 
 An excursion is the run of clocks outside the zone on one side. It starts on the first such clock, which
@@ -103,8 +104,9 @@ Fine tracking
 ~~~~~~~~~~~~~
 
 The count and its divider of four are cleared together. The clock on which the count would reach 16
-moves no code: it sets the code to the freeze code, and the mean covers the codes applied by the 32
-clocks before it. The count is held at zero while the output stays on one side of 0.6 V for 16 clocks,
+moves no code, and the mean covers the codes applied by the 32 clocks before it. The next clock loads
+the freeze code and freezes, whatever its decisions, so the freeze takes two clocks and the window sum
+has a clock of its own before the load. The count is held at zero while the output stays on one side of 0.6 V for 16 clocks,
 because such a drift follows a search that ended away from the need and its mean code is not the need.
 
 The integral code follows only a decision that has lasted five clocks. A shorter run is part of the
@@ -174,9 +176,12 @@ Condition, frozen                                      Action
 a move's park running                                  count it down over four clocks (``run`` high), then release the
                                                        sink and start a hold-off of 32 clocks
 hold-off running                                       count it down on each clock that a flag opens
-a flag held for two clocks, no park or hold-off        code moves 1 LSB (up when starved, down when overloaded); the
+a flag seen on two clocks, no park or hold-off         code moves 1 LSB (up when starved, down when overloaded); the
                                                        sink is parked for four clocks
 =====================================================  ===============================================================
+
+Each flag is seen through a synchroniser flip-flop, one clock after the clock that samples it, so a flag
+that rises once the hold-off has ended moves the code on the third clock that it opens.
 
 A freeze also starts the hold-off. The hold-off counts only clocks that a flag opens, because ``run`` is
 low once the park has ended, so a flag must persist for 34 clocks after a release or a freeze before the
@@ -189,7 +194,8 @@ Wake
 
 A sample below the zone, or two consecutive samples above it, wake the controller. The first step is
 8 LSB and doubles on the next clock outside the zone, or 1 LSB when the flag on that side (``starved``
-below, ``over`` above) has been asserted for four clocks, the waking one included. A wake clears the park
+below, ``over`` above) was seen on the three clocks before the waking one. The flag passes its
+synchroniser first, so its sample on the waking clock itself is not seen. A wake clears the park
 and the hold-off.
 
 A first step of 16 took a rise of two LSB at tt, 1 mA to 0.72 V and then to 0.28 V (321 mV); a first
@@ -220,12 +226,89 @@ Input           Description
 ``below``       VOUT under the lower zone edge
 ``low``         VOUT under 0.6 V (mid comparator, stopped while frozen)
 ``above``       VOUT over the upper zone edge
-``starved``     the sink carries less than about 0.5 LSB (continuous, sink window)
-``over``        the sink carries more than about 2.5 LSB (continuous, sink window)
+``starved``     the sink carries less than about 0.5 LSB (continuous, sink window, synchronised)
+``over``        the sink carries more than about 2.5 LSB (continuous, sink window, synchronised)
 ==============  ======================================================================
 
 Every output is registered. Reset (``rst_n`` low) is asserted asynchronously and released on the clock
 through two flip-flops. It clears the code to 0 with ``s = 16``, the sink parked and the clock running.
+
+Structure
+---------
+
+The controller is built so that no path between its registers has to compute a code in binary and
+convert it back. The integral and applied codes are kept as coarse and fine thermometers, so a move by
+``s`` is a shift of the fine register by ``s`` places. A carry is one more shift of each register: the
+coarse register takes one unit in and the fine register moves back by 16, and a borrow is the mirror.
+At 0 and 148 the code saturates. In fine tracking the applied code is the integral code shifted by 1 or
+2 LSB in the same way.
+
+===================================  =====  ==================================================================
+Register                             Width  Contents
+===================================  =====  ==================================================================
+``code_coarse``, ``code_fine``       8, 20  integral code, thermometers
+``code_fine_units``                  5      the integral code's fine units in binary
+``coarse``, ``fine``                 8, 20  applied code, the outputs
+``step``                             5      ``s``, one-hot from 1 to 16 LSB
+``travel``, ``travel_down``          8, 1   size and sign of the integral code's moves since the excursion began
+``window_sum``                       13     sum of the applied codes of the freeze window, plus 63
+``pending``                          1      count complete, freeze code to be loaded on this clock
+``frozen``, ``above_once``           1, 1   frozen state and the first sample above while frozen
+``low_last``                         1      ``low`` as read on the last clock, for crossings
+``side_valid``, ``side_below``       1, 1   an excursion is running, and its side
+``grow``, ``waking``                 1, 1   the excursion may double its step; the excursion follows a wake
+``outside_clocks``, ``stall_clocks``  3, 2   clocks of the excursion; clocks inside without a crossing
+``run_clocks``, ``steady_clocks``    3, 5   clocks with the same ``low``, for the integral and for the count
+``divide``, ``count``                2, 4   the freeze count and its divider
+``starved_clocks``, ``over_clocks``  3, 3   clocks that each flag has been seen while frozen
+``park_clocks``, ``holdoff``         3, 6   the window's park and hold-off
+``starved_seen``, ``over_seen``      1, 1   flag synchronisers
+===================================  =====  ==================================================================
+
+The excursion's travel is counted in its own register as the code moves, by the size that each move
+actually made once saturation is counted, rather than found from the exit code. It is read only while
+the excursion lasts. The return rule then needs one 9-bit sum, ``code_fine_units`` plus or minus half the
+travel, which is the return code less 16 times the present coarse units. That offset places the code
+directly: its low four bits are the fine units, and its upper bits give the coarse shift, one unit less
+when the fine units can be 16 to 20 instead.
+
+The window sum starts at 63 rather than 0. The freeze code ``ceil(sum / 32) + 1`` is then the sum shifted
+right by five, limited to 148, and its coarse units are read from the code's upper bits, since the
+present coarse units only decide whether one unit fewer is used. The sum is registered on the clock that
+completes the count, and the freeze code is loaded from that register on the next clock.
+
+The rules are evaluated four times in parallel, once for each reading of the decisions: ``below``,
+``above`` without ``below``, and inside the zone with ``low`` set or clear. A reading with both ``below``
+and ``above`` set is taken as ``below``, as the rules do. Every state bit then chooses among its four
+candidates through a select of its own (``ldo_ctrl_select``), which synthesis keeps whole, so the
+decisions pass through that select alone and never through the rules. Inside the zone ``low`` cannot
+move the travel, the frozen and window state, the excursion's side and counter or the outputs ``sink_en``
+and ``run``, so those bits choose among three candidates without ``low`` (``ldo_ctrl_select_side``),
+which keeps ``low``'s fan-out and its paths to the ones that need it. Within each reading, every move
+size, carry and travel sum is worked out from the registers before the rules choose among them.
+
+Latencies
+~~~~~~~~~
+
+The restructure changed the timing of two events, and the cycle model, the bench's reference model and
+the recorded cases follow it. Decisions act on the clock that samples them, as before.
+
+==============================  =============================================  =============================================
+Event                           Before                                         Now
+==============================  =============================================  =============================================
+freeze                          code loaded on the clock that completes the    code held on that clock and loaded on the
+                                count                                          next, so ``sink_en`` rises one clock later
+sink flags                      counted on the clock that samples them         counted one clock later, after the
+                                                                               synchroniser
+graded wake                     flag on four clocks, the waking one included   flag seen on the three clocks before the
+                                (``GRADED_LEAD = 4``)                          waking one (``GRADED_LEAD = 3``)
+window move                     second clock with the flag                     third clock with the flag
+==============================  =============================================  =============================================
+
+The clock that loads the freeze code ignores its decisions. A sample below the zone on that clock is not
+acted on, and the next sample below wakes the frozen controller. The count completes only after 32
+clocks inside the zone at ``s = 1``, so the case needs the output to leave the zone within one clock of
+a settled limit cycle.
 
 Verification
 ------------
@@ -234,8 +317,23 @@ The self-checking bench (``make logic-test``) runs a reference model written fro
 the RTL and compares every output after every clock. It adds directed sequences for each rule, the
 recorded cases in ``tests/cases`` (``ldo_ctrl_window.txt`` holds the window's moves, the graded wake and a
 wake during a move), a crude plant whose sink raises the flags and whose need changes while frozen, and
-random decisions and flags. ``tests/test_logic.py`` also
-feeds 40,000 clocks of random decisions and flags to the cycle model's controller and to the RTL and requires the
+random decisions and flags. Each freeze in the cases takes one more clock than before the restructure.
+``tests/test_logic.py`` also feeds 40,000 clocks of random decisions and flags to the cycle model's controller and to the RTL and requires the
 same code on every clock, and replays the decisions of one recorded start-up of the cycle model (tt,
 0.99 mA, made by ``make model-record``). ``make reset-test`` holds every input unknown through reset in
 Icarus and counts unknown outputs.
+
+The restructured RTL was run once in the startup bench at tt (``signoff sim signoff/spur_sink.toml
+startup --corner tt``, RTL in d_cosim, rows marked as met on the schematic). Every run froze, between
+2.81 and 3.71 us, and every row at tt was met:
+
+===================================  ==========  ==================================
+Row                                  Worst       Where
+===================================  ==========  ==================================
+error after freeze                   1.66 mV     0.2 mA, 0.8 V (0.57 mV at 1 mA)
+start-up time                        5.32 us     0.2 mA, 0.8 V
+input current less load              142.2 uA    1 mA
+sink after freeze                    1.035 LSB   0.2 mA, 0.8 V (1.815 LSB at most)
+===================================  ==========  ==================================
+
+The other corners were not run with it.

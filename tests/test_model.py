@@ -110,6 +110,10 @@ def test_freeze_code_on_known_cycle(pattern, expected):
     assert controller.code == 17
     assert not controller.frozen
     controller.clock(False, pattern[63 % 4], False)
+    assert not controller.frozen
+    assert controller.code == 17
+    # the freeze code is loaded on the next clock, whatever its decisions
+    controller.clock(True, True, False)
     assert controller.frozen
     assert controller.code == expected
     assert controller.sink_en and not controller.run
@@ -182,7 +186,7 @@ def test_freeze_on_recorded_limit_cycle():
 
 def test_one_sample_above_does_not_wake():
     controller = fine_tracking(17)
-    for clock in range(64):
+    for clock in range(65):
         controller.clock(False, (True, True, False, False)[clock % 4], False)
     frozen_code = controller.code
     controller.clock(False, False, True)
@@ -193,6 +197,26 @@ def test_one_sample_above_does_not_wake():
     controller.clock(False, False, True)
     assert not controller.frozen
     assert controller.code == frozen_code - 8
+
+
+
+def frozen_at_18():
+    controller = fine_tracking(17)
+    for clock in range(65):
+        controller.clock(False, (True, True, False, False)[clock % 4], False)
+    assert controller.frozen and controller.code == 18
+    return controller
+
+
+@pytest.mark.parametrize("lead, first_step", [(2, 8), (3, 1)])
+def test_graded_wake_counts_the_synchronised_flag(lead, first_step):
+    # the flag is seen a clock late, so the waking sample's own flag does not count
+    controller = frozen_at_18()
+    for _ in range(lead):
+        controller.clock(False, True, False, True, False)
+    controller.clock(True, True, False, True, False)
+    assert not controller.frozen
+    assert controller.code == 18 + first_step
 
 
 # comparator preamp
