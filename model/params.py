@@ -1,5 +1,5 @@
-"""Model parameters: the power_array bench at each corner and supply, the comparator's preamp, and the
-architecture's budgets."""
+"""Model parameters: the model bench's block simulations at each corner, and the power_array bench at
+each supply."""
 
 import argparse
 import json
@@ -14,18 +14,15 @@ DEFAULT_OUTPUT = ROOT / "model" / "params.json"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SUPPLIES = (0.8, 0.9, 1.0)
 BENCH = "power_array_dc"
-PREAMP_BENCH = "comparator_noise"
 
-# cap corner of each process corner, as the limits file pairs them
-COUT_F = {"tt": 200e-12, "ss_cold": 220e-12, "ff_hot": 180e-12}
+MODEL_BENCH = "model"
 
-# sinking-loop crossover at 0.2 mA from the architecture, until its own bench exists
-LOOP_BENCH = "loopgain"
-
-# the sink's gate follows VOUT through Cc against its own capacitance: in the disturb bench at tt, 1 mA
-# (schematic) the sink fell from 1.34 to 0.83 LSB while VOUT fell 45 mV, 10.6/V against gm/I of 15/V
-GATE_COUPLING = 0.7
-LIGHT_LOAD = "iload=0.0002"
+# bench and design values: the reference, the divider's resistance, the clock and the comparators'
+# offset sigma from the architecture (Budgets, Mismatch), since no mismatch sample is run for the model
+VREF_V = 0.3
+DIVIDER_OHM = 240e3
+CLOCK_PERIOD_S = 20e-9
+OFFSET_SIGMA_V = 3e-3
 
 GRID_STEP = 0.05
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -131,67 +128,51 @@ def array_entry(run):
                 bench_command=run["command"])
 
 
-def sink_entry(run):
-    if "ugf_hz" not in run["figures"]:
-        raise ParamsError(f"ugf_hz missing from the {LOOP_BENCH} output")
+def bench_entry(config, corner, runs=None):
+    """The corner's entry as the model bench wrote it, from its run folder or from a new run."""
+    folder = Path(runs.format(corner=corner)) if runs else ROOT / "build" / f"model_params_{corner}"
+    path = folder / "spec" / MODEL_BENCH / corner / "corner_params.json"
+    if not runs:
+        command = ["signoff", "sim", str(config), MODEL_BENCH, "--corner", corner, "--out", str(folder), "-j", "2"]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise ParamsError(f"{' '.join(command)} failed:\n{result.stdout + result.stderr}")
+    try:
+        written = json.loads(path.read_text())
+        entry = written["corners"][corner]
+    except FileNotFoundError:
+        raise ParamsError(f"{path} not found; the model bench did not finish at {corner}") from None
+    except (json.JSONDecodeError, KeyError) as error:
+        raise ParamsError(f"{path} is not a model bench's output: {error}") from None
+    entry["bench_run"] = str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder)
+    return entry
+
+
+def shared():
     return {
-        "source": "crossover from the loopgain bench at 0.2 mA; the rest are placeholders from the architecture "
-                  "(Budgets, Sinking loop) until a sink_loop block bench provides them",
-        "loop_command": run["command"],
-        "park_lsb": 1.5,
-        "gm_over_i_per_v": 15.0,
-        "gate_coupling": GATE_COUPLING,
-        "crossover_hz_0p2ma": run["figures"]["ugf_hz"],
-        "ota_gain": 100.0,
-        "ota_slope_factor": 1.3,
-        "limit_a": 300e-6,
-        "offset_v": 0.0,
+        "vref_v": VREF_V,
+        "divider_ohm": DIVIDER_OHM,
+        "timing": {"clock_period_s": CLOCK_PERIOD_S},
+        "comparator": {"source": "offset sigma from the architecture (Budgets, Mismatch)", "offset_sigma_v": OFFSET_SIGMA_V},
     }
 
 
-def build(config):
+def build(config, runs=None):
     corners = {}
     for corner in CORNERS:
+        entry = bench_entry(config, corner, runs)
         arrays = {}
         for vdd in SUPPLIES:
-            run = run_bench(config, BENCH, corner, vdd)
-            arrays[supply_key(vdd)] = array_entry(run)
-        preamp = run_bench(config, PREAMP_BENCH, corner)
-        if "pre_tau_ns" not in preamp["figures"]:
-            raise ParamsError(f"pre_tau_ns missing from the {PREAMP_BENCH} output at {corner}")
-        nominal = supply_key(preamp["vdd"])
-        if nominal not in arrays:
-            raise ParamsError(f"{corner} runs at {preamp['vdd']} V, outside the supplies {SUPPLIES}")
-        corners[corner] = {
-            "process": preamp["process"],
-            "vdd": preamp["vdd"],
-            "temp": preamp["temp"],
-            "cout_f": COUT_F[corner],
-            "arrays": arrays,
-            "preamp_tau_s": preamp["figures"]["pre_tau_ns"] * 1e-9,
-            "preamp_command": preamp["command"],
-            "sink": sink_entry(run_bench(config, LOOP_BENCH, corner, at=LIGHT_LOAD)),
-        }
+            arrays[supply_key(vdd)] = array_entry(run_bench(config, BENCH, corner, vdd))
+        if supply_key(entry["vdd"]) not in arrays:
+            raise ParamsError(f"{corner} runs at {entry['vdd']} V, outside the supplies {SUPPLIES}")
+        entry["arrays"] = arrays
+        corners[corner] = entry
 
     return {
-        "note": "generated by model/params.py (make model-params) from the power_array_dc, comparator_noise "
-                "and loopgain benches; do not edit",
-        "vref_v": 0.3,
-        "divider_ohm": 240e3,
-        "taps": {"below": 13 / 24, "low": 12 / 24, "above": 11 / 24},
-        "timing": {
-            "source": "architecture (Operation, Budgets)",
-            "clock_period_s": 20e-9,
-            "controller_delay_s": 4e-9,
-            "code_delay_s": 5e-9,
-            "decision_delay_s": 2e-9,
-            "tap_lag_s": 2e-9,
-        },
-        "comparator": {
-            "source": "placeholder from the architecture (Budgets, Mismatch) until the comparator block bench and its .noise estimate",
-            "offset_sigma_v": 3e-3,
-            "noise_sigma_v": 0.5e-3,
-        },
+        "note": "generated by model/params.py (make model-params) from the model bench at each corner and the "
+                "power_array_dc bench at each supply; do not edit",
+        **shared(),
         "corners": corners,
     }
 
@@ -223,13 +204,19 @@ def load(path=DEFAULT_OUTPUT):
     except json.JSONDecodeError as error:
         raise ParamsError(f"{path} is not valid JSON: {error}") from None
     try:
-        for key in ("vref_v", "divider_ohm", "taps", "timing", "comparator"):
+        for key in ("vref_v", "divider_ohm", "timing", "comparator"):
             params[key]
+        values = [params["timing"]["clock_period_s"], params["comparator"]["offset_sigma_v"]]
         for corner in CORNERS:
             entry = params["corners"][corner]
             if supply_key(entry["vdd"]) not in entry["arrays"]:
                 raise ParamsError(f"{path}: {corner} has no array table at its own supply")
-            values = [entry["vdd"], entry["cout_f"], entry["preamp_tau_s"]]
+            values += [entry["vdd"], entry["cout_f"], entry["preamp_tau_s"]]
+            values += [entry["preamp"][key] for key in ("linear_range_v", "noise_v", "offset_v")]
+            values += [entry["decision"][key] for key in ("t0_s", "tau_s", "v0_v")]
+            values += [entry["timing"][key] for key in ("controller_delay_s", "code_delay_s")]
+            for name in ("below", "low", "above"):
+                values += [entry["taps"][name][key] for key in ("ratio", "lag_s", "fast_ratio")]
             values += [entry["sink"][key] for key in ("park_lsb", "gm_over_i_per_v", "gate_coupling", "crossover_hz_0p2ma",
                                                      "ota_gain", "ota_slope_factor", "limit_a", "offset_v")]
             for vdd in SUPPLIES:
@@ -250,11 +237,13 @@ def load(path=DEFAULT_OUTPUT):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/spur_sink.toml",
-                        help="signoff configuration that holds the power_array_dc bench")
+                        help="signoff configuration that holds the model and power_array_dc benches")
+    parser.add_argument("--runs", help="earlier model bench runs to read, as a folder with {corner} in it "
+                                       "(for example build/modelbench_{corner}), in place of new runs")
     parser.add_argument("--output", default=str(DEFAULT_OUTPUT))
     args = parser.parse_args(argv)
     try:
-        params = build(args.config)
+        params = build(args.config, args.runs)
     except ParamsError as error:
         print(f"model-params: {error}", file=sys.stderr)
         return 1
@@ -266,7 +255,9 @@ def main(argv=None):
             k = array["vout"].index(0.6)
             print(f"{corner} {vdd:.1f} V: lsb {array['lsb_a'][k] * 1e6:.2f} uA, coarse {array['coarse_a'][k] * 1e6:.1f} uA "
                   f"at 0.6 V, coarse unit {16 * array['coarse_ratio']:.2f} LSB")
-        print(f"{corner}: preamp time constant {entry['preamp_tau_s'] * 1e9:.1f} ns")
+        timing = entry["timing"]
+        print(f"{corner}: preamp time constant {entry['preamp_tau_s'] * 1e9:.1f} ns, controller clock "
+              f"{timing['controller_delay_s'] * 1e9:.2f} ns and code {timing['code_delay_s'] * 1e9:.2f} ns after the sample")
     return 0
 
 

@@ -144,18 +144,99 @@ class SinkLoop:
         return f, margin
 
 
-class Comparator:
-    """Divider tap against VREF, referred to VOUT, with offset and seeded noise."""
+class DividerTap:
+    """First-order lead-lag of a divider tap against VOUT.
 
-    def __init__(self, threshold, offset=0.0, noise=0.0, rng=None):
-        self.threshold = threshold + offset
+    tap(s) = ratio * (1 + s*tz) / (1 + s*tp). A ramp of VOUT reaches the tap late by tp - tz, so the
+    lower tap, whose feed-forward capacitor makes tz > tp, leads. With u' = (VOUT - u)/tp the tap is
+    ratio * (VOUT*tz/tp + u*(1 - tz/tp)).
+    """
+
+    def __init__(self, ratio, lag, fast_ratio):
+        self.ratio = ratio
+        self.fast = fast_ratio
+        # a fast ratio of one leaves a pure delay, which a first-order section cannot hold
+        if abs(1 - fast_ratio) < 1e-3:
+            self.tp = 0.0
+            self.tz = 0.0
+        else:
+            self.tp = lag / (1 - fast_ratio)
+            self.tz = fast_ratio * self.tp
+        if self.tp < 0:
+            raise ValueError(f"tap lag {lag:.3g} s and fast ratio {fast_ratio:.3g} give a negative pole")
+        self.u = 0.0
+
+    def settle(self, v):
+        self.u = v
+
+    def step(self, v, dt):
+        if self.tp == 0.0:
+            return self.ratio * v
+        self.u += (v - self.u) * (dt / self.tp)
+        return self.ratio * (v * self.fast + self.u * (1 - self.fast))
+
+
+class Preamp:
+    """Input-referred preamp output y with y' = (vs*tanh(x/vs) - y)/tau.
+
+    vs is the input at which the output would reach its swing at the small-signal gain (swing/gain),
+    so a large input drives y only to about vs and the preamp recovers from it within a few tau.
+    """
+
+    def __init__(self, tau, linear_range):
+        self.tau = tau
+        self.vs = linear_range
+        self.y = 0.0
+
+    def target(self, x):
+        return self.vs * math.tanh(x / self.vs)
+
+    def settle(self, x):
+        self.y = self.target(x)
+
+    def step(self, x, dt):
+        self.y += (self.target(x) - self.y) * (dt / self.tau)
+        return self.y
+
+
+def decision_delay(v, t0, tau, v0):
+    """StrongARM regeneration: t0 + tau*ln(v0/|v|) below v0, t0 above it."""
+    size = abs(v)
+    if size >= v0:
+        return t0
+    if size == 0.0:
+        return math.inf
+    return t0 + tau * math.log(v0 / size)
+
+
+class Comparator:
+    """Divider tap, preamp and StrongARM: the tap is compared with VREF after the preamp's lag.
+
+    The offset is referred to VOUT; the noise is referred to the comparator input, as .noise gives it.
+    below() returns the decision and the time that the latch takes to resolve it.
+    """
+
+    def __init__(self, tap, preamp, vref, delay, offset=0.0, noise=0.0, rng=None):
+        self.tap = tap
+        self.preamp = preamp
+        self.vref = vref + tap.ratio * offset
+        self.delay = delay
         self.noise = noise
         self.rng = rng
+        self.threshold = self.vref / tap.ratio
 
-    def below(self, v):
+    def settle(self, v):
+        self.tap.settle(v)
+        self.preamp.settle(self.tap.ratio * v - self.vref)
+
+    def step(self, v, dt):
+        self.preamp.step(self.tap.step(v, dt) - self.vref, dt)
+
+    def below(self):
+        y = self.preamp.y
         if self.noise:
-            v += self.noise * self.rng.standard_normal()
-        return v < self.threshold
+            y += self.noise * self.rng.standard_normal()
+        return y < 0, decision_delay(y, *self.delay)
 
 
 class Plant:

@@ -5,7 +5,7 @@ import copy
 import numpy as np
 
 from model.controller import Controller
-from model.plant import VOUT_TARGET, ArrayCurrent, Comparator, Plant, SinkLoop, split
+from model.plant import VOUT_TARGET, ArrayCurrent, Comparator, DividerTap, Plant, Preamp, SinkLoop, split
 
 DT = 0.1e-9
 EDGE = 5e-9
@@ -16,7 +16,7 @@ RESET_RELEASE = 1.1e-6
 
 
 class Corner:
-    """One corner of params.json at one supply, with its array, sink loop and thresholds."""
+    """One corner of params.json at one supply, with its array, sink loop, taps and comparators."""
 
     def __init__(self, params, name, vdd=None):
         entry = params["corners"][name]
@@ -26,13 +26,17 @@ class Corner:
         self.temp = entry["temp"]
         self.cout = entry["cout_f"]
         self.preamp_tau = entry["preamp_tau_s"]
+        self.preamp = entry["preamp"]
+        self.decision = entry["decision"]
+        self.taps = entry["taps"]
+        self.timing = entry["timing"]
+        self.period = params["timing"]["clock_period_s"]
         self.divider_ohm = params["divider_ohm"]
         self.array = ArrayCurrent(entry["arrays"][f"{self.vdd:.1f}"])
         self.sink_params = entry["sink"]
         self.lsb = self.array.lsb_at()
-        taps = params["taps"]
-        vref = params["vref_v"]
-        self.thresholds = {key: vref / ratio for key, ratio in taps.items()}
+        self.vref = params["vref_v"]
+        self.thresholds = {key: self.vref / tap["ratio"] for key, tap in self.taps.items()}
         light = self.array.need(0.2e-3 + self.divider_current()) + 1
         self.g_light = self.array.conductance(*split(light)) + 1 / self.divider_ohm
 
@@ -45,39 +49,54 @@ class Corner:
     def sink(self):
         return SinkLoop(self.sink_params, self.lsb, self.cout, self.g_light, self.temp)
 
+    def comparator(self, key, offset=0.0, noise=0.0, rng=None, preamp_tau=None):
+        """One comparator; offset is referred to VOUT and adds to the cell's own.
+
+        The cell's offset is measured at inp, which takes VREF in the lower and mid comparators and
+        the tap in the upper one, so it moves their thresholds in opposite directions.
+        """
+        tap = self.taps[key]
+        decision = self.decision
+        own = self.preamp["offset_v"] / tap["ratio"]
+        own = own if key == "above" else -own
+        return Comparator(DividerTap(tap["ratio"], tap["lag_s"], tap["fast_ratio"]),
+                          Preamp(preamp_tau or self.preamp_tau, self.preamp["linear_range_v"]),
+                          self.vref, (decision["t0_s"], decision["tau_s"], decision["v0_v"]),
+                          offset + own, noise, rng)
+
 
 class Simulation:
     def __init__(self, corner, seed=1, offsets=None, noise=None, preamp_tau=None):
-        params = corner.params
-        timing = params["timing"]
         self.corner = corner
-        self.period = round(timing["clock_period_s"] / DT)
-        self.code_delay = round(timing["code_delay_s"] / DT)
-        self.late_decision = timing["decision_delay_s"] >= timing["controller_delay_s"]
-        self.lag = DT / timing["tap_lag_s"]
+        self.period = round(corner.period / DT)
+        self.code_delay = round(corner.timing["code_delay_s"] / DT)
+        self.controller_delay = corner.timing["controller_delay_s"]
         self.preamp_tau = corner.preamp_tau if preamp_tau is None else preamp_tau
-        self.preamp_lag = DT / self.preamp_tau
 
         offsets = offsets or {}
         if noise is None:
-            noise = params["comparator"]["noise_sigma_v"]
+            noise = corner.preamp["noise_v"]
         self.rng = np.random.default_rng(seed)
-        self.comparators = {key: Comparator(threshold, offsets.get(key, 0.0), noise, self.rng)
-                            for key, threshold in corner.thresholds.items()}
+        self.comparators = {key: corner.comparator(key, offsets.get(key, 0.0), noise, self.rng, self.preamp_tau)
+                            for key in ("below", "low", "above")}
+        # a latch that has not resolved by the controller's edge still holds its previous decision
+        self.latched = {"below": True, "low": True, "above": True}
+        self.late = 0
 
         self.plant = Plant(corner.array, corner.cout, corner.divider_ohm, corner.sink())
         self.controller = Controller()
-        self.tap = 0.0
-        # the preamps are one linear cell on taps of VOUT, so one lagged copy of the tap serves all three
-        self.seen = 0.0
         self.low = True
-        self.decisions = (True, True, False)
         self.tick = 0
         self.reset_until = 0
         self.pending = None
         self.origin = 0
         self.vout = []
         self.clocks = []
+
+    def settle_inputs(self, v):
+        """Taps and preamps at rest at VOUT = v."""
+        for comparator in self.comparators.values():
+            comparator.settle(v)
 
     @property
     def time(self):
@@ -89,25 +108,29 @@ class Simulation:
         self.reset_until = (release // self.period + 3) * self.period
         self.controller.reset()
 
+    def _decide(self, key):
+        below, delay = self.comparators[key].below()
+        latched = self.latched[key]
+        self.latched[key] = below
+        if delay > self.controller_delay:
+            self.late += 1
+            return latched
+        return below
+
     def _sample(self):
-        comparators = self.comparators
-        below = comparators["below"].below(self.seen)
-        above = not comparators["above"].below(self.seen)
         controller = self.controller
+        below = self._decide("below")
+        above = not self._decide("above")
         if controller.run:
-            self.low = comparators["low"].below(self.seen)
-        decisions = (below, self.low, above)
-        if self.late_decision:
-            decisions, self.decisions = self.decisions, decisions
-        below, low, above = decisions
+            self.low = self._decide("low")
         starved, over = self.plant.sink.flags(self.corner.lsb)
         if self.tick < self.reset_until:
             return
         if not (controller.run or below or above or starved or over):
             return
-        applied = controller.clock(below, low, above, starved, over)
+        applied = controller.clock(below, self.low, above, starved, over)
         self.pending = (self.tick + self.code_delay, applied, controller.sink_en)
-        self.clocks.append((self.tick, below, low, above, controller.code, controller.applied_code,
+        self.clocks.append((self.tick, below, self.low, above, controller.code, controller.applied_code,
                             controller.step, controller.frozen, controller.count))
 
     def _apply(self):
@@ -127,8 +150,7 @@ class Simulation:
         currents = load(times).tolist()
         plant = self.plant
         record = self.vout.append
-        lag = self.lag
-        preamp_lag = self.preamp_lag
+        comparators = tuple(self.comparators.values())
         period = self.period
         for n in range(ticks):
             if self.tick % period == 0:
@@ -136,8 +158,8 @@ class Simulation:
             if self.pending is not None and self.tick == self.pending[0]:
                 self._apply()
             v = plant.step(DT, currents[n])
-            self.tap += (v - self.tap) * lag
-            self.seen += (self.tap - self.seen) * preamp_lag
+            for comparator in comparators:
+                comparator.step(v, DT)
             record(v)
             self.tick += 1
 

@@ -205,8 +205,7 @@ def stuck_case(name, load, offset_code, step, seed):
     sim.low = controller.last_low
     sim.plant.set_code(coarse, fine)
     sim.plant.v = v
-    sim.tap = v
-    sim.seen = v
+    sim.settle_inputs(v)
     sim.run(SETTLE, Load(load))
     figures = result_after(sim, c, load, 0)
     figures.update(rest_v=v, start_code=code, step=step, settle_us=_us(settle_time(sim.window(0))))
@@ -470,16 +469,14 @@ def report(results, cpu_seconds, wall_seconds, params):
 These are model figures from the cycle-level model in ``model/``, made by ``make sweep``
 (``python3 -m model.sweep``) from ``model/params.json`` as ``make model-params`` wrote it. The array
 current against code and output voltage comes from the power_array_dc bench at each corner at 0.8, 0.9
-and 1.0 V. Each comparator sees the divider tap through a first-order lag of its preamp, with the time
-constant that the comparator_noise bench gives at the corner
-({taus}).
-The controller's rules must hold for any preamp time constant from 4 to 12 ns, so start-up and the
-0.2 to 1.2 mA step are also run at {extra} ns. The lag is linear, so a preamp that saturates on a large
-input recovers faster than the model says. The sinking loop's crossover at 0.2 mA comes from the
-loopgain bench at each corner, and its sink follows VOUT through Cc by the factor that the disturb bench
-showed at tt. The other comparator, timing and sinking-loop figures are placeholders from the
-architecture. Comparator noise is {comparator['noise_sigma_v'] * 1e3:.1f} mV rms at
-the output, an estimate, with a fixed seed for every case.
+and 1.0 V. The other figures come from the block simulations of the model bench at each corner (see
+the page Model bench): each divider tap follows VOUT through its own lead-lag, each preamp
+saturates as a tanh with its own time constant ({taus}), the
+StrongARM's decision takes longer for small inputs, and the controller's clock and the array's gates
+lag each sample by the delays of the top level's clock path. The controller's rules must hold for any
+preamp time constant from 4 to 12 ns, so start-up and the 0.2 to 1.2 mA step are also run at {extra} ns.
+Comparator noise is the .noise estimate of each corner, at the comparator input, with a fixed seed for
+every case, and the offset sigma of {sigma_mv:.0f} mV at the output comes from the architecture.
 
 Each event must freeze once, at exactly one LSB above the lowest code that holds the rail with the
 coarse units it froze with, with an error within {ERROR_MV} mV over the last 0.2 us of the run. A load

@@ -7,7 +7,9 @@ import pytest
 
 from model import params
 from model.controller import Controller, move
-from model.plant import ArrayCurrent, Plant, SinkLoop
+from model import bench
+from model.bench import measure
+from model.plant import ArrayCurrent, DividerTap, Plant, Preamp, SinkLoop, decision_delay
 from model.simulate import DT, Corner, Simulation, peak, settle_time
 from model.sweep import worst
 
@@ -195,22 +197,100 @@ def test_one_sample_above_does_not_wake():
     assert controller.code == frozen_code - 8
 
 
-# comparator preamp
+# divider taps, preamp and latch
 
-def test_decisions_see_two_first_order_lags():
-    loaded = params.load()
-    corner = Corner(loaded, "tt")
-    tap = loaded["timing"]["tap_lag_s"]
-    results = {}
-    for tau in (12e-9, 6e-9):
-        sim = Simulation(corner, noise=0.0, preamp_tau=tau)
-        sim.plant.step = lambda dt, load: 0.6
-        sim.run(12e-9, lambda times: np.zeros_like(times))
-        results[tau] = sim.seen / 0.6
-        expected = 1 - (tap * math.exp(-12e-9 / tap) - tau * math.exp(-12e-9 / tau)) / (tap - tau)
-        assert results[tau] == pytest.approx(expected, abs=0.01)
-    assert results[12e-9] == pytest.approx(0.559, abs=0.01)
-    assert results[6e-9] > results[12e-9] + 0.2
+def test_lower_tap_leads_a_ramp_through_its_feed_forward_capacitor():
+    # lead-lag with the lower tap's tt figures: 14 ns of lead, 1.75 times the dc ratio at high frequency
+    tap = DividerTap(0.54, -14e-9, 1.75)
+    tap.settle(0.6)
+    slope = -1e6
+    v = 0.6
+    for _ in range(round(200e-9 / DT)):
+        v += slope * DT
+        out = tap.step(v, DT)
+    assert out == pytest.approx(0.54 * (v + 14e-9 * slope), abs=0.2e-3)
+
+    # a step passes at once at the fast ratio
+    tap.settle(0.6)
+    assert tap.step(0.5, DT) == pytest.approx(0.54 * (0.6 - 0.1 * 1.75), abs=2e-3)
+
+
+def test_upper_tap_lags_a_ramp():
+    tap = DividerTap(0.46, 25e-9, 0.01)
+    tap.settle(0.6)
+    v = 0.6
+    for _ in range(round(300e-9 / DT)):
+        v += 1e6 * DT
+        out = tap.step(v, DT)
+    assert out == pytest.approx(0.46 * (v - 25e-9 * 1e6), abs=0.2e-3)
+
+
+def test_preamp_saturates_at_its_linear_range_and_recovers_from_it():
+    preamp = Preamp(8e-9, 80e-3)
+    preamp.settle(-1.0)
+    assert preamp.y == pytest.approx(-80e-3, rel=1e-6)
+    preamp.settle(1e-3)
+    assert preamp.y == pytest.approx(1e-3, rel=1e-3)
+
+    # from saturation a 5 mV input crosses zero after tau*ln((target + vs)/target)
+    preamp.settle(-1.0)
+    target = 80e-3 * math.tanh(5e-3 / 80e-3)
+    ticks = 0
+    while preamp.step(5e-3, DT) < 0:
+        ticks += 1
+    assert ticks * DT == pytest.approx(8e-9 * math.log((target + 80e-3) / target), rel=0.01)
+    # a linear preamp would have started from -1 V and taken about twice as long
+    assert ticks * DT < 0.55 * 8e-9 * math.log((5e-3 + 1.0) / 5e-3)
+
+
+def test_decision_delay_grows_by_tau_per_e_fold_of_a_small_input():
+    t0, tau, v0 = 1e-9, 0.2e-9, 28e-3
+    assert decision_delay(50e-3, t0, tau, v0) == t0
+    assert decision_delay(-50e-3, t0, tau, v0) == t0
+    assert decision_delay(0.5e-3, t0, tau, v0) - decision_delay(5e-3, t0, tau, v0) == pytest.approx(tau * math.log(10))
+    assert decision_delay(-0.5e-3, t0, tau, v0) == decision_delay(0.5e-3, t0, tau, v0)
+    assert decision_delay(0.0, t0, tau, v0) == math.inf
+
+
+def test_regeneration_law_from_three_delays():
+    t0, tau, v0 = 1e-9, 0.2e-9, 28e-3
+    delays = {size: decision_delay(size, t0, tau, v0) for size in (50e-3, 5e-3, 0.5e-3)}
+    assert bench.regeneration(delays) == pytest.approx((t0, tau, v0), rel=1e-9)
+
+    # a latch no slower at 0.5 mV than at 5 mV is no regenerating latch
+    with pytest.raises(bench.BenchError):
+        bench.regeneration({50e-3: 1e-9, 5e-3: 1.3e-9, 0.5e-3: 1.3e-9})
+
+
+class Fixed:
+    """Comparator stand-in that gives one decision and delay."""
+
+    def __init__(self, below, delay):
+        self.result = (below, delay)
+
+    def below(self):
+        return self.result
+
+
+def test_late_latch_gives_the_controller_its_previous_decision():
+    sim = Simulation(Corner(params.load(), "tt"), noise=0.0)
+    late = sim.controller_delay + 1e-9
+    sim.comparators["below"] = Fixed(False, late)
+    sim.latched["below"] = True
+    assert sim._decide("below") is True
+    assert sim._decide("below") is False
+    sim.comparators["below"] = Fixed(True, sim.controller_delay - 1e-9)
+    assert sim._decide("below") is True
+
+
+def test_sink_turns_off_as_its_gate_follows_vout_down():
+    sink = {"park_lsb": 1.5, "gm_over_i_per_v": 12.0, "gate_coupling": 0.5, "crossover_hz_0p2ma": 300e3,
+            "ota_gain": 300.0, "ota_slope_factor": 1.3, "limit_a": 300e-6, "offset_v": 0.0}
+    loop = SinkLoop(sink, 60e-6, 200e-12, 0.45e-3, 27.0)
+    loop.release()
+    start = loop.current()
+    loop.step(0.5, -0.1, 1e-12)
+    assert loop.current() / start == pytest.approx(math.exp(-12.0 * 0.5 * 0.1), rel=0.01)
 
 
 # measurements
@@ -307,6 +387,105 @@ def test_params_without_a_supply_fail(tmp_path):
 def test_params_without_a_preamp_lag_fail(tmp_path):
     loaded = json.loads(Path(params.DEFAULT_OUTPUT).read_text())
     del loaded["corners"]["ss_cold"]["preamp_tau_s"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(loaded))
+    with pytest.raises(params.ParamsError):
+        params.load(path)
+
+
+# model bench
+
+def write_clock_run(path, gate_falls):
+    """A clock deck's wrdata: sampling edges every 20 ns, the controller's 3 ns later."""
+    times = np.arange(0, 320e-9, 0.02e-9)
+    clock = lambda delay: 0.9 * (((times - 5e-9 - delay) % 20e-9) < 10e-9) * (times > 5e-9 + delay)
+    columns = {"time": times, "v(xdut.clk_b)": clock(0.0), "v(xdut.clk_ctl)": clock(3e-9)}
+    for k in range(8):
+        fall = gate_falls[k] if k < len(gate_falls) else None
+        columns[f"v(xdut.xcore.gc{k})"] = 0.9 * (times < fall) if fall else np.full_like(times, 0.9)
+    for k in range(20):
+        columns[f"v(xdut.xcore.gf{k})"] = np.full_like(times, 0.9)
+    with open(path / "model_clock.dat", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_clock_delays_from_known_edges(tmp_path):
+    # coarse units switch 0.4 ns after the controller's edges at 208 and 228 ns
+    write_clock_run(tmp_path, [208.4e-9, 228.4e-9, 248.4e-9])
+    controller, code, edge = bench.clock_delays(tmp_path, 0.9)
+    assert controller == pytest.approx(3e-9, abs=0.05e-9)
+    assert code == pytest.approx(3.4e-9, abs=0.05e-9)
+    assert edge == pytest.approx(0.0, abs=0.05e-9)
+
+
+def test_clock_delays_without_a_move_fail(tmp_path):
+    write_clock_run(tmp_path, [])
+    with pytest.raises(bench.BenchError):
+        bench.clock_delays(tmp_path, 0.9)
+    write_clock_run(tmp_path, [208.4e-9])
+    with pytest.raises(bench.BenchError):
+        bench.clock_delays(tmp_path, 0.9)
+    with pytest.raises(measure.MeasureError):
+        bench.clock_delays(tmp_path / "missing", 0.9)
+
+
+def test_deck_figures_missing_or_garbled_fail():
+    assert bench.figures("ugf_hz = 3e5\npm_deg = 69\n", ["ugf_hz", "pm_deg"], "loopgain") == {"ugf_hz": 3e5, "pm_deg": 69}
+    with pytest.raises(bench.BenchError):
+        bench.figures("ugf_hz = 3e5\npm_deg = fast\n", ["ugf_hz", "pm_deg"], "loopgain")
+    with pytest.raises(bench.BenchError):
+        bench.figures("ugf_hz = nan\n", ["ugf_hz"], "loopgain")
+    with pytest.raises(bench.BenchError):
+        bench.decision_delays("decision at 50m: 1e-9\ndecision at 5m: 1.3e-9\n")
+
+
+def write_step_run(path, depth, frozen=True, lowest_at=4.60e-6):
+    """A load step's wrdata: a triangular dip of the given depth after a step at 4.52 us, tap at 13/24."""
+    times = np.arange(4.3e-6, 5.56e-6, 0.5e-9)
+    t_step = 4.52e-6
+    fall = np.clip((times - t_step) / (lowest_at - t_step), 0, None)
+    dip = np.where(times < lowest_at, fall, np.clip(1 - (times - lowest_at) / 200e-9, 0, 1))
+    vout = 0.6 - depth * dip
+    cycle = (times - 5e-9) % 20e-9
+    columns = {
+        "time": times,
+        "v(vout)": vout,
+        "v(xdut.clk_b)": 0.9 * np.clip(cycle / 1e-9, 0, 1) * (cycle < 10e-9),
+        "v(xdut.xcore.tap_lo)": vout * 13 / 24,
+        "v(xdut.sink_en)": np.full_like(times, 0.9 if frozen else 0.0),
+        "v(mark_step)": np.full_like(times, t_step),
+    }
+    with open(path / "model_loadstep.dat", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.7e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("depth", [0.15, 0.25])
+def test_transistor_step_known_dip(tmp_path, depth):
+    write_step_run(tmp_path, depth)
+    undershoot, phase = bench.transistor_step(tmp_path, 0.9)
+    assert undershoot == pytest.approx(depth * 1e3, abs=0.5)
+    # the tap crosses 0.3 V when vout is 46.2 mV down, 80 ns times 46.2/depth after the step
+    crossing = 4.52e-6 + 80e-9 * (0.6 - 0.3 * 24 / 13) / depth
+    assert phase == pytest.approx(((crossing - 5.5e-9) % 20e-9) * 1e9, abs=0.05)
+
+
+def test_transistor_step_not_frozen_or_still_falling_fails(tmp_path):
+    write_step_run(tmp_path, 0.2, frozen=False)
+    with pytest.raises(bench.BenchError):
+        bench.transistor_step(tmp_path, 0.9)
+    write_step_run(tmp_path, 0.2, lowest_at=5.6e-6)
+    with pytest.raises(bench.BenchError):
+        bench.transistor_step(tmp_path, 0.9)
+
+
+@pytest.mark.parametrize("key", ["decision", "taps", "timing", "preamp"])
+def test_params_without_a_bench_figure_fail(tmp_path, key):
+    loaded = json.loads(Path(params.DEFAULT_OUTPUT).read_text())
+    del loaded["corners"]["tt"][key]
     path = tmp_path / "params.json"
     path.write_text(json.dumps(loaded))
     with pytest.raises(params.ParamsError):
