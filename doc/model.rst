@@ -1,0 +1,147 @@
+Model bench
+===========
+
+The model bench compares the cycle model in ``model/`` with the transistors on one figure, the
+undershoot of the 0.2 to 1.2 mA load step with 5 ns edges. It is the command bench ``model`` of the
+models configuration (``python3 -m model.bench``, or ``make model-bench CORNER=tt``) and runs once at
+each corner. At that corner it simulates the blocks through signoff's header and netlists (the
+comparator, divider and sinking loop from their extracted layouts, the power array, the bias and the
+top level from their schematics), builds the model's parameters from those runs alone, runs the model's
+step, and then runs the same step on the whole circuit. The row model_undershoot holds
+``undershoot_error_pct = 100 * abs(model - transistors) / transistors`` to the specification's 15 %
+at tt, ss_cold and ff_hot. Every deck and log stays in the run folder,
+with the parameters the model used in ``corner_params.json``. ``make model-params`` gathers these
+files of the three corners, with the power array at 0.8, 0.9 and 1.0 V, into ``model/params.json`` for
+the long sweep (Model sweep).
+
+Block simulations
+-----------------
+
+Each deck runs once, two at a time, with one ngspice thread each.
+
+==========================  ===================================================  ==============================
+Deck                        What it gives the model                              Method
+==========================  ===================================================  ==============================
+tb/power_array_dc.sp        unit currents against VOUT on a 50 mV grid, output   dc sweep of the forced output
+                            conductance at 0.6 V
+tb/comparator_noise.sp      preamp time constant, input-referred noise           ac and .noise, clock low
+tb/comparator_offset.sp     trip point of the cell (no mismatch)                 bisection from both latch states
+tb/model_comparator.sp      preamp gain and output swing, decision delay at      dc sweep of the input, then one
+                            50, 5 and 0.5 mV                                     transient per size and sign
+tb/loopgain.sp              sinking loop crossover, phase margin and gain at     code search, ac with the loop
+                            100 Hz, at 0.2 mA                                    broken at the OTA input
+tb/model_frozen.sp          each tap against VOUT, the sink gate against VOUT,   code search at 0.2 mA, ac with
+                            the output capacitance, the sink's gm/I              a current into VOUT
+tb/model_clock.sp           comparator clock to controller clock, and to the     whole top level from reset,
+                            array gates, and the sampling edge's lag             320 ns
+tb/model_loadstep.sp        the transistors' undershoot                          whole top level, 5.56 us
+==========================  ===================================================  ==============================
+
+The clock deck instantiates the top level as it is, so the buffer, delay cells and clock gate between
+CLK and the controller are whatever spice/spur_sink.spice holds. It follows each of the first coarse
+moves after reset back to the controller clock edge before it and to the comparators' edge before
+that. The noise figure comes from .noise of the preamp with the clock held low, and the StrongARM's
+own noise while clocked is not simulated, so it is an estimate and is printed as
+``noise_estimate_uv``. The park current (1.5 LSB) and the sink's largest current (300 uA) are design
+values, and the OTA's slope factor of 1.3, which only sets where its drive saturates, is an
+assumption. The comparators' offset sigma in the long sweep is the architecture's 3 mV at the
+output, since no mismatch sample is run here.
+
+Plant equations
+---------------
+
+The model's plant is the output node, Cout dVOUT/dt = I_array(code, VOUT) - I_load - I_sink - VOUT/R_div,
+with the array's current interpolated from the power array's table at the corner's supply. Its
+conductance against VOUT is the table's slope, so the array gives more current as the output falls.
+The following were added for the bench, each from the block simulations above.
+
+**Divider taps.** Each tap follows VOUT through its own first-order lead-lag,
+tap(s) = k (1 + s tz)/(1 + s tp). The ac run gives the dc ratio k, the ratio at 1 GHz (k tz/tp) and
+the lag tp - tz from the phase at 1 MHz. The lower tap leads, because its feed-forward capacitor passes
+a fast fall at about 1.75 times the dc ratio, so on the load step it crosses VREF when VOUT is about
+28 mV down rather than 46 mV. The mid tap lags about 6 ns and the upper tap 25 to 29 ns.
+
+**Preamp.** The preamp's input-referred output y follows y' = (vs tanh(x/vs) - y)/tau, where x is the
+tap less VREF and the cell's offset, tau comes from the ac run and vs = swing/gain from the dc sweep
+(83 to 109 mV). A large excursion drives y only to about vs, so the preamp recovers from it faster than
+a linear lag would. Each comparator has its own tap and preamp.
+
+**Decision delay.** The StrongARM resolves y in ``t0 + tau_r ln(v0/abs(y))`` below v0 and in t0 above it.
+t0 is the delay at 50 mV, tau_r comes from the decade between 5 and 0.5 mV, and v0 is where the
+logarithm meets t0. A decision that is not resolved when the controller's clock arrives leaves the RS
+latch with its previous decision, which the controller then reads.
+
+**Clock path.** The controller acts on each sample after the measured controller delay, and the new
+code reaches the array's gates after the measured code delay.
+
+**Sink.** The sink carries I_park exp(gm/I x), where x is its gate's move since release. The gate
+follows VOUT through the Miller capacitor by the measured coupling (0.53 to 0.61 at 10 MHz) and is
+driven by the OTA, whose rate is set by the measured crossover at 0.2 mA. As the output falls the sink
+therefore turns itself off within a few tens of millivolts, and the controller's wake opens its switch.
+
+Step placement
+--------------
+
+The model runs its step at 40 start times 0.5 ns apart after a sampling edge, from a state that froze
+from reset at 0.2 mA. The undershoot falls slowly with the start time and jumps up by about one clock's
+worth of fall where the lower comparator just misses a sample. The transistors' step is placed 1.5 ns
+after the model's worst start time, measured from the comparators' own clock edge in the clock deck, so
+that a small difference in timing cannot put it on the near side of that jump. Both figures of the row
+are taken at that same start time. The lower tap then crosses VREF 15.6 to 15.8 ns after a sampling
+edge, and the crossing is printed as ``tap_crossing_phase_ns``.
+
+The loadstep bench places its step so that the lower tap crosses VREF 2.5 ns after a sampling edge.
+With the preamp's lag of 7 to 8 ns the decision is then taken at the next edge, so that placement is
+not the worst one. At tt the first run of this bench, with the step placed that way, gave 151.0 mV on
+the transistors (crossing 2.4 ns after an edge), against 179.4 mV at the model's worst phase.
+
+Results
+-------
+
+Each row is one ``signoff sim signoff/spur_sink.toml model --corner CORNER --out build/modelbench_CORNER -j 2``
+run. The model column is a model figure, the transistor column is from the extracted core (comparator,
+divider and sinking loop extracted with capacitance only, the rest schematic).
+
+=======  ==========  ==========  ==================  ====================  =========
+Corner   Start (ns)  Model (mV)  Transistors (mV)    Model's worst (mV)    Error (%)
+=======  ==========  ==========  ==================  ====================  =========
+ss_cold  6.5         237.8       237.5               243.4 at 5.0 ns       0.13
+tt       7.0         181.3       179.4               187.5 at 5.5 ns       1.07
+ff_hot   8.0         349.0       342.8               350.7 at 6.5 ns       1.82
+=======  ==========  ==========  ==================  ====================  =========
+
+The block figures of the same runs:
+
+=========================  ========  ========  ========
+Figure                     ss_cold   tt        ff_hot
+=========================  ========  ========  ========
+LSB at 0.6 V (uA)          21.7      60.2      122.6
+Cout (pF)                  223.0     203.0     182.9
+preamp tau (ns)            7.32      8.30      7.48
+preamp vs (mV)             108.7     82.8      79.0
+noise, estimate (uV rms)   138       151       201
+decision t0 (ns)           2.05      0.99      0.72
+decision tau_r (ns)        0.96      0.19      0.10
+decision v0 (mV)           9.3       28.1      39.9
+lower tap lag (ns)         -17.5     -13.9     -10.6
+controller delay (ns)      4.96      2.71      1.94
+code delay (ns)            5.26      2.93      2.11
+sink crossover (kHz)       122       304       507
+sink phase margin (deg)    79.7      69.0      59.9
+sink gm/I (1/V)            18.9      11.5      8.06
+gate coupling              0.61      0.53      0.47
+=========================  ========  ========  ========
+
+Attempts
+--------
+
+=======  ===============================================================  =====================================
+Corner   Change                                                           Result
+=======  ===============================================================  =====================================
+tt       first bench: new plant equations, transistors' step placed as    model 187.5, transistors 151.0 mV,
+         in the loadstep bench, model at its own worst phase              24.1 % (different start times)
+tt       transistors' step at the model's worst phase plus 1.5 ns, both   model 181.3, transistors 179.4 mV,
+         figures at that start time                                       1.07 %
+ss_cold  as the second tt run                                             0.13 %
+ff_hot   as the second tt run                                             1.82 %
+=======  ===============================================================  =====================================
