@@ -5,10 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import params
-from model.controller import Controller, move
-from model import bench
+from model import bench, params
 from model.bench import measure
+from model.controller import Controller, move
 from model.plant import ArrayCurrent, DividerTap, Plant, Preamp, SinkLoop, decision_delay
 from model.simulate import DT, Corner, Simulation, peak, settle_time
 from model.sweep import worst
@@ -490,3 +489,17 @@ def test_params_without_a_bench_figure_fail(tmp_path, key):
     path.write_text(json.dumps(loaded))
     with pytest.raises(params.ParamsError):
         params.load(path)
+
+
+def test_deck_takes_the_step_time_and_inlines_the_project_includes():
+    env = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+    text = bench.deck_text("tb/model_loadstep.sp", env, {"tstep": 4.5173e-6})
+    lines = text.splitlines()
+    assert lines[0].startswith("model loadstep")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".param tstep=4.5173e-06" in lines
+    assert ".param tstep=4.5u" not in lines
+    assert ".subckt spur_sink VDD VSS VOUT VREF IBIAS CLK RST_N" in lines
+    assert "$ROOT" not in text
+    with pytest.raises(bench.BenchError):
+        bench.deck_text("tb/model_loadstep.sp", env, {"tstop": 1e-6})
