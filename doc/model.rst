@@ -53,17 +53,19 @@ Plant equations
 The model's plant is the output node, Cout dVOUT/dt = I_array(code, VOUT) - I_load - I_sink - VOUT/R_div,
 with the array's current interpolated from the power array's table at the corner's supply. Its
 conductance against VOUT is the table's slope, so the array gives more current as the output falls.
-The following were added for the bench, each from the block simulations above.
+The taps, the preamp, the decision delay and the clock path below were added for the bench, and
+the sink, which the model had already, now takes its gm/I and gate coupling from the block simulations
+in place of placeholders.
 
 **Divider taps.** Each tap follows VOUT through its own first-order lead-lag,
 tap(s) = k (1 + s tz)/(1 + s tp). The ac run gives the dc ratio k, the ratio at 1 GHz (k tz/tp) and
 the lag tp - tz from the phase at 1 MHz. The lower tap leads, because its feed-forward capacitor passes
-a fast fall at about 1.75 times the dc ratio, so on the load step it crosses VREF when VOUT is about
-28 mV down rather than 46 mV. The mid tap lags about 6 ns and the upper tap 25 to 29 ns.
+a fast fall at about 1.75 times the dc ratio, so on the load step it crosses VREF well before VOUT
+has fallen the 46 mV that the dc ratio needs. The mid tap lags about 6 ns and the upper tap 23 to 29 ns.
 
 **Preamp.** The preamp's input-referred output y follows y' = (vs tanh(x/vs) - y)/tau, where x is the
 tap less VREF and the cell's offset, tau comes from the ac run and vs = swing/gain from the dc sweep
-(83 to 109 mV). A large excursion drives y only to about vs, so the preamp recovers from it faster than
+(79 to 109 mV). A large excursion drives y only to about vs, so the preamp recovers from it faster than
 a linear lag would. Each comparator has its own tap and preamp.
 
 **Decision delay.** The StrongARM resolves y in ``t0 + tau_r ln(v0/abs(y))`` below v0 and in t0 above it.
@@ -75,9 +77,10 @@ latch with its previous decision, which the controller then reads.
 code reaches the array's gates after the measured code delay.
 
 **Sink.** The sink carries I_park exp(gm/I x), where x is its gate's move since release. The gate
-follows VOUT through the Miller capacitor by the measured coupling (0.53 to 0.61 at 10 MHz) and is
-driven by the OTA, whose rate is set by the measured crossover at 0.2 mA. As the output falls the sink
-therefore turns itself off within a few tens of millivolts, and the controller's wake opens its switch.
+follows VOUT through the Miller capacitor by the measured coupling (0.47 to 0.61 at 10 MHz) and is
+driven by the OTA, whose rate is set by the measured crossover at 0.2 mA. As the output falls, the sink's
+current therefore drops by a factor e for every 1/(coupling gm/I) of fall (87 mV at ss_cold to 264 mV
+at ff_hot) before the OTA has moved its gate, and the controller's wake then opens its switch.
 
 Step placement
 --------------
@@ -94,6 +97,20 @@ The loadstep bench places its step so that the lower tap crosses VREF 2.5 ns aft
 With the preamp's lag of 7 to 8 ns the decision is then taken at the next edge, so that placement is
 not the worst one. At tt the first run of this bench, with the step placed that way, gave 151.0 mV on
 the transistors (crossing 2.4 ns after an edge), against 179.4 mV at the model's worst phase.
+
+At ff_hot the deepest point is not the first dip. The wake's steps of 8 and 16 LSB overshoot the
+output to about 0.75 V, the code then walks down while the upper tap, which lags by about 23 ns,
+still reports the output above the zone, and it reaches code 0 before the output falls back. The
+second dip then sets the undershoot: 342.8 mV on the transistors at the model's worst phase, past the
+specification's 300 mV (run build/modelbench_ff_hot, extracted core), where the model gives 349.0 mV
+and the two waveforms reach their minimum at the same time, 234 ns after the step. With the step
+placed as in the loadstep bench, the same second dip reached only 221.6 mV on the transistors
+(``signoff sim signoff/spur_sink.toml loadstep --corner ff_hot``, run build/modelbench_loadstep_ff,
+extracted core). The model gives about 342 mV at that crossing phase (a sweep of its start time with the
+parameters of run build/modelbench_ff_hot, made outside the bench), so at ff_hot the model's phases
+of the mild and the deep second dip differ from the transistors', and its agreement holds at the
+phase where the row is taken, not at every phase. The deep dip at ff_hot is listed in the pending
+list as undershoot_phase.
 
 Results
 -------
@@ -125,7 +142,7 @@ decision tau_r (ns)        0.96      0.19      0.10
 decision v0 (mV)           9.3       28.1      39.9
 lower tap lag (ns)         -17.5     -13.9     -10.6
 controller delay (ns)      4.96      2.71      1.94
-code delay (ns)            5.26      2.93      2.11
+code delay (ns)            5.26      2.90      2.11
 sink crossover (kHz)       122       304       507
 sink phase margin (deg)    79.7      69.0      59.9
 sink gm/I (1/V)            18.9      11.5      8.06
@@ -135,13 +152,21 @@ gate coupling              0.61      0.53      0.47
 Attempts
 --------
 
-=======  ===============================================================  =====================================
-Corner   Change                                                           Result
-=======  ===============================================================  =====================================
-tt       first bench: new plant equations, transistors' step placed as    model 187.5, transistors 151.0 mV,
-         in the loadstep bench, model at its own worst phase              24.1 % (different start times)
-tt       transistors' step at the model's worst phase plus 1.5 ns, both   model 181.3, transistors 179.4 mV,
-         figures at that start time                                       1.07 %
-ss_cold  as the second tt run                                             0.13 %
-ff_hot   as the second tt run                                             1.82 %
-=======  ===============================================================  =====================================
+Every run of the bench so far, in order. The row is judged on the last run of each corner.
+
+=======  ==============================================================  ======================================
+Corner   Bench as run                                                    Result
+=======  ==============================================================  ======================================
+tt       the plant equations above, the transistors' step placed as in   model 187.5 mV at its worst phase,
+         the loadstep bench                                              transistors 151.0 mV, 24.1 %, at
+                                                                         different start times
+tt       the transistors' step at the model's worst phase plus 1.5 ns,   model 181.3, transistors 179.4 mV,
+         both figures at that start time                                 1.07 %
+ss_cold  as the second tt run                                            0.13 %
+ff_hot   as the second tt run                                            no figure: the clock deck traced only
+                                                                         the first four coarse gates, and at
+                                                                         ff_hot one coarse unit moved
+ff_hot   the clock deck traces every array gate, rising and falling      1.82 %
+tt       as the ff_hot run before                                        1.07 %, code delay 2.90 ns
+ss_cold  as the ff_hot run before
+=======  ==============================================================  ======================================

@@ -92,10 +92,11 @@ make test        # builds everything and runs the tests (pytest)
 ```
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`. `make sweep` runs the cycle
-model's long sweep (about a minute) and writes doc/model_sweep.rst. `make layout` draws the comparator,
-divider and sinking loop, and `make layout-plots` makes their pictures in doc/plots. `make crossings`
-runs each block's shortest bench at the crossings of the operating ranges (Design notes, Crossings).
-`bash .ci/run` is the CI job.
+model's long sweep and writes doc/model_sweep.rst. `make model-bench CORNER=tt` runs the model bench at
+one corner (about 9 minutes), and `make model-params` rebuilds model/params.json from it at each corner.
+`make layout` draws the comparator, divider and sinking loop, and `make layout-plots` makes their
+pictures in doc/plots. `make crossings` runs each block's shortest bench at the crossings of the
+operating ranges (Design notes, Crossings). `bash .ci/run` is the CI job.
 
 ## Layout of the repository
 
