@@ -122,7 +122,7 @@ divider and sinking loop extracted with capacitance only, the rest schematic).
 =======  ==========  ==========  ==================  ====================  =========
 Corner   Start (ns)  Model (mV)  Transistors (mV)    Model's worst (mV)    Error (%)
 =======  ==========  ==========  ==================  ====================  =========
-ss_cold  6.5         237.8       237.5               243.4 at 5.0 ns       0.13
+ss_cold  6.5         237.4       237.5               243.1 at 5.0 ns       0.03
 tt       7.0         181.3       179.4               187.5 at 5.5 ns       1.07
 ff_hot   8.0         349.0       342.8               350.7 at 6.5 ns       1.82
 =======  ==========  ==========  ==================  ====================  =========
@@ -142,7 +142,7 @@ decision tau_r (ns)        0.96      0.19      0.10
 decision v0 (mV)           9.3       28.1      39.9
 lower tap lag (ns)         -17.5     -13.9     -10.6
 controller delay (ns)      4.96      2.71      1.94
-code delay (ns)            5.26      2.90      2.11
+code delay (ns)            5.19      2.90      2.11
 sink crossover (kHz)       122       304       507
 sink phase margin (deg)    79.7      69.0      59.9
 sink gm/I (1/V)            18.9      11.5      8.06
@@ -168,5 +168,5 @@ ff_hot   as the second tt run                                            no figu
                                                                          ff_hot one coarse unit moved
 ff_hot   the clock deck traces every array gate, rising and falling      1.82 %
 tt       as the ff_hot run before                                        1.07 %, code delay 2.90 ns
-ss_cold  as the ff_hot run before
+ss_cold  as the ff_hot run before                                       0.03 %, code delay 5.19 ns
 =======  ==============================================================  ======================================

@@ -34,7 +34,7 @@ Regulator With Load Regulation Correction" (Woo et al., IEEE Access, 2021), Sect
 | mismatch: 40 samples within 10 mV | at least 38 of 40 | 40 of 40 | ss_cold, -20 and 85 C | extracted core | met |
 | phase_margin, 0.2 and 2 mA | at least 55 deg | 59.9 to 97.9 deg | ff_hot, 0.2 mA | extracted core | met |
 | current_efficiency, 1 mA | at most 200 uA | 141.5 uA | tt | extracted core | met |
-| model_undershoot | at most 15 % | 0.13 to 1.82 % | ff_hot | model against extracted core | met (model bench, not yet in a CI run) |
+| model_undershoot | at most 15 % | 0.03 to 1.82 % | ff_hot | model against extracted core | met (model bench, not yet in a CI run) |
 | logic_bench | 0 failures | 0 | | logic simulation | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | met |
