@@ -41,7 +41,6 @@ SETTLE = 8e-6
 AFTER_STEP = 1e-6
 BEFORE_STEP = 100e-9
 PHASE_STEP = 0.5e-9
-TAP_FREQUENCY = 10e6
 
 # the transistors' step follows the model's worst phase by this much, so that a small difference in
 # timing cannot move it to the near side of the jump in undershoot where a sample is just missed
@@ -157,24 +156,6 @@ def regeneration(delays):
     return t0, tau, v0
 
 
-def lead_lag(response, frequency):
-    """Lag tp - tz and fast ratio tz/tp of (1 + s tz)/(1 + s tp) that give response at frequency.
-
-    With r = a + jb, r (1 + jw tp) = 1 + jw tz gives tp = (a - 1)/(w b) and tz = (b + w tp a)/w.
-    """
-    omega = 2 * math.pi * frequency
-    a, b = response.real, response.imag
-    if abs(b) < 1e-6:
-        if abs(a - 1) > 1e-3:
-            raise BenchError(f"a tap response of {response:.4g} has no first-order section")
-        return 0.0, 1.0
-    tp = (a - 1) / (omega * b)
-    tz = (b + omega * tp * a) / omega
-    if tp <= 0 or tz < 0:
-        raise BenchError(f"a tap response of {response:.4g} at {frequency:.3g} Hz gives tp {tp:.3g} s, tz {tz:.3g} s")
-    return tp - tz, tz / tp
-
-
 def rising(t, y, level):
     return measure.crossings(t, y, level, rising=True)
 
@@ -266,15 +247,11 @@ def corner_entry(results, env):
     t0, tau, v0 = regeneration(decision_delays(results["comparator"][1]))
 
     loop = figures(results["loop"][1], ["ugf_hz", "pm_deg", "gain_db"], "loopgain")
-    frozen_names = ["k_lo", "k_mid", "k_hi", "re_lo", "im_lo", "re_mid", "im_mid", "re_hi", "im_hi",
+    frozen_names = ["k_lo", "k_mid", "k_hi", "lag_lo_ns", "lag_mid_ns", "lag_hi_ns", "fast_lo", "fast_mid", "fast_hi",
                     "gate_coupling", "cout_pf", "f_check", "gm_over_i_per_v", "sink_ua"]
     frozen = figures(results["frozen"][1], frozen_names, "model_frozen")
-    if abs(frozen["f_check"] / (1e3 + TAP_FREQUENCY) - 1) > 1e-3:
-        raise BenchError("the frozen deck's ac points are not at 1 kHz and 10 MHz")
-    taps = {}
-    for key, tag in (("below", "lo"), ("low", "mid"), ("above", "hi")):
-        lag, fast = lead_lag(complex(frozen[f"re_{tag}"], frozen[f"im_{tag}"]), TAP_FREQUENCY)
-        taps[key] = {"ratio": frozen[f"k_{tag}"], "lag_s": lag, "fast_ratio": fast}
+    if abs(frozen["f_check"] / (1e3 + 1e6 + 1e7 + 1e9) - 1) > 1e-3:
+        raise BenchError(f"the frozen deck's ac points are not at 1 kHz, 1 MHz, 10 MHz and 1 GHz")
     controller_delay, code_delay, edge = clock_delays(results["clock"][0], vdd)
 
     lsb = table["lsb_a"][table["vout"].index(0.6)]
@@ -299,7 +276,11 @@ def corner_entry(results, env):
             "offset_v": offset["offset_mv"] * 1e-3,
         },
         "decision": {"t0_s": t0, "tau_s": tau, "v0_v": v0},
-        "taps": taps,
+        "taps": {
+            "below": {"ratio": frozen["k_lo"], "lag_s": frozen["lag_lo_ns"] * 1e-9, "fast_ratio": frozen["fast_lo"]},
+            "low": {"ratio": frozen["k_mid"], "lag_s": frozen["lag_mid_ns"] * 1e-9, "fast_ratio": frozen["fast_mid"]},
+            "above": {"ratio": frozen["k_hi"], "lag_s": frozen["lag_hi_ns"] * 1e-9, "fast_ratio": frozen["fast_hi"]},
+        },
         "timing": {"controller_delay_s": controller_delay, "code_delay_s": code_delay, "sampling_edge_s": edge},
         "sink": {
             "park_lsb": PARK_LSB,
@@ -385,7 +366,6 @@ def main():
         "tap_lo_lag_ns": taps["below"]["lag_s"] * 1e9,
         "tap_lo_fast_ratio": taps["below"]["fast_ratio"],
         "tap_mid_lag_ns": taps["low"]["lag_s"] * 1e9,
-        "tap_mid_fast_ratio": taps["low"]["fast_ratio"],
         "tap_hi_lag_ns": taps["above"]["lag_s"] * 1e9,
         "controller_delay_ns": entry["timing"]["controller_delay_s"] * 1e9,
         "code_delay_ns": entry["timing"]["code_delay_s"] * 1e9,

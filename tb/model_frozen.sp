@@ -37,21 +37,20 @@ let h_mid = v(tap_mid)/v(VOUT)
 let h_hi = v(xcore.tap_hi)/v(VOUT)
 let h_gate = v(xcore.xsink.gate)/v(VOUT)
 let y_out = 1/v(VOUT)
-* points at 1 kHz and 10 MHz of the 20-a-decade sweep; the step's decisions fall within its first
-* 100 ns, so each tap's first-order section is matched at 10 MHz rather than at its far ends
+* points at 1 kHz, 1 MHz, 10 MHz and 1 GHz of the 20-a-decade sweep
 let k_lo = real(h_lo[0])
 let k_mid = real(h_mid[0])
 let k_hi = real(h_hi[0])
-let re_lo = real(h_lo[80])/k_lo
-let im_lo = imag(h_lo[80])/k_lo
-let re_mid = real(h_mid[80])/k_mid
-let im_mid = imag(h_mid[80])/k_mid
-let re_hi = real(h_hi[80])/k_hi
-let im_hi = imag(h_hi[80])/k_hi
+let lag_lo_ns = -1e9*imag(h_lo[60])/(k_lo*2*pi*real(frequency[60]))
+let lag_mid_ns = -1e9*imag(h_mid[60])/(k_mid*2*pi*real(frequency[60]))
+let lag_hi_ns = -1e9*imag(h_hi[60])/(k_hi*2*pi*real(frequency[60]))
+let fast_lo = real(h_lo[120])/k_lo
+let fast_mid = real(h_mid[120])/k_mid
+let fast_hi = real(h_hi[120])/k_hi
 let gate_coupling = real(h_gate[80])
 let cout_pf = 1e12*imag(y_out[80])/(2*pi*real(frequency[80]))
-let f_check = real(frequency[0] + frequency[80])
-print k_lo k_mid k_hi re_lo im_lo re_mid im_mid re_hi im_hi gate_coupling cout_pf f_check
+let f_check = real(frequency[0] + frequency[60] + frequency[80] + frequency[120])
+print k_lo k_mid k_hi lag_lo_ns lag_mid_ns lag_hi_ns fast_lo fast_mid fast_hi gate_coupling cout_pf f_check
 
 * gm/I of the sink from a second operating point with half its current
 alterparam iload = $iload_second

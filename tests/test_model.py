@@ -503,21 +503,3 @@ def test_deck_takes_the_step_time_and_inlines_the_project_includes():
     assert "$ROOT" not in text
     with pytest.raises(bench.BenchError):
         bench.deck_text("tb/model_loadstep.sp", env, {"tstop": 1e-6})
-
-
-@pytest.mark.parametrize("tp, tz", [(18e-9, 30e-9), (17e-9, 13e-9), (22e-9, 0.5e-9)])
-def test_tap_section_from_its_response_at_10_mhz(tp, tz):
-    omega = 2 * math.pi * 10e6
-    response = (1 + 1j * omega * tz) / (1 + 1j * omega * tp)
-    lag, fast = bench.lead_lag(response, 10e6)
-    assert lag == pytest.approx(tp - tz, rel=1e-6)
-    assert fast == pytest.approx(tz / tp, rel=1e-6)
-
-
-def test_tap_section_without_a_first_order_answer_fails():
-    assert bench.lead_lag(1 + 0j, 10e6) == (0.0, 1.0)
-    with pytest.raises(bench.BenchError):
-        bench.lead_lag(0.5 + 0j, 10e6)
-    # a lag with a gain above one has no positive pole
-    with pytest.raises(bench.BenchError):
-        bench.lead_lag(1.2 - 0.3j, 10e6)
