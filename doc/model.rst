@@ -33,7 +33,7 @@ tb/loopgain.sp              sinking loop crossover, phase margin and gain at    
 tb/model_frozen.sp          each tap against VOUT, the sink gate against VOUT,   code search at 0.2 mA, ac with
                             the output capacitance, the sink's gm/I              a current into VOUT
 tb/model_clock.sp           comparator clock to controller clock, and to the     whole top level from reset,
-                            array gates, and the sampling edge's lag             320 ns
+                            array gates, and the sampling edge's lag             400 ns
 tb/model_loadstep.sp        the transistors' undershoot                          whole top level, 5.56 us
 ==========================  ===================================================  ==============================
 
@@ -62,6 +62,10 @@ tap(s) = k (1 + s tz)/(1 + s tp). The ac run gives the dc ratio k, the ratio at 
 the lag tp - tz from the phase at 1 MHz. The lower tap leads, because its feed-forward capacitor passes
 a fast fall at about 1.75 times the dc ratio, so on the load step it crosses VREF well before VOUT
 has fallen the 46 mV that the dc ratio needs. The mid tap lags about 6 ns and the upper tap 23 to 29 ns.
+In an ac run of tb/model_frozen.sp at ff_hot with the phases printed (outside the bench) the section
+follows the lower and upper taps from 1 to 30 MHz, but the mid tap, which sits between the two, is
+about three times too slow at 10 MHz (a phase of -0.13 rad against the section's -0.38). A section
+matched to each tap's response at 10 MHz was tried and dropped (Attempts).
 
 **Preamp.** The preamp's input-referred output y follows y' = (vs tanh(x/vs) - y)/tau, where x is the
 tap less VREF and the cell's offset, tau comes from the ac run and vs = swing/gain from the dc sweep
@@ -99,17 +103,21 @@ not the worst one. At tt the first run of this bench, with the step placed that 
 the transistors (crossing 2.4 ns after an edge), against 179.4 mV at the model's worst phase.
 
 At ff_hot the deepest point is not the first dip. The wake's steps of 8 and 16 LSB overshoot the
-output to about 0.75 V, the code then walks down while the upper tap, which lags by about 23 ns,
+output to about 0.75 V, the code then walks down while the upper tap, which lags by more than 20 ns,
 still reports the output above the zone, and it reaches code 0 before the output falls back. The
 second dip then sets the undershoot: 342.8 mV on the transistors at the model's worst phase, past the
 specification's 300 mV (run build/modelbench_ff_hot, extracted core), where the model gives 349.0 mV
 and the two waveforms reach their minimum at the same time, 234 ns after the step. With the step
 placed as in the loadstep bench, the same second dip reached only 221.6 mV on the transistors
 (``signoff sim signoff/spur_sink.toml loadstep --corner ff_hot``, run build/modelbench_loadstep_ff,
-extracted core). The model gives about 342 mV at that crossing phase (a sweep of its start time with the
-parameters of run build/modelbench_ff_hot, made outside the bench), so at ff_hot the model's phases
-of the mild and the deep second dip differ from the transistors', and its agreement holds at the
-phase where the row is taken, not at every phase. The deep dip at ff_hot is listed in the pending
+extracted core). The model gives about 342 mV at that
+start time, 14.8 ns after a sampling edge (a sweep of its start time with the parameters of the bench's
+ff_hot run, outside the bench), so the start times at which the deep second dip occurs differ between
+the model and the transistors. With the taps matched at 10 MHz the model gave 226.2 mV there and
+followed the transistors' waveform through both dips, but it then placed a deep second dip at tt
+(276 mV at a start of 3 ns) where the transistors showed 114.4 mV. The agreement of the row thus holds
+at the start time where it is taken, and the model's map of the second dip against start time is not
+yet right at every corner. The deep dip at ff_hot is listed in the pending
 list as undershoot_phase.
 
 Results
@@ -157,8 +165,8 @@ Every run of the bench so far, in order. The row is judged on the last run of ea
 =======  ==============================================================  ======================================
 Corner   Bench as run                                                    Result
 =======  ==============================================================  ======================================
-tt       the plant equations above, the transistors' step placed as in   model 187.5 mV at its worst phase,
-         the loadstep bench                                              transistors 151.0 mV, 24.1 %, at
+tt       taps matched at 1 MHz and 1 GHz, the transistors' step placed   model 187.5 mV at its worst phase,
+         as in the loadstep bench                                        transistors 151.0 mV, 24.1 %, at
                                                                          different start times
 tt       the transistors' step at the model's worst phase plus 1.5 ns,   model 181.3, transistors 179.4 mV,
          both figures at that start time                                 1.07 %
@@ -168,5 +176,10 @@ ff_hot   as the second tt run                                            no figu
                                                                          ff_hot one coarse unit moved
 ff_hot   the clock deck traces every array gate, rising and falling      1.82 %
 tt       as the ff_hot run before                                        1.07 %, code delay 2.90 ns
-ss_cold  as the ff_hot run before                                       0.03 %, code delay 5.19 ns
+ss_cold  as the ff_hot run before                                        0.03 %, code delay 5.19 ns
+ff_hot   taps matched at 10 MHz                                          1.82 %, the same start time
+tt       taps matched at 10 MHz                                          model 275.9 mV (worst phase 1.5 ns),
+                                                                         transistors 114.4 mV, 141 %
+ff_hot   taps matched at 1 MHz and 1 GHz again
+tt       taps matched at 1 MHz and 1 GHz again
 =======  ==============================================================  ======================================
