@@ -38,9 +38,9 @@ tb/model_loadstep.sp        the transistors' undershoot                         
 ==========================  ===================================================  ==============================
 
 The clock deck instantiates the top level as it is, so the buffer, delay cells and clock gate between
-CLK and the controller are whatever spice/spur_sink.spice holds. It follows each of the first coarse
-moves after reset back to the controller clock edge before it and to the comparators' edge before
-that. The noise figure comes from .noise of the preamp with the clock held low, and the StrongARM's
+CLK and the controller are whatever spice/spur_sink.spice holds. It follows every array gate that switches
+in the first four code moves after reset back to the controller clock edge before it and to the
+comparators' edge before that, and takes the median. The noise figure comes from .noise of the preamp with the clock held low, and the StrongARM's
 own noise while clocked is not simulated, so it is an estimate and is printed as
 ``noise_estimate_uv``. The park current (1.5 LSB) and the sink's largest current (300 uA) are design
 values, and the OTA's slope factor of 1.3, which only sets where its drive saturates, is an
@@ -94,7 +94,7 @@ from reset at 0.2 mA. The undershoot falls slowly with the start time and jumps 
 worth of fall where the lower comparator just misses a sample. The transistors' step is placed 1.5 ns
 after the model's worst start time, measured from the comparators' own clock edge in the clock deck, so
 that a small difference in timing cannot put it on the near side of that jump. Both figures of the row
-are taken at that same start time. The lower tap then crosses VREF 15.6 to 15.8 ns after a sampling
+are taken at that same start time. The lower tap then crosses VREF 15.6 to 16.0 ns after a sampling
 edge, and the crossing is printed as ``tap_crossing_phase_ns``.
 
 The loadstep bench places its step so that the lower tap crosses VREF 2.5 ns after a sampling edge.
@@ -160,7 +160,7 @@ gate coupling              0.61      0.53      0.47
 Attempts
 --------
 
-Every run of the bench so far, in order. The row is judged on the last run of each corner.
+Every run of the bench so far, in order. The results above are those of the last run of each corner.
 
 =======  ==============================================================  ======================================
 Corner   Bench as run                                                    Result
@@ -180,6 +180,6 @@ ss_cold  as the ff_hot run before                                        0.03 %,
 ff_hot   taps matched at 10 MHz                                          1.82 %, the same start time
 tt       taps matched at 10 MHz                                          model 275.9 mV (worst phase 1.5 ns),
                                                                          transistors 114.4 mV, 141 %
-ff_hot   taps matched at 1 MHz and 1 GHz again
-tt       taps matched at 1 MHz and 1 GHz again
+ff_hot   taps matched at 1 MHz and 1 GHz again                           1.82 %
+tt       taps matched at 1 MHz and 1 GHz again                           1.07 %
 =======  ==============================================================  ======================================
