@@ -106,19 +106,19 @@ At ff_hot the deepest point is not the first dip. The wake's steps of 8 and 16 L
 output to about 0.75 V, the code then walks down while the upper tap, which lags by more than 20 ns,
 still reports the output above the zone, and it reaches code 0 before the output falls back. The
 second dip then sets the undershoot: 342.8 mV on the transistors at the model's worst phase, past the
-specification's 300 mV (run build/modelbench_ff_hot, extracted core), where the model gives 349.0 mV
-and the two waveforms reach their minimum at the same time, 234 ns after the step. With the step
-placed as in the loadstep bench, the same second dip reached only 221.6 mV on the transistors
-(``signoff sim signoff/spur_sink.toml loadstep --corner ff_hot``, run build/modelbench_loadstep_ff,
-extracted core). The model gives about 342 mV at that
-start time, 14.8 ns after a sampling edge (a sweep of its start time with the parameters of the bench's
-ff_hot run, outside the bench), so the start times at which the deep second dip occurs differ between
-the model and the transistors. With the taps matched at 10 MHz the model gave 226.2 mV there and
-followed the transistors' waveform through both dips, but it then placed a deep second dip at tt
+specification's 300 mV (run build/modelbench_ff_hot, extracted core), where the model gives 349.0 mV.
+Both waveforms reach their minimum about 234 ns after the step (the model's from a run outside the
+bench with that run's parameters). With the step placed as in the loadstep bench, the same second dip
+reached only 221.6 mV on the transistors (``signoff sim signoff/spur_sink.toml loadstep --corner
+ff_hot``, run build/modelbench_loadstep_ff, extracted core). The model gives about 342 mV at that
+start time, 14.8 ns after a sampling edge (a sweep of its start time with the parameters of the
+bench's ff_hot run, outside the bench), so the start times at which the deep second dip occurs differ
+between the model and the transistors. With the taps matched at 10 MHz the model gave 226.2 mV there
+and followed the transistors' waveform through both dips, but it then placed a deep second dip at tt
 (276 mV at a start of 3 ns) where the transistors showed 114.4 mV. The agreement of the row thus holds
 at the start time where it is taken, and the model's map of the second dip against start time is not
-yet right at every corner. The deep dip at ff_hot is listed in the pending
-list as undershoot_phase.
+yet right at every corner (pending list, model_second_dip). The deep dip at ff_hot is listed there as
+undershoot_phase.
 
 Results
 -------
