@@ -468,7 +468,7 @@ def output_offsets(corner, comparator_v):
     below and low take VREF at inp and their tap at inn, so a positive offset lowers the trip point;
     above takes its tap at inp and raises it.
     """
-    ratios = corner.params["taps"]
+    ratios = {key: tap["ratio"] for key, tap in corner.taps.items()}
     return {"below": -comparator_v["below"] / ratios["below"],
             "low": -comparator_v["low"] / ratios["low"],
             "above": comparator_v["above"] / ratios["above"]}

@@ -103,7 +103,7 @@ def test_sampled_array_applies_each_unit_factor():
 
 def test_comparator_offsets_referred_to_the_output():
     class Taps:
-        params = {"taps": {"below": 13 / 24, "low": 12 / 24, "above": 11 / 24}}
+        taps = {"below": {"ratio": 13 / 24}, "low": {"ratio": 12 / 24}, "above": {"ratio": 11 / 24}}
 
     offsets = records.output_offsets(Taps(), {"below": 1e-3, "low": 1e-3, "above": 1e-3})
     assert offsets["below"] == pytest.approx(-24e-3 / 13)
