@@ -110,9 +110,12 @@ Second reading
      - A decision that resolves near the controller's clock edge can reach some flip-flops and not
        others, so a carry without its borrow jumps the code by 16 LSB.
      - serious
-     - Not built. The rule is to capture each decision in one flip-flop and clock the state registers
-       later by the logic's worst delay at 0.8 V.
-     - pending: decision_capture
+     - Seven delay cells put the controller's edge 7.94 ns after the comparators' clock at ss_cold,
+       0.8 V, where 0.5 mV decisions resolve 3.09 ns (zone) and 2.43 ns (mid) ahead of it. The flow
+       times the decisions from that arrival (input delays 4.1 and 4.3 ns of the 5 ns clock), so every
+       state register sees the same decision.
+     - decision_capture bench (rows decision_margin_zone, decision_margin_mid at ss_cold, 0.8 V); flow
+       bench (setup_slack)
    * - R4
      - A 10 mV offset of the mid comparator at ss_cold, 2 mA moves the freeze code by about 2 LSB, so the
        sink turns off and the output rests about 9 mV low.
@@ -155,10 +158,13 @@ cycle model afterwards.
      - The controller's register-to-register path does not fit the slow corner: about 35 cells, 8.7 ns
        routed against 5 ns, and acting on a decision a clock later adds 111 mV at ff_hot.
      - blocking
-     - Not built yet. The codes become thermometer shift registers, the travel gets its own up/down
-       register, and the freeze code is loaded a clock after the count from a registered sum.
-     - flow bench (setup_slack pending at -7.59 ns, hold_slack, flow_violations); pending:
-       decision_capture
+     - The codes are coarse and fine thermometer registers, the travel has its own registers, the
+       candidates of each rule are registered ahead and selected by the decisions at the flip-flops, and
+       the freeze code is loaded a clock after the count from a registered window sum (Controller). The
+       flags are synchronised, which delays the window and the graded wake by one clock; the cycle model
+       and the logic bench follow. The decisions still act on the clock that samples them.
+     - flow bench (rows setup_slack, hold_slack, flow_violations); logic bench (logic_bench,
+       logic_reset); every transistor row rerun with the restructured controller in the CI run
    * - 11
      - A one-LSB move of the frozen code with the sink live wakes the controller at ff_hot, 1.0 V, 0.2 mA:
        the OTA's 2.8 uA tail slews the sink's gate at 0.56 mV/ns and the output peaks 73 to 91 mV high.
