@@ -244,7 +244,10 @@ The freeze and return placements lost their subtract of the coarse units, and sy
 margin of 0.2 ns (``SETUP_SLACK_MARGIN``), the routed controller met setup by 0.050 ns at the slow corner
 (+0.439 fast), with 0.233 ns between registers, hold 0.121 ns and no violation (``run_flow.sh``, 5545
 cells, 59,991 um2). The worst path ran from ``low`` through four buffers and its select into ``travel``,
-a register that ``low`` cannot move inside the zone.
+a register that ``low`` cannot move inside the zone. Fix: the 35 state bits that ``low`` cannot move
+inside the zone take a select of three candidates without ``low``. The flow then met setup by 0.089 ns
+(+0.470 fast), 0.404 ns between registers, with hold 0.121 ns and no violation (``run_flow.sh``, 5431
+cells, 59,084 um2); ``low`` to the window sum is now the worst path.
 
 Crossings
 ---------

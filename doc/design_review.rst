@@ -155,10 +155,12 @@ cycle model afterwards.
      - The controller's register-to-register path does not fit the slow corner: about 35 cells, 8.7 ns
        routed against 5 ns, and acting on a decision a clock later adds 111 mV at ff_hot.
      - blocking
-     - Not built yet. The codes become thermometer shift registers, the travel gets its own up/down
-       register, and the freeze code is loaded a clock after the count from a registered sum.
-     - flow bench (setup_slack pending at -7.59 ns, hold_slack, flow_violations); pending:
-       decision_capture
+     - Built. The codes are thermometer shift registers, the travel has its own up/down register, the
+       freeze code is loaded a clock after the count from a registered sum, and the rules are evaluated
+       for each reading of the decisions, which choose among them at the flip-flops (Controller,
+       Structure).
+     - flow (setup 0.089 ns, hold 0.121 ns, no violation, ``run_flow.sh``); logic bench; startup bench
+       at tt with the new RTL; pending: decision_capture
    * - 11
      - A one-LSB move of the frozen code with the sink live wakes the controller at ff_hot, 1.0 V, 0.2 mA:
        the OTA's 2.8 uA tail slews the sink's gate at 0.56 mV/ns and the output peaks 73 to 91 mV high.

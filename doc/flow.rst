@@ -128,32 +128,32 @@ reading of the reports.
 Results
 -------
 
-From ``NUM_CORES=2 bash flow/run_flow.sh`` on the restructured controller, which took 19 minutes, most of
+From ``NUM_CORES=2 bash flow/run_flow.sh`` on the restructured controller, which took 17 minutes, most of
 them in detailed routing. The split of the setup slack is ``6_path_slack.rpt``, written by the flow's
 final report on the extracted layout.
 
 =================================  ===========  ==========  ===========
 Figure                             Slow         Fast        Both
 =================================  ===========  ==========  ===========
-Setup slack (ns)                   0.050        0.439       0.050
-Register to register (ns)          0.233        3.085
-Decisions to registers (ns)        0.050        0.439
-To outputs (ns)                    2.262        3.288
+Setup slack (ns)                   0.089        0.470       0.089
+Register to register (ns)          0.404        3.179
+Decisions to registers (ns)        0.089        0.470
+To outputs (ns)                    2.165        3.246
 Hold slack (ns)                    0.286        0.121       0.121
 Violations                                                  0
 Density items                                               10
-Cells                                                       5545
-Cell area (um²)                                             59991
+Cells                                                       5431
+Cell area (um²)                                             59084
 =================================  ===========  ==========  ===========
 
-The worst path between registers ends at the integral's coarse register, and the worst decision path at
-the travel register. Synthesis gives 5037 cells and 53,561 um², of which 146 are flip-flops. The earlier
-attempts are in the Design notes (Controller and flow).
+The worst path between registers ends at the travel register, and the worst decision path runs from
+``low`` to the window sum (``below`` 0.276 ns, ``above`` 0.245 ns at the slow corner). Synthesis gives
+5024 cells and 53,855 um², of which 137 are flip-flops. The earlier attempts are in the Design notes
+(Controller and flow).
 
 
 Open failures
 -------------
 
-None of the flow's rows fails. The decisions' paths meet by 0.05 ns at the slow corner, which depends on
-the input delays above and on the latency of the block's clock tree (0.81 ns), and on no flow setting
-beyond those listed.
+None of the flow's rows fails. The decisions' paths meet by 0.089 ns at the slow corner, which rests on
+the input delays above and on the latency of the block's clock tree (0.83 ns).

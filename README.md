@@ -38,8 +38,8 @@ Regulator With Load Regulation Correction" (Woo et al., IEEE Access, 2021), Sect
 | logic_bench | 0 failures | 0 | | logic simulation | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | met |
-| setup_slack | at least 0 ns | -8.12 ns | slow Liberty | OpenROAD flow | missed, pending |
-| hold_slack | at least 0 ns | 0.113 ns | fast Liberty | OpenROAD flow | met |
+| setup_slack | at least 0 ns | 0.089 ns | slow Liberty | OpenROAD flow (run_flow.sh) | met |
+| hold_slack | at least 0 ns | 0.121 ns | fast Liberty | OpenROAD flow (run_flow.sh) | met |
 | load_regulation (stretch) | at most 1.5 mV/mA | 0.015 to 0.39 mV/mA | ff_hot | extracted core | met |
 | mismatch_6mv (stretch) | at most 6 mV | 4.39 mV | ss_cold, 85 C | extracted core | met |
 
