@@ -158,12 +158,13 @@ cycle model afterwards.
      - The controller's register-to-register path does not fit the slow corner: about 35 cells, 8.7 ns
        routed against 5 ns, and acting on a decision a clock later adds 111 mV at ff_hot.
      - blocking
-     - The codes are coarse and fine thermometer registers, the travel has its own registers, the
-       candidates of each rule are registered ahead and selected by the decisions at the flip-flops, and
-       the freeze code is loaded a clock after the count from a registered window sum (Controller). The
-       flags are synchronised, which delays the window and the graded wake by one clock; the cycle model
-       and the logic bench follow. The decisions still act on the clock that samples them.
-     - flow bench (rows setup_slack, hold_slack, flow_violations); logic bench (logic_bench,
+     - The codes are thermometer shift registers, the travel has its own up/down register, the freeze
+       code is loaded a clock after the count from a registered window sum, and the rules are evaluated
+       for each reading of the decisions, which choose among them at the flip-flops (Controller,
+       Structure). The flags are synchronised, so the window and the graded wake see them one clock
+       later; the cycle model and the logic bench follow. The decisions still act on the clock that
+       samples them.
+     - flow bench (rows setup_slack, hold_slack, flow_violations); logic bench (rows logic_bench,
        logic_reset); every transistor row rerun with the restructured controller in the CI run
    * - 11
      - A one-LSB move of the frozen code with the sink live wakes the controller at ff_hot, 1.0 V, 0.2 mA:
