@@ -21,7 +21,7 @@ its limit cycle must stay within 50 mV less three sigma of the dead-zone compara
 (41 mV). Settling and recovery use a 5 mV band. Load steps, stuck states and the
 offset runs are at each corner's own supply, and the supply column says where the others ran.
 
-The sweep took 326 s of CPU time (162 s on two processes) for 1533 runs.
+The sweep took 294 s of CPU time (145 s on two processes) for 1533 runs.
 
 
 Summary
@@ -32,9 +32,9 @@ The undershoot is that of the 0.2 to 1.2 mA step at its worst sampling phase and
 =======  ===============  =============  ==================  ================  ============
 Corner   Undershoot (mV)  Recovery (us)  Frozen at need + 1  Limit cycle (mV)  Failing runs
 =======  ===============  =============  ==================  ================  ============
-ss_cold  243 at 5 ns      1.72           345 of 352          18.2              105
-tt       185 at 6 ns      2.56           365 of 375          21.2              76
-ff_hot   350 at 7 ns      2.70           339 of 346          28.5              107
+ss_cold  243 at 5 ns      2.78           345 of 352          18.2              104
+tt       185 at 6 ns      2.61           362 of 375          31.9              81
+ff_hot   350 at 7 ns      2.81           339 of 346          33.1              110
 =======  ===============  =============  ==================  ================  ============
 
 
@@ -46,28 +46,28 @@ The 0.2 to 1.2 mA step and its return at each preamp time constant, 20 sampling 
 =======  ==========  ===========  ==================  =============  ===========  ==============
 Corner   Step (mA)   Lag (ns)     Peak (mV)           Recovery (us)  Code - need  Failing phases
 =======  ==========  ===========  ==================  =============  ===========  ==============
-ss_cold  0.2 to 1.2  7.3 (bench)  under 243 at 5 ns   0.48 at 17 ns  +1           0
-ss_cold  0.2 to 1.2  4.0          under 232 at 8 ns   0.57 at 4 ns   +1           0
-ss_cold  0.2 to 1.2  8.0          under 243 at 5 ns   1.11 at 0 ns   +1           0
-ss_cold  0.2 to 1.2  12.0         under 251 at 3 ns   0.72 at 4 ns   +1           0
-ss_cold  1.2 to 0.2  7.3 (bench)  over 175 at 15 ns   1.67 at 0 ns   +1           0
-ss_cold  1.2 to 0.2  4.0          over 175 at 18 ns   1.26 at 18 ns  +1           0
-ss_cold  1.2 to 0.2  8.0          over 175 at 14 ns   1.97 at 14 ns  +1           0
-ss_cold  1.2 to 0.2  12.0         over 175 at 11 ns   2.76 at 11 ns  +1           0
-tt       0.2 to 1.2  8.3 (bench)  under 185 at 6 ns   2.54 at 4 ns   +1           0
-tt       0.2 to 1.2  4.0          under 279 at 19 ns  2.59 at 19 ns  +1           0
-tt       0.2 to 1.2  12.0         under 198 at 3 ns   2.50 at 3 ns   +1, +2       2
-tt       1.2 to 0.2  8.3 (bench)  over 216 at 0 ns    2.36 at 7 ns   +1           0
-tt       1.2 to 0.2  4.0          over 214 at 3 ns    2.21 at 0 ns   +1           0
-tt       1.2 to 0.2  12.0         over 217 at 16 ns   2.39 at 7 ns   +1           0
-ff_hot   0.2 to 1.2  7.5 (bench)  under 350 at 7 ns   2.21 at 0 ns   +1           13
-ff_hot   0.2 to 1.2  4.0          under 348 at 9 ns   2.24 at 13 ns  +1           4
-ff_hot   0.2 to 1.2  8.0          under 351 at 6 ns   2.21 at 1 ns   +1           15
-ff_hot   0.2 to 1.2  12.0         under 354 at 4 ns   2.21 at 4 ns   +1           20
-ff_hot   1.2 to 0.2  7.5 (bench)  over 235 at 4 ns    2.51 at 5 ns   +1           0
-ff_hot   1.2 to 0.2  4.0          over 231 at 7 ns    2.37 at 15 ns  +1           0
-ff_hot   1.2 to 0.2  8.0          over 235 at 4 ns    2.51 at 4 ns   +1           0
-ff_hot   1.2 to 0.2  12.0         over 240 at 0 ns    2.51 at 5 ns   +1           0
+ss_cold  0.2 to 1.2  7.3 (bench)  under 243 at 5 ns   1.63 at 5 ns   +1           0
+ss_cold  0.2 to 1.2  4.0          under 232 at 8 ns   1.69 at 4 ns   +1           0
+ss_cold  0.2 to 1.2  8.0          under 243 at 5 ns   1.63 at 17 ns  +1           0
+ss_cold  0.2 to 1.2  12.0         under 251 at 3 ns   1.39 at 14 ns  +1           0
+ss_cold  1.2 to 0.2  7.3 (bench)  over 175 at 15 ns   2.78 at 8 ns   +1           0
+ss_cold  1.2 to 0.2  4.0          over 175 at 18 ns   1.31 at 1 ns   +1           0
+ss_cold  1.2 to 0.2  8.0          over 175 at 14 ns   2.78 at 7 ns   +1           0
+ss_cold  1.2 to 0.2  12.0         over 175 at 11 ns   2.78 at 7 ns   +1           0
+tt       0.2 to 1.2  8.3 (bench)  under 185 at 6 ns   2.61 at 13 ns  +1, +2       3
+tt       0.2 to 1.2  4.0          under 279 at 19 ns  2.70 at 0 ns   +1           0
+tt       0.2 to 1.2  12.0         under 194 at 4 ns   2.54 at 14 ns  +1, +2       2
+tt       1.2 to 0.2  8.3 (bench)  over 216 at 0 ns    2.37 at 0 ns   +1           0
+tt       1.2 to 0.2  4.0          over 214 at 3 ns    2.35 at 14 ns  +1           0
+tt       1.2 to 0.2  12.0         over 217 at 16 ns   2.43 at 8 ns   +1           0
+ff_hot   0.2 to 1.2  7.5 (bench)  under 350 at 7 ns   2.24 at 0 ns   +1           13
+ff_hot   0.2 to 1.2  4.0          under 348 at 9 ns   2.26 at 13 ns  +1           4
+ff_hot   0.2 to 1.2  8.0          under 351 at 6 ns   2.24 at 1 ns   +1           15
+ff_hot   0.2 to 1.2  12.0         under 354 at 4 ns   2.23 at 4 ns   +1           20
+ff_hot   1.2 to 0.2  7.5 (bench)  over 235 at 4 ns    2.62 at 5 ns   +1           0
+ff_hot   1.2 to 0.2  4.0          over 231 at 7 ns    2.47 at 7 ns   +1           0
+ff_hot   1.2 to 0.2  8.0          over 236 at 3 ns    2.62 at 4 ns   +1           0
+ff_hot   1.2 to 0.2  12.0         over 240 at 0 ns    2.61 at 8 ns   +1           0
 =======  ==========  ===========  ==================  =============  ===========  ==============
 
 
@@ -79,18 +79,18 @@ Each step starts from a frozen state settled at the first load, and is run at 20
 =======  ==========  ==================  =============  ===========  ============  ==============
 Corner   Step (mA)   Peak (mV)           Recovery (us)  Code - need  Sink (LSB)    Failing phases
 =======  ==========  ==================  =============  ===========  ============  ==============
-ss_cold  0.2 to 1.2  under 243 at 5 ns   0.48 at 17 ns  +1           1.49 to 1.51  0
-ss_cold  1.2 to 0.2  over 175 at 15 ns   1.67 at 0 ns   +1           1.65 to 1.65  0
-ss_cold  0.2 to 2.0  under 507 at 9 ns   1.14 at 13 ns  +1           1.54 to 1.56  20
-ss_cold  2.0 to 0.2  over 186 at 6 ns    1.72 at 13 ns  +1           1.65 to 1.65  0
-tt       0.2 to 1.2  under 185 at 6 ns   2.54 at 4 ns   +1           1.05 to 1.05  0
-tt       1.2 to 0.2  over 216 at 0 ns    2.36 at 7 ns   +1           1.64 to 1.64  0
-tt       0.2 to 2.0  under 363 at 9 ns   1.61 at 7 ns   +1           1.74 to 1.74  9
-tt       2.0 to 0.2  over 276 at 9 ns    2.56 at 11 ns  +1           1.64 to 1.64  0
-ff_hot   0.2 to 1.2  under 350 at 7 ns   2.21 at 0 ns   +1           1.19 to 1.19  13
-ff_hot   1.2 to 0.2  over 235 at 4 ns    2.51 at 5 ns   +1           1.35 to 1.35  0
-ff_hot   0.2 to 2.0  under 480 at 12 ns  1.84 at 13 ns  +1           1.66 to 1.66  16
-ff_hot   2.0 to 0.2  over 330 at 12 ns   2.70 at 12 ns  +1           1.35 to 1.35  0
+ss_cold  0.2 to 1.2  under 243 at 5 ns   1.63 at 5 ns   +1           1.48 to 1.51  0
+ss_cold  1.2 to 0.2  over 175 at 15 ns   2.78 at 8 ns   +1           1.65 to 1.65  0
+ss_cold  0.2 to 2.0  under 502 at 10 ns  1.14 at 13 ns  +1           1.53 to 1.54  20
+ss_cold  2.0 to 0.2  over 186 at 6 ns    2.38 at 5 ns   +1           1.65 to 1.65  0
+tt       0.2 to 1.2  under 185 at 6 ns   2.61 at 13 ns  +1, +2       1.05 to 2.03  3
+tt       1.2 to 0.2  over 216 at 0 ns    2.37 at 0 ns   +1           1.64 to 1.64  0
+tt       0.2 to 2.0  under 363 at 9 ns   1.64 at 11 ns  +1           1.74 to 1.74  9
+tt       2.0 to 0.2  over 276 at 9 ns    2.55 at 0 ns   +1           1.64 to 1.64  0
+ff_hot   0.2 to 1.2  under 350 at 7 ns   2.24 at 0 ns   +1           1.19 to 1.19  13
+ff_hot   1.2 to 0.2  over 235 at 4 ns    2.62 at 5 ns   +1           1.35 to 1.35  0
+ff_hot   0.2 to 2.0  under 480 at 12 ns  1.87 at 10 ns  +1           1.66 to 1.66  16
+ff_hot   2.0 to 0.2  over 330 at 12 ns   2.81 at 13 ns  +1           1.35 to 1.35  0
 =======  ==========  ==================  =============  ===========  ============  ==============
 
 
@@ -100,26 +100,26 @@ Undershoot and recovery of the 0.2 to 1.2 mA step by phase
 ==========  ============  ============  =======  =======  ===========  ===========
 Phase (ns)  ss_cold (mV)  ss_cold (us)  tt (mV)  tt (us)  ff_hot (mV)  ff_hot (us)
 ==========  ============  ============  =======  =======  ===========  ===========
-0           186           0.48          127      2.40     233          2.21
-1           182           0.48          123      2.40     232          2.21
-2           179           0.47          119      2.40     231          2.21
-3           175           0.47          114      2.40     229          2.21
-4           171           0.47          151      2.54     228          2.21
-5           243           0.47          150      2.54     227          2.21
-6           239           0.47          185      2.51     225          2.21
-7           235           0.47          181      2.51     350          2.21
-8           232           0.47          177      2.51     349          2.21
-9           228           0.47          173      2.51     348          2.21
-10          224           0.47          169      2.50     347          2.21
-11          220           0.47          165      2.50     346          2.21
-12          217           0.46          161      2.50     345          2.21
-13          213           0.46          156      2.51     344          2.20
-14          209           0.46          152      2.51     343          2.20
-15          205           0.46          148      2.51     342          2.20
-16          201           0.46          144      2.40     341          2.20
-17          198           0.48          140      2.40     340          2.20
-18          194           0.48          136      2.40     339          2.20
-19          190           0.48          131      2.40     338          2.20
+0           186           0.48          127      2.39     233          2.24
+1           182           0.48          123      2.38     232          2.24
+2           179           0.47          119      2.38     231          2.24
+3           175           0.47          152      2.55     229          2.24
+4           171           0.47          151      2.55     228          2.23
+5           243           1.63          150      2.55     227          2.23
+6           239           1.63          185      2.55     225          2.23
+7           235           1.62          181      2.55     350          2.22
+8           232           1.62          177      2.55     349          2.22
+9           228           1.62          173      2.55     348          2.22
+10          224           1.62          169      2.55     347          2.22
+11          220           1.62          165      2.55     346          2.22
+12          217           1.62          161      2.55     345          2.22
+13          213           1.62          156      2.61     344          2.21
+14          209           1.62          152      2.61     343          2.21
+15          205           1.62          148      2.60     342          2.21
+16          201           1.62          144      2.39     341          2.21
+17          198           0.48          140      2.39     340          2.21
+18          194           0.48          136      2.39     339          2.21
+19          190           0.48          131      2.39     338          2.21
 ==========  ============  ============  =======  =======  ===========  ===========
 
 
@@ -148,27 +148,27 @@ Each cell gives the settling time, the limit cycle over the estimator window and
 =======  ==========  =========  ====  ====================  ====================  ====================  =====================
 Corner   Supply (V)  Load (mA)  Need  bench                 4 ns                  8 ns                  12 ns
 =======  ==========  =========  ====  ====================  ====================  ====================  =====================
-ss_cold  0.8         0.2        10    2.38 us, 4.3 mV, +1   2.47 us, 5.0 mV, +1   2.58 us, 4.5 mV, +1   3.33 us, 7.2 mV, +1
+ss_cold  0.8         0.2        10    2.38 us, 4.3 mV, +1   2.47 us, 5.0 mV, +1   3.89 us, 6.4 mV, +1   3.33 us, 7.2 mV, +1
 ss_cold  0.8         1.0        47    1.74 us, 4.6 mV, +1   1.74 us, 4.7 mV, +1   1.76 us, 4.7 mV, +1   1.76 us, 4.7 mV, +1
-ss_cold  0.8         2.0        93    1.75 us, 3.5 mV, +1   1.75 us, 3.3 mV, +1   1.75 us, 3.5 mV, +1   1.75 us, 4.7 mV, +1
-ss_cold  1.0         0.2        3     4.90 us, 14.8 mV, +1  4.66 us, 14.1 mV, +1  4.62 us, 14.8 mV, +1  4.96 us, 18.2 mV, +1
-ss_cold  1.0         1.0        14    4.44 us, 12.8 mV, +1  4.45 us, 10.6 mV, +1  4.55 us, 13.2 mV, +1  4.41 us, 12.5 mV, +1
-ss_cold  1.0         2.0        28    3.64 us, 12.9 mV, +1  4.05 us, 10.0 mV, +1  3.73 us, 13.1 mV, +1  2.77 us, 12.1 mV, +1
-tt       0.8         0.2        6     3.94 us, 3.7 mV, +1   3.94 us, 3.7 mV, +1   as bench              4.69 us, 5.1 mV, +2 *
-tt       0.8         1.0        30    3.09 us, 5.6 mV, +1   2.99 us, 5.6 mV, +1   as bench              3.07 us, 5.6 mV, +1
-tt       0.8         2.0        60    1.58 us, 4.3 mV, +1   1.56 us, 4.5 mV, +1   as bench              1.58 us, 4.3 mV, +1
-tt       0.9         0.2        4     3.09 us, 13.1 mV, +1  3.08 us, 12.0 mV, +1  as bench              3.14 us, 13.1 mV, +1
-tt       0.9         1.0        17    2.86 us, 11.3 mV, +1  2.08 us, 4.8 mV, +1   as bench              2.91 us, 11.3 mV, +1
-tt       0.9         2.0        34    2.73 us, 8.5 mV, +1   2.73 us, 8.5 mV, +1   as bench              2.76 us, 8.5 mV, +1
-tt       1.0         0.2        3     4.47 us, 19.8 mV, +1  4.01 us, 12.7 mV, +1  as bench              4.37 us, 20.8 mV, +1
-tt       1.0         1.0        11    3.65 us, 14.9 mV, +1  3.58 us, 12.5 mV, +1  as bench              3.63 us, 18.9 mV, +1
-tt       1.0         2.0        22    2.69 us, 15.4 mV, +1  2.69 us, 15.6 mV, +1  as bench              2.90 us, 15.5 mV, +1
-ff_hot   0.8         0.2        5     3.43 us, 9.2 mV, +1   3.43 us, 8.3 mV, +1   3.43 us, 9.3 mV, +1   3.43 us, 10.1 mV, +1
-ff_hot   0.8         1.0        21    2.71 us, 7.6 mV, +1   2.73 us, 7.7 mV, +1   2.67 us, 7.8 mV, +1   2.67 us, 7.6 mV, +1
-ff_hot   0.8         2.0        41    2.65 us, 7.1 mV, +1   2.65 us, 6.8 mV, +1   2.59 us, 7.1 mV, +1   2.71 us, 6.9 mV, +1
-ff_hot   1.0         0.2        2     3.43 us, 25.8 mV, +1  3.43 us, 25.8 mV, +1  3.43 us, 25.8 mV, +1  3.55 us, 25.5 mV, +1
-ff_hot   1.0         1.0        9     3.26 us, 22.3 mV, +1  3.24 us, 18.4 mV, +1  3.28 us, 17.0 mV, +1  3.22 us, 28.5 mV, +1
-ff_hot   1.0         2.0        17    2.71 us, 24.4 mV, +1  2.79 us, 9.9 mV, +1   2.96 us, 24.7 mV, +1  2.84 us, 23.5 mV, +1
+ss_cold  0.8         2.0        93    1.75 us, 3.5 mV, +1   1.75 us, 4.4 mV, +1   1.75 us, 3.5 mV, +1   1.75 us, 4.7 mV, +1
+ss_cold  1.0         0.2        3     5.01 us, 14.8 mV, +1  3.75 us, 14.1 mV, +1  3.79 us, 14.8 mV, +1  5.08 us, 18.2 mV, +1
+ss_cold  1.0         1.0        14    4.18 us, 12.8 mV, +1  4.21 us, 10.6 mV, +1  4.76 us, 13.2 mV, +1  4.15 us, 12.5 mV, +1
+ss_cold  1.0         2.0        28    4.00 us, 12.9 mV, +1  4.30 us, 10.0 mV, +1  2.75 us, 13.1 mV, +1  2.82 us, 15.9 mV, +1
+tt       0.8         0.2        6     3.94 us, 5.6 mV, +1   3.94 us, 5.6 mV, +1   as bench              4.70 us, 7.6 mV, +2 *
+tt       0.8         1.0        30    3.13 us, 7.6 mV, +1   3.09 us, 5.6 mV, +1   as bench              3.07 us, 5.6 mV, +1
+tt       0.8         2.0        60    1.58 us, 4.5 mV, +1   2.83 us, 6.0 mV, +1   as bench              1.58 us, 4.3 mV, +1
+tt       0.9         0.2        4     3.49 us, 13.1 mV, +1  3.53 us, 12.0 mV, +1  as bench              3.30 us, 13.1 mV, +1
+tt       0.9         1.0        17    2.95 us, 11.3 mV, +1  2.08 us, 4.8 mV, +1   as bench              2.91 us, 11.3 mV, +1
+tt       0.9         2.0        34    2.73 us, 8.5 mV, +1   2.73 us, 8.5 mV, +1   as bench              2.85 us, 8.5 mV, +1
+tt       1.0         0.2        3     4.49 us, 19.8 mV, +1  4.03 us, 12.7 mV, +1  as bench              4.39 us, 20.8 mV, +1
+tt       1.0         1.0        11    3.69 us, 17.1 mV, +1  3.54 us, 18.3 mV, +1  as bench              3.60 us, 18.9 mV, +1
+tt       1.0         2.0        22    2.69 us, 15.4 mV, +1  2.69 us, 15.6 mV, +1  as bench              2.89 us, 15.5 mV, +1
+ff_hot   0.8         0.2        5     3.43 us, 9.2 mV, +1   3.48 us, 8.3 mV, +1   3.43 us, 9.3 mV, +1   3.43 us, 9.1 mV, +1
+ff_hot   0.8         1.0        21    2.75 us, 7.6 mV, +1   2.77 us, 10.0 mV, +1  2.76 us, 7.8 mV, +1   2.76 us, 7.6 mV, +1
+ff_hot   0.8         2.0        41    2.65 us, 7.1 mV, +1   2.68 us, 9.1 mV, +1   2.69 us, 7.1 mV, +1   2.74 us, 9.0 mV, +1
+ff_hot   1.0         0.2        2     3.44 us, 25.8 mV, +1  3.44 us, 25.8 mV, +1  3.44 us, 25.8 mV, +1  3.69 us, 25.5 mV, +1
+ff_hot   1.0         1.0        9     3.28 us, 22.3 mV, +1  3.26 us, 18.4 mV, +1  3.30 us, 17.0 mV, +1  3.24 us, 28.5 mV, +1
+ff_hot   1.0         2.0        17    2.98 us, 24.3 mV, +1  2.86 us, 22.7 mV, +1  3.02 us, 24.7 mV, +1  2.92 us, 23.5 mV, +1
 =======  ==========  =========  ====  ====================  ====================  ====================  =====================
 
 
@@ -204,7 +204,7 @@ ff_hot   0.8         5     0.199 to 0.244  +0 +1 +1 +1 +1 +1 +1 +1 +1 +1  1
 ff_hot   0.8         11    0.498 to 0.542  +1 +1 +1 +1 +1 +1 +1 +1 +1 +1  0
 ff_hot   0.8         21    0.995 to 1.040  +0 +1 +1 +1 +1 +1 +1 +1 +1 +1  1
 ff_hot   0.8         41    1.990 to 2.035  +0 +1 +1 +1 +1 +1 +1 +1 +1 +1  1
-ff_hot   1.0         2     0.126 to 0.236  +1 +1 +1 +1 +1 +1 +1 +1 +1 +1  0
+ff_hot   1.0         2     0.126 to 0.236  +1 +1 +1 +1 +1 +1 +1 +1 +1 +1  1
 ff_hot   1.0         5     0.494 to 0.604  +1 +1 +1 +1 +1 +1 +1 +1 +1 +1  0
 ff_hot   1.0         9     0.984 to 1.094  +0 +1 +1 +1 +1 +1 +1 +1 +1 +1  1
 ff_hot   1.0         17    1.965 to 2.075  +0 +1 +1 +1 +1 +1 +1 +1 +1 +1  1
@@ -215,9 +215,9 @@ The estimate error is the window mean at the freeze less the code that would mee
 =======  ======  ==========  ===========  ============  =============
 Corner   Events  Mean (LSB)  Sigma (LSB)  Lowest (LSB)  Highest (LSB)
 =======  ======  ==========  ===========  ============  =============
-ss_cold  352     +0.029      0.059        -0.147        +0.259
-tt       375     +0.014      0.061        -0.139        +0.252
-ff_hot   346     +0.003      0.063        -0.120        +0.255
+ss_cold  352     +0.039      0.062        -0.147        +0.259
+tt       375     +0.012      0.062        -0.139        +0.252
+ff_hot   346     -0.002      0.064        -0.120        +0.255
 =======  ======  ==========  ===========  ============  =============
 
 
@@ -229,76 +229,76 @@ The amplitude is the peak deviation from 0.6 V over the 32 clocks before the fre
 =======  ==========  =========  ============  =====  =============  =====  ===========  ========================================================
 Corner   Supply (V)  Load (mA)  Nominal (mV)  Exits  Narrowed (mV)  Exits  Freeze (us)  Result
 =======  ==========  =========  ============  =====  =============  =====  ===========  ========================================================
-ss_cold  0.8         0.2        4.5           9      6.6            9      3.44         pass
-ss_cold  0.8         0.4        4.7           0      5.7            0      3.48         pass
-ss_cold  0.8         0.6        4.0           0      4.0            0      2.84         pass
-ss_cold  0.8         0.8        4.0           0      4.1            0      2.82         pass
-ss_cold  0.8         1.0        4.7           0      4.5            0      3.08         pass
-ss_cold  0.8         1.2        3.8           0      3.8            0      2.80         pass
-ss_cold  0.8         1.4        3.9           0      4.1            0      2.76         pass
-ss_cold  0.8         1.6        2.8           0      2.8            0      2.86         pass
-ss_cold  0.8         1.8        3.8           0      3.8            0      3.50         pass
-ss_cold  0.8         2.0        3.7           0      3.7            0      2.92         pass
-ss_cold  1.0         0.2        14.7          0      14.8           0      3.62         pass
-ss_cold  1.0         0.4        16.1          0      16.1           0      2.90         pass
-ss_cold  1.0         0.6        15.1          0      15.0           0      2.88         pass
-ss_cold  1.0         0.8        12.1          0      12.1           0      2.94         pass
-ss_cold  1.0         1.0        12.2          0      12.0           0      2.96         pass
-ss_cold  1.0         1.2        10.9          3      10.6           3      3.10         pass
-ss_cold  1.0         1.4        12.3          0      14.8           0      2.96         pass
-ss_cold  1.0         1.6        14.8          0      14.3           0      2.92         pass
-ss_cold  1.0         1.8        11.6          3      11.6           0      2.90         froze at 26 against need 26; froze at 26 against need 26
-ss_cold  1.0         2.0        12.4          0      12.9           0      2.72         pass
-tt       0.8         0.2        5.9           0      5.6            0      3.08         froze at 8 against need 6
-tt       0.8         0.4        5.9           0      5.9            0      2.96         pass
-tt       0.8         0.6        5.2           0      5.1            0      2.96         pass
-tt       0.8         0.8        4.8           0      4.8            0      2.82         pass
-tt       0.8         1.0        5.6           0      5.6            0      2.78         pass
-tt       0.8         1.2        6.9           0      6.1            0      2.70         pass
-tt       0.8         1.4        6.3           0      6.3            0      2.78         pass
-tt       0.8         1.6        6.3           0      5.9            0      2.72         pass
-tt       0.8         1.8        3.9           0      3.9            0      2.80         pass
-tt       0.8         2.0        4.3           0      4.3            0      2.80         pass
-tt       0.9         0.2        13.2          0      12.9           0      3.12         pass
-tt       0.9         0.4        11.7          0      11.8           0      2.86         pass
-tt       0.9         0.6        10.5          0      6.4            0      2.86         froze at 11 against need 11; froze at 11 against need 11
-tt       0.9         0.8        11.3          0      11.5           0      2.92         pass
-tt       0.9         1.0        11.3          0      11.3           0      2.88         pass
-tt       0.9         1.2        9.3           0      9.3            2      2.98         pass
-tt       0.9         1.4        10.1          0      10.1           0      2.86         pass
-tt       0.9         1.6        11.3          0      10.9           0      2.70         pass
-tt       0.9         1.8        7.1           0      7.1            0      2.68         pass
-tt       0.9         2.0        8.5           0      8.5            0      2.74         pass
-tt       1.0         0.2        19.5          12     19.7           12     3.80         pass
-tt       1.0         0.4        15.4          11     15.5           0      2.86         pass
-tt       1.0         0.6        21.2          0      21.2           0      2.84         pass
-tt       1.0         0.8        18.0          0      18.0           0      2.84         pass
-tt       1.0         1.0        14.9          0      14.8           0      2.86         pass
-tt       1.0         1.2        15.1          0      15.1           0      2.88         pass
-tt       1.0         1.4        13.1          0      13.3           0      2.82         pass
-tt       1.0         1.6        16.0          0      16.2           0      2.80         pass
-tt       1.0         1.8        18.7          0      18.7           0      2.70         pass
-tt       1.0         2.0        15.4          0      17.8           0      2.98         pass
-ff_hot   0.8         0.2        9.3           0      9.3            0      2.98         pass
-ff_hot   0.8         0.4        7.8           0      7.7            0      3.06         pass
-ff_hot   0.8         0.6        7.3           0      7.3            0      2.68         pass
-ff_hot   0.8         0.8        7.5           0      7.6            0      2.68         pass
-ff_hot   0.8         1.0        7.6           0      7.7            0      2.68         pass
-ff_hot   0.8         1.2        7.7           0      7.7            0      2.70         pass
-ff_hot   0.8         1.4        7.6           0      6.7            0      2.64         pass
-ff_hot   0.8         1.6        7.6           0      7.2            0      2.66         pass
-ff_hot   0.8         1.8        6.5           0      7.1            0      2.74         pass
-ff_hot   0.8         2.0        7.1           0      7.1            0      2.70         pass
-ff_hot   1.0         0.2        25.8          0      26.0           0      3.08         pass
-ff_hot   1.0         0.4        23.2          13     23.2           0      2.76         pass
-ff_hot   1.0         0.6        22.2          0      18.7           0      2.76         pass
-ff_hot   1.0         0.8        26.8          0      26.8           0      2.74         pass
-ff_hot   1.0         1.0        22.2          0      22.2           0      2.78         pass
-ff_hot   1.0         1.2        21.4          0      21.1           0      2.76         pass
-ff_hot   1.0         1.4        27.9          0      27.3           0      2.74         pass
-ff_hot   1.0         1.6        17.9          0      18.7           0      2.82         froze at 14 against need 14; froze at 14 against need 14
-ff_hot   1.0         1.8        20.7          0      20.7           0      2.80         pass
-ff_hot   1.0         2.0        24.6          0      24.4           0      2.72         pass
+ss_cold  0.8         0.2        6.4           9      5.9            9      3.46         pass
+ss_cold  0.8         0.4        4.7           0      5.7            0      3.50         pass
+ss_cold  0.8         0.6        4.0           0      4.0            0      2.86         pass
+ss_cold  0.8         0.8        4.0           0      4.1            0      2.84         pass
+ss_cold  0.8         1.0        4.7           0      4.5            0      3.10         pass
+ss_cold  0.8         1.2        3.7           0      3.8            0      2.82         pass
+ss_cold  0.8         1.4        3.9           0      3.9            0      2.78         pass
+ss_cold  0.8         1.6        2.8           0      2.8            0      2.88         pass
+ss_cold  0.8         1.8        3.8           0      3.8            0      3.52         pass
+ss_cold  0.8         2.0        3.7           0      3.7            0      2.94         pass
+ss_cold  1.0         0.2        14.7          0      14.8           0      3.64         pass
+ss_cold  1.0         0.4        16.1          0      16.1           0      2.92         pass
+ss_cold  1.0         0.6        15.1          0      15.0           0      2.90         pass
+ss_cold  1.0         0.8        17.0          0      17.0           0      2.96         pass
+ss_cold  1.0         1.0        14.1          0      12.0           0      2.98         pass
+ss_cold  1.0         1.2        10.9          3      10.6           3      3.12         pass
+ss_cold  1.0         1.4        12.3          0      14.8           0      2.98         pass
+ss_cold  1.0         1.6        14.8          0      14.3           0      2.94         pass
+ss_cold  1.0         1.8        11.6          3      11.6           0      2.92         froze at 26 against need 26; froze at 26 against need 26
+ss_cold  1.0         2.0        12.4          0      12.9           0      2.74         pass
+tt       0.8         0.2        7.0           0      8.0            0      3.10         froze at 8 against need 6
+tt       0.8         0.4        5.9           0      5.9            0      2.98         pass
+tt       0.8         0.6        5.2           0      5.1            0      2.98         pass
+tt       0.8         0.8        4.8           0      4.8            0      2.84         pass
+tt       0.8         1.0        7.6           0      5.6            0      2.80         pass
+tt       0.8         1.2        6.9           0      7.8            0      2.72         pass
+tt       0.8         1.4        6.3           0      6.3            0      2.80         pass
+tt       0.8         1.6        6.3           0      5.9            0      2.74         pass
+tt       0.8         1.8        6.2           0      3.9            0      2.82         pass
+tt       0.8         2.0        4.3           0      4.3            0      2.82         pass
+tt       0.9         0.2        13.2          0      12.9           0      3.14         pass
+tt       0.9         0.4        11.7          0      11.8           0      2.88         pass
+tt       0.9         0.6        10.5          0      11.0           0      2.88         froze at 11 against need 11; froze at 11 against need 11
+tt       0.9         0.8        11.3          0      11.5           0      2.94         pass
+tt       0.9         1.0        11.3          0      11.3           0      2.90         pass
+tt       0.9         1.2        8.0           0      10.3           2      3.00         pass
+tt       0.9         1.4        10.1          0      10.1           0      2.88         pass
+tt       0.9         1.6        11.3          0      10.9           0      2.72         pass
+tt       0.9         1.8        7.1           0      7.9            0      2.70         pass
+tt       0.9         2.0        8.5           0      8.5            0      2.76         pass
+tt       1.0         0.2        19.5          12     19.7           12     3.82         pass
+tt       1.0         0.4        15.4          11     15.5           0      2.88         pass
+tt       1.0         0.6        31.9          0      31.9           0      2.86         pass
+tt       1.0         0.8        18.0          0      18.0           0      2.86         pass
+tt       1.0         1.0        16.7          0      16.2           0      2.88         pass
+tt       1.0         1.2        15.1          0      15.1           0      2.90         pass
+tt       1.0         1.4        13.1          0      16.1           0      2.84         pass
+tt       1.0         1.6        23.9          0      16.2           0      2.82         pass
+tt       1.0         1.8        18.7          0      18.7           0      2.72         pass
+tt       1.0         2.0        15.4          0      17.8           0      3.00         pass
+ff_hot   0.8         0.2        9.3           0      9.3            0      3.00         pass
+ff_hot   0.8         0.4        7.8           0      7.7            0      3.08         pass
+ff_hot   0.8         0.6        7.3           0      7.3            0      2.70         pass
+ff_hot   0.8         0.8        11.2          0      11.1           0      2.70         pass
+ff_hot   0.8         1.0        7.6           0      7.7            0      2.70         pass
+ff_hot   0.8         1.2        7.7           0      7.7            0      2.72         pass
+ff_hot   0.8         1.4        9.7           0      6.7            0      2.66         pass
+ff_hot   0.8         1.6        7.6           0      9.6            0      2.68         pass
+ff_hot   0.8         1.8        6.5           0      7.1            0      2.76         pass
+ff_hot   0.8         2.0        7.1           0      7.1            0      2.72         pass
+ff_hot   1.0         0.2        25.8          0      26.0           0      3.10         pass
+ff_hot   1.0         0.4        33.1          13     37.6           0      2.78         froze 2 times
+ff_hot   1.0         0.6        22.2          0      18.7           0      2.78         pass
+ff_hot   1.0         0.8        26.8          0      26.8           0      2.76         pass
+ff_hot   1.0         1.0        22.2          0      22.2           0      2.80         pass
+ff_hot   1.0         1.2        21.4          0      21.1           0      2.78         pass
+ff_hot   1.0         1.4        27.9          0      27.3           0      2.76         pass
+ff_hot   1.0         1.6        27.0          0      27.0           0      2.84         froze at 14 against need 14; froze at 14 against need 14
+ff_hot   1.0         1.8        20.7          0      20.7           0      2.82         pass
+ff_hot   1.0         2.0        24.6          0      24.4           0      2.74         pass
 =======  ==========  =========  ============  =====  =============  =====  ===========  ========================================================
 
 
@@ -318,16 +318,16 @@ ss_cold  2.0        1             4  0.6067    0.07           94 / 93      pass
 ss_cold  2.0        1             8  0.6067    0.16           94 / 93      pass
 ss_cold  2.0        2             4  0.6107    0.12           94 / 93      pass
 ss_cold  2.0        2             8  0.6107    0.08           94 / 93      pass
-tt       2.0        -2            4  0.5708    1.44           35 / 34      pass
+tt       2.0        -2            4  0.5708    1.53           35 / 34      pass
 tt       2.0        -2            8  0.5708    1.47           35 / 34      pass
-tt       2.0        -1            4  0.5945    1.40           35 / 34      pass
-tt       2.0        -1            8  0.5945    1.41           35 / 34      pass
-tt       2.0        1             4  0.6296    1.44           35 / 34      pass
+tt       2.0        -1            4  0.5945    1.49           35 / 34      pass
+tt       2.0        -1            8  0.5945    1.48           35 / 34      pass
+tt       2.0        1             4  0.6296    1.53           35 / 34      pass
 tt       2.0        1             8  0.6296    1.47           35 / 34      pass
-tt       2.0        2             4  0.6452    1.44           35 / 34      pass
-tt       2.0        2             8  0.6452    1.42           35 / 34      pass
-ff_hot   2.0        -1            4  0.5802    1.41           18 / 17      pass
-ff_hot   2.0        -1            8  0.5802    1.72           18 / 17      pass
+tt       2.0        2             4  0.6452    1.49           35 / 34      pass
+tt       2.0        2             8  0.6452    1.48           35 / 34      pass
+ff_hot   2.0        -1            4  0.5802    1.48           18 / 17      pass
+ff_hot   2.0        -1            8  0.5802    1.78           18 / 17      pass
 =======  =========  ============  =  ========  =============  ===========  ======
 
 
@@ -337,10 +337,10 @@ Mid comparator offset
 =======  ===========  ================  ===========  ==========  ==========  ===========================================================
 Corner   Offset (mV)  Event             Code / need  Error (mV)  Sink (LSB)  Result
 =======  ===========  ================  ===========  ==========  ==========  ===========================================================
-ss_cold  -10          start-up          92 / 93      -5.96       0.56        froze at 92 against need 93; error -6.0 mV; never settled
-ss_cold  -10          step from 0.2 mA  92 / 93      -7.73       0.83        froze at 92 against need 93; error -7.7 mV; no recovery
+ss_cold  -10          start-up          92 / 93      -5.94       0.55        froze at 92 against need 93; error -5.9 mV; never settled
+ss_cold  -10          step from 0.2 mA  92 / 93      -7.52       0.80        froze at 92 against need 93; error -7.5 mV; no recovery
 ss_cold  +10          start-up          95 / 93      4.47        1.54        froze at 95 against need 93; error 4.5 mV; settling 7.45 us
-ss_cold  +10          step from 0.2 mA  96 / 93      5.98        2.18        froze at 96 against need 93; error 6.0 mV; no recovery
+ss_cold  +10          step from 0.2 mA  96 / 93      6.07        2.16        froze at 96 against need 93; error 6.1 mV; no recovery
 =======  ===========  ================  ===========  ==========  ==========  ===========================================================
 
 
@@ -349,150 +349,150 @@ After freeze
 
 From a freeze at 1 mA (0.2 mA where the step would leave the load range), the load changes by the given number of the corner's LSB with 5 ns edges, or over a 1 us ramp, is held 3 us and changes back. Each event must end frozen with the sink between 0.5 and 2.5 LSB and the error within 4 mV, its peak must not exceed the specified step's or a larger step's at the same corner, supply and phase, and at tt a step of up to 4 LSB must stay within 100 mV. The table shows phase 0; the failures below cover the phases 0, 5, 10 and 15 ns. Steps that would leave the load range of 0.2 to 2 mA are not run: 16 LSB at ff_hot, 32 LSB at ff_hot, 32 LSB at ss_cold, 32 LSB at tt. Supply ramps while frozen are not modelled, because the plant's array table is taken at fixed supplies.
 
-=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  ======================================================================================================
+=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  =======================================================================================================
 Corner   VDD  Change      Event  From (mA)  Peak (mV)  Wakes  Moves  Error (mV)  Sink (LSB)  Result
-=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  ======================================================================================================
-ss_cold  0.8  1 LSB       up     1.00       8          0      0      -3.66       1.03        pass
-ss_cold  0.8  1 LSB       down   1.02       5          0      0      2.43        1.46        pass
-ss_cold  0.8  2 LSB       up     1.00       17         0      0      -9.88       0.55        error -9.9 mV
+=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  =======================================================================================================
+ss_cold  0.8  1 LSB       up     1.00       8          0      0      -3.64       1.03        pass
+ss_cold  0.8  1 LSB       down   1.02       5          0      0      2.44        1.46        pass
+ss_cold  0.8  2 LSB       up     1.00       17         0      0      -9.87       0.55        error -9.9 mV
 ss_cold  0.8  2 LSB       down   1.04       10         0      0      5.27        1.12        error 5.3 mV
 ss_cold  0.8  4 LSB       up     1.00       36         0      1      -23.03      0.65        error -23.0 mV
 ss_cold  0.8  4 LSB       down   1.09       23         0      0      6.79        1.95        error 6.8 mV
-ss_cold  0.8  8 LSB       up     1.00       43         1      0      1.43        1.55        pass
+ss_cold  0.8  8 LSB       up     1.00       50         1      0      1.27        1.57        pass
 ss_cold  0.8  8 LSB       down   1.17       53         0      2      34.72       3.33        sink 3.33 LSB; error 34.7 mV
-ss_cold  0.8  16 LSB      up     1.00       56         1      0      1.30        1.54        pass
-ss_cold  0.8  16 LSB      down   1.35       78         1      0      1.79        1.54        pass
-ss_cold  0.8  32 LSB      up     1.00       92         1      0      0.69        1.61        pass
-ss_cold  0.8  32 LSB      down   1.69       254        1      0      1.31        1.59        peak 254 mV above the specified step's 175 mV
-ss_cold  0.8  specified   up     0.20       186        1      0      0.30        1.47        pass
-ss_cold  0.8  specified   down   1.20       175        1      0      2.20        1.59        pass
-ss_cold  0.8  full        up     0.20       436        1      0      0.41        1.51        pass
-ss_cold  0.8  full        down   2.00       183        1      0      1.91        1.61        pass
-ss_cold  0.8  2 LSB ramp  up     1.00       16         0      0      -10.71      0.62        error -10.7 mV
+ss_cold  0.8  16 LSB      up     1.00       56         1      0      1.41        1.52        pass
+ss_cold  0.8  16 LSB      down   1.35       78         1      0      1.46        1.57        pass
+ss_cold  0.8  32 LSB      up     1.00       92         1      0      1.08        1.53        pass
+ss_cold  0.8  32 LSB      down   1.69       254        1      0      1.40        1.58        peak 254 mV above the specified step's 175 mV
+ss_cold  0.8  specified   up     0.20       186        1      0      0.04        1.51        pass
+ss_cold  0.8  specified   down   1.20       175        1      0      0.37        1.59        pass
+ss_cold  0.8  full        up     0.20       436        1      0      0.47        1.49        pass
+ss_cold  0.8  full        down   2.00       183        1      0      2.18        1.61        pass
+ss_cold  0.8  2 LSB ramp  up     1.00       16         0      0      -10.72      0.62        error -10.7 mV
 ss_cold  0.8  2 LSB ramp  down   1.04       11         0      0      5.70        1.07        error 5.7 mV
-ss_cold  0.8  8 LSB ramp  up     1.00       47         1      0      1.35        1.56        pass
-ss_cold  0.8  8 LSB ramp  down   1.17       53         0      2      41.24       2.39        error 41.2 mV
+ss_cold  0.8  8 LSB ramp  up     1.00       47         1      0      1.66        1.52        pass
+ss_cold  0.8  8 LSB ramp  down   1.17       53         0      2      41.51       2.35        error 41.5 mV
 ss_cold  1.0  1 LSB       up     1.00       39         0      1      -5.02       1.13        error -5.0 mV
 ss_cold  1.0  1 LSB       down   1.07       24         0      0      2.69        2.04        pass
-ss_cold  1.0  2 LSB       up     1.00       282        1      0      -8.77       1.17        error -8.8 mV; peak 282 mV above the specified step's 233 mV; peak 282 mV above the 4 LSB step's 52 mV
-ss_cold  1.0  2 LSB       down   1.14       58         0      1      11.89       1.93        error 11.9 mV
-ss_cold  1.0  4 LSB       up     1.00       52         1      0      -7.13       1.16        error -7.1 mV
-ss_cold  1.0  4 LSB       down   1.29       122        1      0      -9.24       1.16        error -9.2 mV
-ss_cold  1.0  8 LSB       up     1.00       96         1      0      -6.91       1.19        error -6.9 mV
-ss_cold  1.0  8 LSB       down   1.58       164        1      0      -8.25       1.15        error -8.3 mV
-ss_cold  1.0  16 LSB      up     0.20       170        1      0      -4.37       1.25        error -4.4 mV
-ss_cold  1.0  16 LSB      down   1.35       328        1      0      -10.92      1.19        error -10.9 mV; peak 328 mV above the specified step's 308 mV
-ss_cold  1.0  specified   up     0.20       233        1      0      -2.39       1.33        pass
-ss_cold  1.0  specified   down   1.20       308        1      0      -6.69       1.19        error -6.7 mV
-ss_cold  1.0  full        up     0.20       267        1      0      -2.69       1.24        pass
-ss_cold  1.0  full        down   2.00       325        1      0      -7.29       1.19        error -7.3 mV
-ss_cold  1.0  2 LSB ramp  up     1.00       275        1      0      -11.87      1.20        error -11.9 mV; peak 275 mV above the 8 LSB step's 109 mV
-ss_cold  1.0  2 LSB ramp  down   1.14       57         0      1      18.91       1.85        error 18.9 mV
-ss_cold  1.0  8 LSB ramp  up     1.00       109        1      0      -9.08       1.22        error -9.1 mV
-ss_cold  1.0  8 LSB ramp  down   1.58       154        1      0      -8.48       1.15        error -8.5 mV
+ss_cold  1.0  2 LSB       up     1.00       282        1      0      -10.03      1.18        error -10.0 mV; peak 282 mV above the specified step's 233 mV; peak 282 mV above the 4 LSB step's 52 mV
+ss_cold  1.0  2 LSB       down   1.14       58         0      1      11.66       1.93        error 11.7 mV
+ss_cold  1.0  4 LSB       up     1.00       52         1      0      -8.07       1.18        error -8.1 mV
+ss_cold  1.0  4 LSB       down   1.29       122        1      0      -10.60      1.17        error -10.6 mV
+ss_cold  1.0  8 LSB       up     1.00       96         1      0      -3.68       1.13        pass
+ss_cold  1.0  8 LSB       down   1.58       165        1      0      -10.01      1.17        error -10.0 mV
+ss_cold  1.0  16 LSB      up     0.20       170        1      0      -2.10       1.22        pass
+ss_cold  1.0  16 LSB      down   1.35       328        1      0      -0.78       1.20        peak 328 mV above the specified step's 308 mV
+ss_cold  1.0  specified   up     0.20       233        1      0      -0.88       1.31        pass
+ss_cold  1.0  specified   down   1.20       308        1      0      -14.76      1.18        error -14.8 mV
+ss_cold  1.0  full        up     0.20       267        1      0      -5.56       1.30        error -5.6 mV
+ss_cold  1.0  full        down   2.00       324        1      0      -4.18       1.19        error -4.2 mV
+ss_cold  1.0  2 LSB ramp  up     1.00       275        1      0      -14.88      1.24        error -14.9 mV; peak 275 mV above the 8 LSB step's 109 mV
+ss_cold  1.0  2 LSB ramp  down   1.14       56         0      1      18.52       1.85        error 18.5 mV
+ss_cold  1.0  8 LSB ramp  up     1.00       109        1      0      -4.63       1.15        error -4.6 mV
+ss_cold  1.0  8 LSB ramp  down   1.58       165        1      0      -11.81      1.18        error -11.8 mV
 tt       0.8  1 LSB       up     1.00       12         0      0      -3.34       0.57        pass
 tt       0.8  1 LSB       down   1.03       7          0      0      2.16        1.17        pass
 tt       0.8  2 LSB       up     1.00       23         0      1      -7.27       0.82        error -7.3 mV
 tt       0.8  2 LSB       down   1.07       13         0      0      1.88        2.19        pass
-tt       0.8  4 LSB       up     1.00       46         1      0      -0.74       1.40        pass
+tt       0.8  4 LSB       up     1.00       46         1      0      -0.55       1.39        pass
 tt       0.8  4 LSB       down   1.14       34         0      2      12.50       2.26        error 12.5 mV
-tt       0.8  8 LSB       up     1.00       56         1      0      -0.67       1.41        pass
-tt       0.8  8 LSB       down   1.27       60         1      1      -1.25       1.43        pass
-tt       0.8  16 LSB      up     1.00       85         1      0      -0.63       1.41        pass
-tt       0.8  16 LSB      down   1.54       84         1      0      -0.56       1.39        pass
-tt       0.8  32 LSB      up     0.20       170        1      0      -2.34       1.19        peak 170 mV above the specified step's 154 mV
-tt       0.8  32 LSB      down   1.28       166        1      0      1.70        2.02        peak 166 mV above the specified step's 162 mV
-tt       0.8  specified   up     0.20       154        1      0      -0.25       1.46        pass
-tt       0.8  specified   down   1.20       162        1      0      1.25        2.02        pass
-tt       0.8  full        up     0.20       357        1      0      1.11        1.58        pass
-tt       0.8  full        down   2.00       180        1      0      -5.88       0.99        error -5.9 mV
+tt       0.8  8 LSB       up     1.00       56         1      0      -0.68       1.41        pass
+tt       0.8  8 LSB       down   1.27       60         1      1      -1.12       1.42        pass
+tt       0.8  16 LSB      up     1.00       85         1      0      -0.66       1.42        pass
+tt       0.8  16 LSB      down   1.54       84         1      0      -0.69       1.39        pass
+tt       0.8  32 LSB      up     0.20       170        1      0      -2.36       1.20        peak 170 mV above the specified step's 154 mV
+tt       0.8  32 LSB      down   1.28       166        1      0      1.68        2.02        peak 166 mV above the specified step's 162 mV
+tt       0.8  specified   up     0.20       154        1      0      -0.28       1.46        pass
+tt       0.8  specified   down   1.20       162        1      0      -3.50       0.98        pass
+tt       0.8  full        up     0.20       357        1      0      1.21        1.57        pass
+tt       0.8  full        down   2.00       180        1      0      -5.85       0.99        error -5.8 mV
 tt       0.8  2 LSB ramp  up     1.00       20         0      1      -9.68       0.96        error -9.7 mV
 tt       0.8  2 LSB ramp  down   1.07       11         0      0      2.68        2.13        pass
-tt       0.8  8 LSB ramp  up     1.00       48         1      0      -1.22       1.45        pass
-tt       0.8  8 LSB ramp  down   1.27       60         1      1      -0.83       1.46        pass
+tt       0.8  8 LSB ramp  up     1.00       48         1      0      -1.29       1.45        pass
+tt       0.8  8 LSB ramp  down   1.27       60         1      1      -2.51       1.47        pass
 tt       0.9  1 LSB       up     1.00       26         0      1      10.46       1.41        error 10.5 mV
 tt       0.9  1 LSB       down   1.06       20         0      0      0.43        2.35        pass
-tt       0.9  2 LSB       up     1.00       68         1      0      -0.99       1.38        peak 68 mV above the 4 LSB step's 55 mV
+tt       0.9  2 LSB       up     1.00       67         1      0      -0.93       1.38        peak 67 mV above the 4 LSB step's 55 mV
 tt       0.9  2 LSB       down   1.12       43         0      1      1.96        2.31        pass
-tt       0.9  4 LSB       up     1.00       55         1      0      -0.58       1.37        pass
-tt       0.9  4 LSB       down   1.24       84         1      0      -0.54       1.37        pass
-tt       0.9  8 LSB       up     1.00       80         1      0      -0.52       1.37        pass
-tt       0.9  8 LSB       down   1.48       139        1      0      -0.81       1.37        pass
-tt       0.9  16 LSB      up     1.00       110        1      0      -0.52       1.38        pass
-tt       0.9  16 LSB      down   1.96       156        1      0      -0.75       1.37        pass
-tt       0.9  specified   up     0.20       127        1      0      -2.80       1.10        pass
-tt       0.9  specified   down   1.20       214        1      0      -0.21       1.64        pass
-tt       0.9  full        up     0.20       277        1      0      1.60        1.67        pass
-tt       0.9  full        down   2.00       259        1      0      1.91        1.65        pass
+tt       0.9  4 LSB       up     1.00       55         1      0      -0.80       1.38        pass
+tt       0.9  4 LSB       down   1.24       85         1      0      -0.47       1.37        pass
+tt       0.9  8 LSB       up     1.00       80         1      0      -0.93       1.38        pass
+tt       0.9  8 LSB       down   1.48       139        1      0      -0.86       1.37        pass
+tt       0.9  16 LSB      up     1.00       110        1      0      -0.38       1.37        pass
+tt       0.9  16 LSB      down   1.96       156        1      0      -0.47       1.37        pass
+tt       0.9  specified   up     0.20       127        1      0      -2.77       1.10        pass
+tt       0.9  specified   down   1.20       214        1      0      0.79        1.65        pass
+tt       0.9  full        up     0.20       277        1      0      1.72        1.67        pass
+tt       0.9  full        down   2.00       259        1      0      1.19        1.65        pass
 tt       0.9  2 LSB ramp  up     1.00       45         0      1      -13.27      0.64        error -13.3 mV
 tt       0.9  2 LSB ramp  down   1.12       33         0      0      1.78        2.32        pass
-tt       0.9  8 LSB ramp  up     1.00       50         1      0      -2.09       1.42        pass
-tt       0.9  8 LSB ramp  down   1.48       156        1      0      -1.58       1.38        pass
+tt       0.9  8 LSB ramp  up     1.00       50         1      0      -1.39       1.40        pass
+tt       0.9  8 LSB ramp  down   1.48       160        1      0      -1.04       1.38        pass
 tt       1.0  1 LSB       up     1.00       45         0      1      -0.81       1.19        pass
 tt       1.0  1 LSB       down   1.09       33         0      0      0.25        2.19        pass
-tt       1.0  2 LSB       up     1.00       98         1      0      -1.80       1.20        peak 98 mV above the specified step's 94 mV; peak 98 mV above the 4 LSB step's 71 mV
-tt       1.0  2 LSB       down   1.19       75         1      0      -2.75       1.20        pass
-tt       1.0  4 LSB       up     1.00       71         1      0      -1.53       1.20        pass
-tt       1.0  4 LSB       down   1.37       187        1      0      -3.04       1.20        peak 187 mV for a small step
-tt       1.0  8 LSB       up     1.00       241        1      0      -2.53       1.22        peak 241 mV above the specified step's 94 mV; peak 241 mV above the 16 LSB step's 196 mV
-tt       1.0  8 LSB       down   1.74       255        1      0      -2.08       1.20        peak 255 mV above the specified step's 242 mV
-tt       1.0  16 LSB      up     0.20       196        1      0      1.66        1.79        peak 196 mV above the specified step's 94 mV
-tt       1.0  16 LSB      down   1.68       296        1      0      1.65        1.83        peak 296 mV above the specified step's 242 mV
-tt       1.0  specified   up     0.20       94         1      0      -2.90       1.06        pass
-tt       1.0  specified   down   1.20       242        1      0      0.03        1.82        pass
-tt       1.0  full        up     0.20       242        1      0      -0.04       1.41        pass
-tt       1.0  full        down   2.00       323        1      0      2.53        1.83        pass
-tt       1.0  2 LSB ramp  up     1.00       374        1      0      -5.00       1.23        error -5.0 mV; peak 374 mV for a small step; peak 374 mV above the 8 LSB step's 205 mV
-tt       1.0  2 LSB ramp  down   1.19       66         1      1      -1.51       0.00        not frozen at the end of the hold
-tt       1.0  8 LSB ramp  up     1.00       205        1      0      -4.80       1.25        error -4.8 mV
-tt       1.0  8 LSB ramp  down   1.74       208        1      0      -5.17       1.22        error -5.2 mV
+tt       1.0  2 LSB       up     1.00       98         1      0      -1.98       1.20        peak 98 mV above the specified step's 94 mV; peak 98 mV above the 4 LSB step's 71 mV
+tt       1.0  2 LSB       down   1.19       182        1      0      -3.69       1.21        peak 182 mV for a small step
+tt       1.0  4 LSB       up     1.00       71         1      0      -1.38       1.20        pass
+tt       1.0  4 LSB       down   1.37       187        1      0      -3.30       1.20        peak 187 mV for a small step
+tt       1.0  8 LSB       up     1.00       241        1      0      -1.87       1.21        peak 241 mV above the specified step's 94 mV; peak 241 mV above the 16 LSB step's 196 mV
+tt       1.0  8 LSB       down   1.74       255        1      0      -2.39       1.20        pass
+tt       1.0  16 LSB      up     0.20       196        1      0      1.37        1.79        peak 196 mV above the specified step's 94 mV
+tt       1.0  16 LSB      down   1.68       295        1      0      2.29        1.83        pass
+tt       1.0  specified   up     0.20       94         1      0      2.10        2.01        pass
+tt       1.0  specified   down   1.20       313        1      0      1.34        1.83        pass
+tt       1.0  full        up     0.20       242        1      0      0.30        1.40        pass
+tt       1.0  full        down   2.00       323        1      0      2.52        1.84        pass
+tt       1.0  2 LSB ramp  up     1.00       374        1      0      -4.51       1.22        error -4.5 mV; peak 374 mV for a small step; peak 374 mV above the 8 LSB step's 205 mV
+tt       1.0  2 LSB ramp  down   1.19       66         1      1      -0.43       0.00        not frozen at the end of the hold
+tt       1.0  8 LSB ramp  up     1.00       205        1      0      -4.95       1.26        error -4.9 mV
+tt       1.0  8 LSB ramp  down   1.74       208        1      0      -4.97       1.22        error -5.0 mV
 ff_hot   0.8  1 LSB       up     1.00       13         0      0      -0.82       0.90        pass
 ff_hot   0.8  1 LSB       down   1.05       11         0      0      0.37        1.83        pass
 ff_hot   0.8  2 LSB       up     1.00       26         0      1      -2.87       1.00        pass
 ff_hot   0.8  2 LSB       down   1.10       20         0      1      1.11        1.79        pass
-ff_hot   0.8  4 LSB       up     1.00       45         1      0      0.84        1.79        pass
+ff_hot   0.8  4 LSB       up     1.00       45         1      0      0.85        1.79        pass
 ff_hot   0.8  4 LSB       down   1.20       49         0      3      20.92       1.69        error 20.9 mV
-ff_hot   0.8  8 LSB       up     1.00       62         1      0      0.87        1.78        pass
-ff_hot   0.8  8 LSB       down   1.40       146        1      0      0.92        1.80        peak 146 mV above the 16 LSB step's 131 mV
-ff_hot   0.8  16 LSB      up     1.00       76         1      0      -2.30       1.06        pass
-ff_hot   0.8  16 LSB      down   1.80       131        1      0      0.81        1.80        pass
-ff_hot   0.8  32 LSB      up     0.20       252        1      0      -1.95       1.11        peak 252 mV above the specified step's 136 mV
-ff_hot   0.8  32 LSB      down   1.79       175        1      0      -0.44       1.93        peak 175 mV above the specified step's 153 mV
+ff_hot   0.8  8 LSB       up     1.00       62         1      0      0.86        1.78        pass
+ff_hot   0.8  8 LSB       down   1.40       146        1      0      0.95        1.80        peak 146 mV above the 16 LSB step's 127 mV
+ff_hot   0.8  16 LSB      up     1.00       76         1      0      1.00        1.74        pass
+ff_hot   0.8  16 LSB      down   1.80       127        1      0      0.79        1.81        pass
+ff_hot   0.8  32 LSB      up     0.20       252        1      0      -1.96       1.11        peak 252 mV above the specified step's 136 mV
+ff_hot   0.8  32 LSB      down   1.79       175        1      0      -0.48       1.93        peak 175 mV above the specified step's 153 mV
 ff_hot   0.8  specified   up     0.20       136        1      0      0.78        1.78        pass
-ff_hot   0.8  specified   down   1.20       153        1      0      -0.25       1.93        pass
-ff_hot   0.8  full        up     0.20       294        1      0      0.75        1.66        pass
-ff_hot   0.8  full        down   2.00       178        1      0      -0.51       1.93        pass
+ff_hot   0.8  specified   down   1.20       153        1      0      -0.35       1.93        pass
+ff_hot   0.8  full        up     0.20       294        1      0      0.83        1.65        pass
+ff_hot   0.8  full        down   2.00       178        1      0      1.67        0.90        pass
 ff_hot   0.8  2 LSB ramp  up     1.00       18         0      1      -5.09       1.11        error -5.1 mV
 ff_hot   0.8  2 LSB ramp  down   1.10       20         0      1      2.19        1.72        pass
-ff_hot   0.8  8 LSB ramp  up     1.00       47         1      0      1.27        1.74        pass
-ff_hot   0.8  8 LSB ramp  down   1.40       77         1      1      2.77        1.69        pass
+ff_hot   0.8  8 LSB ramp  up     1.00       46         1      0      1.24        1.74        pass
+ff_hot   0.8  8 LSB ramp  down   1.40       77         1      1      2.90        1.68        pass
 ff_hot   1.0  1 LSB       up     1.00       43         0      0      -0.53       0.83        pass
 ff_hot   1.0  1 LSB       down   1.12       46         0      0      0.17        1.82        pass
-ff_hot   1.0  2 LSB       up     1.00       197        1      0      0.42        1.82        peak 197 mV above the 4 LSB step's 85 mV
-ff_hot   1.0  2 LSB       down   1.25       206        1      0      0.37        1.82        peak 206 mV above the 4 LSB step's 204 mV
-ff_hot   1.0  4 LSB       up     1.00       85         1      0      0.46        1.82        pass
-ff_hot   1.0  4 LSB       down   1.49       204        1      0      0.35        1.82        pass
-ff_hot   1.0  8 LSB       up     1.00       500        1      0      1.00        1.81        peak 500 mV above the specified step's 233 mV
-ff_hot   1.0  8 LSB       down   1.98       294        1      0      0.35        1.82        peak 294 mV above the specified step's 211 mV
-ff_hot   1.0  specified   up     0.20       233        1      0      -0.52       1.19        pass
-ff_hot   1.0  specified   down   1.20       211        1      0      0.98        1.35        pass
-ff_hot   1.0  full        up     0.20       472        1      0      0.59        1.65        pass
-ff_hot   1.0  full        down   2.00       323        1      0      2.03        1.35        pass
-ff_hot   1.0  2 LSB ramp  up     1.00       188        1      0      4.04        1.79        error 4.0 mV
-ff_hot   1.0  2 LSB ramp  down   1.25       84         1      0      3.68        1.81        pass
-ff_hot   1.0  8 LSB ramp  up     1.00       238        1      0      2.72        1.78        pass
-ff_hot   1.0  8 LSB ramp  down   1.98       202        1      0      0.43        1.82        pass
-=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  ======================================================================================================
+ff_hot   1.0  2 LSB       up     1.00       197        1      0      0.45        1.82        peak 197 mV above the 4 LSB step's 85 mV
+ff_hot   1.0  2 LSB       down   1.25       206        1      0      0.42        1.82        peak 206 mV above the 4 LSB step's 204 mV
+ff_hot   1.0  4 LSB       up     1.00       85         1      0      0.55        1.82        pass
+ff_hot   1.0  4 LSB       down   1.49       204        1      0      0.37        1.82        pass
+ff_hot   1.0  8 LSB       up     1.00       500        1      0      1.09        1.81        peak 500 mV above the specified step's 233 mV
+ff_hot   1.0  8 LSB       down   1.98       294        1      0      0.36        1.82        peak 294 mV above the specified step's 211 mV
+ff_hot   1.0  specified   up     0.20       233        1      0      -0.54       1.19        pass
+ff_hot   1.0  specified   down   1.20       211        1      0      0.89        1.34        pass
+ff_hot   1.0  full        up     0.20       472        1      0      0.68        1.65        pass
+ff_hot   1.0  full        down   2.00       323        1      0      2.96        1.35        pass
+ff_hot   1.0  2 LSB ramp  up     1.00       396        1      0      4.38        1.79        error 4.4 mV; peak 396 mV above the 8 LSB step's 238 mV
+ff_hot   1.0  2 LSB ramp  down   1.25       84         1      0      4.02        1.81        error 4.0 mV
+ff_hot   1.0  8 LSB ramp  up     1.00       238        1      0      3.47        1.77        pass
+ff_hot   1.0  8 LSB ramp  down   1.98       202        1      0      0.49        1.82        pass
+=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  =======================================================================================================
 
 
 Failures
 --------
 
-288 of 1533 runs fail. The case gives the supply and the preamp time constant first.
+295 of 1533 runs fail. The case gives the supply and the preamp time constant first.
 
-============  =======  ============================================================  ======================================================================================================
+============  =======  ============================================================  =======================================================================================================
 Group         Corner   Case                                                          Failure
-============  =======  ============================================================  ======================================================================================================
+============  =======  ============================================================  =======================================================================================================
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 0 ns                      undershoot 436 mV
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 1 ns                      undershoot 429 mV
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 2 ns                      undershoot 422 mV
@@ -502,7 +502,7 @@ step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 5 ns                 
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 6 ns                      undershoot 396 mV
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 7 ns                      undershoot 389 mV
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 8 ns                      undershoot 382 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 9 ns                      undershoot 507 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 9 ns                      undershoot 376 mV
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 10 ns                     undershoot 502 mV
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 11 ns                     undershoot 496 mV
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 12 ns                     undershoot 489 mV
@@ -520,6 +520,9 @@ freeze        ss_cold  1.0 V, 7.3 ns, need 7, 0.4331 mA                         
 freeze        ss_cold  1.0 V, 7.3 ns, need 28, 1.9450 mA                             froze at 28 against need 28
 cycle         ss_cold  1.0 V, 7.3 ns, 1.8 mA, zone nominal                           froze at 26 against need 26
 cycle         ss_cold  1.0 V, 7.3 ns, 1.8 mA, zone narrowed                          froze at 26 against need 26
+step          tt       0.9 V, 8.3 ns, 0.2 to 1.2 mA, phase 3 ns                      froze at 22 against need 20
+step          tt       0.9 V, 8.3 ns, 0.2 to 1.2 mA, phase 4 ns                      froze at 22 against need 20
+step          tt       0.9 V, 8.3 ns, 0.2 to 1.2 mA, phase 5 ns                      froze at 22 against need 20
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 9 ns                      undershoot 363 mV
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 10 ns                     undershoot 355 mV
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 11 ns                     undershoot 347 mV
@@ -529,8 +532,8 @@ step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 14 ns                
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 15 ns                     undershoot 316 mV
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 16 ns                     undershoot 308 mV
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 17 ns                     undershoot 300 mV
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 13 ns                    froze at 22 against need 20
 step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 14 ns                    froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 15 ns                    froze at 22 against need 20
 startup       tt       0.8 V, 12.0 ns, 0.2 mA                                        froze at 8 against need 6
 freeze        tt       0.8 V, 8.3 ns, need 6, 0.1683 mA                              froze at 6 against need 6
 freeze        tt       0.8 V, 8.3 ns, need 30, 0.9798 mA                             froze at 30 against need 30
@@ -610,14 +613,16 @@ step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 19 ns               
 freeze        ff_hot   0.8 V, 7.5 ns, need 5, 0.1990 mA                              froze at 5 against need 5
 freeze        ff_hot   0.8 V, 7.5 ns, need 21, 0.9950 mA                             froze at 21 against need 21
 freeze        ff_hot   0.8 V, 7.5 ns, need 41, 1.9901 mA                             froze at 41 against need 41
+freeze        ff_hot   1.0 V, 7.5 ns, need 2, 0.1630 mA                              froze 2 times
 freeze        ff_hot   1.0 V, 7.5 ns, need 9, 0.9841 mA                              froze at 9 against need 9
 freeze        ff_hot   1.0 V, 7.5 ns, need 17, 1.9646 mA                             froze at 17 against need 17
+cycle         ff_hot   1.0 V, 7.5 ns, 0.4 mA, zone narrowed                          froze 2 times
 cycle         ff_hot   1.0 V, 7.5 ns, 1.6 mA, zone nominal                           froze at 14 against need 14
 cycle         ff_hot   1.0 V, 7.5 ns, 1.6 mA, zone narrowed                          froze at 14 against need 14
-mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid -10 mV, start-up                   froze at 92 against need 93; error -6.0 mV; never settled
-mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid -10 mV, step from 0.2 mA           froze at 92 against need 93; error -7.7 mV; no recovery
+mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid -10 mV, start-up                   froze at 92 against need 93; error -5.9 mV; never settled
+mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid -10 mV, step from 0.2 mA           froze at 92 against need 93; error -7.5 mV; no recovery
 mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid +10 mV, start-up                   froze at 95 against need 93; error 4.5 mV; settling 7.45 us
-mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid +10 mV, step from 0.2 mA           froze at 96 against need 93; error 6.0 mV; no recovery
+mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid +10 mV, step from 0.2 mA           froze at 96 against need 93; error 6.1 mV; no recovery
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               error -9.9 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 0 ns             error 5.3 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 0 ns               error -23.0 mV
@@ -640,81 +645,81 @@ after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 15 ns         
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 15 ns            error 5.3 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 15 ns              error -23.1 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 15 ns            error 6.8 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 15 ns            sink 3.29 LSB; error 35.0 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 15 ns            sink 3.33 LSB; error 34.7 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 15 ns           peak 254 mV above the specified step's 175 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -10.7 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 0 ns, 1 us ramp  error 5.7 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 0 ns, 1 us ramp  error 41.2 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 0 ns, 1 us ramp  error 41.5 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 0 ns               error -5.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               error -8.8 mV; peak 282 mV above the specified step's 233 mV; peak 282 mV above the 4 LSB step's 52 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns             error 11.9 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 0 ns               error -7.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 0 ns             error -9.2 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 0 ns               error -6.9 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns             error -8.3 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB up from 0.2 mA, phase 0 ns              error -4.4 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 0 ns            error -10.9 mV; peak 328 mV above the specified step's 308 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 0 ns         error -6.7 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 0 ns              error -7.3 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               error -10.0 mV; peak 282 mV above the specified step's 233 mV; peak 282 mV above the 4 LSB step's 52 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns             error 11.7 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 0 ns               error -8.1 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 0 ns             error -10.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns             error -10.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 0 ns            peak 328 mV above the specified step's 308 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 0 ns         error -14.8 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 0 ns                error -5.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 0 ns              error -4.2 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 5 ns               error -5.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               error -8.8 mV; peak 282 mV above the specified step's 280 mV; peak 282 mV above the 4 LSB step's 62 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 5 ns             error 11.9 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 5 ns               error -6.6 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 5 ns             error -9.4 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 5 ns               error -5.7 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 5 ns             error -8.3 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 5 ns            error -9.9 mV; peak 265 mV above the specified step's 238 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 5 ns         error -9.2 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 5 ns                error -4.3 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 5 ns              error -10.8 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 10 ns              error -5.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              error -5.7 mV; peak 87 mV above the 4 LSB step's 57 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 10 ns            error 12.8 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 10 ns              error -7.2 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 10 ns            error -6.8 mV; peak 122 mV above the 8 LSB step's 117 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 10 ns              error -7.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 10 ns            error -8.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 10 ns           error -10.6 mV; peak 259 mV above the specified step's 230 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 10 ns        error -6.4 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 10 ns             error -11.9 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               error -10.0 mV; peak 282 mV above the specified step's 280 mV; peak 282 mV above the 8 LSB step's 86 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 5 ns             error 11.7 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 5 ns               error -7.2 mV; peak 292 mV above the specified step's 280 mV; peak 292 mV above the 8 LSB step's 86 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 5 ns             error -10.8 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 5 ns               error -4.7 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 5 ns             error -9.5 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 5 ns            peak 266 mV above the specified step's 238 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 5 ns         error -7.2 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 5 ns                error -5.2 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 5 ns              error -7.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 10 ns              error -5.1 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              error -10.0 mV; peak 282 mV above the specified step's 243 mV; peak 282 mV above the 4 LSB step's 57 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 10 ns            error 11.9 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 10 ns              error -5.4 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 10 ns            error -10.8 mV; peak 123 mV above the 8 LSB step's 117 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 10 ns              error -8.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 10 ns            error -9.5 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 10 ns           error -15.0 mV; peak 259 mV above the specified step's 230 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 10 ns             error -14.6 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 15 ns              error -5.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              error -8.3 mV; peak 87 mV above the 4 LSB step's 52 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 15 ns            error 12.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 15 ns              error -6.6 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 15 ns            error -9.7 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 15 ns              error -5.7 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 15 ns            error -9.2 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 15 ns           error -8.7 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified up from 0.2 mA, phase 15 ns          error -4.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 15 ns        error -12.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 15 ns             error -4.2 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -11.9 mV; peak 275 mV above the 8 LSB step's 109 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns, 1 us ramp  error 18.9 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -9.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns, 1 us ramp  error -8.5 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              error -10.4 mV; peak 283 mV above the specified step's 238 mV; peak 283 mV above the 4 LSB step's 52 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 15 ns            error 11.7 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 15 ns              error -6.3 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 15 ns            error -10.8 mV; peak 123 mV above the 8 LSB step's 116 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 15 ns              error -4.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 15 ns            error -9.5 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 15 ns           error -6.1 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified up from 0.2 mA, phase 15 ns          error -5.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 15 ns        error -14.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 15 ns               error -6.4 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 15 ns             error -12.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -14.9 mV; peak 275 mV above the 8 LSB step's 109 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns, 1 us ramp  error 18.5 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -4.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns, 1 us ramp  error -11.8 mV
 after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               error -7.3 mV
 after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 0 ns             error 12.5 mV
 after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 0 ns              peak 170 mV above the specified step's 154 mV
 after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 0 ns            peak 166 mV above the specified step's 162 mV
-after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 0 ns              error -5.9 mV
+after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 0 ns              error -5.8 mV
 after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               error -7.3 mV
 after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 5 ns             error 12.5 mV
 after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 5 ns              peak 146 mV above the specified step's 133 mV
 after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 5 ns            peak 165 mV above the specified step's 161 mV
-after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 5 ns              error -5.9 mV
+after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 5 ns              error -5.8 mV
 after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              error -7.4 mV
 after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 10 ns            error 12.7 mV
 after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 10 ns             peak 210 mV above the specified step's 197 mV
-after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 10 ns           error -4.4 mV; peak 165 mV above the specified step's 160 mV
+after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 10 ns           peak 165 mV above the specified step's 160 mV
+after_freeze  tt       0.8 V, 8.3 ns, specified down from 1.2 mA, phase 10 ns        error -4.4 mV
 after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 10 ns             error -6.2 mV
 after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              error -7.4 mV
 after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 15 ns            error 12.7 mV
 after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 15 ns             peak 193 mV above the specified step's 176 mV
 after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 15 ns           peak 164 mV above the specified step's 159 mV
-after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 15 ns             error -6.2 mV
+after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 15 ns             error -7.0 mV
 after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -9.7 mV
 after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 0 ns               error 10.5 mV
-after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 68 mV above the 4 LSB step's 55 mV
+after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 67 mV above the 4 LSB step's 55 mV
 after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 5 ns               error 10.5 mV
 after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               peak 68 mV above the 4 LSB step's 51 mV
 after_freeze  tt       0.9 V, 8.3 ns, 16 LSB up from 1.0 mA, phase 5 ns              peak 159 mV above the specified step's 150 mV
@@ -724,47 +729,48 @@ after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 15 ns         
 after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 68 mV above the 4 LSB step's 58 mV
 after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -13.3 mV
 after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 98 mV above the specified step's 94 mV; peak 98 mV above the 4 LSB step's 71 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 0 ns             peak 182 mV for a small step
 after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 0 ns             peak 187 mV for a small step
 after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 0 ns               peak 241 mV above the specified step's 94 mV; peak 241 mV above the 16 LSB step's 196 mV
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB down from 1.7 mA, phase 0 ns             peak 255 mV above the specified step's 242 mV
 after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 0 ns              peak 196 mV above the specified step's 94 mV
-after_freeze  tt       1.0 V, 8.3 ns, 16 LSB down from 1.7 mA, phase 0 ns            peak 296 mV above the specified step's 242 mV
 after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               peak 99 mV above the specified step's 78 mV; peak 99 mV above the 4 LSB step's 56 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 5 ns             peak 182 mV for a small step
 after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 5 ns             peak 186 mV for a small step
 after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 5 ns               peak 113 mV above the specified step's 78 mV
 after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 5 ns              peak 385 mV above the specified step's 78 mV
 after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 101 mV for a small step; peak 101 mV above the 4 LSB step's 54 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 10 ns            peak 182 mV for a small step; peak 182 mV above the 8 LSB step's 144 mV
-after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 10 ns            peak 186 mV for a small step; peak 186 mV above the 8 LSB step's 144 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 10 ns            peak 182 mV for a small step; peak 182 mV above the 8 LSB step's 178 mV
+after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 10 ns            peak 186 mV for a small step; peak 186 mV above the 8 LSB step's 178 mV
 after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 10 ns              peak 246 mV above the specified step's 137 mV; peak 246 mV above the 16 LSB step's 244 mV
 after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 10 ns             peak 244 mV above the specified step's 137 mV
-after_freeze  tt       1.0 V, 8.3 ns, 16 LSB down from 1.7 mA, phase 10 ns           peak 308 mV above the specified step's 229 mV
+after_freeze  tt       1.0 V, 8.3 ns, 16 LSB down from 1.7 mA, phase 10 ns           peak 308 mV above the specified step's 240 mV
 after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 102 mV for a small step; peak 102 mV above the 4 LSB step's 69 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 15 ns            peak 182 mV for a small step
 after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 15 ns            peak 187 mV for a small step
 after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 15 ns              peak 243 mV above the specified step's 116 mV; peak 243 mV above the 16 LSB step's 214 mV
 after_freeze  tt       1.0 V, 8.3 ns, 8 LSB down from 1.7 mA, phase 15 ns            peak 255 mV above the specified step's 221 mV
 after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 15 ns             peak 214 mV above the specified step's 116 mV
 after_freeze  tt       1.0 V, 8.3 ns, 16 LSB down from 1.7 mA, phase 15 ns           peak 302 mV above the specified step's 221 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -5.0 mV; peak 374 mV for a small step; peak 374 mV above the 8 LSB step's 205 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -4.5 mV; peak 374 mV for a small step; peak 374 mV above the 8 LSB step's 205 mV
 after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 0 ns, 1 us ramp  not frozen at the end of the hold
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -4.8 mV
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB down from 1.7 mA, phase 0 ns, 1 us ramp  error -5.2 mV
+after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -4.9 mV
+after_freeze  tt       1.0 V, 8.3 ns, 8 LSB down from 1.7 mA, phase 0 ns, 1 us ramp  error -5.0 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 0 ns             error 20.9 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 0 ns             peak 146 mV above the 16 LSB step's 131 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 0 ns             peak 146 mV above the 16 LSB step's 127 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 0 ns              peak 252 mV above the specified step's 136 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 0 ns            peak 175 mV above the specified step's 153 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 5 ns             error 20.9 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB up from 1.0 mA, phase 5 ns              peak 115 mV above the specified step's 114 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 5 ns              peak 216 mV above the specified step's 114 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 5 ns            peak 175 mV above the specified step's 155 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 10 ns            error 20.9 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 5 ns            peak 174 mV above the specified step's 155 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 10 ns            error 19.6 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 10 ns            peak 146 mV above the 16 LSB step's 127 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 10 ns             peak 324 mV above the specified step's 179 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 10 ns           peak 175 mV above the specified step's 154 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 10 ns           peak 174 mV above the specified step's 154 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 15 ns            error 19.6 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 15 ns            peak 146 mV above the 16 LSB step's 127 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 15 ns             peak 288 mV above the specified step's 157 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 15 ns           peak 174 mV above the specified step's 154 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 15 ns           peak 175 mV above the specified step's 154 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -5.1 mV
 after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 197 mV above the 4 LSB step's 85 mV
 after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB down from 1.2 mA, phase 0 ns             peak 206 mV above the 4 LSB step's 204 mV
@@ -777,8 +783,9 @@ after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 10 ns         
 after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB down from 1.2 mA, phase 10 ns            peak 207 mV above the 4 LSB step's 203 mV
 after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB down from 2.0 mA, phase 10 ns            peak 287 mV above the specified step's 227 mV
 after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 195 mV above the 4 LSB step's 88 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB down from 1.2 mA, phase 15 ns            peak 206 mV above the 4 LSB step's 204 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 15 ns              peak 499 mV above the specified step's 342 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB down from 1.2 mA, phase 15 ns            peak 207 mV above the 4 LSB step's 204 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 15 ns              peak 502 mV above the specified step's 342 mV
 after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB down from 2.0 mA, phase 15 ns            peak 293 mV above the specified step's 219 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error 4.0 mV
-============  =======  ============================================================  ======================================================================================================
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error 4.4 mV; peak 396 mV above the 8 LSB step's 238 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB down from 1.2 mA, phase 0 ns, 1 us ramp  error 4.0 mV
+============  =======  ============================================================  =======================================================================================================

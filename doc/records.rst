@@ -3,14 +3,14 @@ Model records
 
 The long records run the cycle model of ``model/`` much longer than CI can run the transistors: thousands
 of start-ups under mismatch, load regulation across the load range, output spectra and slow drifts while
-frozen. Every figure on this page is a model figure from one run of ``make records`` at commit b0d6af78a5
-(1000 mismatch start-ups at each of two temperatures, 351 s of CPU time, 172 s on 2 processes), unless it
-is marked as an extracted-core figure. The model takes its corners from ``model/params.json`` (Model
-sweep). ``make records-benches`` runs the transistor benches that the records need through ``signoff
-sim`` and writes what they printed to ``model/records_benches.json`` (collected at commit b11a7d1885).
-Each of those figures is an extracted-core figure: the comparator, divider and sinking loop are simulated
-from their extracted layouts and the rest of the circuit from its schematic. ``make records`` writes its
-results and plots to ``build/records`` and writes this page.
+frozen. Every figure on this page is a model figure from one run of ``make records`` at commit c51ae2d63d
+with uncommitted changes (1000 mismatch start-ups at each of two temperatures, 675 s of CPU time, 334 s
+on 2 processes), unless it is marked as an extracted-core figure. The model takes its corners from
+``model/params.json`` (Model sweep). ``make records-benches`` runs the transistor benches that the
+records need through ``signoff sim`` and writes what they printed to ``model/records_benches.json``
+(collected at commit b11a7d1885). Each of those figures is an extracted-core figure: the comparator,
+divider and sinking loop are simulated from their extracted layouts and the rest of the circuit from its
+schematic. ``make records`` writes its results and plots to ``build/records`` and writes this page.
 
 
 Mismatch
@@ -18,13 +18,15 @@ Mismatch
 
 Each sample is a start-up from reset at ss_cold, 0.8 V and 1 mA, the conditions of the specification's
 mismatch row, at -20 C and at 85 C. The model has temperature only through its corner tables, so the 85 C
-runs use a corner of their own (``ss_85`` in ``model/records_benches.json``), built like the others from
-the power_array_dc, comparator_noise and loopgain benches run at ss_cold and 85 C (``signoff sim
-signoff/spur_sink.toml power_array_dc comparator_noise loopgain --corner ss_cold --at temp=85 --out
-build/records_ss_85 -j 2``, extracted core). Each sample draws, with its own fixed seed: the input offset
-of each of the three comparators, the two window edges, the current of each of the 20 fine and 8 coarse
-units, the OTA's input offset and the divider's ratio at tap_mid. The draws are normal, with the mean and
-sigma of 40 mismatch samples of the block benches below, run at ss_cold and 0.8 V with the kit's mismatch
+runs use a corner of their own (``ss_85``): ss_cold's corner from the model bench with the array table,
+the preamp's lag and the sinking loop's crossover of the power_array_dc, comparator_noise and loopgain
+benches run at ss_cold and 85 C (``signoff sim signoff/spur_sink.toml power_array_dc comparator_noise
+loopgain --corner ss_cold --at temp=85 --out build/records_ss_85 -j 2``, extracted core). The preamp's
+gain and range, the decision delay, the taps and the clock path stay at -20 C, because the model bench
+runs only at the signed-off corners. Each sample draws, with its own fixed seed: the input offset of each
+of the three comparators, the two window edges, the current of each of the 20 fine and 8 coarse units,
+the OTA's input offset and the divider's ratio at tap_mid. The draws are normal, with the mean and sigma
+of 40 mismatch samples of the block benches below, run at ss_cold and 0.8 V with the kit's mismatch
 models (``signoff sim model/records.toml comparator_offset sink_window power_array_dc ota_offset divider
 --corner ss_cold --out build/records_sigma -j 2``, extracted core). The offsets are referred to VOUT
 through each comparator's tap ratio and input order, and the divider's ratio error enters the sinking
@@ -54,20 +56,20 @@ comparison uses the magnitude. The histogram of both is ``build/records/mismatch
 ========  ==============  =======  =========  ==========  =============  ========  ============  ===========  ==========
 Temp (C)  Source          Samples  Mean (mV)  Sigma (mV)  Mean abs (mV)  RMS (mV)  Within 10 mV  Within 6 mV  Worst (mV)
 ========  ==============  =======  =========  ==========  =============  ========  ============  ===========  ==========
--20       model           1000     -0.59      1.64        1.38           1.75      100.00 %      99.90 %      6.27
+-20       model           1000     -0.58      1.69        1.42           1.79      100.00 %      99.90 %      6.19
 -20       extracted core  40                              1.34           1.63      100.0 %       100.0 %      3.57
-85        model           1000     -1.31      1.63        1.69           2.09      100.00 %      99.80 %      7.15
+85        model           1000     -1.32      1.68        1.73           2.13      100.00 %      99.60 %      7.39
 85        extracted core  40                              1.74           2.03      100.0 %       100.0 %      4.39
 ========  ==============  =======  =========  ==========  =============  ========  ============  ===========  ==========
 
 At the model's shares, the chance that 40 samples give at least 38 within 10 mV (the mismatch row) and 40
-within 6 mV (its stretch row) is 100.0 % and 96.1 % at -20 C, and 100.0 % and 92.3 % at 85 C.
+within 6 mV (its stretch row) is 100.0 % and 96.1 % at -20 C, and 100.0 % and 85.2 % at 85 C.
 
 ========  ==========  =========================  =======================  =============  ==================
 Temp (C)  Not frozen  Code - need (count)        Window moves in the run  Moves at rest  Sigma at 6 us (mV)
 ========  ==========  =========================  =======================  =============  ==================
--20       0           +0: 146, +1: 789, +2: 65   0                        23             2.41
-85        0           +0: 133, +1: 700, +2: 167  0                        15             2.38
+-20       0           +0: 114, +1: 811, +2: 75   4                        33             1.92
+85        0           +0: 122, +1: 713, +2: 165  0                        21             2.19
 ========  ==========  =========================  =======================  =============  ==================
 
 The code less the need counts the model's freezes, with the need taken from the sample's own array. The
@@ -90,9 +92,9 @@ extracted core), which is printed as a magnitude. The plot is ``build/records/re
 =======  =============  =================  ===========  ===============  ===================
 Corner   Model (mV/mA)  Model fit (mV/mA)  Spread (mV)  At 8 us (mV/mA)  Transistors (mV/mA)
 =======  =============  =================  ===========  ===============  ===================
-ss_cold  -0.031         +0.013             0.831        +0.055           0.015
-tt       +0.048         -0.012             0.899        +0.067           0.076
-ff_hot   +0.153         -0.067             0.971        +0.153           0.389
+ss_cold  -0.011         +0.011             0.344        +0.119           0.015
+tt       +0.022         +0.025             0.385        +0.052           0.076
+ff_hot   +0.102         +0.037             0.631        +0.102           0.389
 =======  =============  =================  ===========  ===============  ===================
 
 
@@ -137,12 +139,12 @@ ff_hot   6092          184.7      4.17
 =======  =============  ======  =================  ==============  =====================  ========  =================  =========================================
 Corner   Mode           Q (fC)  tap_mid kick (mV)  VOUT kick (uV)  RMS, no kickback (uV)  RMS (uV)  50 MHz line (dBV)  Strongest below 20 MHz, no kickback (dBV)
 =======  =============  ======  =================  ==============  =====================  ========  =================  =========================================
-ss_cold  fine tracking  3.20    5.101              22.1            1334.4                 1334.4    -101.7             -70.8 at 9.750 MHz
-ss_cold  frozen         3.20    0.569              15.6            0.1                    8.9       -104.0             -152.6 at 0.025 MHz
-tt       fine tracking  3.80    6.110              26.3            4068.8                 4068.8    -102.1             -61.9 at 9.025 MHz
-tt       frozen         3.80    0.678              18.6            0.0                    9.0       -102.6             none
-ff_hot   fine tracking  4.17    7.060              28.9            9414.2                 9414.2    -108.1             -52.7 at 10.550 MHz
-ff_hot   frozen         4.17    0.752              20.4            0.0                    9.0       -102.3             none
+ss_cold  fine tracking  3.20    5.101              22.1            2153.9                 2153.9    -101.8             -66.6 at 4.875 MHz
+ss_cold  frozen         3.20    0.569              15.6            0.0                    9.1       -104.0             -161.5 at 0.025 MHz
+tt       fine tracking  3.80    6.110              26.3            4425.5                 4425.5    -101.5             -55.6 at 9.050 MHz
+tt       frozen         3.80    0.678              18.6            0.0                    9.1       -102.6             none
+ff_hot   fine tracking  4.17    7.060              28.9            9389.1                 9389.1    -100.1             -43.3 at 10.150 MHz
+ff_hot   frozen         4.17    0.752              20.4            0.0                    9.2       -102.0             none
 =======  =============  ======  =================  ==============  =====================  ========  =================  =========================================
 
 The spectra are plotted in ``build/records/spectrum.png``.
@@ -163,18 +165,18 @@ window's moves, are plotted in ``build/records/drift_load.png`` and ``build/reco
 =======  ====================  =============  ==================  =================  ==============  ============  ============  =====  =============  ================
 Corner   Drift                 Need (LSB/us)  At first move (mV)  Peak (mV)          End error (mV)  Sink (LSB)    Window moves  Wakes  Frozen at end  Sink limit (LSB)
 =======  ====================  =============  ==================  =================  ==============  ============  ============  =====  =============  ================
-ss_cold  load, 0.2 to 2.0 mA   +0.83          -44.3               -46.3 at 21.5 us   -6.25           0.00 to 1.65  29            10     yes            13.84
-ss_cold  load, 2.0 to 0.2 mA   -0.83          +10.2               -57.2 at 93.1 us   +0.13           0.00 to 4.47  62            3      yes            13.84
-ss_cold  supply, 0.8 to 1.0 V  -0.33          +13.0               +40.3 at 14.9 us   +0.47           0.00 to 3.46  32            0      yes            13.84
-ss_cold  supply, 1.0 to 0.8 V  +0.33          -13.5               -46.0 at 93.3 us   -12.12          0.00 to 1.51  23            2      yes            4.17
-tt       load, 0.2 to 2.0 mA   +0.30          -14.9               -17.1 at 4.8 us    -0.86           0.00 to 1.64  29            0      yes            4.98
-tt       load, 2.0 to 0.2 mA   -0.30          +6.4                +40.3 at 97.1 us   +0.12           0.00 to 2.72  30            0      yes            4.98
-tt       supply, 0.8 to 1.0 V  -0.19          +5.9                +43.8 at 92.5 us   +0.57           0.00 to 2.82  18            0      yes            8.87
-tt       supply, 1.0 to 0.8 V  +0.19          -3.1                +32.5 at 10.1 us   -0.20           0.00 to 1.47  19            0      yes            3.24
-ff_hot   load, 0.2 to 2.0 mA   +0.15          -2.0                +59.8 at 6.7 us    -1.05           0.00 to 1.50  14            0      yes            2.45
-ff_hot   load, 2.0 to 0.2 mA   -0.15          none                +103.6 at 77.6 us  +0.60           0.00 to 2.45  0             7      yes            2.45
-ff_hot   supply, 0.8 to 1.0 V  -0.12          +4.5                +59.6 at 95.1 us   +0.30           0.00 to 2.66  12            0      yes            6.03
-ff_hot   supply, 1.0 to 0.8 V  +0.12          +0.3                +43.2 at 23.2 us   -0.69           0.00 to 1.82  11            0      yes            2.45
+ss_cold  load, 0.2 to 2.0 mA   +0.83          -40.7               -46.3 at 3.7 us    -12.41          0.00 to 1.65  35            9      yes            13.84
+ss_cold  load, 2.0 to 0.2 mA   -0.83          +9.3                +56.2 at 52.0 us   +0.05           0.00 to 4.71  69            2      yes            13.84
+ss_cold  supply, 0.8 to 1.0 V  -0.33          +11.7               +37.4 at 14.5 us   +0.18           0.00 to 3.46  32            0      yes            13.84
+ss_cold  supply, 1.0 to 0.8 V  +0.33          -10.8               -46.3 at 97.2 us   -2.99           0.00 to 1.48  23            2      yes            4.17
+tt       load, 0.2 to 2.0 mA   +0.30          -16.6               -19.5 at 4.9 us    -0.43           0.00 to 1.64  29            0      yes            4.98
+tt       load, 2.0 to 0.2 mA   -0.30          +7.4                +40.1 at 97.1 us   +0.05           0.00 to 2.73  30            0      yes            4.98
+tt       supply, 0.8 to 1.0 V  -0.19          +6.5                +43.0 at 92.4 us   +0.25           0.00 to 2.83  18            0      yes            8.87
+tt       supply, 1.0 to 0.8 V  +0.19          -2.4                +31.7 at 10.2 us   -0.56           0.00 to 1.48  19            0      yes            3.24
+ff_hot   load, 0.2 to 2.0 mA   +0.15          -2.8                +56.2 at 6.7 us    -0.71           0.00 to 1.56  14            0      yes            2.45
+ff_hot   load, 2.0 to 0.2 mA   -0.15          none                +130.3 at 90.3 us  +0.40           0.00 to 2.45  0             7      yes            2.45
+ff_hot   supply, 0.8 to 1.0 V  -0.12          +5.6                +58.8 at 95.1 us   +0.20           0.00 to 2.67  12            0      yes            6.03
+ff_hot   supply, 1.0 to 0.8 V  +0.12          +1.0                +41.8 at 23.4 us   -0.50           0.00 to 1.82  11            0      yes            2.45
 =======  ====================  =============  ==================  =================  ==============  ============  ============  =====  =============  ================
 
 The need column is the change of the lowest code that holds the rail over the drift, per microsecond, and
@@ -183,24 +185,24 @@ follows the load only as fast as the sinking loop integrates its error, so a ste
 loop leaves the output further off before a flag rises. The window makes at most one move of one LSB
 every 38 controller clocks (flag, park and hold-off), 1.32 LSB/us, and its clocks run while frozen only
 when a flag or a zone decision opens the controller's clock gate. The drifts that woke the controller are
-ss_cold load up (10), ss_cold load down (3), ss_cold supply down (2), ff_hot load down (7). The drifts
-that ended more than 4 mV from 0.6 V are ss_cold load up (-6.2 mV), ss_cold supply down (-12.1 mV).
+ss_cold load up (9), ss_cold load down (2), ss_cold supply down (2), ff_hot load down (7). The drifts
+that ended more than 4 mV from 0.6 V are ss_cold load up (-12.4 mV).
 
 
 Load drift at ff_hot
 --------------------
 
-The model sweep's run at ff_hot, 1.0 V, 2 LSB down from 1.2 mA over a 1 us ramp ends +26.7 mV from 0.6 V
+The model sweep's run at ff_hot, 1.0 V, 2 LSB down from 1.2 mA over a 1 us ramp ends +4.0 mV from 0.6 V
 (Model sweep, Failures). The cause is the model's sink limit. ``model/params.json`` gives every corner a
 ``limit_a`` of 300 uA, a placeholder from the architecture for ss_cold, which at ff_hot, 1.0 V is 2.45
 LSB of 122.6 uA, below the overloaded edge of 2.5 LSB. When the load falls by two LSB the sink reaches
-its limit (2.45 LSB at the end of the hold) before the overloaded flag can rise, so the window never
-moves the code down (0 moves, 0 wakes) and the output rests high inside the dead zone. The same run with
-the limit raised to 1 mA, far above the overloaded edge, ends -2.2 mV from 0.6 V with 1 window move and 1
-wake, its peak 136 mV, and not frozen at the end of the hold: the window acts, and its move down, with
-the sink parked for the move, takes the output above the zone. On transistors the overloaded edge is
-measured at every corner with the sink carrying past it (window_overloaded_edge row), so the end error
-belongs to the model's placeholder limit, while the wake after a move at ff_hot is the fault that the
+its limit (1.81 LSB at the end of the hold) before the overloaded flag can rise, so the window never
+moves the code down (0 moves, 1 wakes) and the output rests high inside the dead zone. The same run with
+the limit raised to 1 mA, far above the overloaded edge, ends +12.1 mV from 0.6 V with 1 window move and
+1 wake, its peak 200 mV, and frozen at the end of the hold: the window acts, and its move down, with the
+sink parked for the move, takes the output above the zone. On transistors the overloaded edge is measured
+at every corner with the sink carrying past it (window_overloaded_edge row), so the end error belongs to
+the model's placeholder limit, while the wake after a move at ff_hot is the fault that the
 disturb_peak_ff row already records. The records above use ``model/params.json`` as it stands, so the
 ff_hot drifts carry the same limit.
 

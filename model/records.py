@@ -1052,9 +1052,11 @@ its schematic. ``make records`` writes its results and plots to ``build/records`
 
 Each sample is a start-up from reset at ss_cold, 0.8 V and 1 mA, the conditions of the specification's
 mismatch row, at -20 C and at 85 C. The model has temperature only through its corner tables, so the
-85 C runs use a corner of their own (``ss_85`` in ``model/records_benches.json``), built like the others
-from the power_array_dc, comparator_noise and loopgain benches run at ss_cold and 85 C
-(``{benches['ss_85']['preamp_command']}``, extracted core). Each sample draws, with its own fixed seed:
+85 C runs use a corner of their own (``ss_85``): ss_cold's corner from the model bench with the array
+table, the preamp's lag and the sinking loop's crossover of the power_array_dc, comparator_noise and
+loopgain benches run at ss_cold and 85 C (``{benches['ss_85']['preamp_command']}``, extracted core).
+The preamp's gain and range, the decision delay, the taps and the clock path stay at -20 C, because the
+model bench runs only at the signed-off corners. Each sample draws, with its own fixed seed:
 the input offset of each of the three comparators, the two window edges, the current of each of the 20
 fine and 8 coarse units, the OTA's input offset and the divider's ratio at tap_mid. The draws are
 normal, with the mean and sigma of 40 mismatch samples of the block benches below, run at ss_cold and
@@ -1290,7 +1292,19 @@ class Context:
 def _init(params_path, benches_path):
     Context.benches = load_benches(benches_path)
     Context.params = parameters.load(params_path)
-    Context.params["corners"]["ss_85"] = Context.benches["ss_85"]
+    Context.params["corners"]["ss_85"] = hot_corner(Context.params["corners"]["ss_cold"], Context.benches["ss_85"])
+
+
+def hot_corner(cold, hot):
+    """ss_cold's model corner with what the 85 C benches measured: array, preamp lag, loop crossover.
+
+    The preamp's gain and range, the decision delay, the taps, the clock path and the sinking loop's other
+    figures stay at ss_cold's -20 C figures, because the model bench runs only at the signed-off corners.
+    """
+    corner = copy.deepcopy(cold)
+    corner.update(temp=hot["temp"], arrays=hot["arrays"], preamp_tau_s=hot["preamp_tau_s"])
+    corner["sink"]["crossover_hz_0p2ma"] = hot["sink"]["crossover_hz_0p2ma"]
+    return corner
 
 
 def run_job(job):
