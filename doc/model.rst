@@ -117,8 +117,9 @@ between the model and the transistors. With the taps matched at 10 MHz the model
 and followed the transistors' waveform through both dips, but it then placed a deep second dip at tt
 (276 mV at a start of 3 ns) where the transistors showed 114.4 mV. The agreement of the row thus holds
 at the start time where it is taken, and the model's map of the second dip against start time is not
-yet right at every corner (pending list, model_second_dip). The deep dip at ff_hot is listed there as
-undershoot_phase.
+yet right at every corner (pending list, model_second_dip). The project row undershoot_worst_phase
+holds the transistors' figure of this bench to the specification's 300 mV, and the deep dip at ff_hot
+keeps it on the pending list.
 
 Results
 -------
