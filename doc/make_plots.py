@@ -200,7 +200,7 @@ def main():
         "startup": lambda: startup_plot(args.runs, args.out, source),
         "limit_cycle": lambda: limit_cycle_plot(args.runs, args.out, source),
         "loadstep": lambda: step_plot(args.runs, args.out, source, "loadstep", "loadstep.png",
-                                      "0.2 to 1.2 mA in 5 ns and back", (0.3, 0.9)),
+                                      "0.2 to 1.2 mA in 5 ns and back", (0.2, 0.9)),
         "fullstep": lambda: step_plot(args.runs, args.out, source, "fullstep", "fullstep.png",
                                       "0.2 to 2 mA in 5 ns and back", (0.0, 1.0)),
         "disturb": lambda: disturb_plot(args.runs, args.out, source),

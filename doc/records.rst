@@ -3,14 +3,14 @@ Model records
 
 The long records run the cycle model of ``model/`` much longer than CI can run the transistors: thousands
 of start-ups under mismatch, load regulation across the load range, output spectra and slow drifts while
-frozen. Every figure on this page is a model figure from one run of ``make records`` at commit c51ae2d63d
-with uncommitted changes (1000 mismatch start-ups at each of two temperatures, 675 s of CPU time, 334 s
-on 2 processes), unless it is marked as an extracted-core figure. The model takes its corners from
-``model/params.json`` (Model sweep). ``make records-benches`` runs the transistor benches that the
-records need through ``signoff sim`` and writes what they printed to ``model/records_benches.json``
-(collected at commit b11a7d1885). Each of those figures is an extracted-core figure: the comparator,
-divider and sinking loop are simulated from their extracted layouts and the rest of the circuit from its
-schematic. ``make records`` writes its results and plots to ``build/records`` and writes this page.
+frozen. Every figure on this page is a model figure from one run of ``make records`` at commit 37f525e970
+(1000 mismatch start-ups at each of two temperatures, 677 s of CPU time, 402 s on 2 processes), unless it
+is marked as an extracted-core figure. The model takes its corners from ``model/params.json`` (Model
+sweep). ``make records-benches`` runs the transistor benches that the records need through ``signoff
+sim`` and writes what they printed to ``model/records_benches.json`` (collected at commit b11a7d1885).
+Each of those figures is an extracted-core figure: the comparator, divider and sinking loop are simulated
+from their extracted layouts and the rest of the circuit from its schematic. ``make records`` writes its
+results and plots to ``build/records`` and writes this page.
 
 
 Mismatch

@@ -10,11 +10,14 @@ import sys
 import tomllib
 from collections import defaultdict
 
-SOURCES = {
-    "schematic": "schematic",
-    "layout": "extracted core",
-    "extracted": "extracted core",
+# signoff's netlist column reads "schematic" for every transistor bench, the drawn blocks' extracted
+# netlists included, so the source is named from the bench instead
+BENCH_SOURCES = {
+    "logic": "logic simulation (Verilator, Icarus)",
+    "flow": "OpenROAD flow, slow and fast Liberty",
+    "model": "model against extracted core",
 }
+TRANSISTORS = "extracted core"
 
 
 class TableError(Exception):
@@ -62,12 +65,8 @@ def worst(spec, points):
     return min(points, key=distance)
 
 
-def source_of(netlist):
-    key = netlist.strip().lower()
-    for word, source in SOURCES.items():
-        if word in key:
-            return source
-    return netlist.strip() or "no netlist"
+def source_of(spec):
+    return BENCH_SOURCES.get(spec["figure"].split(".")[0], TRANSISTORS)
 
 
 def read_values(path):
@@ -102,11 +101,11 @@ def table(specs, values, run):
         points = values.get(name)
         if not points:
             missing.append(name)
-            figure, where, source = "not run", "", ""
+            figure, where, source = "no value", "", source_of(spec)
         else:
-            where, value, netlist = worst(spec, points)
+            where, value, _ = worst(spec, points)
             figure = f"{value:.4g} {spec.get('unit', '')}".strip()
-            source = source_of(netlist)
+            source = source_of(spec)
         label = name + (" (stretch)" if spec.get("stretch") else "")
         lines += [f"   * - {label}", f"     - {limit_text(spec)}", f"     - {figure}", f"     - {where}",
                   f"     - {source}"]
