@@ -5,11 +5,15 @@ spur-sink regulates a 0.6 V near-threshold logic rail from a 0.8 to 1.0 V supply
 coarse-fine digital LDO settles the output after every disturbance and then freezes one LSB above the
 lowest code that holds the rail. A sinking loop removes the surplus, so the output error after freeze is
 set by the sinking loop and not by the array's quantization. While frozen, two current comparisons on
-the sink move the code by one LSB when a small load change starves or overloads it. Every figure on
-this page is from the clean-clone CI run of this landing (``bash .ci/run``, ``signoff run``), with the
-comparator, the divider and the sinking loop simulated from their extracted layouts (capacitance only)
-and the power array, the bias, the top level and the kit's standard cells from their schematics,
-marked "extracted core" below.
+the sink move the code by one LSB when a small load change starves or overloads it.
+
+Every transistor figure and plot on this page is from the first timed CI run of commit b113f21 (``bash .ci/run``, ``signoff run``), with
+the comparator, the divider and the sinking loop simulated from their extracted layouts (capacitance
+only) and the power array, the bias, the top level and the kit's standard cells from their schematics.
+These are marked "extracted core". Model figures are from ``make records`` at commit 37f525e (Model records) and the model bench of the same CI run (Model bench) and are marked "model". The plots are
+made by ``python3 doc/make_plots.py build/signoff/spur_sink/spec --run ...`` after a sign-off run and
+``make records``, the row table by ``python3 doc/row_table.py``, and the layout pictures by ``make
+layout-plots``.
 
 Pins
 ----
@@ -36,6 +40,16 @@ Load current                    0.2 to 2 mA
 Process corners signed off      tt, ss_cold, ff_hot
 ==============================  ===================
 
+Characteristics
+---------------
+
+The table holds every row of the sign-off configuration with its limit and its worst figure over the
+corners and conditions it is run at, from the second CI run (commit 37f525e), which differs from the
+first only in the flow bench's time-out and gave the flow's figures. The specification's rows come first, then the project's own. A row
+whose worst figure is outside its limit is listed with its reason in ``signoff/pending``.
+
+.. include:: rows.rst
+
 Start-up
 --------
 
@@ -43,20 +57,43 @@ Start-up
 
 After reset the controller searches with a step of 16 LSB that halves at each crossing of 0.6 V, tracks
 with a 1 LSB proportional term, and freezes once the output has stayed inside the 0.554 to 0.655 V zone
-for 16 counts of a quarter-rate clock. The sinking loop takes over at the freeze (sink_en). At tt,
-0.9 V, 1 mA the output freezes 2.89 us after the start of the 1 us supply ramp, is within 5 mV from
-2.87 us and rests 0.57 mV from 0.6 V (startup bench, extracted core). Over the three corners, 0.8 and
-1.0 V and 0.2 to 2 mA it settles within 1.85 to 5.29 us, the slowest at tt, 0.8 V, 0.2 mA.
+for 16 counts of a quarter-rate clock. The freeze code is loaded on the clock after the count, and the
+sinking loop takes over one clock later (sink_en). At tt, 0.9 V, 1 mA the output freezes 2.91 us after
+the start of the 1 us supply ramp and rests 0.62 mV from 0.6 V. Over the three corners, 0.8 and 1.0 V
+and 0.2 to 2 mA it settles within 5.34 us, the slowest at tt, 0.8 V, 0.2 mA (startup bench, extracted
+core).
+
+Fine tracking and freeze
+------------------------
+
+.. image:: plots/limit_cycle_tt.png
+
+Before the freeze the fine loop cycles by a few LSB around the need, inside the dead zone, while the
+window sum collects the applied code. The cycle at tt, 1 mA stays within about 15 mV of 0.6 V, and the
+output is within 4 mV from the freeze on (startup bench, extracted core).
 
 Load step
 ---------
 
-.. image:: plots/loadstep_tt.png
+.. image:: plots/loadstep.png
 
 The 0.2 to 1.2 mA step with 5 ns edges is placed so that the lower tap crosses its threshold just after a
-sampling edge, the worst phase. At tt the output dips 151 mV and is back within 5 mV of 0.6 V after
-2.25 us. The return step at 3.2 us overshoots by 217 mV and wakes the controller after two samples above
-the zone (loadstep bench, extracted core). The undershoot is 213 mV at ss_cold and 222 mV at ff_hot.
+sampling edge. The output dips 158.6 mV at tt and 225.6 mV at ss_cold, and recovers within 2.23 us. At
+ff_hot the wake's steps of 8 and 16 LSB overshoot the output to about 0.75 V, the code then walks down
+while the upper tap, which lags VOUT by more than 20 ns, still reports the output above the zone, and a
+second dip reaches 337.2 mV, past the specification's 300 mV (loadstep bench, extracted core). This row
+is open. The model bench places the same step at the cycle model's worst sampling phase and reads 186.9,
+248.2 and 344.4 mV on the transistors at tt, ss_cold and ff_hot, where the model gives 188.7, 246.8 and
+350.4 mV (model bench, model against extracted core). The release overshoots by 177 to 217 mV and wakes
+the controller after two samples above the zone.
+
+.. image:: plots/fullstep.png
+
+The full-range step, 0.2 to 2 mA and back, dips 302 mV at tt and 462 to 463 mV at ss_cold and ff_hot,
+and the release overshoots 185 to 312 mV. At tt and ff_hot the output is not yet within 5 mV at the end
+of the 2.5 us holds. These figures and the plot are from ``signoff sim`` runs of the fullstep bench at
+commit ebcc63b, before the restructured controller and the seven delay cells (extracted core). The bench
+has no row, so CI does not run it.
 
 Disturbances after freeze
 -------------------------
@@ -64,21 +101,89 @@ Disturbances after freeze
 .. image:: plots/disturb_tt.png
 
 A load rise of two LSB (1.0 to 1.12 mA at tt) wakes the controller, whose first step of 8 LSB takes the
-output from 0.554 V to 0.668 V before it freezes again with the sink at 1.35 LSB. The return step stays
-inside the zone: the sink absorbs it, the window moves the code one LSB down once the sink passes its
-overloaded edge, and the output is 8.15 mV high 3 us after the step, which misses the project's 4 mV
-row (disturb bench, extracted core). At ff_hot, 0.2 to 0.33 mA, the rise peaks at 180 mV. Both misses are
-listed in ``signoff/pending``.
+output to a peak of 76 mV before it freezes again with the sink at 1.35 LSB. The return step stays
+inside the zone: the sink absorbs it, and the window moves the code one LSB down once the sink passes
+its overloaded edge. The output is still 8.14 mV high 3 us after the step, because the sink is released
+at its park level while it still lags. At ff_hot, 0.2 to 0.33 mA, the rise peaks at 180 mV and the
+error after the return is 4.08 mV (disturb bench, extracted core). The three misses are open.
 
-Characteristics
+Supply ramp while frozen
+------------------------
+
+.. image:: plots/line.png
+
+A supply ramp of 0.8 to 1.0 V in 0.5 us while frozen at 1 mA changes the array's current by several LSB,
+which the sink cannot absorb. The output leaves the zone and the controller wakes at every corner, with
+peaks of 160 to 327 mV on the rising ramp and 78 to 154 mV on the falling one. The controller had not
+frozen again by the end of the 1.25 us holds. These are ``signoff sim`` runs of the line bench at commit
+ebcc63b, before the restructured controller (extracted core). The bench has no row, and the case is
+listed as open (line_transient).
+
+Load regulation
 ---------------
 
-The sign-off table in the README lists every row with its limit, its figure, its corner and its source.
-The sinking loop's phase margin is 59.9 to 97.9 degrees at 0.2 and 2 mA over the corners (loopgain
-bench, extracted core). The comparator decides a 5 mV input within 2.62 ns at ss_cold (comparator
-configuration, extracted), with an offset sigma of 1.25 mV at tt over 20 samples on the schematic and an
-estimated input-referred noise of 0.14 to 0.20 mV rms from ``.noise`` on the extraction (Comparator).
-The window's edges are 0.40 to 0.54 LSB and 2.22 to 3.32 LSB over the corners at 0.8 and 1.0 V
-(sink_window bench, extracted core). Input current less load is 141.5 uA at tt, 0.9 V, 1 mA, averaged
-over 2 us after freeze. The plots are made by ``python3 doc/make_plots.py build/signoff/spur_sink/spec``
-after a sign-off run, and the layout pictures by ``make layout-plots`` (Layout).
+.. image:: plots/regulation.png
+
+While frozen the output moves by at most a few tenths of a millivolt across 0.2 to 2 mA, because the
+window keeps the sink between its edges. The regulation bench gives 0.015 to 0.389 mV/mA over the
+corners, the largest at ff_hot (extracted core), and the model 0.011 to 0.102 mV/mA in magnitude
+(model). The plot is the model's.
+
+Sinking loop
+------------
+
+.. image:: plots/bode.png
+
+The sinking loop is broken at the OTA's input with the code frozen one LSB above need. Its phase margin
+is 59.9 to 97.9 degrees at 0.2 and 2 mA over the corners, the least at ff_hot, 0.2 mA (loopgain bench,
+extracted core). The crossover falls with load, because the array's output conductance grows with the
+code.
+
+Mismatch
+--------
+
+.. image:: plots/mismatch.png
+
+Every one of the 40 samples at ss_cold, 0.8 V is within 10 mV at -20 and 85 C, and the worst is 4.39 mV
+(mismatch bench, extracted core). The model's 1000 start-ups at each temperature, with the sigmas of the
+block benches, give a sigma of 1.69 mV and 99.9 % within 6 mV at -20 C, and 1.68 mV and 99.6 % at 85 C
+(model).
+
+Output ripple and drift
+-----------------------
+
+.. image:: plots/spectrum.png
+
+.. image:: plots/drift_load.png
+
+.. image:: plots/drift_supply.png
+
+In fine tracking the output carries the limit cycle, with its strongest line at 4.9 MHz at ss_cold and
+near 10 MHz at tt and ff_hot. While frozen only the dead-zone comparators are clocked, and their kickback
+through the divider leaves a 50 MHz line at -102 to -104 dBV. Slow load and supply drifts over 100 us
+are followed by window moves. The rising load drift at ss_cold also wakes the controller 9 times and ends
+12.4 mV low, and the falling load drift at ff_hot wakes it 7 times. All three plots are model figures
+(Model records).
+
+Controller
+----------
+
+The controller (Controller) is routed by the OpenROAD flow in the kit's standard cells (Flow). At the
+slow Liberty with the 5% derate its setup slack is met on a 5 ns clock that stands for the 20 ns clock at
+0.8 V, and the decisions are timed from their arrival at ss_cold, 0.8 V. Seven delay cells put the
+controller's clock edge 7.94 ns after the comparators' clock at ss_cold, where 0.5 mV decisions resolve
+3.09 ns (zone) and 2.43 ns (mid) ahead of it (decision_capture bench, extracted core). The flow's
+figures are in the table above.
+
+Layout
+------
+
+.. image:: plots/layout_comparator.png
+
+.. image:: plots/layout_divider.png
+
+.. image:: plots/layout_sink_loop.png
+
+The comparator, the divider and the sinking loop are drawn by the scripts in ``layout/`` (Layout). Each
+passes the kit's DRC and signoff's LVS in its own configuration. The pictures are made by ``make
+layout-plots``.

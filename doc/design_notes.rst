@@ -259,6 +259,15 @@ inside the zone take a select of three candidates without ``low``. The flow then
 (+0.470 fast), 0.404 ns between registers, with hold 0.121 ns and no violation (``run_flow.sh``, 5431
 cells, 59,084 um2); ``low`` to the window sum is now the worst path.
 
+**Second dip at ff_hot.** With the restructured controller and seven delay cells the loadstep bench's
+0.2 to 1.2 mA step at ff_hot dips 337.2 mV, past 300 mV (first timed CI run, b113f21, extracted core),
+where it dipped 222 mV before. The first dip is shallow. The wake's steps of 8 and 16 LSB overshoot the
+output to about 0.75 V, and the code then walks down by its step while the upper tap, which lags VOUT by
+more than 20 ns, still reports the output above the zone, so the code reaches 0 and the output falls a
+second time. The model bench, which places the step at the cycle model's worst phase, shows the same dip
+at 344.4 mV, and the model gives 350.4 mV. No fix is made yet. The levers are a feed-forward capacitor on
+the upper tap, as the lower tap has, and a rule that stops the downward walk after an overshoot.
+
 Crossings
 ---------
 
@@ -346,6 +355,15 @@ not a row.
 
 Run times
 ---------
+
+The first timed whole run with the restructured controller, the model bench and every planted fault (four,
+the power array's coarse finger added) took 3014 s (50 minutes) on 8 cores at commit b113f21, over the
+45-minute aim. Its models configuration spent 2858 s on the rows, and its flow bench timed out at
+15 minutes, because the flow on the 400 um die takes about 17 minutes on two cores and ran beside the
+transients. The flow bench now has 45 minutes. The largest parts are the startup bench's 21 transients
+and the model bench's three transistor steps of 5.56 us, each beside its block decks. Shortening the
+model bench's step to end 1 us after the step, and the startup transient to 6 us, are the next levers
+(pending, ci_time). The earlier run below is kept for comparison.
 
 One whole ``bash .ci/run`` on a clean clone with an empty HOME took 2099 s (35 minutes) on 8 cores,
 with nothing else running, and ended SIGNOFF OPEN with exit 0. Its ``signoff run`` of the models
