@@ -361,9 +361,9 @@ the power array's coarse finger added) took 3014 s (50 minutes) on 8 cores at co
 45-minute aim. Its models configuration spent 2858 s on the rows, and its flow bench timed out at
 15 minutes, because the flow on the 400 um die takes about 17 minutes on two cores and ran beside the
 transients. The flow bench now has 45 minutes. The largest parts are the startup bench's 21 transients
-and the model bench's three transistor steps of 5.56 us, each beside its block decks. Shortening the
-model bench's step to end 1 us after the step, and the startup transient to 6 us, are the next levers
-(pending, ci_time). The earlier run below is kept for comparison.
+and the model bench's three transistor runs, which start up for 4.5 us before their step and end about
+1 us after it. Starting the model bench's step from a frozen state, and ending the startup transient
+near 6 us, are the next levers (pending, ci_time). The earlier run below is kept for comparison.
 
 One whole ``bash .ci/run`` on a clean clone with an empty HOME took 2099 s (35 minutes) on 8 cores,
 with nothing else running, and ended SIGNOFF OPEN with exit 0. Its ``signoff run`` of the models
