@@ -37,9 +37,9 @@ Regulator With Load Regulation Correction" (Woo et al., IEEE Access, 2021), Sect
 | model_undershoot | at most 15 % | 0.56 to 1.76 % | ff_hot | model against extracted core | met |
 | logic_bench | 0 failures | 0 | | logic simulation | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus | met |
-| flow_violations | 0 | FLOWVIOL | slow and fast Liberty | OpenROAD flow | FLOWVIOLST |
-| setup_slack | at least 0 ns | SETUP ns | slow Liberty | OpenROAD flow | SETUPST |
-| hold_slack | at least 0 ns | HOLD ns | fast Liberty | OpenROAD flow | HOLDST |
+| flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | met |
+| setup_slack | at least 0 ns | 0.089 ns | slow Liberty | OpenROAD flow | met |
+| hold_slack | at least 0 ns | 0.121 ns | fast Liberty | OpenROAD flow | met |
 | load_regulation (stretch) | at most 1.5 mV/mA | 0.015 to 0.39 mV/mA | ff_hot | extracted core | met |
 | mismatch_6mv (stretch) | at most 6 mV | 4.39 mV | ss_cold, 85 C | extracted core | met |
 
@@ -71,7 +71,7 @@ the Icarus reset test.
 The transistor and model figures above are from the first timed `bash .ci/run` on a clean clone with
 an empty HOME, at commit b113f21 (3014 s on 8 cores, every fault included). That run's flow bench timed
 out at 15 minutes, so its three rows gave no value. The second run, at commit 37f525e, which gave the
-flow bench 45 minutes and changed nothing else in the design, gave the flow figures above (RUN2TEXT).
+flow bench 45 minutes and changed nothing else in the design, gave the flow figures above (3069 s, SIGNOFF OPEN, exit 0, with the same figure for every other row).
 "Extracted core" means that the comparator, the divider and the sinking loop were simulated from their
 extracted layouts (capacitance only) and the power array, the bias, the top level and the kit's
 standard cells from their schematics, with estimated wire loads on the top-level nets. The cycle
