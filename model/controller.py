@@ -84,6 +84,8 @@ class Controller:
         self.holdoff = 0
         self.window_moves = 0
         self.waking = False
+        self.last_side = None
+        self.halving = False
         self.freeze_pending = False
         self.starved_seen = False
         self.over_seen = False
@@ -122,13 +124,23 @@ class Controller:
     def _outside(self, below):
         # the first clock of an excursion on either side records where it started
         if self.side != below:
+            # an excursion opposite the last one bisects the travel between them
+            self.halving = self.last_side is not None and self.last_side != below and self.step > 1
             self.side = below
+            self.last_side = below
             self.exit_code = self.code
             self.grow = self.step == 1
             self.outside_clocks = 0
         self.outside_clocks += 1
         grow_after = WAKE_GROW_AFTER if self.waking else GROW_AFTER
-        if (self.grow or self.waking) and self.outside_clocks > grow_after and self.step < FIRST_STEP:
+        if self.halving:
+            self.step //= 2
+            if self.step == 1:
+                # from one lsb the excursion grows again as one from fine tracking
+                self.halving = False
+                self.grow = True
+                self.outside_clocks = 1
+        elif (self.grow or self.waking) and self.outside_clocks > grow_after and self.step < FIRST_STEP:
             self.step *= 2
         self._move(self.step if below else -self.step)
         self._clear_count()
@@ -141,6 +153,7 @@ class Controller:
         target = -(-total // len(self.window)) + 1
         self._move(target - self.code)
         self.frozen = True
+        self.last_side = None
         self.freezes += 1
         self.starved_clocks = 0
         self.over_clocks = 0
@@ -203,6 +216,7 @@ class Controller:
             self.park_clocks = 0
             self.holdoff = 0
             self.side = None
+            self.last_side = None
             self.waking = True
             self._outside(below)
             return self._apply((self.coarse, self.fine))

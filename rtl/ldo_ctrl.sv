@@ -81,6 +81,9 @@ module ldo_ctrl #(
   logic                    side_below;
   logic                    grow;
   logic                    waking;
+  logic                    last_valid;
+  logic                    last_below;
+  logic                    halving;
   logic [OUTSIDE_BITS-1:0] outside_clocks;
   logic [STALL_BITS-1:0]   stall_clocks;
   logic [RUN_BITS-1:0]     run_clocks;
@@ -110,6 +113,9 @@ module ldo_ctrl #(
   logic                    side_below_next [4];
   logic                    grow_next [4];
   logic                    waking_next [4];
+  logic                    last_valid_next [4];
+  logic                    last_below_next [4];
+  logic                    halving_next [4];
   logic [OUTSIDE_BITS-1:0] outside_clocks_next [4];
   logic [STALL_BITS-1:0]   stall_clocks_next [4];
   logic [RUN_BITS-1:0]     run_clocks_next [4];
@@ -163,6 +169,9 @@ module ldo_ctrl #(
       .side_below           (side_below),
       .grow                 (grow),
       .waking               (waking),
+      .last_valid           (last_valid),
+      .last_below           (last_below),
+      .halving              (halving),
       .outside_clocks       (outside_clocks),
       .stall_clocks         (stall_clocks),
       .run_clocks           (run_clocks),
@@ -190,6 +199,9 @@ module ldo_ctrl #(
       .side_below_next      (side_below_next[k]),
       .grow_next            (grow_next[k]),
       .waking_next          (waking_next[k]),
+      .last_valid_next      (last_valid_next[k]),
+      .last_below_next      (last_below_next[k]),
+      .halving_next         (halving_next[k]),
       .outside_clocks_next  (outside_clocks_next[k]),
       .stall_clocks_next    (stall_clocks_next[k]),
       .run_clocks_next      (run_clocks_next[k]),
@@ -209,7 +221,7 @@ module ldo_ctrl #(
   // pack the candidates, select by the decisions next to the flip-flops
   localparam int LOW_BITS = 8 + 20 + 5 + 8 + 20 + 5 + 3 + STALL_BITS + RUN_BITS + STEADY_BITS + DIVIDE_BITS + COUNT_BITS +
                             SUM_BITS;
-  localparam int SIDE_BITS = 8 + 8 + OUTSIDE_BITS + 6 + PARK_BITS + HOLDOFF_BITS;
+  localparam int SIDE_BITS = 8 + 8 + OUTSIDE_BITS + 6 + PARK_BITS + HOLDOFF_BITS + 3;
 
   logic [LOW_BITS-1:0]  candidate [4];
   logic [SIDE_BITS-1:0] side_candidate [3];
@@ -228,7 +240,8 @@ module ldo_ctrl #(
     assign side_candidate[k] = {travel_next[k], travel_down_next[k], frozen_next[k], above_once_next[k],
                                 side_valid_next[k], side_below_next[k], grow_next[k], sink_en_next[k], run_next[k],
                                 outside_clocks_next[k], starved_clocks_next[k], over_clocks_next[k],
-                                park_clocks_next[k], holdoff_next[k]};
+                                park_clocks_next[k], holdoff_next[k], last_valid_next[k], last_below_next[k],
+                                halving_next[k]};
   end
 
   ldo_ctrl_select pick [LOW_BITS-1:0] (
@@ -267,6 +280,9 @@ module ldo_ctrl #(
   logic                    side_below_d;
   logic                    grow_d;
   logic                    waking_d;
+  logic                    last_valid_d;
+  logic                    last_below_d;
+  logic                    halving_d;
   logic                    sink_en_d;
   logic                    run_d;
   logic [OUTSIDE_BITS-1:0] outside_clocks_d;
@@ -284,7 +300,8 @@ module ldo_ctrl #(
   assign {code_coarse_d, code_fine_d, code_fine_units_d, coarse_d, fine_d, step_d, pending_d, low_last_d, waking_d,
           stall_clocks_d, run_clocks_d, steady_clocks_d, divide_d, count_d, window_sum_d} = chosen;
   assign {travel_d, travel_down_d, frozen_d, above_once_d, side_valid_d, side_below_d, grow_d, sink_en_d, run_d,
-          outside_clocks_d, starved_clocks_d, over_clocks_d, park_clocks_d, holdoff_d} = side_chosen;
+          outside_clocks_d, starved_clocks_d, over_clocks_d, park_clocks_d, holdoff_d, last_valid_d, last_below_d,
+          halving_d} = side_chosen;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -302,6 +319,9 @@ module ldo_ctrl #(
       side_below <= 1'b0;
       grow <= 1'b0;
       waking <= 1'b0;
+      last_valid <= 1'b0;
+      last_below <= 1'b0;
+      halving <= 1'b0;
       outside_clocks <= '0;
       stall_clocks <= '0;
       run_clocks <= '0;
@@ -331,6 +351,9 @@ module ldo_ctrl #(
       side_below <= side_below_d;
       grow <= grow_d;
       waking <= waking_d;
+      last_valid <= last_valid_d;
+      last_below <= last_below_d;
+      halving <= halving_d;
       outside_clocks <= outside_clocks_d;
       stall_clocks <= stall_clocks_d;
       run_clocks <= run_clocks_d;
@@ -442,6 +465,9 @@ module ldo_ctrl_rules #(
   input  logic                    side_below,
   input  logic                    grow,
   input  logic                    waking,
+  input  logic                    last_valid,
+  input  logic                    last_below,
+  input  logic                    halving,
   input  logic [OUTSIDE_BITS-1:0] outside_clocks,
   input  logic [STALL_BITS-1:0]   stall_clocks,
   input  logic [RUN_BITS-1:0]     run_clocks,
@@ -469,6 +495,9 @@ module ldo_ctrl_rules #(
   output logic                    side_below_next,
   output logic                    grow_next,
   output logic                    waking_next,
+  output logic                    last_valid_next,
+  output logic                    last_below_next,
+  output logic                    halving_next,
   output logic [OUTSIDE_BITS-1:0] outside_clocks_next,
   output logic [STALL_BITS-1:0]   stall_clocks_next,
   output logic [RUN_BITS-1:0]     run_clocks_next,
@@ -632,6 +661,8 @@ module ldo_ctrl_rules #(
   logic              outside_move;
   logic              excursion_start;
   logic              returning;
+  logic              reversal;
+  logic              halve_now;
   logic [2:0]        starved_counted;
   logic [2:0]        over_counted;
   logic [2:0]        flag_clocks;
@@ -640,6 +671,7 @@ module ldo_ctrl_rules #(
   logic [4:0]        grown;
   logic [4:0]        lowered;
   logic              grow_now;
+  logic [4:0]        excursion_step;
   logic [4:0]        outside_step;
   logic              window_move;
   logic              window_up;
@@ -685,6 +717,10 @@ module ldo_ctrl_rules #(
     excursion_start = wake || !side_valid || side_below != below;
     returning = !frozen && in_zone && side_valid;
 
+    // an excursion opposite the last one bisects the travel between them
+    reversal = !wake && last_valid && last_below != below;
+    halve_now = (excursion_start ? reversal : halving) && !step[0];
+
     // the sink's flags, counted while frozen and saturating at seven
     starved_counted = frozen && starved_seen ? starved_clocks + {2'b00, starved_clocks != 3'd7} : 3'd0;
     over_counted = frozen && over_seen ? over_clocks + {2'b00, over_clocks != 3'd7} : 3'd0;
@@ -700,8 +736,11 @@ module ldo_ctrl_rules #(
     grown = step[4] ? step : step << 1;
     lowered = step[0] ? step : half;
     grow_now = (grow || waking_now) && outside_clocks >= OUTSIDE_BITS'(waking_now ? WAKE_GROW_AFTER : GROW_AFTER);
+    excursion_step = wake ? wake_step : (halve_now ? half : step);
     if (excursion_start)
-      outside_step = wake ? wake_step : step;
+      outside_step = excursion_step;
+    else if (halve_now)
+      outside_step = half;
     else
       outside_step = grow_now ? grown : step;
     stall_done = stall_clocks == STALL_BITS'(STALL_CLOCKS - 1);
@@ -776,7 +815,7 @@ module ldo_ctrl_rules #(
                                travelled(code_full, code_empty, code_fine, code_fine_units, step, level_low), !level_low);
     travel_grown = travel_after(travel, travel_down,
                                 travelled(code_full, code_empty, code_fine, code_fine_units, grown, level_low), !level_low);
-    travel_start = {3'd0, travelled(code_full, code_empty, code_fine, code_fine_units, wake ? wake_step : step, level_low),
+    travel_start = {3'd0, travelled(code_full, code_empty, code_fine, code_fine_units, excursion_step, level_low),
                     !level_low};
     if (in_zone)
       {travel_next, travel_down_next} = {travel, travel_down};
@@ -784,6 +823,8 @@ module ldo_ctrl_rules #(
       {travel_next, travel_down_next} = travel_half;
     else if (excursion_start)
       {travel_next, travel_down_next} = travel_start;
+    else if (halve_now)
+      {travel_next, travel_down_next} = travel_half;
     else if (grow_now)
       {travel_next, travel_down_next} = travel_grown;
     else
@@ -797,6 +838,9 @@ module ldo_ctrl_rules #(
     side_valid_next = side_valid && !in_zone && !wake;
     side_below_next = side_below;
     grow_next = grow;
+    last_valid_next = last_valid && !wake;
+    last_below_next = last_below;
+    halving_next = halving;
     outside_clocks_next = outside_clocks;
     stall_clocks_next = '0;
     run_clocks_next = '0;
@@ -812,6 +856,7 @@ module ldo_ctrl_rules #(
     if (pending) begin
       frozen_next = 1'b1;
       side_valid_next = 1'b0;
+      last_valid_next = 1'b0;
       waking_next = 1'b0;
       holdoff_next = HOLDOFF_BITS'(HOLDOFF_CLOCKS);
       starved_clocks_next = 3'd0;
@@ -844,8 +889,16 @@ module ldo_ctrl_rules #(
       if (excursion_start) begin
         side_valid_next = 1'b1;
         side_below_next = below;
-        grow_next = wake ? wake_step[0] : step[0];
+        grow_next = wake ? wake_step[0] : excursion_step[0];
+        last_valid_next = 1'b1;
+        last_below_next = below;
+        halving_next = halve_now && !half[0];
         outside_clocks_next = OUTSIDE_BITS'(1);
+      end else if (halve_now) begin
+        // from one lsb the excursion grows again as one from fine tracking
+        halving_next = !half[0];
+        grow_next = grow || half[0];
+        outside_clocks_next = half[0] ? OUTSIDE_BITS'(1) : outside_clocks;
       end else if (outside_clocks <= OUTSIDE_BITS'(GROW_AFTER)) begin
         outside_clocks_next = outside_clocks + 1'b1;
       end

@@ -96,6 +96,8 @@ module ldo_ctrl_tb;
   int       model_side;
   int       model_exit_code;
   int       model_outside;
+  int       model_last_side;
+  bit       model_halving;
   int       model_history[$];
   bit       model_grow;
   bit       model_waking;
@@ -139,6 +141,8 @@ module ldo_ctrl_tb;
     model_side = 0;
     model_exit_code = 0;
     model_outside = 0;
+    model_last_side = 0;
+    model_halving = 1'b0;
     model_history.delete();
     model_grow = 1'b0;
     model_waking = 1'b0;
@@ -196,6 +200,7 @@ module ldo_ctrl_tb;
       model_applied = model_integral;
       model_applied_coarse = model_coarse;
       model_frozen = 1'b1;
+      model_last_side = 0;
       model_sink_en = 1'b1;
       model_starved = 0;
       model_over = 0;
@@ -235,6 +240,7 @@ module ldo_ctrl_tb;
       model_holdoff = 0;
       model_step = (b ? model_starved : model_over) >= 3 ? 1 : 8;
       model_side = 0;
+      model_last_side = 0;
       model_waking = 1'b1;
       wake = 1'b1;
     end else if (zone || crossing) begin
@@ -266,13 +272,23 @@ module ldo_ctrl_tb;
       model_stall = 0;
     end else if (!zone) begin
       if (model_side != side) begin
+        // an excursion opposite the last one bisects the travel between them
+        model_halving = model_last_side != 0 && model_last_side != side && model_step > 1;
         model_side = side;
+        model_last_side = side;
         model_exit_code = model_integral;
         model_grow = model_step == 1;
         model_outside = 0;
       end
       model_outside++;
-      if ((model_grow || model_waking) && model_outside > (model_waking ? 1 : 3) && model_step < 16)
+      if (model_halving) begin
+        model_step = model_step / 2;
+        if (model_step == 1) begin
+          model_halving = 1'b0;
+          model_grow = 1'b1;
+          model_outside = 1;
+        end
+      end else if ((model_grow || model_waking) && model_outside > (model_waking ? 1 : 3) && model_step < 16)
         model_step = model_step * 2;
       delta = b ? model_step : -model_step;
       model_stall = 0;
@@ -559,11 +575,16 @@ module ldo_ctrl_tb;
     clock(1'b0, 1'b0, 1'b1);
     expect_units(8, 12, "above straight from below halves the step");
     clock(1'b0, 1'b0, 1'b1);
-    expect_units(8, 4, "first fall by 8");
+    expect_units(8, 8, "a reversal halves the step on its first clock");
     clock(1'b0, 1'b0, 1'b1);
-    expect_units(7, 12, "borrow on the way down");
-    for (int k = 0; k < 16; k++)
-      clock(1'b0, 1'b0, 1'b1);
+    expect_units(8, 6, "and on each clock after");
+    clock(1'b0, 1'b0, 1'b1);
+    expect_units(8, 5, "down to one lsb");
+    repeat (3) clock(1'b0, 1'b0, 1'b1);
+    expect_units(8, 1, "then grows after three clocks");
+    clock(1'b0, 1'b0, 1'b1);
+    expect_units(7, 13, "borrow on the way down");
+    repeat (9) clock(1'b0, 1'b0, 1'b1);
     expect_units(0, 0, "floor");
     clock(1'b0, 1'b0, 1'b1);
     expect_units(0, 0, "floor held");
@@ -678,13 +699,13 @@ module ldo_ctrl_tb;
     clock(1'b0, 1'b0, 1'b1);
     expect_units(2, 8, "above straight from below moves down 8");
     clock(1'b0, 1'b0, 1'b1);
-    expect_units(2, 0, "outside moves by the new step");
+    expect_units(2, 4, "the reversal moves by half the new step");
     clock(1'b1, 1'b1, 1'b0);
-    expect_units(2, 4, "below straight from above moves up 4");
+    expect_units(2, 6, "below straight from above moves up 2");
     clock(1'b1, 1'b1, 1'b0);
-    expect_units(2, 8, "outside moves by the new step");
+    expect_units(2, 7, "the next reversal halves the step to 1");
     clock(1'b0, 1'b1, 1'b0);
-    expect_units(2, 8, "no crossing on entering the zone low");
+    expect_units(2, 8, "no crossing on entering the zone low, the term adds 1");
 
     context_name = "stale mid decision";
     do_reset();
@@ -694,7 +715,7 @@ module ldo_ctrl_tb;
     clock(1'b0, 1'b1, 1'b1);
     expect_code(8, "above with low still set is a rising crossing");
     clock(1'b0, 1'b1, 1'b1);
-    expect_code(0, "then the outside rule");
+    expect_code(4, "then the outside rule, halved as a reversal");
 
     run_case({case_dir, "/ldo_ctrl_cycle_14_19.txt"});
     run_case({case_dir, "/ldo_ctrl_cycle_fraction.txt"});
