@@ -127,7 +127,9 @@ class Controller:
             # an excursion opposite the last one bisects the travel between them
             self.halving = self.last_side is not None and self.last_side != below and self.step > 1
             self.side = below
-            self.last_side = below
+            # only the excursions that follow a wake are remembered, so start-up searches as before
+            if self.last_side is not None or self.waking:
+                self.last_side = below
             self.exit_code = self.code
             self.grow = self.step == 1
             self.outside_clocks = 0

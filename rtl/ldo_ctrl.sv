@@ -890,7 +890,8 @@ module ldo_ctrl_rules #(
         side_valid_next = 1'b1;
         side_below_next = below;
         grow_next = wake ? wake_step[0] : excursion_step[0];
-        last_valid_next = 1'b1;
+        // only the excursions that follow a wake are remembered
+        last_valid_next = last_valid || wake;
         last_below_next = below;
         halving_next = halve_now && !half[0];
         outside_clocks_next = OUTSIDE_BITS'(1);

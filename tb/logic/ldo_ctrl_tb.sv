@@ -275,7 +275,8 @@ module ldo_ctrl_tb;
         // an excursion opposite the last one bisects the travel between them
         model_halving = model_last_side != 0 && model_last_side != side && model_step > 1;
         model_side = side;
-        model_last_side = side;
+        if (model_last_side != 0 || wake)
+          model_last_side = side;
         model_exit_code = model_integral;
         model_grow = model_step == 1;
         model_outside = 0;
@@ -575,16 +576,11 @@ module ldo_ctrl_tb;
     clock(1'b0, 1'b0, 1'b1);
     expect_units(8, 12, "above straight from below halves the step");
     clock(1'b0, 1'b0, 1'b1);
-    expect_units(8, 8, "a reversal halves the step on its first clock");
+    expect_units(8, 4, "first fall by 8");
     clock(1'b0, 1'b0, 1'b1);
-    expect_units(8, 6, "and on each clock after");
-    clock(1'b0, 1'b0, 1'b1);
-    expect_units(8, 5, "down to one lsb");
-    repeat (3) clock(1'b0, 1'b0, 1'b1);
-    expect_units(8, 1, "then grows after three clocks");
-    clock(1'b0, 1'b0, 1'b1);
-    expect_units(7, 13, "borrow on the way down");
-    repeat (9) clock(1'b0, 1'b0, 1'b1);
+    expect_units(7, 12, "borrow on the way down");
+    for (int k = 0; k < 16; k++)
+      clock(1'b0, 1'b0, 1'b1);
     expect_units(0, 0, "floor");
     clock(1'b0, 1'b0, 1'b1);
     expect_units(0, 0, "floor held");
@@ -699,13 +695,13 @@ module ldo_ctrl_tb;
     clock(1'b0, 1'b0, 1'b1);
     expect_units(2, 8, "above straight from below moves down 8");
     clock(1'b0, 1'b0, 1'b1);
-    expect_units(2, 4, "the reversal moves by half the new step");
+    expect_units(2, 0, "outside moves by the new step");
     clock(1'b1, 1'b1, 1'b0);
-    expect_units(2, 6, "below straight from above moves up 2");
+    expect_units(2, 4, "below straight from above moves up 4");
     clock(1'b1, 1'b1, 1'b0);
-    expect_units(2, 7, "the next reversal halves the step to 1");
+    expect_units(2, 8, "outside moves by the new step");
     clock(1'b0, 1'b1, 1'b0);
-    expect_units(2, 8, "no crossing on entering the zone low, the term adds 1");
+    expect_units(2, 8, "no crossing on entering the zone low");
 
     context_name = "stale mid decision";
     do_reset();
@@ -715,7 +711,7 @@ module ldo_ctrl_tb;
     clock(1'b0, 1'b1, 1'b1);
     expect_code(8, "above with low still set is a rising crossing");
     clock(1'b0, 1'b1, 1'b1);
-    expect_code(4, "then the outside rule, halved as a reversal");
+    expect_code(0, "then the outside rule");
 
     run_case({case_dir, "/ldo_ctrl_cycle_14_19.txt"});
     run_case({case_dir, "/ldo_ctrl_cycle_fraction.txt"});
