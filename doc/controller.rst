@@ -61,6 +61,8 @@ crossing, s > 1, inside or outside the zone            code moves by ``s/2`` aga
 outside the zone                                       code moves by ``s`` toward the zone, count cleared; in an
                                                        excursion that began at ``s = 1``, ``s`` doubles (at most to
                                                        16) before the move on its fourth and later clocks
+outside the zone, after a wake, on the side opposite   ``s`` halves before each move until it reaches 1, then the
+the last excursion                                     excursion grows as one that began at ``s = 1``
 inside, s > 1, no crossing for 4 clocks                ``s`` halves, then the code moves by the new ``s`` by ``low``
 inside, s = 1                                          integral code moves 1 LSB by ``low`` on every fifth clock with
                                                        the same ``low`` since the last crossing; applied code is the
@@ -99,6 +101,19 @@ An exit at ``s = 1`` is most often the fine limit cycle touching a zone edge, an
 or three clocks. Such an exit moves the code by 1 LSB for three clocks, and then by 2, 4, 8 and 16, so that
 a load change during tracking is still caught within seven clocks. A wake starts at ``s = 8`` and doubles
 on its next clock outside.
+
+Reversal after a wake
+~~~~~~~~~~~~~~~~~~~~~
+
+A wake's steps of 8 and 16 LSB are sized for the largest load step at the slow corner, so at ff_hot,
+where one LSB is about 120 uA, the wake overshoots the output to about 0.75 V. The upper tap lags VOUT
+by more than 20 ns, so an excursion above that walked down at the step held from the search took the
+code far below the need before the tap reported the output back, and the output fell a second time
+(337 mV at ff_hot in the loadstep bench). After a wake the need lies between the codes of the last two
+excursions, so an excursion opposite the last one halves ``s`` before each move, as the crossing rule
+does. Once ``s`` reaches 1 it grows again after three clocks, to catch a load that changed meanwhile.
+Start-up after reset keeps the search without this rule, because from code 0 the first overshoot says
+little about the need and the rule lengthened the search at light load.
 
 Fine tracking
 ~~~~~~~~~~~~~
@@ -243,27 +258,29 @@ coarse register takes one unit in and the fine register moves back by 16, and a 
 At 0 and 148 the code saturates. In fine tracking the applied code is the integral code shifted by 1 or
 2 LSB in the same way.
 
-===================================  =====  ==================================================================
-Register                             Width  Contents
-===================================  =====  ==================================================================
-``code_coarse``, ``code_fine``       8, 20  integral code, thermometers
-``code_fine_units``                  5      the integral code's fine units in binary
-``coarse``, ``fine``                 8, 20  applied code, the outputs
-``step``                             5      ``s``, one-hot from 1 to 16 LSB
-``travel``, ``travel_down``          8, 1   size and sign of the integral code's moves since the excursion began
-``window_sum``                       13     sum of the applied codes of the freeze window, plus 63
-``pending``                          1      count complete, freeze code to be loaded on this clock
-``frozen``, ``above_once``           1, 1   frozen state and the first sample above while frozen
-``low_last``                         1      ``low`` as read on the last clock, for crossings
-``side_valid``, ``side_below``       1, 1   an excursion is running, and its side
-``grow``, ``waking``                 1, 1   the excursion may double its step; the excursion follows a wake
+====================================  =====  ====================================================================
+Register                              Width  Contents
+====================================  =====  ====================================================================
+``code_coarse``, ``code_fine``        8, 20  integral code, thermometers
+``code_fine_units``                   5      the integral code's fine units in binary
+``coarse``, ``fine``                  8, 20  applied code, the outputs
+``step``                              5      ``s``, one-hot from 1 to 16 LSB
+``travel``, ``travel_down``           8, 1   size and sign of the integral code's moves since the excursion began
+``window_sum``                        13     sum of the applied codes of the freeze window, plus 63
+``pending``                           1      count complete, freeze code to be loaded on this clock
+``frozen``, ``above_once``            1, 1   frozen state and the first sample above while frozen
+``low_last``                          1      ``low`` as read on the last clock, for crossings
+``side_valid``, ``side_below``        1, 1   an excursion is running, and its side
+``grow``, ``waking``                  1, 1   the excursion may double its step; the excursion follows a wake
+``last_valid``, ``last_below``        1, 1   an excursion since the last wake, and the side of the latest one
+``halving``                           1      the excursion halves its step on each clock
 ``outside_clocks``, ``stall_clocks``  3, 2   clocks of the excursion; clocks inside without a crossing
-``run_clocks``, ``steady_clocks``    3, 5   clocks with the same ``low``, for the integral and for the count
-``divide``, ``count``                2, 4   the freeze count and its divider
-``starved_clocks``, ``over_clocks``  3, 3   clocks that each flag has been seen while frozen
-``park_clocks``, ``holdoff``         3, 6   the window's park and hold-off
-``starved_seen``, ``over_seen``      1, 1   flag synchronisers
-===================================  =====  ==================================================================
+``run_clocks``, ``steady_clocks``     3, 5   clocks with the same ``low``, for the integral and for the count
+``divide``, ``count``                 2, 4   the freeze count and its divider
+``starved_clocks``, ``over_clocks``   3, 3   clocks that each flag has been seen while frozen
+``park_clocks``, ``holdoff``          3, 6   the window's park and hold-off
+``starved_seen``, ``over_seen``       1, 1   flag synchronisers
+====================================  =====  ====================================================================
 
 The excursion's travel is counted in its own register as the code moves, by the size that each move
 actually made once saturation is counted, rather than found from the exit code. It is read only while

@@ -265,8 +265,23 @@ where it dipped 222 mV before. The first dip is shallow. The wake's steps of 8 a
 output to about 0.75 V, and the code then walks down by its step while the upper tap, which lags VOUT by
 more than 20 ns, still reports the output above the zone, so the code reaches 0 and the output falls a
 second time. The model bench, which places the step at the cycle model's worst phase, shows the same dip
-at 344.4 mV, and the model gives 350.4 mV. No fix is made yet. The levers are a feed-forward capacitor on
-the upper tap, as the lower tap has, and a rule that stops the downward walk after an overshoot.
+at 344.4 mV, and the model gives 350.4 mV.
+
+The fix was tried in the cycle model first, against its sweep (``make sweep``, 295 of 1533 runs failing
+before). Attempt one let every excursion opposite the last one halve its step on each clock, down to one
+LSB, with no growth after that. The 0.2 to 1.2 mA step at ff_hot fell from 350 to 165 mV at the worst
+phase, but start-up at light load and 1.0 V stopped freezing at every corner: from code 0 the first
+overshoot says little about the need, and the halved walk back let the output swing between the zone
+edges without end (222 runs failing, among them start-up and freeze runs). Attempt two let the halved
+step grow again after three clocks at one LSB. A start-up at tt, 1.0 V, 0.47 mA then cycled between code 0
+and 12 (220 runs failing). Attempt three, the design now, applies the rule only to the excursions that
+follow a wake and keeps the growth after one LSB. Start-up is then the search it was, and the sweep has
+222 failing runs, all but 17 of them failing before too. On the transistors (``signoff sim
+signoff/spur_sink.toml loadstep --corner C``, extracted core, runs build/s4_loadstep_C) the step dips
+132.9 mV at ff_hot, 158.6 mV at tt and 225.6 mV at ss_cold and recovers within 2.23 us, and the model
+bench's transistor run at the model's worst phase gives 164.3 mV at ff_hot against the model's 165.8 mV
+(run build/s4_model_ff). The flow on the changed controller met setup by 0.120 ns (+0.463 fast), hold
+0.121 ns and no violation (``run_flow.sh``, 5547 cells, 60,788 um2).
 
 Crossings
 ---------

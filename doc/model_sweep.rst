@@ -21,7 +21,7 @@ its limit cycle must stay within 50 mV less three sigma of the dead-zone compara
 (41 mV). Settling and recovery use a 5 mV band. Load steps, stuck states and the
 offset runs are at each corner's own supply, and the supply column says where the others ran.
 
-The sweep took 294 s of CPU time (145 s on two processes) for 1533 runs.
+The sweep took 309 s of CPU time (153 s on two processes) for 1533 runs.
 
 
 Summary
@@ -32,9 +32,9 @@ The undershoot is that of the 0.2 to 1.2 mA step at its worst sampling phase and
 =======  ===============  =============  ==================  ================  ============
 Corner   Undershoot (mV)  Recovery (us)  Frozen at need + 1  Limit cycle (mV)  Failing runs
 =======  ===============  =============  ==================  ================  ============
-ss_cold  243 at 5 ns      2.78           345 of 352          18.2              104
-tt       185 at 6 ns      2.61           362 of 375          31.9              81
-ff_hot   350 at 7 ns      2.81           339 of 346          33.1              110
+ss_cold  243 at 5 ns      2.78           345 of 352          18.2              106
+tt       185 at 6 ns      2.55           358 of 375          31.9              77
+ff_hot   164 at 7 ns      2.81           339 of 346          33.1              39
 =======  ===============  =============  ==================  ================  ============
 
 
@@ -43,32 +43,32 @@ Preamp lag
 
 The 0.2 to 1.2 mA step and its return at each preamp time constant, 20 sampling phases each. The lag adds to the undershoot because the lower comparator sees the falling output later.
 
-=======  ==========  ===========  ==================  =============  ===========  ==============
-Corner   Step (mA)   Lag (ns)     Peak (mV)           Recovery (us)  Code - need  Failing phases
-=======  ==========  ===========  ==================  =============  ===========  ==============
-ss_cold  0.2 to 1.2  7.3 (bench)  under 243 at 5 ns   1.63 at 5 ns   +1           0
-ss_cold  0.2 to 1.2  4.0          under 232 at 8 ns   1.69 at 4 ns   +1           0
-ss_cold  0.2 to 1.2  8.0          under 243 at 5 ns   1.63 at 17 ns  +1           0
-ss_cold  0.2 to 1.2  12.0         under 251 at 3 ns   1.39 at 14 ns  +1           0
-ss_cold  1.2 to 0.2  7.3 (bench)  over 175 at 15 ns   2.78 at 8 ns   +1           0
-ss_cold  1.2 to 0.2  4.0          over 175 at 18 ns   1.31 at 1 ns   +1           0
-ss_cold  1.2 to 0.2  8.0          over 175 at 14 ns   2.78 at 7 ns   +1           0
-ss_cold  1.2 to 0.2  12.0         over 175 at 11 ns   2.78 at 7 ns   +1           0
-tt       0.2 to 1.2  8.3 (bench)  under 185 at 6 ns   2.61 at 13 ns  +1, +2       3
-tt       0.2 to 1.2  4.0          under 279 at 19 ns  2.70 at 0 ns   +1           0
-tt       0.2 to 1.2  12.0         under 194 at 4 ns   2.54 at 14 ns  +1, +2       2
-tt       1.2 to 0.2  8.3 (bench)  over 216 at 0 ns    2.37 at 0 ns   +1           0
-tt       1.2 to 0.2  4.0          over 214 at 3 ns    2.35 at 14 ns  +1           0
-tt       1.2 to 0.2  12.0         over 217 at 16 ns   2.43 at 8 ns   +1           0
-ff_hot   0.2 to 1.2  7.5 (bench)  under 350 at 7 ns   2.24 at 0 ns   +1           13
-ff_hot   0.2 to 1.2  4.0          under 348 at 9 ns   2.26 at 13 ns  +1           4
-ff_hot   0.2 to 1.2  8.0          under 351 at 6 ns   2.24 at 1 ns   +1           15
-ff_hot   0.2 to 1.2  12.0         under 354 at 4 ns   2.23 at 4 ns   +1           20
-ff_hot   1.2 to 0.2  7.5 (bench)  over 235 at 4 ns    2.62 at 5 ns   +1           0
-ff_hot   1.2 to 0.2  4.0          over 231 at 7 ns    2.47 at 7 ns   +1           0
-ff_hot   1.2 to 0.2  8.0          over 236 at 3 ns    2.62 at 4 ns   +1           0
-ff_hot   1.2 to 0.2  12.0         over 240 at 0 ns    2.61 at 8 ns   +1           0
-=======  ==========  ===========  ==================  =============  ===========  ==============
+=======  ==========  ===========  =================  =============  ===========  ==============
+Corner   Step (mA)   Lag (ns)     Peak (mV)          Recovery (us)  Code - need  Failing phases
+=======  ==========  ===========  =================  =============  ===========  ==============
+ss_cold  0.2 to 1.2  7.3 (bench)  under 243 at 5 ns  1.63 at 5 ns   +1           0
+ss_cold  0.2 to 1.2  4.0          under 232 at 8 ns  1.69 at 4 ns   +1           0
+ss_cold  0.2 to 1.2  8.0          under 243 at 5 ns  1.63 at 17 ns  +1           0
+ss_cold  0.2 to 1.2  12.0         under 251 at 3 ns  1.39 at 14 ns  +1           0
+ss_cold  1.2 to 0.2  7.3 (bench)  over 175 at 15 ns  2.78 at 8 ns   +1           0
+ss_cold  1.2 to 0.2  4.0          over 175 at 18 ns  1.31 at 1 ns   +1           0
+ss_cold  1.2 to 0.2  8.0          over 175 at 14 ns  2.78 at 7 ns   +1           0
+ss_cold  1.2 to 0.2  12.0         over 175 at 11 ns  2.78 at 7 ns   +1           0
+tt       0.2 to 1.2  8.3 (bench)  under 185 at 6 ns  2.55 at 6 ns   +1           0
+tt       0.2 to 1.2  4.0          under 173 at 9 ns  2.55 at 9 ns   +1           0
+tt       0.2 to 1.2  12.0         under 194 at 4 ns  2.52 at 14 ns  +1, +2       9
+tt       1.2 to 0.2  8.3 (bench)  over 216 at 0 ns   2.37 at 0 ns   +1           0
+tt       1.2 to 0.2  4.0          over 214 at 3 ns   2.35 at 14 ns  +1           0
+tt       1.2 to 0.2  12.0         over 217 at 16 ns  2.43 at 8 ns   +1           0
+ff_hot   0.2 to 1.2  7.5 (bench)  under 164 at 7 ns  2.15 at 7 ns   +1           0
+ff_hot   0.2 to 1.2  4.0          under 155 at 9 ns  2.15 at 9 ns   +1           0
+ff_hot   0.2 to 1.2  8.0          under 169 at 6 ns  2.15 at 6 ns   +1           0
+ff_hot   0.2 to 1.2  12.0         under 221 at 0 ns  2.49 at 0 ns   +1           0
+ff_hot   1.2 to 0.2  7.5 (bench)  over 235 at 4 ns   2.62 at 5 ns   +1           0
+ff_hot   1.2 to 0.2  4.0          over 231 at 7 ns   2.47 at 7 ns   +1           0
+ff_hot   1.2 to 0.2  8.0          over 236 at 3 ns   2.62 at 4 ns   +1           0
+ff_hot   1.2 to 0.2  12.0         over 240 at 0 ns   2.61 at 8 ns   +1           0
+=======  ==========  ===========  =================  =============  ===========  ==============
 
 
 Load steps
@@ -83,13 +83,13 @@ ss_cold  0.2 to 1.2  under 243 at 5 ns   1.63 at 5 ns   +1           1.48 to 1.5
 ss_cold  1.2 to 0.2  over 175 at 15 ns   2.78 at 8 ns   +1           1.65 to 1.65  0
 ss_cold  0.2 to 2.0  under 502 at 10 ns  1.14 at 13 ns  +1           1.53 to 1.54  20
 ss_cold  2.0 to 0.2  over 186 at 6 ns    2.38 at 5 ns   +1           1.65 to 1.65  0
-tt       0.2 to 1.2  under 185 at 6 ns   2.61 at 13 ns  +1, +2       1.05 to 2.03  3
+tt       0.2 to 1.2  under 185 at 6 ns   2.55 at 6 ns   +1           1.05 to 1.05  0
 tt       1.2 to 0.2  over 216 at 0 ns    2.37 at 0 ns   +1           1.64 to 1.64  0
 tt       0.2 to 2.0  under 363 at 9 ns   1.64 at 11 ns  +1           1.74 to 1.74  9
 tt       2.0 to 0.2  over 276 at 9 ns    2.55 at 0 ns   +1           1.64 to 1.64  0
-ff_hot   0.2 to 1.2  under 350 at 7 ns   2.24 at 0 ns   +1           1.19 to 1.19  13
+ff_hot   0.2 to 1.2  under 164 at 7 ns   2.15 at 7 ns   +1           1.19 to 1.19  0
 ff_hot   1.2 to 0.2  over 235 at 4 ns    2.62 at 5 ns   +1           1.35 to 1.35  0
-ff_hot   0.2 to 2.0  under 480 at 12 ns  1.87 at 10 ns  +1           1.66 to 1.66  16
+ff_hot   0.2 to 2.0  under 312 at 10 ns  1.80 at 12 ns  +1           1.66 to 1.66  2
 ff_hot   2.0 to 0.2  over 330 at 12 ns   2.81 at 13 ns  +1           1.35 to 1.35  0
 =======  ==========  ==================  =============  ===========  ============  ==============
 
@@ -100,26 +100,26 @@ Undershoot and recovery of the 0.2 to 1.2 mA step by phase
 ==========  ============  ============  =======  =======  ===========  ===========
 Phase (ns)  ss_cold (mV)  ss_cold (us)  tt (mV)  tt (us)  ff_hot (mV)  ff_hot (us)
 ==========  ============  ============  =======  =======  ===========  ===========
-0           186           0.48          127      2.39     233          2.24
-1           182           0.48          123      2.38     232          2.24
-2           179           0.47          119      2.38     231          2.24
-3           175           0.47          152      2.55     229          2.24
-4           171           0.47          151      2.55     228          2.23
-5           243           1.63          150      2.55     227          2.23
-6           239           1.63          185      2.55     225          2.23
-7           235           1.62          181      2.55     350          2.22
-8           232           1.62          177      2.55     349          2.22
-9           228           1.62          173      2.55     348          2.22
-10          224           1.62          169      2.55     347          2.22
-11          220           1.62          165      2.55     346          2.22
-12          217           1.62          161      2.55     345          2.22
-13          213           1.62          156      2.61     344          2.21
-14          209           1.62          152      2.61     343          2.21
-15          205           1.62          148      2.60     342          2.21
-16          201           1.62          144      2.39     341          2.21
-17          198           0.48          140      2.39     340          2.21
-18          194           0.48          136      2.39     339          2.21
-19          190           0.48          131      2.39     338          2.21
+0           186           0.48          127      2.45     102          2.06
+1           182           0.48          123      2.46     97           2.06
+2           179           0.47          119      2.46     92           2.06
+3           175           0.47          114      2.36     87           2.06
+4           171           0.47          110      2.36     82           2.05
+5           243           1.63          106      2.36     77           2.04
+6           239           1.63          185      2.55     72           2.04
+7           235           1.62          181      2.55     164          2.15
+8           232           1.62          177      2.55     160          2.15
+9           228           1.62          173      2.55     155          2.15
+10          224           1.62          169      2.55     150          2.15
+11          220           1.62          165      2.55     145          2.15
+12          217           1.62          161      2.55     141          2.15
+13          213           1.62          156      2.53     136          2.15
+14          209           1.62          152      2.53     131          2.13
+15          205           1.62          148      2.39     126          2.13
+16          201           1.62          144      2.46     121          2.13
+17          198           0.48          140      2.46     116          2.13
+18          194           0.48          136      2.46     112          2.13
+19          190           0.48          131      2.46     107          2.12
 ==========  ============  ============  =======  =======  ===========  ===========
 
 
@@ -216,8 +216,8 @@ The estimate error is the window mean at the freeze less the code that would mee
 Corner   Events  Mean (LSB)  Sigma (LSB)  Lowest (LSB)  Highest (LSB)
 =======  ======  ==========  ===========  ============  =============
 ss_cold  352     +0.039      0.062        -0.147        +0.259
-tt       375     +0.012      0.062        -0.139        +0.252
-ff_hot   346     -0.002      0.064        -0.120        +0.255
+tt       375     +0.014      0.063        -0.139        +0.252
+ff_hot   346     +0.008      0.061        -0.120        +0.255
 =======  ======  ==========  ===========  ============  =============
 
 
@@ -349,9 +349,9 @@ After freeze
 
 From a freeze at 1 mA (0.2 mA where the step would leave the load range), the load changes by the given number of the corner's LSB with 5 ns edges, or over a 1 us ramp, is held 3 us and changes back. Each event must end frozen with the sink between 0.5 and 2.5 LSB and the error within 4 mV, its peak must not exceed the specified step's or a larger step's at the same corner, supply and phase, and at tt a step of up to 4 LSB must stay within 100 mV. The table shows phase 0; the failures below cover the phases 0, 5, 10 and 15 ns. Steps that would leave the load range of 0.2 to 2 mA are not run: 16 LSB at ff_hot, 32 LSB at ff_hot, 32 LSB at ss_cold, 32 LSB at tt. Supply ramps while frozen are not modelled, because the plant's array table is taken at fixed supplies.
 
-=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  =======================================================================================================
+=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  =========================================================================================
 Corner   VDD  Change      Event  From (mA)  Peak (mV)  Wakes  Moves  Error (mV)  Sink (LSB)  Result
-=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  =======================================================================================================
+=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  =========================================================================================
 ss_cold  0.8  1 LSB       up     1.00       8          0      0      -3.64       1.03        pass
 ss_cold  0.8  1 LSB       down   1.02       5          0      0      2.44        1.46        pass
 ss_cold  0.8  2 LSB       up     1.00       17         0      0      -9.87       0.55        error -9.9 mV
@@ -361,9 +361,9 @@ ss_cold  0.8  4 LSB       down   1.09       23         0      0      6.79       
 ss_cold  0.8  8 LSB       up     1.00       50         1      0      1.27        1.57        pass
 ss_cold  0.8  8 LSB       down   1.17       53         0      2      34.72       3.33        sink 3.33 LSB; error 34.7 mV
 ss_cold  0.8  16 LSB      up     1.00       56         1      0      1.41        1.52        pass
-ss_cold  0.8  16 LSB      down   1.35       78         1      0      1.46        1.57        pass
+ss_cold  0.8  16 LSB      down   1.35       78         1      0      0.95        1.63        pass
 ss_cold  0.8  32 LSB      up     1.00       92         1      0      1.08        1.53        pass
-ss_cold  0.8  32 LSB      down   1.69       254        1      0      1.40        1.58        peak 254 mV above the specified step's 175 mV
+ss_cold  0.8  32 LSB      down   1.69       472        1      0      1.78        1.54        peak 472 mV above the specified step's 175 mV
 ss_cold  0.8  specified   up     0.20       186        1      0      0.04        1.51        pass
 ss_cold  0.8  specified   down   1.20       175        1      0      0.37        1.59        pass
 ss_cold  0.8  full        up     0.20       436        1      0      0.47        1.49        pass
@@ -374,22 +374,22 @@ ss_cold  0.8  8 LSB ramp  up     1.00       47         1      0      1.66       
 ss_cold  0.8  8 LSB ramp  down   1.17       53         0      2      41.51       2.35        error 41.5 mV
 ss_cold  1.0  1 LSB       up     1.00       39         0      1      -5.02       1.13        error -5.0 mV
 ss_cold  1.0  1 LSB       down   1.07       24         0      0      2.69        2.04        pass
-ss_cold  1.0  2 LSB       up     1.00       282        1      0      -10.03      1.18        error -10.0 mV; peak 282 mV above the specified step's 233 mV; peak 282 mV above the 4 LSB step's 52 mV
-ss_cold  1.0  2 LSB       down   1.14       58         0      1      11.66       1.93        error 11.7 mV
+ss_cold  1.0  2 LSB       up     1.00       88         1      0      -3.60       1.11        peak 88 mV above the 4 LSB step's 52 mV
+ss_cold  1.0  2 LSB       down   1.14       58         0      1      13.01       1.92        error 13.0 mV
 ss_cold  1.0  4 LSB       up     1.00       52         1      0      -8.07       1.18        error -8.1 mV
-ss_cold  1.0  4 LSB       down   1.29       122        1      0      -10.60      1.17        error -10.6 mV
+ss_cold  1.0  4 LSB       down   1.29       122        1      0      -4.90       1.12        error -4.9 mV
 ss_cold  1.0  8 LSB       up     1.00       96         1      0      -3.68       1.13        pass
-ss_cold  1.0  8 LSB       down   1.58       165        1      0      -10.01      1.17        error -10.0 mV
-ss_cold  1.0  16 LSB      up     0.20       170        1      0      -2.10       1.22        pass
-ss_cold  1.0  16 LSB      down   1.35       328        1      0      -0.78       1.20        peak 328 mV above the specified step's 308 mV
-ss_cold  1.0  specified   up     0.20       233        1      0      -0.88       1.31        pass
+ss_cold  1.0  8 LSB       down   1.58       165        1      0      -7.86       1.15        error -7.9 mV
+ss_cold  1.0  16 LSB      up     0.20       149        1      0      -6.34       1.27        error -6.3 mV
+ss_cold  1.0  16 LSB      down   1.35       327        1      0      -7.30       1.20        error -7.3 mV; peak 327 mV above the specified step's 308 mV
+ss_cold  1.0  specified   up     0.20       364        1      0      0.29        1.29        pass
 ss_cold  1.0  specified   down   1.20       308        1      0      -14.76      1.18        error -14.8 mV
-ss_cold  1.0  full        up     0.20       267        1      0      -5.56       1.30        error -5.6 mV
-ss_cold  1.0  full        down   2.00       324        1      0      -4.18       1.19        error -4.2 mV
-ss_cold  1.0  2 LSB ramp  up     1.00       275        1      0      -14.88      1.24        error -14.9 mV; peak 275 mV above the 8 LSB step's 109 mV
-ss_cold  1.0  2 LSB ramp  down   1.14       56         0      1      18.52       1.85        error 18.5 mV
-ss_cold  1.0  8 LSB ramp  up     1.00       109        1      0      -4.63       1.15        error -4.6 mV
-ss_cold  1.0  8 LSB ramp  down   1.58       165        1      0      -11.81      1.18        error -11.8 mV
+ss_cold  1.0  full        up     0.20       267        1      0      -6.00       1.31        error -6.0 mV
+ss_cold  1.0  full        down   2.00       324        1      0      -4.01       1.20        error -4.0 mV
+ss_cold  1.0  2 LSB ramp  up     1.00       89         1      0      -14.65      1.23        error -14.7 mV; peak 89 mV above the 8 LSB step's 74 mV
+ss_cold  1.0  2 LSB ramp  down   1.14       56         0      1      18.53       1.85        error 18.5 mV
+ss_cold  1.0  8 LSB ramp  up     1.00       74         1      0      -5.84       1.17        error -5.8 mV
+ss_cold  1.0  8 LSB ramp  down   1.58       189        1      0      -16.19      1.23        error -16.2 mV
 tt       0.8  1 LSB       up     1.00       12         0      0      -3.34       0.57        pass
 tt       0.8  1 LSB       down   1.03       7          0      0      2.16        1.17        pass
 tt       0.8  2 LSB       up     1.00       23         0      1      -7.27       0.82        error -7.3 mV
@@ -412,40 +412,40 @@ tt       0.8  8 LSB ramp  up     1.00       48         1      0      -1.29      
 tt       0.8  8 LSB ramp  down   1.27       60         1      1      -2.51       1.47        pass
 tt       0.9  1 LSB       up     1.00       26         0      1      10.46       1.41        error 10.5 mV
 tt       0.9  1 LSB       down   1.06       20         0      0      0.43        2.35        pass
-tt       0.9  2 LSB       up     1.00       67         1      0      -0.93       1.38        peak 67 mV above the 4 LSB step's 55 mV
+tt       0.9  2 LSB       up     1.00       67         1      0      -1.05       1.38        peak 67 mV above the 4 LSB step's 55 mV
 tt       0.9  2 LSB       down   1.12       43         0      1      1.96        2.31        pass
 tt       0.9  4 LSB       up     1.00       55         1      0      -0.80       1.38        pass
-tt       0.9  4 LSB       down   1.24       85         1      0      -0.47       1.37        pass
+tt       0.9  4 LSB       down   1.24       85         1      0      -0.83       1.37        pass
 tt       0.9  8 LSB       up     1.00       80         1      0      -0.93       1.38        pass
-tt       0.9  8 LSB       down   1.48       139        1      0      -0.86       1.37        pass
-tt       0.9  16 LSB      up     1.00       110        1      0      -0.38       1.37        pass
-tt       0.9  16 LSB      down   1.96       156        1      0      -0.47       1.37        pass
-tt       0.9  specified   up     0.20       127        1      0      -2.77       1.10        pass
+tt       0.9  8 LSB       down   1.48       157        1      0      -0.98       1.37        pass
+tt       0.9  16 LSB      up     1.00       110        1      0      -1.02       1.40        pass
+tt       0.9  16 LSB      down   1.96       160        1      0      -1.04       1.37        pass
+tt       0.9  specified   up     0.20       127        1      0      -2.99       1.10        pass
 tt       0.9  specified   down   1.20       214        1      0      0.79        1.65        pass
 tt       0.9  full        up     0.20       277        1      0      1.72        1.67        pass
 tt       0.9  full        down   2.00       259        1      0      1.19        1.65        pass
 tt       0.9  2 LSB ramp  up     1.00       45         0      1      -13.27      0.64        error -13.3 mV
 tt       0.9  2 LSB ramp  down   1.12       33         0      0      1.78        2.32        pass
 tt       0.9  8 LSB ramp  up     1.00       50         1      0      -1.39       1.40        pass
-tt       0.9  8 LSB ramp  down   1.48       160        1      0      -1.04       1.38        pass
+tt       0.9  8 LSB ramp  down   1.48       202        1      0      -2.37       1.40        pass
 tt       1.0  1 LSB       up     1.00       45         0      1      -0.81       1.19        pass
 tt       1.0  1 LSB       down   1.09       33         0      0      0.25        2.19        pass
-tt       1.0  2 LSB       up     1.00       98         1      0      -1.98       1.20        peak 98 mV above the specified step's 94 mV; peak 98 mV above the 4 LSB step's 71 mV
-tt       1.0  2 LSB       down   1.19       182        1      0      -3.69       1.21        peak 182 mV for a small step
-tt       1.0  4 LSB       up     1.00       71         1      0      -1.38       1.20        pass
-tt       1.0  4 LSB       down   1.37       187        1      0      -3.30       1.20        peak 187 mV for a small step
-tt       1.0  8 LSB       up     1.00       241        1      0      -1.87       1.21        peak 241 mV above the specified step's 94 mV; peak 241 mV above the 16 LSB step's 196 mV
-tt       1.0  8 LSB       down   1.74       255        1      0      -2.39       1.20        pass
-tt       1.0  16 LSB      up     0.20       196        1      0      1.37        1.79        peak 196 mV above the specified step's 94 mV
-tt       1.0  16 LSB      down   1.68       295        1      0      2.29        1.83        pass
+tt       1.0  2 LSB       up     1.00       98         1      0      -1.69       1.20        peak 98 mV above the specified step's 94 mV; peak 98 mV above the 4 LSB step's 71 mV
+tt       1.0  2 LSB       down   1.19       72         1      0      -1.49       1.20        pass
+tt       1.0  4 LSB       up     1.00       71         1      0      -1.70       1.21        pass
+tt       1.0  4 LSB       down   1.37       152        1      0      -1.05       1.19        peak 152 mV for a small step
+tt       1.0  8 LSB       up     1.00       114        1      0      -1.44       1.21        peak 114 mV above the specified step's 94 mV
+tt       1.0  8 LSB       down   1.74       153        1      0      -1.14       1.20        pass
+tt       1.0  16 LSB      up     0.20       183        1      0      2.01        1.78        peak 183 mV above the specified step's 94 mV
+tt       1.0  16 LSB      down   1.68       296        1      0      2.28        1.83        pass
 tt       1.0  specified   up     0.20       94         1      0      2.10        2.01        pass
 tt       1.0  specified   down   1.20       313        1      0      1.34        1.83        pass
 tt       1.0  full        up     0.20       242        1      0      0.30        1.40        pass
 tt       1.0  full        down   2.00       323        1      0      2.52        1.84        pass
-tt       1.0  2 LSB ramp  up     1.00       374        1      0      -4.51       1.22        error -4.5 mV; peak 374 mV for a small step; peak 374 mV above the 8 LSB step's 205 mV
-tt       1.0  2 LSB ramp  down   1.19       66         1      1      -0.43       0.00        not frozen at the end of the hold
-tt       1.0  8 LSB ramp  up     1.00       205        1      0      -4.95       1.26        error -4.9 mV
-tt       1.0  8 LSB ramp  down   1.74       208        1      0      -4.97       1.22        error -5.0 mV
+tt       1.0  2 LSB ramp  up     1.00       118        1      0      -3.92       1.22        peak 118 mV for a small step; peak 118 mV above the 8 LSB step's 99 mV
+tt       1.0  2 LSB ramp  down   1.19       66         1      1      2.20        0.00        not frozen at the end of the hold
+tt       1.0  8 LSB ramp  up     1.00       99         1      0      -1.84       1.21        pass
+tt       1.0  8 LSB ramp  down   1.74       190        1      0      -7.15       1.22        error -7.2 mV
 ff_hot   0.8  1 LSB       up     1.00       13         0      0      -0.82       0.90        pass
 ff_hot   0.8  1 LSB       down   1.05       11         0      0      0.37        1.83        pass
 ff_hot   0.8  2 LSB       up     1.00       26         0      1      -2.87       1.00        pass
@@ -453,9 +453,9 @@ ff_hot   0.8  2 LSB       down   1.10       20         0      1      1.11       
 ff_hot   0.8  4 LSB       up     1.00       45         1      0      0.85        1.79        pass
 ff_hot   0.8  4 LSB       down   1.20       49         0      3      20.92       1.69        error 20.9 mV
 ff_hot   0.8  8 LSB       up     1.00       62         1      0      0.86        1.78        pass
-ff_hot   0.8  8 LSB       down   1.40       146        1      0      0.95        1.80        peak 146 mV above the 16 LSB step's 127 mV
+ff_hot   0.8  8 LSB       down   1.40       177        1      0      1.09        1.79        peak 177 mV above the specified step's 153 mV; peak 177 mV above the 16 LSB step's 162 mV
 ff_hot   0.8  16 LSB      up     1.00       76         1      0      1.00        1.74        pass
-ff_hot   0.8  16 LSB      down   1.80       127        1      0      0.79        1.81        pass
+ff_hot   0.8  16 LSB      down   1.80       162        1      0      0.97        1.80        peak 162 mV above the specified step's 153 mV
 ff_hot   0.8  32 LSB      up     0.20       252        1      0      -1.96       1.11        peak 252 mV above the specified step's 136 mV
 ff_hot   0.8  32 LSB      down   1.79       175        1      0      -0.48       1.93        peak 175 mV above the specified step's 153 mV
 ff_hot   0.8  specified   up     0.20       136        1      0      0.78        1.78        pass
@@ -468,31 +468,31 @@ ff_hot   0.8  8 LSB ramp  up     1.00       46         1      0      1.24       
 ff_hot   0.8  8 LSB ramp  down   1.40       77         1      1      2.90        1.68        pass
 ff_hot   1.0  1 LSB       up     1.00       43         0      0      -0.53       0.83        pass
 ff_hot   1.0  1 LSB       down   1.12       46         0      0      0.17        1.82        pass
-ff_hot   1.0  2 LSB       up     1.00       197        1      0      0.45        1.82        peak 197 mV above the 4 LSB step's 85 mV
-ff_hot   1.0  2 LSB       down   1.25       206        1      0      0.42        1.82        peak 206 mV above the 4 LSB step's 204 mV
-ff_hot   1.0  4 LSB       up     1.00       85         1      0      0.55        1.82        pass
-ff_hot   1.0  4 LSB       down   1.49       204        1      0      0.37        1.82        pass
-ff_hot   1.0  8 LSB       up     1.00       500        1      0      1.09        1.81        peak 500 mV above the specified step's 233 mV
-ff_hot   1.0  8 LSB       down   1.98       294        1      0      0.36        1.82        peak 294 mV above the specified step's 211 mV
-ff_hot   1.0  specified   up     0.20       233        1      0      -0.54       1.19        pass
+ff_hot   1.0  2 LSB       up     1.00       222        1      0      0.72        1.82        peak 222 mV above the specified step's 159 mV; peak 222 mV above the 4 LSB step's 85 mV
+ff_hot   1.0  2 LSB       down   1.25       97         1      0      0.31        1.82        pass
+ff_hot   1.0  4 LSB       up     1.00       85         1      0      0.50        1.82        pass
+ff_hot   1.0  4 LSB       down   1.49       144        1      0      0.41        1.82        pass
+ff_hot   1.0  8 LSB       up     1.00       156        1      0      0.58        1.81        pass
+ff_hot   1.0  8 LSB       down   1.98       179        1      0      0.27        1.82        pass
+ff_hot   1.0  specified   up     0.20       159        1      0      -0.36       1.19        pass
 ff_hot   1.0  specified   down   1.20       211        1      0      0.89        1.34        pass
-ff_hot   1.0  full        up     0.20       472        1      0      0.68        1.65        pass
+ff_hot   1.0  full        up     0.20       230        1      0      0.43        1.66        pass
 ff_hot   1.0  full        down   2.00       323        1      0      2.96        1.35        pass
-ff_hot   1.0  2 LSB ramp  up     1.00       396        1      0      4.38        1.79        error 4.4 mV; peak 396 mV above the 8 LSB step's 238 mV
-ff_hot   1.0  2 LSB ramp  down   1.25       84         1      0      4.02        1.81        error 4.0 mV
-ff_hot   1.0  8 LSB ramp  up     1.00       238        1      0      3.47        1.77        pass
-ff_hot   1.0  8 LSB ramp  down   1.98       202        1      0      0.49        1.82        pass
-=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  =======================================================================================================
+ff_hot   1.0  2 LSB ramp  up     1.00       216        1      0      6.90        1.77        error 6.9 mV
+ff_hot   1.0  2 LSB ramp  down   1.25       62         1      0      2.59        1.81        pass
+ff_hot   1.0  8 LSB ramp  up     1.00       524        1      0      4.73        1.75        error 4.7 mV
+ff_hot   1.0  8 LSB ramp  down   1.98       208        1      0      2.37        1.81        pass
+=======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  =========================================================================================
 
 
 Failures
 --------
 
-295 of 1533 runs fail. The case gives the supply and the preamp time constant first.
+222 of 1533 runs fail. The case gives the supply and the preamp time constant first.
 
-============  =======  ============================================================  =======================================================================================================
+============  =======  ============================================================  =====================================================================================================================
 Group         Corner   Case                                                          Failure
-============  =======  ============================================================  =======================================================================================================
+============  =======  ============================================================  =====================================================================================================================
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 0 ns                      undershoot 436 mV
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 1 ns                      undershoot 429 mV
 step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 2 ns                      undershoot 422 mV
@@ -520,9 +520,6 @@ freeze        ss_cold  1.0 V, 7.3 ns, need 7, 0.4331 mA                         
 freeze        ss_cold  1.0 V, 7.3 ns, need 28, 1.9450 mA                             froze at 28 against need 28
 cycle         ss_cold  1.0 V, 7.3 ns, 1.8 mA, zone nominal                           froze at 26 against need 26
 cycle         ss_cold  1.0 V, 7.3 ns, 1.8 mA, zone narrowed                          froze at 26 against need 26
-step          tt       0.9 V, 8.3 ns, 0.2 to 1.2 mA, phase 3 ns                      froze at 22 against need 20
-step          tt       0.9 V, 8.3 ns, 0.2 to 1.2 mA, phase 4 ns                      froze at 22 against need 20
-step          tt       0.9 V, 8.3 ns, 0.2 to 1.2 mA, phase 5 ns                      froze at 22 against need 20
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 9 ns                      undershoot 363 mV
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 10 ns                     undershoot 355 mV
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 11 ns                     undershoot 347 mV
@@ -532,8 +529,15 @@ step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 14 ns                
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 15 ns                     undershoot 316 mV
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 16 ns                     undershoot 308 mV
 step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 17 ns                     undershoot 300 mV
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 14 ns                    froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 0 ns                     froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 1 ns                     froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 2 ns                     froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 3 ns                     froze at 22 against need 20
 step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 15 ns                    froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 16 ns                    froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 17 ns                    froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 18 ns                    froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 19 ns                    froze at 22 against need 20
 startup       tt       0.8 V, 12.0 ns, 0.2 mA                                        froze at 8 against need 6
 freeze        tt       0.8 V, 8.3 ns, need 6, 0.1683 mA                              froze at 6 against need 6
 freeze        tt       0.8 V, 8.3 ns, need 30, 0.9798 mA                             froze at 30 against need 30
@@ -542,74 +546,8 @@ freeze        tt       0.9 V, 8.3 ns, need 4, 0.1812 mA                         
 cycle         tt       0.8 V, 8.3 ns, 0.2 mA, zone narrowed                          froze at 8 against need 6
 cycle         tt       0.9 V, 8.3 ns, 0.6 mA, zone nominal                           froze at 11 against need 11
 cycle         tt       0.9 V, 8.3 ns, 0.6 mA, zone narrowed                          froze at 11 against need 11
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 7 ns                      undershoot 350 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 8 ns                      undershoot 349 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 9 ns                      undershoot 348 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 10 ns                     undershoot 347 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 11 ns                     undershoot 346 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 12 ns                     undershoot 345 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 13 ns                     undershoot 344 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 14 ns                     undershoot 343 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 15 ns                     undershoot 342 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 16 ns                     undershoot 341 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 17 ns                     undershoot 340 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 18 ns                     undershoot 339 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 1.2 mA, phase 19 ns                     undershoot 338 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 0 ns                      undershoot 472 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 1 ns                      undershoot 472 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 2 ns                      undershoot 471 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 3 ns                      undershoot 471 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 4 ns                      undershoot 470 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 5 ns                      undershoot 470 mV
 step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 10 ns                     undershoot 312 mV
 step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 11 ns                     undershoot 304 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 12 ns                     undershoot 480 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 13 ns                     undershoot 476 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 14 ns                     undershoot 476 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 15 ns                     undershoot 475 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 16 ns                     undershoot 475 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 17 ns                     undershoot 474 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 18 ns                     undershoot 473 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 19 ns                     undershoot 473 mV
-step          ff_hot   1.0 V, 4.0 ns, 0.2 to 1.2 mA, phase 9 ns                      undershoot 348 mV
-step          ff_hot   1.0 V, 4.0 ns, 0.2 to 1.2 mA, phase 10 ns                     undershoot 347 mV
-step          ff_hot   1.0 V, 4.0 ns, 0.2 to 1.2 mA, phase 11 ns                     undershoot 346 mV
-step          ff_hot   1.0 V, 4.0 ns, 0.2 to 1.2 mA, phase 12 ns                     undershoot 345 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 0 ns                      undershoot 337 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 6 ns                      undershoot 351 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 7 ns                      undershoot 350 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 8 ns                      undershoot 349 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 9 ns                      undershoot 348 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 10 ns                     undershoot 347 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 11 ns                     undershoot 346 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 12 ns                     undershoot 345 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 13 ns                     undershoot 344 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 14 ns                     undershoot 343 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 15 ns                     undershoot 342 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 16 ns                     undershoot 341 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 17 ns                     undershoot 340 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 18 ns                     undershoot 339 mV
-step          ff_hot   1.0 V, 8.0 ns, 0.2 to 1.2 mA, phase 19 ns                     undershoot 338 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 0 ns                     undershoot 337 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 1 ns                     undershoot 336 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 2 ns                     undershoot 335 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 3 ns                     undershoot 334 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 4 ns                     undershoot 354 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 5 ns                     undershoot 352 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 6 ns                     undershoot 351 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 7 ns                     undershoot 350 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 8 ns                     undershoot 349 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 9 ns                     undershoot 348 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 10 ns                    undershoot 347 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 11 ns                    undershoot 346 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 12 ns                    undershoot 345 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 13 ns                    undershoot 344 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 14 ns                    undershoot 343 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 15 ns                    undershoot 342 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 16 ns                    undershoot 341 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 17 ns                    undershoot 340 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 18 ns                    undershoot 339 mV
-step          ff_hot   1.0 V, 12.0 ns, 0.2 to 1.2 mA, phase 19 ns                    undershoot 338 mV
 freeze        ff_hot   0.8 V, 7.5 ns, need 5, 0.1990 mA                              froze at 5 against need 5
 freeze        ff_hot   0.8 V, 7.5 ns, need 21, 0.9950 mA                             froze at 21 against need 21
 freeze        ff_hot   0.8 V, 7.5 ns, need 41, 1.9901 mA                             froze at 41 against need 41
@@ -628,74 +566,76 @@ after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 0 ns        
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 0 ns               error -23.0 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 0 ns             error 6.8 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 0 ns             sink 3.33 LSB; error 34.7 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 0 ns            peak 254 mV above the specified step's 175 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 0 ns            peak 472 mV above the specified step's 175 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               error -9.9 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 5 ns             error 5.3 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 5 ns               error -23.0 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 5 ns             error 6.8 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 5 ns             sink 3.33 LSB; error 34.7 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 5 ns            peak 254 mV above the specified step's 175 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 5 ns            peak 472 mV above the specified step's 175 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              error -9.9 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 10 ns            error 5.3 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 10 ns              error -23.0 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 10 ns            error 6.8 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 10 ns            sink 3.29 LSB; error 35.0 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 10 ns           peak 254 mV above the specified step's 164 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 10 ns           peak 472 mV above the specified step's 164 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              error -9.9 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 15 ns            error 5.3 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 15 ns              error -23.1 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 15 ns            error 6.8 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 15 ns            sink 3.33 LSB; error 34.7 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 15 ns           peak 254 mV above the specified step's 175 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 15 ns           peak 472 mV above the specified step's 175 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -10.7 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 0 ns, 1 us ramp  error 5.7 mV
 after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 0 ns, 1 us ramp  error 41.5 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 0 ns               error -5.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               error -10.0 mV; peak 282 mV above the specified step's 233 mV; peak 282 mV above the 4 LSB step's 52 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns             error 11.7 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 88 mV above the 4 LSB step's 52 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns             error 13.0 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 0 ns               error -8.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 0 ns             error -10.6 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns             error -10.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 0 ns            peak 328 mV above the specified step's 308 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 0 ns             error -4.9 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns             error -7.9 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB up from 0.2 mA, phase 0 ns              error -6.3 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 0 ns            error -7.3 mV; peak 327 mV above the specified step's 308 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 0 ns         error -14.8 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 0 ns                error -5.6 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 0 ns              error -4.2 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 0 ns                error -6.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 0 ns              error -4.0 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 5 ns               error -5.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               error -10.0 mV; peak 282 mV above the specified step's 280 mV; peak 282 mV above the 8 LSB step's 86 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 5 ns             error 11.7 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 5 ns               error -7.2 mV; peak 292 mV above the specified step's 280 mV; peak 292 mV above the 8 LSB step's 86 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 5 ns             error -10.8 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 5 ns               error -4.7 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 5 ns             error -9.5 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 5 ns            peak 266 mV above the specified step's 238 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 5 ns         error -7.2 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 5 ns                error -5.2 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 5 ns              error -7.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               error -8.5 mV; peak 89 mV above the 8 LSB step's 86 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 5 ns             error 12.1 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 5 ns               not frozen at the end of the hold; error -37.9 mV; peak 259 mV above the 8 LSB step's 86 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 5 ns             error -8.4 mV; peak 168 mV above the 8 LSB step's 162 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 5 ns               error -5.9 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 5 ns             error -9.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB up from 0.2 mA, phase 5 ns              error -6.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 5 ns            error -15.5 mV; peak 325 mV above the specified step's 239 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 5 ns         error -6.3 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 5 ns              error -7.4 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 10 ns              error -5.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              error -10.0 mV; peak 282 mV above the specified step's 243 mV; peak 282 mV above the 4 LSB step's 57 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 10 ns            error 11.9 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 89 mV above the 4 LSB step's 57 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 10 ns            error 13.2 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 10 ns              error -5.4 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 10 ns            error -10.8 mV; peak 123 mV above the 8 LSB step's 117 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 10 ns              error -8.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 10 ns            error -9.5 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 10 ns           error -15.0 mV; peak 259 mV above the specified step's 230 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 10 ns            error -9.6 mV; peak 120 mV above the 8 LSB step's 117 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 10 ns              error -7.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 10 ns            error -7.5 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB up from 0.2 mA, phase 10 ns             error -6.4 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 10 ns           error -11.0 mV; peak 257 mV above the specified step's 232 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 10 ns        error -13.0 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 10 ns             error -14.6 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 15 ns              error -5.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              error -10.4 mV; peak 283 mV above the specified step's 238 mV; peak 283 mV above the 4 LSB step's 52 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 15 ns            error 11.7 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              error -8.3 mV; peak 87 mV above the 4 LSB step's 52 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 15 ns            error 12.1 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 15 ns              error -6.3 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 15 ns            error -10.8 mV; peak 123 mV above the 8 LSB step's 116 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 15 ns              error -4.6 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 15 ns            error -9.5 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 15 ns           error -6.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified up from 0.2 mA, phase 15 ns          error -5.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 15 ns        error -14.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 15 ns            error -9.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 15 ns              error -6.8 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 15 ns            error -8.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 15 ns           error -11.6 mV; peak 252 mV above the specified step's 224 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 15 ns        error -8.2 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 15 ns               error -6.4 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 15 ns             error -12.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -14.9 mV; peak 275 mV above the 8 LSB step's 109 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -14.7 mV; peak 89 mV above the 8 LSB step's 74 mV
 after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns, 1 us ramp  error 18.5 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -4.6 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns, 1 us ramp  error -11.8 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -5.8 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns, 1 us ramp  error -16.2 mV
 after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               error -7.3 mV
 after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 0 ns             error 12.5 mV
 after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 0 ns              peak 170 mV above the specified step's 154 mV
@@ -722,70 +662,57 @@ after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 0 ns          
 after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 67 mV above the 4 LSB step's 55 mV
 after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 5 ns               error 10.5 mV
 after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               peak 68 mV above the 4 LSB step's 51 mV
-after_freeze  tt       0.9 V, 8.3 ns, 16 LSB up from 1.0 mA, phase 5 ns              peak 159 mV above the specified step's 150 mV
+after_freeze  tt       0.9 V, 8.3 ns, 16 LSB up from 1.0 mA, phase 5 ns              peak 159 mV above the specified step's 106 mV
 after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 10 ns              error 10.5 mV
 after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 68 mV above the 4 LSB step's 48 mV
 after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 15 ns              error 10.4 mV
 after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 68 mV above the 4 LSB step's 58 mV
 after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -13.3 mV
 after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 98 mV above the specified step's 94 mV; peak 98 mV above the 4 LSB step's 71 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 0 ns             peak 182 mV for a small step
-after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 0 ns             peak 187 mV for a small step
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 0 ns               peak 241 mV above the specified step's 94 mV; peak 241 mV above the 16 LSB step's 196 mV
-after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 0 ns              peak 196 mV above the specified step's 94 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               peak 99 mV above the specified step's 78 mV; peak 99 mV above the 4 LSB step's 56 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 5 ns             peak 182 mV for a small step
-after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 5 ns             peak 186 mV for a small step
+after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 0 ns             peak 152 mV for a small step
+after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 0 ns               peak 114 mV above the specified step's 94 mV
+after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 0 ns              peak 183 mV above the specified step's 94 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               peak 186 mV for a small step; peak 186 mV above the specified step's 78 mV; peak 186 mV above the 4 LSB step's 56 mV
+after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 5 ns             peak 148 mV for a small step; peak 148 mV above the 8 LSB step's 148 mV
 after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 5 ns               peak 113 mV above the specified step's 78 mV
-after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 5 ns              peak 385 mV above the specified step's 78 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 101 mV for a small step; peak 101 mV above the 4 LSB step's 54 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 10 ns            peak 182 mV for a small step; peak 182 mV above the 8 LSB step's 178 mV
-after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 10 ns            peak 186 mV for a small step; peak 186 mV above the 8 LSB step's 178 mV
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 10 ns              peak 246 mV above the specified step's 137 mV; peak 246 mV above the 16 LSB step's 244 mV
+after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 5 ns              peak 161 mV above the specified step's 78 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 186 mV for a small step; peak 186 mV above the specified step's 137 mV; peak 186 mV above the 4 LSB step's 54 mV
+after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 10 ns            peak 149 mV for a small step; peak 149 mV above the 8 LSB step's 145 mV
 after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 10 ns             peak 244 mV above the specified step's 137 mV
 after_freeze  tt       1.0 V, 8.3 ns, 16 LSB down from 1.7 mA, phase 10 ns           peak 308 mV above the specified step's 240 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 102 mV for a small step; peak 102 mV above the 4 LSB step's 69 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 15 ns            peak 182 mV for a small step
-after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 15 ns            peak 187 mV for a small step
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 15 ns              peak 243 mV above the specified step's 116 mV; peak 243 mV above the 16 LSB step's 214 mV
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB down from 1.7 mA, phase 15 ns            peak 255 mV above the specified step's 221 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 185 mV for a small step; peak 185 mV above the specified step's 116 mV; peak 185 mV above the 4 LSB step's 69 mV
+after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 15 ns            peak 150 mV for a small step
 after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 15 ns             peak 214 mV above the specified step's 116 mV
 after_freeze  tt       1.0 V, 8.3 ns, 16 LSB down from 1.7 mA, phase 15 ns           peak 302 mV above the specified step's 221 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -4.5 mV; peak 374 mV for a small step; peak 374 mV above the 8 LSB step's 205 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    peak 118 mV for a small step; peak 118 mV above the 8 LSB step's 99 mV
 after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 0 ns, 1 us ramp  not frozen at the end of the hold
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -4.9 mV
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB down from 1.7 mA, phase 0 ns, 1 us ramp  error -5.0 mV
+after_freeze  tt       1.0 V, 8.3 ns, 8 LSB down from 1.7 mA, phase 0 ns, 1 us ramp  error -7.2 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 0 ns             error 20.9 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 0 ns             peak 146 mV above the 16 LSB step's 127 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 0 ns             peak 177 mV above the specified step's 153 mV; peak 177 mV above the 16 LSB step's 162 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 0 ns            peak 162 mV above the specified step's 153 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 0 ns              peak 252 mV above the specified step's 136 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 0 ns            peak 175 mV above the specified step's 153 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 5 ns             error 20.9 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB up from 1.0 mA, phase 5 ns              peak 115 mV above the specified step's 114 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 5 ns            peak 162 mV above the specified step's 155 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 5 ns              peak 216 mV above the specified step's 114 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 5 ns            peak 174 mV above the specified step's 155 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 10 ns            error 19.6 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 10 ns            peak 146 mV above the 16 LSB step's 127 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 10 ns            peak 177 mV above the specified step's 154 mV; peak 177 mV above the 16 LSB step's 162 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 10 ns           peak 162 mV above the specified step's 154 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 10 ns             peak 324 mV above the specified step's 179 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 10 ns           peak 174 mV above the specified step's 154 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 15 ns            error 19.6 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 15 ns            peak 146 mV above the 16 LSB step's 127 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 15 ns            peak 177 mV above the specified step's 154 mV; peak 177 mV above the 16 LSB step's 162 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 15 ns           peak 162 mV above the specified step's 154 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 15 ns             peak 288 mV above the specified step's 157 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 15 ns           peak 175 mV above the specified step's 154 mV
 after_freeze  ff_hot   0.8 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -5.1 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 197 mV above the 4 LSB step's 85 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB down from 1.2 mA, phase 0 ns             peak 206 mV above the 4 LSB step's 204 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 0 ns               peak 500 mV above the specified step's 233 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB down from 2.0 mA, phase 0 ns             peak 294 mV above the specified step's 211 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 5 ns               peak 196 mV above the 4 LSB step's 82 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB down from 1.2 mA, phase 5 ns             peak 206 mV above the 4 LSB step's 203 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 5 ns               peak 497 mV above the specified step's 227 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 196 mV above the 4 LSB step's 85 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB down from 1.2 mA, phase 10 ns            peak 207 mV above the 4 LSB step's 203 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB down from 2.0 mA, phase 10 ns            peak 287 mV above the specified step's 227 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 195 mV above the 4 LSB step's 88 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB down from 1.2 mA, phase 15 ns            peak 207 mV above the 4 LSB step's 204 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 15 ns              peak 502 mV above the specified step's 342 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB down from 2.0 mA, phase 15 ns            peak 293 mV above the specified step's 219 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error 4.4 mV; peak 396 mV above the 8 LSB step's 238 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB down from 1.2 mA, phase 0 ns, 1 us ramp  error 4.0 mV
-============  =======  ============================================================  =======================================================================================================
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 222 mV above the specified step's 159 mV; peak 222 mV above the 4 LSB step's 85 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 5 ns               peak 222 mV above the specified step's 168 mV; peak 222 mV above the 4 LSB step's 82 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 222 mV above the specified step's 150 mV; peak 222 mV above the 4 LSB step's 85 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 221 mV above the specified step's 150 mV; peak 221 mV above the 4 LSB step's 88 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 15 ns              peak 151 mV above the specified step's 150 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error 6.9 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error 4.7 mV
+============  =======  ============================================================  =====================================================================================================================
