@@ -278,8 +278,8 @@ and 12 (220 runs failing). Attempt three, the design now, applies the rule only 
 follow a wake and keeps the growth after one LSB. Start-up is then the search it was, and the sweep has
 222 failing runs, all but 17 of them failing before too. On the transistors (``signoff sim
 signoff/spur_sink.toml loadstep --corner C``, extracted core, runs build/s4_loadstep_C) the step dips
-132.9 mV at ff_hot, 158.6 mV at tt and 225.6 mV at ss_cold and recovers within 2.23 us, and the model
-bench's transistor run at the model's worst phase gives 164.3 mV at ff_hot against the model's 165.8 mV
+132.7 mV at ff_hot, 158.6 mV at tt and 225.6 mV at ss_cold and recovers within 2.23 us, and the model
+bench's transistor run at the model's worst phase gives 164.2 mV at ff_hot against the model's 165.8 mV
 (run build/s4_model_ff). The flow on the changed controller met setup by 0.120 ns (+0.463 fast), hold
 0.121 ns and no violation (``run_flow.sh``, 5547 cells, 60,788 um2).
 
