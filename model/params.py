@@ -194,15 +194,20 @@ def dump(params):
                   lambda match: "[" + ", ".join(match.group(1).split()).replace(",,", ",") + "]", text) + "\n"
 
 
+def read_json(path, error, target):
+    """A JSON file, with a missing or broken file raised as error, naming the make target that writes it."""
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path} not found; run make {target}") from None
+    except json.JSONDecodeError as problem:
+        raise error(f"{path} is not valid JSON: {problem}") from None
+
+
 def load(path=DEFAULT_OUTPUT):
     """Read params.json and check that every field the model uses is there."""
     path = Path(path)
-    try:
-        params = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ParamsError(f"{path} not found; run make model-params") from None
-    except json.JSONDecodeError as error:
-        raise ParamsError(f"{path} is not valid JSON: {error}") from None
+    params = read_json(path, ParamsError, "model-params")
     try:
         for key in ("vref_v", "divider_ohm", "timing", "comparator"):
             params[key]

@@ -252,12 +252,7 @@ def run_benches(reuse=False):
 
 def load_benches(path=BENCHES):
     path = Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise RecordsError(f"{path} not found; run make records-benches") from None
-    except json.JSONDecodeError as error:
-        raise RecordsError(f"{path} is not valid JSON: {error}") from None
+    record = parameters.read_json(path, RecordsError, "records-benches")
     try:
         for temp in MISMATCH_TEMPS:
             for key in ("comparator_offset_mv", "starved_edge_lsb", "overloaded_edge_lsb", "lsb_ua", "coarse_ua",
