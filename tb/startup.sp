@@ -1,4 +1,4 @@
-startup: 1 us supply ramp with reset, load iload, 7.5 us
+startup: 1 us supply ramp with reset, load iload, 6.5 us
 
 .param iload=1m
 * xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
@@ -45,7 +45,7 @@ xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
 .control
 save v(VOUT) i(vdd) i(vlsb_d) v(xdut.sink_en) i(emeter_d)
 * a 1 ns ceiling on the step avoids a time-step collapse during the supply ramp at ss_cold, 0.8 V, 2 mA
-tran 2n 7.5u 0 1n
+tran 2n 6.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
