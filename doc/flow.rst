@@ -90,7 +90,10 @@ Setting                                      Value                              
 ``DIE_AREA``, ``CORE_AREA``                  400 um square, core 20 um inside, on the grid    a 340 um die left 78% of the core in cells, and
                                                                                               detailed routing did not converge
 ``MAKE_TRACKS``                              0.48 um in x, 0.42 um in y, Metal1 to Metal5     the platform's tracks miss the cells' grid
-``FASTROUTE_TCL``                            layer adjustment 0.3                             shorter detailed routing
+``PLACE_DENSITY``                            0.5                                              cells spread over the core, fewer detailed-routing
+                                                                                              violations
+``FASTROUTE_TCL``                            layer adjustment 0.5, Metal2 to Metal5           global routes moved to Metal4 and Metal5, fewer
+                                                                                              detailed-routing violations
 ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``   8, 100 um                                        the Liberty fan-out limit of 8 binds the tree too
 ``FILL_CELLS``                               sg13g2_fill_1, sg13g2_fill_2                     decap cells break rule M1.b
 ``OR_SEED``                                  1                                                repeatable routing
@@ -128,32 +131,32 @@ reading of the reports.
 Results
 -------
 
-From ``NUM_CORES=2 bash flow/run_flow.sh`` on the restructured controller, which took 17 minutes, most of
-them in detailed routing. The split of the setup slack is ``6_path_slack.rpt``, written by the flow's
-final report on the extracted layout.
+From ``NUM_CORES=2 bash flow/run_flow.sh`` on the restructured controller with the settings above, which
+took 595 s, 394 s of them in detailed routing (run build/citime_flow_density050_adjust050). The split of
+the setup slack is ``6_path_slack.rpt``, written by the flow's final report on the extracted layout.
 
 =================================  ===========  ==========  ===========
 Figure                             Slow         Fast        Both
 =================================  ===========  ==========  ===========
-Setup slack (ns)                   0.089        0.470       0.089
-Register to register (ns)          0.404        3.179
-Decisions to registers (ns)        0.089        0.470
-To outputs (ns)                    2.165        3.246
-Hold slack (ns)                    0.286        0.121       0.121
+Setup slack (ns)                   0.153        0.478       0.153
+Register to register (ns)          0.259        3.130
+Decisions to registers (ns)        0.153        0.478
+To outputs (ns)                    1.941        3.155
+Hold slack (ns)                    0.272        0.114       0.114
 Violations                                                  0
-Density items                                               10
-Cells                                                       5431
-Cell area (um²)                                             59084
+Density items                                               11
+Cells                                                       5519
+Cell area (um²)                                             60498
 =================================  ===========  ==========  ===========
 
-The worst path between registers ends at the travel register, and the worst decision path runs from
-``low`` to the window sum (``below`` 0.276 ns, ``above`` 0.245 ns at the slow corner). Synthesis gives
-5024 cells and 53,855 um², of which 137 are flip-flops. The earlier attempts are in the Design notes
-(Controller and flow).
+The worst path between registers ends at ``code_fine``, and the worst decision path runs from ``low``
+through three placement buffers and its select into ``code_fine``. Synthesis gives 5024 cells and
+53,855 um², of which 137 are flip-flops. The earlier attempts are in the Design notes (Controller and
+flow), and the routing attempts in the Design notes (Run times).
 
 
 Open failures
 -------------
 
-None of the flow's rows fails. The decisions' paths meet by 0.089 ns at the slow corner, which rests on
+None of the flow's rows fails. The decisions' paths meet by 0.153 ns at the slow corner, which rests on
 the input delays above and on the latency of the block's clock tree (0.83 ns).

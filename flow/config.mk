@@ -18,7 +18,7 @@ export SETUP_SLACK_MARGIN = 0.2
 # The power ring needs a core of 100 um or more, 20 um inside the die. The core sits on the site grid.
 export DIE_AREA = 0 0 400 400
 export CORE_AREA = 20.16 22.68 379.68 374.22
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.5
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # clock tree within the fan-out limit of 8
