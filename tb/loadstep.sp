@@ -45,7 +45,7 @@ xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
 
 .control
 save v(VOUT) v(xdut.clk_b) v(xdut.xcore.tap_lo) v(xdut.sink_en) v(mark_step) v(mark_hold)
-tran 2n 8.8u 0 1n
+tran 2n 8.2u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
