@@ -356,14 +356,115 @@ not a row.
 Run times
 ---------
 
-The first timed whole run with the restructured controller, the model bench and every planted fault (four,
-the power array's coarse finger added) took 3014 s (50 minutes) on 8 cores at commit b113f21, over the
-45-minute aim. Its models configuration spent 2858 s on the rows, and its flow bench timed out at
-15 minutes, because the flow on the 400 um die takes about 17 minutes on two cores and ran beside the
-transients. The flow bench now has 45 minutes. The largest parts are the startup bench's 21 transients
-and the model bench's three transistor runs, which start up for 4.5 us before their step and end about
-1 us after it. Starting the model bench's step from a frozen state, and ending the startup transient
-near 6 us, are the next levers (pending, ci_time). The earlier run below is kept for comparison.
+The CI job's time is set by the transistor transients of the models configuration. signoff starts the
+benches' runs in a pool of eight, in the order of the first row that uses each bench, so the 21 startup
+transients run first and the disturb bench's two runs last. In the second timed CI run (commit 37f525e,
+3069 s in all, 2913 s on the rows) the startup runs took 492 to 708 s each and ended at 1821 s, the
+loadstep runs 619 to 676 s, the model bench 530 to 570 s a corner, the disturb runs 731 and 749 s from
+2010 s, and the flow 982 s from 1929 s, so the flow ended the run. About 19,700 core-seconds were spent
+in all.
+
+**Time a point.** Once the supply is up a transient takes about 5,400 time points a microsecond,
+because the steps follow the clock's edges (median step 0.14 ns), and about 14 ms of one core a point,
+so the time of a run is close to proportional to its simulated length. In a 1 us cut of the startup
+deck at tt, 1 mA, device evaluation took 32.8 s of 36.4 s (``rusage all``), with 16,933 Newton
+iterations for 3,724 time points, 563 of them rejected. Factoring and solving took 2.6 s, so the
+solver is no lever: KLU ran a 2 us cut in 121 s against 118 s with the default Sparse 1.3, on the same
+9,261 points, and ``maxord=3`` left the points unchanged. The 1 ns ceiling sets only 5% of the steps
+after the ramp. The decks keep their options. These cuts were run with ngspice alone on the deck that
+signoff wrote for the run build/citime_startup_full, one at a time, in build/citime_opt.
+
+**Bench lengths.** A transient bench need run only until the last window that its measurement reads
+has closed:
+
+=======================  =======  =======  ==============================================================  =======
+Bench                    Before   After    Last window                                                     Points
+=======================  =======  =======  ==============================================================  =======
+startup                  7.5 us   6.5 us   error and sink over the last 0.5 us, after every run's hold     -13.7%
+                                           within 4 mV (latest 5.57 us, tt, 0.8 V, 0.2 mA) and past the
+                                           startup row's 6 us, and current over 2 us after the freeze
+                                           (latest freeze 3.84 us, ss_cold, 0.8 V, 0.2 mA)
+loadstep                 8.8 us   8.2 us   rows over the 3.2 us after the step, and the return's           -7.4%
+                                           overshoot, which peaks 69 to 156 ns after the return
+disturb                  10 us    10 us    the second 3 us hold ends the run                               0
+model, transistor step   5.56 us  5.56 us  1 us after the step                                             0
+=======================  =======  =======  ==============================================================  =======
+
+The point counts are those of the second timed CI run's waveforms. Cut at 6.5 us, its 21 startup
+waveforms give the same freeze, settle, hold and current figures, and the error moves by 0.2 mV or
+less, except at tt, 0.8 V, 0.2 mA. There the output is still settling toward 0.6 V after the freeze
+(3.45 mV at 6 us, 2.42 mV at 6.5 us, 1.70 mV at 7.5 us), so that error rises to 2.42 mV against the
+specification's 4 mV. The sink current moves by 0.025 LSB or less. Its three loadstep waveforms cut at
+8.2 us give the same four figures.
+
+The load rise of the disturb bench comes at 4 us, 0.2 us after the sink settles at ff_hot, 1.0 V,
+0.2 mA (freeze at 3.11 us, within 4 mV from 3.81 us), so it cannot come earlier. The model bench spends
+about 155 s on its block decks (two at a time) and about 410 s on the transistor step at tt, of which
+4.5 of 5.56 us is the start-up before the step (CI run of 37f525e). The step cannot come earlier from
+the supply ramp, because at tt, 0.2 mA the output is still settling at 4.4 us (1.44 mV high at tt,
+0.9 V in the loadstep bench, and within 4 mV only from 4.56 us at 1.0 V and 5.57 us at 0.8 V in the
+startup bench). A start from a settled, frozen state would remove about 4 us from the loadstep, disturb
+and model runs, but the controller model cannot be loaded with a state, so it needs a preset in the
+controller. It is not done.
+
+**Measured runs.** Each pair was run with ``signoff sim`` at tt, 0.9 V, on one core a run, the two
+runs of a pair side by side so that they met the same load on the shared machine:
+
+=================================  ======================  ======  ===========  =========  ==============================
+Run                                Bench                   Length  Time points  Wall time  Figures
+=================================  ======================  ======  ===========  =========  ==============================
+build/citime_startup_full_pair     startup, 1 mA           7.5 us  39,478       536 s      error 0.621 mV, settle 2.876 us,
+                                                                                           excess 145.98 uA, sink 1.369 LSB
+build/citime_startup_short_pair    startup, 1 mA           6.5 us  34,037       475 s      error 0.583 mV, the others the
+                                                                                           same but sink 1.368 LSB
+build/citime_loadstep_full         loadstep                8.8 us  47,968       651 s      undershoot 158.55 mV, recovery
+                                                                                           2.23 us, overshoot 217.45 mV
+build/citime_loadstep_short        loadstep                8.2 us  44,416       598 s      the same
+=================================  ======================  ======  ===========  =========  ==============================
+
+**Detailed routing.** Most of the flow's time is detailed routing, which starts from about 2,700
+violations after its first pass with the earlier settings, most of them Metal2 shorts and spacing,
+although global routing had used only 40% of Metal2 and 9% of Metal4. Spreading the cells and holding
+back more of each layer's capacity in global routing both cut that count, and together they cut the
+routing time by half while the setup slack grew. Every attempt ran ``NUM_CORES=2 bash flow/run_flow.sh``
+on the shared machine beside other jobs, as the CI run's flow ran beside seven simulations:
+
+=========================================  =======  ==========  ==========  ==================  ======  ===============  =====  ==========
+Run                                        Density  Adjustment  First pass  Detailed routing    Flow    Setup slow/fast  Hold   Violations
+=========================================  =======  ==========  ==========  ==================  ======  ===============  =====  ==========
+second timed CI run (37f525e)              0.6      0.3         2692        776 s (1448 s CPU)  982 s   0.089 / 0.470    0.121  0
+build/citime_flow_density050               0.5      0.3         2405        655 s (1230 s CPU)  877 s   0.100 / 0.472    0.117  0
+build/citime_flow_adjust050                0.6      0.5         1838        461 s (865 s CPU)   726 s   0.020 / 0.420    0.114  0
+build/citime_flow_density050_adjust050     0.5      0.5         1748        394 s (736 s CPU)   595 s   0.153 / 0.478    0.114  0
+=========================================  =======  ==========  ==========  ==================  ======  ===============  =====  ==========
+
+Slacks are in ns. The last settings are kept. A change of die size was not tried, because a smaller
+die packs the cells tighter and a larger one lengthens the decisions' paths, which have the least
+slack. More threads for the flow were not measured. The flow stays at two cores, because by the
+estimate below it now ends about four minutes before the disturb runs, so more threads would not
+shorten the CI run and would only take cores from the simulations beside it.
+
+**Estimate.** Replaying the second timed run's order in a pool of eight with its own run times gives
+its 2912 s on the rows. With the startup runs scaled by their points (0.862), the loadstep runs by
+theirs (0.926) and the flow at 206 s outside detailed routing plus 394 s, the startup runs end at
+1570 s, the disturb runs start at 1777 s and end at 2526 s, and the flow ends at 2282 s. The flow's
+settings alone give 2762 s and the startup length alone 2664 s. Scaled by the measured pairs' wall
+times (0.887 and 0.918) in place of their points, the rows end at 2561 s. With the 156 s that the CI run
+spent outside the models configuration's rows (installs, builds, tests, faults and the three block
+configurations), the whole run comes to about 2680 to 2720 s (44.7 to 45.3 minutes), near the 45-minute
+mark and not under it with any margin. This is an estimate, and the next timed CI run measures it.
+
+The disturb runs, last in the order and 731 to 749 s long, now end the run. Listing the disturb rows
+first among the project's own rows would start them about 40 s earlier by the same replay. A start from a
+settled state is the remaining lever of size.
+
+**Earlier timed runs.** The first timed whole run with the restructured controller, the model bench and
+every planted fault (four, the power array's coarse finger added) took 3014 s (50 minutes) on 8 cores at
+commit b113f21, over the 45-minute aim. Its models configuration spent 2858 s on the rows, and its flow
+bench timed out at 15 minutes, because the flow on the 400 um die takes about 17 minutes on two cores and
+ran beside the transients. The flow bench now has 45 minutes. The largest parts are the startup bench's 21
+transients and the model bench's three transistor runs, which start up for 4.5 us before their step and
+end about 1 us after it. The earlier run below is kept for comparison.
 
 One whole ``bash .ci/run`` on a clean clone with an empty HOME took 2099 s (35 minutes) on 8 cores,
 with nothing else running, and ended SIGNOFF OPEN with exit 0. Its ``signoff run`` of the models
@@ -383,7 +484,7 @@ disturb (10 us transient)             2            491 to 514 s                3
 Each time-out is at least twice the slowest run. The short benches (loopgain, mismatch, sink_window,
 regulation, comparator) take seconds a run, the logic bench about 45 s with its build and the flow
 about 6 minutes on two cores. This run replaces the earlier aim of 4 minutes for one 8 us transient: the
-startup transient now ends at 7.5 us, 3.8 us after its latest freeze (3.69 us at tt, 0.8 V, 0.2 mA),
+startup transient then ended at 7.5 us, 3.8 us after its latest freeze (3.69 us at tt, 0.8 V, 0.2 mA),
 where the error holds within 4 mV from 1.83 us after the freeze, the longest of the 21 runs
 (error_settle_us). The error is read over the last 0.5 us, so the run could end near 6 us.
 

@@ -180,7 +180,7 @@ cycle model afterwards.
      - The CI budget is spent before the extracted netlists and faults are added: 39 minutes at the first
        landing plus about 19 CPU-minutes a model load step and as much again for a fault on it.
      - serious
-     - The startup bench ends at 7.5 us, the circuit fault aims at the phase-margin row (loopgain, seconds
+     - The startup bench ends at 6.5 us, the circuit fault aims at the phase-margin row (loopgain, seconds
        a run), the layout fault at the comparator's LVS, and each transient bench has a time-out of at
        least twice its slowest run.
      - the timed CI run in the design notes (Run times)
