@@ -367,7 +367,7 @@ in all.
 **Time a point.** Once the supply is up a transient takes about 5,400 time points a microsecond,
 because the steps follow the clock's edges (median step 0.14 ns), and about 14 ms of one core a point,
 so the time of a run is close to proportional to its simulated length. In a 1 us cut of the startup
-deck at tt, 1 mA, device evaluation took 32.8 s of 36.4 s (``rusage all``), with 16,933 Newton
+deck at tt, 0.9 V, 1 mA, device evaluation took 32.8 s of 36.4 s (``rusage all``), with 16,933 Newton
 iterations for 3,724 time points, 563 of them rejected. Factoring and solving took 2.6 s, so the
 solver is no lever: KLU ran a 2 us cut in 121 s against 118 s with the default Sparse 1.3, on the same
 9,261 points, and ``maxord=3`` left the points unchanged. The 1 ns ceiling sets only 5% of the steps
@@ -395,7 +395,10 @@ waveforms give the same freeze, settle, hold and current figures, and the error 
 less, except at tt, 0.8 V, 0.2 mA. There the output is still settling toward 0.6 V after the freeze
 (3.45 mV at 6 us, 2.42 mV at 6.5 us, 1.70 mV at 7.5 us), so that error rises to 2.42 mV against the
 specification's 4 mV. The sink current moves by 0.025 LSB or less. Its three loadstep waveforms cut at
-8.2 us give the same four figures.
+8.2 us give the same four figures. Two 6.5 us startup runs at the latest settle and the latest freeze
+agree with the cut waveforms to the printed digit: 2.42 mV, settled at 5.34 us, sink 1.042 LSB at tt,
+0.8 V, 0.2 mA (run build/citime_startup_short_tt_lo), and 0.118 mV, frozen at 3.84 us, 74.9 uA over
+load at ss_cold, 0.8 V, 0.2 mA (run build/citime_startup_short_ss_lo).
 
 The load rise of the disturb bench comes at 4 us, 0.2 us after the sink settles at ff_hot, 1.0 V,
 0.2 mA (freeze at 3.11 us, within 4 mV from 3.81 us), so it cannot come earlier. The model bench spends
