@@ -7,10 +7,11 @@ lowest code that holds the rail. A sinking loop removes the surplus, so the outp
 set by the sinking loop and not by the array's quantization. While frozen, two current comparisons on
 the sink move the code by one LSB when a small load change starves or overloads it.
 
-Every transistor figure and plot on this page is from the first timed CI run of commit b113f21 (``bash .ci/run``, ``signoff run``), with
-the comparator, the divider and the sinking loop simulated from their extracted layouts (capacitance
+Every transistor figure and plot on this page is from the timed CI run of commit 2e6b382 (``bash .ci/run``,
+``signoff run``) unless another run is named, with the comparator, the divider and the sinking loop simulated from their extracted layouts (capacitance
 only) and the power array, the bias, the top level and the kit's standard cells from their schematics.
-These are marked "extracted core". Model figures are from ``make records`` at commit 37f525e (Model records) and the model bench of the same CI run (Model bench) and are marked "model". The plots are
+These are marked "extracted core". Model figures are from ``make records`` (Model records) and the model
+bench of the same CI run (Model bench) and are marked "model". The plots are
 made by ``python3 doc/make_plots.py build/signoff/spur_sink/spec --run ...`` after a sign-off run and
 ``make records``, the row table by ``python3 doc/row_table.py``, and the layout pictures by ``make
 layout-plots``.
@@ -44,8 +45,8 @@ Characteristics
 ---------------
 
 The table holds every row of the sign-off configuration with its limit and its worst figure over the
-corners and conditions it is run at, from the second CI run (commit 37f525e), which differs from the
-first only in the flow bench's time-out and gave the flow's figures. The specification's rows come first, then the project's own. A row
+corners and conditions it is run at, from the same CI run. The specification's rows come first, then the
+project's own. A row
 whose worst figure is outside its limit is listed with its reason in ``signoff/pending``.
 
 .. include:: rows.rst
@@ -60,8 +61,8 @@ with a 1 LSB proportional term, and freezes once the output has stayed inside th
 for 16 counts of a quarter-rate clock. The freeze code is loaded on the clock after the count, and the
 sinking loop takes over one clock later (sink_en). At tt, 0.9 V, 1 mA the output freezes 2.91 us after
 the start of the 1 us supply ramp and rests 0.62 mV from 0.6 V. Over the three corners, 0.8 and 1.0 V
-and 0.2 to 2 mA it settles within 5.34 us, the slowest at tt, 0.8 V, 0.2 mA (startup bench, extracted
-core).
+and 0.2 to 2 mA it settles within 5.34 us, the slowest at tt, 0.8 V, 0.2 mA, which still rests 2.42 mV
+from 0.6 V at the end of the 6.5 us run (startup bench, extracted core).
 
 Fine tracking and freeze
 ------------------------
@@ -78,13 +79,13 @@ Load step
 .. image:: plots/loadstep.png
 
 The 0.2 to 1.2 mA step with 5 ns edges is placed so that the lower tap crosses its threshold just after a
-sampling edge. The output dips 158.6 mV at tt and 225.6 mV at ss_cold, and recovers within 2.23 us. At
-ff_hot the wake's steps of 8 and 16 LSB overshoot the output to about 0.75 V, the code then walks down
-while the upper tap, which lags VOUT by more than 20 ns, still reports the output above the zone, and a
-second dip reaches 337.2 mV, past the specification's 300 mV (loadstep bench, extracted core). This row
-is open. The model bench places the same step at the cycle model's worst sampling phase and reads 186.9,
-248.2 and 344.4 mV on the transistors at tt, ss_cold and ff_hot, where the model gives 188.7, 246.8 and
-350.4 mV (model bench, model against extracted core). The release overshoots by 177 to 217 mV and wakes
+sampling edge. The output dips 158.6 mV at tt, 225.6 mV at ss_cold and 132.7 mV at ff_hot, and recovers
+within 2.23 us (loadstep bench, extracted core). At ff_hot the wake's steps of 8 and 16 LSB overshoot
+the output to about 0.75 V, and the excursion above that follows halves its step on each clock, so the
+code comes back toward the need without a second dip (Controller, Reversal after a wake). The model
+bench places the same step at the cycle model's worst sampling phase and reads 186.9, 248.2 and
+164.2 mV on the transistors at tt, ss_cold and ff_hot, where the model gives 188.7, 246.8 and 165.8 mV
+(model bench, model against extracted core). The release overshoots by 177 to 217 mV and wakes
 the controller after two samples above the zone.
 
 .. image:: plots/fullstep.png
@@ -104,8 +105,10 @@ A load rise of two LSB (1.0 to 1.12 mA at tt) wakes the controller, whose first 
 output to a peak of 76 mV before it freezes again with the sink at 1.35 LSB. The return step stays
 inside the zone: the sink absorbs it, and the window moves the code one LSB down once the sink passes
 its overloaded edge. The output is still 8.14 mV high 3 us after the step, because the sink is released
-at its park level while it still lags. At ff_hot, 0.2 to 0.33 mA, the rise peaks at 180 mV and the
-error after the return is 4.08 mV (disturb bench, extracted core). The three misses are open.
+at its park level while it still lags. At ff_hot, 0.2 to 0.33 mA, the rise peaks at 189 mV, and after
+the return, which wakes the controller, the output is still 4.08 mV low at the end of the hold, because
+the sinking loop is still settling from its turn-on at the freeze 1.9 us after the step (disturb bench,
+extracted core). The three misses are open.
 
 Supply ramp while frozen
 ------------------------

@@ -476,6 +476,14 @@ The disturb runs, last in the order and 731 to 749 s long, now end the run. List
 first among the project's own rows would start them about 40 s earlier by the same replay. A start from a
 settled state is the remaining lever of size.
 
+**Measured.** With these changes, the disturb rows listed first among the project's rows and the three
+drawn blocks' configurations run beside the models configuration, the timed CI run of commit 2e6b382
+took 2676 s (44.6 minutes) on 8 cores with every fault, 2546 s of it on the models configuration's rows.
+The startup runs took 430 to 596 s, the disturb runs started 1690 and 1707 s into the rows and took 834
+and 844 s, and the flow took 732 s from 1631 s. The disturb runs were longer than the 731 to 749 s of
+the second run, so the run is under 45 minutes by 24 s and still over the specification's 30-minute aim
+(pending list, ci_time).
+
 **Earlier timed runs.** The first timed whole run with the restructured controller, the model bench and
 every planted fault (four, the power array's coarse finger added) took 3014 s (50 minutes) on 8 cores at
 commit b113f21, over the 45-minute aim. Its models configuration spent 2858 s on the rows, and its flow

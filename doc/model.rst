@@ -94,7 +94,7 @@ from reset at 0.2 mA. The undershoot falls slowly with the start time and jumps 
 worth of fall where the lower comparator just misses a sample. The transistors' step is placed 1.5 ns
 after the model's worst start time, measured from the comparators' own clock edge in the clock deck, so
 that a small difference in timing cannot put it on the near side of that jump. Both figures of the row
-are taken at that same start time. The lower tap then crosses VREF 15.6 to 16.0 ns after a sampling
+are taken at that same start time. The lower tap then crosses VREF 15.6 to 16.4 ns after a sampling
 edge, and the crossing is printed as ``tap_crossing_phase_ns``.
 
 The loadstep bench places its step so that the lower tap crosses VREF 2.5 ns after a sampling edge.
@@ -102,38 +102,28 @@ With the preamp's lag of 7 to 8 ns the decision is then taken at the next edge, 
 not the worst one. At tt the first run of this bench, with the step placed that way, gave 151.0 mV on
 the transistors (crossing 2.4 ns after an edge), against 179.4 mV at the model's worst phase.
 
-At ff_hot the deepest point is not the first dip. The wake's steps of 8 and 16 LSB overshoot the
-output to about 0.75 V, the code then walks down while the upper tap, which lags by more than 20 ns,
-still reports the output above the zone, and it reaches code 0 before the output falls back. The
-second dip then sets the undershoot: 342.8 mV on the transistors at the model's worst phase, past the
-specification's 300 mV (run build/modelbench_ff_hot, extracted core), where the model gives 349.0 mV.
-Both waveforms reach their minimum about 234 ns after the step (the model's from a run outside the
-bench with that run's parameters). With the step placed as in the loadstep bench, the same second dip
-reached only 221.6 mV on the transistors (``signoff sim signoff/spur_sink.toml loadstep --corner
-ff_hot``, run build/modelbench_loadstep_ff, extracted core). The model gives about 342 mV at that
-start time, 14.8 ns after a sampling edge (a sweep of its start time with the parameters of the
-bench's ff_hot run, outside the bench), so the start times at which the deep second dip occurs differ
-between the model and the transistors. With the taps matched at 10 MHz the model gave 226.2 mV there
-and followed the transistors' waveform through both dips, but it then placed a deep second dip at tt
-(276 mV at a start of 3 ns) where the transistors showed 114.4 mV. The agreement of the row thus holds
-at the start time where it is taken, and the model's map of the second dip against start time is not
-yet right at every corner (pending list, model_second_dip). The project row undershoot_worst_phase
-holds the transistors' figure of this bench to the specification's 300 mV, and the deep dip at ff_hot
-keeps it on the pending list.
+At ff_hot the wake's steps of 8 and 16 LSB overshoot the output to about 0.75 V. Before the reversal
+rule (Controller, Reversal after a wake) the code then walked down by its held step while the upper tap,
+which lags by more than 20 ns, still reported the output above the zone, and it reached code 0 before
+the output fell back. That second dip set the undershoot at 344.4 mV on the transistors and 350.4 mV in
+the model at the model's worst phase (first timed CI run, b113f21), and the model placed it at start
+times where the transistors showed a milder one. With the rule the excursion above halves its step on
+each clock and neither the model nor the transistors show the second dip, and the row holds at
+164.2 mV against the model's 165.8 mV.
 
 Results
 -------
 
-Each row is one ``signoff sim signoff/spur_sink.toml model --corner CORNER --out build/modelbench_CORNER -j 2``
-run. The model column is a model figure, the transistor column is from the extracted core (comparator,
+Each row is the model bench of the timed CI run of commit 2e6b382 at that corner (``signoff sim
+signoff/spur_sink.toml model --corner CORNER`` runs the same). The model column is a model figure, the transistor column is from the extracted core (comparator,
 divider and sinking loop extracted with capacitance only, the rest schematic).
 
 =======  ==========  ==========  ==================  ====================  =========
 Corner   Start (ns)  Model (mV)  Transistors (mV)    Model's worst (mV)    Error (%)
 =======  ==========  ==========  ==================  ====================  =========
-ss_cold  6.5         237.4       237.5               243.1 at 5.0 ns       0.03
-tt       7.0         181.3       179.4               187.5 at 5.5 ns       1.07
-ff_hot   8.0         349.0       342.8               350.7 at 6.5 ns       1.82
+ss_cold  7.0         246.8       248.2               252.5 at 5.5 ns       0.56
+tt       7.0         188.7       186.9               194.9 at 5.5 ns       0.96
+ff_hot   8.0         165.8       164.2               172.8 at 6.5 ns       0.98
 =======  ==========  ==========  ==================  ====================  =========
 
 The block figures of the same runs:
@@ -150,8 +140,8 @@ decision t0 (ns)           2.05      0.99      0.72
 decision tau_r (ns)        0.96      0.19      0.10
 decision v0 (mV)           9.3       28.1      39.9
 lower tap lag (ns)         -17.5     -13.9     -10.6
-controller delay (ns)      4.96      2.71      1.94
-code delay (ns)            5.19      2.90      2.11
+controller delay (ns)      7.99      4.47      3.24
+code delay (ns)            8.23      4.66      3.41
 sink crossover (kHz)       122       304       507
 sink phase margin (deg)    79.7      69.0      59.9
 sink gm/I (1/V)            18.9      11.5      8.06
@@ -183,4 +173,8 @@ tt       taps matched at 10 MHz                                          model 2
                                                                          transistors 114.4 mV, 141 %
 ff_hot   taps matched at 1 MHz and 1 GHz again                           1.82 %
 tt       taps matched at 1 MHz and 1 GHz again                           1.07 %
+all      seven delay cells and the restructured controller (CI runs of   0.56 to 1.76 %, ff_hot on the second
+         b113f21 and 37f525e)                                            dip at 344.4 mV
+ff_hot   the reversal rule after every excursion (build/s4_model_ff)     0.91 %, 164.3 mV
+all      the reversal rule after a wake (CI run of 2e6b382)              0.56 to 0.98 %
 =======  ==============================================================  ======================================
