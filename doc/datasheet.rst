@@ -90,11 +90,11 @@ the controller after two samples above the zone.
 
 .. image:: plots/fullstep.png
 
-The full-range step, 0.2 to 2 mA and back, dips 302 mV at tt and 462 to 463 mV at ss_cold and ff_hot,
-and the release overshoots 185 to 312 mV. At tt and ff_hot the output is not yet within 5 mV at the end
-of the 2.5 us holds. These figures and the plot are from ``signoff sim`` runs of the fullstep bench at
-commit ebcc63b, before the restructured controller and the seven delay cells (extracted core). The bench
-has no row, so CI does not run it.
+The full-range step, 0.2 to 2 mA and back, dips 316 mV at tt, 484 mV at ss_cold and 261 mV at ff_hot,
+and the release overshoots 185 to 312 mV. The step settles within 2.29 us at tt and 0.57 us at ss_cold,
+but at ff_hot, and after the release at tt and ff_hot, the output is not yet within 5 mV at the end of
+the 2.5 us holds. These figures and the plot are from ``signoff sim signoff/spur_sink.toml fullstep``
+at commit 2e6b382 (run build/s4_fullstep, extracted core). The bench has no row, so CI does not run it.
 
 Disturbances after freeze
 -------------------------
@@ -117,10 +117,10 @@ Supply ramp while frozen
 
 A supply ramp of 0.8 to 1.0 V in 0.5 us while frozen at 1 mA changes the array's current by several LSB,
 which the sink cannot absorb. The output leaves the zone and the controller wakes at every corner, with
-peaks of 160 to 327 mV on the rising ramp and 78 to 154 mV on the falling one. The controller had not
-frozen again by the end of the 1.25 us holds. These are ``signoff sim`` runs of the line bench at commit
-ebcc63b, before the restructured controller (extracted core). The bench has no row, and the case is
-listed as open (line_transient).
+peaks of 173 to 238 mV on the rising ramp and 89 to 101 mV on the falling one. The controller had not
+frozen again by the end of the 1.25 us holds, where the output is within 1.7 mV of 0.6 V. These are
+``signoff sim signoff/spur_sink.toml line`` runs at commit 2e6b382 (run build/s4_line, extracted
+core). The bench has no row, and the case is listed as open (line_transient).
 
 Load regulation
 ---------------

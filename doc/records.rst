@@ -3,8 +3,8 @@ Model records
 
 The long records run the cycle model of ``model/`` much longer than CI can run the transistors: thousands
 of start-ups under mismatch, load regulation across the load range, output spectra and slow drifts while
-frozen. Every figure on this page is a model figure from one run of ``make records`` at commit 37f525e970
-(1000 mismatch start-ups at each of two temperatures, 677 s of CPU time, 402 s on 2 processes), unless it
+frozen. Every figure on this page is a model figure from one run of ``make records`` at commit 769a31d705
+(1000 mismatch start-ups at each of two temperatures, 706 s of CPU time, 352 s on 2 processes), unless it
 is marked as an extracted-core figure. The model takes its corners from ``model/params.json`` (Model
 sweep). ``make records-benches`` runs the transistor benches that the records need through ``signoff
 sim`` and writes what they printed to ``model/records_benches.json`` (collected at commit b11a7d1885).
@@ -162,22 +162,22 @@ last 0.2 us, and the sink is in LSB of the present supply. The limit column give
 current in the model (``limit_a`` of ``model/params.json``) in LSB. Error and sink against time, with the
 window's moves, are plotted in ``build/records/drift_load.png`` and ``build/records/drift_supply.png``.
 
-=======  ====================  =============  ==================  =================  ==============  ============  ============  =====  =============  ================
-Corner   Drift                 Need (LSB/us)  At first move (mV)  Peak (mV)          End error (mV)  Sink (LSB)    Window moves  Wakes  Frozen at end  Sink limit (LSB)
-=======  ====================  =============  ==================  =================  ==============  ============  ============  =====  =============  ================
-ss_cold  load, 0.2 to 2.0 mA   +0.83          -40.7               -46.3 at 3.7 us    -12.41          0.00 to 1.65  35            9      yes            13.84
-ss_cold  load, 2.0 to 0.2 mA   -0.83          +9.3                +56.2 at 52.0 us   +0.05           0.00 to 4.71  69            2      yes            13.84
-ss_cold  supply, 0.8 to 1.0 V  -0.33          +11.7               +37.4 at 14.5 us   +0.18           0.00 to 3.46  32            0      yes            13.84
-ss_cold  supply, 1.0 to 0.8 V  +0.33          -10.8               -46.3 at 97.2 us   -2.99           0.00 to 1.48  23            2      yes            4.17
-tt       load, 0.2 to 2.0 mA   +0.30          -16.6               -19.5 at 4.9 us    -0.43           0.00 to 1.64  29            0      yes            4.98
-tt       load, 2.0 to 0.2 mA   -0.30          +7.4                +40.1 at 97.1 us   +0.05           0.00 to 2.73  30            0      yes            4.98
-tt       supply, 0.8 to 1.0 V  -0.19          +6.5                +43.0 at 92.4 us   +0.25           0.00 to 2.83  18            0      yes            8.87
-tt       supply, 1.0 to 0.8 V  +0.19          -2.4                +31.7 at 10.2 us   -0.56           0.00 to 1.48  19            0      yes            3.24
-ff_hot   load, 0.2 to 2.0 mA   +0.15          -2.8                +56.2 at 6.7 us    -0.71           0.00 to 1.56  14            0      yes            2.45
-ff_hot   load, 2.0 to 0.2 mA   -0.15          none                +130.3 at 90.3 us  +0.40           0.00 to 2.45  0             7      yes            2.45
-ff_hot   supply, 0.8 to 1.0 V  -0.12          +5.6                +58.8 at 95.1 us   +0.20           0.00 to 2.67  12            0      yes            6.03
-ff_hot   supply, 1.0 to 0.8 V  +0.12          +1.0                +41.8 at 23.4 us   -0.50           0.00 to 1.82  11            0      yes            2.45
-=======  ====================  =============  ==================  =================  ==============  ============  ============  =====  =============  ================
+=======  ====================  =============  ==================  ================  ==============  ============  ============  =====  =============  ================
+Corner   Drift                 Need (LSB/us)  At first move (mV)  Peak (mV)         End error (mV)  Sink (LSB)    Window moves  Wakes  Frozen at end  Sink limit (LSB)
+=======  ====================  =============  ==================  ================  ==============  ============  ============  =====  =============  ================
+ss_cold  load, 0.2 to 2.0 mA   +0.83          -40.7               -46.3 at 3.7 us   -12.41          0.00 to 1.65  35            9      yes            13.84
+ss_cold  load, 2.0 to 0.2 mA   -0.83          +9.3                +56.2 at 52.0 us  +0.05           0.00 to 4.71  69            2      yes            13.84
+ss_cold  supply, 0.8 to 1.0 V  -0.33          +11.7               +37.4 at 14.5 us  +0.18           0.00 to 3.46  32            0      yes            13.84
+ss_cold  supply, 1.0 to 0.8 V  +0.33          -10.8               -46.3 at 97.2 us  -2.99           0.00 to 1.48  23            2      yes            4.17
+tt       load, 0.2 to 2.0 mA   +0.30          -16.6               -19.5 at 4.9 us   -0.43           0.00 to 1.64  29            0      yes            4.98
+tt       load, 2.0 to 0.2 mA   -0.30          +7.4                +40.1 at 97.1 us  +0.05           0.00 to 2.73  30            0      yes            4.98
+tt       supply, 0.8 to 1.0 V  -0.19          +6.5                +43.0 at 92.4 us  +0.25           0.00 to 2.83  18            0      yes            8.87
+tt       supply, 1.0 to 0.8 V  +0.19          -2.4                +31.7 at 10.2 us  -0.56           0.00 to 1.48  19            0      yes            3.24
+ff_hot   load, 0.2 to 2.0 mA   +0.15          -2.8                +56.2 at 6.7 us   -0.71           0.00 to 1.56  14            0      yes            2.45
+ff_hot   load, 2.0 to 0.2 mA   -0.15          none                +92.6 at 90.3 us  +0.40           0.00 to 2.45  0             7      yes            2.45
+ff_hot   supply, 0.8 to 1.0 V  -0.12          +5.6                +58.8 at 95.1 us  +0.20           0.00 to 2.67  12            0      yes            6.03
+ff_hot   supply, 1.0 to 0.8 V  +0.12          +1.0                +41.8 at 23.4 us  -0.50           0.00 to 1.82  11            0      yes            2.45
+=======  ====================  =============  ==================  ================  ==============  ============  ============  =====  =============  ================
 
 The need column is the change of the lowest code that holds the rail over the drift, per microsecond, and
 the next gives the error over the clock in which the window made its first move. The sink's current
@@ -192,17 +192,17 @@ that ended more than 4 mV from 0.6 V are ss_cold load up (-12.4 mV).
 Load drift at ff_hot
 --------------------
 
-The model sweep's run at ff_hot, 1.0 V, 2 LSB down from 1.2 mA over a 1 us ramp ends +4.0 mV from 0.6 V
+The model sweep's run at ff_hot, 1.0 V, 2 LSB down from 1.2 mA over a 1 us ramp ends +2.6 mV from 0.6 V
 (Model sweep, Failures). The cause is the model's sink limit. ``model/params.json`` gives every corner a
 ``limit_a`` of 300 uA, a placeholder from the architecture for ss_cold, which at ff_hot, 1.0 V is 2.45
 LSB of 122.6 uA, below the overloaded edge of 2.5 LSB. When the load falls by two LSB the sink reaches
 its limit (1.81 LSB at the end of the hold) before the overloaded flag can rise, so the window never
 moves the code down (0 moves, 1 wakes) and the output rests high inside the dead zone. The same run with
-the limit raised to 1 mA, far above the overloaded edge, ends +12.1 mV from 0.6 V with 1 window move and
-1 wake, its peak 200 mV, and frozen at the end of the hold: the window acts, and its move down, with the
-sink parked for the move, takes the output above the zone. On transistors the overloaded edge is measured
-at every corner with the sink carrying past it (window_overloaded_edge row), so the end error belongs to
-the model's placeholder limit, while the wake after a move at ff_hot is the fault that the
+the limit raised to 1 mA, far above the overloaded edge, ends -29.6 mV from 0.6 V with 1 window move and
+1 wake, its peak 246 mV, and not frozen at the end of the hold: the window acts, and its move down, with
+the sink parked for the move, takes the output above the zone. On transistors the overloaded edge is
+measured at every corner with the sink carrying past it (window_overloaded_edge row), so the end error
+belongs to the model's placeholder limit, while the wake after a move at ff_hot is the fault that the
 disturb_peak_ff row already records. The records above use ``model/params.json`` as it stands, so the
 ff_hot drifts carry the same limit.
 
