@@ -131,27 +131,28 @@ reading of the reports.
 Results
 -------
 
-From ``NUM_CORES=2 bash flow/run_flow.sh`` on the restructured controller with the settings above, which
-took 595 s, 394 s of them in detailed routing (run build/citime_flow_density050_adjust050). The split of
+From the flow bench of the timed CI run of commit 2e6b382 (``bash flow/run_flow.sh`` with the settings
+above, on the controller with the reversal rule), which took 732 s, 448 s of them in detailed routing. The split of
 the setup slack is ``6_path_slack.rpt``, written by the flow's final report on the extracted layout.
 
 =================================  ===========  ==========  ===========
 Figure                             Slow         Fast        Both
 =================================  ===========  ==========  ===========
-Setup slack (ns)                   0.153        0.478       0.153
-Register to register (ns)          0.259        3.130
-Decisions to registers (ns)        0.153        0.478
-To outputs (ns)                    1.941        3.155
-Hold slack (ns)                    0.272        0.114       0.114
+Setup slack (ns)                   0.153        0.491       0.153
+Register to register (ns)          0.379        3.172
+Decisions to registers (ns)        0.153        0.491
+To outputs (ns)                    2.306        3.301
+Hold slack (ns)                    0.286        0.121       0.121
 Violations                                                  0
 Density items                                               11
-Cells                                                       5519
-Cell area (um²)                                             60498
+Cells                                                       5638
+Cell area (um²)                                             61439
 =================================  ===========  ==========  ===========
 
-The worst path between registers ends at ``code_fine``, and the worst decision path runs from ``low``
-through three placement buffers and its select into ``code_fine``. Synthesis gives 5024 cells and
-53,855 um², of which 137 are flip-flops. The earlier attempts are in the Design notes (Controller and
+The worst path between registers ends at ``code_fine``, and the worst decision path ends at ``step``.
+The settings were chosen on the controller before the reversal rule, where they gave a setup slack of
+0.153 ns (0.478 fast), hold 0.114 ns, 5519 cells and 60,498 um² (run
+build/citime_flow_density050_adjust050). The earlier attempts are in the Design notes (Controller and
 flow), and the routing attempts in the Design notes (Run times).
 
 
