@@ -113,7 +113,8 @@ code far below the need before the tap reported the output back, and the output 
 excursions, so an excursion opposite the last one halves ``s`` before each move, as the crossing rule
 does. Once ``s`` reaches 1 it grows again after three clocks, to catch a load that changed meanwhile.
 Start-up after reset keeps the search without this rule, because from code 0 the first overshoot says
-little about the need and the rule lengthened the search at light load.
+little about the need, and with the rule some start-ups at light load and 1.0 V never froze in the cycle
+model (Design notes, Second dip at ff_hot).
 
 Fine tracking
 ~~~~~~~~~~~~~

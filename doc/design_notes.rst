@@ -268,15 +268,19 @@ second time. The model bench, which places the step at the cycle model's worst p
 at 344.4 mV, and the model gives 350.4 mV.
 
 The fix was tried in the cycle model first, against its sweep (``make sweep``, 295 of 1533 runs failing
-before). Attempt one let every excursion opposite the last one halve its step on each clock, down to one
-LSB, with no growth after that. The 0.2 to 1.2 mA step at ff_hot fell from 350 to 165 mV at the worst
-phase, but start-up at light load and 1.0 V stopped freezing at every corner: from code 0 the first
-overshoot says little about the need, and the halved walk back let the output swing between the zone
-edges without end (222 runs failing, among them start-up and freeze runs). Attempt two let the halved
-step grow again after three clocks at one LSB. A start-up at tt, 1.0 V, 0.47 mA then cycled between code 0
-and 12 (220 runs failing). Attempt three, the design now, applies the rule only to the excursions that
-follow a wake and keeps the growth after one LSB. Start-up is then the search it was, and the sweep has
-222 failing runs, all but 17 of them failing before too. On the transistors (``signoff sim
+before). Each attempt lets an excursion opposite the last one halve its step on each clock, down to one
+LSB. Attempt one let the halved step grow again after three clocks at one LSB, and was also the first RTL
+(commit b21b022). The 0.2 to 1.2 mA step at ff_hot fell from 350 to 165 mV at the model's worst phase,
+but start-up at light load and 1.0 V stopped freezing: from code 0 the first overshoot says little about
+the need, and the halved walk back grew into a swing between the zone edges without end (279 runs
+failing, tt, 1.0 V, 0.6 mA among them). Attempt two let the halved step stay at one LSB (222 runs
+failing, start-up and freeze runs at 1.0 V at every corner among them), and attempt three let it grow
+after seven clocks (220 runs failing, a start-up at tt, 1.0 V, 0.47 mA cycling between code 0 and 12).
+Attempt four, the design now, applies the rule only to the excursions that follow a wake and keeps the
+growth after three clocks. Start-up is then the search it was, and the sweep has 222 failing runs, all
+but 17 of them failing before too. With attempt one's RTL the transistors' step at ff_hot dipped 132.9 mV
+in the loadstep bench and 164.3 mV at the model's worst phase (the model 165.8 mV), in runs since
+replaced by those below at the same paths. On the transistors (``signoff sim
 signoff/spur_sink.toml loadstep --corner C``, extracted core, runs build/s4_loadstep_C) the step dips
 132.7 mV at ff_hot, 158.6 mV at tt and 225.6 mV at ss_cold and recovers within 2.23 us, and the model
 bench's transistor run at the model's worst phase gives 164.2 mV at ff_hot against the model's 165.8 mV

@@ -175,6 +175,7 @@ ff_hot   taps matched at 1 MHz and 1 GHz again                           1.82 %
 tt       taps matched at 1 MHz and 1 GHz again                           1.07 %
 all      seven delay cells and the restructured controller (CI runs of   0.56 to 1.76 %, ff_hot on the second
          b113f21 and 37f525e)                                            dip at 344.4 mV
-ff_hot   the reversal rule after every excursion (build/s4_model_ff)     0.91 %, 164.3 mV
+ff_hot   the reversal rule after every excursion (commit b21b022,       0.91 %, 164.3 mV
+         a run since replaced at its path)
 all      the reversal rule after a wake (CI run of 2e6b382)              0.56 to 0.98 %
 =======  ==============================================================  ======================================
