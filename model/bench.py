@@ -22,6 +22,8 @@ import measure  # noqa: E402
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 DECISION = re.compile(r"^decision at ([0-9.]+)m: ([-+0-9.eE]+)\s*$")
+FROZEN = re.compile(r"^frozen_code = (\d+)\s*$", re.MULTILINE)
+FAILED = re.compile(r"interrupted due to error|Timestep too small")
 JOBS = 2
 
 # block decks, each run once at the corner
@@ -35,6 +37,7 @@ DECKS = {
     "clock": "tb/model_clock.sp",
 }
 LOADSTEP = "tb/model_loadstep.sp"
+SEARCH = "tb/code_search.sp"
 
 STEP = (0.2e-3, 1.2e-3)
 SETTLE = 8e-6
@@ -46,9 +49,10 @@ PHASE_STEP = 0.5e-9
 # timing cannot move it to the near side of the jump in undershoot where a sample is just missed
 PHASE_GUARD = 1.5e-9
 
-# bench clock of the transistor decks: first rising edge at 5 ns, and the step after 225 periods
+# bench clock of the transistor decks: first rising edge at 5 ns, and the step after 150 periods of the
+# warm start
 CLOCK_START = 5e-9
-STEP_EDGE = 225
+STEP_EDGE = 150
 
 # design values rather than measurements: the park replica's current and the sink's largest current
 PARK_LSB = 1.5
@@ -97,17 +101,38 @@ def deck_text(path, env, values=None):
     return "\n".join(head + rest) + "\n"
 
 
-def run_deck(name, path, env, values=None):
+def run_text(name, text, env):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck_text(path, env, values))
+    (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)
     log = (folder / f"{name}.log").read_text(errors="replace") if (folder / f"{name}.log").exists() else ""
-    if result.returncode != 0:
+    if result.returncode != 0 or FAILED.search(log):
         tail = "\n".join((log + result.stdout + result.stderr).splitlines()[-20:])
-        raise BenchError(f"ngspice failed on the {name} deck ({path}):\n{tail}")
+        raise BenchError(f"ngspice failed on the {name} deck:\n{tail}")
     return folder, log
+
+
+def run_deck(name, path, env, values=None):
+    try:
+        return run_text(name, deck_text(path, env, values), env)
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}")
+
+
+def frozen_code(env, load, supply=None):
+    """One lsb above the lowest code that holds 0.6 V at the load, from operating points of the frozen core
+    at the corner's supply or at the one given."""
+    text = deck_text(SEARCH, env, {"iload": load})
+    if supply is not None:
+        # the last .param wins, so the search runs at the given supply
+        text = text.replace("\n.param iload=", f"\n.param vdd={supply:.6g}\n.param iload=", 1)
+    _, log = run_text("search", text, env)
+    found = FROZEN.findall(log)
+    if len(found) != 1:
+        raise BenchError(f"the code search printed {len(found)} frozen codes")
+    return int(found[0])
 
 
 def run_all(env, decks=DECKS):
@@ -207,7 +232,8 @@ def clock_delays(folder, vdd, release=150e-9, period=parameters.CLOCK_PERIOD_S, 
 def transistor_step(folder, vdd, reference=0.3):
     """Undershoot of the transistors' step below the mean of the 100 ns before it, and the time from the
     last sampling edge to the lower tap's crossing of the reference."""
-    names = ["v(vout)", "v(xdut.clk_b)", "v(xdut.xcore.tap_lo)", "v(xdut.sink_en)", "v(mark_step)"]
+    names = ["v(vout)", "v(xdut.clk_b)", "v(xdut.xcore.tap_lo)", "v(xdut.sink_en)", "v(mark_step)", "i(vlsb_d)",
+             measure.SINK_CURRENT]
     data = measure.read_wrdata(str(folder / "model_loadstep.dat"), names)
     t = data["time"]
     vout = data["v(vout)"]
@@ -216,6 +242,9 @@ def transistor_step(folder, vdd, reference=0.3):
         raise BenchError(f"the step at {t_step:.4g} s and the microsecond after it are not inside the run")
     if np.interp(t_step, t, data["v(xdut.sink_en)"]) < vdd / 2:
         raise BenchError("the controller was not frozen when the step came")
+    lsb = abs(measure.window_mean(t, data["i(vlsb_d)"], t_step - BEFORE_STEP, t_step))
+    settled = {f"before_step_{key}": value for key, value in measure.before_step(data, t_step, lsb).items()}
+    measure.check_settled(settled, "step")
     before = measure.window_mean(t, vout, t_step - BEFORE_STEP, t_step)
     after = t >= t_step
     lowest = int(np.argmin(vout[after]))
@@ -228,7 +257,7 @@ def transistor_step(folder, vdd, reference=0.3):
     if len(falls) == 0 or not np.any(edges <= falls[0]):
         raise BenchError("the lower tap did not cross the reference after a sampling edge")
     phase = falls[0] - edges[edges <= falls[0]][-1]
-    return (before - vout[after][lowest]) * 1e3, phase * 1e9
+    return (before - vout[after][lowest]) * 1e3, phase * 1e9, settled
 
 
 def corner_entry(results, env):
@@ -337,8 +366,9 @@ def main():
         phase = (worst_phase + PHASE_GUARD) % parameters.CLOCK_PERIOD_S
         model_v = undershoot(phase)
         t_step = CLOCK_START + STEP_EDGE * parameters.CLOCK_PERIOD_S + entry["timing"]["sampling_edge_s"] + phase
-        folder, _ = run_deck("loadstep", LOADSTEP, env, {"tstep": t_step})
-        transistor_mv, crossing_ns = transistor_step(folder, vdd)
+        code = frozen_code(env, STEP[0])
+        folder, _ = run_deck("loadstep", LOADSTEP, env, {"tstep": t_step, "resume": 1, "resume_code": code})
+        transistor_mv, crossing_ns, settled = transistor_step(folder, vdd)
     except (BenchError, parameters.ParamsError, measure.MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -381,6 +411,8 @@ def main():
         "model_undershoot_mv": model_mv,
         "transistor_undershoot_mv": transistor_mv,
         "undershoot_error_pct": 100 * abs(model_mv - transistor_mv) / transistor_mv,
+        "resume_code": code,
+        **settled,
     }
     print("noise_estimate_uv is an estimate from .noise of the preamp alone, the StrongARM's noise left out")
     for key, value in printed.items():

@@ -109,7 +109,7 @@ cw_gf19 gf19 VSS 3f
 .ends spur_sink_core
 
 * whole regulator with the controller in d_cosim
-.subckt spur_sink VDD VSS VOUT VREF IBIAS CLK RST_N
+.subckt spur_sink VDD VSS VOUT VREF IBIAS CLK RST_N RESUME SLEW7 SLEW6 SLEW5 SLEW4 SLEW3 SLEW2 SLEW1 SLEW0 RESUME_CODE7 RESUME_CODE6 RESUME_CODE5 RESUME_CODE4 RESUME_CODE3 RESUME_CODE2 RESUME_CODE1 RESUME_CODE0
 
 * clock buffer, comparator clocks
 xckb clk_b CLK VDD VSS sg13g2_buf_2
@@ -134,8 +134,8 @@ xcore VDD VSS VOUT VREF IBIAS clk_b clk_mid c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 
 
 * controller
 * vlnggen reorders ports, so the wrapper takes one input and one output vector, listed msb first
-abr_in [over starved above low below RST_N clk_ctl] [d_over d_starved d_above d_low d_below d_rst_n d_clk] bridge_in
-actl [d_over d_starved d_above d_low d_below d_rst_n d_clk] [d_run d_park d_sink_en d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] ldo_ctrl_cosim
+abr_in [RESUME_CODE7 RESUME_CODE6 RESUME_CODE5 RESUME_CODE4 RESUME_CODE3 RESUME_CODE2 RESUME_CODE1 RESUME_CODE0 RESUME SLEW7 SLEW6 SLEW5 SLEW4 SLEW3 SLEW2 SLEW1 SLEW0 over starved above low below RST_N clk_ctl] [d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_resume d_slew7 d_slew6 d_slew5 d_slew4 d_slew3 d_slew2 d_slew1 d_slew0 d_over d_starved d_above d_low d_below d_rst_n d_clk] bridge_in
+actl [d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_resume d_slew7 d_slew6 d_slew5 d_slew4 d_slew3 d_slew2 d_slew1 d_slew0 d_over d_starved d_above d_low d_below d_rst_n d_clk] [d_run d_park d_sink_en d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] ldo_ctrl_cosim
 abr_out [d_run d_park d_sink_en d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [run park sink_en f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 c7 c6 c5 c4 c3 c2 c1 c0] bridge_out
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p

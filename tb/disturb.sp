@@ -1,14 +1,20 @@
-disturb: start-up to a freeze, then a small load step up and back, each held for thold
+disturb: a resume at the frozen code, then a small load step up and back, each held for thold
 
-.param ibase=1e-3 idelta=0.12e-3 tup=4u thold=3u
+.param ibase=1e-3
+.param idelta=0.12e-3
+.param tup=3u
+.param thold=3u
 * xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
 .option method=gear xtrtol=7
 
-vdd VDD 0 PWL(0 0 1u {vdd})
-* the controller's bridges take their levels from the final vdd, so during this ramp the kit cells
-* see a logic high up to 0.2 V away from their own supply
-vrst rst_s 0 PWL(0 0 1.1u 0 1.101u {vdd})
+* tb/warm.py sets resume_code from an operating-point code search at ibase, and the controller resumes
+* frozen at it on its first clocks after reset, onto an output that the initial condition holds at
+* 0.6 V; the load waits for the resumed code to reach the array
+.param tload=50n
+vdd VDD 0 {vdd}
+vrst rst_s 0 PWL(0 0 2n 0 2.1n {vdd})
 rrst rst_s RST_N 1k
+.ic v(VOUT)=0.6
 
 vdd_bench VDDB 0 {vdd}
 vclk clk_s 0 PULSE(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)
@@ -29,8 +35,8 @@ xlsb lsb_d 0 VDDB VDDB sg13_lv_pmos w=1u l=0.13u
 vmark_up mark_up 0 {tup}
 vmark_hold mark_hold 0 {thold}
 
-* load with 5 ns edges, fading out below 0.1 V so that the ramp does not drive the output negative
-vwave wave 0 PWL(0 {ibase} {tup} {ibase} {tup + 5n} {ibase + idelta} {tup + thold} {ibase + idelta} {tup + thold + 5n} {ibase})
+* load with 5 ns edges, fading out below 0.1 V so that a discharged output is not driven negative
+vwave wave 0 PWL(0 0 {tload} 0 {tload + 5n} {ibase} {tup} {ibase} {tup + 5n} {ibase + idelta} {tup + thold} {ibase + idelta} {tup + thold + 5n} {ibase})
 bload VOUT 0 I=v(wave) * tanh(max(v(VOUT), 0) / 0.05)
 
 * sink meter: a bench copy of the sink whose gate, source and drain follow the sink's own nets,
@@ -40,14 +46,12 @@ emeter_s meter_s 0 xdut.xcore.xsink.src 0 1
 emeter_d meter_d 0 VOUT 0 1
 xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
 
-.include spice/spur_sink.spice
-xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
-.model ldo_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/ldo_ctrl_cosim.so" delay=50p
+.include tb/regulator.inc
 
 .control
 save v(VOUT) i(vlsb_d) v(xdut.sink_en) v(xdut.run) v(mark_up) v(mark_hold) i(emeter_d)
 * the run ends one hold after the return step, tup + 2 thold
-tran 2n 10u 0 1n
+tran 2n 9u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

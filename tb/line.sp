@@ -1,14 +1,25 @@
-line: start-up to a freeze at 0.8 V, then the supply ramped to 1.0 V and back while frozen, at iload
+line: a resume at the frozen code at 0.8 V, then the supply ramped to 1.0 V and back while frozen, at iload
 
-.param iload=1m vlow=0.8 vhigh=1.0 tup=4u tramp=0.5u thold=1.25u
+.param iload=1m
+.param vlow=0.8
+.param vhigh=1.0
+.param tup=3u
+.param tramp=0.5u
+.param thold=1.25u
 * xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
 .option method=gear xtrtol=7
 
 * the supply runs from vlow to vhigh whatever the corner's vdd, which sets only the bench's clock and
 * the controller's bridges, so the kit cells see a logic high up to 0.2 V away from their own supply
-vdd VDD 0 PWL(0 0 1u {vlow} {tup} {vlow} {tup + tramp} {vhigh} {tup + tramp + thold} {vhigh} {tup + 2 * tramp + thold} {vlow})
-vrst rst_s 0 PWL(0 0 1.1u 0 1.101u {vdd})
+vdd VDD 0 PWL(0 {vlow} {tup} {vlow} {tup + tramp} {vhigh} {tup + tramp + thold} {vhigh} {tup + 2 * tramp + thold} {vlow})
+
+* tb/warm.py sets resume_code from an operating-point code search at iload and vlow, and the controller
+* resumes frozen at it on its first clocks after reset, onto an output that the initial condition holds
+* at 0.6 V; the load waits for the resumed code to reach the array
+.param tload=50n
+vrst rst_s 0 PWL(0 0 2n 0 2.1n {vdd})
 rrst rst_s RST_N 1k
+.ic v(VOUT)=0.6
 
 vdd_bench VDDB 0 {vdd}
 vclk clk_s 0 PULSE(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)
@@ -29,7 +40,8 @@ xlsb lsb_d 0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 vmark_up mark_up 0 {tup}
 vmark_hold mark_hold 0 {tramp + thold}
 
-bload VOUT 0 I=iload * tanh(max(v(VOUT), 0) / 0.05)
+vwave wave 0 PWL(0 0 {tload} 0 {tload + 5n} {iload})
+bload VOUT 0 I=v(wave) * tanh(max(v(VOUT), 0) / 0.05)
 
 * sink meter: a bench copy of the sink whose gate, source and drain follow the sink's own nets,
 * because the sink's fingers are renumbered in its extraction
@@ -38,13 +50,11 @@ emeter_s meter_s 0 xdut.xcore.xsink.src 0 1
 emeter_d meter_d 0 VOUT 0 1
 xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
 
-.include spice/spur_sink.spice
-xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
-.model ldo_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/ldo_ctrl_cosim.so" delay=50p
+.include tb/regulator.inc
 
 .control
 save v(VOUT) v(VDD) i(vlsb_d) v(xdut.sink_en) v(mark_up) v(mark_hold) i(emeter_d)
-tran 2n 7.5u 0 1n
+tran 2n 6.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -9,6 +9,8 @@ import numpy as np
 TARGET_V = 0.6
 PHASE_WINDOW_NS = 5.0
 SINK_CURRENT = "i(emeter_d)"
+SETTLED_MV = 1.0
+SETTLED_SINK_LSB = (0.5, 2.5)
 
 
 class MeasureError(Exception):
@@ -148,7 +150,7 @@ def step_phase(data, t_step, vdd, tap_level):
     return (falls[0] - edges[-1]) * 1e9
 
 
-def loadstep_figures(data, t_step, hold, vdd, tap_level=0.3):
+def loadstep_figures(data, t_step, hold, vdd, tap_level=0.3, tail=0.2e-6):
     t = data["time"]
     vout = data["v(vout)"]
     if not (t[0] < t_step - 100e-9 and t_step + hold < t[-1]):
@@ -173,11 +175,13 @@ def loadstep_figures(data, t_step, hold, vdd, tap_level=0.3):
                            f"outside the worst-phase window of {PHASE_WINDOW_NS} ns")
 
     figures["overshoot_mv"] = (vout[after].max() - TARGET_V) * 1e3
+    figures["error_mv"] = abs(window_mean(t, vout, t_step + hold - tail, t_step + hold) - TARGET_V) * 1e3
     return figures
 
 
-def fullstep_figures(data, t_step, hold, vdd, tap_level=0.3):
-    """Undershoot and recovery of the step, overshoot and recovery of the release after hold."""
+def fullstep_figures(data, t_step, hold, vdd, tap_level=0.3, tail=0.2e-6):
+    """Undershoot and recovery of the step, overshoot and recovery of the release after hold, and the error
+    at the end of the step's hold."""
     t = data["time"]
     vout = data["v(vout)"]
     release = t_step + hold
@@ -203,6 +207,7 @@ def fullstep_figures(data, t_step, hold, vdd, tap_level=0.3):
             settled = stop
         figures[f"{name}_recovery_us"] = (settled - start) * 1e6
     figures["step_phase_ns"] = step_phase(data, t_step, vdd, tap_level)
+    figures["error_mv"] = abs(window_mean(t, vout, release - tail, release) - TARGET_V) * 1e3
     return figures
 
 
@@ -257,6 +262,33 @@ def disturb_event(data, start, hold, lsb, vdd, tail=0.2e-6, wake_ns=300):
     return figures
 
 
+def before_step(data, t_step, lsb, span=0.5e-6, tail=0.2e-6):
+    """Largest distance of the output from its settled value (its mean over tail) in the span before a
+    step, and the sink's current in LSB over tail."""
+    t = data["time"]
+    vout = data["v(vout)"]
+    if not t[0] <= t_step - span:
+        raise MeasureError(f"the step at {t_step * 1e6:.3f} us leaves no {span * 1e6:.1f} us before it")
+    settled = window_mean(t, vout, t_step - tail, t_step)
+    inside = (t >= t_step - span) & (t <= t_step)
+    distance = np.abs(np.interp(t_step - span, t, vout) - settled)
+    distance = max(distance, np.abs(vout[inside] - settled).max(), np.abs(np.interp(t_step, t, vout) - settled))
+    sink = abs(window_mean(t, data[SINK_CURRENT], t_step - tail, t_step)) / lsb
+    return {"mv": distance * 1e3, "sink_lsb": sink}
+
+
+def check_settled(figures, event):
+    """A step from the warm start must meet a settled output and a sink inside its window."""
+    distance = figures[f"before_{event}_mv"]
+    sink = figures[f"before_{event}_sink_lsb"]
+    if distance > SETTLED_MV:
+        raise MeasureError(f"the output was {distance:.2f} mV from settled before the {event}, "
+                           f"more than {SETTLED_MV} mV")
+    if not SETTLED_SINK_LSB[0] <= sink <= SETTLED_SINK_LSB[1]:
+        raise MeasureError(f"the sink carried {sink:.2f} LSB before the {event}, outside "
+                           f"{SETTLED_SINK_LSB[0]} to {SETTLED_SINK_LSB[1]} LSB")
+
+
 def disturb_figures(data, t_up, hold, vdd, tail=0.2e-6):
     t = data["time"]
     if not (t[0] < t_up - tail and t_up + 2 * hold <= t[-1] + 1e-12):
@@ -275,9 +307,53 @@ def disturb_figures(data, t_up, hold, vdd, tail=0.2e-6):
     return figures
 
 
+WARM = {
+    "loadstep": ("step", "release"),
+    "fullstep": ("step", "release"),
+    "disturb": ("up", "down"),
+    "line": ("up", "down"),
+}
+NAMES = {
+    "startup": ["v(vout)", "i(vdd)", "i(vlsb_d)", "v(xdut.sink_en)", SINK_CURRENT],
+    "disturb": ["v(vout)", "i(vlsb_d)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)", SINK_CURRENT],
+    "line": ["v(vout)", "v(vdd)", "i(vlsb_d)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)", SINK_CURRENT],
+    "loadstep": ["v(vout)", "v(xdut.clk_b)", "v(xdut.xcore.tap_lo)", "v(xdut.sink_en)", "v(mark_step)",
+                 "v(mark_hold)", "i(vlsb_d)", SINK_CURRENT],
+}
+NAMES["fullstep"] = NAMES["loadstep"]
+
+
+def bench_figures(bench, folder, vdd, iload=1e-3):
+    """Figures of one bench's run from its wrdata file; a warm-started bench also gets the output's
+    distance from settled and the sink before each event, and fails unless its first event met a settled
+    output."""
+    data = read_wrdata(os.path.join(folder, f"{bench}.dat"), NAMES[bench])
+    if bench == "startup":
+        return startup_figures(data, iload, vdd)
+    marks = ("v(mark_up)", "v(mark_hold)") if bench in ("disturb", "line") else ("v(mark_step)", "v(mark_hold)")
+    start, hold = data[marks[0]][0], data[marks[1]][0]
+    if bench == "disturb":
+        figures = disturb_figures(data, start, hold, vdd)
+    elif bench == "line":
+        figures = line_figures(data, start, hold, vdd)
+    elif bench == "loadstep":
+        figures = loadstep_figures(data, start, hold, vdd)
+    else:
+        figures = fullstep_figures(data, start, hold, vdd)
+
+    first, second = WARM[bench]
+    for event, t_event in ((first, start), (second, start + hold)):
+        # the lsb unit sits on the bench's own supply, which the line bench ramps, so it is read at the event
+        lsb = abs(window_mean(data["time"], data["i(vlsb_d)"], t_event - 0.2e-6, t_event))
+        for key, value in before_step(data, t_event, lsb).items():
+            figures[f"before_{event}_{key}"] = value
+    check_settled(figures, first)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["startup", "loadstep", "disturb", "line", "fullstep"])
+    parser.add_argument("bench", choices=sorted(NAMES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     iload = float(os.environ.get("SIGNOFF_ILOAD", "1e-3"))
@@ -285,28 +361,7 @@ def main(argv=None):
     try:
         if vdd <= 0:
             raise MeasureError("SIGNOFF_VDD is not set")
-        if args.bench == "startup":
-            names = ["v(vout)", "i(vdd)", "i(vlsb_d)", "v(xdut.sink_en)", SINK_CURRENT]
-            data = read_wrdata(os.path.join(args.dir, "startup.dat"), names)
-            figures = startup_figures(data, iload, vdd)
-        elif args.bench == "disturb":
-            names = ["v(vout)", "i(vlsb_d)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)", SINK_CURRENT]
-            data = read_wrdata(os.path.join(args.dir, "disturb.dat"), names)
-            figures = disturb_figures(data, data["v(mark_up)"][0], data["v(mark_hold)"][0], vdd)
-        elif args.bench == "line":
-            names = ["v(vout)", "v(vdd)", "i(vlsb_d)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)", SINK_CURRENT]
-            data = read_wrdata(os.path.join(args.dir, "line.dat"), names)
-            figures = line_figures(data, data["v(mark_up)"][0], data["v(mark_hold)"][0], vdd)
-        else:
-            names = ["v(vout)", "v(xdut.clk_b)", "v(xdut.xcore.tap_lo)", "v(xdut.sink_en)",
-                     "v(mark_step)", "v(mark_hold)"]
-            data = read_wrdata(os.path.join(args.dir, f"{args.bench}.dat"), names)
-            t_step = data["v(mark_step)"][0]
-            hold = data["v(mark_hold)"][0]
-            if args.bench == "loadstep":
-                figures = loadstep_figures(data, t_step, hold, vdd)
-            else:
-                figures = fullstep_figures(data, t_step, hold, vdd)
+        figures = bench_figures(args.bench, args.dir, vdd, iload)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

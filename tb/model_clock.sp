@@ -20,9 +20,7 @@ rbias VDDB IBIAS 100meg
 
 bload VOUT 0 I=iload * tanh(max(v(VOUT), 0) / 0.05)
 
-.include spice/spur_sink.spice
-xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
-.model ldo_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/ldo_ctrl_cosim.so" delay=50p
+.include tb/regulator.inc
 
 .control
 save v(VDD) v(VOUT) v(xdut.clk_b) v(xdut.clk_ctl) v(xdut.xcore.gc0) v(xdut.xcore.gc1) v(xdut.xcore.gc2) v(xdut.xcore.gc3) v(xdut.xcore.gc4) v(xdut.xcore.gc5) v(xdut.xcore.gc6) v(xdut.xcore.gc7) v(xdut.xcore.gf0) v(xdut.xcore.gf1) v(xdut.xcore.gf2) v(xdut.xcore.gf3) v(xdut.xcore.gf4) v(xdut.xcore.gf5) v(xdut.xcore.gf6) v(xdut.xcore.gf7) v(xdut.xcore.gf8) v(xdut.xcore.gf9) v(xdut.xcore.gf10) v(xdut.xcore.gf11) v(xdut.xcore.gf12) v(xdut.xcore.gf13) v(xdut.xcore.gf14) v(xdut.xcore.gf15) v(xdut.xcore.gf16) v(xdut.xcore.gf17) v(xdut.xcore.gf18) v(xdut.xcore.gf19)

@@ -1,16 +1,22 @@
-model loadstep: 0.2 to 1.2 mA in 5 ns from the frozen state at the worst sampling phase, 1 us after it
+model loadstep: 0.2 to 1.2 mA in 5 ns from a resume at the frozen code, at the worst sampling phase, 1 us after it
 
-.param ilow=0.2m ihigh=1.2m thold=1u
+.param ilow=0.2m
+.param ihigh=1.2m
+.param thold=1u
 * xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
 .option method=gear xtrtol=7
 
-* step time from the model bench, which places it at the cycle model's worst sampling phase; the
-* controller freezes well before it at every corner
-.param tstep=4.5u
+* step time from the model bench, which places it at the cycle model's worst sampling phase, and the
+* resume code from its operating-point code search at ilow; the controller resumes frozen at that code
+* on its first clocks after reset, onto an output that the initial condition holds at 0.6 V, and the
+* load waits for the resumed code to reach the array
+.param tstep=3u
+.param tload=50n
 
-vdd VDD 0 PWL(0 0 1u {vdd})
-vrst rst_s 0 PWL(0 0 1.1u 0 1.101u {vdd})
+vdd VDD 0 {vdd}
+vrst rst_s 0 PWL(0 0 2n 0 2.1n {vdd})
 rrst rst_s RST_N 1k
+.ic v(VOUT)=0.6
 
 vdd_bench VDDB 0 {vdd}
 vclk clk_s 0 PULSE(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)
@@ -23,24 +29,33 @@ cref VREF 0 1p
 ibias VDDB IBIAS 1u
 rbias VDDB IBIAS 100meg
 
+* lsb unit at the array's bias on the bench supply, for the sink in lsb
+vlsb_d lsb_d 0 0.6
+xlsb lsb_d 0 VDDB VDDB sg13_lv_pmos w=1u l=0.13u
+
 vmark_step mark_step 0 {tstep}
 vmark_hold mark_hold 0 {thold}
 
-* load step, fading out below 0.1 V so that the supply ramp does not drive the output negative
-vwave wave 0 PWL(0 {ilow} {tstep} {ilow} {tstep + 5n} {ihigh})
+* load step, fading out below 0.1 V so that a discharged output is not driven negative
+vwave wave 0 PWL(0 0 {tload} 0 {tload + 5n} {ilow} {tstep} {ilow} {tstep + 5n} {ihigh})
 bload VOUT 0 I=v(wave) * tanh(max(v(VOUT), 0) / 0.05)
 
-.include spice/spur_sink.spice
-xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
-.model ldo_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/ldo_ctrl_cosim.so" delay=50p
+* sink meter: a bench copy of the sink whose gate, source and drain follow the sink's own nets,
+* because the sink's fingers are renumbered in its extraction
+emeter_g meter_g 0 xdut.xcore.xsink.gate 0 1
+emeter_s meter_s 0 xdut.xcore.xsink.src 0 1
+emeter_d meter_d 0 VOUT 0 1
+xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
+
+.include tb/regulator.inc
 
 .control
-save v(VOUT) v(xdut.clk_b) v(xdut.xcore.tap_lo) v(xdut.sink_en) v(mark_step) v(mark_hold)
-* the step comes between 4.505 and 4.545 us, so the run ends at least 1 us after it
-tran 2n 5.56u 0 1n
+save v(VOUT) v(xdut.clk_b) v(xdut.xcore.tap_lo) v(xdut.sink_en) v(mark_step) v(mark_hold) i(vlsb_d) i(emeter_d)
+* the step comes between 3.005 and 3.045 us, so the run ends at least 1 us after it
+tran 2n 4.06u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata model_loadstep.dat v(VOUT) v(xdut.clk_b) v(xdut.xcore.tap_lo) v(xdut.sink_en) v(mark_step) v(mark_hold)
+wrdata model_loadstep.dat v(VOUT) v(xdut.clk_b) v(xdut.xcore.tap_lo) v(xdut.sink_en) v(mark_step) v(mark_hold) i(vlsb_d) i(emeter_d)
 .endc
 .end

@@ -38,9 +38,7 @@ emeter_s meter_s 0 xdut.xcore.xsink.src 0 1
 emeter_d meter_d 0 VOUT 0 1
 xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
 
-.include spice/spur_sink.spice
-xdut VDD 0 VOUT VREF IBIAS CLK RST_N spur_sink
-.model ldo_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/ldo_ctrl_cosim.so" delay=50p
+.include tb/regulator.inc
 
 .control
 save v(VOUT) i(vdd) i(vlsb_d) v(xdut.sink_en) i(emeter_d)
