@@ -19,17 +19,22 @@ layout-plots``.
 Pins
 ----
 
-========  =========  ================================================================
-Pin       Direction  Description
-========  =========  ================================================================
-VDD       supply     0.8 to 1.0 V
-VSS       ground
-VOUT      output     0.6 V, 0.2 to 2 mA, with the 200 pF cap_cmim inside the block
-VREF      input      0.3 V reference
-IBIAS     input      1 uA into the bias diode
-CLK       input      50 MHz, VDD swing
-RST_N     input      active low, asynchronous assert, synchronous release
-========  =========  ================================================================
+================  =========  ============================================================================
+Pin               Direction  Description
+================  =========  ============================================================================
+VDD               supply     0.8 to 1.0 V
+VSS               ground
+VOUT              output     0.6 V, 0.2 to 2 mA, with the 200 pF cap_cmim inside the block
+VREF              input      0.3 V reference
+IBIAS             input      1 uA into the bias diode
+CLK               input      50 MHz, VDD swing
+RST_N             input      active low, asynchronous assert, synchronous release
+SLEW[7:0]         input      the coarse loop's largest move a clock, 2^k LSB for bit k; the highest set
+                             bit wins and all low reads as 16 (Slew setting)
+RESUME            input      a rising edge, or a high level at reset release, enters the frozen state
+                             at RESUME_CODE (Warm start)
+RESUME_CODE[7:0]  input      the code to resume at, 0 to 148; a larger value reads as 148
+================  =========  ============================================================================
 
 Operating conditions
 --------------------

@@ -217,6 +217,64 @@ cycle model afterwards.
        degrees.
      - disturb bench at tt (row disturb_error_tt, pending)
 
+Review of the plan beyond the specification
+-------------------------------------------
+
+The eight-bit slew setting, a strength sense, the warm start and a CPU budget for CI were read by a
+reviewer who had no part in them, with the specification, the plan, the controller's rules and RTL, the
+top level, the benches and the design notes. The cases were worked by arithmetic and one cycle-model
+case. The strength sense was set aside on finding 17, and a graded wake from a deeper divider threshold
+takes its place as the lever on the disturbances after freeze.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - A CPU budget of 200 minutes cannot be met: the 21 startup transients of the locked rows take 150
+       to 180 CPU-minutes, and a warm start saves about 2 us a run, not 4 us.
+     - blocking
+     - The budget is at most 45 minutes on 8 cores and no more CPU time than the run before. New rows are
+       paid for by the warm start of the long benches.
+     - the timed CI run with its wall and CPU time (Design notes, Run times)
+   * - 14
+     - A warm start that enters fine tracking leaves a 1.3 us window in which the specified step meets a
+       step of 1 LSB and undershoots 377 to 522 mV.
+     - serious
+     - RESUME enters the frozen state directly at RESUME_CODE with the sink released and the window's
+       hold-off set, and a zone decision wakes it as usual. The benches check the output and the sink
+       before each step.
+     - ``make sweep`` section Warm start (the step 0.1, 0.5 and 1 us after a resume at each corner, and a
+       resume onto a discharged output); logic bench ``ldo_ctrl_resume.txt``; resume bench at ss_cold;
+       the before_step figures of the loadstep, disturb, fullstep, line and model benches
+   * - 15
+     - SLEW as any integer does not fit the one-hot step datapath (24 halves to 3 and reads as 1), and
+       SLEW = 0 or 1 with a wake of SLEW/2 gives a step of 0 that never grows.
+     - serious
+     - SLEW is one bit a power of two, the highest set bit wins, zero reads as 16, a wake starts at
+       max(1, SLEW/2), and 32 to 128 are shifts of 2 to 8 coarse units.
+     - logic bench ``ldo_ctrl_slew.txt`` (SLEW = 0, 1, 3, 24, 32, 64 and 255, each with a wake and
+       saturation at 0 and 148); the cycle-model comparison with random SLEW; flow bench
+   * - 16
+     - The plan's SLEW table counted a first move of SLEW where a wake's is SLEW/2, so it was optimistic
+       by 30 to 60 mV at ss_cold, and SLEW = 8 makes the ff_hot undershoot worse, not better.
+     - serious
+     - The settings are judged by undershoot against overshoot, first in the cycle model, then on
+       transistors.
+     - ``make sweep-slew`` (Model sweep, Slew setting); rows slew64_*, slew8_* and slew128_*
+   * - 17
+     - A strength sense taken once after reset is void after a supply change, because the supply moves the
+       LSB 2.5 to 3.3 times within 0.8 to 1.0 V.
+     - serious
+     - The strength sense is set aside and is not built. The graded wake from a deeper threshold is the
+       lever on the disturbance rows instead.
+     - none, since nothing is built; the graded wake stays open (pending: graded_wake)
+
 Earlier changes
 ---------------
 

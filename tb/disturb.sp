@@ -4,6 +4,7 @@ disturb: a resume at the frozen code, then a small load step up and back, each h
 .param idelta=0.12e-3
 .param tup=3u
 .param thold=3u
+.param tedge=5n
 * xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
 .option method=gear xtrtol=7
 
@@ -35,8 +36,8 @@ xlsb lsb_d 0 VDDB VDDB sg13_lv_pmos w=1u l=0.13u
 vmark_up mark_up 0 {tup}
 vmark_hold mark_hold 0 {thold}
 
-* load with 5 ns edges, fading out below 0.1 V so that a discharged output is not driven negative
-vwave wave 0 PWL(0 0 {tload} 0 {tload + 5n} {ibase} {tup} {ibase} {tup + 5n} {ibase + idelta} {tup + thold} {ibase + idelta} {tup + thold + 5n} {ibase})
+* load with edges of tedge, fading out below 0.1 V so that a discharged output is not driven negative
+vwave wave 0 PWL(0 0 {tload} 0 {tload + 5n} {ibase} {tup} {ibase} {tup + tedge} {ibase + idelta} {tup + thold} {ibase + idelta} {tup + thold + tedge} {ibase})
 bload VOUT 0 I=v(wave) * tanh(max(v(VOUT), 0) / 0.05)
 
 * sink meter: a bench copy of the sink whose gate, source and drain follow the sink's own nets,

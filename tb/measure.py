@@ -321,6 +321,7 @@ NAMES = {
                  "v(mark_hold)", "i(vlsb_d)", SINK_CURRENT],
 }
 NAMES["fullstep"] = NAMES["loadstep"]
+NAMES["resume"] = NAMES["startup"]
 
 
 def bench_figures(bench, folder, vdd, iload=1e-3):
@@ -328,7 +329,7 @@ def bench_figures(bench, folder, vdd, iload=1e-3):
     distance from settled and the sink before each event, and fails unless its first event met a settled
     output."""
     data = read_wrdata(os.path.join(folder, f"{bench}.dat"), NAMES[bench])
-    if bench == "startup":
+    if bench in ("startup", "resume"):
         return startup_figures(data, iload, vdd)
     marks = ("v(mark_up)", "v(mark_hold)") if bench in ("disturb", "line") else ("v(mark_step)", "v(mark_hold)")
     start, hold = data[marks[0]][0], data[marks[1]][0]

@@ -22,6 +22,7 @@ BENCHES = {
     "fullstep": ("tb/fullstep.sp", "ilow", None),
     "disturb": ("tb/disturb.sp", "ibase", None),
     "line": ("tb/line.sp", "iload", "vlow"),
+    "resume": ("tb/resume.sp", "iload", None),
 }
 
 
@@ -61,7 +62,7 @@ def main(argv=None):
         code = frozen_code(env, load, supply)
         values.update(resume=1, resume_code=code)
         folder, _ = run_text(bench, deck_text(deck, env, values), env)
-        figures = measure.bench_figures(bench, str(folder), vdd)
+        figures = measure.bench_figures(bench, str(folder), vdd, load)
     except (BenchError, measure.MeasureError, KeyError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

@@ -208,3 +208,70 @@ def test_disturb_garbled_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(str(path), names)
     assert measure.main(["disturb", "--dir", str(tmp_path / "missing")]) == 1
+
+
+# output and sink before a step from the warm start
+
+def settled_data(drift=0.0, sink=90e-6, lsb=60e-6, t_step=3e-6):
+    t = np.linspace(0, 4e-6, 4001)
+    vout = 0.6 + drift * (t - t_step) / 1e-6
+    return {"time": t, "v(vout)": vout, "i(vlsb_d)": np.full_like(t, lsb), SINK: np.full_like(t, sink)}
+
+
+def test_before_step_known_answer():
+    figures = measure.before_step(settled_data(drift=1e-3), 3e-6, 60e-6)
+    # a 1 mV/us drift is 0.4 mV from the tail's mean half a microsecond before the step
+    assert figures["mv"] == pytest.approx(0.4, abs=0.01)
+    assert figures["sink_lsb"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_settled_output_passes_and_a_drifting_one_fails():
+    figures = {f"before_step_{key}": value
+               for key, value in measure.before_step(settled_data(drift=0.5e-3), 3e-6, 60e-6).items()}
+    measure.check_settled(figures, "step")
+    figures = {f"before_step_{key}": value
+               for key, value in measure.before_step(settled_data(drift=-4e-3), 3e-6, 60e-6).items()}
+    with pytest.raises(measure.MeasureError):
+        measure.check_settled(figures, "step")
+
+
+@pytest.mark.parametrize("sink", [20e-6, 160e-6])
+def test_sink_outside_its_window_fails(sink):
+    figures = {f"before_step_{key}": value
+               for key, value in measure.before_step(settled_data(sink=sink), 3e-6, 60e-6).items()}
+    with pytest.raises(measure.MeasureError):
+        measure.check_settled(figures, "step")
+
+
+def test_step_too_early_for_the_check_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.before_step(settled_data(t_step=0.3e-6), 0.3e-6, 60e-6)
+
+
+def test_loadstep_error_at_the_end_of_the_hold():
+    data = loadstep_data()
+    t = data["time"]
+    data["v(vout)"] = np.where((t > 4.5e-6 + 3.2e-6) & (t < 4.5e-6 + 3.5e-6), 0.603, data["v(vout)"])
+    figures = measure.loadstep_figures(data, 4.5e-6, 3.5e-6, 0.9)
+    assert figures["error_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_bench_figures_gate_on_the_first_step(tmp_path):
+    data = loadstep_data()
+    t = data["time"]
+    names = measure.NAMES["loadstep"]
+    data["i(vlsb_d)"] = np.full_like(t, 60e-6)
+    data[SINK] = np.full_like(t, 90e-6)
+    data["v(mark_step)"] = np.full_like(t, 4.5e-6)
+    data["v(mark_hold)"] = np.full_like(t, 3.5e-6)
+    rows = np.column_stack([t] + [data[name] for name in names])[::10]
+    write(tmp_path / "loadstep.dat", ["time"] + names, rows)
+    figures = measure.bench_figures("loadstep", str(tmp_path), 0.9)
+    assert figures["before_step_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["before_step_sink_lsb"] == pytest.approx(1.5, rel=1e-3)
+    # the sink starved before the step fails the bench
+    data[SINK] = np.full_like(t, 10e-6)
+    rows = np.column_stack([t] + [data[name] for name in names])[::10]
+    write(tmp_path / "loadstep.dat", ["time"] + names, rows)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_figures("loadstep", str(tmp_path), 0.9)
