@@ -19,10 +19,18 @@ PARK_CLOCKS = 4
 HOLDOFF_CLOCKS = 32
 WAKE_GROW_AFTER = 1
 GRADED_LEAD = 3
-WAKE_STEP = 8
+WAKE_STEP = FIRST_STEP // 2
 
 
-def wake_step(flag_clocks):
+def decode_slew(bits):
+    """Largest step in LSB from the SLEW pins: the highest set bit wins, and zero reads as 16."""
+    bits &= 0xFF
+    if bits == 0:
+        return FIRST_STEP
+    return 1 << (bits.bit_length() - 1)
+
+
+def wake_step(flag_clocks, slew=FIRST_STEP):
     """First step of a wake, from how many clocks the sink's flag led the zone decision.
 
     The flags pass a synchroniser, so the count holds the clocks before the waking one.
@@ -32,7 +40,7 @@ def wake_step(flag_clocks):
     """
     if flag_clocks >= GRADED_LEAD:
         return 1
-    return WAKE_STEP
+    return max(1, slew // 2)
 
 
 def move(coarse, fine, delta):
@@ -54,14 +62,20 @@ def move(coarse, fine, delta):
 
 
 class Controller:
-    def __init__(self):
+    """The pins slew_input, resume_input and resume_code_input may be changed between clocks."""
+
+    def __init__(self, slew=0, resume=False, resume_code=0):
+        self.slew_input = slew
+        self.resume_input = resume
+        self.resume_code_input = resume_code
         self.reset()
 
     def reset(self):
         self.coarse = 0
         self.fine = 0
         self.applied = (0, 0)
-        self.step = FIRST_STEP
+        self.slew = decode_slew(self.slew_input)
+        self.step = self.slew
         self.frozen = False
         self.count = 0
         self.prescale = 0
@@ -89,6 +103,12 @@ class Controller:
         self.freeze_pending = False
         self.starved_seen = False
         self.over_seen = False
+        self.resumes = 0
+
+        # the resume synchroniser runs during the reset synchroniser's two clocks, so a resume held
+        # across reset is seen on the first clock as a rising edge
+        self.resume_sync = [bool(self.resume_input)] * 2
+        self.resume_last = False
 
     @property
     def code(self):
@@ -142,7 +162,7 @@ class Controller:
                 self.halving = False
                 self.grow = True
                 self.outside_clocks = 1
-        elif (self.grow or self.waking) and self.outside_clocks > grow_after and self.step < FIRST_STEP:
+        elif (self.grow or self.waking) and self.outside_clocks > grow_after and self.step < self.slew:
             self.step *= 2
         self._move(self.step if below else -self.step)
         self._clear_count()
@@ -162,6 +182,30 @@ class Controller:
         self.park_clocks = 0
         self.holdoff = HOLDOFF_CLOCKS
 
+    def resume_at(self, code):
+        """Enter the frozen state at once at the code, with the sink released as after a window move."""
+        code = min(max(int(code), 0), FULL_SCALE)
+        self._move(code - self.code)
+        self.applied = (self.coarse, self.fine)
+        self.frozen = True
+        self.freeze_pending = False
+        self.above_once = False
+        self.park_clocks = 0
+        self.holdoff = HOLDOFF_CLOCKS
+        self.starved_clocks = 0
+        self.over_clocks = 0
+        self.side = None
+        self.last_side = None
+        self.halving = False
+        self.waking = False
+        self.grow = False
+        self.outside_clocks = 0
+        self.quiet = 0
+        self._clear_count()
+        self._leave_fine()
+        self.window.clear()
+        self.resumes += 1
+
     def _window(self):
         """Frozen: one-LSB moves that keep the sink between its starved and overloaded flags."""
         if self.park_clocks > 0:
@@ -178,10 +222,10 @@ class Controller:
             self.park_clocks = PARK_CLOCKS
             self.window_moves += 1
 
-    def clock(self, below, low, above, starved=False, over=False):
+    def clock(self, below, low, above, starved=False, over=False, resume=None):
         """One controller clock on the three decisions and the sink's two flags.
 
-        Returns the applied (coarse, fine).
+        resume, when given, sets the RESUME pin from this clock on. Returns the applied (coarse, fine).
         """
         inside = not below and not above
 
@@ -194,6 +238,16 @@ class Controller:
         # the sink's flags are asynchronous and seen one clock late through their synchroniser
         starved, self.starved_seen = self.starved_seen, starved
         over, self.over_seen = self.over_seen, over
+
+        # a rising edge of RESUME after its two-stage synchroniser overrides every rule
+        if resume is not None:
+            self.resume_input = resume
+        resume_edge = self.resume_sync[1] and not self.resume_last
+        self.resume_last = self.resume_sync[1]
+        self.resume_sync = [bool(self.resume_input), self.resume_sync[0]]
+        if resume_edge:
+            self.resume_at(self.resume_code_input)
+            return self.applied
 
         # the clock after the count completes loads the freeze code, whatever the decisions
         if self.freeze_pending:
@@ -211,7 +265,8 @@ class Controller:
                 self._window()
                 return self.applied
             self.unfreezes += 1
-            self.step = wake_step(self.starved_clocks if below else self.over_clocks)
+            self.slew = decode_slew(self.slew_input)
+            self.step = wake_step(self.starved_clocks if below else self.over_clocks, self.slew)
             self.window.clear()
             self.frozen = False
             self.above_once = False
