@@ -24,6 +24,18 @@ set_input_delay -clock clk 0.0 $flags
 set_max_delay -ignore_clock_latency 1.0 -from $flags
 set_false_path -hold -from $flags
 
+# RESUME is asynchronous and meets a two-stage synchroniser
+set_driving_cell -lib_cell sg13g2_buf_1 [get_ports resume]
+set_input_delay -clock clk 0.0 [get_ports resume]
+set_max_delay -ignore_clock_latency 1.0 -from [get_ports resume]
+set_false_path -hold -from [get_ports resume]
+
+# SLEW and RESUME_CODE are configuration pins, held while they are read on a wake or a resume
+set configuration [get_ports {slew[*] resume_code[*]}]
+set_driving_cell -lib_cell sg13g2_buf_1 $configuration
+set_input_delay -clock clk 0.0 $configuration
+set_false_path -hold -from $configuration
+
 # rst_n is asynchronous and released through the two-stage synchroniser
 set_driving_cell -lib_cell sg13g2_buf_1 [get_ports rst_n]
 set_input_delay -clock clk 0.0 [get_ports rst_n]

@@ -10,8 +10,7 @@ module ldo_ctrl #(
   parameter int PARK_CLOCKS = 4,
   parameter int HOLDOFF_CLOCKS = 32,
   parameter int WAKE_GROW_AFTER = 1,
-  parameter int GRADED_LEAD = 3,
-  parameter int WAKE_SHIFT = 3
+  parameter int GRADED_LEAD = 3
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -20,6 +19,9 @@ module ldo_ctrl #(
   input  logic        above,
   input  logic        starved,
   input  logic        over,
+  input  logic [7:0]  slew,
+  input  logic        resume,
+  input  logic [7:0]  resume_code,
   output logic [7:0]  coarse,
   output logic [19:0] fine,
   output logic        sink_en,
@@ -53,6 +55,43 @@ module ldo_ctrl #(
 
   assign reset_n = reset_sync[1];
 
+  // resume synchroniser, on the raw reset so that it holds RESUME when the reset synchroniser releases
+  logic [1:0] resume_sync;
+  logic       resume_last;
+  logic       resume_now;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      resume_sync <= 2'b00;
+    else
+      resume_sync <= {resume_sync[0], resume};
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      resume_last <= 1'b0;
+    else
+      resume_last <= resume_sync[1];
+
+  assign resume_now = resume_sync[1] && !resume_last;
+
+  // slew: the highest set bit wins, zero reads as 16
+  logic [7:0] slew_pins;
+  logic [7:0] slew_pins_top;
+  logic [7:0] slew_top;
+  logic [7:0] slew_top_next;
+
+  always_comb begin
+    slew_pins = 8'b00010000;
+    for (int j = 0; j < 8; j++)
+      if (slew[j])
+        slew_pins = 8'(1 << j);
+  end
+
+  // the steps at or above the slew, which do not grow
+  always_comb
+    for (int j = 0; j < 8; j++)
+      slew_pins_top[j] = |(slew_pins & 8'((1 << (j + 1)) - 1));
+
   // flag synchronisers
   logic starved_seen;
   logic over_seen;
@@ -70,7 +109,8 @@ module ldo_ctrl #(
   logic [7:0]              code_coarse;
   logic [19:0]             code_fine;
   logic [4:0]              code_fine_units;
-  logic [4:0]              step;
+  logic [7:0]              step;
+  logic                    capped;
   logic [7:0]              travel;
   logic                    travel_down;
   logic                    frozen;
@@ -96,13 +136,17 @@ module ldo_ctrl #(
   logic [PARK_BITS-1:0]    park_clocks;
   logic [HOLDOFF_BITS-1:0] holdoff;
 
+  // the slew is taken from the pins on every clock while frozen, so that a wake sees their present value
+  assign slew_top_next = frozen ? slew_pins_top : slew_top;
+
   // candidates, one for each reading of the decisions: below, above, low inside, high inside
   logic [7:0]              code_coarse_next [4];
   logic [19:0]             code_fine_next [4];
   logic [4:0]              code_fine_units_next [4];
   logic [7:0]              coarse_next [4];
   logic [19:0]             fine_next [4];
-  logic [4:0]              step_next [4];
+  logic [7:0]              step_next [4];
+  logic                    capped_next [4];
   logic [7:0]              travel_next [4];
   logic                    travel_down_next [4];
   logic                    frozen_next [4];
@@ -145,20 +189,24 @@ module ldo_ctrl #(
       .PARK_CLOCKS     (PARK_CLOCKS),
       .HOLDOFF_CLOCKS  (HOLDOFF_CLOCKS),
       .WAKE_GROW_AFTER (WAKE_GROW_AFTER),
-      .GRADED_LEAD     (GRADED_LEAD),
-      .WAKE_SHIFT      (WAKE_SHIFT)
+      .GRADED_LEAD     (GRADED_LEAD)
     ) rules (
       .below                (k == 0),
       .above                (k == 1),
       .low                  (k == 2),
       .starved_seen         (starved_seen),
       .over_seen            (over_seen),
+      .resume_now           (resume_now),
+      .resume_code          (resume_code),
+      .slew_pins            (slew_pins),
+      .slew_top_next        (slew_top_next),
       .code_coarse          (code_coarse),
       .code_fine            (code_fine),
       .code_fine_units      (code_fine_units),
       .coarse               (coarse),
       .fine                 (fine),
       .step                 (step),
+      .capped               (capped),
       .travel               (travel),
       .travel_down          (travel_down),
       .frozen               (frozen),
@@ -189,6 +237,7 @@ module ldo_ctrl #(
       .coarse_next          (coarse_next[k]),
       .fine_next            (fine_next[k]),
       .step_next            (step_next[k]),
+      .capped_next          (capped_next[k]),
       .travel_next          (travel_next[k]),
       .travel_down_next     (travel_down_next[k]),
       .frozen_next          (frozen_next[k]),
@@ -219,7 +268,7 @@ module ldo_ctrl #(
   end
 
   // pack the candidates, select by the decisions next to the flip-flops
-  localparam int LOW_BITS = 8 + 20 + 5 + 8 + 20 + 5 + 3 + STALL_BITS + RUN_BITS + STEADY_BITS + DIVIDE_BITS + COUNT_BITS +
+  localparam int LOW_BITS = 8 + 20 + 5 + 8 + 20 + 8 + 4 + STALL_BITS + RUN_BITS + STEADY_BITS + DIVIDE_BITS + COUNT_BITS +
                             SUM_BITS;
   localparam int SIDE_BITS = 8 + 8 + OUTSIDE_BITS + 6 + PARK_BITS + HOLDOFF_BITS + 3;
 
@@ -230,7 +279,7 @@ module ldo_ctrl #(
 
   for (k = 0; k < 4; k++) begin : pack
     assign candidate[k] = {code_coarse_next[k], code_fine_next[k], code_fine_units_next[k], coarse_next[k],
-                           fine_next[k], step_next[k], pending_next[k], low_last_next[k], waking_next[k],
+                           fine_next[k], step_next[k], capped_next[k], pending_next[k], low_last_next[k], waking_next[k],
                            stall_clocks_next[k], run_clocks_next[k], steady_clocks_next[k], divide_next[k],
                            count_next[k], window_sum_next[k]};
   end
@@ -269,7 +318,8 @@ module ldo_ctrl #(
   logic [4:0]              code_fine_units_d;
   logic [7:0]              coarse_d;
   logic [19:0]             fine_d;
-  logic [4:0]              step_d;
+  logic [7:0]              step_d;
+  logic                    capped_d;
   logic [7:0]              travel_d;
   logic                    travel_down_d;
   logic                    frozen_d;
@@ -297,7 +347,7 @@ module ldo_ctrl #(
   logic [PARK_BITS-1:0]    park_clocks_d;
   logic [HOLDOFF_BITS-1:0] holdoff_d;
 
-  assign {code_coarse_d, code_fine_d, code_fine_units_d, coarse_d, fine_d, step_d, pending_d, low_last_d, waking_d,
+  assign {code_coarse_d, code_fine_d, code_fine_units_d, coarse_d, fine_d, step_d, capped_d, pending_d, low_last_d, waking_d,
           stall_clocks_d, run_clocks_d, steady_clocks_d, divide_d, count_d, window_sum_d} = chosen;
   assign {travel_d, travel_down_d, frozen_d, above_once_d, side_valid_d, side_below_d, grow_d, sink_en_d, run_d,
           outside_clocks_d, starved_clocks_d, over_clocks_d, park_clocks_d, holdoff_d, last_valid_d, last_below_d,
@@ -308,7 +358,6 @@ module ldo_ctrl #(
       code_coarse <= 8'd0;
       code_fine <= 20'd0;
       code_fine_units <= 5'd0;
-      step <= 5'b10000;
       travel <= 8'd0;
       travel_down <= 1'b0;
       frozen <= 1'b0;
@@ -340,7 +389,6 @@ module ldo_ctrl #(
       code_coarse <= code_coarse_d;
       code_fine <= code_fine_d;
       code_fine_units <= code_fine_units_d;
-      step <= step_d;
       travel <= travel_d;
       travel_down <= travel_down_d;
       frozen <= frozen_d;
@@ -369,6 +417,26 @@ module ldo_ctrl #(
       fine <= fine_d;
       run <= run_d;
     end
+
+  // The reset step and the slew are loaded from the pins while the reset synchroniser runs, and the slew
+  // again on every clock while frozen, so that a wake takes the pins' present value. reset_n is released on
+  // a clock edge, so it is an ordinary synchronous load enable here.
+  /* verilator lint_off SYNCASYNCNET */
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step <= 8'b00010000;
+      capped <= 1'b1;
+      slew_top <= 8'b11110000;
+    end else if (!reset_n) begin
+      step <= slew_pins;
+      capped <= 1'b1;
+      slew_top <= slew_pins_top;
+    end else begin
+      step <= step_d;
+      capped <= capped_d;
+      slew_top <= slew_top_next;
+    end
+  /* verilator lint_on SYNCASYNCNET */
 
   // the sink is live while frozen, except while a window move parks it
   always_ff @(posedge clk or negedge reset_n)
@@ -432,7 +500,6 @@ module ldo_ctrl_rules #(
   parameter int HOLDOFF_CLOCKS = 32,
   parameter int WAKE_GROW_AFTER = 1,
   parameter int GRADED_LEAD = 3,
-  parameter int WAKE_SHIFT = 3,
   localparam int WINDOW_CLOCKS = WINDOW_COUNTS * COUNT_DIVIDE,
   localparam int SUM_BITS = $clog2(148 * WINDOW_CLOCKS + 2 * WINDOW_CLOCKS),
   localparam int COUNT_BITS = $clog2(FREEZE_COUNT),
@@ -449,12 +516,17 @@ module ldo_ctrl_rules #(
   input  logic                    above,
   input  logic                    starved_seen,
   input  logic                    over_seen,
+  input  logic                    resume_now,
+  input  logic [7:0]              resume_code,
+  input  logic [7:0]              slew_pins,
+  input  logic [7:0]              slew_top_next,
   input  logic [7:0]              code_coarse,
   input  logic [19:0]             code_fine,
   input  logic [4:0]              code_fine_units,
   input  logic [7:0]              coarse,
   input  logic [19:0]             fine,
-  input  logic [4:0]              step,
+  input  logic [7:0]              step,
+  input  logic                    capped,
   input  logic [7:0]              travel,
   input  logic                    travel_down,
   input  logic                    frozen,
@@ -484,7 +556,8 @@ module ldo_ctrl_rules #(
   output logic [4:0]              code_fine_units_next,
   output logic [7:0]              coarse_next,
   output logic [19:0]             fine_next,
-  output logic [4:0]              step_next,
+  output logic [7:0]              step_next,
+  output logic                    capped_next,
   output logic [7:0]              travel_next,
   output logic                    travel_down_next,
   output logic                    frozen_next,
@@ -525,17 +598,7 @@ module ldo_ctrl_rules #(
         units = units | 5'(i + 1);
   endfunction
 
-  // fine units at which a move by the one-hot amount carries (up) or borrows (down)
-  /* verilator lint_off UNUSEDSIGNAL */
-  function automatic logic wraps(input logic [19:0] f, input logic [4:0] amount, input logic up);
-    if (up)
-      wraps = |(amount & {f[4], f[12], f[16], f[18], f[19]});
-    else
-      wraps = |(amount & ~{f[15], f[7], f[3], f[1], f[0]});
-  endfunction
-  /* verilator lint_on UNUSEDSIGNAL */
-
-  // a move by m with carry or borrow, saturating at 0 and full scale
+  // a move by m up to 16 with carry or borrow, saturating at 0 and full scale
   function automatic logic [27:0] moved_by(input logic [7:0] c, input logic [19:0] f, input int m, input logic up);
     if (up) begin
       if (!f[20 - m])
@@ -554,13 +617,51 @@ module ldo_ctrl_rules #(
     end
   endfunction
 
+  // a move by n coarse units (32, 64 or 128 lsb): fine units of 0 to 4 going up, or 16 to 20 going down,
+  // stay above 15 and take one coarse unit fewer
+  function automatic logic [27:0] moved_far(input logic [7:0] c, input logic [19:0] f, input int n, input logic up);
+    if (up) begin
+      if (!f[4] && !c[9 - n])
+        moved_far = {8'((c << (n - 1)) | 8'((1 << (n - 1)) - 1)), (f << 16) | 20'hffff};
+      else if (f[4] && !c[8 - n])
+        moved_far = {8'((c << n) | 8'((1 << n) - 1)), f};
+      else
+        moved_far = {8'hff, 20'hfffff};
+    end else begin
+      if (f[15] && c[n - 2])
+        moved_far = {c >> (n - 1), f >> 16};
+      else if (!f[15] && c[n - 1])
+        moved_far = {c >> n, f};
+      else
+        moved_far = 28'd0;
+    end
+  endfunction
+
+  // whether a move by the one-hot amount meets 0 or full scale
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic logic saturates(input logic [7:0] c, input logic [19:0] f, input logic [7:0] amount,
+                                     input logic up);
+    logic [7:0] meets;
+    if (up)
+      meets = {f[4] ? c[0] : c[1], f[4] ? c[4] : c[5], f[4] ? c[6] : c[7],
+               {5{c[7]}} & {f[4], f[12], f[16], f[18], f[19]}};
+    else
+      meets = {f[15] ? !c[6] : !c[7], f[15] ? !c[2] : !c[3], f[15] ? !c[0] : !c[1],
+               {5{!c[0]}} & ~{f[15], f[7], f[3], f[1], f[0]}};
+    saturates = |(amount & meets);
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
+
   // a move by a one-hot amount, every size worked out before the amount is known
-  function automatic logic [27:0] moved(input logic [7:0] c, input logic [19:0] f, input logic [4:0] amount,
+  function automatic logic [27:0] moved(input logic [7:0] c, input logic [19:0] f, input logic [7:0] amount,
                                         input logic up);
-    moved = amount == 5'd0 ? {c, f} : 28'd0;
+    moved = amount == 8'd0 ? {c, f} : 28'd0;
     for (int j = 0; j < 5; j++)
       if (amount[j])
         moved = moved | moved_by(c, f, 1 << j, up);
+    for (int j = 5; j < 8; j++)
+      if (amount[j])
+        moved = moved | moved_far(c, f, 1 << (j - 4), up);
   endfunction
 
   // the same moves on the fine units in binary
@@ -583,32 +684,28 @@ module ldo_ctrl_rules #(
     end
   endfunction
 
-  function automatic logic [4:0] moved_units(input logic full, input logic empty, input logic [19:0] f,
-                                             input logic [4:0] units_now, input logic [4:0] amount, input logic up);
-    moved_units = amount == 5'd0 ? units_now : 5'd0;
+  function automatic logic [4:0] moved_units(input logic [7:0] c, input logic [19:0] f, input logic [4:0] units_now,
+                                             input logic [7:0] amount, input logic up);
+    logic [4:0] far;
+    moved_units = amount == 8'd0 ? units_now : 5'd0;
     for (int j = 0; j < 5; j++)
       if (amount[j])
-        moved_units = moved_units | moved_units_by(full, empty, f, units_now, 1 << j, up);
-  endfunction
-
-  // how far a move by the one-hot amount takes the code once saturated
-  function automatic logic [4:0] travelled(input logic full, input logic empty, input logic [19:0] f,
-                                           input logic [4:0] units_now, input logic [4:0] amount, input logic up);
-    if (up && full && wraps(f, amount, up))
-      travelled = 5'd20 - units_now;
-    else if (!up && empty && wraps(f, amount, up))
-      travelled = units_now;
+        moved_units = moved_units | moved_units_by(c[7], !c[0], f, units_now, 1 << j, up);
+    if (up)
+      far = f[4] ? units_now : units_now + 5'd16;
     else
-      travelled = amount;
+      far = f[15] ? units_now - 5'd16 : units_now;
+    if (|amount[7:5])
+      moved_units = moved_units | (saturates(c, f, amount, up) ? (up ? 5'd20 : 5'd0) : far);
   endfunction
 
   // the travel, in sign and size, after a move
-  function automatic logic [8:0] travel_after(input logic [7:0] size, input logic down, input logic [4:0] amount,
+  function automatic logic [8:0] travel_after(input logic [7:0] size, input logic down, input logic [7:0] amount,
                                               input logic move_down);
     logic [8:0] difference;
     difference = 9'(size) - 9'(amount);
     if (size == 8'd0 || down == move_down)
-      travel_after = {size + 8'(amount), move_down};
+      travel_after = {size + amount, move_down};
     else if (!difference[8])
       travel_after = {difference[7:0], down};
     else
@@ -641,14 +738,26 @@ module ldo_ctrl_rules #(
     frozen_at = {fewer ? 8'((9'd1 << (code[7:4] - 4'd1)) - 9'd1) : 8'((9'd1 << code[7:4]) - 9'd1), fewer, code[3:0]};
   endfunction
 
+  // the travel after a move by the one-hot amount, worked out for the whole amount and for the distance to 0
+  // or full scale before the saturation picks one
+  function automatic logic [8:0] travel_by(input logic [7:0] size, input logic down, input logic [7:0] c,
+                                           input logic [19:0] f, input logic [7:0] distance, input logic [7:0] amount,
+                                           input logic up);
+    logic [8:0] whole;
+    logic [8:0] cut;
+    whole = travel_after(size, down, amount, !up);
+    cut = travel_after(size, down, distance, !up);
+    travel_by = saturates(c, f, amount, up) ? cut : whole;
+  endfunction
+
   function automatic logic [19:0] thermometer(input logic [4:0] value);
     thermometer = 20'((21'd1 << value) - 21'd1);
   endfunction
 
   // one-hot step compares
-  function automatic logic beyond_step(input logic [7:0] distance, input logic [4:0] s);
+  function automatic logic beyond_step(input logic [7:0] distance, input logic [7:0] s);
     beyond_step = 1'b0;
-    for (int j = 0; j < 5; j++)
+    for (int j = 0; j < 8; j++)
       if (s[j] && distance > 8'(1 << j))
         beyond_step = 1'b1;
   endfunction
@@ -666,13 +775,13 @@ module ldo_ctrl_rules #(
   logic [2:0]        starved_counted;
   logic [2:0]        over_counted;
   logic [2:0]        flag_clocks;
-  logic [4:0]        wake_step;
-  logic [4:0]        half;
-  logic [4:0]        grown;
-  logic [4:0]        lowered;
+  logic [7:0]        wake_step;
+  logic [7:0]        half;
+  logic [7:0]        grown;
+  logic [7:0]        lowered;
   logic              grow_now;
-  logic [4:0]        excursion_step;
-  logic [4:0]        outside_step;
+  logic [7:0]        excursion_step;
+  logic [7:0]        outside_step;
   logic              window_move;
   logic              window_up;
   logic              stall_done;
@@ -686,13 +795,15 @@ module ldo_ctrl_rules #(
   logic              rule_stall;
   logic              rule_done;
   logic              rule_track;
-  logic              code_full;
-  logic              code_empty;
   logic [3:0]        coarse_count;
   logic [7:0]        applied;
   logic [7:0]        freeze_code;
+  logic [7:0]        load_code;
+  logic [7:0]        code_now;
+  logic [7:0]        distance;
+  logic              busy;
   logic signed [8:0] return_offset;
-  logic [4:0]        amount;
+  logic [7:0]        amount;
   logic              rule_main;
   logic [12:0]       code_returned;
   logic [12:0]       code_frozen;
@@ -729,11 +840,11 @@ module ldo_ctrl_rules #(
 
     // a wake starts at one lsb when the sink's flag led the zone decision by GRADED_LEAD clocks
     flag_clocks = below ? starved_counted : over_counted;
-    wake_step = flag_clocks >= 3'(GRADED_LEAD) ? 5'b00001 : 5'(1 << WAKE_SHIFT);
+    wake_step = flag_clocks >= 3'(GRADED_LEAD) || slew_pins[0] ? 8'b00000001 : slew_pins >> 1;
 
     // steps
     half = step >> 1;
-    grown = step[4] ? step : step << 1;
+    grown = capped ? step : step << 1;
     lowered = step[0] ? step : half;
     grow_now = (grow || waking_now) && outside_clocks >= OUTSIDE_BITS'(waking_now ? WAKE_GROW_AFTER : GROW_AFTER);
     excursion_step = wake ? wake_step : (halve_now ? half : step);
@@ -747,12 +858,13 @@ module ldo_ctrl_rules #(
     run_counted = crossing ? RUN_BITS'(1) : run_clocks + 1'b1;
     run_done = run_counted == RUN_BITS'(RUN_CLOCKS);
 
-    // rules, first match wins
-    rule_window = !pending && frozen && !wake;
-    rule_return = !pending && returning && beyond_step(travel, step);
-    rule_cross = !pending && !rule_window && !rule_return && !wake && crossing && !step[0];
-    rule_outside = !pending && !rule_window && !rule_return && !rule_cross && outside_move;
-    rule_stall = !pending && !frozen && in_zone && !rule_return && !rule_cross && !step[0];
+    // rules, first match wins; a resume and the freeze code's load come before them all
+    busy = resume_now || pending;
+    rule_window = !busy && frozen && !wake;
+    rule_return = !busy && returning && beyond_step(travel, step);
+    rule_cross = !busy && !rule_window && !rule_return && !wake && crossing && !step[0];
+    rule_outside = !busy && !rule_window && !rule_return && !rule_cross && outside_move;
+    rule_stall = !busy && !frozen && in_zone && !rule_return && !rule_cross && !step[0];
 
     // fine tracking: no count while the output drifts on one side of 0.6 V
     if (crossing)
@@ -763,15 +875,18 @@ module ldo_ctrl_rules #(
       steady_clocks_next = steady_clocks + 1'b1;
     count_done = steady_clocks_next != STEADY_BITS'(STEADY_CLOCKS) && divide == DIVIDE_BITS'(COUNT_DIVIDE - 1) &&
                  count == COUNT_BITS'(FREEZE_COUNT - 1);
-    rule_done = !pending && !frozen && in_zone && !rule_return && step[0] && count_done;
-    rule_track = !pending && !frozen && in_zone && !rule_return && step[0] && !count_done;
+    rule_done = !busy && !frozen && in_zone && !rule_return && step[0] && count_done;
+    rule_track = !busy && !frozen && in_zone && !rule_return && step[0] && !count_done;
 
     // codes in lsb for the window sum and the loads
-    code_full = code_coarse[7];
-    code_empty = !code_coarse[0];
     coarse_count = 4'(units({12'd0, coarse}));
     applied = {coarse_count, 4'b0000} + {3'b000, units(fine)};
     freeze_code = window_sum[SUM_SHIFT +: 8] > 8'd148 ? 8'd148 : window_sum[SUM_SHIFT +: 8];
+    if (resume_now)
+      load_code = resume_code > 8'd148 ? 8'd148 : resume_code;
+    else
+      load_code = freeze_code;
+    code_now = {4'(units({12'd0, code_coarse})), 4'b0000} + {3'b000, code_fine_units};
     return_offset = travel_down ? 9'(code_fine_units) + 9'(travel[7:1]) : 9'(code_fine_units) - 9'(travel[7:1]);
 
     // one move for each reading of the decisions, toward level_low; the rules select the loads and holds below
@@ -780,20 +895,20 @@ module ldo_ctrl_rules #(
     else if (outside_move)
       amount = outside_step;
     else if (!step[0])
-      amount = stall_done ? half : 5'd0;
+      amount = stall_done ? half : 8'd0;
     else
-      amount = {4'd0, run_done};
+      amount = {7'd0, run_done};
     code_main = moved(code_coarse, code_fine, amount, level_low);
-    units_main = moved_units(code_full, code_empty, code_fine, code_fine_units, amount, level_low);
-    code_window = moved(code_coarse, code_fine, {4'd0, window_move}, window_up);
-    units_window = moved_units(code_full, code_empty, code_fine, code_fine_units, {4'd0, window_move}, window_up);
-    code_kicked = moved(code_coarse, code_fine, run_done ? 5'b00010 : 5'b00001, low);
+    units_main = moved_units(code_coarse, code_fine, code_fine_units, amount, level_low);
+    code_window = moved(code_coarse, code_fine, {7'd0, window_move}, window_up);
+    units_window = moved_units(code_coarse, code_fine, code_fine_units, {7'd0, window_move}, window_up);
+    code_kicked = moved(code_coarse, code_fine, run_done ? 8'b00000010 : 8'b00000001, low);
     code_returned = placed(code_coarse, return_offset);
-    code_frozen = frozen_at(code_coarse, freeze_code);
+    code_frozen = frozen_at(code_coarse, load_code);
     rule_main = rule_cross || rule_outside || rule_stall || rule_track;
 
     {code_coarse_next, code_fine_next, code_fine_units_next} =
-      ({33{pending}} & {code_frozen[12:5], thermometer(code_frozen[4:0]), code_frozen[4:0]}) |
+      ({33{busy}} & {code_frozen[12:5], thermometer(code_frozen[4:0]), code_frozen[4:0]}) |
       ({33{rule_window}} & {code_window, units_window}) |
       ({33{rule_return}} & {code_returned[12:5], thermometer(code_returned[4:0]), code_returned[4:0]}) |
       ({33{rule_done}} & {code_coarse, code_fine, code_fine_units}) |
@@ -801,7 +916,7 @@ module ldo_ctrl_rules #(
 
     // the proportional term rides on the applied code for this clock only
     {coarse_next, fine_next} =
-      ({28{pending}} & {code_frozen[12:5], thermometer(code_frozen[4:0])}) |
+      ({28{busy}} & {code_frozen[12:5], thermometer(code_frozen[4:0])}) |
       ({28{rule_window}} & code_window) |
       ({28{rule_return}} & {code_returned[12:5], thermometer(code_returned[4:0])}) |
       ({28{rule_done}} & {coarse, fine}) |
@@ -809,14 +924,11 @@ module ldo_ctrl_rules #(
       ({28{rule_main && !rule_track}} & code_main);
 
     // the travel counts every move of an excursion; it is read only while the excursion lasts
-    travel_half = travel_after(travel, travel_down,
-                               travelled(code_full, code_empty, code_fine, code_fine_units, half, level_low), !level_low);
-    travel_step = travel_after(travel, travel_down,
-                               travelled(code_full, code_empty, code_fine, code_fine_units, step, level_low), !level_low);
-    travel_grown = travel_after(travel, travel_down,
-                                travelled(code_full, code_empty, code_fine, code_fine_units, grown, level_low), !level_low);
-    travel_start = {3'd0, travelled(code_full, code_empty, code_fine, code_fine_units, excursion_step, level_low),
-                    !level_low};
+    distance = level_low ? 8'd148 - code_now : code_now;
+    travel_half = travel_by(travel, travel_down, code_coarse, code_fine, distance, half, level_low);
+    travel_step = travel_by(travel, travel_down, code_coarse, code_fine, distance, step, level_low);
+    travel_grown = travel_by(travel, travel_down, code_coarse, code_fine, distance, grown, level_low);
+    travel_start = travel_by(8'd0, 1'b0, code_coarse, code_fine, distance, excursion_step, level_low);
     if (in_zone)
       {travel_next, travel_down_next} = {travel, travel_down};
     else if (!wake && crossing && !step[0])
@@ -853,7 +965,7 @@ module ldo_ctrl_rules #(
     holdoff_next = '0;
     waking_next = wake || waking_now;
 
-    if (pending) begin
+    if (busy) begin
       frozen_next = 1'b1;
       side_valid_next = 1'b0;
       last_valid_next = 1'b0;
@@ -934,6 +1046,7 @@ module ldo_ctrl_rules #(
     end
 
     low_last_next = level_low;
+    capped_next = |(step_next & slew_top_next);
     sink_en_next = frozen_next && park_clocks_next == '0;
     run_next = !frozen_next || above_once_next || park_clocks_next != '0;
   end

@@ -105,6 +105,8 @@ def test_case_files_present():
         "ldo_ctrl_cycle_integer.txt",
         "ldo_ctrl_window.txt",
         "ldo_ctrl_ends.txt",
+        "ldo_ctrl_slew.txt",
+        "ldo_ctrl_resume.txt",
     }
 
 
@@ -175,15 +177,42 @@ def test_reset_catches_planted_fault():
     assert figures(output).get("planted_unknown_outputs", 0) >= 1, output
 
 
-def model_case(seed, clocks):
-    """Random decisions through the cycle model's controller, expecting its code after every clock."""
+def model_case(seed, clocks, pins=False):
+    """Random decisions through the cycle model's controller, expecting its code after every clock.
+
+    With pins, SLEW changes, RESUME toggles at random codes and the controller is reset now and then.
+    """
     rng = random.Random(seed)
     controller = Controller()
     lines = ["reset"]
     freezes = 0
+    resumes = 0
+    regimes = ["track", "track", "track", "below", "above", "quiet", "starved", "overloaded"]
+    if pins:
+        regimes += ["slew", "resume", "resume"]
     while clocks > 0:
-        regime = rng.choice(["track", "track", "track", "below", "above", "quiet", "starved", "overloaded"])
-        if regime == "track":
+        regime = "reset" if pins and rng.random() < 0.01 else rng.choice(regimes)
+        decisions = []
+        if regime == "slew":
+            controller.slew_input = rng.choice([0, 1 << rng.randrange(8), rng.randrange(256)])
+            lines.append(f"slew {controller.slew_input}")
+        elif regime == "resume":
+            # the pins change between clocks, whether or not the gated clock runs
+            if not controller.resume_input:
+                controller.resume_code_input = rng.randrange(256)
+                lines.append(f"resume_code {controller.resume_code_input}")
+            controller.resume_input = not controller.resume_input
+            lines.append(f"resume {int(controller.resume_input)}")
+            # a few clocks outside the zone, which run the clock while frozen
+            below = rng.random() < 0.5
+            decisions = [(below, below, not below, False, False)] * rng.randint(3, 6)
+        elif regime == "reset":
+            # the counts restart at reset
+            freezes += controller.freezes
+            resumes += controller.resumes
+            controller.reset()
+            lines.append("reset")
+        elif regime == "track":
             decisions = []
             low = rng.random() < 0.5
             for _ in range(rng.randint(40, 160)):
@@ -201,20 +230,18 @@ def model_case(seed, clocks):
             decisions = [(regime == "below", regime == "below", regime == "above", False, False)] * rng.randint(1, 12)
         for below, low, above, starved, over in decisions[:clocks]:
             if controller.run or below or above or starved or over:
-                was_frozen = controller.frozen
                 controller.clock(below, low, above, starved, over)
-                freezes += controller.frozen and not was_frozen
             lines.append(f"clock {int(below)} {int(low)} {int(above)} 1 {int(starved)} {int(over)}")
             lines.append(f"expect code {controller.applied_code}")
             lines.append(f"expect sink_en {int(controller.sink_en)}")
         clocks -= min(clocks, len(decisions))
-    return "\n".join(lines) + "\n", freezes
+    return "\n".join(lines) + "\n", freezes + controller.freezes, resumes + controller.resumes
 
 
 def test_rtl_follows_the_cycle_model(logic_run, tmp_path):
     # the RTL must apply the same code as the model's controller on every clock
     assert LOGIC_BENCH.is_file(), logic_run[1]
-    text, freezes = model_case(seed=7, clocks=40000)
+    text, freezes, _ = model_case(seed=7, clocks=40000)
     assert freezes >= 20
     case = tmp_path / "model.txt"
     case.write_text(text)
@@ -224,6 +251,23 @@ def test_rtl_follows_the_cycle_model(logic_run, tmp_path):
     found = figures(result.stdout)
     assert result.returncode == 0, result.stdout[-3000:]
     assert found.get("failures") == 0 and found.get("freezes") == freezes, result.stdout[-3000:]
+
+
+def test_rtl_follows_the_cycle_model_with_pins(logic_run, tmp_path):
+    # the same with random SLEW, RESUME and RESUME_CODE pins and resets
+    assert LOGIC_BENCH.is_file(), logic_run[1]
+    text, freezes, resumes = model_case(seed=11, clocks=40000, pins=True)
+    assert freezes >= 20 and resumes >= 20
+    assert len({line for line in text.splitlines() if line.startswith("slew ")}) >= 20
+    case = tmp_path / "model_pins.txt"
+    case.write_text(text)
+    result = subprocess.run(
+        [str(LOGIC_BENCH), f"+case={case}"], cwd=ROOT, capture_output=True, text=True,
+    )
+    found = figures(result.stdout)
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert found.get("failures") == 0, result.stdout[-3000:]
+    assert found.get("freezes") == freezes and found.get("resumes") == resumes, result.stdout[-3000:]
 
 
 @pytest.mark.parametrize("rule, value, clocks", [
@@ -236,7 +280,7 @@ def test_model_case_catches_a_wrong_rule(logic_run, tmp_path, monkeypatch, rule,
     assert LOGIC_BENCH.is_file(), logic_run[1]
     import model.controller as rules
     monkeypatch.setattr(rules, rule, value)
-    text, _ = model_case(seed=7, clocks=clocks)
+    text, _, _ = model_case(seed=7, clocks=clocks)
     case = tmp_path / "wrong.txt"
     case.write_text(text)
     result = subprocess.run(

@@ -10,6 +10,7 @@ vbelow below_src 0 {vdd}
 vlow low_src 0 {vdd}
 vabove above_src 0 0
 vflags flags_src 0 0
+vhigh high_src 0 {vdd}
 rclk clk_src clk 100
 rrst rst_src rst_n 100
 rbelow below_src below 100
@@ -25,11 +26,21 @@ cabove above 0 5f
 cstarved starved 0 5f
 cover over 0 5f
 
-* decisions in, msb first: din[6] over, din[5] starved, din[4] above ... din[0] clk
-aadc [clk rst_n below low above starved over] [d_clk d_rst_n d_below d_low d_above d_starved d_over] adc_in
+* SLEW = 16 set on its own bit, RESUME low, RESUME_CODE = 0xa5 to show a pin out of place
+rslew high_src slew4 100
+rlow_pins flags_src low_pins 100
+rcode high_src code_high 100
+
+* decisions in, msb first: din[23:16] resume_code, din[15] resume, din[14:7] slew, din[6] over, din[5] starved,
+* din[4] above ... din[0] clk
+aadc [clk rst_n below low above starved over slew4 low_pins code_high]
++ [d_clk d_rst_n d_below d_low d_above d_starved d_over d_slew4 d_low_pins d_code_high] adc_in
 .model adc_in adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=50p fall_delay=50p)
 
-actrl [d_over d_starved d_above d_low d_below d_rst_n d_clk]
+actrl [d_code_high d_low_pins d_code_high d_low_pins d_low_pins d_code_high d_low_pins d_code_high
++  d_low_pins
++  d_low_pins d_low_pins d_low_pins d_slew4 d_low_pins d_low_pins d_low_pins d_low_pins
++  d_over d_starved d_above d_low d_below d_rst_n d_clk]
 + [d_run d_park d_sink_en
 +  d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10
 +  d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0

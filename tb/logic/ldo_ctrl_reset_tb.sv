@@ -15,19 +15,27 @@ module ldo_ctrl_reset_tb;
   logic        park;
   logic        run;
 
+  // the configuration pins are strapped from power-up
+  logic [7:0]  slew = 8'b00100000;
+  logic        resume = 1'b0;
+  logic [7:0]  resume_code = 8'd75;
+
   ldo_ctrl dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .below   (below),
-    .low     (low),
-    .above   (above),
-    .starved (starved),
-    .over    (over),
-    .coarse  (coarse),
-    .fine    (fine),
-    .sink_en (sink_en),
-    .park    (park),
-    .run     (run)
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .below       (below),
+    .low         (low),
+    .above       (above),
+    .starved     (starved),
+    .over        (over),
+    .slew        (slew),
+    .resume      (resume),
+    .resume_code (resume_code),
+    .coarse      (coarse),
+    .fine        (fine),
+    .sink_en     (sink_en),
+    .park        (park),
+    .run         (run)
   );
 
   // power-up: clock, reset and decisions all start unknown

@@ -11,6 +11,9 @@ module ldo_ctrl_tb;
   logic        above = 1'b0;
   logic        starved = 1'b0;
   logic        over = 1'b0;
+  logic [7:0]  slew = 8'd0;
+  logic        resume = 1'b0;
+  logic [7:0]  resume_code = 8'd0;
   logic [7:0]  coarse;
   logic [19:0] fine;
   logic        sink_en;
@@ -18,18 +21,21 @@ module ldo_ctrl_tb;
   logic        run;
 
   ldo_ctrl dut (
-    .clk     (gated_clk),
-    .rst_n   (rst_n),
-    .below   (below),
-    .low     (low),
-    .above   (above),
-    .starved (starved),
-    .over    (over),
-    .coarse  (coarse),
-    .fine    (fine),
-    .sink_en (sink_en),
-    .park    (park),
-    .run     (run)
+    .clk         (gated_clk),
+    .rst_n       (rst_n),
+    .below       (below),
+    .low         (low),
+    .above       (above),
+    .starved     (starved),
+    .over        (over),
+    .slew        (slew),
+    .resume      (resume),
+    .resume_code (resume_code),
+    .coarse      (coarse),
+    .fine        (fine),
+    .sink_en     (sink_en),
+    .park        (park),
+    .run         (run)
   );
 
   // 50 MHz clock through a latch-based gate as in the top level
@@ -115,6 +121,19 @@ module ldo_ctrl_tb;
   bit       model_sink_en;
   bit       model_run;
   bit [1:0] model_sync;
+  int       model_slew;
+  bit [1:0] model_resume_sync;
+  bit       model_resume_last;
+  bit       model_resumed;
+
+  // the slew pins: the highest set bit wins, zero reads as 16
+  function automatic int slew_step(logic [7:0] bits);
+    int found = 16;
+    for (int j = 0; j < 8; j++)
+      if (bits[j])
+        found = 1 << j;
+    return found;
+  endfunction
 
   function automatic int carry_units(int total, int prefer);
     int units = prefer;
@@ -160,6 +179,10 @@ module ldo_ctrl_tb;
     model_sink_en = 1'b0;
     model_run = 1'b1;
     model_sync = 2'b00;
+    model_slew = 16;
+    model_resume_sync = 2'b00;
+    model_resume_last = 1'b0;
+    model_resumed = 1'b0;
   endfunction
 
   function automatic void model_leave_fine();
@@ -181,9 +204,16 @@ module ldo_ctrl_tb;
     int delta = 0;
     int kick = 0;
     int sum = 0;
+    bit resume_seen = model_resume_sync[1];
 
+    // RESUME's synchroniser runs from the release of rst_n, the reset step and slew load while the reset
+    // synchroniser runs
+    model_resumed = 1'b0;
+    model_resume_sync = {model_resume_sync[0], resume};
     if (!model_sync[1]) begin
       model_sync = {model_sync[0], 1'b1};
+      model_slew = slew_step(slew);
+      model_step = model_slew;
       return;
     end
     model_low_last = level;
@@ -191,6 +221,30 @@ module ldo_ctrl_tb;
     // the flags reach the rules through one synchroniser flip-flop
     model_starved_seen = s;
     model_over_seen = o;
+
+    // a rising edge of RESUME enters the frozen state at RESUME_CODE, limited to 148, before every rule
+    if (resume_seen && !model_resume_last) begin
+      model_resume_last = 1'b1;
+      model_resumed = 1'b1;
+      model_pending = 1'b0;
+      model_integral = clamp_code(int'(resume_code));
+      model_coarse = carry_units(model_integral, model_coarse);
+      model_applied = model_integral;
+      model_applied_coarse = model_coarse;
+      model_frozen = 1'b1;
+      model_above_once = 1'b0;
+      model_waking = 1'b0;
+      model_side = 0;
+      model_last_side = 0;
+      model_sink_en = 1'b1;
+      model_starved = 0;
+      model_over = 0;
+      model_park = 0;
+      model_holdoff = 32;
+      model_run = 1'b0;
+      return;
+    end
+    model_resume_last = resume_seen;
 
     // the freeze code is loaded on the clock after the count completes
     if (model_pending) begin
@@ -233,12 +287,13 @@ module ldo_ctrl_tb;
         model_run = a || model_park > 0;
         return;
       end
-      // the first step of a wake: 8, or 1 when the flag led by three clocks or more
+      // the first step of a wake: half the slew taken now, or 1 when the flag led by three clocks or more
       model_frozen = 1'b0;
       model_sink_en = 1'b0;
       model_park = 0;
       model_holdoff = 0;
-      model_step = (b ? model_starved : model_over) >= 3 ? 1 : 8;
+      model_slew = slew_step(slew);
+      model_step = (b ? model_starved : model_over) >= 3 || model_slew == 1 ? 1 : model_slew / 2;
       model_side = 0;
       model_last_side = 0;
       model_waking = 1'b1;
@@ -289,7 +344,7 @@ module ldo_ctrl_tb;
           model_grow = 1'b1;
           model_outside = 1;
         end
-      end else if ((model_grow || model_waking) && model_outside > (model_waking ? 1 : 3) && model_step < 16)
+      end else if ((model_grow || model_waking) && model_outside > (model_waking ? 1 : 3) && model_step < model_slew)
         model_step = model_step * 2;
       delta = b ? model_step : -model_step;
       model_stall = 0;
@@ -357,6 +412,7 @@ module ldo_ctrl_tb;
   int window_moves = 0;
   int full_scale_clocks = 0;
   int zero_clocks = 0;
+  int resumes = 0;
 
   function automatic void compare(bit sink_before, bit run_before, bit frozen_before);
     int expected;
@@ -371,8 +427,14 @@ module ldo_ctrl_tb;
           $sformatf("sink_en %0b run %0b, model %0b %0b", sink_en, run, model_sink_en, model_run));
     check(park == !sink_en, "park is not the inverse of sink_en");
 
+    if (model_resumed) begin
+      resumes++;
+      expected = resume_code > 148 ? 148 : int'(resume_code);
+      check(code() == expected && sink_en && !run, $sformatf("resumed at %0d, RESUME_CODE %0d", code(), resume_code));
+    end
+
     // freeze code from the observed outputs alone
-    if (sink_en && !sink_before && !frozen_before) begin
+    if (sink_en && !sink_before && !frozen_before && !model_resumed) begin
       freezes++;
       for (int i = 0; i < observed.size() - 1; i++)
         sum += observed[i];
@@ -391,12 +453,15 @@ module ldo_ctrl_tb;
     end
     if (sink_en && run && !run_before)
       single_aboves++;
-    if (frozen_before && model_frozen && sink_before && !sink_en)
+    if (frozen_before && model_frozen && sink_before && !sink_en && !model_resumed)
       window_moves++;
     if (code() == 148)
       full_scale_clocks++;
     if (code() == 0)
       zero_clocks++;
+
+    // a gated clock leaves the last resume in place
+    model_resumed = 1'b0;
   endfunction
 
   // one clock with the given decisions, entered while the clock is high; outputs must hold between edges
@@ -466,6 +531,9 @@ module ldo_ctrl_tb;
     string where;
 
     context_name = path;
+    slew = 8'd0;
+    resume = 1'b0;
+    resume_code = 8'd0;
     file = $fopen(path, "r");
     if (file == 0) begin
       fail("cannot open the case file");
@@ -495,6 +563,16 @@ module ldo_ctrl_tb;
           fail({where, ": malformed clock line"});
         else
           repeat (count) clock(b != 0, l != 0, a != 0, s != 0, o != 0);
+      end else if (word == "slew" || word == "resume" || word == "resume_code") begin
+        // configuration pins, held until the next such line
+        if ($sscanf(line, "%s %d", word, value) != 2 || value < 0 || value > 255)
+          fail({where, ": malformed pin line"});
+        else if (word == "slew")
+          slew = 8'(value);
+        else if (word == "resume")
+          resume = value != 0;
+        else
+          resume_code = 8'(value);
       end else if (word == "expect") begin
         // a line without its last number must not pass, and Verilator returns -1 for it
         what = "";
@@ -545,6 +623,7 @@ module ldo_ctrl_tb;
     $display("wakes_above = %0d", wakes_above);
     $display("single_aboves = %0d", single_aboves);
     $display("window_moves = %0d", window_moves);
+    $display("resumes = %0d", resumes);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
   endfunction
@@ -717,6 +796,8 @@ module ldo_ctrl_tb;
     run_case({case_dir, "/ldo_ctrl_cycle_fraction.txt"});
     run_case({case_dir, "/ldo_ctrl_ends.txt"});
     run_case({case_dir, "/ldo_ctrl_window.txt"});
+    run_case({case_dir, "/ldo_ctrl_slew.txt"});
+    run_case({case_dir, "/ldo_ctrl_resume.txt"});
     run_case({case_dir, "/ldo_ctrl_cycle_integer.txt"});
 
     context_name = "reset while frozen";
@@ -791,6 +872,30 @@ module ldo_ctrl_tb;
       clock(chance(rate), chance(500), chance(rate), chance(rate * 20), chance(rate * 20));
     end
 
+    // the same with the slew changed every 2000 clocks and short RESUME pulses at random codes
+    context_name = "random pins";
+    do_reset();
+    for (int k = 0; k < 100000; k++) begin
+      automatic int rate = (k / 5000) % 2 == 0 ? 15 : 2;
+      if (k % 2000 == 0)
+        case (next_random() % 3)
+          0: slew = 8'd0;
+          1: slew = 8'(1 << (next_random() % 8));
+          default: slew = 8'(next_random());
+        endcase
+      if (k % 25000 == 9)
+        do_reset();
+      if (!resume && chance(3)) begin
+        resume = 1'b1;
+        resume_code = 8'(next_random());
+      end else if (resume && chance(100)) begin
+        resume = 1'b0;
+      end
+      clock(chance(rate), chance(500), chance(rate), chance(rate * 20), chance(rate * 20));
+    end
+    slew = 8'd0;
+    resume = 1'b0;
+
     context_name = "coverage";
     check(freezes >= 20, $sformatf("only %0d freezes", freezes));
     check(wakes_below >= 5, $sformatf("only %0d wakes by below", wakes_below));
@@ -798,6 +903,7 @@ module ldo_ctrl_tb;
     check(single_aboves >= 5, $sformatf("only %0d single samples above while frozen", single_aboves));
     check(window_moves >= 20, $sformatf("only %0d window moves", window_moves));
     check(full_scale_clocks > 0 && zero_clocks > 0, "the long runs never reached both ends");
+    check(resumes >= 20, $sformatf("only %0d resumes", resumes));
 
     report();
     if (failures != 0)
