@@ -144,6 +144,23 @@ def test_logic_bench_fails_on_garbled_case(logic_run, tmp_path, garble):
     assert found.get("failures", 0) >= 1
 
 
+@pytest.mark.parametrize("name", [
+    "ldo_ctrl_cycle_14_19.txt", "ldo_ctrl_cycle_fraction.txt", "ldo_ctrl_cycle_integer.txt",
+    "ldo_ctrl_window.txt", "ldo_ctrl_ends.txt",
+])
+def test_cases_hold_at_slew_16(logic_run, tmp_path, name):
+    # SLEW = 16 on its own bit must give the same codes as SLEW = 0
+    assert LOGIC_BENCH.is_file(), logic_run[1]
+    case = tmp_path / name
+    case.write_text("slew 16\n" + (ROOT / "tests/cases" / name).read_text())
+    result = subprocess.run(
+        [str(LOGIC_BENCH), f"+case={case}"], cwd=ROOT, capture_output=True, text=True,
+    )
+    found = figures(result.stdout)
+    assert result.returncode == 0 and found.get("failures") == 0, result.stdout[-3000:]
+    assert found.get("checks", 0) > 50
+
+
 def test_rtl_replays_model_record(logic_run, tmp_path):
     # the cycle model's recorded decisions must freeze the controller at the model's code
     assert LOGIC_BENCH.is_file(), logic_run[1]
