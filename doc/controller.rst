@@ -36,7 +36,10 @@ Code moves
 ----------
 
 Every move acts on the total code. A fine move past 20 carries one coarse unit and takes 16 from fine,
-and a move below 0 borrows one. The code saturates at 0 and 148. The step ``s`` is 16, 8, 4, 2 or 1 LSB.
+and a move below 0 borrows one. The code saturates at 0 and 148. The step ``s`` is a power of two from 1
+LSB up to the slew ``S`` set by the SLEW pins, 16 LSB unless they are programmed (Slew setting). A move of
+32, 64 or 128 LSB is two, four or eight coarse units at once, with the same carry, borrow and saturation
+as that many moves of 16.
 
 The controller keeps an integral code. The applied code is the integral code except in fine tracking,
 where a proportional term of 1 LSB by ``low`` is added for that clock only.
@@ -49,10 +52,10 @@ The rules below are applied on each controller clock, first match wins.
 =====================================================  ===============================================================
 Condition                                              Action
 =====================================================  ===============================================================
-frozen, ``below``                                      wake: ``s = 8`` (1 after a long starved flag), then the
-                                                       outside rule
-frozen, ``above`` on two consecutive samples           wake: ``s = 8`` (1 after a long overloaded flag), then the
-                                                       outside rule
+frozen, ``below``                                      wake: ``s = S/2``, at least 1 (1 after a long starved
+                                                       flag), then the outside rule
+frozen, ``above`` on two consecutive samples           wake: ``s = S/2``, at least 1 (1 after a long overloaded
+                                                       flag), then the outside rule
 frozen, otherwise                                      the sink window below (the clock is gated off between flags)
 inside, first clock after an excursion that moved      code moves back by half that distance (rounded down), then
 the code by more than ``s``                            ``s`` halves (not below 1)
@@ -60,7 +63,7 @@ crossing, s > 1, inside or outside the zone            code moves by ``s/2`` aga
                                                        count cleared when outside
 outside the zone                                       code moves by ``s`` toward the zone, count cleared; in an
                                                        excursion that began at ``s = 1``, ``s`` doubles (at most to
-                                                       16) before the move on its fourth and later clocks
+                                                       ``S``) before the move on its fourth and later clocks
 outside the zone, after a wake, on the side opposite   ``s`` halves before each move until it reaches 1, then the
 the last excursion                                     excursion grows as one that began at ``s = 1``
 inside, s > 1, no crossing for 4 clocks                ``s`` halves, then the code moves by the new ``s`` by ``low``
@@ -98,9 +101,9 @@ Excursions from fine tracking
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An exit at ``s = 1`` is most often the fine limit cycle touching a zone edge, and it returns within two
-or three clocks. Such an exit moves the code by 1 LSB for three clocks, and then by 2, 4, 8 and 16, so that
-a load change during tracking is still caught within seven clocks. A wake starts at ``s = 8`` and doubles
-on its next clock outside.
+or three clocks. Such an exit moves the code by 1 LSB for three clocks, and then by 2, 4, 8 and 16 (up to
+``S``), so that a load change during tracking is still caught within seven clocks at the default slew. A
+wake starts at ``s = S/2`` and doubles on its next clock outside.
 
 Reversal after a wake
 ~~~~~~~~~~~~~~~~~~~~~
@@ -170,6 +173,33 @@ The start-up runs cover every corner at 0.8 and 1.0 V and its own supply, at 0.2
 of 4, 6, 8, 10 and 12 ns. The load-step groups are the 0.2 to 1.2 mA step and its return at ten sampling
 phases, over the same corners, supplies and lags.
 
+Slew setting
+------------
+
+The SLEW pins set the coarse loop's largest move ``S``. Bit k asks for 2^k LSB a controller clock, so
+``S`` is 1 to 128 LSB. The highest set bit wins, and a value of zero reads as 16, which gives the rules
+above clock for clock. The search after reset starts with ``s = S``, a wake with ``s = S/2`` (1 when
+``S`` is 1), and every excursion grows to ``S`` at most. The freeze, the window's moves and the graded
+wake of 1 LSB do not depend on the setting.
+
+=========  ===========  =====================  ===============================
+SLEW       ``S`` (LSB)  First step of a wake   Clocks from 0 to full scale
+=========  ===========  =====================  ===============================
+0          16           8                      10
+1          1            1                      148
+2 to 3     2            1                      74
+4 to 7     4            2                      37
+8 to 15    8            4                      19
+16 to 31   16           8                      10
+32 to 63   32           16                     5
+64 to 127  64           32                     3
+128 up     128          64                     2
+=========  ===========  =====================  ===============================
+
+The setting is read while the reset synchroniser runs and on every clock while frozen, and it is held
+between those, so a change of the pins takes effect at the next reset or wake. The pins are a static
+configuration and must not change on the clock that wakes the controller.
+
 Frozen state
 ------------
 
@@ -209,7 +239,8 @@ Wake
 ~~~~
 
 A sample below the zone, or two consecutive samples above it, wake the controller. The first step is
-8 LSB and doubles on the next clock outside the zone, or 1 LSB when the flag on that side (``starved``
+``S/2`` (8 LSB at the default slew, and 1 LSB at ``S = 1``) and doubles to ``S`` on the next clock outside
+the zone, or 1 LSB when the flag on that side (``starved``
 below, ``over`` above) was seen on the three clocks before the waking one. The flag passes its
 synchroniser first, so its sample on the waking clock itself is not seen. A wake clears the park
 and the hold-off.
@@ -222,6 +253,25 @@ unit of code restored the large steps but left the load step's recovery at tt at
 core, past the specification's 3 us, so it was not kept (Design notes, Frozen state). The flag's lead is
 seldom seen: the sink's gate follows VOUT through Cc only in part and the OTA is slow, so the sink still
 carries about 0.8 LSB when the output reaches the zone edge.
+
+Resume
+~~~~~~
+
+A regulator that comes back from a power-gated sleep can restart from its last frozen code instead of a
+search from 0. A rising edge of ``resume`` puts the controller straight into the frozen state at
+``resume_code``, limited to 148, with the sink released, the park off and the hold-off of 32 clocks
+started as after a window move. The flag counts, a pending freeze and the memory of the last excursions
+are cleared, so the state equals that after a freeze. The code is placed in coarse and fine units as a
+freeze code is. The clock that resumes ignores its decisions. From the next clock the rules apply as
+usual, so a resume onto a discharged output is an ordinary wake on its first sample below the zone.
+
+``resume`` passes a two-stage synchroniser and acts on the third controller clock after it rises, ahead
+of every rule. Only reset comes before it. The synchroniser runs on the raw ``rst_n``, so a ``resume``
+that is high when reset is released is already through it and counts as a rising edge: the code lands on
+the first clock after the release, the clock on which a cold start makes its first move. A ``resume``
+left high resumes once and never blocks a later wake. ``resume_code`` is read on the resuming clock and
+must be held from the rising edge of ``resume`` until then. While frozen the controller clock is stopped,
+so an edge of ``resume`` is seen only on the clocks that a flag or a zone decision runs.
 
 Outputs
 -------
@@ -236,18 +286,22 @@ Output       Width   Description
 ``run``      1       controller clock wanted
 ===========  ======  ====================================================================
 
-==============  ======================================================================
-Input           Description
-==============  ======================================================================
-``below``       VOUT under the lower zone edge
-``low``         VOUT under 0.6 V (mid comparator, stopped while frozen)
-``above``       VOUT over the upper zone edge
-``starved``     the sink carries less than about 0.5 LSB (continuous, sink window, synchronised)
-``over``        the sink carries more than about 2.5 LSB (continuous, sink window, synchronised)
-==============  ======================================================================
+===============  ======  ====================================================================
+Input            Width   Description
+===============  ======  ====================================================================
+``below``        1       VOUT under the lower zone edge
+``low``          1       VOUT under 0.6 V (mid comparator, stopped while frozen)
+``above``        1       VOUT over the upper zone edge
+``starved``      1       the sink carries less than about 0.5 LSB (continuous, synchronised)
+``over``         1       the sink carries more than about 2.5 LSB (continuous, synchronised)
+``slew``         8       the slew setting, read during reset and on every clock while frozen
+``resume``       1       a warm start on its rising edge (asynchronous, synchronised)
+``resume_code``  8       the code of a warm start, limited to 148
+===============  ======  ====================================================================
 
 Every output is registered. Reset (``rst_n`` low) is asserted asynchronously and released on the clock
-through two flip-flops. It clears the code to 0 with ``s = 16``, the sink parked and the clock running.
+through two flip-flops. It clears the code to 0 with ``s = S``, the sink parked and the clock running.
+RESUME held through reset then resumes on the first clock after the release (Resume).
 
 Structure
 ---------
@@ -257,7 +311,10 @@ convert it back. The integral and applied codes are kept as coarse and fine ther
 ``s`` is a shift of the fine register by ``s`` places. A carry is one more shift of each register: the
 coarse register takes one unit in and the fine register moves back by 16, and a borrow is the mirror.
 At 0 and 148 the code saturates. In fine tracking the applied code is the integral code shifted by 1 or
-2 LSB in the same way.
+2 LSB in the same way. A move of 32, 64 or 128 LSB shifts the coarse register by two, four or eight units
+and leaves the fine register alone, except that fine units of 0 to 4 going up, or 16 to 20 going down,
+take one coarse unit fewer and move the fine register by 16. This is where that many moves of 16 would
+leave them.
 
 ====================================  =====  ====================================================================
 Register                              Width  Contents
@@ -265,7 +322,9 @@ Register                              Width  Contents
 ``code_coarse``, ``code_fine``        8, 20  integral code, thermometers
 ``code_fine_units``                   5      the integral code's fine units in binary
 ``coarse``, ``fine``                  8, 20  applied code, the outputs
-``step``                              5      ``s``, one-hot from 1 to 16 LSB
+``step``                              8      ``s``, one-hot from 1 to 128 LSB
+``capped``                            1      ``s`` has reached ``S`` and does not grow
+``slew_top``                          8      the steps at or above ``S``, taken from the pins
 ``travel``, ``travel_down``           8, 1   size and sign of the integral code's moves since the excursion began
 ``window_sum``                        13     sum of the applied codes of the freeze window, plus 63
 ``pending``                           1      count complete, freeze code to be loaded on this clock
@@ -281,6 +340,7 @@ Register                              Width  Contents
 ``starved_clocks``, ``over_clocks``   3, 3   clocks that each flag has been seen while frozen
 ``park_clocks``, ``holdoff``          3, 6   the window's park and hold-off
 ``starved_seen``, ``over_seen``       1, 1   flag synchronisers
+``resume_sync``, ``resume_last``      2, 1   RESUME synchroniser and its last value
 ====================================  =====  ====================================================================
 
 The excursion's travel is counted in its own register as the code moves, by the size that each move
@@ -294,6 +354,16 @@ The window sum starts at 63 rather than 0. The freeze code ``ceil(sum / 32) + 1`
 right by five, limited to 148, and its coarse units are read from the code's upper bits, since the
 present coarse units only decide whether one unit fewer is used. The sum is registered on the clock that
 completes the count, and the freeze code is loaded from that register on the next clock.
+
+A resume loads ``resume_code`` through the same placement, in place of the freeze code, and takes the
+freeze's place at the head of the rules.
+
+Where a move can meet 0 or full scale, the travel sum is worked out both for the whole step and for the
+distance to that end, and the check for saturation picks one of them, so that it runs beside the adders
+and not ahead of them. Whether ``s`` can still grow is kept in ``capped``, worked out with each candidate
+step, so that the step's growth costs no more than it did with a fixed limit of 16. The step, ``capped``
+and ``slew_top`` are loaded from the pins on the raw reset's clocks before the reset synchroniser
+releases, which is why they sit on ``rst_n`` and take ``reset_n`` as a load enable.
 
 The rules are evaluated four times in parallel, once for each reading of the decisions: ``below``,
 ``above`` without ``below``, and inside the zone with ``low`` set or clear. A reading with both ``below``
@@ -335,11 +405,18 @@ The self-checking bench (``make logic-test``) runs a reference model written fro
 the RTL and compares every output after every clock. It adds directed sequences for each rule, the
 recorded cases in ``tests/cases`` (``ldo_ctrl_window.txt`` holds the window's moves, the graded wake and a
 wake during a move), a crude plant whose sink raises the flags and whose need changes while frozen, and
-random decisions and flags. Each freeze in the cases takes one more clock than before the restructure.
-``tests/test_logic.py`` also feeds 40,000 clocks of random decisions and flags to the cycle model's controller and to the RTL and requires the
-same code on every clock, and replays the decisions of one recorded start-up of the cycle model (tt,
-0.99 mA, made by ``make model-record``). ``make reset-test`` holds every input unknown through reset in
-Icarus and counts unknown outputs.
+random decisions and flags, first with the configuration pins at zero and then with the slew changed
+every 2000 clocks and short pulses of ``resume`` at random codes. Each freeze in the cases takes one more
+clock than before the restructure. ``ldo_ctrl_slew.txt`` takes SLEW = 0, 1, 3, 24, 32, 64 and 255 each from
+reset to full scale, down to 0, through a resume at 70 and a wake to full scale, and
+``ldo_ctrl_resume.txt`` resumes at 0, 52, 100 and 148, at 149 and 255 (both limited to 148), with
+``resume`` held across reset, outside the zone and during a window move's park.
+``tests/test_logic.py`` also feeds 40,000 clocks of random decisions and flags to the cycle model's
+controller and to the RTL and requires the same code on every clock, then 40,000 more with random SLEW,
+RESUME and RESUME_CODE pins and resets, and replays the decisions of one recorded start-up of the cycle
+model (tt, 0.99 mA, made by ``make model-record``). ``make reset-test`` holds every decision unknown
+through reset in Icarus, with the configuration pins strapped (SLEW = 32, RESUME low), and counts unknown
+outputs.
 
 The restructured RTL was run once in the startup bench at tt (``signoff sim signoff/spur_sink.toml
 startup --corner tt``, RTL in d_cosim, rows marked as met on the schematic). Every run froze, between

@@ -523,3 +523,20 @@ every row.
 
 Before this landing, one whole ``signoff run`` took 30.5 minutes of wall time and 166 minutes of CPU
 time on 8 cores with other simulations sharing the machine, and a clean-clone CI run took 2349 s.
+
+
+Slew and warm start
+-------------------
+
+**The slew limit on the travel path.** The first flow run on the widened datapath (eight one-hot step
+bits, moves up to 128 LSB, the slew registered as a one-hot step) missed setup at the slow corner by
+0.66 ns after clock-tree synthesis and by 1.16 ns after global routing, so it was stopped before detailed
+routing. The worst path ran from the registered slew through the mask of steps at or above it, the
+doubled step of a growing excursion, the check for saturation and the travel's adders to ``travel[6]``.
+With a fixed limit of 16 the growth had been decided by one step bit, and a saturating move of at most
+16 LSB had needed only the fine units for its distance to the end. Fix: whether the step can still grow
+is kept in a register (``capped``), worked out beside each candidate step, the mask is registered in
+place of the slew, and the travel is summed both for the whole step and for the distance to 0 or full
+scale, with the saturation choosing between the two sums. No constraint was changed. The rerun (run
+build/flow_slew) met setup by 0.052 ns at the slow corner, on a decision path, and hold by 0.107 ns, with
+no violations.

@@ -62,6 +62,10 @@ Port                             Constraint                                     
                                                                                   synchroniser flip-flop
 ``rst_n``                        max delay 5 ns from the port, no hold check      asynchronous, released through the
                                                                                   two-stage synchroniser
+``resume``                       max delay 1.0 ns from the port, no hold check    asynchronous, into a two-stage
+                                                                                  synchroniser
+``slew``, ``resume_code``        input delay 0, no hold check                     configuration, held while a wake or a
+                                                                                  resume reads it
 outputs                          output delay 1.0 ns (max) and 0 (min), 10 fF     the array's gate inverters and the
                                                                                   clock gate enable
 ===============================  ===============================================  =====================================
@@ -131,33 +135,38 @@ reading of the reports.
 Results
 -------
 
-From the flow bench of the timed CI run of commit 2e6b382 (``bash flow/run_flow.sh`` with the settings
-above, on the controller with the reversal rule), which took 732 s, 448 s of them in detailed routing. The split of
-the setup slack is ``6_path_slack.rpt``, written by the flow's final report on the extracted layout.
+From the flow bench on the controller with the SLEW, RESUME and RESUME_CODE pins (``signoff sim
+signoff/spur_sink.toml flow --out build/flow_slew``, which runs ``bash flow/run_flow.sh`` with the
+settings above). It took 1799 s on two cores of a machine shared with other simulations, 1203 s of them
+(2305 s of CPU) in detailed routing. The split of the setup slack is ``6_path_slack.rpt``, written by the
+flow's final report on the extracted layout.
 
 =================================  ===========  ==========  ===========
 Figure                             Slow         Fast        Both
 =================================  ===========  ==========  ===========
-Setup slack (ns)                   0.153        0.491       0.153
-Register to register (ns)          0.379        3.172
-Decisions to registers (ns)        0.153        0.491
-To outputs (ns)                    2.306        3.301
-Hold slack (ns)                    0.286        0.121       0.121
+Setup slack (ns)                   0.052        0.450       0.052
+Register to register (ns)          0.415        3.152
+Decisions to registers (ns)        0.052        0.450
+To outputs (ns)                    2.216        3.265
+Hold slack (ns)                    0.261        0.107       0.107
 Violations                                                  0
-Density items                                               11
-Cells                                                       5638
-Cell area (um²)                                             61439
+Density items                                               12
+Cells                                                       6765
+Cell area (um²)                                             72629
 =================================  ===========  ==========  ===========
 
-The worst path between registers ends at ``code_fine``, and the worst decision path ends at ``step``.
-The settings were chosen on the controller before the reversal rule, where they gave a setup slack of
-0.153 ns (0.478 fast), hold 0.114 ns, 5519 cells and 60,498 um² (run
+The worst path between registers ends at ``coarse``, and the worst decision path ends at ``window_sum``.
+Before the pins, the flow bench of the timed CI run of commit 2e6b382 gave a setup slack of 0.153 ns
+(0.491 fast), hold 0.121 ns, 5638 cells and 61,439 um², and took 732 s, 448 s of them in detailed
+routing. The settings were chosen on the controller before the reversal rule (run
 build/citime_flow_density050_adjust050). The earlier attempts are in the Design notes (Controller and
-flow), and the routing attempts in the Design notes (Run times).
+flow, Slew and warm start), and the routing attempts in the Design notes (Run times).
 
 
 Open failures
 -------------
 
-None of the flow's rows fails. The decisions' paths meet by 0.153 ns at the slow corner, which rests on
-the input delays above and on the latency of the block's clock tree (0.83 ns).
+None of the flow's rows fails. The decisions' paths meet by 0.052 ns at the slow corner, which rests on
+the input delays above and on the latency of the block's clock tree. The pins added about a fifth to the
+cells on the same die, and detailed routing took 1203 s against 448 s before them, on a shared machine,
+which counts against the CI time below.
