@@ -19,7 +19,6 @@ PARK_CLOCKS = 4
 HOLDOFF_CLOCKS = 32
 WAKE_GROW_AFTER = 1
 GRADED_LEAD = 3
-WAKE_STEP = FIRST_STEP // 2
 
 
 def decode_slew(bits):
