@@ -26,11 +26,19 @@ TRACK_PITCH = 0.8
 TRACK_W = 0.3
 STUB_W = 0.6
 
-# cap column, right of the row
-SPINE_X = {"tap_hi": 79.0, "tap_lo": 80.5, "VSS": 82.0, "VOUT": 83.5}
-CAP_X = 86.6
-CAP_TOP = {"size": 44.0, "y": 33.0, "top": "VOUT", "bottom": "tap_lo", "landing": 70.0, "strap": 40.0}
-CAP_BOTTOM = {"size": 36.0, "y": -8.0, "top": "tap_hi", "bottom": "VSS", "landing": 0.0, "strap": 20.0}
+# compensation caps, right of the row, stacked down from CAP_TOP_Y
+# width, height, top plate and bottom plate of xc_upper, xc_lo_mid, xc_mid_hi, xc_mid_feed and xc_lower
+SPINE_X = {"tap_hi": 79.0, "tap_lo": 80.5, "VSS": 82.0, "VOUT": 83.5, "tap_mid": 85.0}
+CAP_X = 88.1
+CAP_TOP_Y = 86.0
+CAP_GAP = 3.0
+CAPS = [
+    (90.0, 5.7, "tap_lo", "VOUT"),
+    (90.0, 32.51, "tap_lo", "tap_mid"),
+    (90.0, 32.51, "tap_hi", "tap_mid"),
+    (90.0, 3.51, "tap_mid", "VOUT"),
+    (7.25, 7.25, "tap_hi", "VSS"),
+]
 
 
 def node_name(index):
@@ -132,30 +140,29 @@ def draw_tap(top, layout, y_vss):
     box(top, METAL2, x + 0.6, y_vss - TRACK_W / 2, UNIT_W / 2, y_vss + TRACK_W / 2)
 
 
-def draw_cap(top, layout, spec, tracks):
-    size = spec["size"]
-    cap = layout.create_cell("cmim", "SG13_dev", {"w": f"{size:g}u", "l": f"{size:g}u"})
-    top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(CAP_X, spec["y"])))
+def draw_cap(top, layout, y, width, height, top_net, bottom_net, tracks):
+    cap = layout.create_cell("cmim", "SG13_dev", {"w": f"{width:g}u", "l": f"{height:g}u"})
+    top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(CAP_X, y)))
+    landing = round(y + 0.7 * height, 2)
+    strap = round(y + 0.3 * height, 2)
 
     # top plate: TopMetal1 out to a TopVia1 on its spine
     # The PCell's own TopMetal1 lies inside the MIM for some sizes, which leaves an
     # edge facing the MIM (MIM.e), so the plate is covered whole, 0.05 beyond the MIM.
-    spine = SPINE_X[spec["top"]]
-    landing = spec["landing"]
-    box(top, TOPMETAL1, spine - 0.9, spec["y"] - 0.05, CAP_X + size + 0.05, spec["y"] + size + 0.05)
+    spine = SPINE_X[top_net]
+    box(top, TOPMETAL1, spine - 0.9, y - 0.05, CAP_X + width + 0.05, y + height + 0.05)
     via(top, TOPVIA1, spine, landing, 0.42)
     box(top, METAL5, spine - 0.5, landing - 0.5, spine + 0.5, landing + 0.5)
     via_stack(top, spine, landing, 3, 5)
-    box(top, METAL3, spine - 0.3, tracks[spec["top"]], spine + 0.3, landing)
-    via_stack(top, spine, tracks[spec["top"]], 2, 3)
+    box(top, METAL3, spine - 0.3, tracks[top_net], spine + 0.3, landing)
+    via_stack(top, spine, tracks[top_net], 2, 3)
 
     # bottom plate: Metal5 strap to its spine
-    spine = SPINE_X[spec["bottom"]]
-    strap = spec["strap"]
+    spine = SPINE_X[bottom_net]
     box(top, METAL5, spine - 0.3, strap - 0.5, CAP_X, strap + 0.5)
     via_stack(top, spine, strap, 3, 5)
-    box(top, METAL3, spine - 0.3, tracks[spec["bottom"]], spine + 0.3, strap)
-    via_stack(top, spine, tracks[spec["bottom"]], 2, 3)
+    box(top, METAL3, spine - 0.3, tracks[bottom_net], spine + 0.3, strap)
+    via_stack(top, spine, tracks[bottom_net], 2, 3)
 
 
 def label(top, name, x, y):
@@ -173,14 +180,15 @@ def main(path):
     lower = draw_channel(top, nets, 1)
     tracks = {**upper, **lower}
     draw_tap(top, layout, upper["VSS"])
-    draw_cap(top, layout, CAP_TOP, tracks)
-    draw_cap(top, layout, CAP_BOTTOM, tracks)
+    y = CAP_TOP_Y
+    for width, height, top_net, bottom_net in CAPS:
+        y -= height
+        draw_cap(top, layout, y, width, height, top_net, bottom_net, tracks)
+        y -= CAP_GAP
 
-    # ports on the tracks, beside the spines where there is one
-    for name in ["VOUT", "VSS", "tap_lo", "tap_hi"]:
+    # ports on the tracks, beside the spines
+    for name in SPINE_X:
         label(top, name, SPINE_X[name], tracks[name])
-    centre = PATTERN.index("B") * PITCH + UNIT_W / 2
-    label(top, "tap_mid", centre, tracks["tap_mid"])
 
     layout.write(path)
 

@@ -28,10 +28,20 @@ xr22 n21 n22 VSS rppd w=2u l=77u
 xr23 n22 n23 VSS rppd w=2u l=77u
 xr24 n23 VSS VSS rppd w=2u l=77u
 
-* feed-forward
-* the taps carry about 0.6 pF of preamp and ota gates, so the top plate gets that much more than the bottom
-* to keep the fast ratio near 1/2 and the tap lag under 2 ns
-xcf_top VOUT tap_lo cap_cmim w=44u l=44u
-xcf_bot tap_hi VSS cap_cmim w=36u l=36u
+* compensation
+* each segment's capacitor goes as the inverse of its resistance (c, 11c, 11c, c with c = 0.4 pF),
+* so the string divides by capacitance as it does by resistance and no tap waits on its units
+* The taps' own loads are fed from VOUT: 0.2 pF of preamp gate on each tap, 0.18 pF of ota gate on
+* tap_mid, and half of each segment's rppd body capacitance (0.1 pF on tap_lo and tap_hi).
+* bottom plates on VOUT, VSS and tap_mid, so the plates' 1 % to the substrate stays off the outer taps
+* c and 13/11 of the tap_lo load
+xc_upper tap_lo VOUT cap_cmim w=90u l=5.7u
+* 11c each
+xc_lo_mid tap_lo tap_mid cap_cmim w=90u l=32.51u
+xc_mid_hi tap_hi tap_mid cap_cmim w=90u l=32.51u
+* c less the tap_hi load
+xc_lower tap_hi VSS cap_cmim w=7.25u l=7.25u
+* tap_mid's load, with the two bottom plates on it
+xc_mid_feed tap_mid VOUT cap_cmim w=90u l=3.51u
 
 .ends divider
