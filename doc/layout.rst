@@ -13,7 +13,8 @@ in every locked row. The power array, the bias and the top level stay schematic.
 Block       Area (um2)      Wiring (fF)      Row of its own configuration
 ==========  ==============  ===============  ===============================================
 comparator  1677            131              decision at 5 mV within 4 ns, and correct
-divider     13307           634              mid-tap ratio within 0.001 % of one half
+divider     17981           738              mid-tap ratio within 0.001 % of one half, and
+                                             every tap within 2 ns of VOUT
 sink_loop   7192            414              window edges, 0.3 to 0.8 and 2.2 to 3.4 LSB
 ==========  ==============  ===============  ===============================================
 
@@ -43,7 +44,15 @@ The 24 rppd units and two dummies stand in one row at a 3 um pitch, ordered
 tap_mid to tap_hi and D from tap_hi to VSS (11 units). A and D share their first and second moments
 about the centre, so the mid tap is a common centroid of 12 units against 12, also for a quadratic
 gradient. The centroids of tap_lo and tap_hi lie half a pitch apart. The dummies are shorted over their
-bodies and tied to VSS. The feed-forward capacitors stand beside the row.
+bodies and tied to VSS.
+
+The five compensation capacitors (cap_cmim) are stacked in a column right of the row. The four large
+ones are 90 um wide, so that the column keeps close to the row's height, and the two 11c capacitors
+across the middle units have the same shape. Each of the five nets has a vertical Metal3 spine between
+the row and the column, which meets its Metal2 track in the channel. A top plate reaches its spine
+through a TopMetal1 sheet that covers the whole plate, a bottom plate through a Metal5 strap. The
+bottom plates sit on VOUT, VSS and tap_mid, so that their capacitance to the substrate stays off tap_lo
+and tap_hi.
 
 Sinking loop
 ------------

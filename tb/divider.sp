@@ -75,6 +75,16 @@ let lo_fast_error_pct = ((lo_after - lo_before) / (out_after - out_before) / (lo
 let mid_fast_error_pct = ((mid_after - mid_before) / (out_after - out_before) / (mid_before / out_before) - 1) * 100
 let hi_fast_error_pct = ((hi_after - hi_before) / (out_after - out_before) / (hi_before / out_before) - 1) * 100
 print lo_fast_error_pct mid_fast_error_pct hi_fast_error_pct
+
+* what is left 20 ns after the fall, about one controller clock, in mV at the tap
+meas tran out_late find v(VOUT) at=120.1n
+meas tran lo_late find v(tap_lo) at=120.1n
+meas tran mid_late find v(tap_mid) at=120.1n
+meas tran hi_late find v(tap_hi) at=120.1n
+let lo_error_20ns_mv = (lo_late - out_late * lo_before / out_before) * 1000
+let mid_error_20ns_mv = (mid_late - out_late * mid_before / out_before) * 1000
+let hi_error_20ns_mv = (hi_late - out_late * hi_before / out_before) * 1000
+print lo_error_20ns_mv mid_error_20ns_mv hi_error_20ns_mv
 .endc
 
 .end
