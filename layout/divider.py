@@ -33,11 +33,11 @@ CAP_X = 88.1
 CAP_TOP_Y = 86.0
 CAP_GAP = 3.0
 CAPS = [
-    (90.0, 5.7, "tap_lo", "VOUT"),
+    (90.0, 6.1, "tap_lo", "VOUT"),
     (90.0, 32.51, "tap_lo", "tap_mid"),
     (90.0, 32.51, "tap_hi", "tap_mid"),
-    (90.0, 3.51, "tap_mid", "VOUT"),
-    (7.25, 7.25, "tap_hi", "VSS"),
+    (90.0, 3.95, "tap_mid", "VOUT"),
+    (5.4, 5.4, "tap_hi", "VSS"),
 ]
 
 

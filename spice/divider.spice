@@ -33,15 +33,17 @@ xr24 n23 VSS VSS rppd w=2u l=77u
 * so the string divides by capacitance as it does by resistance and no tap waits on its units
 * The taps' own loads are fed from VOUT: 0.2 pF of preamp gate on each tap, 0.18 pF of ota gate on
 * tap_mid, and half of each segment's rppd body capacitance (0.1 pF on tap_lo and tap_hi).
+* Each feed is about 10 % over its load, so that at ff_hot, where cap_cmim is 10 % low, the taps still
+* lead a ramp of VOUT rather than lag it.
 * bottom plates on VOUT, VSS and tap_mid, so the plates' 1 % to the substrate stays off the outer taps
 * c and 13/11 of the tap_lo load
-xc_upper tap_lo VOUT cap_cmim w=90u l=5.7u
+xc_upper tap_lo VOUT cap_cmim w=90u l=6.1u
 * 11c each
 xc_lo_mid tap_lo tap_mid cap_cmim w=90u l=32.51u
 xc_mid_hi tap_hi tap_mid cap_cmim w=90u l=32.51u
 * c less the tap_hi load
-xc_lower tap_hi VSS cap_cmim w=7.25u l=7.25u
+xc_lower tap_hi VSS cap_cmim w=5.4u l=5.4u
 * tap_mid's load, with the two bottom plates on it
-xc_mid_feed tap_mid VOUT cap_cmim w=90u l=3.51u
+xc_mid_feed tap_mid VOUT cap_cmim w=90u l=3.95u
 
 .ends divider
