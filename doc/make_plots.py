@@ -33,6 +33,14 @@ def run_folder(runs, bench, corner, tags=""):
     return path
 
 
+def bench_data(folder, bench, names):
+    """A bench's waveform: a deck writes it in its run's folder, a warm-started bench one folder down."""
+    path = os.path.join(folder, f"{bench}.dat")
+    if not os.path.exists(path):
+        path = os.path.join(folder, bench, f"{bench}.dat")
+    return measure.read_wrdata(path, names)
+
+
 def save(fig, out, name):
     fig.tight_layout()
     fig.savefig(os.path.join(out, name), dpi=80)
@@ -87,7 +95,7 @@ def step_plot(runs, out, source, bench, name, title, ylim):
     fig, axis = plt.subplots(figsize=(7, 3.6))
     for corner in CORNERS:
         folder = run_folder(runs, bench, corner)
-        data = measure.read_wrdata(os.path.join(folder, f"{bench}.dat"), ["v(vout)", "v(mark_step)"])
+        data = bench_data(folder, bench, ["v(vout)", "v(mark_step)"])
         t = (data["time"] - data["v(mark_step)"][0]) * 1e6
         axis.plot(t, data["v(vout)"], lw=0.8, label=CORNER_TEXT[corner])
     axis.axhspan(0.595, 0.605, color="tab:green", alpha=0.2)
@@ -104,7 +112,7 @@ def step_plot(runs, out, source, bench, name, title, ylim):
 def disturb_plot(runs, out, source):
     names = ["v(vout)", "v(xdut.sink_en)", "v(mark_up)", "v(mark_hold)"]
     folder = run_folder(runs, "disturb", "tt", "_ibase_0.001_idelta_0.00012")
-    data = measure.read_wrdata(os.path.join(folder, "disturb.dat"), names)
+    data = bench_data(folder, "disturb", names)
     t = (data["time"] - data["v(mark_up)"][0]) * 1e6
     fig, axes = output_and_sink(t, data, 4, (0.5, 0.7),
                                 f"1.0 to 1.12 mA after freeze and back, {CORNER_TEXT['tt']} ({source})",
@@ -117,7 +125,7 @@ def line_plot(runs, out, source):
     fig, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1])
     for corner in CORNERS:
         folder = run_folder(runs, "line", corner)
-        data = measure.read_wrdata(os.path.join(folder, "line.dat"), ["v(vout)", "v(vdd)", "v(mark_up)"])
+        data = bench_data(folder, "line", ["v(vout)", "v(vdd)", "v(mark_up)"])
         t = (data["time"] - data["v(mark_up)"][0]) * 1e6
         axes[0].plot(t, data["v(vout)"], lw=0.8, label=CORNER_TEXT[corner].split(",")[0])
         axes[1].plot(t, data["v(vdd)"], lw=0.8)
