@@ -103,15 +103,22 @@ class SinkLoop:
         self.x_low = -math.log(1e3) / self.gm_over_i
         self.x_high = math.log(self.limit / self.park) / self.gm_over_i
         self.released = False
+        self.held = False
         self.x = 0.0
 
     def release(self):
         self.released = True
+        self.held = False
         self.x = 0.0
 
     def park_gate(self):
         self.released = False
+        self.held = False
         self.x = 0.0
+
+    def hold(self):
+        """Gate held where it is, so the sink keeps its current and the OTA no longer moves it."""
+        self.held = True
 
     def current(self):
         if not self.released:
@@ -124,7 +131,7 @@ class SinkLoop:
         return current < STARVED_LSB * lsb, current > OVERLOADED_LSB * lsb
 
     def step(self, v, dv, dt):
-        if not self.released:
+        if not self.released or self.held:
             return
         error = v - VOUT_TARGET - 2 * self.offset
         drive = self.rate * self.linear_range * math.tanh(error / self.linear_range)

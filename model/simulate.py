@@ -66,7 +66,7 @@ class Corner:
 
 
 class Simulation:
-    def __init__(self, corner, seed=1, offsets=None, noise=None, preamp_tau=None):
+    def __init__(self, corner, seed=1, offsets=None, noise=None, preamp_tau=None, slew=0, sink_at_wake="park"):
         self.corner = corner
         self.period = round(corner.period / DT)
         self.code_delay = round(corner.timing["code_delay_s"] / DT)
@@ -84,7 +84,8 @@ class Simulation:
         self.late = 0
 
         self.plant = Plant(corner.array, corner.cout, corner.divider_ohm, corner.sink())
-        self.controller = Controller()
+        self.controller = Controller(slew=slew)
+        self.sink_at_wake = sink_at_wake
         self.low = True
         self.tick = 0
         self.reset_until = 0
@@ -138,10 +139,24 @@ class Simulation:
         self.pending = None
         plant = self.plant
         plant.set_code(*applied)
-        if sink_en and not plant.sink.released:
-            plant.sink.release()
-        elif not sink_en and plant.sink.released:
-            plant.sink.park_gate()
+        sink = plant.sink
+        if sink_en and (not sink.released or sink.held):
+            sink.release()
+        elif not sink_en and sink.released and not sink.held:
+            # the variant that keeps the sink's current through a wake, a window move still parks it
+            if self.sink_at_wake == "hold" and not self.controller.frozen:
+                sink.hold()
+            else:
+                sink.park_gate()
+
+    def resume(self, code):
+        """RESUME at once: frozen at the code, the code and the released sink applied within the clock."""
+        controller = self.controller
+        controller.resume_at(code)
+        self.pending = None
+        self.plant.set_code(*controller.applied)
+        if not self.plant.sink.released:
+            self.plant.sink.release()
 
     def run(self, duration, load):
         """Advance by duration with load(t) in A; VOUT is kept for every step."""
@@ -178,17 +193,18 @@ class Simulation:
 
 
 class Load:
-    """Piecewise-linear load: a start value and steps with 5 ns edges."""
+    """Piecewise-linear load: a start value and steps, each with a linear edge of 5 ns or as given."""
 
-    def __init__(self, start, steps=()):
+    def __init__(self, start, steps=(), edge=EDGE):
         self.start = start
         self.steps = list(steps)
+        self.edge = edge
 
     def __call__(self, times):
         current = np.full_like(times, self.start)
         level = self.start
         for t0, value in self.steps:
-            ramp = np.clip((times - t0) / EDGE, 0.0, 1.0)
+            ramp = np.clip((times - t0) / self.edge, 0.0, 1.0)
             current += (value - level) * ramp
             level = value
         return current
