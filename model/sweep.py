@@ -1,6 +1,7 @@
 """Cycle-model sweep: load steps at every sampling phase, start-up, freeze rule, stuck states, offsets."""
 
 import argparse
+import copy
 import json
 import multiprocessing
 import resource
@@ -12,7 +13,7 @@ import numpy as np
 
 from model import params as parameters
 from model.plant import VOUT_TARGET, split
-from model.simulate import DT, Corner, Load, Simulation, peak, result_after, settle_time, settled
+from model.simulate import DT, EDGE, Corner, Load, Simulation, peak, result_after, settle_time, settled
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("ss_cold", "tt", "ff_hot")
@@ -39,6 +40,28 @@ SLOW_RAMP = 1e-6
 SPECIFIED_STEP = (0.2e-3, 1.2e-3)
 FULL_STEP = (0.2e-3, 2e-3)
 
+# slow load changes after freeze: true ramps, each beside the 5 ns step of the same size
+SLOW_RAMPS = (1e-6, 2e-6, 5e-6)
+UPPER_LAG = 2e-9
+CANDIDATES = {
+    "today": {},
+    "upper tap 2 ns": {"variant": "upper_lag"},
+    "sink held at the wake": {"sink_at_wake": "hold"},
+    "SLEW 8 at the wake": {"wake_slew": 8},
+    "upper tap 2 ns, sink held": {"variant": "upper_lag", "sink_at_wake": "hold"},
+}
+CANDIDATE_CASES = (("ss_cold", "specified"), ("tt", 4))
+
+# warm start
+WARM_DELAYS = (0.1e-6, 0.5e-6, 1e-6)
+WARM_PHASES = (0, 5, 10, 15)
+RESUME_LOADS = (0.2e-3, 1e-3, 2e-3)
+SETTLED_MV = 1
+
+# slew setting; zero reads as 16
+SLEWS = (8, 16, 32, 64, 128)
+DEFAULT_SLEW = 16
+
 # acceptance
 ERROR_MV = 4
 RECOVERY_US = 3
@@ -50,15 +73,31 @@ SMALL_STEP_MV = 100
 WINDOW_LSB = (0.5, 2.5)
 
 
+# the kinds judged by freeze, code and error from reset or a settled state
+EVENT_KINDS = ("step", "startup", "freeze", "cycle", "stuck")
+
+
 class Context:
     params = None
     corners = {}
 
 
-def corner(name, vdd=None):
-    key = (name, vdd)
+def variant_params(variant):
+    """The parameters as made, or with every corner's upper tap lagging VOUT by UPPER_LAG."""
+    if variant is None:
+        return Context.params
+    if variant != "upper_lag":
+        raise ValueError(f"no parameter variant {variant}")
+    changed = copy.deepcopy(Context.params)
+    for entry in changed["corners"].values():
+        entry["taps"]["above"]["lag_s"] = UPPER_LAG
+    return changed
+
+
+def corner(name, vdd=None, variant=None):
+    key = (name, vdd, variant)
     if key not in Context.corners:
-        Context.corners[key] = Corner(Context.params, name, vdd)
+        Context.corners[key] = Corner(variant_params(variant), name, vdd)
     return Context.corners[key]
 
 
@@ -110,11 +149,11 @@ def cycle_limit_mv():
     return ZONE_MV - sigma3() * 1e3
 
 
-def step_job(name, start, end, lag, seed):
+def step_job(name, start, end, lag, seed, slew=0, vdd=None):
     """One settled state at the first load, then the step at each sampling phase."""
-    c = corner(name)
+    c = corner(name, vdd)
     tau = lag_of(c, lag)
-    base = settled(c, start, seed=seed, duration=SETTLE, preamp_tau=tau)
+    base = settled(c, start, seed=seed, duration=SETTLE, preamp_tau=tau, slew=slew)
     base.forget()
     results = []
     for phase in range(PHASES):
@@ -136,7 +175,8 @@ def step_job(name, start, end, lag, seed):
         if not base.controller.frozen:
             failures.insert(0, "not frozen before the step")
         results.append(dict(kind="step", corner=name, vdd=c.vdd, lag_ns=tau * 1e9, bench_lag=lag is None,
-                            start_ma=start * 1e3, end_ma=end * 1e3, figures=figures, failures=failures))
+                            start_ma=start * 1e3, end_ma=end * 1e3, figures=figures, failures=failures,
+                            **({"slew": slew} if slew else {})))
     return results
 
 
@@ -237,57 +277,187 @@ def mid_offset_case(name, load, offset, seed):
     return results
 
 
-def after_freeze_case(name, vdd, size, phase, ramp, seed):
-    """From a freeze at the base load, a load change held for HOLD, then back; both events judged."""
-    c = corner(name, vdd)
-    common = dict(kind="after_freeze", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
-                  size=size, phase_ns=phase, ramp_us=ramp * 1e6)
+def freeze_loads(c, size):
+    """The base load and the changed one of a disturbance after freeze, or None off the load range."""
     if size == "specified":
-        base, changed = SPECIFIED_STEP
-    elif size == "full":
-        base, changed = FULL_STEP
-    else:
-        delta = size * c.lsb
-        base = 1e-3 if 1e-3 + delta <= LOAD_RANGE[1] else LOAD_RANGE[0]
-        changed = base + delta
-        if changed > LOAD_RANGE[1]:
-            return [dict(common, load_ma=base * 1e3, outside=True, figures={}, failures=[])]
-    sim = settled(c, base, seed=seed, duration=SETTLE)
+        return SPECIFIED_STEP
+    if size == "full":
+        return FULL_STEP
+    delta = size * c.lsb
+    base = 1e-3 if 1e-3 + delta <= LOAD_RANGE[1] else LOAD_RANGE[0]
+    changed = base + delta
+    return None if changed > LOAD_RANGE[1] else (base, changed)
+
+
+def event_figures(sim, c, t0):
+    controller = sim.controller
+    vout = sim.window(round(t0 / DT))
+    tail = vout[-round(0.2e-6 / DT):]
+    return {
+        "peak_mv": float(np.max(np.abs(vout - VOUT_TARGET))) * 1e3,
+        "over_mv": max(float(np.max(vout)) - VOUT_TARGET, 0.0) * 1e3,
+        "under_mv": max(VOUT_TARGET - float(np.min(vout)), 0.0) * 1e3,
+        "frozen": controller.frozen,
+        "error_mv": (float(np.mean(tail)) - VOUT_TARGET) * 1e3,
+        "sink_lsb": sim.plant.sink.current() / c.lsb,
+    }
+
+
+def event_failures(name, size, figures, frozen_before):
+    failures = []
+    if not frozen_before:
+        failures.append("not frozen before the change")
+    if not figures["frozen"]:
+        failures.append("not frozen at the end of the hold")
+    elif not WINDOW_LSB[0] <= figures["sink_lsb"] <= WINDOW_LSB[1]:
+        failures.append(f"sink {figures['sink_lsb']:.2f} LSB")
+    if abs(figures["error_mv"]) > ERROR_MV:
+        failures.append(f"error {figures['error_mv']:.1f} mV")
+    if name == "tt" and isinstance(size, int) and size <= SMALL_STEP_LSB and figures["peak_mv"] > SMALL_STEP_MV:
+        failures.append(f"peak {figures['peak_mv']:.0f} mV for a small step")
+    return failures
+
+
+def change_and_return(sim, c, name, size, base, changed, phase, load_of):
+    """The change, held for HOLD after its end, then the return; figures and failures of each."""
     controller = sim.controller
     frozen_before = controller.frozen
-    sim.forget()
-    results = []
+    events = []
     for event, (start, end) in (("up", (base, changed)), ("down", (changed, base))):
         t0 = sim.time + phase * 1e-9
         wakes, moves = controller.unfreezes, controller.window_moves
-        load = Load(start, [(t0 + k * ramp / 8, start + (end - start) * (k + 1) / 8) for k in range(8)]) \
-            if ramp else Load(start, [(t0, end)])
-        sim.run(HOLD, load)
-        vout = sim.window(round(t0 / DT))
-        tail = vout[-round(0.2e-6 / DT):]
-        figures = {
-            "peak_mv": float(np.max(np.abs(vout - VOUT_TARGET))) * 1e3,
-            "woke": controller.unfreezes - wakes,
-            "moves": controller.window_moves - moves,
-            "frozen": controller.frozen,
-            "error_mv": (float(np.mean(tail)) - VOUT_TARGET) * 1e3,
-            "sink_lsb": sim.plant.sink.current() / c.lsb,
-        }
-        failures = []
-        if not frozen_before:
-            failures.append("not frozen before the change")
-        if not controller.frozen:
-            failures.append("not frozen at the end of the hold")
-        elif not WINDOW_LSB[0] <= figures["sink_lsb"] <= WINDOW_LSB[1]:
-            failures.append(f"sink {figures['sink_lsb']:.2f} LSB")
-        if abs(figures["error_mv"]) > ERROR_MV:
-            failures.append(f"error {figures['error_mv']:.1f} mV")
-        if name == "tt" and isinstance(size, int) and size <= SMALL_STEP_LSB and figures["peak_mv"] > SMALL_STEP_MV:
-            failures.append(f"peak {figures['peak_mv']:.0f} mV for a small step")
-        results.append(dict(common, load_ma=base * 1e3, outside=False, event=event, figures=figures,
-                            failures=failures))
-        base = end
+        load, length = load_of(start, end, t0)
+        sim.run(length + HOLD, load)
+        figures = event_figures(sim, c, t0)
+        figures.update(woke=controller.unfreezes - wakes, moves=controller.window_moves - moves)
+        events.append((event, start, figures, event_failures(name, size, figures, frozen_before)))
+    return events
+
+
+def after_freeze_case(name, vdd, size, phase, ramp, seed, slew=0):
+    """From a freeze at the base load, a load change held for HOLD, then back; both events judged."""
+    c = corner(name, vdd)
+    common = dict(kind="after_freeze", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                  size=size, phase_ns=phase, ramp_us=ramp * 1e6, **({"slew": slew} if slew else {}))
+    loads = freeze_loads(c, size)
+    if loads is None:
+        base = 1e-3 if size * c.lsb <= LOAD_RANGE[1] - 1e-3 else LOAD_RANGE[0]
+        return [dict(common, load_ma=base * 1e3, outside=True, figures={}, failures=[])]
+    base, changed = loads
+    sim = settled(c, base, seed=seed, duration=SETTLE, slew=slew)
+    sim.forget()
+
+    # the slow change is a staircase of eight 5 ns steps
+    def load_of(start, end, t0):
+        if ramp:
+            return Load(start, [(t0 + k * ramp / 8, start + (end - start) * (k + 1) / 8) for k in range(8)]), 0.0
+        return Load(start, [(t0, end)]), 0.0
+
+    return [dict(common, load_ma=start * 1e3, outside=False, event=event, figures=figures, failures=failures)
+            for event, start, figures, failures in change_and_return(sim, c, name, size, base, changed, phase,
+                                                                     load_of)]
+
+
+def slow_case(name, vdd, size, candidate, seed):
+    """From one freeze, the change and its return as true ramps of each length and as 5 ns steps."""
+    options = CANDIDATES[candidate]
+    c = corner(name, vdd, options.get("variant"))
+    common = dict(kind="slow", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                  upper_lag_ns=c.taps["above"]["lag_s"] * 1e9, size=size, candidate=candidate)
+    loads = freeze_loads(c, size)
+    if loads is None:
+        return [dict(common, ramp_us=0.0, load_ma=LOAD_RANGE[0] * 1e3, outside=True, figures={}, failures=[])]
+    base, changed = loads
+    settled_state = settled(c, base, seed=seed, duration=SETTLE, sink_at_wake=options.get("sink_at_wake", "park"))
+    settled_state.forget()
+
+    # a slew change while frozen acts at the next wake
+    if "wake_slew" in options:
+        settled_state.controller.slew_input = options["wake_slew"]
+    results = []
+    for ramp in (0.0,) + SLOW_RAMPS:
+        sim = settled_state.copy()
+
+        def load_of(start, end, t0):
+            return Load(start, [(t0, end)], edge=ramp or EDGE), ramp
+
+        for event, start, figures, failures in change_and_return(sim, c, name, size, base, changed, 0, load_of):
+            results.append(dict(common, ramp_us=ramp * 1e6, load_ma=start * 1e3, outside=False, event=event,
+                                figures=figures, failures=failures))
     return results
+
+
+def compare_slow(results):
+    """A ramp must not cost more than the 5 ns step of its size, nor a slow 1 mA fall undershoot the step."""
+    fast = {}
+    for r in results:
+        if r["kind"] == "slow" and not r["outside"] and r["ramp_us"] == 0:
+            fast[(r["corner"], r["vdd"], r["candidate"], r["size"], r["event"])] = r["figures"]
+    for r in results:
+        if r["kind"] != "slow" or r["outside"] or r["ramp_us"] == 0:
+            continue
+        f = r["figures"]
+        same = fast[(r["corner"], r["vdd"], r["candidate"], r["size"], r["event"])]
+        if f["peak_mv"] > same["peak_mv"]:
+            r["failures"].append(f"peak {f['peak_mv']:.0f} mV above the 5 ns step's {same['peak_mv']:.0f} mV")
+        if r["size"] == "specified" and r["event"] == "down":
+            specified = fast[(r["corner"], r["vdd"], r["candidate"], "specified", "up")]
+            if f["under_mv"] > specified["under_mv"]:
+                r["failures"].append(f"{f['under_mv']:.0f} mV below 0.6 V, beyond the specified step's "
+                                     f"{specified['under_mv']:.0f} mV")
+
+
+def warm_case(name, delay, seed):
+    """RESUME at need + 1 onto an output settled at 0.6 V, then the specified step after the delay."""
+    c = corner(name)
+    start, end = SPECIFIED_STEP
+    code = c.array.need(c.demand(start)) + 1
+    base = Simulation(c, seed=seed)
+    base.plant.v = VOUT_TARGET
+    base.settle_inputs(VOUT_TARGET)
+    base.resume(code)
+    results = []
+    for phase in WARM_PHASES:
+        sim = base.copy()
+        t0 = delay + phase * 1e-9
+        sim.run(t0, Load(start))
+        before = {"vout_mv": (sim.plant.v - VOUT_TARGET) * 1e3, "sink_lsb": sim.plant.sink.current() / c.lsb,
+                  "frozen": sim.controller.frozen, "wakes": sim.controller.unfreezes}
+        start_tick = sim.tick
+        sim.run(AFTER_STEP, Load(start, [(sim.time, end)]))
+        figures = result_after(sim, c, end, start_tick)
+        vout = sim.window(start_tick)
+        figures.update(phase_ns=phase, undershoot_mv=peak(vout, up=True) * 1e3,
+                       recovery_us=_us(settle_time(vout)), before=before)
+        failures = judge(figures, recovery=RECOVERY_US, undershoot=UNDERSHOOT_MV)
+        if not before["frozen"] or before["wakes"]:
+            failures.insert(0, "woke before the step")
+        if abs(before["vout_mv"]) > SETTLED_MV:
+            failures.insert(0, f"output {before['vout_mv']:+.1f} mV before the step")
+        if not WINDOW_LSB[0] <= before["sink_lsb"] <= WINDOW_LSB[1]:
+            failures.insert(0, f"sink {before['sink_lsb']:.2f} LSB before the step")
+        results.append(dict(kind="warm", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                            delay_us=delay * 1e6, resume_code=code, start_ma=start * 1e3, end_ma=end * 1e3,
+                            figures=figures, failures=failures))
+    return results
+
+
+def resume_zero_case(name, load, seed):
+    """RESUME at need + 1 onto a discharged output: an ordinary wake that must freeze again."""
+    c = corner(name)
+    code = c.array.need(c.demand(load)) + 1
+    sim = Simulation(c, seed=seed)
+    sim.settle_inputs(0.0)
+    sim.resume(code)
+    sim.run(SETTLE, Load(load))
+    figures = result_after(sim, c, load, 0)
+    figures.update(settle_us=_us(settle_time(sim.window(0))), wakes=sim.controller.unfreezes,
+                   resume_code=code)
+    failures = judge(figures, settle=STARTUP_US)
+    if not sim.controller.unfreezes:
+        failures.insert(0, "never woke")
+    return [dict(kind="resume_zero", corner=name, vdd=c.vdd, lag_ns=c.preamp_tau * 1e9, bench_lag=True,
+                 load_ma=load * 1e3, figures=figures, failures=failures)]
 
 
 def compare_after_freeze(results):
@@ -295,7 +465,8 @@ def compare_after_freeze(results):
     groups = {}
     for r in results:
         if r["kind"] == "after_freeze" and not r["outside"]:
-            groups.setdefault((r["corner"], r["vdd"], r["phase_ns"], r["ramp_us"], r["event"]), []).append(r)
+            key = (r["corner"], r["vdd"], r["phase_ns"], r["ramp_us"], r["event"], r.get("slew"))
+            groups.setdefault(key, []).append(r)
     for group in groups.values():
         specified = [r for r in group if r["size"] == "specified"]
         sized = sorted((r for r in group if isinstance(r["size"], int)), key=lambda r: r["size"])
@@ -357,6 +528,52 @@ def jobs():
                     add(after_freeze_case, name, vdd, size, phase, 0.0)
             for size in (2, 8):
                 add(after_freeze_case, name, vdd, size, 0, SLOW_RAMP)
+    for name in CORNERS:
+        for vdd in supplies(name):
+            for size in AFTER_FREEZE_LSB + ("specified", "full"):
+                for candidate in ("today", "upper tap 2 ns"):
+                    add(slow_case, name, vdd, size, candidate)
+    for name, size in CANDIDATE_CASES:
+        for candidate in CANDIDATES:
+            if candidate not in ("today", "upper tap 2 ns"):
+                add(slow_case, name, Context.params["corners"][name]["vdd"], size, candidate)
+    for name in CORNERS:
+        for delay in WARM_DELAYS:
+            add(warm_case, name, delay)
+        for load in RESUME_LOADS:
+            add(resume_zero_case, name, load)
+    return listed
+
+
+def slew_jobs():
+    """The load steps at every supply and the after-freeze sweep at each SLEW.
+
+    A case that the default sweep holds keeps its seed there, and every SLEW of a case shares one seed,
+    so SLEW 16 repeats the default run and the settings differ only in the rule.
+    """
+    seeds = {(name, args[:-1]): args[-1] for name, args in jobs()}
+    fresh = max(seeds.values())
+    listed = []
+    for name in CORNERS:
+        nominal = Context.params["corners"][name]["vdd"]
+        for vdd in supplies(name):
+            for start, end in STEPS:
+                key = ("step_job", (name, start, end, None))
+                if vdd != nominal or key not in seeds:
+                    fresh += 1
+                    seed = fresh
+                else:
+                    seed = seeds[key]
+                for slew in SLEWS:
+                    listed.append(("step_job", (name, start, end, None, seed, slew, None if vdd == nominal else vdd)))
+            for phase in AFTER_FREEZE_PHASES:
+                for size in AFTER_FREEZE_LSB + ("specified", "full"):
+                    key = ("after_freeze_case", (name, vdd, size, phase, 0.0))
+                    if key not in seeds:
+                        fresh += 1
+                    seed = seeds.get(key, fresh)
+                    for slew in SLEWS:
+                        listed.append(("after_freeze_case", (name, vdd, size, phase, 0.0, seed, slew)))
     return listed
 
 
@@ -413,6 +630,8 @@ def where(result):
     if kind == "step":
         case = (f"{result['start_ma']:.1f} to {result['end_ma']:.1f} mA, "
                 f"phase {result['figures']['phase_ns']} ns")
+        if result.get("slew"):
+            case = f"SLEW {result['slew']}, {case}"
     elif kind == "freeze":
         case = f"need {result['target_need']}, {result['load_ma']:.4f} mA"
     elif kind == "cycle":
@@ -424,6 +643,17 @@ def where(result):
         size = result["size"] if isinstance(result["size"], str) else f"{result['size']} LSB"
         ramp = f", {result['ramp_us']:.0f} us ramp" if result["ramp_us"] else ""
         case = f"{size} {result.get('event', '')} from {result['load_ma']:.1f} mA, phase {result['phase_ns']} ns{ramp}"
+        if result.get("slew"):
+            case = f"SLEW {result['slew']}, {case}"
+    elif kind == "slow":
+        size = result["size"] if isinstance(result["size"], str) else f"{result['size']} LSB"
+        ramp = f"{result['ramp_us']:.0f} us ramp" if result["ramp_us"] else "5 ns step"
+        case = f"{result['candidate']}, {size} {result.get('event', '')} from {result['load_ma']:.2f} mA, {ramp}"
+    elif kind == "warm":
+        case = (f"resume at {result['resume_code']}, step {result['delay_us']:.1f} us later, "
+                f"phase {result['figures']['phase_ns']} ns")
+    elif kind == "resume_zero":
+        case = f"resume onto 0 V at {result['figures']['resume_code']}, {result['load_ma']:.1f} mA"
     elif kind == "mid_offset":
         case = f"{result['load_ma']:.1f} mA, mid {result['offset_mv']:+.0f} mV, {result['event']}"
     else:
@@ -456,8 +686,227 @@ def step_summary(group, up):
     peak_text = f"{'under' if up else 'over'} {highest['figures'][key]:.0f} at {highest['figures']['phase_ns']} ns"
     return peak_text, recovery
 
+def swing(figures, failures=()):
+    return f"+{figures['over_mv']:.0f} / -{figures['under_mv']:.0f}" + (" *" if failures else "")
 
-def report(results, cpu_seconds, wall_seconds, params):
+
+def slow_sections(results):
+    sections = []
+    ramps = (0.0,) + tuple(ramp * 1e6 for ramp in SLOW_RAMPS)
+    ramp_names = ["5 ns"] + [f"{ramp * 1e6:.0f} us" for ramp in SLOW_RAMPS]
+    outside = sorted({(r["corner"], r["vdd"], r["size"]) for r in select(results, "slow") if r["outside"]})
+    skipped = ", ".join(f"{size} LSB at {name}, {vdd:.1f} V" for name, vdd, size in outside) or "none"
+    text = ("Slow load changes after freeze\n------------------------------\n\n"
+            "From a freeze at 1 mA (0.2 mA for the specified and full-range changes, and where the change would "
+            "leave the load range), the load moves by the given change as a linear ramp of 1, 2 or 5 us, is held "
+            "3 us after the ramp's end and moves back over the same ramp. The same settled state also takes the "
+            "change as 5 ns steps, the reference for the ramps. Each cell gives the highest excursion above and the "
+            "deepest below 0.6 V in mV. On top of the after-freeze rules, no ramp may reach a larger peak than the "
+            "5 ns step of its size and direction, and the slow return of the specified change (a 1 mA fall) must "
+            "not take the output further below 0.6 V than the specified 5 ns step does at the same corner and "
+            "supply. A star marks a failing event, listed under Failures. Changes that would leave the load range "
+            f"are not run: {skipped}.")
+    for candidate, caption in (("today", "with the parameters as made"),
+                               ("upper tap 2 ns", f"with every corner's upper tap lagging VOUT by "
+                                                  f"{UPPER_LAG * 1e9:.0f} ns")):
+        rows = []
+        for name in CORNERS:
+            group = [r for r in select(results, "slow", name) if r["candidate"] == candidate and not r["outside"]]
+            for vdd in sorted({r["vdd"] for r in group}):
+                for size in AFTER_FREEZE_LSB + ("specified", "full"):
+                    for event in ("up", "down"):
+                        runs = {r["ramp_us"]: r for r in group if abs(r["vdd"] - vdd) < 1e-6
+                                and r["size"] == size and r["event"] == event}
+                        if not runs:
+                            continue
+                        label = size if isinstance(size, str) else f"{size} LSB"
+                        rows.append([name, f"{vdd:.1f}", label, event]
+                                    + [swing(runs[ramp]["figures"], runs[ramp]["failures"]) for ramp in ramps]
+                                    + [" ".join(str(runs[ramp]["figures"]["woke"]) for ramp in ramps)])
+        text += (f"\n\nThe ramps {caption}. Wakes counts the wakes of each event, in the order of the columns."
+                 "\n\n" + table(["Corner", "VDD", "Change", "Event"] + [f"{n} (mV)" for n in ramp_names]
+                                 + ["Wakes"], rows))
+    sections.append(text)
+
+    # candidates for the wake after a slow fall
+    text = ("Slow fall: candidates\n---------------------\n\n"
+            "The slow return of the specified change at ss_cold and of a four-LSB change at tt, each at the "
+            "corner's own supply, with one candidate changed at a time. The upper tap at 2 ns replaces each "
+            "corner's tap lag of "
+            + ", ".join(f"{Context.params['corners'][name]['taps']['above']['lag_s'] * 1e9:.1f} ns at {name}"
+                        for name in CORNERS)
+            + ". The sink held at the wake keeps the sink's current with its gate held from the wake to the next "
+              "freeze, in place of parking it, while a window move still parks it. SLEW 8 at the wake is set "
+              "after the freeze, so that only the wake's moves change (first move 4 LSB, growth to 8 LSB). The "
+              "up column is the 5 ns rise, the reference for the fall. Cells as above, in mV.")
+    for name, size in CANDIDATE_CASES:
+        rows = []
+        for candidate in CANDIDATES:
+            runs = [r for r in select(results, "slow", name) if r["candidate"] == candidate and r["size"] == size
+                    and abs(r["vdd"] - Context.params["corners"][name]["vdd"]) < 1e-6 and not r["outside"]]
+            if not runs:
+                continue
+            up = [r for r in runs if r["event"] == "up" and r["ramp_us"] == 0][0]
+            down = {r["ramp_us"]: r for r in runs if r["event"] == "down"}
+            rows.append([candidate, swing(up["figures"], up["failures"])]
+                        + [swing(down[ramp]["figures"], down[ramp]["failures"]) for ramp in ramps]
+                        + [sum(1 for r in runs if r["failures"])])
+        label = size if isinstance(size, str) else f"{size} LSB"
+        text += (f"\n\n{name}, {Context.params['corners'][name]['vdd']:.1f} V, {label} change, the return:\n\n"
+                 + table(["Candidate", "Up, 5 ns"] + [f"Down, {n}" for n in ramp_names] + ["Failing events"],
+                         rows))
+    sections.append(text)
+    return sections
+
+
+def warm_sections(results):
+    rows = []
+    for name in CORNERS:
+        frozen = select(results, "step", name, bench_lag=True, start_ma=SPECIFIED_STEP[0] * 1e3,
+                        end_ma=SPECIFIED_STEP[1] * 1e3)
+        reference = worst(frozen, "undershoot_mv")["figures"]["undershoot_mv"] if frozen else None
+        for delay in WARM_DELAYS:
+            runs = select(results, "warm", name, delay_us=delay * 1e6)
+            if not runs:
+                continue
+            deepest = worst(runs, "undershoot_mv")["figures"]
+            recoveries = [r["figures"]["recovery_us"] for r in runs]
+            before = [r["figures"]["before"] for r in runs]
+            rows.append([name, runs[0]["resume_code"], f"{delay * 1e6:.1f}",
+                         f"{min(b['vout_mv'] for b in before):+.2f} to {max(b['vout_mv'] for b in before):+.2f}",
+                         f"{min(b['sink_lsb'] for b in before):.2f} to {max(b['sink_lsb'] for b in before):.2f}",
+                         f"{deepest['undershoot_mv']:.0f} at {deepest['phase_ns']} ns", number(reference, 0),
+                         "none" if None in recoveries else f"{max(recoveries):.2f}", code_offsets(runs),
+                         sum(1 for r in runs if r["failures"])])
+    text = ("Warm start\n----------\n\n"
+            "RESUME at the code that holds 0.2 mA plus one LSB, onto an output at rest at 0.6 V with the "
+            "comparators settled there, puts the controller straight into the frozen state with the sink "
+            "released at its park current. The 0.2 to 1.2 mA step with 5 ns edges follows 0.1, 0.5 or 1 us later, "
+            f"at the sampling phases {', '.join(str(phase) for phase in WARM_PHASES)} ns after that delay, and "
+            f"is judged as a load step. Before the step the output must be within {SETTLED_MV} mV of 0.6 V, the "
+            "sink inside its window and the controller still frozen. The last column but two compares the same "
+            "step from a frozen state reached from reset (Load steps, worst of 20 phases).\n\n"
+            + table(["Corner", "Code", "Delay (us)", "VOUT - 0.6 V before (mV)", "Sink before (LSB)",
+                     "Undershoot (mV)", "From reset (mV)", "Recovery (us)", "Code - need", "Failing phases"],
+                    rows))
+    rows = []
+    for r in select(results, "resume_zero"):
+        f = r["figures"]
+        rows.append([r["corner"], f"{r['load_ma']:.1f}", f["resume_code"], f["wakes"], f["freezes"],
+                     number(f["settle_us"], 2), "--" if not f["frozen"] else f"{f['code']} / {f['need']}",
+                     number(f["error_mv"], 2), "; ".join(r["failures"]) or "pass"])
+    text += ("\n\nRESUME onto a discharged output, at the code that holds the load plus one LSB, must act as an "
+             f"ordinary wake: the first sample below the zone wakes the controller, which must freeze once more "
+             f"at need + 1 and settle within {STARTUP_US} us of the resume.\n\n"
+             + table(["Corner", "Load (mA)", "Code", "Wakes", "Freezes", "Settling (us)", "Code / need",
+                      "Error (mV)", "Result"], rows))
+    return [text]
+
+
+def slew_key(r):
+    if r["kind"] == "step":
+        return ("step", r["corner"], round(r["vdd"], 3), r["start_ma"], r["end_ma"], r["figures"]["phase_ns"])
+    return ("after_freeze", r["corner"], round(r["vdd"], 3), str(r["size"]), r["phase_ns"], r.get("event"))
+
+
+def compare_default(slew_results, results):
+    """Each SLEW 16 run must give the figures of the same run of the default sweep; returns the count compared."""
+    default = {slew_key(r): r for r in results if r["kind"] in ("step", "after_freeze") and not r.get("slew")
+               and r.get("bench_lag") and r.get("ramp_us", 0) == 0}
+    compared = 0
+    for r in slew_results:
+        if r.get("slew") != DEFAULT_SLEW or r.get("outside"):
+            continue
+        match = default.get(slew_key(r))
+        if match is None:
+            continue
+        compared += 1
+        if json.dumps(match["figures"], default=float, sort_keys=True) != json.dumps(
+                r["figures"], default=float, sort_keys=True):
+            r["failures"].append("figures differ from the default sweep's")
+    return compared
+
+
+def slew_sections(slew, results):
+    title = "Slew setting\n------------\n\n"
+    if slew is None:
+        return [title + "The SLEW sweep (``make sweep-slew``) has not been run, so this page has no figures for it."]
+    slew_results = slew["results"]
+    rows = []
+    for name in CORNERS:
+        for vdd in sorted({r["vdd"] for r in slew_results if r["corner"] == name}):
+            for setting in SLEWS:
+                steps = [r for r in select(slew_results, "step", name) if r["slew"] == setting
+                         and abs(r["vdd"] - vdd) < 1e-6]
+
+                def pick(start, end, key):
+                    group = [r for r in steps if abs(r["start_ma"] - start * 1e3) < 1e-6
+                             and abs(r["end_ma"] - end * 1e3) < 1e-6]
+                    found = worst(group, key)
+                    return f"{found['figures'][key]:.0f}" + (" *" if any(r["failures"] for r in group) else "")
+
+                recoveries = [r["figures"]["recovery_us"] for r in steps]
+                errors = [abs(r["figures"]["error_mv"]) for r in steps]
+                after = [r for r in select(slew_results, "after_freeze", name) if r["slew"] == setting
+                         and abs(r["vdd"] - vdd) < 1e-6 and not r["outside"]]
+                small = [r["figures"]["peak_mv"] for r in after if isinstance(r["size"], int)
+                         and r["size"] <= SMALL_STEP_LSB]
+                rows.append([name, f"{vdd:.1f}", setting,
+                             pick(*SPECIFIED_STEP, "undershoot_mv"), pick(*reversed(SPECIFIED_STEP), "overshoot_mv"),
+                             pick(*FULL_STEP, "undershoot_mv"), pick(*reversed(FULL_STEP), "overshoot_mv"),
+                             "none" if None in recoveries else f"{max(recoveries):.2f}", f"{max(errors):.2f}",
+                             f"{max(small):.0f}", f"{sum(1 for r in after if r['failures'])} of {len(after)}"])
+    compared = slew.get("compared", 0)
+    differing = sum(1 for r in slew_results if "figures differ from the default sweep's" in r["failures"])
+    text = (title + f"SLEW sets the coarse loop's largest move, {', '.join(str(k) for k in SLEWS[:-1])} or "
+            f"{SLEWS[-1]} LSB a clock, the search's first step after reset and, halved, a wake's first move. "
+            "Each setting runs from reset at every corner and supply: the 0.2 to 1.2 mA step and its release, and "
+            f"the 0.2 to 2 mA step and its release, each at {PHASES} sampling phases with the corner's own preamp "
+            "lag, and the after-freeze sweep (from a freeze, the changes of 1 to 32 LSB and the specified and "
+            f"full-range changes with 5 ns edges at the phases {', '.join(str(p) for p in AFTER_FREEZE_PHASES)} ns), "
+            "judged as in the sections above. The step columns give the worst phase's undershoot of a rise and "
+            "overshoot of the release, in mV, with a star where a phase fails. Recovery is the slowest and the error "
+            "the largest of the four steps at every phase. The small-change column is the largest peak of the "
+            "after-freeze changes of 1 to 4 LSB.\n\n"
+            f"Every case at SLEW 16 repeats a case of the default sweep with the same seed where the default sweep "
+            f"has it (the load steps at each corner's own supply and the whole after-freeze sweep): {compared} runs "
+            f"compared, {differing} differing. The SLEW sweep took {slew['cpu']:.0f} s of CPU time "
+            f"({slew['wall']:.0f} s on two processes) for {len(slew_results)} runs.\n\n"
+            + table(["Corner", "VDD", "SLEW", "0.2 to 1.2 under", "1.2 to 0.2 over", "0.2 to 2 under",
+                     "2 to 0.2 over", "Recovery (us)", "Error (mV)", "1 to 4 LSB peak (mV)",
+                     "After freeze failing"], rows))
+    failing = [r for r in slew_results if r["failures"]]
+    if failing:
+        cases = {}
+        for r in slew_results:
+            if r.get("outside"):
+                continue
+            if r["kind"] == "step":
+                case = f"{r['start_ma']:.1f} to {r['end_ma']:.1f} mA"
+            else:
+                size = r["size"] if isinstance(r["size"], str) else f"{r['size']} LSB"
+                case = f"{size} {r['event']} after freeze"
+            cases.setdefault((r["slew"], r["corner"], r["vdd"], case), []).append(r)
+        rows = []
+        for (setting, name, vdd, case), runs in cases.items():
+            bad = [r for r in runs if r["failures"]]
+            if not bad:
+                continue
+            example = max(bad, key=lambda r: len(r["failures"]))
+            phase = example["figures"].get("phase_ns", example.get("phase_ns"))
+            rows.append([setting, name, f"{vdd:.1f}", case, f"{len(bad)} of {len(runs)}",
+                         f"at {phase} ns: " + "; ".join(example["failures"])])
+        text += (f"\n\n{len(failing)} of {len(slew_results)} runs of the SLEW sweep fail. Each row is one case over "
+                 "its sampling phases, with the failures of its phase that fails on the most counts; the record "
+                 "``build/model/sweep_slew.json`` holds every run.\n\n"
+                 + table(["SLEW", "Corner", "VDD", "Case", "Failing phases", "Failures"], rows))
+    else:
+        text += f"\n\nNone of the {len(slew_results)} runs of the SLEW sweep fails."
+    return [text]
+
+
+
+def report(results, cpu_seconds, wall_seconds, params, slew=None):
     sections = []
     comparator = params["comparator"]
     sigma_mv = comparator["offset_sigma_v"] * 1e3
@@ -496,7 +945,7 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
         deepest = worst(up, "undershoot_mv")
         recoveries = [r["figures"]["recovery_us"] for r in steps]
         slowest = None if None in recoveries else max(recoveries)
-        events = [r for r in results if r["corner"] == name and r["kind"] not in ("mid_offset", "after_freeze")]
+        events = [r for r in results if r["corner"] == name and r["kind"] in EVENT_KINDS]
         exact = sum(1 for r in events if r["figures"]["frozen"] and r["figures"]["code"] == r["figures"]["need"] + 1)
         cycles = [r["figures"]["cycle_mv"] for r in results
                   if r["kind"] in ("cycle", "startup") and r["corner"] == name and not r.get("narrowed")]
@@ -619,7 +1068,7 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
     estimates = []
     for name in CORNERS:
         errors = np.array([r["figures"]["estimate_error"] for r in results if r["corner"] == name
-                           and r["kind"] not in ("mid_offset", "after_freeze") and r["figures"]["estimate_error"] is not None])
+                           and r["kind"] in EVENT_KINDS and r["figures"]["estimate_error"] is not None])
         estimates.append([name, len(errors), f"{errors.mean():+.3f}", f"{errors.std():.3f}",
                           f"{errors.min():+.3f}", f"{errors.max():+.3f}"])
     sections.append("Freeze rule\n-----------\n\nStart-up from reset at loads that put the demand (load and "
@@ -699,6 +1148,8 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
                     table(["Corner", "VDD", "Change", "Event", "From (mA)", "Peak (mV)", "Wakes", "Moves",
                            "Error (mV)", "Sink (LSB)", "Result"], rows))
 
+    sections += slow_sections(results) + warm_sections(results) + slew_sections(slew, results)
+
     # failures
     failing = [r for r in results if r["failures"]]
     if failing:
@@ -711,12 +1162,36 @@ The sweep took {cpu_seconds:.0f} s of CPU time ({wall_seconds:.0f} s on two proc
     return "\n\n\n".join(sections) + "\n"
 
 
+def run_all(listed, processes, params_path):
+    wall = time.time()
+    with multiprocessing.Pool(processes, initializer=_init, initargs=(params_path,)) as pool:
+        results = [result for batch in pool.imap(run_job, listed) for result in batch]
+    wall = time.time() - wall
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(u.ru_utime + u.ru_stime for u in usage)
+    return results, cpu, wall
+
+
+def read_record(path):
+    path = Path(path)
+    return json.loads(path.read_text()) if path.exists() else None
+
+
+def write_record(path, record):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(record, indent=1, default=float) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default=str(parameters.DEFAULT_OUTPUT))
     parser.add_argument("--doc", default=str(ROOT / "doc" / "model_sweep.rst"))
     parser.add_argument("--record", default=str(ROOT / "build" / "model" / "sweep.json"))
+    parser.add_argument("--slew-record", default=str(ROOT / "build" / "model" / "sweep_slew.json"))
     parser.add_argument("--processes", type=int, default=2)
+    part = parser.add_mutually_exclusive_group()
+    part.add_argument("--slew", action="store_true", help="run the SLEW sweep in place of the default one")
+    part.add_argument("--report", action="store_true", help="write the page from both records, running nothing")
     args = parser.parse_args(argv)
 
     try:
@@ -724,23 +1199,45 @@ def main(argv=None):
     except parameters.ParamsError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 2
-    listed = jobs()
-    wall = time.time()
-    with multiprocessing.Pool(args.processes, initializer=_init, initargs=(args.params,)) as pool:
-        results = [result for batch in pool.imap(run_job, listed) for result in batch]
-    compare_after_freeze(results)
-    wall = time.time() - wall
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(u.ru_utime + u.ru_stime for u in usage)
 
-    Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.record).write_text(json.dumps(results, indent=1, default=float) + "\n")
-    Path(args.doc).write_text(report(results, cpu, wall, Context.params))
-    failing = [r for r in results if r["failures"]]
-    print(f"sweep: {len(results)} runs, {len(failing)} failing, {cpu:.0f} s CPU, {wall:.0f} s wall")
+    # the usage counters include the pool's children, so only one pool may run in this process
+    made = []
+    if args.slew:
+        default = read_record(args.record)
+        if default is None:
+            print(f"sweep: {args.record} is missing, run make sweep first", file=sys.stderr)
+            return 2
+        results, cpu, wall = run_all(slew_jobs(), args.processes, args.params)
+        compare_after_freeze(results)
+        slew = {"cpu": cpu, "wall": wall, "results": results}
+        write_record(args.slew_record, slew)
+        made = results
+    elif args.report:
+        default = read_record(args.record)
+        slew = read_record(args.slew_record)
+        if default is None:
+            print(f"sweep: {args.record} is missing, run make sweep first", file=sys.stderr)
+            return 2
+    else:
+        results, cpu, wall = run_all(jobs(), args.processes, args.params)
+        compare_after_freeze(results)
+        compare_slow(results)
+        default = {"cpu": cpu, "wall": wall, "results": results}
+        write_record(args.record, default)
+        slew = read_record(args.slew_record)
+        made = results
+
+    if slew is not None:
+        slew["compared"] = compare_default(slew["results"], default["results"])
+    Path(args.doc).write_text(report(default["results"], default["cpu"], default["wall"], Context.params, slew))
+    if slew is None:
+        print(f"sweep: {args.slew_record} is missing, so the page has no SLEW figures (make sweep-slew)")
+    failing = [r for r in made if r["failures"]]
     for r in failing:
         print(f"  {r['kind']} {r['corner']} {where(r)}: {'; '.join(r['failures'])}")
-    return 1 if failing else 0
+    if made:
+        print(f"sweep: {len(made)} runs, {len(failing)} failing, {cpu:.0f} s CPU, {wall:.0f} s wall")
+    return 1 if failing or slew is None else 0
 
 
 if __name__ == "__main__":

@@ -5,11 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench, params
+from model import bench, params, sweep
 from model.bench import measure
 from model.controller import Controller, move
-from model.plant import ArrayCurrent, DividerTap, Plant, Preamp, SinkLoop, decision_delay
-from model.simulate import DT, Corner, Simulation, peak, settle_time
+from model.plant import ArrayCurrent, DividerTap, Plant, Preamp, SinkLoop, decision_delay, split
+from model.simulate import DT, EDGE, Corner, Load, Simulation, peak, settle_time
 from model.sweep import worst
 
 CASES = Path(__file__).parent / "cases"
@@ -526,3 +526,95 @@ def test_deck_takes_the_step_time_and_inlines_the_project_includes():
     assert "$ROOT" not in text
     with pytest.raises(bench.BenchError):
         bench.deck_text("tb/model_loadstep.sp", env, {"tstop": 1e-6})
+
+
+# slow ramps, sink hold, resume and the SLEW sweep
+
+def test_load_ramp_is_linear_over_its_edge():
+    load = Load(1e-3, [(1e-6, 0e-3)], edge=2e-6)
+    times = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+    assert load(times) == pytest.approx([1e-3, 1e-3, 0.5e-3, 0.0, 0.0])
+    assert Load(0.2e-3, [(0.0, 1.2e-3)])(np.array([EDGE / 2]))[0] == pytest.approx(0.7e-3)
+
+
+def test_held_sink_keeps_its_current_until_released():
+    sink = {"park_lsb": 1.5, "gm_over_i_per_v": 12.0, "gate_coupling": 0.5, "crossover_hz_0p2ma": 300e3,
+            "ota_gain": 300.0, "ota_slope_factor": 1.3, "limit_a": 300e-6, "offset_v": 0.0}
+    loop = SinkLoop(sink, 60e-6, 200e-12, 0.45e-3, 27.0)
+    loop.release()
+    loop.step(0.65, 0.0, 100e-9)
+    moved = loop.current()
+    loop.hold()
+    loop.step(0.70, 0.05, 100e-9)
+    assert loop.current() == moved
+    loop.release()
+    assert loop.current() == pytest.approx(90e-6)
+
+
+def test_resume_freezes_at_the_code_with_the_sink_released():
+    corner = Corner(params.load(), "tt")
+    sim = Simulation(corner, noise=0.0)
+    sim.plant.v = 0.6
+    sim.settle_inputs(0.6)
+    sim.resume(30)
+    assert sim.controller.frozen and sim.controller.code == 30
+    assert sim.plant.code == split(30)
+    assert sim.plant.sink.released
+    assert sim.plant.sink.current() == pytest.approx(corner.sink_params["park_lsb"] * corner.lsb)
+
+
+def test_wake_with_held_sink_keeps_the_current_and_a_window_move_parks():
+    corner = Corner(params.load(), "tt")
+    for frozen, released in ((False, True), (True, False)):
+        sim = Simulation(corner, noise=0.0, sink_at_wake="hold")
+        sim.resume(30)
+        sim.controller.frozen = frozen
+        sim.pending = (sim.tick, (1, 14), False)
+        sim._apply()
+        assert sim.plant.sink.released is released
+
+
+def test_slew_sweep_repeats_the_default_seeds():
+    sweep.Context.params = params.load()
+    sweep.Context.corners = {}
+    default = {(name, args[:-1]): args[-1] for name, args in sweep.jobs()}
+    for name, args in sweep.slew_jobs():
+        if name == "after_freeze_case":
+            assert default[(name, args[:5])] == args[5]
+        elif args[6] is None:
+            assert default[(name, args[:4])] == args[4]
+
+
+def test_slow_fall_judged_against_the_specified_step_and_its_own_fast_step():
+    def run(ramp, size, event, under, peak_mv):
+        return {"kind": "slow", "outside": False, "corner": "tt", "vdd": 0.9, "candidate": "today", "size": size,
+                "event": event, "ramp_us": ramp, "failures": [],
+                "figures": {"under_mv": under, "over_mv": 0.0, "peak_mv": peak_mv}}
+
+    results = [run(0.0, "specified", "up", 150.0, 150.0), run(0.0, "specified", "down", 10.0, 100.0),
+               run(2.0, "specified", "down", 160.0, 160.0), run(5.0, "specified", "down", 20.0, 60.0)]
+    sweep.compare_slow(results)
+    assert len(results[2]["failures"]) == 2
+    assert results[3]["failures"] == []
+
+
+def test_slew_plot_takes_the_worst_phase_and_marks_points(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_plots", Path(__file__).parent.parent / "doc" / "make_plots.py")
+    plots = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plots)
+
+    def step(slew, start, end, phase, under, over, recovery):
+        return {"kind": "step", "corner": "tt", "vdd": 0.9, "slew": slew, "start_ma": start, "end_ma": end,
+                "figures": {"phase_ns": phase, "undershoot_mv": under, "overshoot_mv": over, "recovery_us": recovery}}
+
+    record = {"results": [step(8, 0.2, 1.2, 0, 200.0, 0.0, 2.0), step(8, 0.2, 1.2, 1, 250.0, 0.0, 2.5),
+                          step(8, 1.2, 0.2, 0, 0.0, 180.0, 1.0), step(16, 0.2, 1.2, 0, 190.0, 0.0, None),
+                          step(16, 1.2, 0.2, 0, 0.0, 170.0, 1.5)]}
+    curves = plots.slew_curves(record)
+    assert curves["tt"][8] == {"undershoot": 250.0, "overshoot": 180.0, "recovery": 2.5}
+    assert math.isnan(curves["tt"][16]["recovery"])
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    plots.slew_plot(str(path), str(tmp_path), "model, test", points=[("tt", 16, 180.0, 160.0, 2.0, "transistors")])
+    assert (tmp_path / "slew.png").stat().st_size < 100_000
