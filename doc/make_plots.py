@@ -4,6 +4,7 @@ Every title names its source (extracted core, schematic or model) and the run th
 """
 
 import argparse
+import json
 import os
 import shutil
 import sys
@@ -130,6 +131,79 @@ def line_plot(runs, out, source):
     save(fig, out, "line.png")
 
 
+# slew setting
+
+SLEW_FIGURES = (("undershoot", "undershoot of 0.2 to 1.2 mA (mV)"), ("overshoot", "overshoot of 1.2 to 0.2 mA (mV)"),
+                ("recovery", "recovery, both steps (us)"))
+
+
+def slew_curves(record):
+    """Worst-phase figures of the specified step and its release at each corner's own supply, by SLEW."""
+    nominal = {"tt": 0.9, "ss_cold": 0.8, "ff_hot": 1.0}
+    curves = {}
+    for r in record["results"]:
+        if r["kind"] != "step" or abs(r["vdd"] - nominal[r["corner"]]) > 1e-6:
+            continue
+        up = abs(r["start_ma"] - 0.2) < 1e-6 and abs(r["end_ma"] - 1.2) < 1e-6
+        down = abs(r["start_ma"] - 1.2) < 1e-6 and abs(r["end_ma"] - 0.2) < 1e-6
+        if not (up or down):
+            continue
+        entry = curves.setdefault(r["corner"], {}).setdefault(r["slew"], {"undershoot": 0.0, "overshoot": 0.0,
+                                                                          "recovery": 0.0})
+        f = r["figures"]
+        if up:
+            entry["undershoot"] = max(entry["undershoot"], f["undershoot_mv"])
+        else:
+            entry["overshoot"] = max(entry["overshoot"], f["overshoot_mv"])
+        recovery = f["recovery_us"]
+        entry["recovery"] = float("nan") if recovery is None else max(entry["recovery"], recovery)
+    if not curves:
+        raise PlotError("the SLEW record holds no load steps")
+    return curves
+
+
+def slew_plot(record_path, out, source, points=()):
+    """Model curves against SLEW at each corner; points are (corner, slew, undershoot, overshoot, recovery, label)."""
+    if not os.path.exists(record_path):
+        raise PlotError(f"{record_path}: no such file, run make sweep-slew first")
+    with open(record_path) as handle:
+        curves = slew_curves(json.load(handle))
+    colors = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")))
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3))
+    for axis, (key, label) in zip(axes, SLEW_FIGURES):
+        for corner in CORNERS:
+            if corner not in curves:
+                continue
+            slews = sorted(curves[corner])
+            axis.plot(slews, [curves[corner][s][key] for s in slews], marker=".", lw=0.9, color=colors[corner],
+                      label=f"model, {corner}")
+        for corner, slew, undershoot, overshoot, recovery, name in points:
+            value = {"undershoot": undershoot, "overshoot": overshoot, "recovery": recovery}[key]
+            if value is not None:
+                axis.plot([slew], [value], marker="x", ms=7, ls="none", color=colors.get(corner, "black"),
+                          label=f"{name}, {corner}")
+        # a setting whose step never recovers is marked on the top edge
+        top = axis.get_ylim()[1]
+        for corner in CORNERS:
+            missing = [s for s, figures in curves.get(corner, {}).items() if np.isnan(figures[key])]
+            if missing:
+                axis.plot(missing, [top] * len(missing), marker="^", ls="none", color=colors[corner], clip_on=False,
+                          label=f"model, {corner}, none")
+        if key == "undershoot":
+            axis.axhline(300, color="grey", lw=0.6, ls="--")
+        if key == "recovery":
+            axis.axhline(3, color="grey", lw=0.6, ls="--")
+        axis.set_xscale("log", base=2)
+        axis.set_xticks([8, 16, 32, 64, 128], ["8", "16", "32", "64", "128"])
+        axis.set_xlabel("SLEW (LSB a clock)")
+        axis.set_title(label, fontsize=9)
+    axes[0].legend(fontsize=7, loc="upper right")
+    if any(np.isnan(figures["recovery"]) for curve in curves.values() for figures in curve.values()):
+        axes[2].legend(fontsize=7, loc="lower right")
+    fig.suptitle(f"Load step against SLEW, worst sampling phase, each corner's own supply ({source})", fontsize=9)
+    save(fig, out, "slew.png")
+
+
 # sinking loop
 
 def read_ac(path):
@@ -193,6 +267,7 @@ def main():
     parser.add_argument("--run", required=True, help="the run's name for the titles, e.g. 'CI run of 1a2b3c4'")
     parser.add_argument("--source", default="extracted core", help="how the run simulated the blocks")
     parser.add_argument("--only", nargs="*", help="plots to make, by function name without _plot")
+    parser.add_argument("--slew-record", default="build/model/sweep_slew.json", help="the output of make sweep-slew")
     args = parser.parse_args()
 
     source = f"{args.source}, {args.run}"
@@ -207,6 +282,7 @@ def main():
         "line": lambda: line_plot(args.runs, args.out, source),
         "bode": lambda: bode_plot(args.runs, args.out, source),
         "records": lambda: record_plots(args.records, args.out),
+        "slew": lambda: slew_plot(args.slew_record, args.out, f"model, {args.run}"),
     }
     failed = []
     for name, plot in plots.items():

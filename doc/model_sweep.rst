@@ -21,7 +21,7 @@ its limit cycle must stay within 50 mV less three sigma of the dead-zone compara
 (41 mV). Settling and recovery use a 5 mV band. Load steps, stuck states and the
 offset runs are at each corner's own supply, and the supply column says where the others ran.
 
-The sweep took 309 s of CPU time (153 s on two processes) for 1533 runs.
+The sweep took 1222 s of CPU time (613 s on two processes) for 2452 runs.
 
 
 Summary
@@ -32,9 +32,9 @@ The undershoot is that of the 0.2 to 1.2 mA step at its worst sampling phase and
 =======  ===============  =============  ==================  ================  ============
 Corner   Undershoot (mV)  Recovery (us)  Frozen at need + 1  Limit cycle (mV)  Failing runs
 =======  ===============  =============  ==================  ================  ============
-ss_cold  243 at 5 ns      2.78           345 of 352          18.2              106
-tt       185 at 6 ns      2.55           358 of 375          31.9              77
-ff_hot   164 at 7 ns      2.81           339 of 346          33.1              39
+ss_cold  243 at 5 ns      2.78           345 of 352          18.2              240
+tt       185 at 6 ns      2.55           358 of 375          31.9              190
+ff_hot   164 at 7 ns      2.81           339 of 346          33.1              86
 =======  ===============  =============  ==================  ================  ============
 
 
@@ -485,234 +485,1185 @@ ff_hot   1.0  8 LSB ramp  down   1.98       208        1      0      2.37       
 =======  ===  ==========  =====  =========  =========  =====  =====  ==========  ==========  =========================================================================================
 
 
+Slow load changes after freeze
+------------------------------
+
+From a freeze at 1 mA (0.2 mA for the specified and full-range changes, and where the change would leave the load range), the load moves by the given change as a linear ramp of 1, 2 or 5 us, is held 3 us after the ramp's end and moves back over the same ramp. The same settled state also takes the change as 5 ns steps, the reference for the ramps. Each cell gives the highest excursion above and the deepest below 0.6 V in mV. On top of the after-freeze rules, no ramp may reach a larger peak than the 5 ns step of its size and direction, and the slow return of the specified change (a 1 mA fall) must not take the output further below 0.6 V than the specified 5 ns step does at the same corner and supply. A star marks a failing event, listed under Failures. Changes that would leave the load range are not run: 16 LSB at ff_hot, 1.0 V, 32 LSB at ff_hot, 1.0 V, 32 LSB at ss_cold, 1.0 V, 32 LSB at tt, 0.9 V, 32 LSB at tt, 1.0 V.
+
+The ramps with the parameters as made. Wakes counts the wakes of each event, in the order of the columns.
+
+=======  ===  =========  =====  =============  =============  =============  =============  =======
+Corner   VDD  Change     Event  5 ns (mV)      1 us (mV)      2 us (mV)      5 us (mV)      Wakes
+=======  ===  =========  =====  =============  =============  =============  =============  =======
+ss_cold  0.8  1 LSB      up     +0 / -8        +0 / -7        +0 / -7        +0 / -5        0 0 0 0
+ss_cold  0.8  1 LSB      down   +5 / -4        +5 / -3 *      +5 / -3 *      +4 / -2        0 0 0 0
+ss_cold  0.8  2 LSB      up     +1 / -17 *     +1 / -16 *     +1 / -14 *     +1 / -11 *     0 0 0 0
+ss_cold  0.8  2 LSB      down   +8 / -10 *     +9 / -9 *      +7 / -9        +6 / -6        0 0 0 0
+ss_cold  0.8  4 LSB      up     +0 / -36 *     +0 / -34 *     +0 / -32 *     +0 / -26 *     0 0 0 0
+ss_cold  0.8  4 LSB      down   +13 / -23 *    +16 / -21 *    +16 / -20 *    +16 / -14 *    0 0 0 0
+ss_cold  0.8  8 LSB      up     +17 / -50      +26 / -48      +5 / -46       +4 / -46       1 1 1 1
+ss_cold  0.8  8 LSB      down   +53 / -0 *     +53 / -0 *     +48 / -0 *     +42 / -0 *     0 0 0 0
+ss_cold  0.8  16 LSB     up     +12 / -56      +16 / -47      +27 / -47      +4 / -47 *     1 1 1 1
+ss_cold  0.8  16 LSB     down   +78 / -37      +70 / -40      +60 / -6       +63 / -47      1 1 1 1
+ss_cold  0.8  32 LSB     up     +9 / -92       +5 / -54       +16 / -50      +29 / -47 *    1 1 1 2
+ss_cold  0.8  32 LSB     down   +113 / -473    +71 / -18      +71 / -4       +64 / -28 *    1 1 1 1
+ss_cold  0.8  specified  up     +36 / -186     +7 / -87       +24 / -68      +62 / -57      1 1 1 1
+ss_cold  0.8  specified  down   +175 / -10     +124 / -229 *  +75 / -39      +70 / -31      1 1 1 1
+ss_cold  0.8  full       up     +39 / -436     +4 / -172      +14 / -84      +40 / -61      1 1 1 1
+ss_cold  0.8  full       down   +183 / -7      +127 / -149    +101 / -38     +71 / -37      1 1 1 1
+ss_cold  1.0  1 LSB      up     +3 / -39 *     +3 / -35       +4 / -30       +11 / -19      0 0 0 0
+ss_cold  1.0  1 LSB      down   +24 / -5       +21 / -3       +16 / -3       +8 / -1        0 0 0 0
+ss_cold  1.0  2 LSB      up     +88 / -59 *    +90 / -50 *    +26 / -47      +5 / -33       1 1 1 0
+ss_cold  1.0  2 LSB      down   +58 / -8 *     +57 / -7 *     +55 / -2 *     +49 / -3       0 0 0 0
+ss_cold  1.0  4 LSB      up     +52 / -48 *    +90 / -80 *    +90 / -50 *    +26 / -47      1 1 1 1
+ss_cold  1.0  4 LSB      down   +92 / -122 *   +77 / -135 *   +98 / -158 *   +63 / -136 *   1 1 1 1
+ss_cold  1.0  8 LSB      up     +59 / -96 *    +75 / -46 *    +90 / -80      +91 / -50      1 1 1 2
+ss_cold  1.0  8 LSB      down   +163 / -112 *  +95 / -188 *   +74 / -224 *   +175 / -295 *  1 1 1 1
+ss_cold  1.0  16 LSB     up     +102 / -149    +71 / -69 *    +90 / -54      +221 / -346 *  1 1 1 2
+ss_cold  1.0  16 LSB     down   +328 / -39 *   +213 / -134 *  +84 / -131 *   +178 / -143 *  1 1 1 2
+ss_cold  1.0  specified  up     +211 / -364    +72 / -101     +94 / -46 *    +143 / -63     1 1 1 3
+ss_cold  1.0  specified  down   +308 / -51 *   +206 / -111 *  +81 / -112     +161 / -106    1 1 1 2
+ss_cold  1.0  full       up     +105 / -267 *  +211 / -526 *  +86 / -86      +103 / -70     1 1 1 3
+ss_cold  1.0  full       down   +325 / -14 *   +188 / -279 *  +121 / -332 *  +204 / -399 *  1 1 1 2
+tt       0.8  1 LSB      up     +0 / -12       +0 / -9        +0 / -8        +0 / -5 *      0 0 0 0
+tt       0.8  1 LSB      down   +7 / -3        +7 / -3        +6 / -3        +10 / -2 *     0 0 0 0
+tt       0.8  2 LSB      up     +0 / -23 *     +0 / -20 *     +0 / -17 *     +0 / -12       0 0 0 0
+tt       0.8  2 LSB      down   +13 / -7       +13 / -6       +11 / -5       +7 / -3        0 0 0 0
+tt       0.8  4 LSB      up     +16 / -46      +0 / -43 *     +0 / -40 *     +0 / -25 *     1 0 0 0
+tt       0.8  4 LSB      down   +34 / -1 *     +23 / -17 *    +27 / -15 *    +24 / -7       0 0 0 0
+tt       0.8  8 LSB      up     +28 / -56      +19 / -46      +5 / -46       +4 / -46       1 1 1 1
+tt       0.8  8 LSB      down   +60 / -20      +60 / -20 *    +55 / -0 *     +42 / -3 *     1 1 0 0
+tt       0.8  16 LSB     up     +44 / -85      +14 / -46      +19 / -46      +4 / -47       1 1 1 2
+tt       0.8  16 LSB     down   +84 / -36      +83 / -325 *   +69 / -15      +68 / -4       1 1 1 1
+tt       0.8  32 LSB     up     +11 / -170     +29 / -64      +18 / -62      +32 / -49      1 1 1 3
+tt       0.8  32 LSB     down   +166 / -10     +100 / -187 *  +71 / -19      +87 / -11      1 1 1 2
+tt       0.8  specified  up     +26 / -154     +26 / -63      +24 / -53      +34 / -49 *    1 1 1 2
+tt       0.8  specified  down   +162 / -13     +81 / -140     +78 / -157 *   +94 / -190 *   1 1 1 2
+tt       0.8  full       up     +33 / -357     +23 / -95      +40 / -65      +27 / -51      1 1 1 1
+tt       0.8  full       down   +180 / -13 *   +113 / -106    +83 / -43 *    +67 / -5       1 1 1 1
+tt       0.9  1 LSB      up     +20 / -26 *    +20 / -20      +20 / -15      +20 / -9       0 0 0 0
+tt       0.9  1 LSB      down   +20 / -0       +13 / -1       +8 / -1        +4 / -0        0 0 0 0
+tt       0.9  2 LSB      up     +68 / -45      +0 / -45 *     +0 / -38 *     +20 / -20      1 0 0 0
+tt       0.9  2 LSB      down   +43 / -1       +36 / -6       +43 / -5 *     +35 / -1       0 0 0 0
+tt       0.9  4 LSB      up     +40 / -55      +61 / -47 *    +62 / -47 *    +0 / -45 *     1 1 1 0
+tt       0.9  4 LSB      down   +66 / -85      +77 / -93 *    +68 / -138 *   +46 / -6       1 1 1 0
+tt       0.9  8 LSB      up     +60 / -80      +49 / -49      +61 / -47 *    +17 / -46      1 1 1 2
+tt       0.9  8 LSB      down   +105 / -157    +75 / -200 *   +56 / -34      +118 / -198 *  1 1 1 1
+tt       0.9  16 LSB     up     +94 / -110     +31 / -53      +49 / -49      +63 / -46      1 1 1 3
+tt       0.9  16 LSB     down   +156 / -160    +69 / -66      +77 / -278 *   +127 / -246 *  1 1 1 2
+tt       0.9  specified  up     +89 / -127     +67 / -79      +85 / -66      +99 / -48      1 1 1 3
+tt       0.9  specified  down   +214 / -20     +117 / -52     +62 / -83      +112 / -138 *  1 1 1 2
+tt       0.9  full       up     +44 / -277     +36 / -89      +66 / -59      +84 / -55      1 1 1 3
+tt       0.9  full       down   +259 / -13     +162 / -145    +111 / -240    +115 / -459 *  1 1 1 2
+tt       1.0  1 LSB      up     +23 / -45      +23 / -34      +23 / -25      +26 / -14      0 0 0 0
+tt       1.0  1 LSB      down   +33 / -1       +20 / -0       +11 / -0       +5 / -0        0 0 0 0
+tt       1.0  2 LSB      up     +98 / -53      +116 / -67 *   +20 / -46      +24 / -27      1 1 1 0
+tt       1.0  2 LSB      down   +61 / -104 *   +66 / -59      +67 / -59      +56 / -0       1 1 1 0
+tt       1.0  4 LSB      up     +71 / -63      +262 / -461 *  +116 / -67 *   +24 / -46      1 1 1 1
+tt       1.0  4 LSB      down   +96 / -152 *   +85 / -152 *   +105 / -172 *  +68 / -142 *   1 1 1 1
+tt       1.0  8 LSB      up     +114 / -69     +95 / -52      +218 / -327 *  +117 / -160 *  1 1 1 2
+tt       1.0  8 LSB      down   +152 / -79     +64 / -189 *   +85 / -221 *   +100 / -182 *  1 1 1 2
+tt       1.0  16 LSB     up     +151 / -183    +104 / -114    +140 / -105    +163 / -170    1 1 2 3
+tt       1.0  16 LSB     down   +296 / -31     +115 / -124    +92 / -192     +85 / -224     1 1 1 3
+tt       1.0  specified  up     +65 / -94      +131 / -98 *   +152 / -48 *   +166 / -136 *  1 1 2 3
+tt       1.0  specified  down   +242 / -35     +179 / -138 *  +61 / -60      +184 / -121 *  1 1 1 2
+tt       1.0  full       up     +72 / -242     +99 / -90      +130 / -88     +162 / -81     1 1 1 3
+tt       1.0  full       down   +323 / -15     +139 / -192    +187 / -328 *  +83 / -299     1 1 1 3
+ff_hot   0.8  1 LSB      up     +0 / -13       +0 / -8        +0 / -5        +0 / -3        0 0 0 0
+ff_hot   0.8  1 LSB      down   +11 / -1       +8 / -1        +5 / -1        +2 / -1        0 0 0 0
+ff_hot   0.8  2 LSB      up     +7 / -26       +7 / -18       +7 / -13       +7 / -9        0 0 0 0
+ff_hot   0.8  2 LSB      down   +20 / -3       +20 / -2       +20 / -1       +20 / -1 *     0 0 0 0
+ff_hot   0.8  4 LSB      up     +22 / -45      +0 / -42 *     +0 / -39 *     +7 / -22       1 0 0 0
+ff_hot   0.8  4 LSB      down   +49 / -0 *     +31 / -10      +40 / -8 *     +29 / -3       0 0 0 0
+ff_hot   0.8  8 LSB      up     +8 / -62       +33 / -46      +6 / -46       +6 / -46       1 1 1 1
+ff_hot   0.8  8 LSB      down   +71 / -177     +77 / -38      +61 / -42      +50 / -1 *     1 1 1 0
+ff_hot   0.8  16 LSB     up     +10 / -76      +31 / -52      +33 / -46 *    +5 / -46       1 1 1 2
+ff_hot   0.8  16 LSB     down   +96 / -162     +86 / -29      +87 / -231 *   +62 / -21 *    1 1 1 1
+ff_hot   0.8  32 LSB     up     +54 / -252     +32 / -79      +39 / -66      +62 / -48      1 1 1 3
+ff_hot   0.8  32 LSB     down   +174 / -11     +98 / -36      +86 / -30      +96 / -37      1 1 1 2
+ff_hot   0.8  specified  up     +50 / -136     +44 / -65      +51 / -51      +67 / -47      1 1 1 3
+ff_hot   0.8  specified  down   +153 / -14     +89 / -90      +92 / -87      +93 / -133     1 1 1 2
+ff_hot   0.8  full       up     +14 / -294     +22 / -58      +43 / -60      +61 / -47      1 1 1 3
+ff_hot   0.8  full       down   +178 / -14     +105 / -80     +84 / -25      +95 / -91      1 1 1 2
+ff_hot   1.0  1 LSB      up     +0 / -43       +0 / -22       +0 / -13       +0 / -6        0 0 0 0
+ff_hot   1.0  1 LSB      down   +46 / -1       +23 / -1       +13 / -1       +5 / -1        0 0 0 0
+ff_hot   1.0  2 LSB      up     +137 / -222    +149 / -213    +21 / -45      +27 / -24      1 1 1 0
+ff_hot   1.0  2 LSB      down   +86 / -97      +61 / -57      +58 / -63      +27 / -1 *     1 1 1 0
+ff_hot   1.0  4 LSB      up     +80 / -85      +153 / -226 *  +148 / -220 *  +32 / -47      1 1 1 1
+ff_hot   1.0  4 LSB      down   +115 / -144    +67 / -134     +60 / -54      +57 / -63      1 1 1 1
+ff_hot   1.0  8 LSB      up     +156 / -94     +223 / -523 *  +153 / -226 *  +145 / -228 *  1 1 1 2
+ff_hot   1.0  8 LSB      down   +179 / -53     +70 / -210 *   +56 / -68 *    +60 / -57      1 1 1 2
+ff_hot   1.0  specified  up     +159 / -102    +165 / -78 *   +187 / -196 *  +197 / -206 *  1 1 2 3
+ff_hot   1.0  specified  down   +211 / -34     +206 / -97     +132 / -202 *  +64 / -84      1 1 1 2
+ff_hot   1.0  full       up     +215 / -230    +140 / -120    +174 / -58     +193 / -239 *  1 1 2 3
+ff_hot   1.0  full       down   +323 / -21     +79 / -185     +142 / -215    +97 / -89      1 1 2 3
+=======  ===  =========  =====  =============  =============  =============  =============  =======
+
+The ramps with every corner's upper tap lagging VOUT by 2 ns. Wakes counts the wakes of each event, in the order of the columns.
+
+=======  ===  =========  =====  =============  =============  ============  =============  =======
+Corner   VDD  Change     Event  5 ns (mV)      1 us (mV)      2 us (mV)     5 us (mV)      Wakes
+=======  ===  =========  =====  =============  =============  ============  =============  =======
+ss_cold  0.8  1 LSB      up     +0 / -8        +0 / -7        +0 / -7       +0 / -5        0 0 0 0
+ss_cold  0.8  1 LSB      down   +5 / -4        +5 / -3 *      +5 / -3 *     +4 / -2        0 0 0 0
+ss_cold  0.8  2 LSB      up     +0 / -17 *     +0 / -16 *     +0 / -14 *    +0 / -11 *     0 0 0 0
+ss_cold  0.8  2 LSB      down   +8 / -10 *     +9 / -9 *      +7 / -9       +6 / -6        0 0 0 0
+ss_cold  0.8  4 LSB      up     +0 / -36 *     +0 / -34 *     +0 / -32 *    +0 / -26 *     0 0 0 0
+ss_cold  0.8  4 LSB      down   +13 / -23 *    +16 / -21 *    +16 / -20 *   +16 / -14 *    0 0 0 0
+ss_cold  0.8  8 LSB      up     +17 / -49      +26 / -48      +6 / -46      +5 / -46       1 1 1 1
+ss_cold  0.8  8 LSB      down   +53 / -0 *     +53 / -0 *     +48 / -0 *    +42 / -0 *     0 0 0 0
+ss_cold  0.8  16 LSB     up     +12 / -56      +16 / -47      +27 / -46     +4 / -47 *     1 1 1 1
+ss_cold  0.8  16 LSB     down   +77 / -22      +68 / -22      +60 / -8      +62 / -30      1 1 1 1
+ss_cold  0.8  32 LSB     up     +9 / -93       +5 / -54       +16 / -50     +30 / -48 *    1 1 1 2
+ss_cold  0.8  32 LSB     down   +102 / -6      +68 / -5       +68 / -5      +62 / -21 *    1 1 1 1
+ss_cold  0.8  specified  up     +36 / -186     +7 / -87       +24 / -68     +61 / -51      1 1 1 1
+ss_cold  0.8  specified  down   +162 / -16     +82 / -18      +70 / -30     +67 / -12      1 1 1 1
+ss_cold  0.8  full       up     +39 / -436     +4 / -172      +6 / -73      +40 / -61      1 1 1 1
+ss_cold  0.8  full       down   +182 / -9      +133 / -58     +74 / -7      +68 / -7       1 1 1 1
+ss_cold  1.0  1 LSB      up     +3 / -39 *     +3 / -35       +4 / -30      +11 / -19      0 0 0 0
+ss_cold  1.0  1 LSB      down   +24 / -5       +21 / -3       +16 / -3      +8 / -1        0 0 0 0
+ss_cold  1.0  2 LSB      up     +69 / -47 *    +79 / -47 *    +26 / -47 *   +5 / -33       1 1 1 0
+ss_cold  1.0  2 LSB      down   +58 / -69 *    +57 / -69 *    +55 / -4 *    +49 / -3       1 1 0 0
+ss_cold  1.0  4 LSB      up     +52 / -48 *    +73 / -47 *    +79 / -47 *   +26 / -47      1 1 1 1
+ss_cold  1.0  4 LSB      down   +71 / -73      +73 / -40 *    +86 / -73 *   +63 / -51      1 1 1 1
+ss_cold  1.0  8 LSB      up     +59 / -96 *    +64 / -46 *    +73 / -47 *   +80 / -47      1 1 1 2
+ss_cold  1.0  8 LSB      down   +100 / -124 *  +95 / -165 *   +77 / -32     +84 / -128 *   1 1 1 2
+ss_cold  1.0  16 LSB     up     +102 / -149 *  +66 / -63 *    +78 / -59     +84 / -51      1 1 1 3
+ss_cold  1.0  16 LSB     down   +241 / -37     +108 / -101 *  +79 / -36 *   +104 / -58     1 1 1 2
+ss_cold  1.0  specified  up     +145 / -121    +67 / -69      +83 / -49     +85 / -47      1 1 2 3
+ss_cold  1.0  specified  down   +215 / -48 *   +93 / -71 *    +79 / -36     +127 / -66     1 1 1 2
+ss_cold  1.0  full       up     +105 / -267    +153 / -125 *  +79 / -66     +89 / -48 *    1 1 1 4
+ss_cold  1.0  full       down   +291 / -15 *   +109 / -104    +83 / -11     +79 / -45      1 1 1 3
+tt       0.8  1 LSB      up     +0 / -12       +0 / -9        +0 / -8       +0 / -5 *      0 0 0 0
+tt       0.8  1 LSB      down   +7 / -3        +7 / -3        +6 / -3       +10 / -2 *     0 0 0 0
+tt       0.8  2 LSB      up     +0 / -23 *     +0 / -20 *     +0 / -17 *    +0 / -12       0 0 0 0
+tt       0.8  2 LSB      down   +13 / -7       +13 / -6       +11 / -5      +7 / -3        0 0 0 0
+tt       0.8  4 LSB      up     +16 / -46      +0 / -43 *     +0 / -40 *    +0 / -25 *     1 0 0 0
+tt       0.8  4 LSB      down   +34 / -1 *     +23 / -17 *    +27 / -15 *   +24 / -7       0 0 0 0
+tt       0.8  8 LSB      up     +28 / -56      +19 / -46      +5 / -46      +4 / -46       1 1 1 1
+tt       0.8  8 LSB      down   +55 / -14      +60 / -22 *    +55 / -0 *    +42 / -3 *     1 1 0 0
+tt       0.8  16 LSB     up     +44 / -85      +11 / -49      +19 / -46     +5 / -47       1 1 1 2
+tt       0.8  16 LSB     down   +82 / -37      +83 / -13 *    +69 / -13     +67 / -4       1 1 1 1
+tt       0.8  32 LSB     up     +11 / -170     +29 / -64      +18 / -62     +32 / -49      1 1 1 3
+tt       0.8  32 LSB     down   +162 / -12     +77 / -26      +68 / -11     +77 / -52      1 1 1 2
+tt       0.8  specified  up     +26 / -154     +26 / -63      +24 / -53     +34 / -49 *    1 1 1 2
+tt       0.8  specified  down   +158 / -25     +74 / -14      +82 / -12     +76 / -46      1 1 1 2
+tt       0.8  full       up     +33 / -357     +23 / -95      +40 / -65     +27 / -51      1 1 1 1
+tt       0.8  full       down   +178 / -15     +81 / -12      +70 / -26     +65 / -14      1 1 1 1
+tt       0.9  1 LSB      up     +20 / -26 *    +20 / -20      +20 / -15     +20 / -9       0 0 0 0
+tt       0.9  1 LSB      down   +20 / -0       +13 / -1       +8 / -1       +4 / -0        0 0 0 0
+tt       0.9  2 LSB      up     +64 / -45      +0 / -45 *     +0 / -38 *    +20 / -20      1 0 0 0
+tt       0.9  2 LSB      down   +43 / -0       +36 / -6       +43 / -5 *    +35 / -1       0 0 0 0
+tt       0.9  4 LSB      up     +40 / -55      +58 / -47 *    +59 / -47 *   +0 / -45 *     1 1 1 0
+tt       0.9  4 LSB      down   +64 / -92      +77 / -93 *    +68 / -36     +46 / -6       1 1 1 0
+tt       0.9  8 LSB      up     +60 / -80      +49 / -49      +58 / -47 *   +12 / -47      1 1 1 2
+tt       0.9  8 LSB      down   +99 / -28      +71 / -11      +55 / -20     +116 / -201 *  1 1 1 1
+tt       0.9  16 LSB     up     +94 / -110     +31 / -55      +49 / -49     +59 / -47      1 1 1 3
+tt       0.9  16 LSB     down   +150 / -164    +61 / -27      +74 / -7      +80 / -138     1 1 1 2
+tt       0.9  specified  up     +89 / -127     +64 / -68      +67 / -49     +84 / -49      1 1 1 3
+tt       0.9  specified  down   +200 / -30     +81 / -70      +72 / -47     +97 / -51      1 1 2 2
+tt       0.9  full       up     +44 / -277     +36 / -89      +62 / -66     +74 / -51      1 1 1 3
+tt       0.9  full       down   +246 / -22     +90 / -165     +77 / -14     +87 / -59      1 1 1 3
+tt       1.0  1 LSB      up     +23 / -45      +23 / -34      +23 / -25     +26 / -14      0 0 0 0
+tt       1.0  1 LSB      down   +33 / -1       +20 / -0       +11 / -0      +5 / -0        0 0 0 0
+tt       1.0  2 LSB      up     +86 / -53      +104 / -46 *   +15 / -46     +24 / -27      1 1 1 0
+tt       1.0  2 LSB      down   +60 / -72      +66 / -57      +67 / -103 *  +56 / -0       1 1 1 0
+tt       1.0  4 LSB      up     +71 / -63      +100 / -47 *   +103 / -47 *  +25 / -46      1 1 1 2
+tt       1.0  4 LSB      down   +88 / -159 *   +83 / -66      +90 / -186 *  +68 / -94      1 1 1 1
+tt       1.0  8 LSB      up     +114 / -69     +86 / -52      +100 / -47    +104 / -46     1 1 2 3
+tt       1.0  8 LSB      down   +135 / -91     +72 / -42      +83 / -56     +87 / -191 *   1 1 1 2
+tt       1.0  16 LSB     up     +151 / -183    +91 / -73      +122 / -48    +144 / -71     1 1 1 3
+tt       1.0  16 LSB     down   +256 / -35     +98 / -24      +87 / -42     +87 / -64 *    1 1 1 3
+tt       1.0  specified  up     +65 / -94      +104 / -65 *   +132 / -57 *  +146 / -49 *   1 1 2 3
+tt       1.0  specified  down   +224 / -36     +80 / -36      +69 / -64     +87 / -49      1 1 2 2
+tt       1.0  full       up     +72 / -242     +88 / -87      +115 / -50    +142 / -62 *   1 1 1 3
+tt       1.0  full       down   +289 / -26     +81 / -210     +64 / -26     +80 / -63      1 1 1 3
+ff_hot   0.8  1 LSB      up     +0 / -13       +0 / -8        +0 / -5       +0 / -3        0 0 0 0
+ff_hot   0.8  1 LSB      down   +11 / -1       +8 / -1        +5 / -1       +2 / -1        0 0 0 0
+ff_hot   0.8  2 LSB      up     +7 / -26       +7 / -18       +7 / -13      +7 / -9        0 0 0 0
+ff_hot   0.8  2 LSB      down   +20 / -3       +20 / -2       +20 / -1      +20 / -1 *     0 0 0 0
+ff_hot   0.8  4 LSB      up     +22 / -45      +0 / -42 *     +0 / -39 *    +7 / -22       1 0 0 0
+ff_hot   0.8  4 LSB      down   +49 / -0 *     +31 / -10      +40 / -8 *    +29 / -3       0 0 0 0
+ff_hot   0.8  8 LSB      up     +8 / -62       +33 / -46      +5 / -46      +5 / -46       1 1 1 1
+ff_hot   0.8  8 LSB      down   +62 / -33      +74 / -39 *    +61 / -43     +50 / -1 *     1 1 1 0
+ff_hot   0.8  16 LSB     up     +10 / -76      +31 / -52      +33 / -46     +6 / -47       1 1 1 2
+ff_hot   0.8  16 LSB     down   +94 / -163     +84 / -33      +67 / -31     +68 / -36      1 1 1 1
+ff_hot   0.8  32 LSB     up     +54 / -252     +32 / -79      +39 / -66     +58 / -48      1 1 1 3
+ff_hot   0.8  32 LSB     down   +171 / -19     +71 / -15      +84 / -34     +80 / -16      1 1 1 2
+ff_hot   0.8  specified  up     +50 / -136     +44 / -65      +51 / -51     +62 / -47      1 1 1 3
+ff_hot   0.8  specified  down   +153 / -64     +83 / -25      +92 / -30     +79 / -84      1 1 1 2
+ff_hot   0.8  full       up     +14 / -294     +22 / -64      +43 / -60     +58 / -47      1 1 1 3
+ff_hot   0.8  full       down   +176 / -13     +78 / -34      +82 / -29     +85 / -20      1 1 1 2
+ff_hot   1.0  1 LSB      up     +0 / -43       +0 / -22       +0 / -13      +0 / -6        0 0 0 0
+ff_hot   1.0  1 LSB      down   +46 / -1       +23 / -1       +13 / -1      +5 / -1        0 0 0 0
+ff_hot   1.0  2 LSB      up     +137 / -57     +148 / -47 *   +21 / -46     +27 / -24      1 1 1 0
+ff_hot   1.0  2 LSB      down   +68 / -46      +59 / -60      +57 / -65     +27 / -1 *     1 1 1 0
+ff_hot   1.0  4 LSB      up     +75 / -85      +153 / -48 *   +149 / -46 *  +33 / -46      1 1 1 1
+ff_hot   1.0  4 LSB      down   +98 / -159     +64 / -46      +58 / -60     +56 / -64      1 1 1 1
+ff_hot   1.0  8 LSB      up     +184 / -94     +141 / -52     +153 / -52    +145 / -47     1 1 2 2
+ff_hot   1.0  8 LSB      down   +179 / -53     +72 / -68      +62 / -42 *   +59 / -59      1 1 1 2
+ff_hot   1.0  specified  up     +159 / -102    +165 / -52 *   +187 / -81 *  +197 / -72 *   1 1 2 3
+ff_hot   1.0  specified  down   +211 / -34     +71 / -55      +139 / -60    +66 / -63      1 1 2 2
+ff_hot   1.0  full       up     +255 / -260    +140 / -120    +174 / -56    +193 / -232    1 1 2 3
+ff_hot   1.0  full       down   +292 / -22     +75 / -52      +144 / -35    +64 / -54      1 1 2 3
+=======  ===  =========  =====  =============  =============  ============  =============  =======
+
+
+Slow fall: candidates
+---------------------
+
+The slow return of the specified change at ss_cold and of a four-LSB change at tt, each at the corner's own supply, with one candidate changed at a time. The upper tap at 2 ns replaces each corner's tap lag of 28.6 ns at ss_cold, 25.5 ns at tt, 23.1 ns at ff_hot. The sink held at the wake keeps the sink's current with its gate held from the wake to the next freeze, in place of parking it, while a window move still parks it. SLEW 8 at the wake is set after the freeze, so that only the wake's moves change (first move 4 LSB, growth to 8 LSB). The up column is the 5 ns rise, the reference for the fall. Cells as above, in mV.
+
+ss_cold, 0.8 V, specified change, the return:
+
+=========================  ============  =============  =============  ===========  ===========  ==============
+Candidate                  Up, 5 ns      Down, 5 ns     Down, 1 us     Down, 2 us   Down, 5 us   Failing events
+=========================  ============  =============  =============  ===========  ===========  ==============
+today                      +36 / -186    +175 / -10     +124 / -229 *  +75 / -39    +70 / -31    1
+upper tap 2 ns             +36 / -186    +162 / -16     +82 / -18      +70 / -30    +67 / -12    0
+sink held at the wake      +33 / -188 *  +152 / -125 *  +92 / -44 *    +75 / -22 *  +64 / -50 *  7
+SLEW 8 at the wake         +5 / -263     +175 / -9      +86 / -11      +79 / -31    +70 / -4     0
+upper tap 2 ns, sink held  +33 / -188 *  +146 / -67 *   +75 / -27 *    +64 / -32 *  +63 / -8     7
+=========================  ============  =============  =============  ===========  ===========  ==============
+
+tt, 0.9 V, 4 LSB change, the return:
+
+=========================  =========  =============  ============  ============  ==========  ==============
+Candidate                  Up, 5 ns   Down, 5 ns     Down, 1 us    Down, 2 us    Down, 5 us  Failing events
+=========================  =========  =============  ============  ============  ==========  ==============
+today                      +40 / -55  +66 / -85      +77 / -93 *   +68 / -138 *  +46 / -6    5
+upper tap 2 ns             +40 / -55  +64 / -92      +77 / -93 *   +68 / -36     +46 / -6    4
+sink held at the wake      +29 / -55  +118 / -201 *  +86 / -104 *  +79 / -165 *  +46 / -6    4
+SLEW 8 at the wake         +35 / -55  +66 / -255 *   +94 / -300 *  +68 / -17     +46 / -6    3
+upper tap 2 ns, sink held  +29 / -55  +62 / -37 *    +77 / -81 *   +59 / -57     +46 / -6    3
+=========================  =========  =============  ============  ============  ==========  ==============
+
+
+Warm start
+----------
+
+RESUME at the code that holds 0.2 mA plus one LSB, onto an output at rest at 0.6 V with the comparators settled there, puts the controller straight into the frozen state with the sink released at its park current. The 0.2 to 1.2 mA step with 5 ns edges follows 0.1, 0.5 or 1 us later, at the sampling phases 0, 5, 10, 15 ns after that delay, and is judged as a load step. Before the step the output must be within 1 mV of 0.6 V, the sink inside its window and the controller still frozen. The last column but two compares the same step from a frozen state reached from reset (Load steps, worst of 20 phases).
+
+=======  ====  ==========  ========================  =================  ===============  ===============  =============  ===========  ==============
+Corner   Code  Delay (us)  VOUT - 0.6 V before (mV)  Sink before (LSB)  Undershoot (mV)  From reset (mV)  Recovery (us)  Code - need  Failing phases
+=======  ====  ==========  ========================  =================  ===============  ===============  =============  ===========  ==============
+ss_cold  11    0.1         +1.22 to +1.36            1.52 to 1.53       242 at 5 ns      243              0.48           +1           4
+ss_cold  11    0.5         +2.60 to +2.60            1.59 to 1.59       241 at 5 ns      243              0.48           +1           4
+ss_cold  11    1.0         +1.88 to +1.91            1.62 to 1.62       241 at 5 ns      243              1.63           +1           4
+tt       5     0.1         +3.12 to +3.43            1.54 to 1.54       186 at 5 ns      185              2.55           +1, +2       4
+tt       5     0.5         +3.65 to +3.78            1.64 to 1.64       186 at 5 ns      185              2.55           +1, +2       4
+tt       5     1.0         +0.28 to +0.32            1.65 to 1.65       169 at 10 ns     185              2.55           +1, +2       1
+ff_hot   3     0.1         -7.76 to -7.15            1.43 to 1.44       158 at 10 ns     164              2.15           +1           4
+ff_hot   3     0.5         -3.16 to -2.78            1.32 to 1.32       152 at 10 ns     164              2.15           +1           4
+ff_hot   3     1.0         +0.97 to +1.03            1.35 to 1.35       149 at 10 ns     164              2.15           +1           2
+=======  ====  ==========  ========================  =================  ===============  ===============  =============  ===========  ==============
+
+RESUME onto a discharged output, at the code that holds the load plus one LSB, must act as an ordinary wake: the first sample below the zone wakes the controller, which must freeze once more at need + 1 and settle within 6 us of the resume.
+
+=======  =========  ====  =====  =======  =============  ===========  ==========  ======
+Corner   Load (mA)  Code  Wakes  Freezes  Settling (us)  Code / need  Error (mV)  Result
+=======  =========  ====  =====  =======  =============  ===========  ==========  ======
+ss_cold  0.2        11    1      1        1.15           11 / 10      0.06        pass
+ss_cold  1.0        48    1      1        1.41           48 / 47      0.45        pass
+ss_cold  2.0        94    1      1        0.59           94 / 93      0.27        pass
+tt       0.2        5     1      1        2.55           5 / 4        0.05        pass
+tt       1.0        18    1      1        2.11           18 / 17      -0.06       pass
+tt       2.0        35    1      1        1.99           35 / 34      0.12        pass
+ff_hot   0.2        3     1      1        2.80           3 / 2        -0.09       pass
+ff_hot   1.0        10    1      1        2.27           10 / 9       0.17        pass
+ff_hot   2.0        18    1      1        1.90           18 / 17      0.09        pass
+=======  =========  ====  =====  =======  =============  ===========  ==========  ======
+
+
+Slew setting
+------------
+
+SLEW sets the coarse loop's largest move, 8, 16, 32, 64 or 128 LSB a clock, the search's first step after reset and, halved, a wake's first move. Each setting runs from reset at every corner and supply: the 0.2 to 1.2 mA step and its release, and the 0.2 to 2 mA step and its release, each at 20 sampling phases with the corner's own preamp lag, and the after-freeze sweep (from a freeze, the changes of 1 to 32 LSB and the specified and full-range changes with 5 ns edges at the phases 0, 5, 10, 15 ns), judged as in the sections above. The step columns give the worst phase's undershoot of a rise and overshoot of the release, in mV, with a star where a phase fails. Recovery is the slowest and the error the largest of the four steps at every phase. The small-change column is the largest peak of the after-freeze changes of 1 to 4 LSB.
+
+Every case at SLEW 16 repeats a case of the default sweep with the same seed where the default sweep has it (the load steps at each corner's own supply and the whole after-freeze sweep): 648 runs compared, 0 differing. The SLEW sweep took 2117 s of CPU time (1064 s on two processes) for 4940 runs.
+
+=======  ===  ====  ================  ===============  ==============  =============  =============  ==========  ====================  ====================
+Corner   VDD  SLEW  0.2 to 1.2 under  1.2 to 0.2 over  0.2 to 2 under  2 to 0.2 over  Recovery (us)  Error (mV)  1 to 4 LSB peak (mV)  After freeze failing
+=======  ===  ====  ================  ===============  ==============  =============  =============  ==========  ====================  ====================
+ss_cold  0.8  8     316 *             175              543 *           186            1.72           0.50        36                    20 of 64
+ss_cold  0.8  16    243               175              502 *           186            2.78           0.43        36                    24 of 64
+ss_cold  0.8  32    199               175              384 *           186            2.14           0.44        36                    24 of 64
+ss_cold  0.8  64    166               175              323 *           186            2.68           0.63        36                    22 of 64
+ss_cold  0.8  128   258               175              261             186            2.74           0.36        36                    27 of 64
+ss_cold  1.0  8     204               310 *            431 *           367 *          3.92           2.20        337                   44 of 56
+ss_cold  1.0  16    372 *             311 *            340 *           367 *          3.80           1.85        259                   44 of 56
+ss_cold  1.0  32    304 *             310 *            288 *           367 *          3.87           2.35        382                   48 of 56
+ss_cold  1.0  64    314 *             310 *            251 *           367 *          3.96           2.15        501                   44 of 56
+ss_cold  1.0  128   339 *             340 *            520 *           367 *          4.34           3.32        494                   45 of 56
+tt       0.8  8     265               166 *            527 *           185 *          3.15           0.57        46                    28 of 64
+tt       0.8  16    215               162 *            432 *           185 *          3.02           0.58        46                    21 of 64
+tt       0.8  32    181               156 *            350 *           185 *          3.17           0.48        46                    26 of 64
+tt       0.8  64    161               154 *            279             185 *          3.56           0.60        92                    33 of 64
+tt       0.8  128   186               154 *            259             185 *          3.16           0.50        117                   35 of 64
+tt       0.9  8     213               224              449 *           276            2.60           0.49        254                   17 of 56
+tt       0.9  16    185               216              363 *           276            2.55           0.52        85                    9 of 56
+tt       0.9  32    158               201              305 *           276            2.63           0.53        115                   13 of 56
+tt       0.9  64    217               202              263             276            2.93           0.68        178                   25 of 56
+tt       0.9  128   296 *             260              367 *           276            3.22           0.87        221                   24 of 56
+tt       1.0  8     345 *             261              385 *           345 *          none           188.69      211                   14 of 56
+tt       1.0  16    154 *             243              325 *           333            2.85           0.28        186                   16 of 56
+tt       1.0  32    366 *             231              258             313            none           208.66      363                   22 of 56
+tt       1.0  64    359 *             313 *            456 *           311            none           80.13       354                   36 of 56
+tt       1.0  128   357 *             369 *            456 *           369 *          none           49.53       463                   38 of 56
+ff_hot   0.8  8     220               169              498 *           180            2.56           0.25        49                    16 of 64
+ff_hot   0.8  16    192               169              377 *           178            2.43           0.26        49                    20 of 64
+ff_hot   0.8  32    163               169              315 *           173            2.48           0.24        68                    24 of 64
+ff_hot   0.8  64    167               169              271             167            2.45           0.26        92                    24 of 64
+ff_hot   0.8  128   219               175 *            271             175 *          2.75           0.40        141                   20 of 64
+ff_hot   1.0  8     288               309 *            376 *           341            2.81           0.20        217                   3 of 48
+ff_hot   1.0  16    164               235              312 *           330            2.81           0.20        222                   5 of 48
+ff_hot   1.0  32    251 *             235              273             313            none           45.50       214                   11 of 48
+ff_hot   1.0  64    278 *             329              464 *           329            none           46.11       280                   16 of 48
+ff_hot   1.0  128   252               384 *            523 *           384 *          3.22           0.20        349                   19 of 48
+=======  ===  ====  ================  ===============  ==============  =============  =============  ==========  ====================  ====================
+
+1803 of 4940 runs of the SLEW sweep fail. Each row is one case over its sampling phases, with the failures of its phase that fails on the most counts; the record ``build/model/sweep_slew.json`` holds every run.
+
+====  =======  ===  ===========================  ==============  ==================================================================================================================================================================================
+SLEW  Corner   VDD  Case                         Failing phases  Failures
+====  =======  ===  ===========================  ==============  ==================================================================================================================================================================================
+8     ss_cold  0.8  0.2 to 1.2 mA                5 of 20         at 5 ns: undershoot 316 mV
+8     ss_cold  0.8  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 535 mV
+16    ss_cold  0.8  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 436 mV
+32    ss_cold  0.8  0.2 to 2.0 mA                13 of 20        at 0 ns: undershoot 316 mV
+64    ss_cold  0.8  0.2 to 2.0 mA                4 of 20         at 10 ns: undershoot 323 mV
+8     ss_cold  0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -9.9 mV
+8     ss_cold  0.8  2 LSB down after freeze      4 of 4          at 0 ns: error 5.2 mV
+16    ss_cold  0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -9.9 mV
+16    ss_cold  0.8  2 LSB down after freeze      4 of 4          at 0 ns: error 5.3 mV
+32    ss_cold  0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -9.9 mV
+32    ss_cold  0.8  2 LSB down after freeze      4 of 4          at 0 ns: error 5.3 mV
+64    ss_cold  0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -9.9 mV
+64    ss_cold  0.8  2 LSB down after freeze      4 of 4          at 0 ns: error 5.3 mV
+128   ss_cold  0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -9.9 mV
+128   ss_cold  0.8  2 LSB down after freeze      4 of 4          at 0 ns: error 5.3 mV
+8     ss_cold  0.8  4 LSB up after freeze        4 of 4          at 0 ns: error -23.1 mV
+8     ss_cold  0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 6.7 mV
+16    ss_cold  0.8  4 LSB up after freeze        4 of 4          at 0 ns: error -23.0 mV
+16    ss_cold  0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 6.8 mV
+32    ss_cold  0.8  4 LSB up after freeze        4 of 4          at 0 ns: error -23.0 mV
+32    ss_cold  0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 6.8 mV
+64    ss_cold  0.8  4 LSB up after freeze        4 of 4          at 0 ns: error -23.0 mV
+64    ss_cold  0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 6.8 mV
+128   ss_cold  0.8  4 LSB up after freeze        4 of 4          at 0 ns: error -23.0 mV
+128   ss_cold  0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 6.8 mV
+8     ss_cold  0.8  8 LSB down after freeze      4 of 4          at 0 ns: sink 3.38 LSB; error 34.4 mV
+16    ss_cold  0.8  8 LSB down after freeze      4 of 4          at 0 ns: sink 3.33 LSB; error 34.7 mV
+32    ss_cold  0.8  8 LSB down after freeze      4 of 4          at 0 ns: sink 3.38 LSB; error 34.4 mV
+64    ss_cold  0.8  8 LSB up after freeze        2 of 4          at 0 ns: peak 55 mV above the 16 LSB step's 54 mV
+64    ss_cold  0.8  8 LSB down after freeze      4 of 4          at 0 ns: sink 3.33 LSB; error 34.7 mV
+128   ss_cold  0.8  8 LSB up after freeze        4 of 4          at 0 ns: peak 111 mV above the 16 LSB step's 93 mV
+128   ss_cold  0.8  8 LSB down after freeze      4 of 4          at 0 ns: sink 3.33 LSB; error 34.7 mV
+128   ss_cold  0.8  16 LSB up after freeze       3 of 4          at 0 ns: peak 93 mV above the 32 LSB step's 63 mV
+16    ss_cold  0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 472 mV above the specified step's 175 mV
+32    ss_cold  0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 235 mV above the specified step's 175 mV
+16    ss_cold  1.0  0.2 to 1.2 mA                20 of 20        at 0 ns: undershoot 364 mV
+32    ss_cold  1.0  0.2 to 1.2 mA                1 of 20         at 5 ns: undershoot 304 mV
+64    ss_cold  1.0  0.2 to 1.2 mA                20 of 20        at 0 ns: undershoot 311 mV
+128   ss_cold  1.0  0.2 to 1.2 mA                15 of 20        at 5 ns: recovery 3.51 us; undershoot 339 mV
+8     ss_cold  1.0  1.2 to 0.2 mA                9 of 20         at 5 ns: recovery 3.45 us
+16    ss_cold  1.0  1.2 to 0.2 mA                18 of 20        at 0 ns: recovery 3.43 us
+32    ss_cold  1.0  1.2 to 0.2 mA                18 of 20        at 0 ns: recovery 3.68 us
+64    ss_cold  1.0  1.2 to 0.2 mA                18 of 20        at 0 ns: recovery 3.90 us
+128   ss_cold  1.0  1.2 to 0.2 mA                20 of 20        at 0 ns: recovery 4.30 us
+8     ss_cold  1.0  0.2 to 2.0 mA                20 of 20        at 11 ns: recovery 3.12 us; undershoot 417 mV
+16    ss_cold  1.0  0.2 to 2.0 mA                6 of 20         at 13 ns: recovery 3.06 us; undershoot 318 mV
+32    ss_cold  1.0  0.2 to 2.0 mA                4 of 20         at 14 ns: recovery 3.52 us
+64    ss_cold  1.0  0.2 to 2.0 mA                10 of 20        at 0 ns: recovery 3.37 us
+128   ss_cold  1.0  0.2 to 2.0 mA                20 of 20        at 10 ns: recovery 4.16 us; undershoot 517 mV
+8     ss_cold  1.0  2.0 to 0.2 mA                19 of 20        at 0 ns: recovery 3.78 us
+16    ss_cold  1.0  2.0 to 0.2 mA                13 of 20        at 3 ns: recovery 3.72 us
+32    ss_cold  1.0  2.0 to 0.2 mA                16 of 20        at 0 ns: recovery 3.73 us
+64    ss_cold  1.0  2.0 to 0.2 mA                17 of 20        at 0 ns: recovery 3.35 us
+128   ss_cold  1.0  2.0 to 0.2 mA                20 of 20        at 0 ns: recovery 4.15 us
+8     ss_cold  1.0  1 LSB up after freeze        4 of 4          at 0 ns: error -5.0 mV
+16    ss_cold  1.0  1 LSB up after freeze        4 of 4          at 0 ns: error -5.0 mV
+32    ss_cold  1.0  1 LSB up after freeze        4 of 4          at 0 ns: error -5.0 mV
+64    ss_cold  1.0  1 LSB up after freeze        4 of 4          at 0 ns: error -5.0 mV
+128   ss_cold  1.0  1 LSB up after freeze        4 of 4          at 0 ns: error -5.0 mV
+8     ss_cold  1.0  2 LSB up after freeze        4 of 4          at 0 ns: error -4.4 mV
+8     ss_cold  1.0  2 LSB down after freeze      4 of 4          at 0 ns: error 12.8 mV
+16    ss_cold  1.0  2 LSB up after freeze        4 of 4          at 5 ns: error -8.5 mV; peak 89 mV above the 8 LSB step's 86 mV
+16    ss_cold  1.0  2 LSB down after freeze      4 of 4          at 0 ns: error 13.0 mV
+32    ss_cold  1.0  2 LSB up after freeze        4 of 4          at 0 ns: error -17.8 mV; peak 382 mV above the specified step's 193 mV; peak 382 mV above the 4 LSB step's 130 mV
+32    ss_cold  1.0  2 LSB down after freeze      4 of 4          at 0 ns: error 10.1 mV
+64    ss_cold  1.0  2 LSB up after freeze        4 of 4          at 0 ns: error -10.2 mV; peak 360 mV above the specified step's 311 mV; peak 360 mV above the 4 LSB step's 268 mV
+64    ss_cold  1.0  2 LSB down after freeze      4 of 4          at 0 ns: error 10.6 mV
+128   ss_cold  1.0  2 LSB up after freeze        4 of 4          at 0 ns: error -17.4 mV; peak 350 mV above the specified step's 282 mV; peak 350 mV above the 8 LSB step's 304 mV
+128   ss_cold  1.0  2 LSB down after freeze      4 of 4          at 0 ns: error 10.1 mV
+8     ss_cold  1.0  4 LSB up after freeze        4 of 4          at 0 ns: error -4.1 mV
+8     ss_cold  1.0  4 LSB down after freeze      4 of 4          at 0 ns: not frozen at the end of the hold; error 39.1 mV; peak 337 mV above the specified step's 308 mV; peak 337 mV above the 8 LSB step's 337 mV
+16    ss_cold  1.0  4 LSB up after freeze        4 of 4          at 5 ns: not frozen at the end of the hold; error -37.9 mV; peak 259 mV above the 8 LSB step's 86 mV
+16    ss_cold  1.0  4 LSB down after freeze      4 of 4          at 5 ns: error -8.4 mV; peak 168 mV above the 8 LSB step's 162 mV
+32    ss_cold  1.0  4 LSB up after freeze        4 of 4          at 15 ns: error -4.3 mV; peak 128 mV above the 8 LSB step's 65 mV
+32    ss_cold  1.0  4 LSB down after freeze      4 of 4          at 0 ns: error -9.8 mV
+64    ss_cold  1.0  4 LSB up after freeze        4 of 4          at 5 ns: error -15.5 mV; peak 501 mV above the specified step's 324 mV; peak 501 mV above the 8 LSB step's 304 mV
+64    ss_cold  1.0  4 LSB down after freeze      4 of 4          at 0 ns: error -8.0 mV
+128   ss_cold  1.0  4 LSB up after freeze        4 of 4          at 0 ns: error -15.2 mV; peak 494 mV above the specified step's 282 mV; peak 494 mV above the 8 LSB step's 304 mV
+128   ss_cold  1.0  4 LSB down after freeze      4 of 4          at 0 ns: error -8.3 mV
+8     ss_cold  1.0  8 LSB up after freeze        2 of 4          at 0 ns: error -4.5 mV
+8     ss_cold  1.0  8 LSB down after freeze      4 of 4          at 0 ns: not frozen at the end of the hold; error -37.3 mV; peak 337 mV above the specified step's 308 mV; peak 337 mV above the 16 LSB step's 327 mV
+16    ss_cold  1.0  8 LSB up after freeze        3 of 4          at 5 ns: error -5.9 mV
+16    ss_cold  1.0  8 LSB down after freeze      4 of 4          at 0 ns: error -7.9 mV
+32    ss_cold  1.0  8 LSB up after freeze        4 of 4          at 0 ns: error -12.4 mV; peak 404 mV above the specified step's 193 mV; peak 404 mV above the 16 LSB step's 144 mV
+32    ss_cold  1.0  8 LSB down after freeze      4 of 4          at 0 ns: error -11.1 mV
+64    ss_cold  1.0  8 LSB up after freeze        4 of 4          at 0 ns: error -8.0 mV
+64    ss_cold  1.0  8 LSB down after freeze      3 of 4          at 0 ns: error -8.9 mV
+128   ss_cold  1.0  8 LSB up after freeze        4 of 4          at 0 ns: error -13.7 mV; peak 304 mV above the specified step's 282 mV
+128   ss_cold  1.0  8 LSB down after freeze      4 of 4          at 10 ns: not frozen at the end of the hold; error 123.3 mV
+8     ss_cold  1.0  16 LSB up after freeze       4 of 4          at 0 ns: error -7.5 mV; peak 182 mV above the specified step's 149 mV
+8     ss_cold  1.0  16 LSB down after freeze     4 of 4          at 5 ns: error -9.3 mV; peak 285 mV above the specified step's 257 mV
+16    ss_cold  1.0  16 LSB up after freeze       3 of 4          at 0 ns: error -6.3 mV
+16    ss_cold  1.0  16 LSB down after freeze     4 of 4          at 0 ns: error -7.3 mV; peak 327 mV above the specified step's 308 mV
+32    ss_cold  1.0  16 LSB up after freeze       3 of 4          at 5 ns: not frozen at the end of the hold; error 31.3 mV
+32    ss_cold  1.0  16 LSB down after freeze     4 of 4          at 0 ns: error -18.4 mV; peak 328 mV above the specified step's 308 mV
+64    ss_cold  1.0  16 LSB up after freeze       4 of 4          at 0 ns: not frozen at the end of the hold; error -238.0 mV; peak 318 mV above the specified step's 311 mV
+64    ss_cold  1.0  16 LSB down after freeze     4 of 4          at 0 ns: error -17.7 mV; peak 364 mV above the specified step's 308 mV
+128   ss_cold  1.0  16 LSB up after freeze       4 of 4          at 0 ns: not frozen at the end of the hold; error 31.3 mV; peak 352 mV above the specified step's 282 mV
+128   ss_cold  1.0  16 LSB down after freeze     4 of 4          at 0 ns: error -20.6 mV; peak 338 mV above the specified step's 338 mV
+8     ss_cold  1.0  specified up after freeze    1 of 4          at 15 ns: error -4.0 mV
+8     ss_cold  1.0  specified down after freeze  2 of 4          at 5 ns: error -7.2 mV
+16    ss_cold  1.0  specified down after freeze  4 of 4          at 0 ns: error -14.8 mV
+32    ss_cold  1.0  specified up after freeze    2 of 4          at 0 ns: error -4.1 mV
+32    ss_cold  1.0  specified down after freeze  4 of 4          at 0 ns: error -12.9 mV
+64    ss_cold  1.0  specified down after freeze  3 of 4          at 0 ns: error -6.6 mV
+128   ss_cold  1.0  specified down after freeze  4 of 4          at 0 ns: error -16.4 mV
+8     ss_cold  1.0  full up after freeze         3 of 4          at 0 ns: error -4.5 mV
+8     ss_cold  1.0  full down after freeze       4 of 4          at 0 ns: error -16.9 mV
+16    ss_cold  1.0  full up after freeze         2 of 4          at 0 ns: error -6.0 mV
+16    ss_cold  1.0  full down after freeze       4 of 4          at 0 ns: error -4.0 mV
+32    ss_cold  1.0  full up after freeze         3 of 4          at 0 ns: error -7.0 mV
+32    ss_cold  1.0  full down after freeze       4 of 4          at 0 ns: error -16.3 mV
+64    ss_cold  1.0  full up after freeze         3 of 4          at 0 ns: error -6.3 mV
+64    ss_cold  1.0  full down after freeze       3 of 4          at 0 ns: error -8.0 mV
+128   ss_cold  1.0  full up after freeze         2 of 4          at 5 ns: error -4.7 mV
+128   ss_cold  1.0  full down after freeze       3 of 4          at 5 ns: error -20.4 mV
+8     tt       0.8  1.2 to 0.2 mA                20 of 20        at 0 ns: recovery 3.13 us
+16    tt       0.8  1.2 to 0.2 mA                17 of 20        at 0 ns: froze at 8 against need 6
+32    tt       0.8  1.2 to 0.2 mA                20 of 20        at 0 ns: froze at 8 against need 6
+64    tt       0.8  1.2 to 0.2 mA                20 of 20        at 0 ns: froze at 8 against need 6; recovery 3.24 us
+128   tt       0.8  1.2 to 0.2 mA                20 of 20        at 0 ns: recovery 3.09 us
+8     tt       0.8  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 508 mV
+16    tt       0.8  0.2 to 2.0 mA                18 of 20        at 0 ns: undershoot 357 mV
+32    tt       0.8  0.2 to 2.0 mA                7 of 20         at 10 ns: undershoot 350 mV
+8     tt       0.8  2.0 to 0.2 mA                20 of 20        at 0 ns: recovery 3.04 us
+16    tt       0.8  2.0 to 0.2 mA                4 of 20         at 7 ns: recovery 3.02 us
+32    tt       0.8  2.0 to 0.2 mA                4 of 20         at 7 ns: recovery 3.05 us
+64    tt       0.8  2.0 to 0.2 mA                4 of 20         at 7 ns: recovery 3.56 us
+128   tt       0.8  2.0 to 0.2 mA                20 of 20        at 0 ns: recovery 3.12 us
+8     tt       0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -7.3 mV
+16    tt       0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -7.3 mV
+32    tt       0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -7.3 mV
+64    tt       0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -7.3 mV
+128   tt       0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -7.3 mV
+8     tt       0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 12.5 mV
+16    tt       0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 12.5 mV
+32    tt       0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 12.5 mV
+64    tt       0.8  4 LSB up after freeze        4 of 4          at 0 ns: peak 92 mV above the 8 LSB step's 77 mV
+64    tt       0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 12.5 mV
+128   tt       0.8  4 LSB up after freeze        4 of 4          at 0 ns: peak 117 mV for a small step; peak 117 mV above the specified step's 97 mV; peak 117 mV above the 8 LSB step's 106 mV
+128   tt       0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 12.5 mV
+64    tt       0.8  8 LSB up after freeze        3 of 4          at 5 ns: peak 78 mV above the 16 LSB step's 76 mV
+64    tt       0.8  8 LSB down after freeze      4 of 4          at 0 ns: peak 110 mV above the 16 LSB step's 84 mV
+128   tt       0.8  8 LSB up after freeze        2 of 4          at 0 ns: peak 106 mV above the specified step's 97 mV; peak 106 mV above the 32 LSB step's 105 mV
+8     tt       0.8  16 LSB down after freeze     4 of 4          at 0 ns: peak 186 mV above the specified step's 165 mV; peak 186 mV above the 32 LSB step's 169 mV
+32    tt       0.8  16 LSB down after freeze     4 of 4          at 0 ns: peak 166 mV above the specified step's 156 mV; peak 166 mV above the 32 LSB step's 161 mV
+128   tt       0.8  16 LSB up after freeze       2 of 4          at 0 ns: peak 118 mV above the specified step's 97 mV; peak 118 mV above the 32 LSB step's 105 mV
+128   tt       0.8  16 LSB down after freeze     4 of 4          at 5 ns: peak 173 mV above the specified step's 152 mV; peak 173 mV above the 32 LSB step's 157 mV
+8     tt       0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 236 mV above the specified step's 207 mV
+8     tt       0.8  32 LSB down after freeze     4 of 4          at 0 ns: error -9.5 mV; peak 169 mV above the specified step's 165 mV
+16    tt       0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 170 mV above the specified step's 154 mV
+16    tt       0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 166 mV above the specified step's 162 mV
+32    tt       0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 138 mV above the specified step's 123 mV
+32    tt       0.8  32 LSB down after freeze     4 of 4          at 0 ns: error 6.1 mV; peak 161 mV above the specified step's 156 mV
+64    tt       0.8  32 LSB up after freeze       2 of 4          at 10 ns: peak 155 mV above the specified step's 143 mV
+64    tt       0.8  32 LSB down after freeze     4 of 4          at 0 ns: error 11.7 mV; peak 158 mV above the specified step's 153 mV
+128   tt       0.8  32 LSB up after freeze       3 of 4          at 0 ns: peak 105 mV above the specified step's 97 mV
+128   tt       0.8  32 LSB down after freeze     4 of 4          at 0 ns: error -9.7 mV; peak 174 mV above the specified step's 153 mV
+8     tt       0.8  specified down after freeze  4 of 4          at 0 ns: error -8.9 mV
+16    tt       0.8  specified down after freeze  1 of 4          at 10 ns: error -4.4 mV
+32    tt       0.8  specified down after freeze  4 of 4          at 0 ns: error -9.2 mV
+64    tt       0.8  specified down after freeze  4 of 4          at 0 ns: error -11.3 mV
+128   tt       0.8  specified down after freeze  4 of 4          at 0 ns: error -7.8 mV
+8     tt       0.8  full down after freeze       4 of 4          at 0 ns: error 4.1 mV
+16    tt       0.8  full down after freeze       4 of 4          at 0 ns: error -5.8 mV
+32    tt       0.8  full down after freeze       2 of 4          at 0 ns: error -6.2 mV
+64    tt       0.8  full down after freeze       4 of 4          at 0 ns: error -10.0 mV
+128   tt       0.8  full down after freeze       4 of 4          at 0 ns: error 4.4 mV
+128   tt       0.9  0.2 to 1.2 mA                20 of 20        at 0 ns: recovery 3.10 us
+8     tt       0.9  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 378 mV
+16    tt       0.9  0.2 to 2.0 mA                9 of 20         at 9 ns: undershoot 363 mV
+32    tt       0.9  0.2 to 2.0 mA                1 of 20         at 9 ns: undershoot 305 mV
+128   tt       0.9  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 365 mV
+8     tt       0.9  1 LSB up after freeze        4 of 4          at 0 ns: error 10.5 mV
+16    tt       0.9  1 LSB up after freeze        4 of 4          at 0 ns: error 10.5 mV
+32    tt       0.9  1 LSB up after freeze        4 of 4          at 0 ns: error 10.5 mV
+64    tt       0.9  1 LSB up after freeze        4 of 4          at 0 ns: error 10.5 mV
+128   tt       0.9  1 LSB up after freeze        4 of 4          at 0 ns: error 10.5 mV
+16    tt       0.9  2 LSB up after freeze        4 of 4          at 0 ns: peak 67 mV above the 4 LSB step's 55 mV
+32    tt       0.9  2 LSB up after freeze        4 of 4          at 0 ns: peak 115 mV for a small step; peak 115 mV above the 4 LSB step's 95 mV
+64    tt       0.9  2 LSB up after freeze        4 of 4          at 0 ns: peak 166 mV for a small step; peak 166 mV above the specified step's 96 mV; peak 166 mV above the 4 LSB step's 148 mV
+128   tt       0.9  2 LSB up after freeze        4 of 4          at 0 ns: peak 221 mV for a small step; peak 221 mV above the 4 LSB step's 219 mV
+8     tt       0.9  4 LSB down after freeze      4 of 4          at 0 ns: peak 254 mV for a small step; peak 254 mV above the specified step's 223 mV
+32    tt       0.9  4 LSB up after freeze        4 of 4          at 0 ns: peak 95 mV above the 8 LSB step's 80 mV
+64    tt       0.9  4 LSB up after freeze        4 of 4          at 0 ns: peak 148 mV for a small step; peak 148 mV above the specified step's 96 mV; peak 148 mV above the 16 LSB step's 94 mV
+64    tt       0.9  4 LSB down after freeze      4 of 4          at 0 ns: peak 132 mV for a small step; peak 132 mV above the 8 LSB step's 105 mV
+128   tt       0.9  4 LSB up after freeze        4 of 4          at 0 ns: peak 219 mV for a small step
+128   tt       0.9  4 LSB down after freeze      4 of 4          at 0 ns: peak 204 mV for a small step; peak 204 mV above the 8 LSB step's 170 mV
+8     tt       0.9  8 LSB down after freeze      4 of 4          at 0 ns: peak 347 mV above the specified step's 223 mV; peak 347 mV above the 16 LSB step's 321 mV
+64    tt       0.9  8 LSB up after freeze        3 of 4          at 0 ns: peak 149 mV above the specified step's 96 mV; peak 149 mV above the 16 LSB step's 94 mV
+128   tt       0.9  8 LSB up after freeze        4 of 4          at 0 ns: peak 342 mV above the specified step's 295 mV; peak 342 mV above the 16 LSB step's 237 mV
+8     tt       0.9  16 LSB up after freeze       1 of 4          at 5 ns: peak 186 mV above the specified step's 134 mV
+8     tt       0.9  16 LSB down after freeze     4 of 4          at 0 ns: peak 321 mV above the specified step's 223 mV
+16    tt       0.9  16 LSB up after freeze       1 of 4          at 5 ns: peak 159 mV above the specified step's 106 mV
+32    tt       0.9  16 LSB up after freeze       1 of 4          at 5 ns: peak 146 mV above the specified step's 132 mV
+64    tt       0.9  16 LSB up after freeze       1 of 4          at 5 ns: peak 227 mV above the specified step's 105 mV
+64    tt       0.9  16 LSB down after freeze     3 of 4          at 5 ns: peak 204 mV above the specified step's 195 mV
+64    tt       0.9  specified up after freeze    2 of 4          at 10 ns: error -5.3 mV
+128   tt       0.9  specified up after freeze    4 of 4          at 0 ns: error -7.0 mV
+8     tt       1.0  0.2 to 1.2 mA                4 of 20         at 5 ns: froze 0 times; not frozen at the end; error -188.7 mV; no recovery; undershoot 345 mV
+16    tt       1.0  0.2 to 1.2 mA                8 of 20         at 3 ns: froze at 15 against need 13
+32    tt       1.0  0.2 to 1.2 mA                18 of 20        at 0 ns: froze 0 times; not frozen at the end; error -208.7 mV; no recovery; undershoot 364 mV
+64    tt       1.0  0.2 to 1.2 mA                20 of 20        at 0 ns: froze 0 times; not frozen at the end; error -4.6 mV; no recovery; undershoot 358 mV
+128   tt       1.0  0.2 to 1.2 mA                20 of 20        at 0 ns: froze 0 times; not frozen at the end; error -4.6 mV; no recovery; undershoot 357 mV
+64    tt       1.0  1.2 to 0.2 mA                11 of 20        at 0 ns: recovery 3.03 us
+128   tt       1.0  1.2 to 0.2 mA                20 of 20        at 0 ns: recovery 3.11 us
+8     tt       1.0  0.2 to 2.0 mA                12 of 20        at 0 ns: undershoot 305 mV
+16    tt       1.0  0.2 to 2.0 mA                4 of 20         at 9 ns: undershoot 325 mV
+64    tt       1.0  0.2 to 2.0 mA                2 of 20         at 7 ns: undershoot 456 mV
+128   tt       1.0  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 383 mV
+8     tt       1.0  2.0 to 0.2 mA                2 of 20         at 10 ns: recovery 3.07 us
+128   tt       1.0  2.0 to 0.2 mA                20 of 20        at 0 ns: recovery 3.15 us
+8     tt       1.0  2 LSB up after freeze        1 of 4          at 10 ns: peak 54 mV above the 4 LSB step's 54 mV
+16    tt       1.0  2 LSB up after freeze        4 of 4          at 5 ns: peak 186 mV for a small step; peak 186 mV above the specified step's 78 mV; peak 186 mV above the 4 LSB step's 56 mV
+32    tt       1.0  2 LSB up after freeze        4 of 4          at 5 ns: not frozen at the end of the hold; error -187.3 mV; peak 363 mV for a small step; peak 363 mV above the specified step's 72 mV; peak 363 mV above the 4 LSB step's 154 mV
+32    tt       1.0  2 LSB down after freeze      4 of 4          at 0 ns: peak 197 mV for a small step
+64    tt       1.0  2 LSB up after freeze        4 of 4          at 0 ns: not frozen at the end of the hold; error -187.3 mV; peak 354 mV for a small step; peak 354 mV above the 4 LSB step's 211 mV
+64    tt       1.0  2 LSB down after freeze      4 of 4          at 5 ns: peak 195 mV for a small step; peak 195 mV above the 8 LSB step's 166 mV
+128   tt       1.0  2 LSB up after freeze        4 of 4          at 0 ns: not frozen at the end of the hold; error -155.5 mV; peak 347 mV for a small step; peak 347 mV above the 8 LSB step's 287 mV
+128   tt       1.0  2 LSB down after freeze      4 of 4          at 0 ns: peak 267 mV for a small step
+8     tt       1.0  4 LSB down after freeze      4 of 4          at 0 ns: peak 211 mV for a small step
+16    tt       1.0  4 LSB down after freeze      4 of 4          at 5 ns: peak 148 mV for a small step; peak 148 mV above the 8 LSB step's 148 mV
+32    tt       1.0  4 LSB up after freeze        4 of 4          at 0 ns: peak 152 mV for a small step; peak 152 mV above the 8 LSB step's 87 mV
+32    tt       1.0  4 LSB down after freeze      4 of 4          at 15 ns: error -4.3 mV; peak 209 mV for a small step; peak 209 mV above the 8 LSB step's 208 mV
+64    tt       1.0  4 LSB up after freeze        4 of 4          at 0 ns: peak 211 mV for a small step; peak 211 mV above the 8 LSB step's 166 mV
+64    tt       1.0  4 LSB down after freeze      4 of 4          at 0 ns: peak 214 mV for a small step; peak 214 mV above the 8 LSB step's 198 mV
+128   tt       1.0  4 LSB up after freeze        4 of 4          at 0 ns: error -14.4 mV; peak 463 mV for a small step; peak 463 mV above the specified step's 357 mV; peak 463 mV above the 8 LSB step's 287 mV
+128   tt       1.0  4 LSB down after freeze      4 of 4          at 0 ns: error -5.1 mV; peak 298 mV for a small step; peak 298 mV above the 8 LSB step's 293 mV
+8     tt       1.0  8 LSB up after freeze        1 of 4          at 5 ns: peak 124 mV above the specified step's 112 mV
+16    tt       1.0  8 LSB up after freeze        2 of 4          at 0 ns: peak 114 mV above the specified step's 94 mV
+32    tt       1.0  8 LSB up after freeze        1 of 4          at 5 ns: peak 338 mV above the specified step's 72 mV; peak 338 mV above the 16 LSB step's 198 mV
+128   tt       1.0  8 LSB down after freeze      2 of 4          at 10 ns: error -5.1 mV
+8     tt       1.0  16 LSB up after freeze       4 of 4          at 0 ns: peak 223 mV above the specified step's 133 mV
+8     tt       1.0  16 LSB down after freeze     4 of 4          at 10 ns: error 4.5 mV; peak 322 mV above the specified step's 249 mV
+16    tt       1.0  16 LSB up after freeze       4 of 4          at 0 ns: peak 183 mV above the specified step's 94 mV
+16    tt       1.0  16 LSB down after freeze     2 of 4          at 10 ns: peak 308 mV above the specified step's 240 mV
+32    tt       1.0  16 LSB up after freeze       1 of 4          at 5 ns: peak 198 mV above the specified step's 72 mV
+32    tt       1.0  16 LSB down after freeze     1 of 4          at 5 ns: peak 255 mV above the specified step's 222 mV
+64    tt       1.0  16 LSB up after freeze       4 of 4          at 0 ns: error 5.3 mV; peak 457 mV above the specified step's 358 mV
+64    tt       1.0  16 LSB down after freeze     4 of 4          at 0 ns: error 5.4 mV
+128   tt       1.0  16 LSB up after freeze       4 of 4          at 0 ns: error 5.1 mV; peak 418 mV above the specified step's 357 mV
+128   tt       1.0  16 LSB down after freeze     4 of 4          at 5 ns: error 13.2 mV; peak 369 mV above the specified step's 368 mV
+32    tt       1.0  specified up after freeze    3 of 4          at 0 ns: not frozen at the end of the hold; error -29.6 mV
+64    tt       1.0  specified up after freeze    4 of 4          at 0 ns: not frozen at the end of the hold; error -195.6 mV
+64    tt       1.0  specified down after freeze  4 of 4          at 0 ns: error 9.6 mV
+128   tt       1.0  specified up after freeze    4 of 4          at 0 ns: not frozen at the end of the hold; error -195.6 mV
+128   tt       1.0  specified down after freeze  4 of 4          at 0 ns: error 4.7 mV
+64    tt       1.0  full down after freeze       4 of 4          at 0 ns: error 5.8 mV
+128   tt       1.0  full down after freeze       4 of 4          at 0 ns: error 7.3 mV
+128   ff_hot   0.8  1.2 to 0.2 mA                20 of 20        at 0 ns: froze at 5 against need 5
+8     ff_hot   0.8  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 421 mV
+16    ff_hot   0.8  0.2 to 2.0 mA                10 of 20        at 10 ns: undershoot 377 mV
+32    ff_hot   0.8  0.2 to 2.0 mA                2 of 20         at 10 ns: undershoot 315 mV
+128   ff_hot   0.8  2.0 to 0.2 mA                10 of 20        at 0 ns: froze at 5 against need 5
+8     ff_hot   0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 20.9 mV
+16    ff_hot   0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 20.9 mV
+32    ff_hot   0.8  4 LSB up after freeze        4 of 4          at 0 ns: peak 68 mV above the 8 LSB step's 62 mV
+32    ff_hot   0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 20.9 mV
+64    ff_hot   0.8  4 LSB up after freeze        4 of 4          at 0 ns: peak 92 mV above the 16 LSB step's 72 mV
+64    ff_hot   0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 19.6 mV
+128   ff_hot   0.8  4 LSB up after freeze        4 of 4          at 0 ns: peak 141 mV above the 8 LSB step's 131 mV
+128   ff_hot   0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 20.9 mV
+16    ff_hot   0.8  8 LSB down after freeze      3 of 4          at 0 ns: peak 177 mV above the specified step's 153 mV; peak 177 mV above the 16 LSB step's 162 mV
+32    ff_hot   0.8  8 LSB down after freeze      3 of 4          at 0 ns: peak 177 mV above the specified step's 141 mV; peak 177 mV above the 16 LSB step's 151 mV
+64    ff_hot   0.8  8 LSB up after freeze        3 of 4          at 0 ns: peak 104 mV above the specified step's 101 mV; peak 104 mV above the 16 LSB step's 72 mV
+64    ff_hot   0.8  8 LSB down after freeze      4 of 4          at 0 ns: peak 177 mV above the specified step's 141 mV; peak 177 mV above the 16 LSB step's 97 mV
+128   ff_hot   0.8  8 LSB up after freeze        4 of 4          at 0 ns: peak 131 mV above the 16 LSB step's 112 mV
+128   ff_hot   0.8  8 LSB down after freeze      4 of 4          at 0 ns: peak 177 mV above the specified step's 175 mV; peak 177 mV above the 16 LSB step's 145 mV
+8     ff_hot   0.8  16 LSB down after freeze     4 of 4          at 0 ns: peak 322 mV above the specified step's 158 mV; peak 322 mV above the 32 LSB step's 177 mV
+16    ff_hot   0.8  16 LSB up after freeze       1 of 4          at 5 ns: peak 115 mV above the specified step's 114 mV
+16    ff_hot   0.8  16 LSB down after freeze     4 of 4          at 0 ns: peak 162 mV above the specified step's 153 mV
+32    ff_hot   0.8  16 LSB up after freeze       1 of 4          at 5 ns: peak 115 mV above the specified step's 77 mV
+32    ff_hot   0.8  16 LSB down after freeze     4 of 4          at 0 ns: peak 151 mV above the specified step's 141 mV
+64    ff_hot   0.8  16 LSB up after freeze       1 of 4          at 5 ns: peak 115 mV above the specified step's 76 mV
+128   ff_hot   0.8  16 LSB up after freeze       1 of 4          at 5 ns: peak 132 mV above the 32 LSB step's 121 mV
+8     ff_hot   0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 351 mV above the specified step's 164 mV
+8     ff_hot   0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 177 mV above the specified step's 158 mV
+16    ff_hot   0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 252 mV above the specified step's 136 mV
+16    ff_hot   0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 175 mV above the specified step's 153 mV
+32    ff_hot   0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 196 mV above the specified step's 103 mV
+32    ff_hot   0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 169 mV above the specified step's 141 mV
+64    ff_hot   0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 161 mV above the specified step's 101 mV
+64    ff_hot   0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 168 mV above the specified step's 141 mV
+128   ff_hot   0.8  32 LSB up after freeze       1 of 4          at 10 ns: peak 239 mV above the specified step's 216 mV
+128   ff_hot   0.8  32 LSB down after freeze     2 of 4          at 0 ns: peak 175 mV above the specified step's 175 mV
+32    ff_hot   1.0  0.2 to 1.2 mA                3 of 20         at 7 ns: froze 0 times; not frozen at the end; error -45.5 mV; no recovery
+64    ff_hot   1.0  0.2 to 1.2 mA                13 of 20        at 0 ns: froze 0 times; not frozen at the end; error 13.2 mV; no recovery
+8     ff_hot   1.0  1.2 to 0.2 mA                20 of 20        at 0 ns: not frozen before the step
+128   ff_hot   1.0  1.2 to 0.2 mA                20 of 20        at 0 ns: not frozen before the step; recovery 3.20 us
+8     ff_hot   1.0  0.2 to 2.0 mA                9 of 20         at 10 ns: undershoot 376 mV
+16    ff_hot   1.0  0.2 to 2.0 mA                2 of 20         at 10 ns: undershoot 312 mV
+64    ff_hot   1.0  0.2 to 2.0 mA                6 of 20         at 9 ns: undershoot 464 mV
+128   ff_hot   1.0  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 523 mV
+128   ff_hot   1.0  2.0 to 0.2 mA                20 of 20        at 0 ns: recovery 3.12 us
+8     ff_hot   1.0  2 LSB up after freeze        1 of 4          at 15 ns: peak 81 mV above the 4 LSB step's 57 mV
+16    ff_hot   1.0  2 LSB up after freeze        4 of 4          at 0 ns: peak 222 mV above the specified step's 159 mV; peak 222 mV above the 4 LSB step's 85 mV
+32    ff_hot   1.0  2 LSB up after freeze        4 of 4          at 0 ns: peak 214 mV above the specified step's 198 mV; peak 214 mV above the 4 LSB step's 196 mV
+64    ff_hot   1.0  2 LSB up after freeze        4 of 4          at 0 ns: peak 279 mV above the specified step's 275 mV; peak 279 mV above the 4 LSB step's 253 mV
+64    ff_hot   1.0  2 LSB down after freeze      4 of 4          at 0 ns: peak 256 mV above the 4 LSB step's 211 mV
+128   ff_hot   1.0  2 LSB up after freeze        4 of 4          at 0 ns: peak 348 mV above the specified step's 334 mV; peak 348 mV above the 4 LSB step's 338 mV
+8     ff_hot   1.0  4 LSB up after freeze        2 of 4          at 10 ns: peak 217 mV above the specified step's 174 mV; peak 217 mV above the 8 LSB step's 141 mV
+32    ff_hot   1.0  4 LSB up after freeze        4 of 4          at 5 ns: peak 199 mV above the specified step's 192 mV; peak 199 mV above the 8 LSB step's 139 mV
+32    ff_hot   1.0  4 LSB down after freeze      1 of 4          at 0 ns: peak 213 mV above the specified step's 208 mV
+64    ff_hot   1.0  4 LSB up after freeze        3 of 4          at 0 ns: peak 253 mV above the 8 LSB step's 204 mV
+128   ff_hot   1.0  4 LSB up after freeze        4 of 4          at 0 ns: peak 338 mV above the specified step's 334 mV; peak 338 mV above the 8 LSB step's 321 mV
+128   ff_hot   1.0  4 LSB down after freeze      4 of 4          at 0 ns: peak 335 mV above the 8 LSB step's 332 mV
+16    ff_hot   1.0  8 LSB up after freeze        1 of 4          at 15 ns: peak 151 mV above the specified step's 150 mV
+32    ff_hot   1.0  8 LSB down after freeze      2 of 4          at 0 ns: peak 258 mV above the specified step's 208 mV
+64    ff_hot   1.0  specified up after freeze    4 of 4          at 0 ns: not frozen at the end of the hold; error -82.9 mV
+64    ff_hot   1.0  specified down after freeze  1 of 4          at 0 ns: error -5.7 mV
+128   ff_hot   1.0  specified down after freeze  3 of 4          at 0 ns: error -8.2 mV
+128   ff_hot   1.0  full down after freeze       4 of 4          at 0 ns: error -8.8 mV
+====  =======  ===  ===========================  ==============  ==================================================================================================================================================================================
+
+
 Failures
 --------
 
-222 of 1533 runs fail. The case gives the supply and the preamp time constant first.
+516 of 2452 runs fail. The case gives the supply and the preamp time constant first.
 
-============  =======  ============================================================  =====================================================================================================================
-Group         Corner   Case                                                          Failure
-============  =======  ============================================================  =====================================================================================================================
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 0 ns                      undershoot 436 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 1 ns                      undershoot 429 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 2 ns                      undershoot 422 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 3 ns                      undershoot 416 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 4 ns                      undershoot 409 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 5 ns                      undershoot 402 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 6 ns                      undershoot 396 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 7 ns                      undershoot 389 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 8 ns                      undershoot 382 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 9 ns                      undershoot 376 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 10 ns                     undershoot 502 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 11 ns                     undershoot 496 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 12 ns                     undershoot 489 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 13 ns                     undershoot 482 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 14 ns                     undershoot 476 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 15 ns                     undershoot 469 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 16 ns                     undershoot 462 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 17 ns                     undershoot 456 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 18 ns                     undershoot 449 mV
-step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 19 ns                     undershoot 442 mV
-freeze        ss_cold  0.8 V, 7.3 ns, need 10, 0.1936 mA                             froze at 10 against need 10
-freeze        ss_cold  0.8 V, 7.3 ns, need 10, 0.2131 mA                             froze at 12 against need 10
-freeze        ss_cold  0.8 V, 7.3 ns, need 47, 1.0150 mA                             froze at 49 against need 47
-freeze        ss_cold  1.0 V, 7.3 ns, need 7, 0.4331 mA                              froze at 7 against need 7
-freeze        ss_cold  1.0 V, 7.3 ns, need 28, 1.9450 mA                             froze at 28 against need 28
-cycle         ss_cold  1.0 V, 7.3 ns, 1.8 mA, zone nominal                           froze at 26 against need 26
-cycle         ss_cold  1.0 V, 7.3 ns, 1.8 mA, zone narrowed                          froze at 26 against need 26
-step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 9 ns                      undershoot 363 mV
-step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 10 ns                     undershoot 355 mV
-step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 11 ns                     undershoot 347 mV
-step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 12 ns                     undershoot 339 mV
-step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 13 ns                     undershoot 332 mV
-step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 14 ns                     undershoot 324 mV
-step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 15 ns                     undershoot 316 mV
-step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 16 ns                     undershoot 308 mV
-step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 17 ns                     undershoot 300 mV
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 0 ns                     froze at 22 against need 20
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 1 ns                     froze at 22 against need 20
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 2 ns                     froze at 22 against need 20
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 3 ns                     froze at 22 against need 20
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 15 ns                    froze at 22 against need 20
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 16 ns                    froze at 22 against need 20
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 17 ns                    froze at 22 against need 20
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 18 ns                    froze at 22 against need 20
-step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 19 ns                    froze at 22 against need 20
-startup       tt       0.8 V, 12.0 ns, 0.2 mA                                        froze at 8 against need 6
-freeze        tt       0.8 V, 8.3 ns, need 6, 0.1683 mA                              froze at 6 against need 6
-freeze        tt       0.8 V, 8.3 ns, need 30, 0.9798 mA                             froze at 30 against need 30
-freeze        tt       0.8 V, 8.3 ns, need 60, 1.9943 mA                             froze at 60 against need 60
-freeze        tt       0.9 V, 8.3 ns, need 4, 0.1812 mA                              froze at 4 against need 4
-cycle         tt       0.8 V, 8.3 ns, 0.2 mA, zone narrowed                          froze at 8 against need 6
-cycle         tt       0.9 V, 8.3 ns, 0.6 mA, zone nominal                           froze at 11 against need 11
-cycle         tt       0.9 V, 8.3 ns, 0.6 mA, zone narrowed                          froze at 11 against need 11
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 10 ns                     undershoot 312 mV
-step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 11 ns                     undershoot 304 mV
-freeze        ff_hot   0.8 V, 7.5 ns, need 5, 0.1990 mA                              froze at 5 against need 5
-freeze        ff_hot   0.8 V, 7.5 ns, need 21, 0.9950 mA                             froze at 21 against need 21
-freeze        ff_hot   0.8 V, 7.5 ns, need 41, 1.9901 mA                             froze at 41 against need 41
-freeze        ff_hot   1.0 V, 7.5 ns, need 2, 0.1630 mA                              froze 2 times
-freeze        ff_hot   1.0 V, 7.5 ns, need 9, 0.9841 mA                              froze at 9 against need 9
-freeze        ff_hot   1.0 V, 7.5 ns, need 17, 1.9646 mA                             froze at 17 against need 17
-cycle         ff_hot   1.0 V, 7.5 ns, 0.4 mA, zone narrowed                          froze 2 times
-cycle         ff_hot   1.0 V, 7.5 ns, 1.6 mA, zone nominal                           froze at 14 against need 14
-cycle         ff_hot   1.0 V, 7.5 ns, 1.6 mA, zone narrowed                          froze at 14 against need 14
-mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid -10 mV, start-up                   froze at 92 against need 93; error -5.9 mV; never settled
-mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid -10 mV, step from 0.2 mA           froze at 92 against need 93; error -7.5 mV; no recovery
-mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid +10 mV, start-up                   froze at 95 against need 93; error 4.5 mV; settling 7.45 us
-mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid +10 mV, step from 0.2 mA           froze at 96 against need 93; error 6.1 mV; no recovery
-after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               error -9.9 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 0 ns             error 5.3 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 0 ns               error -23.0 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 0 ns             error 6.8 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 0 ns             sink 3.33 LSB; error 34.7 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 0 ns            peak 472 mV above the specified step's 175 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               error -9.9 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 5 ns             error 5.3 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 5 ns               error -23.0 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 5 ns             error 6.8 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 5 ns             sink 3.33 LSB; error 34.7 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 5 ns            peak 472 mV above the specified step's 175 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              error -9.9 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 10 ns            error 5.3 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 10 ns              error -23.0 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 10 ns            error 6.8 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 10 ns            sink 3.29 LSB; error 35.0 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 10 ns           peak 472 mV above the specified step's 164 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              error -9.9 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 15 ns            error 5.3 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 15 ns              error -23.1 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 15 ns            error 6.8 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 15 ns            sink 3.33 LSB; error 34.7 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 15 ns           peak 472 mV above the specified step's 175 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -10.7 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 0 ns, 1 us ramp  error 5.7 mV
-after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 0 ns, 1 us ramp  error 41.5 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 0 ns               error -5.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 88 mV above the 4 LSB step's 52 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns             error 13.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 0 ns               error -8.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 0 ns             error -4.9 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns             error -7.9 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB up from 0.2 mA, phase 0 ns              error -6.3 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 0 ns            error -7.3 mV; peak 327 mV above the specified step's 308 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 0 ns         error -14.8 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 0 ns                error -6.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 0 ns              error -4.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 5 ns               error -5.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               error -8.5 mV; peak 89 mV above the 8 LSB step's 86 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 5 ns             error 12.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 5 ns               not frozen at the end of the hold; error -37.9 mV; peak 259 mV above the 8 LSB step's 86 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 5 ns             error -8.4 mV; peak 168 mV above the 8 LSB step's 162 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 5 ns               error -5.9 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 5 ns             error -9.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB up from 0.2 mA, phase 5 ns              error -6.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 5 ns            error -15.5 mV; peak 325 mV above the specified step's 239 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 5 ns         error -6.3 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 5 ns              error -7.4 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 10 ns              error -5.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 89 mV above the 4 LSB step's 57 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 10 ns            error 13.2 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 10 ns              error -5.4 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 10 ns            error -9.6 mV; peak 120 mV above the 8 LSB step's 117 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 10 ns              error -7.6 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 10 ns            error -7.5 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB up from 0.2 mA, phase 10 ns             error -6.4 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 10 ns           error -11.0 mV; peak 257 mV above the specified step's 232 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 10 ns        error -13.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 10 ns             error -14.6 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 15 ns              error -5.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              error -8.3 mV; peak 87 mV above the 4 LSB step's 52 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 15 ns            error 12.1 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 15 ns              error -6.3 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 15 ns            error -9.6 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 15 ns              error -6.8 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 15 ns            error -8.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 15 ns           error -11.6 mV; peak 252 mV above the specified step's 224 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 15 ns        error -8.2 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 15 ns               error -6.4 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 15 ns             error -12.0 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -14.7 mV; peak 89 mV above the 8 LSB step's 74 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns, 1 us ramp  error 18.5 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -5.8 mV
-after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns, 1 us ramp  error -16.2 mV
-after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               error -7.3 mV
-after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 0 ns             error 12.5 mV
-after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 0 ns              peak 170 mV above the specified step's 154 mV
-after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 0 ns            peak 166 mV above the specified step's 162 mV
-after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 0 ns              error -5.8 mV
-after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               error -7.3 mV
-after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 5 ns             error 12.5 mV
-after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 5 ns              peak 146 mV above the specified step's 133 mV
-after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 5 ns            peak 165 mV above the specified step's 161 mV
-after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 5 ns              error -5.8 mV
-after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              error -7.4 mV
-after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 10 ns            error 12.7 mV
-after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 10 ns             peak 210 mV above the specified step's 197 mV
-after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 10 ns           peak 165 mV above the specified step's 160 mV
-after_freeze  tt       0.8 V, 8.3 ns, specified down from 1.2 mA, phase 10 ns        error -4.4 mV
-after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 10 ns             error -6.2 mV
-after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              error -7.4 mV
-after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 15 ns            error 12.7 mV
-after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 15 ns             peak 193 mV above the specified step's 176 mV
-after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 15 ns           peak 164 mV above the specified step's 159 mV
-after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 15 ns             error -7.0 mV
-after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -9.7 mV
-after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 0 ns               error 10.5 mV
-after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 67 mV above the 4 LSB step's 55 mV
-after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 5 ns               error 10.5 mV
-after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               peak 68 mV above the 4 LSB step's 51 mV
-after_freeze  tt       0.9 V, 8.3 ns, 16 LSB up from 1.0 mA, phase 5 ns              peak 159 mV above the specified step's 106 mV
-after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 10 ns              error 10.5 mV
-after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 68 mV above the 4 LSB step's 48 mV
-after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 15 ns              error 10.4 mV
-after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 68 mV above the 4 LSB step's 58 mV
-after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -13.3 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 98 mV above the specified step's 94 mV; peak 98 mV above the 4 LSB step's 71 mV
-after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 0 ns             peak 152 mV for a small step
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 0 ns               peak 114 mV above the specified step's 94 mV
-after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 0 ns              peak 183 mV above the specified step's 94 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns               peak 186 mV for a small step; peak 186 mV above the specified step's 78 mV; peak 186 mV above the 4 LSB step's 56 mV
-after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 5 ns             peak 148 mV for a small step; peak 148 mV above the 8 LSB step's 148 mV
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 5 ns               peak 113 mV above the specified step's 78 mV
-after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 5 ns              peak 161 mV above the specified step's 78 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 186 mV for a small step; peak 186 mV above the specified step's 137 mV; peak 186 mV above the 4 LSB step's 54 mV
-after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 10 ns            peak 149 mV for a small step; peak 149 mV above the 8 LSB step's 145 mV
-after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 10 ns             peak 244 mV above the specified step's 137 mV
-after_freeze  tt       1.0 V, 8.3 ns, 16 LSB down from 1.7 mA, phase 10 ns           peak 308 mV above the specified step's 240 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 185 mV for a small step; peak 185 mV above the specified step's 116 mV; peak 185 mV above the 4 LSB step's 69 mV
-after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 15 ns            peak 150 mV for a small step
-after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 15 ns             peak 214 mV above the specified step's 116 mV
-after_freeze  tt       1.0 V, 8.3 ns, 16 LSB down from 1.7 mA, phase 15 ns           peak 302 mV above the specified step's 221 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    peak 118 mV for a small step; peak 118 mV above the 8 LSB step's 99 mV
-after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 0 ns, 1 us ramp  not frozen at the end of the hold
-after_freeze  tt       1.0 V, 8.3 ns, 8 LSB down from 1.7 mA, phase 0 ns, 1 us ramp  error -7.2 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 0 ns             error 20.9 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 0 ns             peak 177 mV above the specified step's 153 mV; peak 177 mV above the 16 LSB step's 162 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 0 ns            peak 162 mV above the specified step's 153 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 0 ns              peak 252 mV above the specified step's 136 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 0 ns            peak 175 mV above the specified step's 153 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 5 ns             error 20.9 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB up from 1.0 mA, phase 5 ns              peak 115 mV above the specified step's 114 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 5 ns            peak 162 mV above the specified step's 155 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 5 ns              peak 216 mV above the specified step's 114 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 5 ns            peak 174 mV above the specified step's 155 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 10 ns            error 19.6 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 10 ns            peak 177 mV above the specified step's 154 mV; peak 177 mV above the 16 LSB step's 162 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 10 ns           peak 162 mV above the specified step's 154 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 10 ns             peak 324 mV above the specified step's 179 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 10 ns           peak 174 mV above the specified step's 154 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 15 ns            error 19.6 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 15 ns            peak 177 mV above the specified step's 154 mV; peak 177 mV above the 16 LSB step's 162 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 15 ns           peak 162 mV above the specified step's 154 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 15 ns             peak 288 mV above the specified step's 157 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 15 ns           peak 175 mV above the specified step's 154 mV
-after_freeze  ff_hot   0.8 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error -5.1 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns               peak 222 mV above the specified step's 159 mV; peak 222 mV above the 4 LSB step's 85 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 5 ns               peak 222 mV above the specified step's 168 mV; peak 222 mV above the 4 LSB step's 82 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 10 ns              peak 222 mV above the specified step's 150 mV; peak 222 mV above the 4 LSB step's 85 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 15 ns              peak 221 mV above the specified step's 150 mV; peak 221 mV above the 4 LSB step's 88 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 15 ns              peak 151 mV above the specified step's 150 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error 6.9 mV
-after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp    error 4.7 mV
-============  =======  ============================================================  =====================================================================================================================
+============  =======  ================================================================================  =====================================================================================================================
+Group         Corner   Case                                                                              Failure
+============  =======  ================================================================================  =====================================================================================================================
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 0 ns                                          undershoot 436 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 1 ns                                          undershoot 429 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 2 ns                                          undershoot 422 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 3 ns                                          undershoot 416 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 4 ns                                          undershoot 409 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 5 ns                                          undershoot 402 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 6 ns                                          undershoot 396 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 7 ns                                          undershoot 389 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 8 ns                                          undershoot 382 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 9 ns                                          undershoot 376 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 10 ns                                         undershoot 502 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 11 ns                                         undershoot 496 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 12 ns                                         undershoot 489 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 13 ns                                         undershoot 482 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 14 ns                                         undershoot 476 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 15 ns                                         undershoot 469 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 16 ns                                         undershoot 462 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 17 ns                                         undershoot 456 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 18 ns                                         undershoot 449 mV
+step          ss_cold  0.8 V, 7.3 ns, 0.2 to 2.0 mA, phase 19 ns                                         undershoot 442 mV
+freeze        ss_cold  0.8 V, 7.3 ns, need 10, 0.1936 mA                                                 froze at 10 against need 10
+freeze        ss_cold  0.8 V, 7.3 ns, need 10, 0.2131 mA                                                 froze at 12 against need 10
+freeze        ss_cold  0.8 V, 7.3 ns, need 47, 1.0150 mA                                                 froze at 49 against need 47
+freeze        ss_cold  1.0 V, 7.3 ns, need 7, 0.4331 mA                                                  froze at 7 against need 7
+freeze        ss_cold  1.0 V, 7.3 ns, need 28, 1.9450 mA                                                 froze at 28 against need 28
+cycle         ss_cold  1.0 V, 7.3 ns, 1.8 mA, zone nominal                                               froze at 26 against need 26
+cycle         ss_cold  1.0 V, 7.3 ns, 1.8 mA, zone narrowed                                              froze at 26 against need 26
+step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 9 ns                                          undershoot 363 mV
+step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 10 ns                                         undershoot 355 mV
+step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 11 ns                                         undershoot 347 mV
+step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 12 ns                                         undershoot 339 mV
+step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 13 ns                                         undershoot 332 mV
+step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 14 ns                                         undershoot 324 mV
+step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 15 ns                                         undershoot 316 mV
+step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 16 ns                                         undershoot 308 mV
+step          tt       0.9 V, 8.3 ns, 0.2 to 2.0 mA, phase 17 ns                                         undershoot 300 mV
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 0 ns                                         froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 1 ns                                         froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 2 ns                                         froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 3 ns                                         froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 15 ns                                        froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 16 ns                                        froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 17 ns                                        froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 18 ns                                        froze at 22 against need 20
+step          tt       0.9 V, 12.0 ns, 0.2 to 1.2 mA, phase 19 ns                                        froze at 22 against need 20
+startup       tt       0.8 V, 12.0 ns, 0.2 mA                                                            froze at 8 against need 6
+freeze        tt       0.8 V, 8.3 ns, need 6, 0.1683 mA                                                  froze at 6 against need 6
+freeze        tt       0.8 V, 8.3 ns, need 30, 0.9798 mA                                                 froze at 30 against need 30
+freeze        tt       0.8 V, 8.3 ns, need 60, 1.9943 mA                                                 froze at 60 against need 60
+freeze        tt       0.9 V, 8.3 ns, need 4, 0.1812 mA                                                  froze at 4 against need 4
+cycle         tt       0.8 V, 8.3 ns, 0.2 mA, zone narrowed                                              froze at 8 against need 6
+cycle         tt       0.9 V, 8.3 ns, 0.6 mA, zone nominal                                               froze at 11 against need 11
+cycle         tt       0.9 V, 8.3 ns, 0.6 mA, zone narrowed                                              froze at 11 against need 11
+step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 10 ns                                         undershoot 312 mV
+step          ff_hot   1.0 V, 7.5 ns, 0.2 to 2.0 mA, phase 11 ns                                         undershoot 304 mV
+freeze        ff_hot   0.8 V, 7.5 ns, need 5, 0.1990 mA                                                  froze at 5 against need 5
+freeze        ff_hot   0.8 V, 7.5 ns, need 21, 0.9950 mA                                                 froze at 21 against need 21
+freeze        ff_hot   0.8 V, 7.5 ns, need 41, 1.9901 mA                                                 froze at 41 against need 41
+freeze        ff_hot   1.0 V, 7.5 ns, need 2, 0.1630 mA                                                  froze 2 times
+freeze        ff_hot   1.0 V, 7.5 ns, need 9, 0.9841 mA                                                  froze at 9 against need 9
+freeze        ff_hot   1.0 V, 7.5 ns, need 17, 1.9646 mA                                                 froze at 17 against need 17
+cycle         ff_hot   1.0 V, 7.5 ns, 0.4 mA, zone narrowed                                              froze 2 times
+cycle         ff_hot   1.0 V, 7.5 ns, 1.6 mA, zone nominal                                               froze at 14 against need 14
+cycle         ff_hot   1.0 V, 7.5 ns, 1.6 mA, zone narrowed                                              froze at 14 against need 14
+mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid -10 mV, start-up                                       froze at 92 against need 93; error -5.9 mV; never settled
+mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid -10 mV, step from 0.2 mA                               froze at 92 against need 93; error -7.5 mV; no recovery
+mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid +10 mV, start-up                                       froze at 95 against need 93; error 4.5 mV; settling 7.45 us
+mid_offset    ss_cold  0.8 V, 7.3 ns, 2.0 mA, mid +10 mV, step from 0.2 mA                               froze at 96 against need 93; error 6.1 mV; no recovery
+after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns                                   error -9.9 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 0 ns                                 error 5.3 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 0 ns                                   error -23.0 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 0 ns                                 error 6.8 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 0 ns                                 sink 3.33 LSB; error 34.7 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 0 ns                                peak 472 mV above the specified step's 175 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 5 ns                                   error -9.9 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 5 ns                                 error 5.3 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 5 ns                                   error -23.0 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 5 ns                                 error 6.8 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 5 ns                                 sink 3.33 LSB; error 34.7 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 5 ns                                peak 472 mV above the specified step's 175 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 10 ns                                  error -9.9 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 10 ns                                error 5.3 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 10 ns                                  error -23.0 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 10 ns                                error 6.8 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 10 ns                                sink 3.29 LSB; error 35.0 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 10 ns                               peak 472 mV above the specified step's 164 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 15 ns                                  error -9.9 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 15 ns                                error 5.3 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 15 ns                                  error -23.1 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 4 LSB down from 1.1 mA, phase 15 ns                                error 6.8 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 15 ns                                sink 3.33 LSB; error 34.7 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 32 LSB down from 1.7 mA, phase 15 ns                               peak 472 mV above the specified step's 175 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        error -10.7 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 2 LSB down from 1.0 mA, phase 0 ns, 1 us ramp                      error 5.7 mV
+after_freeze  ss_cold  0.8 V, 7.3 ns, 8 LSB down from 1.2 mA, phase 0 ns, 1 us ramp                      error 41.5 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 0 ns                                   error -5.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns                                   peak 88 mV above the 4 LSB step's 52 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns                                 error 13.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 0 ns                                   error -8.1 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 0 ns                                 error -4.9 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns                                 error -7.9 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB up from 0.2 mA, phase 0 ns                                  error -6.3 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 0 ns                                error -7.3 mV; peak 327 mV above the specified step's 308 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 0 ns                             error -14.8 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 0 ns                                    error -6.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 0 ns                                  error -4.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 5 ns                                   error -5.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 5 ns                                   error -8.5 mV; peak 89 mV above the 8 LSB step's 86 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 5 ns                                 error 12.1 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 5 ns                                   not frozen at the end of the hold; error -37.9 mV; peak 259 mV above the 8 LSB step's 86 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 5 ns                                 error -8.4 mV; peak 168 mV above the 8 LSB step's 162 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 5 ns                                   error -5.9 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 5 ns                                 error -9.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB up from 0.2 mA, phase 5 ns                                  error -6.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 5 ns                                error -15.5 mV; peak 325 mV above the specified step's 239 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 5 ns                             error -6.3 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 5 ns                                  error -7.4 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 10 ns                                  error -5.1 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 10 ns                                  peak 89 mV above the 4 LSB step's 57 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 10 ns                                error 13.2 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 10 ns                                  error -5.4 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 10 ns                                error -9.6 mV; peak 120 mV above the 8 LSB step's 117 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 10 ns                                  error -7.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 10 ns                                error -7.5 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB up from 0.2 mA, phase 10 ns                                 error -6.4 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 10 ns                               error -11.0 mV; peak 257 mV above the specified step's 232 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 10 ns                            error -13.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 10 ns                                 error -14.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 1 LSB up from 1.0 mA, phase 15 ns                                  error -5.1 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 15 ns                                  error -8.3 mV; peak 87 mV above the 4 LSB step's 52 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 15 ns                                error 12.1 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB up from 1.0 mA, phase 15 ns                                  error -6.3 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 4 LSB down from 1.3 mA, phase 15 ns                                error -9.6 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 15 ns                                  error -6.8 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 15 ns                                error -8.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 16 LSB down from 1.4 mA, phase 15 ns                               error -11.6 mV; peak 252 mV above the specified step's 224 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, specified down from 1.2 mA, phase 15 ns                            error -8.2 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full up from 0.2 mA, phase 15 ns                                   error -6.4 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, full down from 2.0 mA, phase 15 ns                                 error -12.0 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        error -14.7 mV; peak 89 mV above the 8 LSB step's 74 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 2 LSB down from 1.1 mA, phase 0 ns, 1 us ramp                      error 18.5 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        error -5.8 mV
+after_freeze  ss_cold  1.0 V, 7.3 ns, 8 LSB down from 1.6 mA, phase 0 ns, 1 us ramp                      error -16.2 mV
+after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns                                   error -7.3 mV
+after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 0 ns                                 error 12.5 mV
+after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 0 ns                                  peak 170 mV above the specified step's 154 mV
+after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 0 ns                                peak 166 mV above the specified step's 162 mV
+after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 0 ns                                  error -5.8 mV
+after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns                                   error -7.3 mV
+after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 5 ns                                 error 12.5 mV
+after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 5 ns                                  peak 146 mV above the specified step's 133 mV
+after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 5 ns                                peak 165 mV above the specified step's 161 mV
+after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 5 ns                                  error -5.8 mV
+after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns                                  error -7.4 mV
+after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 10 ns                                error 12.7 mV
+after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 10 ns                                 peak 210 mV above the specified step's 197 mV
+after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 10 ns                               peak 165 mV above the specified step's 160 mV
+after_freeze  tt       0.8 V, 8.3 ns, specified down from 1.2 mA, phase 10 ns                            error -4.4 mV
+after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 10 ns                                 error -6.2 mV
+after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns                                  error -7.4 mV
+after_freeze  tt       0.8 V, 8.3 ns, 4 LSB down from 1.1 mA, phase 15 ns                                error 12.7 mV
+after_freeze  tt       0.8 V, 8.3 ns, 32 LSB up from 0.2 mA, phase 15 ns                                 peak 193 mV above the specified step's 176 mV
+after_freeze  tt       0.8 V, 8.3 ns, 32 LSB down from 1.3 mA, phase 15 ns                               peak 164 mV above the specified step's 159 mV
+after_freeze  tt       0.8 V, 8.3 ns, full down from 2.0 mA, phase 15 ns                                 error -7.0 mV
+after_freeze  tt       0.8 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        error -9.7 mV
+after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 0 ns                                   error 10.5 mV
+after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns                                   peak 67 mV above the 4 LSB step's 55 mV
+after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 5 ns                                   error 10.5 mV
+after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns                                   peak 68 mV above the 4 LSB step's 51 mV
+after_freeze  tt       0.9 V, 8.3 ns, 16 LSB up from 1.0 mA, phase 5 ns                                  peak 159 mV above the specified step's 106 mV
+after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 10 ns                                  error 10.5 mV
+after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns                                  peak 68 mV above the 4 LSB step's 48 mV
+after_freeze  tt       0.9 V, 8.3 ns, 1 LSB up from 1.0 mA, phase 15 ns                                  error 10.4 mV
+after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns                                  peak 68 mV above the 4 LSB step's 58 mV
+after_freeze  tt       0.9 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        error -13.3 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns                                   peak 98 mV above the specified step's 94 mV; peak 98 mV above the 4 LSB step's 71 mV
+after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 0 ns                                 peak 152 mV for a small step
+after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 0 ns                                   peak 114 mV above the specified step's 94 mV
+after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 0 ns                                  peak 183 mV above the specified step's 94 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 5 ns                                   peak 186 mV for a small step; peak 186 mV above the specified step's 78 mV; peak 186 mV above the 4 LSB step's 56 mV
+after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 5 ns                                 peak 148 mV for a small step; peak 148 mV above the 8 LSB step's 148 mV
+after_freeze  tt       1.0 V, 8.3 ns, 8 LSB up from 1.0 mA, phase 5 ns                                   peak 113 mV above the specified step's 78 mV
+after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 5 ns                                  peak 161 mV above the specified step's 78 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 10 ns                                  peak 186 mV for a small step; peak 186 mV above the specified step's 137 mV; peak 186 mV above the 4 LSB step's 54 mV
+after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 10 ns                                peak 149 mV for a small step; peak 149 mV above the 8 LSB step's 145 mV
+after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 10 ns                                 peak 244 mV above the specified step's 137 mV
+after_freeze  tt       1.0 V, 8.3 ns, 16 LSB down from 1.7 mA, phase 10 ns                               peak 308 mV above the specified step's 240 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 15 ns                                  peak 185 mV for a small step; peak 185 mV above the specified step's 116 mV; peak 185 mV above the 4 LSB step's 69 mV
+after_freeze  tt       1.0 V, 8.3 ns, 4 LSB down from 1.4 mA, phase 15 ns                                peak 150 mV for a small step
+after_freeze  tt       1.0 V, 8.3 ns, 16 LSB up from 0.2 mA, phase 15 ns                                 peak 214 mV above the specified step's 116 mV
+after_freeze  tt       1.0 V, 8.3 ns, 16 LSB down from 1.7 mA, phase 15 ns                               peak 302 mV above the specified step's 221 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        peak 118 mV for a small step; peak 118 mV above the 8 LSB step's 99 mV
+after_freeze  tt       1.0 V, 8.3 ns, 2 LSB down from 1.2 mA, phase 0 ns, 1 us ramp                      not frozen at the end of the hold
+after_freeze  tt       1.0 V, 8.3 ns, 8 LSB down from 1.7 mA, phase 0 ns, 1 us ramp                      error -7.2 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 0 ns                                 error 20.9 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 0 ns                                 peak 177 mV above the specified step's 153 mV; peak 177 mV above the 16 LSB step's 162 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 0 ns                                peak 162 mV above the specified step's 153 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 0 ns                                  peak 252 mV above the specified step's 136 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 0 ns                                peak 175 mV above the specified step's 153 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 5 ns                                 error 20.9 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB up from 1.0 mA, phase 5 ns                                  peak 115 mV above the specified step's 114 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 5 ns                                peak 162 mV above the specified step's 155 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 5 ns                                  peak 216 mV above the specified step's 114 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 5 ns                                peak 174 mV above the specified step's 155 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 10 ns                                error 19.6 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 10 ns                                peak 177 mV above the specified step's 154 mV; peak 177 mV above the 16 LSB step's 162 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 10 ns                               peak 162 mV above the specified step's 154 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 10 ns                                 peak 324 mV above the specified step's 179 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 10 ns                               peak 174 mV above the specified step's 154 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 4 LSB down from 1.2 mA, phase 15 ns                                error 19.6 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 8 LSB down from 1.4 mA, phase 15 ns                                peak 177 mV above the specified step's 154 mV; peak 177 mV above the 16 LSB step's 162 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 16 LSB down from 1.8 mA, phase 15 ns                               peak 162 mV above the specified step's 154 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB up from 0.2 mA, phase 15 ns                                 peak 288 mV above the specified step's 157 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 32 LSB down from 1.8 mA, phase 15 ns                               peak 175 mV above the specified step's 154 mV
+after_freeze  ff_hot   0.8 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        error -5.1 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns                                   peak 222 mV above the specified step's 159 mV; peak 222 mV above the 4 LSB step's 85 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 5 ns                                   peak 222 mV above the specified step's 168 mV; peak 222 mV above the 4 LSB step's 82 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 10 ns                                  peak 222 mV above the specified step's 150 mV; peak 222 mV above the 4 LSB step's 85 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 15 ns                                  peak 221 mV above the specified step's 150 mV; peak 221 mV above the 4 LSB step's 88 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 15 ns                                  peak 151 mV above the specified step's 150 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        error 6.9 mV
+after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        error 4.7 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 1 LSB down from 1.02 mA, 1 us ramp                          peak 5 mV above the 5 ns step's 5 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 1 LSB down from 1.02 mA, 2 us ramp                          peak 5 mV above the 5 ns step's 5 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 1 LSB down from 1.02 mA, 1 us ramp                 peak 5 mV above the 5 ns step's 5 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 1 LSB down from 1.02 mA, 2 us ramp                 peak 5 mV above the 5 ns step's 5 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 5 ns step                            error -9.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB down from 1.04 mA, 5 ns step                          error 5.3 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 1 us ramp                            sink 0.50 LSB; error -9.2 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB down from 1.04 mA, 1 us ramp                          error 5.6 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 2 us ramp                            sink 0.45 LSB; error -8.6 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 5 us ramp                            error -6.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 5 ns step                   error -9.9 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB down from 1.04 mA, 5 ns step                 error 5.3 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   sink 0.50 LSB; error -9.2 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB down from 1.04 mA, 1 us ramp                 error 5.6 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 2 us ramp                   sink 0.46 LSB; error -8.7 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 5 us ramp                   error -6.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 5 ns step                            error -23.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB down from 1.09 mA, 5 ns step                          error 6.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            error -21.1 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB down from 1.09 mA, 1 us ramp                          error 8.4 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            sink 0.41 LSB; error -19.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB down from 1.09 mA, 2 us ramp                          error 7.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 5 us ramp                            error -14.5 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB down from 1.09 mA, 5 us ramp                          error 6.9 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 5 ns step                   error -23.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.09 mA, 5 ns step                 error 6.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   error -21.1 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.09 mA, 1 us ramp                 error 8.4 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   sink 0.41 LSB; error -19.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.09 mA, 2 us ramp                 error 7.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 5 us ramp                   error -14.5 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.09 mA, 5 us ramp                 error 6.9 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 8 LSB down from 1.17 mA, 5 ns step                          sink 3.33 LSB; error 34.7 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 8 LSB down from 1.17 mA, 1 us ramp                          error 40.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 8 LSB down from 1.17 mA, 2 us ramp                          sink 2.88 LSB; error 30.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 8 LSB down from 1.17 mA, 5 us ramp                          sink 3.11 LSB; error 21.6 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.17 mA, 5 ns step                 sink 3.33 LSB; error 34.7 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.17 mA, 1 us ramp                 error 40.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.17 mA, 2 us ramp                 sink 2.78 LSB; error 31.5 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.17 mA, 5 us ramp                 sink 3.08 LSB; error 21.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 16 LSB up from 1.00 mA, 5 us ramp                           error -30.5 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 16 LSB up from 1.00 mA, 5 us ramp                  error -30.6 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 32 LSB up from 1.00 mA, 5 us ramp                           error -21.7 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, 32 LSB down from 1.69 mA, 5 us ramp                         error 8.3 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 32 LSB up from 1.00 mA, 5 us ramp                  error -21.7 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 32 LSB down from 1.69 mA, 5 us ramp                sink 3.55 LSB; error 25.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, today, specified down from 1.20 mA, 1 us ramp                      peak 229 mV above the 5 ns step's 175 mV; 229 mV below 0.6 V, beyond the specified step's 186 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 1 LSB up from 1.00 mA, 5 ns step                            error -5.0 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 1 LSB up from 1.00 mA, 5 ns step                   error -5.0 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 5 ns step                            error -8.2 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 2 LSB down from 1.14 mA, 5 ns step                          error 12.1 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 1 us ramp                            error -7.4 mV; peak 90 mV above the 5 ns step's 88 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 2 LSB down from 1.14 mA, 1 us ramp                          error 8.7 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 2 LSB down from 1.14 mA, 2 us ramp                          error 7.2 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 5 ns step                   error -5.0 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB down from 1.14 mA, 5 ns step                 error -13.4 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   error -4.1 mV; peak 79 mV above the 5 ns step's 69 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB down from 1.14 mA, 1 us ramp                 error -11.3 mV; peak 69 mV above the 5 ns step's 69 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 2 us ramp                   error -4.2 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB down from 1.14 mA, 2 us ramp                 error 7.1 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 5 ns step                            error -8.1 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB down from 1.29 mA, 5 ns step                          error -5.4 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            error -5.1 mV; peak 90 mV above the 5 ns step's 52 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB down from 1.29 mA, 1 us ramp                          error -7.4 mV; peak 135 mV above the 5 ns step's 122 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            peak 90 mV above the 5 ns step's 52 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB down from 1.29 mA, 2 us ramp                          error -4.0 mV; peak 158 mV above the 5 ns step's 122 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB down from 1.29 mA, 5 us ramp                          peak 136 mV above the 5 ns step's 122 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 5 ns step                   error -8.0 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   peak 73 mV above the 5 ns step's 52 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.29 mA, 1 us ramp                 error -6.4 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   peak 79 mV above the 5 ns step's 52 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.29 mA, 2 us ramp                 error -4.0 mV; peak 86 mV above the 5 ns step's 73 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB up from 1.00 mA, 5 ns step                            error -7.9 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB down from 1.58 mA, 5 ns step                          error -4.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB up from 1.00 mA, 1 us ramp                            error -6.9 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB down from 1.58 mA, 1 us ramp                          error -6.1 mV; peak 188 mV above the 5 ns step's 163 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB down from 1.58 mA, 2 us ramp                          error -4.0 mV; peak 224 mV above the 5 ns step's 163 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB down from 1.58 mA, 5 us ramp                          error 7.9 mV; peak 295 mV above the 5 ns step's 163 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB up from 1.00 mA, 5 ns step                   error -4.7 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.58 mA, 5 ns step                 error -8.9 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB up from 1.00 mA, 1 us ramp                   error 4.9 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.58 mA, 1 us ramp                 error -4.6 mV; peak 165 mV above the 5 ns step's 124 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB up from 1.00 mA, 2 us ramp                   error -5.9 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.58 mA, 5 us ramp                 error -7.6 mV; peak 128 mV above the 5 ns step's 124 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB down from 1.35 mA, 5 ns step                         error -8.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB up from 0.20 mA, 1 us ramp                           error -5.6 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB down from 1.35 mA, 1 us ramp                         error -9.0 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB down from 1.35 mA, 2 us ramp                         error -4.1 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB up from 0.20 mA, 5 us ramp                           peak 346 mV above the 5 ns step's 149 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB down from 1.35 mA, 5 us ramp                         error -4.9 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 16 LSB up from 0.20 mA, 5 ns step                  error -5.5 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 16 LSB up from 0.20 mA, 1 us ramp                  error -4.8 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 16 LSB down from 1.35 mA, 1 us ramp                error -4.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 16 LSB down from 1.35 mA, 2 us ramp                error -4.7 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, specified down from 1.20 mA, 5 ns step                      error -9.1 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, specified down from 1.20 mA, 1 us ramp                      error -5.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, specified up from 0.20 mA, 2 us ramp                        sink 0.00 LSB; error -12.4 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, specified down from 1.20 mA, 5 ns step             error -5.9 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, specified down from 1.20 mA, 1 us ramp             error -6.6 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, full up from 0.20 mA, 5 ns step                             error -4.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, full down from 2.00 mA, 5 ns step                           error -4.2 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, full up from 0.20 mA, 1 us ramp                             peak 526 mV above the 5 ns step's 267 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, full down from 2.00 mA, 1 us ramp                           error -8.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, full down from 2.00 mA, 2 us ramp                           peak 332 mV above the 5 ns step's 325 mV
+slow          ss_cold  1.0 V, 7.3 ns, today, full down from 2.00 mA, 5 us ramp                           error -8.0 mV; peak 399 mV above the 5 ns step's 325 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, full down from 2.00 mA, 5 ns step                  error -6.6 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, full up from 0.20 mA, 1 us ramp                    error -5.1 mV
+slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, full up from 0.20 mA, 5 us ramp                    error -5.8 mV
+slow          tt       0.8 V, 8.3 ns, today, 1 LSB up from 1.00 mA, 5 us ramp                            sink 0.49 LSB
+slow          tt       0.8 V, 8.3 ns, today, 1 LSB down from 1.03 mA, 5 us ramp                          peak 10 mV above the 5 ns step's 7 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 1 LSB up from 1.00 mA, 5 us ramp                   sink 0.49 LSB
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 1 LSB down from 1.03 mA, 5 us ramp                 peak 10 mV above the 5 ns step's 7 mV
+slow          tt       0.8 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 5 ns step                            error -7.3 mV
+slow          tt       0.8 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 1 us ramp                            error -5.8 mV
+slow          tt       0.8 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 2 us ramp                            error -4.8 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 5 ns step                   error -7.3 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   error -5.8 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 2 us ramp                   error -4.8 mV
+slow          tt       0.8 V, 8.3 ns, today, 4 LSB down from 1.14 mA, 5 ns step                          error 12.5 mV
+slow          tt       0.8 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            error -18.2 mV
+slow          tt       0.8 V, 8.3 ns, today, 4 LSB down from 1.14 mA, 1 us ramp                          error 5.4 mV
+slow          tt       0.8 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            sink 0.41 LSB; error -15.1 mV
+slow          tt       0.8 V, 8.3 ns, today, 4 LSB down from 1.14 mA, 2 us ramp                          error 5.6 mV
+slow          tt       0.8 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 5 us ramp                            error -7.7 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.14 mA, 5 ns step                 error 12.5 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   error -18.2 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.14 mA, 1 us ramp                 error 5.4 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   sink 0.41 LSB; error -15.1 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.14 mA, 2 us ramp                 error 5.6 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 5 us ramp                   error -7.7 mV
+slow          tt       0.8 V, 8.3 ns, today, 8 LSB down from 1.27 mA, 1 us ramp                          peak 60 mV above the 5 ns step's 60 mV
+slow          tt       0.8 V, 8.3 ns, today, 8 LSB down from 1.27 mA, 2 us ramp                          error 31.3 mV
+slow          tt       0.8 V, 8.3 ns, today, 8 LSB down from 1.27 mA, 5 us ramp                          error 17.6 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 8 LSB down from 1.27 mA, 1 us ramp                 peak 60 mV above the 5 ns step's 55 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 8 LSB down from 1.27 mA, 2 us ramp                 error 31.3 mV; peak 55 mV above the 5 ns step's 55 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 8 LSB down from 1.27 mA, 5 us ramp                 error 17.6 mV
+slow          tt       0.8 V, 8.3 ns, today, 16 LSB down from 1.54 mA, 1 us ramp                         peak 325 mV above the 5 ns step's 84 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 16 LSB down from 1.54 mA, 1 us ramp                peak 83 mV above the 5 ns step's 82 mV
+slow          tt       0.8 V, 8.3 ns, today, 32 LSB down from 1.28 mA, 1 us ramp                         peak 187 mV above the 5 ns step's 166 mV
+slow          tt       0.8 V, 8.3 ns, today, specified down from 1.20 mA, 2 us ramp                      157 mV below 0.6 V, beyond the specified step's 154 mV
+slow          tt       0.8 V, 8.3 ns, today, specified up from 0.20 mA, 5 us ramp                        error -20.4 mV
+slow          tt       0.8 V, 8.3 ns, today, specified down from 1.20 mA, 5 us ramp                      peak 190 mV above the 5 ns step's 162 mV; 190 mV below 0.6 V, beyond the specified step's 154 mV
+slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, specified up from 0.20 mA, 5 us ramp               sink 0.39 LSB; error -12.7 mV
+slow          tt       0.8 V, 8.3 ns, today, full down from 2.00 mA, 5 ns step                           error -5.8 mV
+slow          tt       0.8 V, 8.3 ns, today, full down from 2.00 mA, 2 us ramp                           error -10.5 mV
+slow          tt       0.9 V, 8.3 ns, today, 1 LSB up from 1.00 mA, 5 ns step                            error 10.5 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 1 LSB up from 1.00 mA, 5 ns step                   error 10.5 mV
+slow          tt       0.9 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 1 us ramp                            error -6.9 mV
+slow          tt       0.9 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 2 us ramp                            sink 0.48 LSB; error -5.4 mV
+slow          tt       0.9 V, 8.3 ns, today, 2 LSB down from 1.12 mA, 2 us ramp                          peak 43 mV above the 5 ns step's 43 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   error -6.9 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 2 us ramp                   sink 0.48 LSB; error -5.4 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 2 LSB down from 1.12 mA, 2 us ramp                 peak 43 mV above the 5 ns step's 43 mV
+slow          tt       0.9 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            peak 61 mV above the 5 ns step's 55 mV
+slow          tt       0.9 V, 8.3 ns, today, 4 LSB down from 1.24 mA, 1 us ramp                          peak 93 mV above the 5 ns step's 85 mV
+slow          tt       0.9 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            peak 62 mV above the 5 ns step's 55 mV
+slow          tt       0.9 V, 8.3 ns, today, 4 LSB down from 1.24 mA, 2 us ramp                          peak 138 mV for a small step; peak 138 mV above the 5 ns step's 85 mV
+slow          tt       0.9 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 5 us ramp                            error -6.7 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   peak 58 mV above the 5 ns step's 55 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.24 mA, 1 us ramp                 peak 93 mV above the 5 ns step's 92 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   peak 59 mV above the 5 ns step's 55 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 5 us ramp                   error -6.7 mV
+slow          tt       0.9 V, 8.3 ns, today, 8 LSB down from 1.48 mA, 1 us ramp                          peak 200 mV above the 5 ns step's 157 mV
+slow          tt       0.9 V, 8.3 ns, today, 8 LSB up from 1.00 mA, 2 us ramp                            error -4.7 mV
+slow          tt       0.9 V, 8.3 ns, today, 8 LSB down from 1.48 mA, 5 us ramp                          peak 198 mV above the 5 ns step's 157 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 8 LSB up from 1.00 mA, 2 us ramp                   error -4.7 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 8 LSB down from 1.48 mA, 5 us ramp                 peak 201 mV above the 5 ns step's 99 mV
+slow          tt       0.9 V, 8.3 ns, today, 16 LSB down from 1.96 mA, 2 us ramp                         peak 278 mV above the 5 ns step's 160 mV
+slow          tt       0.9 V, 8.3 ns, today, 16 LSB down from 1.96 mA, 5 us ramp                         peak 246 mV above the 5 ns step's 160 mV
+slow          tt       0.9 V, 8.3 ns, today, specified down from 1.20 mA, 5 us ramp                      138 mV below 0.6 V, beyond the specified step's 127 mV
+slow          tt       0.9 V, 8.3 ns, today, full down from 2.00 mA, 5 us ramp                           peak 459 mV above the 5 ns step's 259 mV
+slow          tt       1.0 V, 8.3 ns, today, 2 LSB down from 1.19 mA, 5 ns step                          peak 104 mV for a small step
+slow          tt       1.0 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 1 us ramp                            peak 116 mV for a small step; peak 116 mV above the 5 ns step's 98 mV
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   peak 104 mV for a small step; peak 104 mV above the 5 ns step's 86 mV
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 2 LSB down from 1.19 mA, 2 us ramp                 peak 103 mV for a small step; peak 103 mV above the 5 ns step's 72 mV
+slow          tt       1.0 V, 8.3 ns, today, 4 LSB down from 1.37 mA, 5 ns step                          peak 152 mV for a small step
+slow          tt       1.0 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            error -5.8 mV; peak 461 mV for a small step; peak 461 mV above the 5 ns step's 71 mV
+slow          tt       1.0 V, 8.3 ns, today, 4 LSB down from 1.37 mA, 1 us ramp                          peak 152 mV for a small step; peak 152 mV above the 5 ns step's 152 mV
+slow          tt       1.0 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            peak 116 mV for a small step; peak 116 mV above the 5 ns step's 71 mV
+slow          tt       1.0 V, 8.3 ns, today, 4 LSB down from 1.37 mA, 2 us ramp                          peak 172 mV for a small step; peak 172 mV above the 5 ns step's 152 mV
+slow          tt       1.0 V, 8.3 ns, today, 4 LSB down from 1.37 mA, 5 us ramp                          peak 142 mV for a small step
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.37 mA, 5 ns step                 peak 159 mV for a small step
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   peak 100 mV above the 5 ns step's 71 mV
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   peak 103 mV for a small step; peak 103 mV above the 5 ns step's 71 mV
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.37 mA, 2 us ramp                 peak 186 mV for a small step; peak 186 mV above the 5 ns step's 159 mV
+slow          tt       1.0 V, 8.3 ns, today, 8 LSB down from 1.74 mA, 1 us ramp                          peak 189 mV above the 5 ns step's 152 mV
+slow          tt       1.0 V, 8.3 ns, today, 8 LSB up from 1.00 mA, 2 us ramp                            peak 327 mV above the 5 ns step's 114 mV
+slow          tt       1.0 V, 8.3 ns, today, 8 LSB down from 1.74 mA, 2 us ramp                          peak 221 mV above the 5 ns step's 152 mV
+slow          tt       1.0 V, 8.3 ns, today, 8 LSB up from 1.00 mA, 5 us ramp                            peak 160 mV above the 5 ns step's 114 mV
+slow          tt       1.0 V, 8.3 ns, today, 8 LSB down from 1.74 mA, 5 us ramp                          peak 182 mV above the 5 ns step's 152 mV
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 8 LSB down from 1.74 mA, 5 us ramp                 peak 191 mV above the 5 ns step's 135 mV
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 16 LSB down from 1.68 mA, 5 us ramp                error 10.2 mV
+slow          tt       1.0 V, 8.3 ns, today, specified up from 0.20 mA, 1 us ramp                        peak 131 mV above the 5 ns step's 94 mV
+slow          tt       1.0 V, 8.3 ns, today, specified down from 1.20 mA, 1 us ramp                      138 mV below 0.6 V, beyond the specified step's 94 mV
+slow          tt       1.0 V, 8.3 ns, today, specified up from 0.20 mA, 2 us ramp                        peak 152 mV above the 5 ns step's 94 mV
+slow          tt       1.0 V, 8.3 ns, today, specified up from 0.20 mA, 5 us ramp                        peak 166 mV above the 5 ns step's 94 mV
+slow          tt       1.0 V, 8.3 ns, today, specified down from 1.20 mA, 5 us ramp                      121 mV below 0.6 V, beyond the specified step's 94 mV
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, specified up from 0.20 mA, 1 us ramp               peak 104 mV above the 5 ns step's 94 mV
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, specified up from 0.20 mA, 2 us ramp               peak 132 mV above the 5 ns step's 94 mV
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, specified up from 0.20 mA, 5 us ramp               peak 146 mV above the 5 ns step's 94 mV
+slow          tt       1.0 V, 8.3 ns, today, full down from 2.00 mA, 2 us ramp                           peak 328 mV above the 5 ns step's 323 mV
+slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, full up from 0.20 mA, 5 us ramp                    sink 0.49 LSB; error -4.7 mV
+slow          ff_hot   0.8 V, 7.5 ns, today, 2 LSB down from 1.10 mA, 5 us ramp                          peak 20 mV above the 5 ns step's 20 mV
+slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 2 LSB down from 1.10 mA, 5 us ramp                 peak 20 mV above the 5 ns step's 20 mV
+slow          ff_hot   0.8 V, 7.5 ns, today, 4 LSB down from 1.20 mA, 5 ns step                          error 20.9 mV
+slow          ff_hot   0.8 V, 7.5 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            sink 0.49 LSB; error -10.9 mV
+slow          ff_hot   0.8 V, 7.5 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            sink 0.37 LSB; error -8.7 mV
+slow          ff_hot   0.8 V, 7.5 ns, today, 4 LSB down from 1.20 mA, 2 us ramp                          error 4.2 mV
+slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 4 LSB down from 1.20 mA, 5 ns step                 error 20.9 mV
+slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   sink 0.49 LSB; error -10.9 mV
+slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   sink 0.37 LSB; error -8.7 mV
+slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 4 LSB down from 1.20 mA, 2 us ramp                 error 4.2 mV
+slow          ff_hot   0.8 V, 7.5 ns, today, 8 LSB down from 1.40 mA, 5 us ramp                          error 11.0 mV
+slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 8 LSB down from 1.40 mA, 1 us ramp                 peak 74 mV above the 5 ns step's 62 mV
+slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 8 LSB down from 1.40 mA, 5 us ramp                 error 11.0 mV
+slow          ff_hot   0.8 V, 7.5 ns, today, 16 LSB up from 1.00 mA, 2 us ramp                           error -7.5 mV
+slow          ff_hot   0.8 V, 7.5 ns, today, 16 LSB down from 1.80 mA, 2 us ramp                         peak 231 mV above the 5 ns step's 162 mV
+slow          ff_hot   0.8 V, 7.5 ns, today, 16 LSB down from 1.80 mA, 5 us ramp                         sink 2.73 LSB
+slow          ff_hot   1.0 V, 7.5 ns, today, 2 LSB down from 1.25 mA, 5 us ramp                          error 26.7 mV
+slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   peak 148 mV above the 5 ns step's 137 mV
+slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, 2 LSB down from 1.25 mA, 5 us ramp                 error 26.7 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            peak 226 mV above the 5 ns step's 85 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            peak 220 mV above the 5 ns step's 85 mV
+slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   peak 153 mV above the 5 ns step's 85 mV
+slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   peak 149 mV above the 5 ns step's 85 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, 8 LSB up from 1.00 mA, 1 us ramp                            peak 523 mV above the 5 ns step's 156 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, 8 LSB down from 1.98 mA, 1 us ramp                          peak 210 mV above the 5 ns step's 179 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, 8 LSB up from 1.00 mA, 2 us ramp                            peak 226 mV above the 5 ns step's 156 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, 8 LSB down from 1.98 mA, 2 us ramp                          error 26.7 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, 8 LSB up from 1.00 mA, 5 us ramp                            peak 228 mV above the 5 ns step's 156 mV
+slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, 8 LSB down from 1.98 mA, 2 us ramp                 error 26.7 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, specified up from 0.20 mA, 1 us ramp                        peak 165 mV above the 5 ns step's 159 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, specified up from 0.20 mA, 2 us ramp                        not frozen at the end of the hold; error 46.1 mV; peak 196 mV above the 5 ns step's 159 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, specified down from 1.20 mA, 2 us ramp                      202 mV below 0.6 V, beyond the specified step's 102 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, specified up from 0.20 mA, 5 us ramp                        peak 206 mV above the 5 ns step's 159 mV
+slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, specified up from 0.20 mA, 1 us ramp               peak 165 mV above the 5 ns step's 159 mV
+slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, specified up from 0.20 mA, 2 us ramp               peak 187 mV above the 5 ns step's 159 mV
+slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, specified up from 0.20 mA, 5 us ramp               peak 197 mV above the 5 ns step's 159 mV
+slow          ff_hot   1.0 V, 7.5 ns, today, full up from 0.20 mA, 5 us ramp                             peak 239 mV above the 5 ns step's 230 mV
+slow          ss_cold  0.8 V, 7.3 ns, sink held at the wake, specified up from 0.20 mA, 5 ns step        error 4.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, sink held at the wake, specified down from 1.20 mA, 5 ns step      not frozen at the end of the hold
+slow          ss_cold  0.8 V, 7.3 ns, sink held at the wake, specified down from 1.20 mA, 1 us ramp      not frozen at the end of the hold; error -17.1 mV
+slow          ss_cold  0.8 V, 7.3 ns, sink held at the wake, specified up from 0.20 mA, 2 us ramp        error 4.3 mV
+slow          ss_cold  0.8 V, 7.3 ns, sink held at the wake, specified down from 1.20 mA, 2 us ramp      not frozen at the end of the hold
+slow          ss_cold  0.8 V, 7.3 ns, sink held at the wake, specified up from 0.20 mA, 5 us ramp        error 4.6 mV
+slow          ss_cold  0.8 V, 7.3 ns, sink held at the wake, specified down from 1.20 mA, 5 us ramp      sink 2.56 LSB; error 6.4 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, sink held, specified up from 0.20 mA, 5 ns step    error 4.3 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, sink held, specified down from 1.20 mA, 5 ns step  not frozen at the end of the hold; error 11.5 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, sink held, specified up from 0.20 mA, 1 us ramp    error 4.3 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, sink held, specified down from 1.20 mA, 1 us ramp  not frozen at the end of the hold
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, sink held, specified up from 0.20 mA, 2 us ramp    error 5.2 mV
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, sink held, specified down from 1.20 mA, 2 us ramp  not frozen at the end of the hold
+slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, sink held, specified up from 0.20 mA, 5 us ramp    error 4.1 mV
+slow          tt       0.9 V, 8.3 ns, sink held at the wake, 4 LSB down from 1.24 mA, 5 ns step          not frozen at the end of the hold; peak 201 mV for a small step
+slow          tt       0.9 V, 8.3 ns, sink held at the wake, 4 LSB down from 1.24 mA, 1 us ramp          error 19.1 mV; peak 104 mV for a small step
+slow          tt       0.9 V, 8.3 ns, sink held at the wake, 4 LSB down from 1.24 mA, 2 us ramp          error 32.3 mV; peak 165 mV for a small step
+slow          tt       0.9 V, 8.3 ns, sink held at the wake, 4 LSB up from 1.00 mA, 5 us ramp            error -6.7 mV
+slow          tt       0.9 V, 8.3 ns, SLEW 8 at the wake, 4 LSB down from 1.24 mA, 5 ns step             peak 255 mV for a small step
+slow          tt       0.9 V, 8.3 ns, SLEW 8 at the wake, 4 LSB down from 1.24 mA, 1 us ramp             peak 300 mV for a small step; peak 300 mV above the 5 ns step's 255 mV
+slow          tt       0.9 V, 8.3 ns, SLEW 8 at the wake, 4 LSB up from 1.00 mA, 5 us ramp               error -6.7 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, sink held, 4 LSB down from 1.24 mA, 5 ns step      not frozen at the end of the hold
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, sink held, 4 LSB down from 1.24 mA, 1 us ramp      peak 81 mV above the 5 ns step's 62 mV
+slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, sink held, 4 LSB up from 1.00 mA, 5 us ramp        error -6.7 mV
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 0.1 us later, phase 0 ns                        output +1.2 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 0.1 us later, phase 5 ns                        output +1.3 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 0.1 us later, phase 10 ns                       output +1.3 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 0.1 us later, phase 15 ns                       output +1.4 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 0.5 us later, phase 0 ns                        output +2.6 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 0.5 us later, phase 5 ns                        output +2.6 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 0.5 us later, phase 10 ns                       output +2.6 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 0.5 us later, phase 15 ns                       output +2.6 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 1.0 us later, phase 0 ns                        output +1.9 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 1.0 us later, phase 5 ns                        output +1.9 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 1.0 us later, phase 10 ns                       output +1.9 mV before the step
+warm          ss_cold  0.8 V, 7.3 ns, resume at 11, step 1.0 us later, phase 15 ns                       output +1.9 mV before the step
+warm          tt       0.9 V, 8.3 ns, resume at 5, step 0.1 us later, phase 0 ns                         output +3.1 mV before the step
+warm          tt       0.9 V, 8.3 ns, resume at 5, step 0.1 us later, phase 5 ns                         output +3.2 mV before the step
+warm          tt       0.9 V, 8.3 ns, resume at 5, step 0.1 us later, phase 10 ns                        output +3.3 mV before the step
+warm          tt       0.9 V, 8.3 ns, resume at 5, step 0.1 us later, phase 15 ns                        output +3.4 mV before the step; froze at 22 against need 20
+warm          tt       0.9 V, 8.3 ns, resume at 5, step 0.5 us later, phase 0 ns                         output +3.8 mV before the step; froze at 22 against need 20
+warm          tt       0.9 V, 8.3 ns, resume at 5, step 0.5 us later, phase 5 ns                         output +3.7 mV before the step
+warm          tt       0.9 V, 8.3 ns, resume at 5, step 0.5 us later, phase 10 ns                        output +3.7 mV before the step
+warm          tt       0.9 V, 8.3 ns, resume at 5, step 0.5 us later, phase 15 ns                        output +3.7 mV before the step; froze at 22 against need 20
+warm          tt       0.9 V, 8.3 ns, resume at 5, step 1.0 us later, phase 15 ns                        froze at 22 against need 20
+warm          ff_hot   1.0 V, 7.5 ns, resume at 3, step 0.1 us later, phase 0 ns                         output -7.1 mV before the step
+warm          ff_hot   1.0 V, 7.5 ns, resume at 3, step 0.1 us later, phase 5 ns                         output -7.4 mV before the step
+warm          ff_hot   1.0 V, 7.5 ns, resume at 3, step 0.1 us later, phase 10 ns                        output -7.6 mV before the step
+warm          ff_hot   1.0 V, 7.5 ns, resume at 3, step 0.1 us later, phase 15 ns                        output -7.8 mV before the step
+warm          ff_hot   1.0 V, 7.5 ns, resume at 3, step 0.5 us later, phase 0 ns                         output -3.2 mV before the step
+warm          ff_hot   1.0 V, 7.5 ns, resume at 3, step 0.5 us later, phase 5 ns                         output -3.0 mV before the step
+warm          ff_hot   1.0 V, 7.5 ns, resume at 3, step 0.5 us later, phase 10 ns                        output -2.9 mV before the step
+warm          ff_hot   1.0 V, 7.5 ns, resume at 3, step 0.5 us later, phase 15 ns                        output -2.8 mV before the step
+warm          ff_hot   1.0 V, 7.5 ns, resume at 3, step 1.0 us later, phase 0 ns                         output +1.0 mV before the step
+warm          ff_hot   1.0 V, 7.5 ns, resume at 3, step 1.0 us later, phase 5 ns                         output +1.0 mV before the step
+============  =======  ================================================================================  =====================================================================================================================
