@@ -142,7 +142,7 @@ def slew_curves(record):
     nominal = {"tt": 0.9, "ss_cold": 0.8, "ff_hot": 1.0}
     curves = {}
     for r in record["results"]:
-        if r["kind"] != "step" or abs(r["vdd"] - nominal[r["corner"]]) > 1e-6:
+        if r["kind"] != "step" or r.get("variant") or abs(r["vdd"] - nominal[r["corner"]]) > 1e-6:
             continue
         up = abs(r["start_ma"] - 0.2) < 1e-6 and abs(r["end_ma"] - 1.2) < 1e-6
         down = abs(r["start_ma"] - 1.2) < 1e-6 and abs(r["end_ma"] - 0.2) < 1e-6

@@ -149,9 +149,9 @@ def cycle_limit_mv():
     return ZONE_MV - sigma3() * 1e3
 
 
-def step_job(name, start, end, lag, seed, slew=0, vdd=None):
+def step_job(name, start, end, lag, seed, slew=0, vdd=None, variant=None):
     """One settled state at the first load, then the step at each sampling phase."""
-    c = corner(name, vdd)
+    c = corner(name, vdd, variant)
     tau = lag_of(c, lag)
     base = settled(c, start, seed=seed, duration=SETTLE, preamp_tau=tau, slew=slew)
     base.forget()
@@ -176,7 +176,7 @@ def step_job(name, start, end, lag, seed, slew=0, vdd=None):
             failures.insert(0, "not frozen before the step")
         results.append(dict(kind="step", corner=name, vdd=c.vdd, lag_ns=tau * 1e9, bench_lag=lag is None,
                             start_ma=start * 1e3, end_ma=end * 1e3, figures=figures, failures=failures,
-                            **({"slew": slew} if slew else {})))
+                            **({"slew": slew} if slew else {}), **({"variant": variant} if variant else {})))
     return results
 
 
@@ -565,7 +565,9 @@ def slew_jobs():
                 else:
                     seed = seeds[key]
                 for slew in SLEWS:
-                    listed.append(("step_job", (name, start, end, None, seed, slew, None if vdd == nominal else vdd)))
+                    for variant in (None, "upper_lag"):
+                        listed.append(("step_job", (name, start, end, None, seed, slew,
+                                                    None if vdd == nominal else vdd, variant)))
             for phase in AFTER_FREEZE_PHASES:
                 for size in AFTER_FREEZE_LSB + ("specified", "full"):
                     key = ("after_freeze_case", (name, vdd, size, phase, 0.0))
@@ -729,7 +731,7 @@ def slow_sections(results):
     sections.append(text)
 
     # candidates for the wake after a slow fall
-    text = ("Slow fall: candidates\n---------------------\n\n"
+    text = ("Slow fall candidates\n--------------------\n\n"
             "The slow return of the specified change at ss_cold and of a four-LSB change at tt, each at the "
             "corner's own supply, with one candidate changed at a time. The upper tap at 2 ns replaces each "
             "corner's tap lag of "
@@ -752,7 +754,8 @@ def slow_sections(results):
                         + [swing(down[ramp]["figures"], down[ramp]["failures"]) for ramp in ramps]
                         + [sum(1 for r in runs if r["failures"])])
         label = size if isinstance(size, str) else f"{size} LSB"
-        text += (f"\n\n{name}, {Context.params['corners'][name]['vdd']:.1f} V, {label} change, the return:\n\n"
+        text += (f"\n\nThe return of the {label} change at {name}, "
+                 f"{Context.params['corners'][name]['vdd']:.1f} V.\n\n"
                  + table(["Candidate", "Up, 5 ns"] + [f"Down, {n}" for n in ramp_names] + ["Failing events"],
                          rows))
     sections.append(text)
@@ -815,7 +818,7 @@ def compare_default(slew_results, results):
                and r.get("bench_lag") and r.get("ramp_us", 0) == 0}
     compared = 0
     for r in slew_results:
-        if r.get("slew") != DEFAULT_SLEW or r.get("outside"):
+        if r.get("slew") != DEFAULT_SLEW or r.get("outside") or r.get("variant"):
             continue
         match = default.get(slew_key(r))
         if match is None:
@@ -832,6 +835,8 @@ def slew_sections(slew, results):
     if slew is None:
         return [title + "The SLEW sweep (``make sweep-slew``) has not been run, so this page has no figures for it."]
     slew_results = slew["results"]
+    lagged = [r for r in slew_results if r.get("variant") == "upper_lag"]
+    slew_results = [r for r in slew_results if not r.get("variant")]
     rows = []
     for name in CORNERS:
         for vdd in sorted({r["vdd"] for r in slew_results if r["corner"] == name}):
@@ -871,10 +876,35 @@ def slew_sections(slew, results):
             f"Every case at SLEW 16 repeats a case of the default sweep with the same seed where the default sweep "
             f"has it (the load steps at each corner's own supply and the whole after-freeze sweep): {compared} runs "
             f"compared, {differing} differing. The SLEW sweep took {slew['cpu']:.0f} s of CPU time "
-            f"({slew['wall']:.0f} s on two processes) for {len(slew_results)} runs.\n\n"
+            f"({slew['wall']:.0f} s on two processes) for {len(slew_results) + len(lagged)} runs, the load "
+            "steps with the upper tap at 2 ns included.\n\n"
             + table(["Corner", "VDD", "SLEW", "0.2 to 1.2 under", "1.2 to 0.2 over", "0.2 to 2 under",
                      "2 to 0.2 over", "Recovery (us)", "Error (mV)", "1 to 4 LSB peak (mV)",
                      "After freeze failing"], rows))
+    rows = []
+    for name in CORNERS:
+        for vdd in sorted({r["vdd"] for r in lagged if r["corner"] == name}):
+            for setting in SLEWS:
+                steps = [r for r in select(lagged, "step", name) if r["slew"] == setting and abs(r["vdd"] - vdd) < 1e-6]
+                cells = []
+                for start, end in STEPS:
+                    group = [r for r in steps if abs(r["start_ma"] - start * 1e3) < 1e-6
+                             and abs(r["end_ma"] - end * 1e3) < 1e-6]
+                    key = "undershoot_mv" if end > start else "overshoot_mv"
+                    cells.append(f"{worst(group, key)['figures'][key]:.0f}"
+                                 + (" *" if any(r["failures"] for r in group) else ""))
+                recoveries = [r["figures"]["recovery_us"] for r in steps]
+                rows.append([name, f"{vdd:.1f}", setting] + cells
+                            + ["none" if None in recoveries else f"{max(recoveries):.2f}",
+                               f"{max(abs(r['figures']['error_mv']) for r in steps):.2f}",
+                               sum(1 for r in steps if r["failures"])])
+    if lagged:
+        text += ("\n\nThe same load steps with every corner's upper tap lagging VOUT by "
+                 f"{UPPER_LAG * 1e9:.0f} ns (Slow fall candidates), in mV, with the failing phases of all four "
+                 "steps listed below.\n\n"
+                 + table(["Corner", "VDD", "SLEW", "0.2 to 1.2 under", "1.2 to 0.2 over", "0.2 to 2 under",
+                          "2 to 0.2 over", "Recovery (us)", "Error (mV)", "Failing phases"], rows))
+    slew_results = slew_results + lagged
     failing = [r for r in slew_results if r["failures"]]
     if failing:
         cases = {}
@@ -886,6 +916,8 @@ def slew_sections(slew, results):
             else:
                 size = r["size"] if isinstance(r["size"], str) else f"{r['size']} LSB"
                 case = f"{size} {r['event']} after freeze"
+            if r.get("variant"):
+                case += ", upper tap 2 ns"
             cases.setdefault((r["slew"], r["corner"], r["vdd"], case), []).append(r)
         rows = []
         for (setting, name, vdd, case), runs in cases.items():
