@@ -709,12 +709,12 @@ ff_hot   1.0  full       down   +292 / -22     +75 / -52      +144 / -35    +64 
 =======  ===  =========  =====  =============  =============  ============  =============  =======
 
 
-Slow fall: candidates
----------------------
+Slow fall candidates
+--------------------
 
 The slow return of the specified change at ss_cold and of a four-LSB change at tt, each at the corner's own supply, with one candidate changed at a time. The upper tap at 2 ns replaces each corner's tap lag of 28.6 ns at ss_cold, 25.5 ns at tt, 23.1 ns at ff_hot. The sink held at the wake keeps the sink's current with its gate held from the wake to the next freeze, in place of parking it, while a window move still parks it. SLEW 8 at the wake is set after the freeze, so that only the wake's moves change (first move 4 LSB, growth to 8 LSB). The up column is the 5 ns rise, the reference for the fall. Cells as above, in mV.
 
-ss_cold, 0.8 V, specified change, the return:
+The return of the specified change at ss_cold, 0.8 V.
 
 =========================  ============  =============  =============  ===========  ===========  ==============
 Candidate                  Up, 5 ns      Down, 5 ns     Down, 1 us     Down, 2 us   Down, 5 us   Failing events
@@ -726,7 +726,7 @@ SLEW 8 at the wake         +5 / -263     +175 / -9      +86 / -11      +79 / -31
 upper tap 2 ns, sink held  +33 / -188 *  +146 / -67 *   +75 / -27 *    +64 / -32 *  +63 / -8     7
 =========================  ============  =============  =============  ===========  ===========  ==============
 
-tt, 0.9 V, 4 LSB change, the return:
+The return of the 4 LSB change at tt, 0.9 V.
 
 =========================  =========  =============  ============  ============  ==========  ==============
 Candidate                  Up, 5 ns   Down, 5 ns     Down, 1 us    Down, 2 us    Down, 5 us  Failing events
@@ -780,7 +780,7 @@ Slew setting
 
 SLEW sets the coarse loop's largest move, 8, 16, 32, 64 or 128 LSB a clock, the search's first step after reset and, halved, a wake's first move. Each setting runs from reset at every corner and supply: the 0.2 to 1.2 mA step and its release, and the 0.2 to 2 mA step and its release, each at 20 sampling phases with the corner's own preamp lag, and the after-freeze sweep (from a freeze, the changes of 1 to 32 LSB and the specified and full-range changes with 5 ns edges at the phases 0, 5, 10, 15 ns), judged as in the sections above. The step columns give the worst phase's undershoot of a rise and overshoot of the release, in mV, with a star where a phase fails. Recovery is the slowest and the error the largest of the four steps at every phase. The small-change column is the largest peak of the after-freeze changes of 1 to 4 LSB.
 
-Every case at SLEW 16 repeats a case of the default sweep with the same seed where the default sweep has it (the load steps at each corner's own supply and the whole after-freeze sweep): 648 runs compared, 0 differing. The SLEW sweep took 2117 s of CPU time (1064 s on two processes) for 4940 runs.
+Every case at SLEW 16 repeats a case of the default sweep with the same seed where the default sweep has it (the load steps at each corner's own supply and the whole after-freeze sweep): 648 runs compared, 0 differing. The SLEW sweep took 3201 s of CPU time (1605 s on two processes) for 7740 runs, the load steps with the upper tap at 2 ns included.
 
 =======  ===  ====  ================  ===============  ==============  =============  =============  ==========  ====================  ====================
 Corner   VDD  SLEW  0.2 to 1.2 under  1.2 to 0.2 over  0.2 to 2 under  2 to 0.2 over  Recovery (us)  Error (mV)  1 to 4 LSB peak (mV)  After freeze failing
@@ -822,324 +822,425 @@ ff_hot   1.0  64    278 *             329              464 *           329      
 ff_hot   1.0  128   252               384 *            523 *           384 *          3.22           0.20        349                   19 of 48
 =======  ===  ====  ================  ===============  ==============  =============  =============  ==========  ====================  ====================
 
-1803 of 4940 runs of the SLEW sweep fail. Each row is one case over its sampling phases, with the failures of its phase that fails on the most counts; the record ``build/model/sweep_slew.json`` holds every run.
+The same load steps with every corner's upper tap lagging VOUT by 2 ns (Slow fall candidates), in mV, with the failing phases of all four steps listed below.
 
-====  =======  ===  ===========================  ==============  ==================================================================================================================================================================================
-SLEW  Corner   VDD  Case                         Failing phases  Failures
-====  =======  ===  ===========================  ==============  ==================================================================================================================================================================================
-8     ss_cold  0.8  0.2 to 1.2 mA                5 of 20         at 5 ns: undershoot 316 mV
-8     ss_cold  0.8  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 535 mV
-16    ss_cold  0.8  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 436 mV
-32    ss_cold  0.8  0.2 to 2.0 mA                13 of 20        at 0 ns: undershoot 316 mV
-64    ss_cold  0.8  0.2 to 2.0 mA                4 of 20         at 10 ns: undershoot 323 mV
-8     ss_cold  0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -9.9 mV
-8     ss_cold  0.8  2 LSB down after freeze      4 of 4          at 0 ns: error 5.2 mV
-16    ss_cold  0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -9.9 mV
-16    ss_cold  0.8  2 LSB down after freeze      4 of 4          at 0 ns: error 5.3 mV
-32    ss_cold  0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -9.9 mV
-32    ss_cold  0.8  2 LSB down after freeze      4 of 4          at 0 ns: error 5.3 mV
-64    ss_cold  0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -9.9 mV
-64    ss_cold  0.8  2 LSB down after freeze      4 of 4          at 0 ns: error 5.3 mV
-128   ss_cold  0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -9.9 mV
-128   ss_cold  0.8  2 LSB down after freeze      4 of 4          at 0 ns: error 5.3 mV
-8     ss_cold  0.8  4 LSB up after freeze        4 of 4          at 0 ns: error -23.1 mV
-8     ss_cold  0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 6.7 mV
-16    ss_cold  0.8  4 LSB up after freeze        4 of 4          at 0 ns: error -23.0 mV
-16    ss_cold  0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 6.8 mV
-32    ss_cold  0.8  4 LSB up after freeze        4 of 4          at 0 ns: error -23.0 mV
-32    ss_cold  0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 6.8 mV
-64    ss_cold  0.8  4 LSB up after freeze        4 of 4          at 0 ns: error -23.0 mV
-64    ss_cold  0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 6.8 mV
-128   ss_cold  0.8  4 LSB up after freeze        4 of 4          at 0 ns: error -23.0 mV
-128   ss_cold  0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 6.8 mV
-8     ss_cold  0.8  8 LSB down after freeze      4 of 4          at 0 ns: sink 3.38 LSB; error 34.4 mV
-16    ss_cold  0.8  8 LSB down after freeze      4 of 4          at 0 ns: sink 3.33 LSB; error 34.7 mV
-32    ss_cold  0.8  8 LSB down after freeze      4 of 4          at 0 ns: sink 3.38 LSB; error 34.4 mV
-64    ss_cold  0.8  8 LSB up after freeze        2 of 4          at 0 ns: peak 55 mV above the 16 LSB step's 54 mV
-64    ss_cold  0.8  8 LSB down after freeze      4 of 4          at 0 ns: sink 3.33 LSB; error 34.7 mV
-128   ss_cold  0.8  8 LSB up after freeze        4 of 4          at 0 ns: peak 111 mV above the 16 LSB step's 93 mV
-128   ss_cold  0.8  8 LSB down after freeze      4 of 4          at 0 ns: sink 3.33 LSB; error 34.7 mV
-128   ss_cold  0.8  16 LSB up after freeze       3 of 4          at 0 ns: peak 93 mV above the 32 LSB step's 63 mV
-16    ss_cold  0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 472 mV above the specified step's 175 mV
-32    ss_cold  0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 235 mV above the specified step's 175 mV
-16    ss_cold  1.0  0.2 to 1.2 mA                20 of 20        at 0 ns: undershoot 364 mV
-32    ss_cold  1.0  0.2 to 1.2 mA                1 of 20         at 5 ns: undershoot 304 mV
-64    ss_cold  1.0  0.2 to 1.2 mA                20 of 20        at 0 ns: undershoot 311 mV
-128   ss_cold  1.0  0.2 to 1.2 mA                15 of 20        at 5 ns: recovery 3.51 us; undershoot 339 mV
-8     ss_cold  1.0  1.2 to 0.2 mA                9 of 20         at 5 ns: recovery 3.45 us
-16    ss_cold  1.0  1.2 to 0.2 mA                18 of 20        at 0 ns: recovery 3.43 us
-32    ss_cold  1.0  1.2 to 0.2 mA                18 of 20        at 0 ns: recovery 3.68 us
-64    ss_cold  1.0  1.2 to 0.2 mA                18 of 20        at 0 ns: recovery 3.90 us
-128   ss_cold  1.0  1.2 to 0.2 mA                20 of 20        at 0 ns: recovery 4.30 us
-8     ss_cold  1.0  0.2 to 2.0 mA                20 of 20        at 11 ns: recovery 3.12 us; undershoot 417 mV
-16    ss_cold  1.0  0.2 to 2.0 mA                6 of 20         at 13 ns: recovery 3.06 us; undershoot 318 mV
-32    ss_cold  1.0  0.2 to 2.0 mA                4 of 20         at 14 ns: recovery 3.52 us
-64    ss_cold  1.0  0.2 to 2.0 mA                10 of 20        at 0 ns: recovery 3.37 us
-128   ss_cold  1.0  0.2 to 2.0 mA                20 of 20        at 10 ns: recovery 4.16 us; undershoot 517 mV
-8     ss_cold  1.0  2.0 to 0.2 mA                19 of 20        at 0 ns: recovery 3.78 us
-16    ss_cold  1.0  2.0 to 0.2 mA                13 of 20        at 3 ns: recovery 3.72 us
-32    ss_cold  1.0  2.0 to 0.2 mA                16 of 20        at 0 ns: recovery 3.73 us
-64    ss_cold  1.0  2.0 to 0.2 mA                17 of 20        at 0 ns: recovery 3.35 us
-128   ss_cold  1.0  2.0 to 0.2 mA                20 of 20        at 0 ns: recovery 4.15 us
-8     ss_cold  1.0  1 LSB up after freeze        4 of 4          at 0 ns: error -5.0 mV
-16    ss_cold  1.0  1 LSB up after freeze        4 of 4          at 0 ns: error -5.0 mV
-32    ss_cold  1.0  1 LSB up after freeze        4 of 4          at 0 ns: error -5.0 mV
-64    ss_cold  1.0  1 LSB up after freeze        4 of 4          at 0 ns: error -5.0 mV
-128   ss_cold  1.0  1 LSB up after freeze        4 of 4          at 0 ns: error -5.0 mV
-8     ss_cold  1.0  2 LSB up after freeze        4 of 4          at 0 ns: error -4.4 mV
-8     ss_cold  1.0  2 LSB down after freeze      4 of 4          at 0 ns: error 12.8 mV
-16    ss_cold  1.0  2 LSB up after freeze        4 of 4          at 5 ns: error -8.5 mV; peak 89 mV above the 8 LSB step's 86 mV
-16    ss_cold  1.0  2 LSB down after freeze      4 of 4          at 0 ns: error 13.0 mV
-32    ss_cold  1.0  2 LSB up after freeze        4 of 4          at 0 ns: error -17.8 mV; peak 382 mV above the specified step's 193 mV; peak 382 mV above the 4 LSB step's 130 mV
-32    ss_cold  1.0  2 LSB down after freeze      4 of 4          at 0 ns: error 10.1 mV
-64    ss_cold  1.0  2 LSB up after freeze        4 of 4          at 0 ns: error -10.2 mV; peak 360 mV above the specified step's 311 mV; peak 360 mV above the 4 LSB step's 268 mV
-64    ss_cold  1.0  2 LSB down after freeze      4 of 4          at 0 ns: error 10.6 mV
-128   ss_cold  1.0  2 LSB up after freeze        4 of 4          at 0 ns: error -17.4 mV; peak 350 mV above the specified step's 282 mV; peak 350 mV above the 8 LSB step's 304 mV
-128   ss_cold  1.0  2 LSB down after freeze      4 of 4          at 0 ns: error 10.1 mV
-8     ss_cold  1.0  4 LSB up after freeze        4 of 4          at 0 ns: error -4.1 mV
-8     ss_cold  1.0  4 LSB down after freeze      4 of 4          at 0 ns: not frozen at the end of the hold; error 39.1 mV; peak 337 mV above the specified step's 308 mV; peak 337 mV above the 8 LSB step's 337 mV
-16    ss_cold  1.0  4 LSB up after freeze        4 of 4          at 5 ns: not frozen at the end of the hold; error -37.9 mV; peak 259 mV above the 8 LSB step's 86 mV
-16    ss_cold  1.0  4 LSB down after freeze      4 of 4          at 5 ns: error -8.4 mV; peak 168 mV above the 8 LSB step's 162 mV
-32    ss_cold  1.0  4 LSB up after freeze        4 of 4          at 15 ns: error -4.3 mV; peak 128 mV above the 8 LSB step's 65 mV
-32    ss_cold  1.0  4 LSB down after freeze      4 of 4          at 0 ns: error -9.8 mV
-64    ss_cold  1.0  4 LSB up after freeze        4 of 4          at 5 ns: error -15.5 mV; peak 501 mV above the specified step's 324 mV; peak 501 mV above the 8 LSB step's 304 mV
-64    ss_cold  1.0  4 LSB down after freeze      4 of 4          at 0 ns: error -8.0 mV
-128   ss_cold  1.0  4 LSB up after freeze        4 of 4          at 0 ns: error -15.2 mV; peak 494 mV above the specified step's 282 mV; peak 494 mV above the 8 LSB step's 304 mV
-128   ss_cold  1.0  4 LSB down after freeze      4 of 4          at 0 ns: error -8.3 mV
-8     ss_cold  1.0  8 LSB up after freeze        2 of 4          at 0 ns: error -4.5 mV
-8     ss_cold  1.0  8 LSB down after freeze      4 of 4          at 0 ns: not frozen at the end of the hold; error -37.3 mV; peak 337 mV above the specified step's 308 mV; peak 337 mV above the 16 LSB step's 327 mV
-16    ss_cold  1.0  8 LSB up after freeze        3 of 4          at 5 ns: error -5.9 mV
-16    ss_cold  1.0  8 LSB down after freeze      4 of 4          at 0 ns: error -7.9 mV
-32    ss_cold  1.0  8 LSB up after freeze        4 of 4          at 0 ns: error -12.4 mV; peak 404 mV above the specified step's 193 mV; peak 404 mV above the 16 LSB step's 144 mV
-32    ss_cold  1.0  8 LSB down after freeze      4 of 4          at 0 ns: error -11.1 mV
-64    ss_cold  1.0  8 LSB up after freeze        4 of 4          at 0 ns: error -8.0 mV
-64    ss_cold  1.0  8 LSB down after freeze      3 of 4          at 0 ns: error -8.9 mV
-128   ss_cold  1.0  8 LSB up after freeze        4 of 4          at 0 ns: error -13.7 mV; peak 304 mV above the specified step's 282 mV
-128   ss_cold  1.0  8 LSB down after freeze      4 of 4          at 10 ns: not frozen at the end of the hold; error 123.3 mV
-8     ss_cold  1.0  16 LSB up after freeze       4 of 4          at 0 ns: error -7.5 mV; peak 182 mV above the specified step's 149 mV
-8     ss_cold  1.0  16 LSB down after freeze     4 of 4          at 5 ns: error -9.3 mV; peak 285 mV above the specified step's 257 mV
-16    ss_cold  1.0  16 LSB up after freeze       3 of 4          at 0 ns: error -6.3 mV
-16    ss_cold  1.0  16 LSB down after freeze     4 of 4          at 0 ns: error -7.3 mV; peak 327 mV above the specified step's 308 mV
-32    ss_cold  1.0  16 LSB up after freeze       3 of 4          at 5 ns: not frozen at the end of the hold; error 31.3 mV
-32    ss_cold  1.0  16 LSB down after freeze     4 of 4          at 0 ns: error -18.4 mV; peak 328 mV above the specified step's 308 mV
-64    ss_cold  1.0  16 LSB up after freeze       4 of 4          at 0 ns: not frozen at the end of the hold; error -238.0 mV; peak 318 mV above the specified step's 311 mV
-64    ss_cold  1.0  16 LSB down after freeze     4 of 4          at 0 ns: error -17.7 mV; peak 364 mV above the specified step's 308 mV
-128   ss_cold  1.0  16 LSB up after freeze       4 of 4          at 0 ns: not frozen at the end of the hold; error 31.3 mV; peak 352 mV above the specified step's 282 mV
-128   ss_cold  1.0  16 LSB down after freeze     4 of 4          at 0 ns: error -20.6 mV; peak 338 mV above the specified step's 338 mV
-8     ss_cold  1.0  specified up after freeze    1 of 4          at 15 ns: error -4.0 mV
-8     ss_cold  1.0  specified down after freeze  2 of 4          at 5 ns: error -7.2 mV
-16    ss_cold  1.0  specified down after freeze  4 of 4          at 0 ns: error -14.8 mV
-32    ss_cold  1.0  specified up after freeze    2 of 4          at 0 ns: error -4.1 mV
-32    ss_cold  1.0  specified down after freeze  4 of 4          at 0 ns: error -12.9 mV
-64    ss_cold  1.0  specified down after freeze  3 of 4          at 0 ns: error -6.6 mV
-128   ss_cold  1.0  specified down after freeze  4 of 4          at 0 ns: error -16.4 mV
-8     ss_cold  1.0  full up after freeze         3 of 4          at 0 ns: error -4.5 mV
-8     ss_cold  1.0  full down after freeze       4 of 4          at 0 ns: error -16.9 mV
-16    ss_cold  1.0  full up after freeze         2 of 4          at 0 ns: error -6.0 mV
-16    ss_cold  1.0  full down after freeze       4 of 4          at 0 ns: error -4.0 mV
-32    ss_cold  1.0  full up after freeze         3 of 4          at 0 ns: error -7.0 mV
-32    ss_cold  1.0  full down after freeze       4 of 4          at 0 ns: error -16.3 mV
-64    ss_cold  1.0  full up after freeze         3 of 4          at 0 ns: error -6.3 mV
-64    ss_cold  1.0  full down after freeze       3 of 4          at 0 ns: error -8.0 mV
-128   ss_cold  1.0  full up after freeze         2 of 4          at 5 ns: error -4.7 mV
-128   ss_cold  1.0  full down after freeze       3 of 4          at 5 ns: error -20.4 mV
-8     tt       0.8  1.2 to 0.2 mA                20 of 20        at 0 ns: recovery 3.13 us
-16    tt       0.8  1.2 to 0.2 mA                17 of 20        at 0 ns: froze at 8 against need 6
-32    tt       0.8  1.2 to 0.2 mA                20 of 20        at 0 ns: froze at 8 against need 6
-64    tt       0.8  1.2 to 0.2 mA                20 of 20        at 0 ns: froze at 8 against need 6; recovery 3.24 us
-128   tt       0.8  1.2 to 0.2 mA                20 of 20        at 0 ns: recovery 3.09 us
-8     tt       0.8  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 508 mV
-16    tt       0.8  0.2 to 2.0 mA                18 of 20        at 0 ns: undershoot 357 mV
-32    tt       0.8  0.2 to 2.0 mA                7 of 20         at 10 ns: undershoot 350 mV
-8     tt       0.8  2.0 to 0.2 mA                20 of 20        at 0 ns: recovery 3.04 us
-16    tt       0.8  2.0 to 0.2 mA                4 of 20         at 7 ns: recovery 3.02 us
-32    tt       0.8  2.0 to 0.2 mA                4 of 20         at 7 ns: recovery 3.05 us
-64    tt       0.8  2.0 to 0.2 mA                4 of 20         at 7 ns: recovery 3.56 us
-128   tt       0.8  2.0 to 0.2 mA                20 of 20        at 0 ns: recovery 3.12 us
-8     tt       0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -7.3 mV
-16    tt       0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -7.3 mV
-32    tt       0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -7.3 mV
-64    tt       0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -7.3 mV
-128   tt       0.8  2 LSB up after freeze        4 of 4          at 0 ns: error -7.3 mV
-8     tt       0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 12.5 mV
-16    tt       0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 12.5 mV
-32    tt       0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 12.5 mV
-64    tt       0.8  4 LSB up after freeze        4 of 4          at 0 ns: peak 92 mV above the 8 LSB step's 77 mV
-64    tt       0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 12.5 mV
-128   tt       0.8  4 LSB up after freeze        4 of 4          at 0 ns: peak 117 mV for a small step; peak 117 mV above the specified step's 97 mV; peak 117 mV above the 8 LSB step's 106 mV
-128   tt       0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 12.5 mV
-64    tt       0.8  8 LSB up after freeze        3 of 4          at 5 ns: peak 78 mV above the 16 LSB step's 76 mV
-64    tt       0.8  8 LSB down after freeze      4 of 4          at 0 ns: peak 110 mV above the 16 LSB step's 84 mV
-128   tt       0.8  8 LSB up after freeze        2 of 4          at 0 ns: peak 106 mV above the specified step's 97 mV; peak 106 mV above the 32 LSB step's 105 mV
-8     tt       0.8  16 LSB down after freeze     4 of 4          at 0 ns: peak 186 mV above the specified step's 165 mV; peak 186 mV above the 32 LSB step's 169 mV
-32    tt       0.8  16 LSB down after freeze     4 of 4          at 0 ns: peak 166 mV above the specified step's 156 mV; peak 166 mV above the 32 LSB step's 161 mV
-128   tt       0.8  16 LSB up after freeze       2 of 4          at 0 ns: peak 118 mV above the specified step's 97 mV; peak 118 mV above the 32 LSB step's 105 mV
-128   tt       0.8  16 LSB down after freeze     4 of 4          at 5 ns: peak 173 mV above the specified step's 152 mV; peak 173 mV above the 32 LSB step's 157 mV
-8     tt       0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 236 mV above the specified step's 207 mV
-8     tt       0.8  32 LSB down after freeze     4 of 4          at 0 ns: error -9.5 mV; peak 169 mV above the specified step's 165 mV
-16    tt       0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 170 mV above the specified step's 154 mV
-16    tt       0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 166 mV above the specified step's 162 mV
-32    tt       0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 138 mV above the specified step's 123 mV
-32    tt       0.8  32 LSB down after freeze     4 of 4          at 0 ns: error 6.1 mV; peak 161 mV above the specified step's 156 mV
-64    tt       0.8  32 LSB up after freeze       2 of 4          at 10 ns: peak 155 mV above the specified step's 143 mV
-64    tt       0.8  32 LSB down after freeze     4 of 4          at 0 ns: error 11.7 mV; peak 158 mV above the specified step's 153 mV
-128   tt       0.8  32 LSB up after freeze       3 of 4          at 0 ns: peak 105 mV above the specified step's 97 mV
-128   tt       0.8  32 LSB down after freeze     4 of 4          at 0 ns: error -9.7 mV; peak 174 mV above the specified step's 153 mV
-8     tt       0.8  specified down after freeze  4 of 4          at 0 ns: error -8.9 mV
-16    tt       0.8  specified down after freeze  1 of 4          at 10 ns: error -4.4 mV
-32    tt       0.8  specified down after freeze  4 of 4          at 0 ns: error -9.2 mV
-64    tt       0.8  specified down after freeze  4 of 4          at 0 ns: error -11.3 mV
-128   tt       0.8  specified down after freeze  4 of 4          at 0 ns: error -7.8 mV
-8     tt       0.8  full down after freeze       4 of 4          at 0 ns: error 4.1 mV
-16    tt       0.8  full down after freeze       4 of 4          at 0 ns: error -5.8 mV
-32    tt       0.8  full down after freeze       2 of 4          at 0 ns: error -6.2 mV
-64    tt       0.8  full down after freeze       4 of 4          at 0 ns: error -10.0 mV
-128   tt       0.8  full down after freeze       4 of 4          at 0 ns: error 4.4 mV
-128   tt       0.9  0.2 to 1.2 mA                20 of 20        at 0 ns: recovery 3.10 us
-8     tt       0.9  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 378 mV
-16    tt       0.9  0.2 to 2.0 mA                9 of 20         at 9 ns: undershoot 363 mV
-32    tt       0.9  0.2 to 2.0 mA                1 of 20         at 9 ns: undershoot 305 mV
-128   tt       0.9  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 365 mV
-8     tt       0.9  1 LSB up after freeze        4 of 4          at 0 ns: error 10.5 mV
-16    tt       0.9  1 LSB up after freeze        4 of 4          at 0 ns: error 10.5 mV
-32    tt       0.9  1 LSB up after freeze        4 of 4          at 0 ns: error 10.5 mV
-64    tt       0.9  1 LSB up after freeze        4 of 4          at 0 ns: error 10.5 mV
-128   tt       0.9  1 LSB up after freeze        4 of 4          at 0 ns: error 10.5 mV
-16    tt       0.9  2 LSB up after freeze        4 of 4          at 0 ns: peak 67 mV above the 4 LSB step's 55 mV
-32    tt       0.9  2 LSB up after freeze        4 of 4          at 0 ns: peak 115 mV for a small step; peak 115 mV above the 4 LSB step's 95 mV
-64    tt       0.9  2 LSB up after freeze        4 of 4          at 0 ns: peak 166 mV for a small step; peak 166 mV above the specified step's 96 mV; peak 166 mV above the 4 LSB step's 148 mV
-128   tt       0.9  2 LSB up after freeze        4 of 4          at 0 ns: peak 221 mV for a small step; peak 221 mV above the 4 LSB step's 219 mV
-8     tt       0.9  4 LSB down after freeze      4 of 4          at 0 ns: peak 254 mV for a small step; peak 254 mV above the specified step's 223 mV
-32    tt       0.9  4 LSB up after freeze        4 of 4          at 0 ns: peak 95 mV above the 8 LSB step's 80 mV
-64    tt       0.9  4 LSB up after freeze        4 of 4          at 0 ns: peak 148 mV for a small step; peak 148 mV above the specified step's 96 mV; peak 148 mV above the 16 LSB step's 94 mV
-64    tt       0.9  4 LSB down after freeze      4 of 4          at 0 ns: peak 132 mV for a small step; peak 132 mV above the 8 LSB step's 105 mV
-128   tt       0.9  4 LSB up after freeze        4 of 4          at 0 ns: peak 219 mV for a small step
-128   tt       0.9  4 LSB down after freeze      4 of 4          at 0 ns: peak 204 mV for a small step; peak 204 mV above the 8 LSB step's 170 mV
-8     tt       0.9  8 LSB down after freeze      4 of 4          at 0 ns: peak 347 mV above the specified step's 223 mV; peak 347 mV above the 16 LSB step's 321 mV
-64    tt       0.9  8 LSB up after freeze        3 of 4          at 0 ns: peak 149 mV above the specified step's 96 mV; peak 149 mV above the 16 LSB step's 94 mV
-128   tt       0.9  8 LSB up after freeze        4 of 4          at 0 ns: peak 342 mV above the specified step's 295 mV; peak 342 mV above the 16 LSB step's 237 mV
-8     tt       0.9  16 LSB up after freeze       1 of 4          at 5 ns: peak 186 mV above the specified step's 134 mV
-8     tt       0.9  16 LSB down after freeze     4 of 4          at 0 ns: peak 321 mV above the specified step's 223 mV
-16    tt       0.9  16 LSB up after freeze       1 of 4          at 5 ns: peak 159 mV above the specified step's 106 mV
-32    tt       0.9  16 LSB up after freeze       1 of 4          at 5 ns: peak 146 mV above the specified step's 132 mV
-64    tt       0.9  16 LSB up after freeze       1 of 4          at 5 ns: peak 227 mV above the specified step's 105 mV
-64    tt       0.9  16 LSB down after freeze     3 of 4          at 5 ns: peak 204 mV above the specified step's 195 mV
-64    tt       0.9  specified up after freeze    2 of 4          at 10 ns: error -5.3 mV
-128   tt       0.9  specified up after freeze    4 of 4          at 0 ns: error -7.0 mV
-8     tt       1.0  0.2 to 1.2 mA                4 of 20         at 5 ns: froze 0 times; not frozen at the end; error -188.7 mV; no recovery; undershoot 345 mV
-16    tt       1.0  0.2 to 1.2 mA                8 of 20         at 3 ns: froze at 15 against need 13
-32    tt       1.0  0.2 to 1.2 mA                18 of 20        at 0 ns: froze 0 times; not frozen at the end; error -208.7 mV; no recovery; undershoot 364 mV
-64    tt       1.0  0.2 to 1.2 mA                20 of 20        at 0 ns: froze 0 times; not frozen at the end; error -4.6 mV; no recovery; undershoot 358 mV
-128   tt       1.0  0.2 to 1.2 mA                20 of 20        at 0 ns: froze 0 times; not frozen at the end; error -4.6 mV; no recovery; undershoot 357 mV
-64    tt       1.0  1.2 to 0.2 mA                11 of 20        at 0 ns: recovery 3.03 us
-128   tt       1.0  1.2 to 0.2 mA                20 of 20        at 0 ns: recovery 3.11 us
-8     tt       1.0  0.2 to 2.0 mA                12 of 20        at 0 ns: undershoot 305 mV
-16    tt       1.0  0.2 to 2.0 mA                4 of 20         at 9 ns: undershoot 325 mV
-64    tt       1.0  0.2 to 2.0 mA                2 of 20         at 7 ns: undershoot 456 mV
-128   tt       1.0  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 383 mV
-8     tt       1.0  2.0 to 0.2 mA                2 of 20         at 10 ns: recovery 3.07 us
-128   tt       1.0  2.0 to 0.2 mA                20 of 20        at 0 ns: recovery 3.15 us
-8     tt       1.0  2 LSB up after freeze        1 of 4          at 10 ns: peak 54 mV above the 4 LSB step's 54 mV
-16    tt       1.0  2 LSB up after freeze        4 of 4          at 5 ns: peak 186 mV for a small step; peak 186 mV above the specified step's 78 mV; peak 186 mV above the 4 LSB step's 56 mV
-32    tt       1.0  2 LSB up after freeze        4 of 4          at 5 ns: not frozen at the end of the hold; error -187.3 mV; peak 363 mV for a small step; peak 363 mV above the specified step's 72 mV; peak 363 mV above the 4 LSB step's 154 mV
-32    tt       1.0  2 LSB down after freeze      4 of 4          at 0 ns: peak 197 mV for a small step
-64    tt       1.0  2 LSB up after freeze        4 of 4          at 0 ns: not frozen at the end of the hold; error -187.3 mV; peak 354 mV for a small step; peak 354 mV above the 4 LSB step's 211 mV
-64    tt       1.0  2 LSB down after freeze      4 of 4          at 5 ns: peak 195 mV for a small step; peak 195 mV above the 8 LSB step's 166 mV
-128   tt       1.0  2 LSB up after freeze        4 of 4          at 0 ns: not frozen at the end of the hold; error -155.5 mV; peak 347 mV for a small step; peak 347 mV above the 8 LSB step's 287 mV
-128   tt       1.0  2 LSB down after freeze      4 of 4          at 0 ns: peak 267 mV for a small step
-8     tt       1.0  4 LSB down after freeze      4 of 4          at 0 ns: peak 211 mV for a small step
-16    tt       1.0  4 LSB down after freeze      4 of 4          at 5 ns: peak 148 mV for a small step; peak 148 mV above the 8 LSB step's 148 mV
-32    tt       1.0  4 LSB up after freeze        4 of 4          at 0 ns: peak 152 mV for a small step; peak 152 mV above the 8 LSB step's 87 mV
-32    tt       1.0  4 LSB down after freeze      4 of 4          at 15 ns: error -4.3 mV; peak 209 mV for a small step; peak 209 mV above the 8 LSB step's 208 mV
-64    tt       1.0  4 LSB up after freeze        4 of 4          at 0 ns: peak 211 mV for a small step; peak 211 mV above the 8 LSB step's 166 mV
-64    tt       1.0  4 LSB down after freeze      4 of 4          at 0 ns: peak 214 mV for a small step; peak 214 mV above the 8 LSB step's 198 mV
-128   tt       1.0  4 LSB up after freeze        4 of 4          at 0 ns: error -14.4 mV; peak 463 mV for a small step; peak 463 mV above the specified step's 357 mV; peak 463 mV above the 8 LSB step's 287 mV
-128   tt       1.0  4 LSB down after freeze      4 of 4          at 0 ns: error -5.1 mV; peak 298 mV for a small step; peak 298 mV above the 8 LSB step's 293 mV
-8     tt       1.0  8 LSB up after freeze        1 of 4          at 5 ns: peak 124 mV above the specified step's 112 mV
-16    tt       1.0  8 LSB up after freeze        2 of 4          at 0 ns: peak 114 mV above the specified step's 94 mV
-32    tt       1.0  8 LSB up after freeze        1 of 4          at 5 ns: peak 338 mV above the specified step's 72 mV; peak 338 mV above the 16 LSB step's 198 mV
-128   tt       1.0  8 LSB down after freeze      2 of 4          at 10 ns: error -5.1 mV
-8     tt       1.0  16 LSB up after freeze       4 of 4          at 0 ns: peak 223 mV above the specified step's 133 mV
-8     tt       1.0  16 LSB down after freeze     4 of 4          at 10 ns: error 4.5 mV; peak 322 mV above the specified step's 249 mV
-16    tt       1.0  16 LSB up after freeze       4 of 4          at 0 ns: peak 183 mV above the specified step's 94 mV
-16    tt       1.0  16 LSB down after freeze     2 of 4          at 10 ns: peak 308 mV above the specified step's 240 mV
-32    tt       1.0  16 LSB up after freeze       1 of 4          at 5 ns: peak 198 mV above the specified step's 72 mV
-32    tt       1.0  16 LSB down after freeze     1 of 4          at 5 ns: peak 255 mV above the specified step's 222 mV
-64    tt       1.0  16 LSB up after freeze       4 of 4          at 0 ns: error 5.3 mV; peak 457 mV above the specified step's 358 mV
-64    tt       1.0  16 LSB down after freeze     4 of 4          at 0 ns: error 5.4 mV
-128   tt       1.0  16 LSB up after freeze       4 of 4          at 0 ns: error 5.1 mV; peak 418 mV above the specified step's 357 mV
-128   tt       1.0  16 LSB down after freeze     4 of 4          at 5 ns: error 13.2 mV; peak 369 mV above the specified step's 368 mV
-32    tt       1.0  specified up after freeze    3 of 4          at 0 ns: not frozen at the end of the hold; error -29.6 mV
-64    tt       1.0  specified up after freeze    4 of 4          at 0 ns: not frozen at the end of the hold; error -195.6 mV
-64    tt       1.0  specified down after freeze  4 of 4          at 0 ns: error 9.6 mV
-128   tt       1.0  specified up after freeze    4 of 4          at 0 ns: not frozen at the end of the hold; error -195.6 mV
-128   tt       1.0  specified down after freeze  4 of 4          at 0 ns: error 4.7 mV
-64    tt       1.0  full down after freeze       4 of 4          at 0 ns: error 5.8 mV
-128   tt       1.0  full down after freeze       4 of 4          at 0 ns: error 7.3 mV
-128   ff_hot   0.8  1.2 to 0.2 mA                20 of 20        at 0 ns: froze at 5 against need 5
-8     ff_hot   0.8  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 421 mV
-16    ff_hot   0.8  0.2 to 2.0 mA                10 of 20        at 10 ns: undershoot 377 mV
-32    ff_hot   0.8  0.2 to 2.0 mA                2 of 20         at 10 ns: undershoot 315 mV
-128   ff_hot   0.8  2.0 to 0.2 mA                10 of 20        at 0 ns: froze at 5 against need 5
-8     ff_hot   0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 20.9 mV
-16    ff_hot   0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 20.9 mV
-32    ff_hot   0.8  4 LSB up after freeze        4 of 4          at 0 ns: peak 68 mV above the 8 LSB step's 62 mV
-32    ff_hot   0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 20.9 mV
-64    ff_hot   0.8  4 LSB up after freeze        4 of 4          at 0 ns: peak 92 mV above the 16 LSB step's 72 mV
-64    ff_hot   0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 19.6 mV
-128   ff_hot   0.8  4 LSB up after freeze        4 of 4          at 0 ns: peak 141 mV above the 8 LSB step's 131 mV
-128   ff_hot   0.8  4 LSB down after freeze      4 of 4          at 0 ns: error 20.9 mV
-16    ff_hot   0.8  8 LSB down after freeze      3 of 4          at 0 ns: peak 177 mV above the specified step's 153 mV; peak 177 mV above the 16 LSB step's 162 mV
-32    ff_hot   0.8  8 LSB down after freeze      3 of 4          at 0 ns: peak 177 mV above the specified step's 141 mV; peak 177 mV above the 16 LSB step's 151 mV
-64    ff_hot   0.8  8 LSB up after freeze        3 of 4          at 0 ns: peak 104 mV above the specified step's 101 mV; peak 104 mV above the 16 LSB step's 72 mV
-64    ff_hot   0.8  8 LSB down after freeze      4 of 4          at 0 ns: peak 177 mV above the specified step's 141 mV; peak 177 mV above the 16 LSB step's 97 mV
-128   ff_hot   0.8  8 LSB up after freeze        4 of 4          at 0 ns: peak 131 mV above the 16 LSB step's 112 mV
-128   ff_hot   0.8  8 LSB down after freeze      4 of 4          at 0 ns: peak 177 mV above the specified step's 175 mV; peak 177 mV above the 16 LSB step's 145 mV
-8     ff_hot   0.8  16 LSB down after freeze     4 of 4          at 0 ns: peak 322 mV above the specified step's 158 mV; peak 322 mV above the 32 LSB step's 177 mV
-16    ff_hot   0.8  16 LSB up after freeze       1 of 4          at 5 ns: peak 115 mV above the specified step's 114 mV
-16    ff_hot   0.8  16 LSB down after freeze     4 of 4          at 0 ns: peak 162 mV above the specified step's 153 mV
-32    ff_hot   0.8  16 LSB up after freeze       1 of 4          at 5 ns: peak 115 mV above the specified step's 77 mV
-32    ff_hot   0.8  16 LSB down after freeze     4 of 4          at 0 ns: peak 151 mV above the specified step's 141 mV
-64    ff_hot   0.8  16 LSB up after freeze       1 of 4          at 5 ns: peak 115 mV above the specified step's 76 mV
-128   ff_hot   0.8  16 LSB up after freeze       1 of 4          at 5 ns: peak 132 mV above the 32 LSB step's 121 mV
-8     ff_hot   0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 351 mV above the specified step's 164 mV
-8     ff_hot   0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 177 mV above the specified step's 158 mV
-16    ff_hot   0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 252 mV above the specified step's 136 mV
-16    ff_hot   0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 175 mV above the specified step's 153 mV
-32    ff_hot   0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 196 mV above the specified step's 103 mV
-32    ff_hot   0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 169 mV above the specified step's 141 mV
-64    ff_hot   0.8  32 LSB up after freeze       4 of 4          at 0 ns: peak 161 mV above the specified step's 101 mV
-64    ff_hot   0.8  32 LSB down after freeze     4 of 4          at 0 ns: peak 168 mV above the specified step's 141 mV
-128   ff_hot   0.8  32 LSB up after freeze       1 of 4          at 10 ns: peak 239 mV above the specified step's 216 mV
-128   ff_hot   0.8  32 LSB down after freeze     2 of 4          at 0 ns: peak 175 mV above the specified step's 175 mV
-32    ff_hot   1.0  0.2 to 1.2 mA                3 of 20         at 7 ns: froze 0 times; not frozen at the end; error -45.5 mV; no recovery
-64    ff_hot   1.0  0.2 to 1.2 mA                13 of 20        at 0 ns: froze 0 times; not frozen at the end; error 13.2 mV; no recovery
-8     ff_hot   1.0  1.2 to 0.2 mA                20 of 20        at 0 ns: not frozen before the step
-128   ff_hot   1.0  1.2 to 0.2 mA                20 of 20        at 0 ns: not frozen before the step; recovery 3.20 us
-8     ff_hot   1.0  0.2 to 2.0 mA                9 of 20         at 10 ns: undershoot 376 mV
-16    ff_hot   1.0  0.2 to 2.0 mA                2 of 20         at 10 ns: undershoot 312 mV
-64    ff_hot   1.0  0.2 to 2.0 mA                6 of 20         at 9 ns: undershoot 464 mV
-128   ff_hot   1.0  0.2 to 2.0 mA                20 of 20        at 0 ns: undershoot 523 mV
-128   ff_hot   1.0  2.0 to 0.2 mA                20 of 20        at 0 ns: recovery 3.12 us
-8     ff_hot   1.0  2 LSB up after freeze        1 of 4          at 15 ns: peak 81 mV above the 4 LSB step's 57 mV
-16    ff_hot   1.0  2 LSB up after freeze        4 of 4          at 0 ns: peak 222 mV above the specified step's 159 mV; peak 222 mV above the 4 LSB step's 85 mV
-32    ff_hot   1.0  2 LSB up after freeze        4 of 4          at 0 ns: peak 214 mV above the specified step's 198 mV; peak 214 mV above the 4 LSB step's 196 mV
-64    ff_hot   1.0  2 LSB up after freeze        4 of 4          at 0 ns: peak 279 mV above the specified step's 275 mV; peak 279 mV above the 4 LSB step's 253 mV
-64    ff_hot   1.0  2 LSB down after freeze      4 of 4          at 0 ns: peak 256 mV above the 4 LSB step's 211 mV
-128   ff_hot   1.0  2 LSB up after freeze        4 of 4          at 0 ns: peak 348 mV above the specified step's 334 mV; peak 348 mV above the 4 LSB step's 338 mV
-8     ff_hot   1.0  4 LSB up after freeze        2 of 4          at 10 ns: peak 217 mV above the specified step's 174 mV; peak 217 mV above the 8 LSB step's 141 mV
-32    ff_hot   1.0  4 LSB up after freeze        4 of 4          at 5 ns: peak 199 mV above the specified step's 192 mV; peak 199 mV above the 8 LSB step's 139 mV
-32    ff_hot   1.0  4 LSB down after freeze      1 of 4          at 0 ns: peak 213 mV above the specified step's 208 mV
-64    ff_hot   1.0  4 LSB up after freeze        3 of 4          at 0 ns: peak 253 mV above the 8 LSB step's 204 mV
-128   ff_hot   1.0  4 LSB up after freeze        4 of 4          at 0 ns: peak 338 mV above the specified step's 334 mV; peak 338 mV above the 8 LSB step's 321 mV
-128   ff_hot   1.0  4 LSB down after freeze      4 of 4          at 0 ns: peak 335 mV above the 8 LSB step's 332 mV
-16    ff_hot   1.0  8 LSB up after freeze        1 of 4          at 15 ns: peak 151 mV above the specified step's 150 mV
-32    ff_hot   1.0  8 LSB down after freeze      2 of 4          at 0 ns: peak 258 mV above the specified step's 208 mV
-64    ff_hot   1.0  specified up after freeze    4 of 4          at 0 ns: not frozen at the end of the hold; error -82.9 mV
-64    ff_hot   1.0  specified down after freeze  1 of 4          at 0 ns: error -5.7 mV
-128   ff_hot   1.0  specified down after freeze  3 of 4          at 0 ns: error -8.2 mV
-128   ff_hot   1.0  full down after freeze       4 of 4          at 0 ns: error -8.8 mV
-====  =======  ===  ===========================  ==============  ==================================================================================================================================================================================
+=======  ===  ====  ================  ===============  ==============  =============  =============  ==========  ==============
+Corner   VDD  SLEW  0.2 to 1.2 under  1.2 to 0.2 over  0.2 to 2 under  2 to 0.2 over  Recovery (us)  Error (mV)  Failing phases
+=======  ===  ====  ================  ===============  ==============  =============  =============  ==========  ==============
+ss_cold  0.8  8     312 *             169              544 *           185            2.71           0.46        24
+ss_cold  0.8  16    243               163              502 *           183            2.22           0.47        20
+ss_cold  0.8  32    203               158              391 *           180            2.57           0.47        14
+ss_cold  0.8  64    162               149              330 *           176            2.55           0.47        5
+ss_cold  0.8  128   156               147              254             169            1.87           0.42        0
+ss_cold  1.0  8     204               243 *            431 *           342 *          3.65           2.11        45
+ss_cold  1.0  16    179               222 *            340 *           322 *          3.57           1.80        43
+ss_cold  1.0  32    158               196 *            288 *           304 *          3.95           1.83        34
+ss_cold  1.0  64    154 *             212 *            443 *           287 *          none           152.93      57
+ss_cold  1.0  128   258               340 *            520 *           340 *          4.30           2.08        26
+tt       0.8  8     265               164              527 *           182            2.93           0.56        20
+tt       0.8  16    215               159 *            432 *           180 *          2.80           0.56        40
+tt       0.8  32    181               153 *            350 *           177 *          3.07           0.46        13
+tt       0.8  64    158               147 *            278             170 *          3.45           0.62        8
+tt       0.8  128   161               150 *            259             170 *          3.12           0.50        34
+tt       0.9  8     213               217              449 *           267            2.54           0.51        20
+tt       0.9  16    185               206              363 *           258            2.53           0.50        9
+tt       0.9  32    158               186              305 *           248            2.51           0.50        1
+tt       0.9  64    158               186              263             234            2.72           0.58        0
+tt       0.9  128   284 *             260              367 *           260            3.03           0.74        28
+tt       1.0  8     190 *             240              385 *           336            2.67           0.29        15
+tt       1.0  16    154 *             219              325 *           319            2.62           0.28        13
+tt       1.0  32    158               204              258             295            2.85           0.32        0
+tt       1.0  64    154 *             273              258             288            2.90           0.27        16
+tt       1.0  128   154 *             369 *            397 *           369 *          3.10           0.31        47
+ff_hot   0.8  8     220               158              474 *           179            2.39           0.28        20
+ff_hot   0.8  16    192               153 *            377 *           177            2.55           0.40        14
+ff_hot   0.8  32    163               141 *            315 *           173            2.43           0.39        5
+ff_hot   0.8  64    163               141              271             167 *          2.60           0.41        17
+ff_hot   0.8  128   163               176 *            271             176 *          2.63           0.39        20
+ff_hot   1.0  8     188               243              376 *           332            2.58           0.20        9
+ff_hot   1.0  16    164               215              312 *           319            2.63           0.20        2
+ff_hot   1.0  32    164               210              273             295            2.69           0.20        0
+ff_hot   1.0  64    164               329              301 *           329            2.86           0.20        1
+ff_hot   1.0  128   164               384 *            273             384 *          3.12           0.20        28
+=======  ===  ====  ================  ===============  ==============  =============  =============  ==========  ==============
+
+2451 of 7740 runs of the SLEW sweep fail. Each row is one case over its sampling phases, with the failures of its phase that fails on the most counts; the record ``build/model/sweep_slew.json`` holds every run.
+
+====  =======  ===  =============================  ==============  ==================================================================================================================================================================================
+SLEW  Corner   VDD  Case                           Failing phases  Failures
+====  =======  ===  =============================  ==============  ==================================================================================================================================================================================
+8     ss_cold  0.8  0.2 to 1.2 mA                  5 of 20         at 5 ns: undershoot 316 mV
+8     ss_cold  0.8  0.2 to 2.0 mA                  20 of 20        at 0 ns: undershoot 535 mV
+16    ss_cold  0.8  0.2 to 2.0 mA                  20 of 20        at 0 ns: undershoot 436 mV
+32    ss_cold  0.8  0.2 to 2.0 mA                  13 of 20        at 0 ns: undershoot 316 mV
+64    ss_cold  0.8  0.2 to 2.0 mA                  4 of 20         at 10 ns: undershoot 323 mV
+8     ss_cold  0.8  2 LSB up after freeze          4 of 4          at 0 ns: error -9.9 mV
+8     ss_cold  0.8  2 LSB down after freeze        4 of 4          at 0 ns: error 5.2 mV
+16    ss_cold  0.8  2 LSB up after freeze          4 of 4          at 0 ns: error -9.9 mV
+16    ss_cold  0.8  2 LSB down after freeze        4 of 4          at 0 ns: error 5.3 mV
+32    ss_cold  0.8  2 LSB up after freeze          4 of 4          at 0 ns: error -9.9 mV
+32    ss_cold  0.8  2 LSB down after freeze        4 of 4          at 0 ns: error 5.3 mV
+64    ss_cold  0.8  2 LSB up after freeze          4 of 4          at 0 ns: error -9.9 mV
+64    ss_cold  0.8  2 LSB down after freeze        4 of 4          at 0 ns: error 5.3 mV
+128   ss_cold  0.8  2 LSB up after freeze          4 of 4          at 0 ns: error -9.9 mV
+128   ss_cold  0.8  2 LSB down after freeze        4 of 4          at 0 ns: error 5.3 mV
+8     ss_cold  0.8  4 LSB up after freeze          4 of 4          at 0 ns: error -23.1 mV
+8     ss_cold  0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 6.7 mV
+16    ss_cold  0.8  4 LSB up after freeze          4 of 4          at 0 ns: error -23.0 mV
+16    ss_cold  0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 6.8 mV
+32    ss_cold  0.8  4 LSB up after freeze          4 of 4          at 0 ns: error -23.0 mV
+32    ss_cold  0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 6.8 mV
+64    ss_cold  0.8  4 LSB up after freeze          4 of 4          at 0 ns: error -23.0 mV
+64    ss_cold  0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 6.8 mV
+128   ss_cold  0.8  4 LSB up after freeze          4 of 4          at 0 ns: error -23.0 mV
+128   ss_cold  0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 6.8 mV
+8     ss_cold  0.8  8 LSB down after freeze        4 of 4          at 0 ns: sink 3.38 LSB; error 34.4 mV
+16    ss_cold  0.8  8 LSB down after freeze        4 of 4          at 0 ns: sink 3.33 LSB; error 34.7 mV
+32    ss_cold  0.8  8 LSB down after freeze        4 of 4          at 0 ns: sink 3.38 LSB; error 34.4 mV
+64    ss_cold  0.8  8 LSB up after freeze          2 of 4          at 0 ns: peak 55 mV above the 16 LSB step's 54 mV
+64    ss_cold  0.8  8 LSB down after freeze        4 of 4          at 0 ns: sink 3.33 LSB; error 34.7 mV
+128   ss_cold  0.8  8 LSB up after freeze          4 of 4          at 0 ns: peak 111 mV above the 16 LSB step's 93 mV
+128   ss_cold  0.8  8 LSB down after freeze        4 of 4          at 0 ns: sink 3.33 LSB; error 34.7 mV
+128   ss_cold  0.8  16 LSB up after freeze         3 of 4          at 0 ns: peak 93 mV above the 32 LSB step's 63 mV
+16    ss_cold  0.8  32 LSB down after freeze       4 of 4          at 0 ns: peak 472 mV above the specified step's 175 mV
+32    ss_cold  0.8  32 LSB down after freeze       4 of 4          at 0 ns: peak 235 mV above the specified step's 175 mV
+16    ss_cold  1.0  0.2 to 1.2 mA                  20 of 20        at 0 ns: undershoot 364 mV
+32    ss_cold  1.0  0.2 to 1.2 mA                  1 of 20         at 5 ns: undershoot 304 mV
+64    ss_cold  1.0  0.2 to 1.2 mA                  20 of 20        at 0 ns: undershoot 311 mV
+128   ss_cold  1.0  0.2 to 1.2 mA                  15 of 20        at 5 ns: recovery 3.51 us; undershoot 339 mV
+8     ss_cold  1.0  1.2 to 0.2 mA                  9 of 20         at 5 ns: recovery 3.45 us
+16    ss_cold  1.0  1.2 to 0.2 mA                  18 of 20        at 0 ns: recovery 3.43 us
+32    ss_cold  1.0  1.2 to 0.2 mA                  18 of 20        at 0 ns: recovery 3.68 us
+64    ss_cold  1.0  1.2 to 0.2 mA                  18 of 20        at 0 ns: recovery 3.90 us
+128   ss_cold  1.0  1.2 to 0.2 mA                  20 of 20        at 0 ns: recovery 4.30 us
+8     ss_cold  1.0  0.2 to 2.0 mA                  20 of 20        at 11 ns: recovery 3.12 us; undershoot 417 mV
+16    ss_cold  1.0  0.2 to 2.0 mA                  6 of 20         at 13 ns: recovery 3.06 us; undershoot 318 mV
+32    ss_cold  1.0  0.2 to 2.0 mA                  4 of 20         at 14 ns: recovery 3.52 us
+64    ss_cold  1.0  0.2 to 2.0 mA                  10 of 20        at 0 ns: recovery 3.37 us
+128   ss_cold  1.0  0.2 to 2.0 mA                  20 of 20        at 10 ns: recovery 4.16 us; undershoot 517 mV
+8     ss_cold  1.0  2.0 to 0.2 mA                  19 of 20        at 0 ns: recovery 3.78 us
+16    ss_cold  1.0  2.0 to 0.2 mA                  13 of 20        at 3 ns: recovery 3.72 us
+32    ss_cold  1.0  2.0 to 0.2 mA                  16 of 20        at 0 ns: recovery 3.73 us
+64    ss_cold  1.0  2.0 to 0.2 mA                  17 of 20        at 0 ns: recovery 3.35 us
+128   ss_cold  1.0  2.0 to 0.2 mA                  20 of 20        at 0 ns: recovery 4.15 us
+8     ss_cold  1.0  1 LSB up after freeze          4 of 4          at 0 ns: error -5.0 mV
+16    ss_cold  1.0  1 LSB up after freeze          4 of 4          at 0 ns: error -5.0 mV
+32    ss_cold  1.0  1 LSB up after freeze          4 of 4          at 0 ns: error -5.0 mV
+64    ss_cold  1.0  1 LSB up after freeze          4 of 4          at 0 ns: error -5.0 mV
+128   ss_cold  1.0  1 LSB up after freeze          4 of 4          at 0 ns: error -5.0 mV
+8     ss_cold  1.0  2 LSB up after freeze          4 of 4          at 0 ns: error -4.4 mV
+8     ss_cold  1.0  2 LSB down after freeze        4 of 4          at 0 ns: error 12.8 mV
+16    ss_cold  1.0  2 LSB up after freeze          4 of 4          at 5 ns: error -8.5 mV; peak 89 mV above the 8 LSB step's 86 mV
+16    ss_cold  1.0  2 LSB down after freeze        4 of 4          at 0 ns: error 13.0 mV
+32    ss_cold  1.0  2 LSB up after freeze          4 of 4          at 0 ns: error -17.8 mV; peak 382 mV above the specified step's 193 mV; peak 382 mV above the 4 LSB step's 130 mV
+32    ss_cold  1.0  2 LSB down after freeze        4 of 4          at 0 ns: error 10.1 mV
+64    ss_cold  1.0  2 LSB up after freeze          4 of 4          at 0 ns: error -10.2 mV; peak 360 mV above the specified step's 311 mV; peak 360 mV above the 4 LSB step's 268 mV
+64    ss_cold  1.0  2 LSB down after freeze        4 of 4          at 0 ns: error 10.6 mV
+128   ss_cold  1.0  2 LSB up after freeze          4 of 4          at 0 ns: error -17.4 mV; peak 350 mV above the specified step's 282 mV; peak 350 mV above the 8 LSB step's 304 mV
+128   ss_cold  1.0  2 LSB down after freeze        4 of 4          at 0 ns: error 10.1 mV
+8     ss_cold  1.0  4 LSB up after freeze          4 of 4          at 0 ns: error -4.1 mV
+8     ss_cold  1.0  4 LSB down after freeze        4 of 4          at 0 ns: not frozen at the end of the hold; error 39.1 mV; peak 337 mV above the specified step's 308 mV; peak 337 mV above the 8 LSB step's 337 mV
+16    ss_cold  1.0  4 LSB up after freeze          4 of 4          at 5 ns: not frozen at the end of the hold; error -37.9 mV; peak 259 mV above the 8 LSB step's 86 mV
+16    ss_cold  1.0  4 LSB down after freeze        4 of 4          at 5 ns: error -8.4 mV; peak 168 mV above the 8 LSB step's 162 mV
+32    ss_cold  1.0  4 LSB up after freeze          4 of 4          at 15 ns: error -4.3 mV; peak 128 mV above the 8 LSB step's 65 mV
+32    ss_cold  1.0  4 LSB down after freeze        4 of 4          at 0 ns: error -9.8 mV
+64    ss_cold  1.0  4 LSB up after freeze          4 of 4          at 5 ns: error -15.5 mV; peak 501 mV above the specified step's 324 mV; peak 501 mV above the 8 LSB step's 304 mV
+64    ss_cold  1.0  4 LSB down after freeze        4 of 4          at 0 ns: error -8.0 mV
+128   ss_cold  1.0  4 LSB up after freeze          4 of 4          at 0 ns: error -15.2 mV; peak 494 mV above the specified step's 282 mV; peak 494 mV above the 8 LSB step's 304 mV
+128   ss_cold  1.0  4 LSB down after freeze        4 of 4          at 0 ns: error -8.3 mV
+8     ss_cold  1.0  8 LSB up after freeze          2 of 4          at 0 ns: error -4.5 mV
+8     ss_cold  1.0  8 LSB down after freeze        4 of 4          at 0 ns: not frozen at the end of the hold; error -37.3 mV; peak 337 mV above the specified step's 308 mV; peak 337 mV above the 16 LSB step's 327 mV
+16    ss_cold  1.0  8 LSB up after freeze          3 of 4          at 5 ns: error -5.9 mV
+16    ss_cold  1.0  8 LSB down after freeze        4 of 4          at 0 ns: error -7.9 mV
+32    ss_cold  1.0  8 LSB up after freeze          4 of 4          at 0 ns: error -12.4 mV; peak 404 mV above the specified step's 193 mV; peak 404 mV above the 16 LSB step's 144 mV
+32    ss_cold  1.0  8 LSB down after freeze        4 of 4          at 0 ns: error -11.1 mV
+64    ss_cold  1.0  8 LSB up after freeze          4 of 4          at 0 ns: error -8.0 mV
+64    ss_cold  1.0  8 LSB down after freeze        3 of 4          at 0 ns: error -8.9 mV
+128   ss_cold  1.0  8 LSB up after freeze          4 of 4          at 0 ns: error -13.7 mV; peak 304 mV above the specified step's 282 mV
+128   ss_cold  1.0  8 LSB down after freeze        4 of 4          at 10 ns: not frozen at the end of the hold; error 123.3 mV
+8     ss_cold  1.0  16 LSB up after freeze         4 of 4          at 0 ns: error -7.5 mV; peak 182 mV above the specified step's 149 mV
+8     ss_cold  1.0  16 LSB down after freeze       4 of 4          at 5 ns: error -9.3 mV; peak 285 mV above the specified step's 257 mV
+16    ss_cold  1.0  16 LSB up after freeze         3 of 4          at 0 ns: error -6.3 mV
+16    ss_cold  1.0  16 LSB down after freeze       4 of 4          at 0 ns: error -7.3 mV; peak 327 mV above the specified step's 308 mV
+32    ss_cold  1.0  16 LSB up after freeze         3 of 4          at 5 ns: not frozen at the end of the hold; error 31.3 mV
+32    ss_cold  1.0  16 LSB down after freeze       4 of 4          at 0 ns: error -18.4 mV; peak 328 mV above the specified step's 308 mV
+64    ss_cold  1.0  16 LSB up after freeze         4 of 4          at 0 ns: not frozen at the end of the hold; error -238.0 mV; peak 318 mV above the specified step's 311 mV
+64    ss_cold  1.0  16 LSB down after freeze       4 of 4          at 0 ns: error -17.7 mV; peak 364 mV above the specified step's 308 mV
+128   ss_cold  1.0  16 LSB up after freeze         4 of 4          at 0 ns: not frozen at the end of the hold; error 31.3 mV; peak 352 mV above the specified step's 282 mV
+128   ss_cold  1.0  16 LSB down after freeze       4 of 4          at 0 ns: error -20.6 mV; peak 338 mV above the specified step's 338 mV
+8     ss_cold  1.0  specified up after freeze      1 of 4          at 15 ns: error -4.0 mV
+8     ss_cold  1.0  specified down after freeze    2 of 4          at 5 ns: error -7.2 mV
+16    ss_cold  1.0  specified down after freeze    4 of 4          at 0 ns: error -14.8 mV
+32    ss_cold  1.0  specified up after freeze      2 of 4          at 0 ns: error -4.1 mV
+32    ss_cold  1.0  specified down after freeze    4 of 4          at 0 ns: error -12.9 mV
+64    ss_cold  1.0  specified down after freeze    3 of 4          at 0 ns: error -6.6 mV
+128   ss_cold  1.0  specified down after freeze    4 of 4          at 0 ns: error -16.4 mV
+8     ss_cold  1.0  full up after freeze           3 of 4          at 0 ns: error -4.5 mV
+8     ss_cold  1.0  full down after freeze         4 of 4          at 0 ns: error -16.9 mV
+16    ss_cold  1.0  full up after freeze           2 of 4          at 0 ns: error -6.0 mV
+16    ss_cold  1.0  full down after freeze         4 of 4          at 0 ns: error -4.0 mV
+32    ss_cold  1.0  full up after freeze           3 of 4          at 0 ns: error -7.0 mV
+32    ss_cold  1.0  full down after freeze         4 of 4          at 0 ns: error -16.3 mV
+64    ss_cold  1.0  full up after freeze           3 of 4          at 0 ns: error -6.3 mV
+64    ss_cold  1.0  full down after freeze         3 of 4          at 0 ns: error -8.0 mV
+128   ss_cold  1.0  full up after freeze           2 of 4          at 5 ns: error -4.7 mV
+128   ss_cold  1.0  full down after freeze         3 of 4          at 5 ns: error -20.4 mV
+8     tt       0.8  1.2 to 0.2 mA                  20 of 20        at 0 ns: recovery 3.13 us
+16    tt       0.8  1.2 to 0.2 mA                  17 of 20        at 0 ns: froze at 8 against need 6
+32    tt       0.8  1.2 to 0.2 mA                  20 of 20        at 0 ns: froze at 8 against need 6
+64    tt       0.8  1.2 to 0.2 mA                  20 of 20        at 0 ns: froze at 8 against need 6; recovery 3.24 us
+128   tt       0.8  1.2 to 0.2 mA                  20 of 20        at 0 ns: recovery 3.09 us
+8     tt       0.8  0.2 to 2.0 mA                  20 of 20        at 0 ns: undershoot 508 mV
+16    tt       0.8  0.2 to 2.0 mA                  18 of 20        at 0 ns: undershoot 357 mV
+32    tt       0.8  0.2 to 2.0 mA                  7 of 20         at 10 ns: undershoot 350 mV
+8     tt       0.8  2.0 to 0.2 mA                  20 of 20        at 0 ns: recovery 3.04 us
+16    tt       0.8  2.0 to 0.2 mA                  4 of 20         at 7 ns: recovery 3.02 us
+32    tt       0.8  2.0 to 0.2 mA                  4 of 20         at 7 ns: recovery 3.05 us
+64    tt       0.8  2.0 to 0.2 mA                  4 of 20         at 7 ns: recovery 3.56 us
+128   tt       0.8  2.0 to 0.2 mA                  20 of 20        at 0 ns: recovery 3.12 us
+8     tt       0.8  2 LSB up after freeze          4 of 4          at 0 ns: error -7.3 mV
+16    tt       0.8  2 LSB up after freeze          4 of 4          at 0 ns: error -7.3 mV
+32    tt       0.8  2 LSB up after freeze          4 of 4          at 0 ns: error -7.3 mV
+64    tt       0.8  2 LSB up after freeze          4 of 4          at 0 ns: error -7.3 mV
+128   tt       0.8  2 LSB up after freeze          4 of 4          at 0 ns: error -7.3 mV
+8     tt       0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 12.5 mV
+16    tt       0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 12.5 mV
+32    tt       0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 12.5 mV
+64    tt       0.8  4 LSB up after freeze          4 of 4          at 0 ns: peak 92 mV above the 8 LSB step's 77 mV
+64    tt       0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 12.5 mV
+128   tt       0.8  4 LSB up after freeze          4 of 4          at 0 ns: peak 117 mV for a small step; peak 117 mV above the specified step's 97 mV; peak 117 mV above the 8 LSB step's 106 mV
+128   tt       0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 12.5 mV
+64    tt       0.8  8 LSB up after freeze          3 of 4          at 5 ns: peak 78 mV above the 16 LSB step's 76 mV
+64    tt       0.8  8 LSB down after freeze        4 of 4          at 0 ns: peak 110 mV above the 16 LSB step's 84 mV
+128   tt       0.8  8 LSB up after freeze          2 of 4          at 0 ns: peak 106 mV above the specified step's 97 mV; peak 106 mV above the 32 LSB step's 105 mV
+8     tt       0.8  16 LSB down after freeze       4 of 4          at 0 ns: peak 186 mV above the specified step's 165 mV; peak 186 mV above the 32 LSB step's 169 mV
+32    tt       0.8  16 LSB down after freeze       4 of 4          at 0 ns: peak 166 mV above the specified step's 156 mV; peak 166 mV above the 32 LSB step's 161 mV
+128   tt       0.8  16 LSB up after freeze         2 of 4          at 0 ns: peak 118 mV above the specified step's 97 mV; peak 118 mV above the 32 LSB step's 105 mV
+128   tt       0.8  16 LSB down after freeze       4 of 4          at 5 ns: peak 173 mV above the specified step's 152 mV; peak 173 mV above the 32 LSB step's 157 mV
+8     tt       0.8  32 LSB up after freeze         4 of 4          at 0 ns: peak 236 mV above the specified step's 207 mV
+8     tt       0.8  32 LSB down after freeze       4 of 4          at 0 ns: error -9.5 mV; peak 169 mV above the specified step's 165 mV
+16    tt       0.8  32 LSB up after freeze         4 of 4          at 0 ns: peak 170 mV above the specified step's 154 mV
+16    tt       0.8  32 LSB down after freeze       4 of 4          at 0 ns: peak 166 mV above the specified step's 162 mV
+32    tt       0.8  32 LSB up after freeze         4 of 4          at 0 ns: peak 138 mV above the specified step's 123 mV
+32    tt       0.8  32 LSB down after freeze       4 of 4          at 0 ns: error 6.1 mV; peak 161 mV above the specified step's 156 mV
+64    tt       0.8  32 LSB up after freeze         2 of 4          at 10 ns: peak 155 mV above the specified step's 143 mV
+64    tt       0.8  32 LSB down after freeze       4 of 4          at 0 ns: error 11.7 mV; peak 158 mV above the specified step's 153 mV
+128   tt       0.8  32 LSB up after freeze         3 of 4          at 0 ns: peak 105 mV above the specified step's 97 mV
+128   tt       0.8  32 LSB down after freeze       4 of 4          at 0 ns: error -9.7 mV; peak 174 mV above the specified step's 153 mV
+8     tt       0.8  specified down after freeze    4 of 4          at 0 ns: error -8.9 mV
+16    tt       0.8  specified down after freeze    1 of 4          at 10 ns: error -4.4 mV
+32    tt       0.8  specified down after freeze    4 of 4          at 0 ns: error -9.2 mV
+64    tt       0.8  specified down after freeze    4 of 4          at 0 ns: error -11.3 mV
+128   tt       0.8  specified down after freeze    4 of 4          at 0 ns: error -7.8 mV
+8     tt       0.8  full down after freeze         4 of 4          at 0 ns: error 4.1 mV
+16    tt       0.8  full down after freeze         4 of 4          at 0 ns: error -5.8 mV
+32    tt       0.8  full down after freeze         2 of 4          at 0 ns: error -6.2 mV
+64    tt       0.8  full down after freeze         4 of 4          at 0 ns: error -10.0 mV
+128   tt       0.8  full down after freeze         4 of 4          at 0 ns: error 4.4 mV
+128   tt       0.9  0.2 to 1.2 mA                  20 of 20        at 0 ns: recovery 3.10 us
+8     tt       0.9  0.2 to 2.0 mA                  20 of 20        at 0 ns: undershoot 378 mV
+16    tt       0.9  0.2 to 2.0 mA                  9 of 20         at 9 ns: undershoot 363 mV
+32    tt       0.9  0.2 to 2.0 mA                  1 of 20         at 9 ns: undershoot 305 mV
+128   tt       0.9  0.2 to 2.0 mA                  20 of 20        at 0 ns: undershoot 365 mV
+8     tt       0.9  1 LSB up after freeze          4 of 4          at 0 ns: error 10.5 mV
+16    tt       0.9  1 LSB up after freeze          4 of 4          at 0 ns: error 10.5 mV
+32    tt       0.9  1 LSB up after freeze          4 of 4          at 0 ns: error 10.5 mV
+64    tt       0.9  1 LSB up after freeze          4 of 4          at 0 ns: error 10.5 mV
+128   tt       0.9  1 LSB up after freeze          4 of 4          at 0 ns: error 10.5 mV
+16    tt       0.9  2 LSB up after freeze          4 of 4          at 0 ns: peak 67 mV above the 4 LSB step's 55 mV
+32    tt       0.9  2 LSB up after freeze          4 of 4          at 0 ns: peak 115 mV for a small step; peak 115 mV above the 4 LSB step's 95 mV
+64    tt       0.9  2 LSB up after freeze          4 of 4          at 0 ns: peak 166 mV for a small step; peak 166 mV above the specified step's 96 mV; peak 166 mV above the 4 LSB step's 148 mV
+128   tt       0.9  2 LSB up after freeze          4 of 4          at 0 ns: peak 221 mV for a small step; peak 221 mV above the 4 LSB step's 219 mV
+8     tt       0.9  4 LSB down after freeze        4 of 4          at 0 ns: peak 254 mV for a small step; peak 254 mV above the specified step's 223 mV
+32    tt       0.9  4 LSB up after freeze          4 of 4          at 0 ns: peak 95 mV above the 8 LSB step's 80 mV
+64    tt       0.9  4 LSB up after freeze          4 of 4          at 0 ns: peak 148 mV for a small step; peak 148 mV above the specified step's 96 mV; peak 148 mV above the 16 LSB step's 94 mV
+64    tt       0.9  4 LSB down after freeze        4 of 4          at 0 ns: peak 132 mV for a small step; peak 132 mV above the 8 LSB step's 105 mV
+128   tt       0.9  4 LSB up after freeze          4 of 4          at 0 ns: peak 219 mV for a small step
+128   tt       0.9  4 LSB down after freeze        4 of 4          at 0 ns: peak 204 mV for a small step; peak 204 mV above the 8 LSB step's 170 mV
+8     tt       0.9  8 LSB down after freeze        4 of 4          at 0 ns: peak 347 mV above the specified step's 223 mV; peak 347 mV above the 16 LSB step's 321 mV
+64    tt       0.9  8 LSB up after freeze          3 of 4          at 0 ns: peak 149 mV above the specified step's 96 mV; peak 149 mV above the 16 LSB step's 94 mV
+128   tt       0.9  8 LSB up after freeze          4 of 4          at 0 ns: peak 342 mV above the specified step's 295 mV; peak 342 mV above the 16 LSB step's 237 mV
+8     tt       0.9  16 LSB up after freeze         1 of 4          at 5 ns: peak 186 mV above the specified step's 134 mV
+8     tt       0.9  16 LSB down after freeze       4 of 4          at 0 ns: peak 321 mV above the specified step's 223 mV
+16    tt       0.9  16 LSB up after freeze         1 of 4          at 5 ns: peak 159 mV above the specified step's 106 mV
+32    tt       0.9  16 LSB up after freeze         1 of 4          at 5 ns: peak 146 mV above the specified step's 132 mV
+64    tt       0.9  16 LSB up after freeze         1 of 4          at 5 ns: peak 227 mV above the specified step's 105 mV
+64    tt       0.9  16 LSB down after freeze       3 of 4          at 5 ns: peak 204 mV above the specified step's 195 mV
+64    tt       0.9  specified up after freeze      2 of 4          at 10 ns: error -5.3 mV
+128   tt       0.9  specified up after freeze      4 of 4          at 0 ns: error -7.0 mV
+8     tt       1.0  0.2 to 1.2 mA                  4 of 20         at 5 ns: froze 0 times; not frozen at the end; error -188.7 mV; no recovery; undershoot 345 mV
+16    tt       1.0  0.2 to 1.2 mA                  8 of 20         at 3 ns: froze at 15 against need 13
+32    tt       1.0  0.2 to 1.2 mA                  18 of 20        at 0 ns: froze 0 times; not frozen at the end; error -208.7 mV; no recovery; undershoot 364 mV
+64    tt       1.0  0.2 to 1.2 mA                  20 of 20        at 0 ns: froze 0 times; not frozen at the end; error -4.6 mV; no recovery; undershoot 358 mV
+128   tt       1.0  0.2 to 1.2 mA                  20 of 20        at 0 ns: froze 0 times; not frozen at the end; error -4.6 mV; no recovery; undershoot 357 mV
+64    tt       1.0  1.2 to 0.2 mA                  11 of 20        at 0 ns: recovery 3.03 us
+128   tt       1.0  1.2 to 0.2 mA                  20 of 20        at 0 ns: recovery 3.11 us
+8     tt       1.0  0.2 to 2.0 mA                  12 of 20        at 0 ns: undershoot 305 mV
+16    tt       1.0  0.2 to 2.0 mA                  4 of 20         at 9 ns: undershoot 325 mV
+64    tt       1.0  0.2 to 2.0 mA                  2 of 20         at 7 ns: undershoot 456 mV
+128   tt       1.0  0.2 to 2.0 mA                  20 of 20        at 0 ns: undershoot 383 mV
+8     tt       1.0  2.0 to 0.2 mA                  2 of 20         at 10 ns: recovery 3.07 us
+128   tt       1.0  2.0 to 0.2 mA                  20 of 20        at 0 ns: recovery 3.15 us
+8     tt       1.0  2 LSB up after freeze          1 of 4          at 10 ns: peak 54 mV above the 4 LSB step's 54 mV
+16    tt       1.0  2 LSB up after freeze          4 of 4          at 5 ns: peak 186 mV for a small step; peak 186 mV above the specified step's 78 mV; peak 186 mV above the 4 LSB step's 56 mV
+32    tt       1.0  2 LSB up after freeze          4 of 4          at 5 ns: not frozen at the end of the hold; error -187.3 mV; peak 363 mV for a small step; peak 363 mV above the specified step's 72 mV; peak 363 mV above the 4 LSB step's 154 mV
+32    tt       1.0  2 LSB down after freeze        4 of 4          at 0 ns: peak 197 mV for a small step
+64    tt       1.0  2 LSB up after freeze          4 of 4          at 0 ns: not frozen at the end of the hold; error -187.3 mV; peak 354 mV for a small step; peak 354 mV above the 4 LSB step's 211 mV
+64    tt       1.0  2 LSB down after freeze        4 of 4          at 5 ns: peak 195 mV for a small step; peak 195 mV above the 8 LSB step's 166 mV
+128   tt       1.0  2 LSB up after freeze          4 of 4          at 0 ns: not frozen at the end of the hold; error -155.5 mV; peak 347 mV for a small step; peak 347 mV above the 8 LSB step's 287 mV
+128   tt       1.0  2 LSB down after freeze        4 of 4          at 0 ns: peak 267 mV for a small step
+8     tt       1.0  4 LSB down after freeze        4 of 4          at 0 ns: peak 211 mV for a small step
+16    tt       1.0  4 LSB down after freeze        4 of 4          at 5 ns: peak 148 mV for a small step; peak 148 mV above the 8 LSB step's 148 mV
+32    tt       1.0  4 LSB up after freeze          4 of 4          at 0 ns: peak 152 mV for a small step; peak 152 mV above the 8 LSB step's 87 mV
+32    tt       1.0  4 LSB down after freeze        4 of 4          at 15 ns: error -4.3 mV; peak 209 mV for a small step; peak 209 mV above the 8 LSB step's 208 mV
+64    tt       1.0  4 LSB up after freeze          4 of 4          at 0 ns: peak 211 mV for a small step; peak 211 mV above the 8 LSB step's 166 mV
+64    tt       1.0  4 LSB down after freeze        4 of 4          at 0 ns: peak 214 mV for a small step; peak 214 mV above the 8 LSB step's 198 mV
+128   tt       1.0  4 LSB up after freeze          4 of 4          at 0 ns: error -14.4 mV; peak 463 mV for a small step; peak 463 mV above the specified step's 357 mV; peak 463 mV above the 8 LSB step's 287 mV
+128   tt       1.0  4 LSB down after freeze        4 of 4          at 0 ns: error -5.1 mV; peak 298 mV for a small step; peak 298 mV above the 8 LSB step's 293 mV
+8     tt       1.0  8 LSB up after freeze          1 of 4          at 5 ns: peak 124 mV above the specified step's 112 mV
+16    tt       1.0  8 LSB up after freeze          2 of 4          at 0 ns: peak 114 mV above the specified step's 94 mV
+32    tt       1.0  8 LSB up after freeze          1 of 4          at 5 ns: peak 338 mV above the specified step's 72 mV; peak 338 mV above the 16 LSB step's 198 mV
+128   tt       1.0  8 LSB down after freeze        2 of 4          at 10 ns: error -5.1 mV
+8     tt       1.0  16 LSB up after freeze         4 of 4          at 0 ns: peak 223 mV above the specified step's 133 mV
+8     tt       1.0  16 LSB down after freeze       4 of 4          at 10 ns: error 4.5 mV; peak 322 mV above the specified step's 249 mV
+16    tt       1.0  16 LSB up after freeze         4 of 4          at 0 ns: peak 183 mV above the specified step's 94 mV
+16    tt       1.0  16 LSB down after freeze       2 of 4          at 10 ns: peak 308 mV above the specified step's 240 mV
+32    tt       1.0  16 LSB up after freeze         1 of 4          at 5 ns: peak 198 mV above the specified step's 72 mV
+32    tt       1.0  16 LSB down after freeze       1 of 4          at 5 ns: peak 255 mV above the specified step's 222 mV
+64    tt       1.0  16 LSB up after freeze         4 of 4          at 0 ns: error 5.3 mV; peak 457 mV above the specified step's 358 mV
+64    tt       1.0  16 LSB down after freeze       4 of 4          at 0 ns: error 5.4 mV
+128   tt       1.0  16 LSB up after freeze         4 of 4          at 0 ns: error 5.1 mV; peak 418 mV above the specified step's 357 mV
+128   tt       1.0  16 LSB down after freeze       4 of 4          at 5 ns: error 13.2 mV; peak 369 mV above the specified step's 368 mV
+32    tt       1.0  specified up after freeze      3 of 4          at 0 ns: not frozen at the end of the hold; error -29.6 mV
+64    tt       1.0  specified up after freeze      4 of 4          at 0 ns: not frozen at the end of the hold; error -195.6 mV
+64    tt       1.0  specified down after freeze    4 of 4          at 0 ns: error 9.6 mV
+128   tt       1.0  specified up after freeze      4 of 4          at 0 ns: not frozen at the end of the hold; error -195.6 mV
+128   tt       1.0  specified down after freeze    4 of 4          at 0 ns: error 4.7 mV
+64    tt       1.0  full down after freeze         4 of 4          at 0 ns: error 5.8 mV
+128   tt       1.0  full down after freeze         4 of 4          at 0 ns: error 7.3 mV
+128   ff_hot   0.8  1.2 to 0.2 mA                  20 of 20        at 0 ns: froze at 5 against need 5
+8     ff_hot   0.8  0.2 to 2.0 mA                  20 of 20        at 0 ns: undershoot 421 mV
+16    ff_hot   0.8  0.2 to 2.0 mA                  10 of 20        at 10 ns: undershoot 377 mV
+32    ff_hot   0.8  0.2 to 2.0 mA                  2 of 20         at 10 ns: undershoot 315 mV
+128   ff_hot   0.8  2.0 to 0.2 mA                  10 of 20        at 0 ns: froze at 5 against need 5
+8     ff_hot   0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 20.9 mV
+16    ff_hot   0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 20.9 mV
+32    ff_hot   0.8  4 LSB up after freeze          4 of 4          at 0 ns: peak 68 mV above the 8 LSB step's 62 mV
+32    ff_hot   0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 20.9 mV
+64    ff_hot   0.8  4 LSB up after freeze          4 of 4          at 0 ns: peak 92 mV above the 16 LSB step's 72 mV
+64    ff_hot   0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 19.6 mV
+128   ff_hot   0.8  4 LSB up after freeze          4 of 4          at 0 ns: peak 141 mV above the 8 LSB step's 131 mV
+128   ff_hot   0.8  4 LSB down after freeze        4 of 4          at 0 ns: error 20.9 mV
+16    ff_hot   0.8  8 LSB down after freeze        3 of 4          at 0 ns: peak 177 mV above the specified step's 153 mV; peak 177 mV above the 16 LSB step's 162 mV
+32    ff_hot   0.8  8 LSB down after freeze        3 of 4          at 0 ns: peak 177 mV above the specified step's 141 mV; peak 177 mV above the 16 LSB step's 151 mV
+64    ff_hot   0.8  8 LSB up after freeze          3 of 4          at 0 ns: peak 104 mV above the specified step's 101 mV; peak 104 mV above the 16 LSB step's 72 mV
+64    ff_hot   0.8  8 LSB down after freeze        4 of 4          at 0 ns: peak 177 mV above the specified step's 141 mV; peak 177 mV above the 16 LSB step's 97 mV
+128   ff_hot   0.8  8 LSB up after freeze          4 of 4          at 0 ns: peak 131 mV above the 16 LSB step's 112 mV
+128   ff_hot   0.8  8 LSB down after freeze        4 of 4          at 0 ns: peak 177 mV above the specified step's 175 mV; peak 177 mV above the 16 LSB step's 145 mV
+8     ff_hot   0.8  16 LSB down after freeze       4 of 4          at 0 ns: peak 322 mV above the specified step's 158 mV; peak 322 mV above the 32 LSB step's 177 mV
+16    ff_hot   0.8  16 LSB up after freeze         1 of 4          at 5 ns: peak 115 mV above the specified step's 114 mV
+16    ff_hot   0.8  16 LSB down after freeze       4 of 4          at 0 ns: peak 162 mV above the specified step's 153 mV
+32    ff_hot   0.8  16 LSB up after freeze         1 of 4          at 5 ns: peak 115 mV above the specified step's 77 mV
+32    ff_hot   0.8  16 LSB down after freeze       4 of 4          at 0 ns: peak 151 mV above the specified step's 141 mV
+64    ff_hot   0.8  16 LSB up after freeze         1 of 4          at 5 ns: peak 115 mV above the specified step's 76 mV
+128   ff_hot   0.8  16 LSB up after freeze         1 of 4          at 5 ns: peak 132 mV above the 32 LSB step's 121 mV
+8     ff_hot   0.8  32 LSB up after freeze         4 of 4          at 0 ns: peak 351 mV above the specified step's 164 mV
+8     ff_hot   0.8  32 LSB down after freeze       4 of 4          at 0 ns: peak 177 mV above the specified step's 158 mV
+16    ff_hot   0.8  32 LSB up after freeze         4 of 4          at 0 ns: peak 252 mV above the specified step's 136 mV
+16    ff_hot   0.8  32 LSB down after freeze       4 of 4          at 0 ns: peak 175 mV above the specified step's 153 mV
+32    ff_hot   0.8  32 LSB up after freeze         4 of 4          at 0 ns: peak 196 mV above the specified step's 103 mV
+32    ff_hot   0.8  32 LSB down after freeze       4 of 4          at 0 ns: peak 169 mV above the specified step's 141 mV
+64    ff_hot   0.8  32 LSB up after freeze         4 of 4          at 0 ns: peak 161 mV above the specified step's 101 mV
+64    ff_hot   0.8  32 LSB down after freeze       4 of 4          at 0 ns: peak 168 mV above the specified step's 141 mV
+128   ff_hot   0.8  32 LSB up after freeze         1 of 4          at 10 ns: peak 239 mV above the specified step's 216 mV
+128   ff_hot   0.8  32 LSB down after freeze       2 of 4          at 0 ns: peak 175 mV above the specified step's 175 mV
+32    ff_hot   1.0  0.2 to 1.2 mA                  3 of 20         at 7 ns: froze 0 times; not frozen at the end; error -45.5 mV; no recovery
+64    ff_hot   1.0  0.2 to 1.2 mA                  13 of 20        at 0 ns: froze 0 times; not frozen at the end; error 13.2 mV; no recovery
+8     ff_hot   1.0  1.2 to 0.2 mA                  20 of 20        at 0 ns: not frozen before the step
+128   ff_hot   1.0  1.2 to 0.2 mA                  20 of 20        at 0 ns: not frozen before the step; recovery 3.20 us
+8     ff_hot   1.0  0.2 to 2.0 mA                  9 of 20         at 10 ns: undershoot 376 mV
+16    ff_hot   1.0  0.2 to 2.0 mA                  2 of 20         at 10 ns: undershoot 312 mV
+64    ff_hot   1.0  0.2 to 2.0 mA                  6 of 20         at 9 ns: undershoot 464 mV
+128   ff_hot   1.0  0.2 to 2.0 mA                  20 of 20        at 0 ns: undershoot 523 mV
+128   ff_hot   1.0  2.0 to 0.2 mA                  20 of 20        at 0 ns: recovery 3.12 us
+8     ff_hot   1.0  2 LSB up after freeze          1 of 4          at 15 ns: peak 81 mV above the 4 LSB step's 57 mV
+16    ff_hot   1.0  2 LSB up after freeze          4 of 4          at 0 ns: peak 222 mV above the specified step's 159 mV; peak 222 mV above the 4 LSB step's 85 mV
+32    ff_hot   1.0  2 LSB up after freeze          4 of 4          at 0 ns: peak 214 mV above the specified step's 198 mV; peak 214 mV above the 4 LSB step's 196 mV
+64    ff_hot   1.0  2 LSB up after freeze          4 of 4          at 0 ns: peak 279 mV above the specified step's 275 mV; peak 279 mV above the 4 LSB step's 253 mV
+64    ff_hot   1.0  2 LSB down after freeze        4 of 4          at 0 ns: peak 256 mV above the 4 LSB step's 211 mV
+128   ff_hot   1.0  2 LSB up after freeze          4 of 4          at 0 ns: peak 348 mV above the specified step's 334 mV; peak 348 mV above the 4 LSB step's 338 mV
+8     ff_hot   1.0  4 LSB up after freeze          2 of 4          at 10 ns: peak 217 mV above the specified step's 174 mV; peak 217 mV above the 8 LSB step's 141 mV
+32    ff_hot   1.0  4 LSB up after freeze          4 of 4          at 5 ns: peak 199 mV above the specified step's 192 mV; peak 199 mV above the 8 LSB step's 139 mV
+32    ff_hot   1.0  4 LSB down after freeze        1 of 4          at 0 ns: peak 213 mV above the specified step's 208 mV
+64    ff_hot   1.0  4 LSB up after freeze          3 of 4          at 0 ns: peak 253 mV above the 8 LSB step's 204 mV
+128   ff_hot   1.0  4 LSB up after freeze          4 of 4          at 0 ns: peak 338 mV above the specified step's 334 mV; peak 338 mV above the 8 LSB step's 321 mV
+128   ff_hot   1.0  4 LSB down after freeze        4 of 4          at 0 ns: peak 335 mV above the 8 LSB step's 332 mV
+16    ff_hot   1.0  8 LSB up after freeze          1 of 4          at 15 ns: peak 151 mV above the specified step's 150 mV
+32    ff_hot   1.0  8 LSB down after freeze        2 of 4          at 0 ns: peak 258 mV above the specified step's 208 mV
+64    ff_hot   1.0  specified up after freeze      4 of 4          at 0 ns: not frozen at the end of the hold; error -82.9 mV
+64    ff_hot   1.0  specified down after freeze    1 of 4          at 0 ns: error -5.7 mV
+128   ff_hot   1.0  specified down after freeze    3 of 4          at 0 ns: error -8.2 mV
+128   ff_hot   1.0  full down after freeze         4 of 4          at 0 ns: error -8.8 mV
+8     ss_cold  0.8  0.2 to 1.2 mA, upper tap 2 ns  4 of 20         at 6 ns: undershoot 312 mV
+8     ss_cold  0.8  0.2 to 2.0 mA, upper tap 2 ns  20 of 20        at 0 ns: undershoot 535 mV
+16    ss_cold  0.8  0.2 to 2.0 mA, upper tap 2 ns  20 of 20        at 0 ns: undershoot 436 mV
+32    ss_cold  0.8  0.2 to 2.0 mA, upper tap 2 ns  14 of 20        at 0 ns: undershoot 316 mV
+64    ss_cold  0.8  0.2 to 2.0 mA, upper tap 2 ns  5 of 20         at 9 ns: undershoot 330 mV
+64    ss_cold  1.0  0.2 to 1.2 mA, upper tap 2 ns  11 of 20        at 6 ns: froze 0 times; not frozen at the end; error 152.9 mV; no recovery
+8     ss_cold  1.0  1.2 to 0.2 mA, upper tap 2 ns  11 of 20        at 0 ns: recovery 3.29 us
+16    ss_cold  1.0  1.2 to 0.2 mA, upper tap 2 ns  15 of 20        at 0 ns: recovery 3.03 us
+32    ss_cold  1.0  1.2 to 0.2 mA, upper tap 2 ns  14 of 20        at 0 ns: recovery 3.06 us
+64    ss_cold  1.0  1.2 to 0.2 mA, upper tap 2 ns  19 of 20        at 0 ns: recovery 3.52 us
+128   ss_cold  1.0  1.2 to 0.2 mA, upper tap 2 ns  4 of 20         at 0 ns: recovery 4.25 us
+8     ss_cold  1.0  0.2 to 2.0 mA, upper tap 2 ns  19 of 20        at 14 ns: recovery 3.31 us; undershoot 395 mV
+16    ss_cold  1.0  0.2 to 2.0 mA, upper tap 2 ns  12 of 20        at 0 ns: recovery 3.03 us
+32    ss_cold  1.0  0.2 to 2.0 mA, upper tap 2 ns  9 of 20         at 0 ns: recovery 3.06 us
+64    ss_cold  1.0  0.2 to 2.0 mA, upper tap 2 ns  11 of 20        at 0 ns: recovery 3.71 us; undershoot 443 mV
+128   ss_cold  1.0  0.2 to 2.0 mA, upper tap 2 ns  12 of 20        at 0 ns: undershoot 519 mV
+8     ss_cold  1.0  2.0 to 0.2 mA, upper tap 2 ns  15 of 20        at 0 ns: recovery 3.34 us
+16    ss_cold  1.0  2.0 to 0.2 mA, upper tap 2 ns  16 of 20        at 0 ns: recovery 3.39 us
+32    ss_cold  1.0  2.0 to 0.2 mA, upper tap 2 ns  11 of 20        at 2 ns: recovery 3.63 us
+64    ss_cold  1.0  2.0 to 0.2 mA, upper tap 2 ns  16 of 20        at 0 ns: recovery 3.52 us
+128   ss_cold  1.0  2.0 to 0.2 mA, upper tap 2 ns  10 of 20        at 3 ns: recovery 3.76 us
+16    tt       0.8  1.2 to 0.2 mA, upper tap 2 ns  4 of 20         at 16 ns: froze at 8 against need 6
+32    tt       0.8  1.2 to 0.2 mA, upper tap 2 ns  3 of 20         at 12 ns: recovery 3.07 us
+64    tt       0.8  1.2 to 0.2 mA, upper tap 2 ns  7 of 20         at 0 ns: recovery 3.42 us
+128   tt       0.8  1.2 to 0.2 mA, upper tap 2 ns  14 of 20        at 0 ns: recovery 3.04 us
+8     tt       0.8  0.2 to 2.0 mA, upper tap 2 ns  20 of 20        at 0 ns: undershoot 508 mV
+16    tt       0.8  0.2 to 2.0 mA, upper tap 2 ns  18 of 20        at 0 ns: undershoot 357 mV
+32    tt       0.8  0.2 to 2.0 mA, upper tap 2 ns  7 of 20         at 10 ns: undershoot 350 mV
+16    tt       0.8  2.0 to 0.2 mA, upper tap 2 ns  18 of 20        at 2 ns: froze at 8 against need 6
+32    tt       0.8  2.0 to 0.2 mA, upper tap 2 ns  3 of 20         at 0 ns: froze at 8 against need 6
+64    tt       0.8  2.0 to 0.2 mA, upper tap 2 ns  1 of 20         at 2 ns: recovery 3.45 us
+128   tt       0.8  2.0 to 0.2 mA, upper tap 2 ns  20 of 20        at 0 ns: recovery 3.01 us
+128   tt       0.9  0.2 to 1.2 mA, upper tap 2 ns  13 of 20        at 6 ns: recovery 3.03 us
+8     tt       0.9  0.2 to 2.0 mA, upper tap 2 ns  20 of 20        at 0 ns: undershoot 378 mV
+16    tt       0.9  0.2 to 2.0 mA, upper tap 2 ns  9 of 20         at 9 ns: undershoot 363 mV
+32    tt       0.9  0.2 to 2.0 mA, upper tap 2 ns  1 of 20         at 9 ns: undershoot 305 mV
+128   tt       0.9  0.2 to 2.0 mA, upper tap 2 ns  15 of 20        at 0 ns: undershoot 365 mV
+8     tt       1.0  0.2 to 1.2 mA, upper tap 2 ns  3 of 20         at 0 ns: froze at 15 against need 13
+16    tt       1.0  0.2 to 1.2 mA, upper tap 2 ns  9 of 20         at 0 ns: froze at 15 against need 13
+64    tt       1.0  0.2 to 1.2 mA, upper tap 2 ns  16 of 20        at 0 ns: froze at 15 against need 13
+128   tt       1.0  0.2 to 1.2 mA, upper tap 2 ns  1 of 20         at 5 ns: froze at 15 against need 13
+128   tt       1.0  1.2 to 0.2 mA, upper tap 2 ns  6 of 20         at 0 ns: recovery 3.00 us
+8     tt       1.0  0.2 to 2.0 mA, upper tap 2 ns  12 of 20        at 0 ns: undershoot 305 mV
+16    tt       1.0  0.2 to 2.0 mA, upper tap 2 ns  4 of 20         at 9 ns: undershoot 325 mV
+128   tt       1.0  0.2 to 2.0 mA, upper tap 2 ns  20 of 20        at 0 ns: undershoot 383 mV
+128   tt       1.0  2.0 to 0.2 mA, upper tap 2 ns  20 of 20        at 0 ns: recovery 3.02 us
+16    ff_hot   0.8  1.2 to 0.2 mA, upper tap 2 ns  4 of 20         at 16 ns: froze at 5 against need 5
+32    ff_hot   0.8  1.2 to 0.2 mA, upper tap 2 ns  3 of 20         at 17 ns: froze at 5 against need 5
+128   ff_hot   0.8  1.2 to 0.2 mA, upper tap 2 ns  16 of 20        at 4 ns: froze at 5 against need 5
+8     ff_hot   0.8  0.2 to 2.0 mA, upper tap 2 ns  20 of 20        at 0 ns: undershoot 397 mV
+16    ff_hot   0.8  0.2 to 2.0 mA, upper tap 2 ns  10 of 20        at 10 ns: undershoot 377 mV
+32    ff_hot   0.8  0.2 to 2.0 mA, upper tap 2 ns  2 of 20         at 10 ns: undershoot 315 mV
+64    ff_hot   0.8  2.0 to 0.2 mA, upper tap 2 ns  17 of 20        at 3 ns: froze at 5 against need 5
+128   ff_hot   0.8  2.0 to 0.2 mA, upper tap 2 ns  4 of 20         at 2 ns: froze at 5 against need 5
+128   ff_hot   1.0  1.2 to 0.2 mA, upper tap 2 ns  8 of 20         at 0 ns: recovery 3.04 us
+8     ff_hot   1.0  0.2 to 2.0 mA, upper tap 2 ns  9 of 20         at 10 ns: undershoot 376 mV
+16    ff_hot   1.0  0.2 to 2.0 mA, upper tap 2 ns  2 of 20         at 10 ns: undershoot 312 mV
+64    ff_hot   1.0  0.2 to 2.0 mA, upper tap 2 ns  1 of 20         at 9 ns: undershoot 301 mV
+128   ff_hot   1.0  2.0 to 0.2 mA, upper tap 2 ns  20 of 20        at 0 ns: recovery 3.06 us
+====  =======  ===  =============================  ==============  ==================================================================================================================================================================================
 
 
 Failures
