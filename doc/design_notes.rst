@@ -540,3 +540,42 @@ place of the slew, and the travel is summed both for the whole step and for the 
 scale, with the saturation choosing between the two sums. No constraint was changed. The rerun (run
 build/flow_slew) met setup by 0.052 ns at the slow corner, on a decision path, and hold by 0.107 ns, with
 no violations.
+
+
+Slow load changes after freeze
+------------------------------
+
+The figures in this section are model figures, from ``make sweep`` and ``make sweep-slew`` (page Model
+sweep), with the parameters that ``make model-params`` wrote from the model bench.
+
+**Slow fall after freeze, deep undershoot after the wake.** A load that falls from 1.2 to 0.2 mA over
+1 us after a freeze at ss_cold, 0.8 V takes the output 124 mV above 0.6 V while frozen, and the wake
+that follows takes it 229 mV below, deeper than the 186 mV of the specified 5 ns rise at the same corner.
+Cause: while frozen, the window moves
+the code by one LSB at most every 38 clocks (0.76 us) and the sink carries at most 300 uA (14 LSB at
+ss_cold), so together they cannot follow a fall of 46 LSB in a microsecond, and the output leaves the
+zone upwards. The wake's first move is 1 LSB, because the overloaded flag led, but the step doubles on
+every clock outside the zone, and the upper comparator sees the output through the upper tap's lag of
+28.6 ns and the preamp's 7.3 ns. It still reads above for two clocks after the output has turned, so the
+code runs from 57 to 0 in seven clocks against a need of about 35. Each candidate was changed alone at
+the 1 us fall. The upper tap at 2 ns leaves 18 mV below 0.6 V. SLEW 8, set after the freeze so that only
+the wake's moves change, leaves 11 mV, but the specified 5 ns rise then undershoots 263 mV. A sink whose
+current is held through the wake in place of being parked leaves 44 mV, but the controller is then still
+searching 3 us after three of the four returns. Over the sweep, the slow 1 mA fall goes below the
+specified rise at five of the seven corner and supply pairs with the taps as made (seven events at 1, 2
+or 5 us) and at none with the upper tap at 2 ns, and the deepest excursion of any ramp falls from 526 mV
+(ss_cold, 1.0 V, 0.2 to 2 mA over 1 us) to 232 mV. Fix: pending. The model supports the divider's
+recompensation, which holds every tap's lag to 2 ns, and no change of the wake's rules.
+
+**Window move at the overloaded edge, then a wake with the fixed first move.** At tt, 0.9 V, a fall of
+four LSB over 2 us after a freeze rises 68 mV and then falls 138 mV below 0.6 V, against 85 mV for the
+same fall in 5 ns. Cause: the window's down move parks the
+overloaded sink, which gives its 2.5 LSB back to the output while the code drops by one LSB, so the
+output crosses the upper zone edge during the park. The parked sink reads starved, so the wake sees no
+overloaded flag and takes the fixed first move of SLEW/2 (8 LSB), then 16, for a need one to four LSB
+away. The code goes from 21 to 0 in two clocks. The upper tap at 2 ns brings the 2 us fall to 36 mV below
+0.6 V but leaves the 1 us fall at 93 mV. SLEW 8 at the wake makes the 1 us fall worse (300 mV), and so
+does the held sink (104 mV). With the upper tap at 2 ns, 35 of the 306 ramps still peak above the 5 ns
+step of the same size (57 with the taps as made), by up to 102 mV (tt, 0.9 V, eight LSB falling over
+5 us). Fix: pending. None of the three candidates removes it, and no rule for a wake that follows a
+window move has been modelled.
