@@ -556,8 +556,8 @@ the code by one LSB at most every 38 clocks (0.76 us) and the sink carries at mo
 ss_cold), so together they cannot follow a fall of 46 LSB in a microsecond, and the output leaves the
 zone upwards. The wake's first move is 1 LSB, because the overloaded flag led, but the step doubles on
 every clock outside the zone, and the upper comparator sees the output through the upper tap's lag of
-28.6 ns and the preamp's 7.3 ns. It still reads above for two clocks after the output has turned, so the
-code runs from 57 to 0 in seven clocks against a need of about 35. Each candidate was changed alone at
+28.6 ns and the preamp's 7.3 ns. It still reads above for two clocks after the output has fallen back
+inside the zone, so the code runs from 57 to 0 in seven clocks against a need of about 35. Each candidate was changed alone at
 the 1 us fall. The upper tap at 2 ns leaves 18 mV below 0.6 V. SLEW 8, set after the freeze so that only
 the wake's moves change, leaves 11 mV, but the specified 5 ns rise then undershoots 263 mV. A sink whose
 current is held through the wake in place of being parked leaves 44 mV, but the controller is then still
@@ -579,3 +579,24 @@ does the held sink (104 mV). With the upper tap at 2 ns, 35 of the 306 ramps sti
 step of the same size (57 with the taps as made), by up to 102 mV (tt, 0.9 V, eight LSB falling over
 5 us). Fix: pending. None of the three candidates removes it, and no rule for a wake that follows a
 window move has been modelled.
+
+**SLEW of 32 and more at 1.0 V, no recovery.** At tt, 1.0 V and SLEW 32, the 0.2 to 1.2 mA step never
+freezes again: the output swings between about 0.28 and 0.76 V with a period of about 1.1 us to the end of
+the run, 5 us after the step, at each of the 20 phases (error -197 to -209 mV). SLEW 64 and 128 at tt,
+1.0 V and SLEW 32 and 64 at ff_hot, 1.0 V do not recover either, and SLEW 128 at ss_cold, 0.8 V
+undershoots 258 mV against 166 mV at SLEW 64. Cause: the same lag of the upper tap. A first move of
+SLEW/2 overshoots above the zone at these settings, and the down moves that follow run on for the clocks
+that the upper comparator takes to see the output return. With the upper tap at 2 ns, tt and ff_hot at
+1.0 V and SLEW 32 recover at every phase (2.85 and 2.69 us), and ss_cold at SLEW 128 undershoots 156 mV,
+but ss_cold at 1.0 V and SLEW 64 then fails to recover (error 153 mV). Fix: pending on the divider's
+recompensation, after which the SLEW sweep is to be run again.
+
+**Warm start, output off 0.6 V before the step.** A resume at the code that holds 0.2 mA plus one LSB,
+onto an output at rest at 0.6 V, releases the sink at its park current of 1.5 LSB, while the surplus of
+that code is between 1 and 2 LSB, and the sinking loop takes about a microsecond to trim the difference.
+0.1 us after the resume the output is 1.2 to 1.4 mV high at ss_cold, 3.1 to 3.4 mV high at tt and 7.1
+to 7.8 mV low at ff_hot, and 1 us after it 1.9, 0.3 and 1.0 mV high, so a check that the output is within
+1 mV of 0.6 V before the step fails at 0.1 and 0.5 us at every corner and at 1 us at ss_cold and ff_hot.
+The step itself undershoots 242, 186 and 158 mV at ss_cold, tt and ff_hot, as from a freeze reached from
+reset (243, 185 and 164 mV), and at tt four of the twelve steps freeze at need + 2. A resume onto 0 V
+wakes at the first sample and freezes once at need + 1 at every corner and load. Fix: pending.
