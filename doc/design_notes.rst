@@ -581,9 +581,10 @@ step of the same size (57 with the taps as made), by up to 102 mV (tt, 0.9 V, ei
 window move has been modelled.
 
 **SLEW of 32 and more at 1.0 V, no recovery.** At tt, 1.0 V and SLEW 32, the 0.2 to 1.2 mA step never
-freezes again: the output swings between about 0.28 and 0.76 V with a period of about 1.1 us to the end of
-the run, 5 us after the step, at each of the 20 phases (error -197 to -209 mV). SLEW 64 and 128 at tt,
-1.0 V and SLEW 32 and 64 at ff_hot, 1.0 V do not recover either, and SLEW 128 at ss_cold, 0.8 V
+freezes again at 18 of the 20 phases: the output swings between about 0.28 and 0.76 V with a period of
+about 1.1 us to the end of the run, 5 us after the step (error -197 to -209 mV). The same step does not
+recover at any phase at tt, 1.0 V with SLEW 64 and 128, nor at 13 and 3 phases at ff_hot, 1.0 V with SLEW
+64 and 32, and SLEW 128 at ss_cold, 0.8 V
 undershoots 258 mV against 166 mV at SLEW 64. Cause: the same lag of the upper tap. A first move of
 SLEW/2 overshoots above the zone at these settings, and the down moves that follow run on for the clocks
 that the upper comparator takes to see the output return. With the upper tap at 2 ns, tt and ff_hot at
@@ -596,7 +597,8 @@ onto an output at rest at 0.6 V, releases the sink at its park current of 1.5 LS
 that code is between 1 and 2 LSB, and the sinking loop takes about a microsecond to trim the difference.
 0.1 us after the resume the output is 1.2 to 1.4 mV high at ss_cold, 3.1 to 3.4 mV high at tt and 7.1
 to 7.8 mV low at ff_hot, and 1 us after it 1.9, 0.3 and 1.0 mV high, so a check that the output is within
-1 mV of 0.6 V before the step fails at 0.1 and 0.5 us at every corner and at 1 us at ss_cold and ff_hot.
+1 mV of 0.6 V before the step fails at 0.1 and 0.5 us at every corner, and at 1 us at ss_cold and at two
+phases at ff_hot.
 The step itself undershoots 242, 186 and 158 mV at ss_cold, tt and ff_hot, as from a freeze reached from
 reset (243, 185 and 164 mV), and at tt four of the twelve steps freeze at need + 2. A resume onto 0 V
 wakes at the first sample and freezes once at need + 1 at every corner and load. Fix: pending.
