@@ -21,7 +21,7 @@ its limit cycle must stay within 50 mV less three sigma of the dead-zone compara
 (41 mV). Settling and recovery use a 5 mV band. Load steps, stuck states and the
 offset runs are at each corner's own supply, and the supply column says where the others ran.
 
-The sweep took 1222 s of CPU time (613 s on two processes) for 2452 runs.
+The sweep took 1156 s of CPU time (578 s on two processes) for 2452 runs.
 
 
 Summary
@@ -719,7 +719,7 @@ The return of the specified change at ss_cold, 0.8 V.
 =========================  ============  =============  =============  ===========  ===========  ==============
 Candidate                  Up, 5 ns      Down, 5 ns     Down, 1 us     Down, 2 us   Down, 5 us   Failing events
 =========================  ============  =============  =============  ===========  ===========  ==============
-today                      +36 / -186    +175 / -10     +124 / -229 *  +75 / -39    +70 / -31    1
+as made                    +36 / -186    +175 / -10     +124 / -229 *  +75 / -39    +70 / -31    1
 upper tap 2 ns             +36 / -186    +162 / -16     +82 / -18      +70 / -30    +67 / -12    0
 sink held at the wake      +33 / -188 *  +152 / -125 *  +92 / -44 *    +75 / -22 *  +64 / -50 *  7
 SLEW 8 at the wake         +5 / -263     +175 / -9      +86 / -11      +79 / -31    +70 / -4     0
@@ -731,7 +731,7 @@ The return of the 4 LSB change at tt, 0.9 V.
 =========================  =========  =============  ============  ============  ==========  ==============
 Candidate                  Up, 5 ns   Down, 5 ns     Down, 1 us    Down, 2 us    Down, 5 us  Failing events
 =========================  =========  =============  ============  ============  ==========  ==============
-today                      +40 / -55  +66 / -85      +77 / -93 *   +68 / -138 *  +46 / -6    5
+as made                    +40 / -55  +66 / -85      +77 / -93 *   +68 / -138 *  +46 / -6    5
 upper tap 2 ns             +40 / -55  +64 / -92      +77 / -93 *   +68 / -36     +46 / -6    4
 sink held at the wake      +29 / -55  +118 / -201 *  +86 / -104 *  +79 / -165 *  +46 / -6    4
 SLEW 8 at the wake         +35 / -55  +66 / -255 *   +94 / -300 *  +68 / -17     +46 / -6    3
@@ -1473,30 +1473,30 @@ after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 15 ns         
 after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 15 ns                                  peak 151 mV above the specified step's 150 mV
 after_freeze  ff_hot   1.0 V, 7.5 ns, 2 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        error 6.9 mV
 after_freeze  ff_hot   1.0 V, 7.5 ns, 8 LSB up from 1.0 mA, phase 0 ns, 1 us ramp                        error 4.7 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 1 LSB down from 1.02 mA, 1 us ramp                          peak 5 mV above the 5 ns step's 5 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 1 LSB down from 1.02 mA, 2 us ramp                          peak 5 mV above the 5 ns step's 5 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 1 LSB down from 1.02 mA, 1 us ramp                        peak 5 mV above the 5 ns step's 5 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 1 LSB down from 1.02 mA, 2 us ramp                        peak 5 mV above the 5 ns step's 5 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 1 LSB down from 1.02 mA, 1 us ramp                 peak 5 mV above the 5 ns step's 5 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 1 LSB down from 1.02 mA, 2 us ramp                 peak 5 mV above the 5 ns step's 5 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 5 ns step                            error -9.8 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB down from 1.04 mA, 5 ns step                          error 5.3 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 1 us ramp                            sink 0.50 LSB; error -9.2 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB down from 1.04 mA, 1 us ramp                          error 5.6 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 2 us ramp                            sink 0.45 LSB; error -8.6 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 5 us ramp                            error -6.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 2 LSB up from 1.00 mA, 5 ns step                          error -9.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 2 LSB down from 1.04 mA, 5 ns step                        error 5.3 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 2 LSB up from 1.00 mA, 1 us ramp                          sink 0.50 LSB; error -9.2 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 2 LSB down from 1.04 mA, 1 us ramp                        error 5.6 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 2 LSB up from 1.00 mA, 2 us ramp                          sink 0.45 LSB; error -8.6 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 2 LSB up from 1.00 mA, 5 us ramp                          error -6.0 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 5 ns step                   error -9.9 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB down from 1.04 mA, 5 ns step                 error 5.3 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   sink 0.50 LSB; error -9.2 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB down from 1.04 mA, 1 us ramp                 error 5.6 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 2 us ramp                   sink 0.46 LSB; error -8.7 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 5 us ramp                   error -6.0 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 5 ns step                            error -23.0 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB down from 1.09 mA, 5 ns step                          error 6.8 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            error -21.1 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB down from 1.09 mA, 1 us ramp                          error 8.4 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            sink 0.41 LSB; error -19.8 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB down from 1.09 mA, 2 us ramp                          error 7.0 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 5 us ramp                            error -14.5 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 4 LSB down from 1.09 mA, 5 us ramp                          error 6.9 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 4 LSB up from 1.00 mA, 5 ns step                          error -23.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 4 LSB down from 1.09 mA, 5 ns step                        error 6.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 4 LSB up from 1.00 mA, 1 us ramp                          error -21.1 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 4 LSB down from 1.09 mA, 1 us ramp                        error 8.4 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 4 LSB up from 1.00 mA, 2 us ramp                          sink 0.41 LSB; error -19.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 4 LSB down from 1.09 mA, 2 us ramp                        error 7.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 4 LSB up from 1.00 mA, 5 us ramp                          error -14.5 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 4 LSB down from 1.09 mA, 5 us ramp                        error 6.9 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 5 ns step                   error -23.0 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.09 mA, 5 ns step                 error 6.8 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   error -21.1 mV
@@ -1505,213 +1505,213 @@ slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 u
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.09 mA, 2 us ramp                 error 7.0 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 5 us ramp                   error -14.5 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.09 mA, 5 us ramp                 error 6.9 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 8 LSB down from 1.17 mA, 5 ns step                          sink 3.33 LSB; error 34.7 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 8 LSB down from 1.17 mA, 1 us ramp                          error 40.0 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 8 LSB down from 1.17 mA, 2 us ramp                          sink 2.88 LSB; error 30.8 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 8 LSB down from 1.17 mA, 5 us ramp                          sink 3.11 LSB; error 21.6 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 8 LSB down from 1.17 mA, 5 ns step                        sink 3.33 LSB; error 34.7 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 8 LSB down from 1.17 mA, 1 us ramp                        error 40.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 8 LSB down from 1.17 mA, 2 us ramp                        sink 2.88 LSB; error 30.8 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 8 LSB down from 1.17 mA, 5 us ramp                        sink 3.11 LSB; error 21.6 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.17 mA, 5 ns step                 sink 3.33 LSB; error 34.7 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.17 mA, 1 us ramp                 error 40.0 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.17 mA, 2 us ramp                 sink 2.78 LSB; error 31.5 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.17 mA, 5 us ramp                 sink 3.08 LSB; error 21.8 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 16 LSB up from 1.00 mA, 5 us ramp                           error -30.5 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 16 LSB up from 1.00 mA, 5 us ramp                         error -30.5 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 16 LSB up from 1.00 mA, 5 us ramp                  error -30.6 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 32 LSB up from 1.00 mA, 5 us ramp                           error -21.7 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, 32 LSB down from 1.69 mA, 5 us ramp                         error 8.3 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 32 LSB up from 1.00 mA, 5 us ramp                         error -21.7 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, 32 LSB down from 1.69 mA, 5 us ramp                       error 8.3 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 32 LSB up from 1.00 mA, 5 us ramp                  error -21.7 mV
 slow          ss_cold  0.8 V, 7.3 ns, upper tap 2 ns, 32 LSB down from 1.69 mA, 5 us ramp                sink 3.55 LSB; error 25.8 mV
-slow          ss_cold  0.8 V, 7.3 ns, today, specified down from 1.20 mA, 1 us ramp                      peak 229 mV above the 5 ns step's 175 mV; 229 mV below 0.6 V, beyond the specified step's 186 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 1 LSB up from 1.00 mA, 5 ns step                            error -5.0 mV
+slow          ss_cold  0.8 V, 7.3 ns, as made, specified down from 1.20 mA, 1 us ramp                    peak 229 mV above the 5 ns step's 175 mV; 229 mV below 0.6 V, beyond the specified step's 186 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 1 LSB up from 1.00 mA, 5 ns step                          error -5.0 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 1 LSB up from 1.00 mA, 5 ns step                   error -5.0 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 5 ns step                            error -8.2 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 2 LSB down from 1.14 mA, 5 ns step                          error 12.1 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 2 LSB up from 1.00 mA, 1 us ramp                            error -7.4 mV; peak 90 mV above the 5 ns step's 88 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 2 LSB down from 1.14 mA, 1 us ramp                          error 8.7 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 2 LSB down from 1.14 mA, 2 us ramp                          error 7.2 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 2 LSB up from 1.00 mA, 5 ns step                          error -8.2 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 2 LSB down from 1.14 mA, 5 ns step                        error 12.1 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 2 LSB up from 1.00 mA, 1 us ramp                          error -7.4 mV; peak 90 mV above the 5 ns step's 88 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 2 LSB down from 1.14 mA, 1 us ramp                        error 8.7 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 2 LSB down from 1.14 mA, 2 us ramp                        error 7.2 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 5 ns step                   error -5.0 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB down from 1.14 mA, 5 ns step                 error -13.4 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   error -4.1 mV; peak 79 mV above the 5 ns step's 69 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB down from 1.14 mA, 1 us ramp                 error -11.3 mV; peak 69 mV above the 5 ns step's 69 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 2 us ramp                   error -4.2 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 2 LSB down from 1.14 mA, 2 us ramp                 error 7.1 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 5 ns step                            error -8.1 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB down from 1.29 mA, 5 ns step                          error -5.4 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            error -5.1 mV; peak 90 mV above the 5 ns step's 52 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB down from 1.29 mA, 1 us ramp                          error -7.4 mV; peak 135 mV above the 5 ns step's 122 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            peak 90 mV above the 5 ns step's 52 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB down from 1.29 mA, 2 us ramp                          error -4.0 mV; peak 158 mV above the 5 ns step's 122 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 4 LSB down from 1.29 mA, 5 us ramp                          peak 136 mV above the 5 ns step's 122 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 4 LSB up from 1.00 mA, 5 ns step                          error -8.1 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 4 LSB down from 1.29 mA, 5 ns step                        error -5.4 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 4 LSB up from 1.00 mA, 1 us ramp                          error -5.1 mV; peak 90 mV above the 5 ns step's 52 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 4 LSB down from 1.29 mA, 1 us ramp                        error -7.4 mV; peak 135 mV above the 5 ns step's 122 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 4 LSB up from 1.00 mA, 2 us ramp                          peak 90 mV above the 5 ns step's 52 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 4 LSB down from 1.29 mA, 2 us ramp                        error -4.0 mV; peak 158 mV above the 5 ns step's 122 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 4 LSB down from 1.29 mA, 5 us ramp                        peak 136 mV above the 5 ns step's 122 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 5 ns step                   error -8.0 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   peak 73 mV above the 5 ns step's 52 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.29 mA, 1 us ramp                 error -6.4 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   peak 79 mV above the 5 ns step's 52 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 4 LSB down from 1.29 mA, 2 us ramp                 error -4.0 mV; peak 86 mV above the 5 ns step's 73 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB up from 1.00 mA, 5 ns step                            error -7.9 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB down from 1.58 mA, 5 ns step                          error -4.3 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB up from 1.00 mA, 1 us ramp                            error -6.9 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB down from 1.58 mA, 1 us ramp                          error -6.1 mV; peak 188 mV above the 5 ns step's 163 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB down from 1.58 mA, 2 us ramp                          error -4.0 mV; peak 224 mV above the 5 ns step's 163 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 8 LSB down from 1.58 mA, 5 us ramp                          error 7.9 mV; peak 295 mV above the 5 ns step's 163 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 8 LSB up from 1.00 mA, 5 ns step                          error -7.9 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 8 LSB down from 1.58 mA, 5 ns step                        error -4.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 8 LSB up from 1.00 mA, 1 us ramp                          error -6.9 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 8 LSB down from 1.58 mA, 1 us ramp                        error -6.1 mV; peak 188 mV above the 5 ns step's 163 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 8 LSB down from 1.58 mA, 2 us ramp                        error -4.0 mV; peak 224 mV above the 5 ns step's 163 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 8 LSB down from 1.58 mA, 5 us ramp                        error 7.9 mV; peak 295 mV above the 5 ns step's 163 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB up from 1.00 mA, 5 ns step                   error -4.7 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.58 mA, 5 ns step                 error -8.9 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB up from 1.00 mA, 1 us ramp                   error 4.9 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.58 mA, 1 us ramp                 error -4.6 mV; peak 165 mV above the 5 ns step's 124 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB up from 1.00 mA, 2 us ramp                   error -5.9 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 8 LSB down from 1.58 mA, 5 us ramp                 error -7.6 mV; peak 128 mV above the 5 ns step's 124 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB down from 1.35 mA, 5 ns step                         error -8.3 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB up from 0.20 mA, 1 us ramp                           error -5.6 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB down from 1.35 mA, 1 us ramp                         error -9.0 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB down from 1.35 mA, 2 us ramp                         error -4.1 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB up from 0.20 mA, 5 us ramp                           peak 346 mV above the 5 ns step's 149 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, 16 LSB down from 1.35 mA, 5 us ramp                         error -4.9 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 16 LSB down from 1.35 mA, 5 ns step                       error -8.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 16 LSB up from 0.20 mA, 1 us ramp                         error -5.6 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 16 LSB down from 1.35 mA, 1 us ramp                       error -9.0 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 16 LSB down from 1.35 mA, 2 us ramp                       error -4.1 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 16 LSB up from 0.20 mA, 5 us ramp                         peak 346 mV above the 5 ns step's 149 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, 16 LSB down from 1.35 mA, 5 us ramp                       error -4.9 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 16 LSB up from 0.20 mA, 5 ns step                  error -5.5 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 16 LSB up from 0.20 mA, 1 us ramp                  error -4.8 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 16 LSB down from 1.35 mA, 1 us ramp                error -4.3 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, 16 LSB down from 1.35 mA, 2 us ramp                error -4.7 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, specified down from 1.20 mA, 5 ns step                      error -9.1 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, specified down from 1.20 mA, 1 us ramp                      error -5.3 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, specified up from 0.20 mA, 2 us ramp                        sink 0.00 LSB; error -12.4 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, specified down from 1.20 mA, 5 ns step                    error -9.1 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, specified down from 1.20 mA, 1 us ramp                    error -5.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, specified up from 0.20 mA, 2 us ramp                      sink 0.00 LSB; error -12.4 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, specified down from 1.20 mA, 5 ns step             error -5.9 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, specified down from 1.20 mA, 1 us ramp             error -6.6 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, full up from 0.20 mA, 5 ns step                             error -4.3 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, full down from 2.00 mA, 5 ns step                           error -4.2 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, full up from 0.20 mA, 1 us ramp                             peak 526 mV above the 5 ns step's 267 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, full down from 2.00 mA, 1 us ramp                           error -8.3 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, full down from 2.00 mA, 2 us ramp                           peak 332 mV above the 5 ns step's 325 mV
-slow          ss_cold  1.0 V, 7.3 ns, today, full down from 2.00 mA, 5 us ramp                           error -8.0 mV; peak 399 mV above the 5 ns step's 325 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, full up from 0.20 mA, 5 ns step                           error -4.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, full down from 2.00 mA, 5 ns step                         error -4.2 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, full up from 0.20 mA, 1 us ramp                           peak 526 mV above the 5 ns step's 267 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, full down from 2.00 mA, 1 us ramp                         error -8.3 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, full down from 2.00 mA, 2 us ramp                         peak 332 mV above the 5 ns step's 325 mV
+slow          ss_cold  1.0 V, 7.3 ns, as made, full down from 2.00 mA, 5 us ramp                         error -8.0 mV; peak 399 mV above the 5 ns step's 325 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, full down from 2.00 mA, 5 ns step                  error -6.6 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, full up from 0.20 mA, 1 us ramp                    error -5.1 mV
 slow          ss_cold  1.0 V, 7.3 ns, upper tap 2 ns, full up from 0.20 mA, 5 us ramp                    error -5.8 mV
-slow          tt       0.8 V, 8.3 ns, today, 1 LSB up from 1.00 mA, 5 us ramp                            sink 0.49 LSB
-slow          tt       0.8 V, 8.3 ns, today, 1 LSB down from 1.03 mA, 5 us ramp                          peak 10 mV above the 5 ns step's 7 mV
+slow          tt       0.8 V, 8.3 ns, as made, 1 LSB up from 1.00 mA, 5 us ramp                          sink 0.49 LSB
+slow          tt       0.8 V, 8.3 ns, as made, 1 LSB down from 1.03 mA, 5 us ramp                        peak 10 mV above the 5 ns step's 7 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 1 LSB up from 1.00 mA, 5 us ramp                   sink 0.49 LSB
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 1 LSB down from 1.03 mA, 5 us ramp                 peak 10 mV above the 5 ns step's 7 mV
-slow          tt       0.8 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 5 ns step                            error -7.3 mV
-slow          tt       0.8 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 1 us ramp                            error -5.8 mV
-slow          tt       0.8 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 2 us ramp                            error -4.8 mV
+slow          tt       0.8 V, 8.3 ns, as made, 2 LSB up from 1.00 mA, 5 ns step                          error -7.3 mV
+slow          tt       0.8 V, 8.3 ns, as made, 2 LSB up from 1.00 mA, 1 us ramp                          error -5.8 mV
+slow          tt       0.8 V, 8.3 ns, as made, 2 LSB up from 1.00 mA, 2 us ramp                          error -4.8 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 5 ns step                   error -7.3 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   error -5.8 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 2 us ramp                   error -4.8 mV
-slow          tt       0.8 V, 8.3 ns, today, 4 LSB down from 1.14 mA, 5 ns step                          error 12.5 mV
-slow          tt       0.8 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            error -18.2 mV
-slow          tt       0.8 V, 8.3 ns, today, 4 LSB down from 1.14 mA, 1 us ramp                          error 5.4 mV
-slow          tt       0.8 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            sink 0.41 LSB; error -15.1 mV
-slow          tt       0.8 V, 8.3 ns, today, 4 LSB down from 1.14 mA, 2 us ramp                          error 5.6 mV
-slow          tt       0.8 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 5 us ramp                            error -7.7 mV
+slow          tt       0.8 V, 8.3 ns, as made, 4 LSB down from 1.14 mA, 5 ns step                        error 12.5 mV
+slow          tt       0.8 V, 8.3 ns, as made, 4 LSB up from 1.00 mA, 1 us ramp                          error -18.2 mV
+slow          tt       0.8 V, 8.3 ns, as made, 4 LSB down from 1.14 mA, 1 us ramp                        error 5.4 mV
+slow          tt       0.8 V, 8.3 ns, as made, 4 LSB up from 1.00 mA, 2 us ramp                          sink 0.41 LSB; error -15.1 mV
+slow          tt       0.8 V, 8.3 ns, as made, 4 LSB down from 1.14 mA, 2 us ramp                        error 5.6 mV
+slow          tt       0.8 V, 8.3 ns, as made, 4 LSB up from 1.00 mA, 5 us ramp                          error -7.7 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.14 mA, 5 ns step                 error 12.5 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   error -18.2 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.14 mA, 1 us ramp                 error 5.4 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   sink 0.41 LSB; error -15.1 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.14 mA, 2 us ramp                 error 5.6 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 5 us ramp                   error -7.7 mV
-slow          tt       0.8 V, 8.3 ns, today, 8 LSB down from 1.27 mA, 1 us ramp                          peak 60 mV above the 5 ns step's 60 mV
-slow          tt       0.8 V, 8.3 ns, today, 8 LSB down from 1.27 mA, 2 us ramp                          error 31.3 mV
-slow          tt       0.8 V, 8.3 ns, today, 8 LSB down from 1.27 mA, 5 us ramp                          error 17.6 mV
+slow          tt       0.8 V, 8.3 ns, as made, 8 LSB down from 1.27 mA, 1 us ramp                        peak 60 mV above the 5 ns step's 60 mV
+slow          tt       0.8 V, 8.3 ns, as made, 8 LSB down from 1.27 mA, 2 us ramp                        error 31.3 mV
+slow          tt       0.8 V, 8.3 ns, as made, 8 LSB down from 1.27 mA, 5 us ramp                        error 17.6 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 8 LSB down from 1.27 mA, 1 us ramp                 peak 60 mV above the 5 ns step's 55 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 8 LSB down from 1.27 mA, 2 us ramp                 error 31.3 mV; peak 55 mV above the 5 ns step's 55 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 8 LSB down from 1.27 mA, 5 us ramp                 error 17.6 mV
-slow          tt       0.8 V, 8.3 ns, today, 16 LSB down from 1.54 mA, 1 us ramp                         peak 325 mV above the 5 ns step's 84 mV
+slow          tt       0.8 V, 8.3 ns, as made, 16 LSB down from 1.54 mA, 1 us ramp                       peak 325 mV above the 5 ns step's 84 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, 16 LSB down from 1.54 mA, 1 us ramp                peak 83 mV above the 5 ns step's 82 mV
-slow          tt       0.8 V, 8.3 ns, today, 32 LSB down from 1.28 mA, 1 us ramp                         peak 187 mV above the 5 ns step's 166 mV
-slow          tt       0.8 V, 8.3 ns, today, specified down from 1.20 mA, 2 us ramp                      157 mV below 0.6 V, beyond the specified step's 154 mV
-slow          tt       0.8 V, 8.3 ns, today, specified up from 0.20 mA, 5 us ramp                        error -20.4 mV
-slow          tt       0.8 V, 8.3 ns, today, specified down from 1.20 mA, 5 us ramp                      peak 190 mV above the 5 ns step's 162 mV; 190 mV below 0.6 V, beyond the specified step's 154 mV
+slow          tt       0.8 V, 8.3 ns, as made, 32 LSB down from 1.28 mA, 1 us ramp                       peak 187 mV above the 5 ns step's 166 mV
+slow          tt       0.8 V, 8.3 ns, as made, specified down from 1.20 mA, 2 us ramp                    157 mV below 0.6 V, beyond the specified step's 154 mV
+slow          tt       0.8 V, 8.3 ns, as made, specified up from 0.20 mA, 5 us ramp                      error -20.4 mV
+slow          tt       0.8 V, 8.3 ns, as made, specified down from 1.20 mA, 5 us ramp                    peak 190 mV above the 5 ns step's 162 mV; 190 mV below 0.6 V, beyond the specified step's 154 mV
 slow          tt       0.8 V, 8.3 ns, upper tap 2 ns, specified up from 0.20 mA, 5 us ramp               sink 0.39 LSB; error -12.7 mV
-slow          tt       0.8 V, 8.3 ns, today, full down from 2.00 mA, 5 ns step                           error -5.8 mV
-slow          tt       0.8 V, 8.3 ns, today, full down from 2.00 mA, 2 us ramp                           error -10.5 mV
-slow          tt       0.9 V, 8.3 ns, today, 1 LSB up from 1.00 mA, 5 ns step                            error 10.5 mV
+slow          tt       0.8 V, 8.3 ns, as made, full down from 2.00 mA, 5 ns step                         error -5.8 mV
+slow          tt       0.8 V, 8.3 ns, as made, full down from 2.00 mA, 2 us ramp                         error -10.5 mV
+slow          tt       0.9 V, 8.3 ns, as made, 1 LSB up from 1.00 mA, 5 ns step                          error 10.5 mV
 slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 1 LSB up from 1.00 mA, 5 ns step                   error 10.5 mV
-slow          tt       0.9 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 1 us ramp                            error -6.9 mV
-slow          tt       0.9 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 2 us ramp                            sink 0.48 LSB; error -5.4 mV
-slow          tt       0.9 V, 8.3 ns, today, 2 LSB down from 1.12 mA, 2 us ramp                          peak 43 mV above the 5 ns step's 43 mV
+slow          tt       0.9 V, 8.3 ns, as made, 2 LSB up from 1.00 mA, 1 us ramp                          error -6.9 mV
+slow          tt       0.9 V, 8.3 ns, as made, 2 LSB up from 1.00 mA, 2 us ramp                          sink 0.48 LSB; error -5.4 mV
+slow          tt       0.9 V, 8.3 ns, as made, 2 LSB down from 1.12 mA, 2 us ramp                        peak 43 mV above the 5 ns step's 43 mV
 slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   error -6.9 mV
 slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 2 us ramp                   sink 0.48 LSB; error -5.4 mV
 slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 2 LSB down from 1.12 mA, 2 us ramp                 peak 43 mV above the 5 ns step's 43 mV
-slow          tt       0.9 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            peak 61 mV above the 5 ns step's 55 mV
-slow          tt       0.9 V, 8.3 ns, today, 4 LSB down from 1.24 mA, 1 us ramp                          peak 93 mV above the 5 ns step's 85 mV
-slow          tt       0.9 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            peak 62 mV above the 5 ns step's 55 mV
-slow          tt       0.9 V, 8.3 ns, today, 4 LSB down from 1.24 mA, 2 us ramp                          peak 138 mV for a small step; peak 138 mV above the 5 ns step's 85 mV
-slow          tt       0.9 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 5 us ramp                            error -6.7 mV
+slow          tt       0.9 V, 8.3 ns, as made, 4 LSB up from 1.00 mA, 1 us ramp                          peak 61 mV above the 5 ns step's 55 mV
+slow          tt       0.9 V, 8.3 ns, as made, 4 LSB down from 1.24 mA, 1 us ramp                        peak 93 mV above the 5 ns step's 85 mV
+slow          tt       0.9 V, 8.3 ns, as made, 4 LSB up from 1.00 mA, 2 us ramp                          peak 62 mV above the 5 ns step's 55 mV
+slow          tt       0.9 V, 8.3 ns, as made, 4 LSB down from 1.24 mA, 2 us ramp                        peak 138 mV for a small step; peak 138 mV above the 5 ns step's 85 mV
+slow          tt       0.9 V, 8.3 ns, as made, 4 LSB up from 1.00 mA, 5 us ramp                          error -6.7 mV
 slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   peak 58 mV above the 5 ns step's 55 mV
 slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.24 mA, 1 us ramp                 peak 93 mV above the 5 ns step's 92 mV
 slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   peak 59 mV above the 5 ns step's 55 mV
 slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 5 us ramp                   error -6.7 mV
-slow          tt       0.9 V, 8.3 ns, today, 8 LSB down from 1.48 mA, 1 us ramp                          peak 200 mV above the 5 ns step's 157 mV
-slow          tt       0.9 V, 8.3 ns, today, 8 LSB up from 1.00 mA, 2 us ramp                            error -4.7 mV
-slow          tt       0.9 V, 8.3 ns, today, 8 LSB down from 1.48 mA, 5 us ramp                          peak 198 mV above the 5 ns step's 157 mV
+slow          tt       0.9 V, 8.3 ns, as made, 8 LSB down from 1.48 mA, 1 us ramp                        peak 200 mV above the 5 ns step's 157 mV
+slow          tt       0.9 V, 8.3 ns, as made, 8 LSB up from 1.00 mA, 2 us ramp                          error -4.7 mV
+slow          tt       0.9 V, 8.3 ns, as made, 8 LSB down from 1.48 mA, 5 us ramp                        peak 198 mV above the 5 ns step's 157 mV
 slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 8 LSB up from 1.00 mA, 2 us ramp                   error -4.7 mV
 slow          tt       0.9 V, 8.3 ns, upper tap 2 ns, 8 LSB down from 1.48 mA, 5 us ramp                 peak 201 mV above the 5 ns step's 99 mV
-slow          tt       0.9 V, 8.3 ns, today, 16 LSB down from 1.96 mA, 2 us ramp                         peak 278 mV above the 5 ns step's 160 mV
-slow          tt       0.9 V, 8.3 ns, today, 16 LSB down from 1.96 mA, 5 us ramp                         peak 246 mV above the 5 ns step's 160 mV
-slow          tt       0.9 V, 8.3 ns, today, specified down from 1.20 mA, 5 us ramp                      138 mV below 0.6 V, beyond the specified step's 127 mV
-slow          tt       0.9 V, 8.3 ns, today, full down from 2.00 mA, 5 us ramp                           peak 459 mV above the 5 ns step's 259 mV
-slow          tt       1.0 V, 8.3 ns, today, 2 LSB down from 1.19 mA, 5 ns step                          peak 104 mV for a small step
-slow          tt       1.0 V, 8.3 ns, today, 2 LSB up from 1.00 mA, 1 us ramp                            peak 116 mV for a small step; peak 116 mV above the 5 ns step's 98 mV
+slow          tt       0.9 V, 8.3 ns, as made, 16 LSB down from 1.96 mA, 2 us ramp                       peak 278 mV above the 5 ns step's 160 mV
+slow          tt       0.9 V, 8.3 ns, as made, 16 LSB down from 1.96 mA, 5 us ramp                       peak 246 mV above the 5 ns step's 160 mV
+slow          tt       0.9 V, 8.3 ns, as made, specified down from 1.20 mA, 5 us ramp                    138 mV below 0.6 V, beyond the specified step's 127 mV
+slow          tt       0.9 V, 8.3 ns, as made, full down from 2.00 mA, 5 us ramp                         peak 459 mV above the 5 ns step's 259 mV
+slow          tt       1.0 V, 8.3 ns, as made, 2 LSB down from 1.19 mA, 5 ns step                        peak 104 mV for a small step
+slow          tt       1.0 V, 8.3 ns, as made, 2 LSB up from 1.00 mA, 1 us ramp                          peak 116 mV for a small step; peak 116 mV above the 5 ns step's 98 mV
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   peak 104 mV for a small step; peak 104 mV above the 5 ns step's 86 mV
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 2 LSB down from 1.19 mA, 2 us ramp                 peak 103 mV for a small step; peak 103 mV above the 5 ns step's 72 mV
-slow          tt       1.0 V, 8.3 ns, today, 4 LSB down from 1.37 mA, 5 ns step                          peak 152 mV for a small step
-slow          tt       1.0 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            error -5.8 mV; peak 461 mV for a small step; peak 461 mV above the 5 ns step's 71 mV
-slow          tt       1.0 V, 8.3 ns, today, 4 LSB down from 1.37 mA, 1 us ramp                          peak 152 mV for a small step; peak 152 mV above the 5 ns step's 152 mV
-slow          tt       1.0 V, 8.3 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            peak 116 mV for a small step; peak 116 mV above the 5 ns step's 71 mV
-slow          tt       1.0 V, 8.3 ns, today, 4 LSB down from 1.37 mA, 2 us ramp                          peak 172 mV for a small step; peak 172 mV above the 5 ns step's 152 mV
-slow          tt       1.0 V, 8.3 ns, today, 4 LSB down from 1.37 mA, 5 us ramp                          peak 142 mV for a small step
+slow          tt       1.0 V, 8.3 ns, as made, 4 LSB down from 1.37 mA, 5 ns step                        peak 152 mV for a small step
+slow          tt       1.0 V, 8.3 ns, as made, 4 LSB up from 1.00 mA, 1 us ramp                          error -5.8 mV; peak 461 mV for a small step; peak 461 mV above the 5 ns step's 71 mV
+slow          tt       1.0 V, 8.3 ns, as made, 4 LSB down from 1.37 mA, 1 us ramp                        peak 152 mV for a small step; peak 152 mV above the 5 ns step's 152 mV
+slow          tt       1.0 V, 8.3 ns, as made, 4 LSB up from 1.00 mA, 2 us ramp                          peak 116 mV for a small step; peak 116 mV above the 5 ns step's 71 mV
+slow          tt       1.0 V, 8.3 ns, as made, 4 LSB down from 1.37 mA, 2 us ramp                        peak 172 mV for a small step; peak 172 mV above the 5 ns step's 152 mV
+slow          tt       1.0 V, 8.3 ns, as made, 4 LSB down from 1.37 mA, 5 us ramp                        peak 142 mV for a small step
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.37 mA, 5 ns step                 peak 159 mV for a small step
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   peak 100 mV above the 5 ns step's 71 mV
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   peak 103 mV for a small step; peak 103 mV above the 5 ns step's 71 mV
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 4 LSB down from 1.37 mA, 2 us ramp                 peak 186 mV for a small step; peak 186 mV above the 5 ns step's 159 mV
-slow          tt       1.0 V, 8.3 ns, today, 8 LSB down from 1.74 mA, 1 us ramp                          peak 189 mV above the 5 ns step's 152 mV
-slow          tt       1.0 V, 8.3 ns, today, 8 LSB up from 1.00 mA, 2 us ramp                            peak 327 mV above the 5 ns step's 114 mV
-slow          tt       1.0 V, 8.3 ns, today, 8 LSB down from 1.74 mA, 2 us ramp                          peak 221 mV above the 5 ns step's 152 mV
-slow          tt       1.0 V, 8.3 ns, today, 8 LSB up from 1.00 mA, 5 us ramp                            peak 160 mV above the 5 ns step's 114 mV
-slow          tt       1.0 V, 8.3 ns, today, 8 LSB down from 1.74 mA, 5 us ramp                          peak 182 mV above the 5 ns step's 152 mV
+slow          tt       1.0 V, 8.3 ns, as made, 8 LSB down from 1.74 mA, 1 us ramp                        peak 189 mV above the 5 ns step's 152 mV
+slow          tt       1.0 V, 8.3 ns, as made, 8 LSB up from 1.00 mA, 2 us ramp                          peak 327 mV above the 5 ns step's 114 mV
+slow          tt       1.0 V, 8.3 ns, as made, 8 LSB down from 1.74 mA, 2 us ramp                        peak 221 mV above the 5 ns step's 152 mV
+slow          tt       1.0 V, 8.3 ns, as made, 8 LSB up from 1.00 mA, 5 us ramp                          peak 160 mV above the 5 ns step's 114 mV
+slow          tt       1.0 V, 8.3 ns, as made, 8 LSB down from 1.74 mA, 5 us ramp                        peak 182 mV above the 5 ns step's 152 mV
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 8 LSB down from 1.74 mA, 5 us ramp                 peak 191 mV above the 5 ns step's 135 mV
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, 16 LSB down from 1.68 mA, 5 us ramp                error 10.2 mV
-slow          tt       1.0 V, 8.3 ns, today, specified up from 0.20 mA, 1 us ramp                        peak 131 mV above the 5 ns step's 94 mV
-slow          tt       1.0 V, 8.3 ns, today, specified down from 1.20 mA, 1 us ramp                      138 mV below 0.6 V, beyond the specified step's 94 mV
-slow          tt       1.0 V, 8.3 ns, today, specified up from 0.20 mA, 2 us ramp                        peak 152 mV above the 5 ns step's 94 mV
-slow          tt       1.0 V, 8.3 ns, today, specified up from 0.20 mA, 5 us ramp                        peak 166 mV above the 5 ns step's 94 mV
-slow          tt       1.0 V, 8.3 ns, today, specified down from 1.20 mA, 5 us ramp                      121 mV below 0.6 V, beyond the specified step's 94 mV
+slow          tt       1.0 V, 8.3 ns, as made, specified up from 0.20 mA, 1 us ramp                      peak 131 mV above the 5 ns step's 94 mV
+slow          tt       1.0 V, 8.3 ns, as made, specified down from 1.20 mA, 1 us ramp                    138 mV below 0.6 V, beyond the specified step's 94 mV
+slow          tt       1.0 V, 8.3 ns, as made, specified up from 0.20 mA, 2 us ramp                      peak 152 mV above the 5 ns step's 94 mV
+slow          tt       1.0 V, 8.3 ns, as made, specified up from 0.20 mA, 5 us ramp                      peak 166 mV above the 5 ns step's 94 mV
+slow          tt       1.0 V, 8.3 ns, as made, specified down from 1.20 mA, 5 us ramp                    121 mV below 0.6 V, beyond the specified step's 94 mV
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, specified up from 0.20 mA, 1 us ramp               peak 104 mV above the 5 ns step's 94 mV
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, specified up from 0.20 mA, 2 us ramp               peak 132 mV above the 5 ns step's 94 mV
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, specified up from 0.20 mA, 5 us ramp               peak 146 mV above the 5 ns step's 94 mV
-slow          tt       1.0 V, 8.3 ns, today, full down from 2.00 mA, 2 us ramp                           peak 328 mV above the 5 ns step's 323 mV
+slow          tt       1.0 V, 8.3 ns, as made, full down from 2.00 mA, 2 us ramp                         peak 328 mV above the 5 ns step's 323 mV
 slow          tt       1.0 V, 8.3 ns, upper tap 2 ns, full up from 0.20 mA, 5 us ramp                    sink 0.49 LSB; error -4.7 mV
-slow          ff_hot   0.8 V, 7.5 ns, today, 2 LSB down from 1.10 mA, 5 us ramp                          peak 20 mV above the 5 ns step's 20 mV
+slow          ff_hot   0.8 V, 7.5 ns, as made, 2 LSB down from 1.10 mA, 5 us ramp                        peak 20 mV above the 5 ns step's 20 mV
 slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 2 LSB down from 1.10 mA, 5 us ramp                 peak 20 mV above the 5 ns step's 20 mV
-slow          ff_hot   0.8 V, 7.5 ns, today, 4 LSB down from 1.20 mA, 5 ns step                          error 20.9 mV
-slow          ff_hot   0.8 V, 7.5 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            sink 0.49 LSB; error -10.9 mV
-slow          ff_hot   0.8 V, 7.5 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            sink 0.37 LSB; error -8.7 mV
-slow          ff_hot   0.8 V, 7.5 ns, today, 4 LSB down from 1.20 mA, 2 us ramp                          error 4.2 mV
+slow          ff_hot   0.8 V, 7.5 ns, as made, 4 LSB down from 1.20 mA, 5 ns step                        error 20.9 mV
+slow          ff_hot   0.8 V, 7.5 ns, as made, 4 LSB up from 1.00 mA, 1 us ramp                          sink 0.49 LSB; error -10.9 mV
+slow          ff_hot   0.8 V, 7.5 ns, as made, 4 LSB up from 1.00 mA, 2 us ramp                          sink 0.37 LSB; error -8.7 mV
+slow          ff_hot   0.8 V, 7.5 ns, as made, 4 LSB down from 1.20 mA, 2 us ramp                        error 4.2 mV
 slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 4 LSB down from 1.20 mA, 5 ns step                 error 20.9 mV
 slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   sink 0.49 LSB; error -10.9 mV
 slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   sink 0.37 LSB; error -8.7 mV
 slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 4 LSB down from 1.20 mA, 2 us ramp                 error 4.2 mV
-slow          ff_hot   0.8 V, 7.5 ns, today, 8 LSB down from 1.40 mA, 5 us ramp                          error 11.0 mV
+slow          ff_hot   0.8 V, 7.5 ns, as made, 8 LSB down from 1.40 mA, 5 us ramp                        error 11.0 mV
 slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 8 LSB down from 1.40 mA, 1 us ramp                 peak 74 mV above the 5 ns step's 62 mV
 slow          ff_hot   0.8 V, 7.5 ns, upper tap 2 ns, 8 LSB down from 1.40 mA, 5 us ramp                 error 11.0 mV
-slow          ff_hot   0.8 V, 7.5 ns, today, 16 LSB up from 1.00 mA, 2 us ramp                           error -7.5 mV
-slow          ff_hot   0.8 V, 7.5 ns, today, 16 LSB down from 1.80 mA, 2 us ramp                         peak 231 mV above the 5 ns step's 162 mV
-slow          ff_hot   0.8 V, 7.5 ns, today, 16 LSB down from 1.80 mA, 5 us ramp                         sink 2.73 LSB
-slow          ff_hot   1.0 V, 7.5 ns, today, 2 LSB down from 1.25 mA, 5 us ramp                          error 26.7 mV
+slow          ff_hot   0.8 V, 7.5 ns, as made, 16 LSB up from 1.00 mA, 2 us ramp                         error -7.5 mV
+slow          ff_hot   0.8 V, 7.5 ns, as made, 16 LSB down from 1.80 mA, 2 us ramp                       peak 231 mV above the 5 ns step's 162 mV
+slow          ff_hot   0.8 V, 7.5 ns, as made, 16 LSB down from 1.80 mA, 5 us ramp                       sink 2.73 LSB
+slow          ff_hot   1.0 V, 7.5 ns, as made, 2 LSB down from 1.25 mA, 5 us ramp                        error 26.7 mV
 slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, 2 LSB up from 1.00 mA, 1 us ramp                   peak 148 mV above the 5 ns step's 137 mV
 slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, 2 LSB down from 1.25 mA, 5 us ramp                 error 26.7 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, 4 LSB up from 1.00 mA, 1 us ramp                            peak 226 mV above the 5 ns step's 85 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, 4 LSB up from 1.00 mA, 2 us ramp                            peak 220 mV above the 5 ns step's 85 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, 4 LSB up from 1.00 mA, 1 us ramp                          peak 226 mV above the 5 ns step's 85 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, 4 LSB up from 1.00 mA, 2 us ramp                          peak 220 mV above the 5 ns step's 85 mV
 slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 1 us ramp                   peak 153 mV above the 5 ns step's 85 mV
 slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, 4 LSB up from 1.00 mA, 2 us ramp                   peak 149 mV above the 5 ns step's 85 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, 8 LSB up from 1.00 mA, 1 us ramp                            peak 523 mV above the 5 ns step's 156 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, 8 LSB down from 1.98 mA, 1 us ramp                          peak 210 mV above the 5 ns step's 179 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, 8 LSB up from 1.00 mA, 2 us ramp                            peak 226 mV above the 5 ns step's 156 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, 8 LSB down from 1.98 mA, 2 us ramp                          error 26.7 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, 8 LSB up from 1.00 mA, 5 us ramp                            peak 228 mV above the 5 ns step's 156 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, 8 LSB up from 1.00 mA, 1 us ramp                          peak 523 mV above the 5 ns step's 156 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, 8 LSB down from 1.98 mA, 1 us ramp                        peak 210 mV above the 5 ns step's 179 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, 8 LSB up from 1.00 mA, 2 us ramp                          peak 226 mV above the 5 ns step's 156 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, 8 LSB down from 1.98 mA, 2 us ramp                        error 26.7 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, 8 LSB up from 1.00 mA, 5 us ramp                          peak 228 mV above the 5 ns step's 156 mV
 slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, 8 LSB down from 1.98 mA, 2 us ramp                 error 26.7 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, specified up from 0.20 mA, 1 us ramp                        peak 165 mV above the 5 ns step's 159 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, specified up from 0.20 mA, 2 us ramp                        not frozen at the end of the hold; error 46.1 mV; peak 196 mV above the 5 ns step's 159 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, specified down from 1.20 mA, 2 us ramp                      202 mV below 0.6 V, beyond the specified step's 102 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, specified up from 0.20 mA, 5 us ramp                        peak 206 mV above the 5 ns step's 159 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, specified up from 0.20 mA, 1 us ramp                      peak 165 mV above the 5 ns step's 159 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, specified up from 0.20 mA, 2 us ramp                      not frozen at the end of the hold; error 46.1 mV; peak 196 mV above the 5 ns step's 159 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, specified down from 1.20 mA, 2 us ramp                    202 mV below 0.6 V, beyond the specified step's 102 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, specified up from 0.20 mA, 5 us ramp                      peak 206 mV above the 5 ns step's 159 mV
 slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, specified up from 0.20 mA, 1 us ramp               peak 165 mV above the 5 ns step's 159 mV
 slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, specified up from 0.20 mA, 2 us ramp               peak 187 mV above the 5 ns step's 159 mV
 slow          ff_hot   1.0 V, 7.5 ns, upper tap 2 ns, specified up from 0.20 mA, 5 us ramp               peak 197 mV above the 5 ns step's 159 mV
-slow          ff_hot   1.0 V, 7.5 ns, today, full up from 0.20 mA, 5 us ramp                             peak 239 mV above the 5 ns step's 230 mV
+slow          ff_hot   1.0 V, 7.5 ns, as made, full up from 0.20 mA, 5 us ramp                           peak 239 mV above the 5 ns step's 230 mV
 slow          ss_cold  0.8 V, 7.3 ns, sink held at the wake, specified up from 0.20 mA, 5 ns step        error 4.8 mV
 slow          ss_cold  0.8 V, 7.3 ns, sink held at the wake, specified down from 1.20 mA, 5 ns step      not frozen at the end of the hold
 slow          ss_cold  0.8 V, 7.3 ns, sink held at the wake, specified down from 1.20 mA, 1 us ramp      not frozen at the end of the hold; error -17.1 mV

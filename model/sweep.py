@@ -44,7 +44,7 @@ FULL_STEP = (0.2e-3, 2e-3)
 SLOW_RAMPS = (1e-6, 2e-6, 5e-6)
 UPPER_LAG = 2e-9
 CANDIDATES = {
-    "today": {},
+    "as made": {},
     "upper tap 2 ns": {"variant": "upper_lag"},
     "sink held at the wake": {"sink_at_wake": "hold"},
     "SLEW 8 at the wake": {"wake_slew": 8},
@@ -531,11 +531,11 @@ def jobs():
     for name in CORNERS:
         for vdd in supplies(name):
             for size in AFTER_FREEZE_LSB + ("specified", "full"):
-                for candidate in ("today", "upper tap 2 ns"):
+                for candidate in ("as made", "upper tap 2 ns"):
                     add(slow_case, name, vdd, size, candidate)
     for name, size in CANDIDATE_CASES:
         for candidate in CANDIDATES:
-            if candidate not in ("today", "upper tap 2 ns"):
+            if candidate not in ("as made", "upper tap 2 ns"):
                 add(slow_case, name, Context.params["corners"][name]["vdd"], size, candidate)
     for name in CORNERS:
         for delay in WARM_DELAYS:
@@ -708,7 +708,7 @@ def slow_sections(results):
             "not take the output further below 0.6 V than the specified 5 ns step does at the same corner and "
             "supply. A star marks a failing event, listed under Failures. Changes that would leave the load range "
             f"are not run: {skipped}.")
-    for candidate, caption in (("today", "with the parameters as made"),
+    for candidate, caption in (("as made", "with the parameters as made"),
                                ("upper tap 2 ns", f"with every corner's upper tap lagging VOUT by "
                                                   f"{UPPER_LAG * 1e9:.0f} ns")):
         rows = []

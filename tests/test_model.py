@@ -587,7 +587,7 @@ def test_slew_sweep_repeats_the_default_seeds():
 
 def test_slow_fall_judged_against_the_specified_step_and_its_own_fast_step():
     def run(ramp, size, event, under, peak_mv):
-        return {"kind": "slow", "outside": False, "corner": "tt", "vdd": 0.9, "candidate": "today", "size": size,
+        return {"kind": "slow", "outside": False, "corner": "tt", "vdd": 0.9, "candidate": "as made", "size": size,
                 "event": event, "ramp_us": ramp, "failures": [],
                 "figures": {"under_mv": under, "over_mv": 0.0, "peak_mv": peak_mv}}
 
