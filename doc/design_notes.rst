@@ -540,3 +540,65 @@ place of the slew, and the travel is summed both for the whole step and for the 
 scale, with the saturation choosing between the two sums. No constraint was changed. The rerun (run
 build/flow_slew) met setup by 0.052 ns at the slow corner, on a decision path, and hold by 0.107 ns, with
 no violations.
+
+
+Slow load changes after freeze
+------------------------------
+
+The figures in this section are model figures, from ``make sweep`` and ``make sweep-slew`` (page Model
+sweep), with the parameters that ``make model-params`` wrote from the model bench.
+
+**Slow fall after freeze, deep undershoot after the wake.** A load that falls from 1.2 to 0.2 mA over
+1 us after a freeze at ss_cold, 0.8 V takes the output 124 mV above 0.6 V while frozen, and the wake
+that follows takes it 229 mV below, deeper than the 186 mV of the specified 5 ns rise at the same corner.
+Cause: while frozen, the window moves
+the code by one LSB at most every 38 clocks (0.76 us) and the sink carries at most 300 uA (14 LSB at
+ss_cold), so together they cannot follow a fall of 46 LSB in a microsecond, and the output leaves the
+zone upwards. The wake's first move is 1 LSB, because the overloaded flag led, but the step doubles on
+every clock outside the zone, and the upper comparator sees the output through the upper tap's lag of
+28.6 ns and the preamp's 7.3 ns. It still reads above for two clocks after the output has fallen back
+inside the zone, so the code runs from 57 to 0 in seven clocks against a need of about 35. Each candidate was changed alone at
+the 1 us fall. The upper tap at 2 ns leaves 18 mV below 0.6 V. SLEW 8, set after the freeze so that only
+the wake's moves change, leaves 11 mV, but the specified 5 ns rise then undershoots 263 mV. A sink whose
+current is held through the wake in place of being parked leaves 44 mV, but the controller is then still
+searching 3 us after three of the four returns. Over the sweep, the slow 1 mA fall goes below the
+specified rise at five of the seven corner and supply pairs with the taps as made (seven events at 1, 2
+or 5 us) and at none with the upper tap at 2 ns, and the deepest excursion of any ramp falls from 526 mV
+(ss_cold, 1.0 V, 0.2 to 2 mA over 1 us) to 232 mV. Fix: pending. The model supports the divider's
+recompensation, which holds every tap's lag to 2 ns, and no change of the wake's rules.
+
+**Window move at the overloaded edge, then a wake with the fixed first move.** At tt, 0.9 V, a fall of
+four LSB over 2 us after a freeze rises 68 mV and then falls 138 mV below 0.6 V, against 85 mV for the
+same fall in 5 ns. Cause: the window's down move parks the
+overloaded sink, which gives its 2.5 LSB back to the output while the code drops by one LSB, so the
+output crosses the upper zone edge during the park. The parked sink reads starved, so the wake sees no
+overloaded flag and takes the fixed first move of SLEW/2 (8 LSB), then 16, for a need one to four LSB
+away. The code goes from 21 to 0 in two clocks. The upper tap at 2 ns brings the 2 us fall to 36 mV below
+0.6 V but leaves the 1 us fall at 93 mV. SLEW 8 at the wake makes the 1 us fall worse (300 mV), and so
+does the held sink (104 mV). With the upper tap at 2 ns, 35 of the 306 ramps still peak above the 5 ns
+step of the same size (57 with the taps as made), by up to 102 mV (tt, 0.9 V, eight LSB falling over
+5 us). Fix: pending. None of the three candidates removes it, and no rule for a wake that follows a
+window move has been modelled.
+
+**SLEW of 32 and more at 1.0 V, no recovery.** At tt, 1.0 V and SLEW 32, the 0.2 to 1.2 mA step never
+freezes again at 18 of the 20 phases: the output swings between about 0.28 and 0.76 V with a period of
+about 1.1 us to the end of the run, 5 us after the step (error -197 to -209 mV). The same step does not
+recover at any phase at tt, 1.0 V with SLEW 64 and 128, nor at 13 and 3 phases at ff_hot, 1.0 V with SLEW
+64 and 32, and SLEW 128 at ss_cold, 0.8 V
+undershoots 258 mV against 166 mV at SLEW 64. Cause: the same lag of the upper tap. A first move of
+SLEW/2 overshoots above the zone at these settings, and the down moves that follow run on for the clocks
+that the upper comparator takes to see the output return. With the upper tap at 2 ns, tt and ff_hot at
+1.0 V and SLEW 32 recover at every phase (2.85 and 2.69 us), and ss_cold at SLEW 128 undershoots 156 mV,
+but ss_cold at 1.0 V and SLEW 64 then fails to recover (error 153 mV). Fix: pending on the divider's
+recompensation, after which the SLEW sweep is to be run again.
+
+**Warm start, output off 0.6 V before the step.** A resume at the code that holds 0.2 mA plus one LSB,
+onto an output at rest at 0.6 V, releases the sink at its park current of 1.5 LSB, while the surplus of
+that code is between 1 and 2 LSB, and the sinking loop takes about a microsecond to trim the difference.
+0.1 us after the resume the output is 1.2 to 1.4 mV high at ss_cold, 3.1 to 3.4 mV high at tt and 7.1
+to 7.8 mV low at ff_hot, and 1 us after it 1.9, 0.3 and 1.0 mV high, so a check that the output is within
+1 mV of 0.6 V before the step fails at 0.1 and 0.5 us at every corner, and at 1 us at ss_cold and at two
+phases at ff_hot.
+The step itself undershoots 242, 186 and 158 mV at ss_cold, tt and ff_hot, as from a freeze reached from
+reset (243, 185 and 164 mV), and at tt four of the twelve steps freeze at need + 2. A resume onto 0 V
+wakes at the first sample and freezes once at need + 1 at every corner and load. Fix: pending.
