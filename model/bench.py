@@ -49,10 +49,10 @@ PHASE_STEP = 0.5e-9
 # timing cannot move it to the near side of the jump in undershoot where a sample is just missed
 PHASE_GUARD = 1.5e-9
 
-# bench clock of the transistor decks: first rising edge at 5 ns, and the step after 150 periods of the
+# bench clock of the transistor decks: first rising edge at 5 ns, and the step after 120 periods of the
 # warm start
 CLOCK_START = 5e-9
-STEP_EDGE = 150
+STEP_EDGE = 120
 
 # design values rather than measurements: the park replica's current and the sink's largest current
 PARK_LSB = 1.5

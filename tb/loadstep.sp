@@ -3,7 +3,7 @@ loadstep: 0.2 to 1.2 mA in 5 ns from a resume at the frozen code, placed at the 
 .param ilow=0.2m
 .param ihigh=1.2m
 .param thold=3.2u
-.param step_edge=150
+.param step_edge=120
 * xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
 .option method=gear xtrtol=7
 
@@ -60,8 +60,8 @@ xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
 
 .control
 save v(VOUT) v(xdut.clk_b) v(xdut.xcore.tap_lo) v(xdut.sink_en) v(mark_step) v(mark_hold) i(vlsb_d) i(emeter_d)
-* the step comes near 3.0 us, so the run ends 0.5 us after the return step
-tran 2n 6.7u 0 1n
+* the step comes near 2.4 us, so the run ends 0.5 us after the return step
+tran 2n 6.1u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -10,7 +10,7 @@ model loadstep: 0.2 to 1.2 mA in 5 ns from a resume at the frozen code, at the w
 * resume code from its operating-point code search at ilow; the controller resumes frozen at that code
 * on its first clocks after reset, onto an output that the initial condition holds at 0.6 V, and the
 * load waits for the resumed code to reach the array
-.param tstep=3u
+.param tstep=2.4u
 .param tload=50n
 
 vdd VDD 0 {vdd}
@@ -51,8 +51,8 @@ xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
 
 .control
 save v(VOUT) v(xdut.clk_b) v(xdut.xcore.tap_lo) v(xdut.sink_en) v(mark_step) v(mark_hold) i(vlsb_d) i(emeter_d)
-* the step comes between 3.005 and 3.045 us, so the run ends at least 1 us after it
-tran 2n 4.06u 0 1n
+* the step comes between 2.405 and 2.445 us, so the run ends at least 1 us after it
+tran 2n 3.46u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
