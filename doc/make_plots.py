@@ -42,8 +42,8 @@ def bench_data(folder, bench, names):
     return measure.read_wrdata(path, names)
 
 
-def save(fig, out, name):
-    fig.tight_layout()
+def save(fig, out, name, rect=(0, 0, 1, 1)):
+    fig.tight_layout(rect=rect)
     fig.savefig(os.path.join(out, name), dpi=80)
     plt.close(fig)
 
@@ -170,6 +170,44 @@ def slew_curves(record):
     return curves
 
 
+# the transistor runs of the slew rows and of the default setting, as (bench, corner, slew)
+SLEW_RUNS = (("loadstep", "ss_cold", 64), ("loadstep", "ff_hot", 8), ("fullstep", "ss_cold", 128),
+             ("loadstep", "tt", 16), ("loadstep", "ss_cold", 16), ("loadstep", "ff_hot", 16))
+
+
+def printed_figures(folder):
+    """Figures that a command bench printed in its run's log."""
+    path = os.path.join(folder, "command.log")
+    if not os.path.exists(path):
+        raise PlotError(f"{path}: no such file")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split(" = ")
+            if len(fields) == 2:
+                try:
+                    figures[fields[0].strip()] = float(fields[1])
+                except ValueError:
+                    pass
+    return figures
+
+
+def slew_points(runs, label):
+    points = []
+    for bench, corner, slew in SLEW_RUNS:
+        folders = [os.path.join(runs, bench, corner)] if slew == 16 else \
+            [os.path.join(runs, bench, f"{corner}_slew_{slew}"), os.path.join(runs, bench, f"{corner}_slew_{slew}.0")]
+        folder = next((f for f in folders if os.path.isdir(f)), None)
+        if folder is None:
+            raise PlotError(f"no {bench} run at {corner}, SLEW {slew} in {runs}")
+        figures = printed_figures(folder)
+        recovery = figures.get("recovery_us", figures.get("step_recovery_us"))
+        name = f"{label}, full-range step" if bench == "fullstep" else label
+        points.append((corner, slew, figures["undershoot_mv"], None if bench == "fullstep" else figures["overshoot_mv"],
+                       recovery, name))
+    return points
+
+
 def slew_plot(record_path, out, source, points=()):
     """Model curves against SLEW at each corner; points are (corner, slew, undershoot, overshoot, recovery, label)."""
     if not os.path.exists(record_path):
@@ -177,7 +215,7 @@ def slew_plot(record_path, out, source, points=()):
     with open(record_path) as handle:
         curves = slew_curves(json.load(handle))
     colors = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")))
-    fig, axes = plt.subplots(1, 3, figsize=(9, 3))
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3.8))
     for axis, (key, label) in zip(axes, SLEW_FIGURES):
         for corner in CORNERS:
             if corner not in curves:
@@ -205,11 +243,14 @@ def slew_plot(record_path, out, source, points=()):
         axis.set_xticks([8, 16, 32, 64, 128], ["8", "16", "32", "64", "128"])
         axis.set_xlabel("SLEW (LSB a clock)")
         axis.set_title(label, fontsize=9)
-    axes[0].legend(fontsize=7, loc="upper right")
-    if any(np.isnan(figures["recovery"]) for curve in curves.values() for figures in curve.values()):
-        axes[2].legend(fontsize=7, loc="lower right")
+    # one legend entry a label, since each corner's transistor points repeat it
+    handles = dict(zip(*reversed(axes[0].get_legend_handles_labels())))
+    for axis in axes[1:]:
+        handles.update(zip(*reversed(axis.get_legend_handles_labels())))
+    fig.legend(handles.values(), handles.keys(), fontsize=7, loc="lower center", ncol=4)
+
     fig.suptitle(f"Load step against SLEW, worst sampling phase, each corner's own supply ({source})", fontsize=9)
-    save(fig, out, "slew.png")
+    save(fig, out, "slew.png", rect=(0, 0.2, 1, 0.95))
 
 
 # sinking loop
@@ -290,7 +331,8 @@ def main():
         "line": lambda: line_plot(args.runs, args.out, source),
         "bode": lambda: bode_plot(args.runs, args.out, source),
         "records": lambda: record_plots(args.records, args.out),
-        "slew": lambda: slew_plot(args.slew_record, args.out, f"model, {args.run}"),
+        "slew": lambda: slew_plot(args.slew_record, args.out, f"model, make sweep-slew; transistors, {source}",
+                                  slew_points(args.runs, "extracted core")),
     }
     failed = []
     for name, plot in plots.items():
