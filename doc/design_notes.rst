@@ -36,6 +36,50 @@ a full-size copy of the sink, which the OTA moves little, and the replica unit i
 current is now 1.36 to 1.47 LSB at tt, 1.6 to 1.7 at ss_cold and 1.2 to 1.3 at ff_hot (0.2, 1.2 and
 2 mA), and the phase margin is 60 to 98 degrees (loopgain bench, all corners).
 
+Divider
+-------
+
+**Upper tap lagged VOUT by 16 to 22 ns.** The first divider had feed-forward capacitors only from VOUT
+to tap_lo (2.9 pF) and from tap_hi to VSS (1.9 pF). After a 50 mV output step tap_lo crossed its
+half-way level 0.02 ns before VOUT, tap_mid 1.1 to 1.3 ns after it and tap_hi 15.8 to 21.6 ns after it,
+against the 2 ns that spur-sink architecture (Budgets) allows any tap (divider bench on the extracted
+layout, tt, ss_cold and ff_hot, run build/div_lag_before). One nanosecond after the fall tap_hi had moved by only 2 % of its
+share. Cause: nothing bridged the two middle units, so tap_mid and tap_hi followed tap_lo through 10 and
+20 kOhm, which had to recharge the lower capacitor and the gates on both taps. The upper comparator saw
+an overshoot late, and the controller's walk down after a wake ran past the need (Controller and flow).
+
+Fix: a compensated divider. Each segment carries a capacitor inversely proportional to its resistance,
+c across each 11-unit segment and 11c across each middle unit, with c = 0.4 pF, and the taps' own loads
+are fed from VOUT. These loads are the preamp gate on every tap and the OTA gate on tap_mid, half of the
+rppd body capacitance of each adjoining segment, and the bottom plates on tap_mid. An ac run on the
+extracted comparator gave 0.2 pF of input capacitance below 10 MHz and 0.11 pF at 100 MHz, because
+about half of it charges through the preamp's tail. The OTA's input gave 0.15 to 0.2 pF over the corners.
+The divider bench models both. The capacitors take 6,800 um2 of MIM, and the block grew from 13,307 to
+17,981 um2.
+
+Feeds sized exactly to the loads left the taps 0.9 to 1.1 mV late 20 ns after the fall at ff_hot and
+up to 1.2 mV early at ss_cold, because cap_cmim moves 10 % against the gate loads (run
+build/div_lag_exact). A tap late by then also lags a ramp, by about 3 ns at 1 MHz at ff_hot in an ac run
+of the same deck, while it leads at 1 GHz, and the cycle model's first-order tap cannot hold that. Each feed is therefore sized about 10 % over its load, so every tap leads at every corner.
+Every tap now crosses its half-way level within 0.015 ns of VOUT on the fall and on the rise. 20 ns
+after the fall the taps are ahead of their share by 0.06 to 0.27 mV at ff_hot, 1.1 to 1.4 mV at tt and
+2.1 to 2.5 mV at ss_cold, and in the first nanosecond they lead by 16 to 33 % of their step, because the
+preamp's gate charges only in part that fast (divider bench, extracted, run build/div_lag_after).
+
+On the whole regulator at ff_hot (loadstep bench, extracted core), the return from 1.2 to 0.2 mA
+overshot 215.5 mV before the fix and 181.6 mV after it, and 0.5 us after the return, where the run
+ends, the output was 66.1 and 11.1 mV high (runs build/div_before_ff and build/div_after_ff). Neither run
+is back within 5 mV of 0.6 V by then. The step itself dipped 132.7 mV and recovered in 1.72 us before,
+and 136.9 mV and 1.56 us after.
+
+**The loadstep bench's worst phase no longer holds.** The bench gave no figures for the run after the
+fix, because tap_lo crossed 0.3 V 5.49 ns after its sampling edge, past the bench's 5 ns window. Its
+figures above were read from its waveform with the bench's own measurement, without the window check,
+so its step is not at the worst phase. Cause: the bench places the step from an estimate of the crossing
+that assumes a 28 mV fall of VOUT, which held while the old capacitor made tap_lo lead. tap_lo now
+follows its share and needs a 46 mV fall. In the same run the controller froze at 4.0 us rather than
+2.9 us, so the step came while the output was still 13 mV high. Not mended.
+
 Frozen state
 ------------
 
@@ -113,11 +157,6 @@ clk to lat_n against 0.27 fF to lat_p. Fix: tracks in the same order seen from e
 shields between the latch nodes and the preamp. The row comparator_correct now holds every decision at
 5 mV. The preamp is slower on the extraction (8.3 ns against 6.5 ns at tt), because each of its output
 nodes carries about 22 fF of wiring against the 2 fF estimate.
-
-**Upper divider tap lags.** The feed-forward capacitors make tap_lo lead (its lag reads -0.02 ns) while
-tap_hi lags 17 to 22 ns, because the 20 kOhm between the taps has to recharge both capacitors (divider
-bench, extracted). The lower edge, which sets the undershoot, is early; the upper comparator sees an
-overshoot about a clock late, and the wake above the zone waits for two samples anyway. Not mended.
 
 Power array
 -----------
