@@ -38,7 +38,7 @@ xr24 n23 VSS VSS rppd w=2u l=77u
 * bottom plates on VOUT, VSS and tap_mid, so the plates' 1 % to the substrate stays off the outer taps
 * c and 13/11 of the tap_lo load
 xc_upper tap_lo VOUT cap_cmim w=90u l=6.1u
-* 11c each
+* 11c each, 90 um wide like the feeds so that the column stays near the row's height
 xc_lo_mid tap_lo tap_mid cap_cmim w=90u l=32.51u
 xc_mid_hi tap_hi tap_mid cap_cmim w=90u l=32.51u
 * c less the tap_hi load
