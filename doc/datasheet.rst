@@ -101,6 +101,64 @@ but at ff_hot, and after the release at tt and ff_hot, the output is not yet wit
 the 2.5 us holds. These figures and the plot are from ``signoff sim signoff/spur_sink.toml fullstep``
 at commit 2e6b382 (run build/s4_fullstep, extracted core). The bench has no row, so CI does not run it.
 
+Slew setting
+------------
+
+.. image:: plots/slew.png
+
+SLEW sets the coarse loop's largest move a controller clock, from 1 to 128 LSB in powers of two. The
+search after reset starts with it, a wake starts with half of it and grows to it, and it is registered at
+reset release and at each wake, so a change while frozen acts at the next wake. All pins low read as 16,
+which is the controller that every locked row is signed off with.
+
+A larger setting answers a large step sooner, so the undershoot falls at the slow corner, where one LSB
+is smallest. The same setting overshoots more at the fast corner and, at 1.0 V, may not settle at all,
+because a few moves there exceed the need many times over. A smaller setting lowers nothing at the fast
+corner, since the dead time before the first decision sets most of its undershoot.
+
+=========================  =======  ====  ===============  ==============  =============  ==========
+Step                       Corner   SLEW  Undershoot (mV)  Overshoot (mV)  Recovery (us)  Error (mV)
+=========================  =======  ====  ===============  ==============  =============  ==========
+0.2 to 1.2 mA              ss_cold  16    226.0            161.4           0.58           0.50
+0.2 to 1.2 mA              ss_cold  64    150.2            143.3           0.34           0.38
+0.2 to 1.2 mA              ff_hot   16    132.7                            1.66
+0.2 to 1.2 mA              ff_hot   8     156.6            215.2           1.64           1.01
+0.2 to 2 mA                ss_cold  16    484              262                           
+0.2 to 2 mA                ss_cold  128   242.7            172.8           0.68           0.18
+=========================  =======  ====  ===============  ==============  =============  ==========
+
+The table gives the transistors' figures (extracted core). The rows at SLEW 64, 8 and 128 are the slew
+rows of the sign-off configuration, from ``signoff sim`` runs at commit b057389 (runs
+build/r_loadstep_ss_cold_64, build/r_loadstep_ff_hot_8 and build/r_fullstep_ss_cold_128), and the
+ss_cold row at 16 is the run build/r_loadstep_ss_cold_0 of the same commit. The ff_hot row at 16 is the
+CI run of 2e6b382, and the full-range step at 16 the run build/s4_fullstep at the same commit. The curves
+are the cycle model's worst sampling phase at each corner's own supply (``make sweep-slew``, model).
+
+The default of 16 suits a load whose steps stay within the specified 1 mA. A load that steps by the
+full 2 mA on a slow die or at 0.8 V is served by 64 or 128, which halve the full-range undershoot at
+ss_cold, but these settings must not be used at 1.0 V on a typical or fast die, where the cycle model
+shows the step does not recover. Settings below 16 only slow the response.
+
+Warm start
+----------
+
+RESUME enters the frozen state at RESUME_CODE on its rising edge, or on the first clock after reset
+when it is high at reset release. The sink is released at its park level, the sink window's hold-off
+starts as after a window move, and the controller's clock stops as in any frozen state. A regulator that
+resumes from a power-gated sleep with its last frozen code therefore skips the search and the freeze
+count. The code is held until a zone decision wakes the controller, so a resume onto a discharged
+output is an ordinary wake: the first sample below the zone starts a search, and the controller freezes
+again one LSB above need. RESUME is synchronized on the controller's clock, and its edge is seen on the
+third clock after it rises, or on the first after reset release. A RESUME that rises while the
+controller's clock is stopped is seen at the next clock that a flag or zone decision starts. Reset
+overrides RESUME.
+
+Resumed at the code of an operating-point search plus one LSB onto an output held at 0.6 V, the output
+rises by about 13 mV at tt, 0.2 mA while the sinking loop trims the sink from its park level, and is
+within 0.6 mV of its settled value 2.4 us after the resume at every corner (loadstep bench, extracted
+core). The load step taken from there gives the same figures as from a start-up: at tt, 158.1 mV
+against 158.6 mV, with the same recovery, overshoot and error (Design notes, Warm start).
+
 Disturbances after freeze
 -------------------------
 

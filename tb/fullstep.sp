@@ -7,11 +7,12 @@ fullstep: 0.2 to 2 mA in 5 ns from a resume at the frozen code, placed at the wo
 * xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
 .option method=gear xtrtol=7
 
-* the step is placed from the slope (ihigh - ilow)/cout: on a fast fall the lower tap, through its
-* feed-forward capacitor, crosses when vout is about 28 mV below 0.6 v, and the step is timed for that
+* the step is placed from the slope (ihigh - ilow)/cout: on a fast fall the lower tap, through the
+* divider's compensation and the preamp's lag, crosses when vout is about 34 mV below 0.6 v (extracted
+* core at ss_cold and ff_hot), and the step is timed for that
 * crossing to come 2.5 ns after a sampling edge; the measurement checks the phase that it really got
 .param cout_est='200p * cap_carea / 1.5e-15'
-.param tcross_est='2.5n + 0.028 * cout_est / (ihigh - ilow)'
+.param tcross_est='2.5n + 0.034 * cout_est / (ihigh - ilow)'
 .param tedge='5.2n + step_edge * 20n'
 .param tstep='tedge + 2.5n - tcross_est'
 
