@@ -641,3 +641,45 @@ phases at ff_hot.
 The step itself undershoots 242, 186 and 158 mV at ss_cold, tt and ff_hot, as from a freeze reached from
 reset (243, 185 and 164 mV), and at tt four of the twelve steps freeze at need + 2. A resume onto 0 V
 wakes at the first sample and freezes once at need + 1 at every corner and load. Fix: pending.
+
+Warm start of the long benches
+------------------------------
+
+**The long benches spent their first microseconds on a start-up.** The loadstep, disturb, line,
+full-step and model benches started from a 1 us supply ramp and reset, and took their first step about
+4.5 us in, after the search, the freeze count and the sink's settling. Fix: each starts from RESUME at
+the code of an operating-point search plus one LSB (tb/code_search.sp, on the frozen core at the
+bench's first load and supply), run by tb/warm.py as one command bench, onto an output that the initial
+condition holds at 0.6 V. The load waits 50 ns for the resumed code to reach the array. The output
+then rises by about 13 mV at tt, 0.2 mA, because the sink starts at its park level of 1.32 LSB against a
+surplus of 1.64 LSB, and is back within 0.41 mV of its settled value 2.0 us after the resume (loadstep
+bench, tt, run build/warm_loadstep_tt). At ss_cold and ff_hot it is within 0.57 and 0.43 mV at 2.0 us
+and within 0.41 and 0.09 mV at 2.4 us (runs build/r_loadstep_ss_cold_0 and build/r_loadstep_ff_hot_8),
+so the steps come after 120 clocks, at about 2.4 us. The cycle model's sinking loop settles in about
+1 us (Model sweep, Warm start), faster than the transistors'.
+
+The loadstep bench at tt from both starts, on the same tree but for the start (extracted comparator,
+sinking loop and the divider before its compensation was mended, runs build/cold_loadstep_tt and
+build/warm_loadstep_tt, step after 225 and 150 clocks):
+
+==============  ===========  ==========
+Figure          Cold start   Warm start
+==============  ===========  ==========
+Undershoot      158.55 mV    158.06 mV
+Recovery        2.230 us     2.230 us
+Step phase      2.45 ns      2.35 ns
+Overshoot       217.45 mV    217.46 mV
+Error at 3.2 us 2.846 mV     2.848 mV
+Run length      8.2 us       6.7 us
+==============  ===========  ==========
+
+The cold run took 1455 s of CPU time on this machine with other runs beside it, against 619 to 676 s
+for the same bench in the timed CI run of 37f525e, so the machine's speed must be read with any CPU time
+in these notes.
+
+**A bench's pre-step check fails the bench.** Before each step the warm-started benches print the
+output's largest distance from its settled value (its mean over the last 0.2 us) over the last 0.5 us,
+and the sink's current in LSB. A first step taken more than 1 mV from settled, or with the sink outside
+0.5 to 2.5 LSB, fails the bench. The figures before the later step (the release, or the return of a
+disturbance) are printed and not judged, because that step follows an event whose own rows already
+judge the output and the sink at its end.
