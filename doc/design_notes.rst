@@ -72,6 +72,12 @@ ends, the output was 66.1 and 11.1 mV high (runs build/div_before_ff and build/d
 is back within 5 mV of 0.6 V by then. The step itself dipped 132.7 mV and recovered in 1.72 us before,
 and 136.9 mV and 1.56 us after.
 
+The model bench at tt (``make model-params``, run build/model_params_tt) now finds every tap leading a
+1 MHz ramp, tap_lo by 4.2 ns, tap_mid by 5.4 ns and tap_hi by 6.0 ns, with fast ratios of 1.33 to
+1.45. Before, tap_lo led by 13.9 ns with a fast ratio of 1.75 and tap_hi lagged by 25.5 ns. Because
+tap_lo leads less, the step at the model's worst phase dips deeper: 199.0 mV on the transistors and
+199.1 mV in the model, against 186.9 and 188.7 mV before (model bench of the CI run at 2e6b382).
+
 **The loadstep bench's worst phase no longer holds.** The bench gave no figures for the run after the
 fix, because tap_lo crossed 0.3 V 5.49 ns after its sampling edge, past the bench's 5 ns window. Its
 figures above were read from its waveform with the bench's own measurement, without the window check,
