@@ -308,7 +308,7 @@ cells, 59,084 um2); ``low`` to the window sum is now the worst path.
 0.2 to 1.2 mA step at ff_hot dips 337.2 mV, past 300 mV (first timed CI run, b113f21, extracted core),
 where it dipped 222 mV before. The first dip is shallow. The wake's steps of 8 and 16 LSB overshoot the
 output to about 0.75 V, and the code then walks down by its step while the upper tap, which lags VOUT by
-more than 20 ns, still reports the output above the zone, so the code reaches 0 and the output falls a
+more than 20 ns (before its compensation was mended, see Divider), still reports the output above the zone, so the code reaches 0 and the output falls a
 second time. The model bench, which places the step at the cycle model's worst phase, shows the same dip
 at 344.4 mV, and the model gives 350.4 mV.
 
