@@ -2,7 +2,7 @@ disturb: a resume at the frozen code, then a small load step up and back, each h
 
 .param ibase=1e-3
 .param idelta=0.12e-3
-.param tup=3u
+.param tup=2.4u
 .param thold=3u
 .param tedge=5n
 * xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
@@ -52,7 +52,7 @@ xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
 .control
 save v(VOUT) i(vlsb_d) v(xdut.sink_en) v(xdut.run) v(mark_up) v(mark_hold) i(emeter_d)
 * the run ends one hold after the return step, tup + 2 thold
-tran 2n 9u 0 1n
+tran 2n 8.4u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

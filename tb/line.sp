@@ -3,7 +3,7 @@ line: a resume at the frozen code at 0.8 V, then the supply ramped to 1.0 V and 
 .param iload=1m
 .param vlow=0.8
 .param vhigh=1.0
-.param tup=3u
+.param tup=2.4u
 .param tramp=0.5u
 .param thold=1.25u
 * xspice devices cut trtol to 1, which doubles the time points; the default 7 is kept
@@ -54,7 +54,7 @@ xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
 
 .control
 save v(VOUT) v(VDD) i(vlsb_d) v(xdut.sink_en) v(mark_up) v(mark_hold) i(emeter_d)
-tran 2n 6.5u 0 1n
+tran 2n 5.9u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
