@@ -463,9 +463,9 @@ def test_deck_figures_missing_or_garbled_fail():
         bench.decision_delays("decision at 50m: 1e-9\ndecision at 5m: 1.3e-9\n")
 
 
-def write_step_run(path, depth, frozen=True, lowest_at=4.60e-6):
+def write_step_run(path, depth, frozen=True, lowest_at=4.60e-6, sink=90e-6):
     """A load step's wrdata: a triangular dip of the given depth after a step at 4.52 us, tap at 13/24."""
-    times = np.arange(4.3e-6, 5.56e-6, 0.5e-9)
+    times = np.arange(3.9e-6, 5.56e-6, 0.5e-9)
     t_step = 4.52e-6
     fall = np.clip((times - t_step) / (lowest_at - t_step), 0, None)
     dip = np.where(times < lowest_at, fall, np.clip(1 - (times - lowest_at) / 200e-9, 0, 1))
@@ -478,6 +478,8 @@ def write_step_run(path, depth, frozen=True, lowest_at=4.60e-6):
         "v(xdut.xcore.tap_lo)": vout * 13 / 24,
         "v(xdut.sink_en)": np.full_like(times, 0.9 if frozen else 0.0),
         "v(mark_step)": np.full_like(times, t_step),
+        "i(vlsb_d)": np.full_like(times, 60e-6),
+        measure.SINK_CURRENT: np.full_like(times, sink),
     }
     with open(path / "model_loadstep.dat", "w") as handle:
         handle.write(" ".join(columns) + "\n")
@@ -488,7 +490,9 @@ def write_step_run(path, depth, frozen=True, lowest_at=4.60e-6):
 @pytest.mark.parametrize("depth", [0.15, 0.25])
 def test_transistor_step_known_dip(tmp_path, depth):
     write_step_run(tmp_path, depth)
-    undershoot, phase = bench.transistor_step(tmp_path, 0.9)
+    undershoot, phase, settled = bench.transistor_step(tmp_path, 0.9)
+    assert settled["before_step_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert settled["before_step_sink_lsb"] == pytest.approx(1.5, rel=1e-3)
     assert undershoot == pytest.approx(depth * 1e3, abs=0.5)
     # the tap crosses 0.3 V when vout is 46.2 mV down, 80 ns times 46.2/depth after the step
     crossing = 4.52e-6 + 80e-9 * (0.6 - 0.3 * 24 / 13) / depth
@@ -501,6 +505,10 @@ def test_transistor_step_not_frozen_or_still_falling_fails(tmp_path):
         bench.transistor_step(tmp_path, 0.9)
     write_step_run(tmp_path, 0.2, lowest_at=5.6e-6)
     with pytest.raises(bench.BenchError):
+        bench.transistor_step(tmp_path, 0.9)
+    # a sink outside its window before the step fails the bench
+    write_step_run(tmp_path, 0.2, sink=200e-6)
+    with pytest.raises(measure.MeasureError):
         bench.transistor_step(tmp_path, 0.9)
 
 
@@ -521,8 +529,8 @@ def test_deck_takes_the_step_time_and_inlines_the_project_includes():
     assert lines[0].startswith("model loadstep")
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert ".param tstep=4.5173e-06" in lines
-    assert ".param tstep=4.5u" not in lines
-    assert ".subckt spur_sink VDD VSS VOUT VREF IBIAS CLK RST_N" in lines
+    assert ".param tstep=2.4u" not in lines
+    assert any(line.startswith(".subckt spur_sink VDD VSS VOUT VREF IBIAS CLK RST_N RESUME SLEW7") for line in lines)
     assert "$ROOT" not in text
     with pytest.raises(bench.BenchError):
         bench.deck_text("tb/model_loadstep.sp", env, {"tstop": 1e-6})
