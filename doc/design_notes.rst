@@ -609,8 +609,12 @@ current is held through the wake in place of being parked leaves 44 mV, but the 
 searching 3 us after three of the four returns. Over the sweep, the slow 1 mA fall goes below the
 specified rise at five of the seven corner and supply pairs with the taps as made (seven events at 1, 2
 or 5 us) and at none with the upper tap at 2 ns, and the deepest excursion of any ramp falls from 526 mV
-(ss_cold, 1.0 V, 0.2 to 2 mA over 1 us) to 232 mV. Fix: pending. The model supports the divider's
-recompensation, which holds every tap's lag to 2 ns, and no change of the wake's rules.
+(ss_cold, 1.0 V, 0.2 to 2 mA over 1 us) to 232 mV. Fix: the divider's recompensation, which holds
+every tap's lag to 2 ns (Divider). The model supports no change of the wake's rules. On the transistors
+with the divider mended, the same fall over 1 us at ss_cold from a warm start at 1.2 mA rises 79.4 mV
+while frozen, wakes, and goes only 11.5 mV below 0.6 V, against 226 mV for the specified step at that
+corner, and the rise back over 1 us dips 113.5 mV (disturb bench with 1 us edges, extracted core, run
+build/r_slowfall_ss at commit b057389).
 
 **Window move at the overloaded edge, then a wake with the fixed first move.** At tt, 0.9 V, a fall of
 four LSB over 2 us after a freeze rises 68 mV and then falls 138 mV below 0.6 V, against 85 mV for the
@@ -646,7 +650,9 @@ to 7.8 mV low at ff_hot, and 1 us after it 1.9, 0.3 and 1.0 mV high, so a check 
 phases at ff_hot.
 The step itself undershoots 242, 186 and 158 mV at ss_cold, tt and ff_hot, as from a freeze reached from
 reset (243, 185 and 164 mV), and at tt four of the twelve steps freeze at need + 2. A resume onto 0 V
-wakes at the first sample and freezes once at need + 1 at every corner and load. Fix: pending.
+wakes at the first sample and freezes once at need + 1 at every corner and load. Fix: the benches that
+start warm take their first step 2.4 us after the resume, where the transistors' output is within
+0.6 mV of settled (Warm start of the long benches).
 
 Warm start of the long benches
 ------------------------------
@@ -662,7 +668,11 @@ surplus of 1.64 LSB, and is back within 0.41 mV of its settled value 2.0 us afte
 bench, tt, run build/warm_loadstep_tt). At ss_cold and ff_hot it is within 0.57 and 0.43 mV at 2.0 us
 and within 0.41 and 0.09 mV at 2.4 us (runs build/r_loadstep_ss_cold_0 and build/r_loadstep_ff_hot_8),
 so the steps come after 120 clocks, at about 2.4 us. The cycle model's sinking loop settles in about
-1 us (Model sweep, Warm start), faster than the transistors'.
+1 us (Model sweep, Warm start), faster than the transistors'. A resume at ss_cold, 1 mA onto a
+discharged output (resume bench, code 48, extracted core, run build/r_resume_ss) woke at the first
+sample, was within 5 mV of 0.6 V 0.95 us after reset release, froze again 2.30 us after it, and rested
+0.29 mV from 0.6 V with the sink at 1.69 LSB. The disturb bench at tt and ff_hot gave 0.05 mV and
+1.37 LSB, and 0.04 mV and 1.35 LSB, before the first step (runs build/r_disturb_tt and build/r_disturb_ff).
 
 The loadstep bench at tt from both starts, on the same tree but for the start (extracted comparator,
 sinking loop and the divider before its compensation was mended, runs build/cold_loadstep_tt and
