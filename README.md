@@ -17,6 +17,7 @@ Regulator With Load Regulation Correction" (Woo et al., IEEE Access, 2021), Sect
  VREF ─┼── comparator x3 (preamp, StrongARM, RS latch) ── below, low, above
        │                             │                              │
  CLK ──┼── buffer, delay, clock gates ── ldo_ctrl (SystemVerilog, d_cosim) ── code, sink_en, park
+       │         SLEW, RESUME, RESUME_CODE ──┘
        │                             │                              │
  IBIAS ┴── bias ── sink_loop (OTA, NMOS sink, Miller capacitor, park replica) ┘
 ```
@@ -75,9 +76,15 @@ and SIGNOFF PASS for the three drawn blocks, exit 0).
 extracted layouts (capacitance only) and the power array, the bias, the top level and the kit's
 standard cells from their schematics, with estimated wire loads on the top-level nets. The cycle
 model's figures are in doc/model_sweep.rst, doc/model.rst and doc/records.rst and are model figures.
-The datasheet (doc/datasheet.rst) has the curves. The benches that move the supply (startup, loadstep,
-disturb) drive the controller's bridges at the final supply's logic levels, so during the 1 us ramp the
-kit cells see a logic high up to 0.2 V away from their own supply.
+The datasheet (doc/datasheet.rst) has the curves and the pins. Besides the regulator's supplies, clock
+and reset, the controller takes SLEW[7:0], the coarse loop's largest move a clock (all low reads as
+16 LSB, the setting of every locked row), and RESUME with RESUME_CODE[7:0], which enter the frozen state
+at a given code, as after a power-gated sleep. The startup bench starts from a 1 us supply ramp and
+reset, and drives the controller's bridges at the final supply's logic levels, so during the ramp the
+kit cells see a logic high up to 0.2 V away from their own supply. The loadstep, disturb, line,
+full-step and model benches start warm: tb/warm.py (and the model bench) find the frozen code by an
+operating-point search and resume at it onto an output held at 0.6 V, and each bench fails unless its
+first step meets an output within 1 mV of settled and a sink between 0.5 and 2.5 LSB.
 
 ## Sign-off
 
@@ -98,7 +105,8 @@ make test        # builds everything and runs the tests (pytest)
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`. `make records` runs the
 model's long records into build/records and writes doc/records.rst. `make sweep` runs the cycle
-model's long sweep and writes doc/model_sweep.rst. `make model-bench CORNER=tt` runs the model bench at
+model's long sweep and writes doc/model_sweep.rst, and `make sweep-slew` adds its sweep of the SLEW
+settings (about 27 minutes on two cores). `make model-bench CORNER=tt` runs the model bench at
 one corner (about 9 minutes), and `make model-params` rebuilds model/params.json from it at each corner.
 `make layout` draws the comparator, divider and sinking loop, and `make layout-plots` makes their
 pictures in doc/plots. `make crossings` runs each block's shortest bench at the crossings of the
@@ -111,7 +119,7 @@ operating ranges (Design notes, Crossings). `bash .ci/run` is the CI job.
 | spice/ | one subcircuit a block: power_array, divider, comparator, sink_loop, bias, and the top level spur_sink |
 | layout/ | one KLayout script a drawn block (comparator, divider, sink_loop), run by `make layout` into build/layout |
 | rtl/ | the controller ldo_ctrl and its d_cosim wrapper |
-| tb/ | ngspice testbenches, the measurement script, the logic testbenches |
+| tb/ | ngspice testbenches, the warm-start command and the measurement script, the logic testbenches |
 | model/ | the cycle model of the plant and the controller |
 | signoff/ | the models configuration, one analog configuration a drawn block, the locked limits and the pending list |
 | doc/ | block descriptions, the design review, the design notes and the model sweep |
