@@ -136,8 +136,10 @@ are the cycle model's worst sampling phase at each corner's own supply (``make s
 
 The default of 16 suits a load whose steps stay within the specified 1 mA. A load that steps by the
 full 2 mA on a slow die or at 0.8 V is served by 64 or 128, which halve the full-range undershoot at
-ss_cold, but these settings must not be used at 1.0 V on a typical or fast die, where the cycle model
-shows the step does not recover. Settings below 16 only slow the response.
+ss_cold. Settings of 32 and more are not characterised at 1.0 V: the cycle model, whose parameters
+still carry the divider's upper-tap lag from before its compensation was mended, shows steps there
+that never recover, and with that lag set to 2 ns it still shows one at ss_cold and SLEW 64 (Design
+notes, Slow load changes after freeze). Settings below 16 only slow the response.
 
 Warm start
 ----------
