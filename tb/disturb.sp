@@ -52,7 +52,7 @@ xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
 .control
 save v(VOUT) i(vlsb_d) v(xdut.sink_en) v(xdut.run) v(mark_up) v(mark_hold) i(emeter_d)
 * the run ends one hold after the return step, tup + 2 thold
-tran 2n 8.4u 0 1n
+tran 2n 8.41u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

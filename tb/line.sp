@@ -54,7 +54,7 @@ xmeter meter_d meter_g meter_s 0 sg13_lv_nmos w=80u l=2u ng=8
 
 .control
 save v(VOUT) v(VDD) i(vlsb_d) v(xdut.sink_en) v(mark_up) v(mark_hold) i(emeter_d)
-tran 2n 5.9u 0 1n
+tran 2n 5.91u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
