@@ -249,7 +249,7 @@ def slew_plot(record_path, out, source, points=()):
         handles.update(zip(*reversed(axis.get_legend_handles_labels())))
     fig.legend(handles.values(), handles.keys(), fontsize=7, loc="lower center", ncol=4)
 
-    fig.suptitle(f"Load step against SLEW, worst sampling phase, each corner's own supply ({source})", fontsize=9)
+    fig.suptitle(f"Load step against SLEW, worst sampling phase, each corner's own supply\n({source})", fontsize=9)
     save(fig, out, "slew.png", rect=(0, 0.2, 1, 0.95))
 
 
@@ -331,7 +331,7 @@ def main():
         "line": lambda: line_plot(args.runs, args.out, source),
         "bode": lambda: bode_plot(args.runs, args.out, source),
         "records": lambda: record_plots(args.records, args.out),
-        "slew": lambda: slew_plot(args.slew_record, args.out, f"model, make sweep-slew; transistors, {source}",
+        "slew": lambda: slew_plot(args.slew_record, args.out, f"curves: model, make sweep-slew; marks: {source}",
                                   slew_points(args.runs, "extracted core")),
     }
     failed = []

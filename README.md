@@ -26,42 +26,47 @@ Regulator With Load Regulation Correction" (Woo et al., IEEE Access, 2021), Sect
 
 | Row | Limit | Figure | Worst case | Source | Status |
 |---|---|---|---|---|---|
-| function_typical: error after freeze, 1 mA | at most 4 mV | 0.58 mV | tt | extracted core | met |
-| function: error after freeze, 1 mA | at most 4 mV | 0.32 to 0.58 mV | tt | extracted core | met |
-| error: after freeze, 0.2/1/2 mA, 0.8 and 1.0 V | at most 4 mV | 0.060 to 2.42 mV | tt, 0.8 V, 0.2 mA | extracted core | met |
-| undershoot, 0.2 to 1.2 mA in 5 ns | at most 300 mV | 132.7 to 225.6 mV | ss_cold | extracted core | met |
-| recovery after that step | at most 3 us | 1.66 to 2.23 us | tt | extracted core | met |
-| startup from a 1 us ramp, 0.2/1/2 mA, 0.8 and 1.0 V | at most 6 us | 1.86 to 5.34 us | tt, 0.8 V, 0.2 mA | extracted core | met |
+| function_typical: error after freeze, 1 mA | at most 4 mV | 0.62 mV | tt | extracted core | met |
+| function: error after freeze, 1 mA | at most 4 mV | 0.28 to 0.62 mV | tt | extracted core | met |
+| error: after freeze, 0.2/1/2 mA, 0.8 and 1.0 V | at most 4 mV | 0.001 to 2.98 mV | ff_hot, 0.8 V, 0.2 mA | extracted core | met |
+| undershoot, 0.2 to 1.2 mA in 5 ns | at most 300 mV | 137.9 to 230.9 mV | ss_cold | extracted core | met |
+| recovery after that step | at most 3 us | 0.58 to 2.27 us | tt | extracted core | met |
+| startup from a 1 us ramp, 0.2/1/2 mA, 0.8 and 1.0 V | at most 6 us | 1.66 to 4.69 us | ff_hot, 0.8 V, 0.2 mA | extracted core | met |
 | mismatch: 40 samples within 10 mV | at least 38 of 40 | 40 of 40 | ss_cold, -20 and 85 C | extracted core | met |
-| phase_margin, 0.2 and 2 mA | at least 55 deg | 59.9 to 97.9 deg | ff_hot, 0.2 mA | extracted core | met |
-| current_efficiency, 1 mA | at most 200 uA | 146.0 uA | tt | extracted core | met |
-| model_undershoot | at most 15 % | 0.56 to 0.98 % | ff_hot | model against extracted core | met |
+| phase_margin, 0.2 and 2 mA | at least 55 deg | 62.5 to 98.1 deg | ff_hot, 0.2 mA | extracted core | met |
+| current_efficiency, 1 mA | at most 200 uA | 147.3 uA | tt | extracted core | met |
+| model_undershoot | at most 15 % | 0.57 to 1.24 % | tt | model against extracted core | met |
 | logic_bench | 0 failures | 0 | | logic simulation | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus | met |
 | flow_violations | 0 | 0 | slow and fast Liberty | OpenROAD flow | met |
-| setup_slack | at least 0 ns | 0.153 ns | slow Liberty | OpenROAD flow | met |
-| hold_slack | at least 0 ns | 0.121 ns | fast Liberty | OpenROAD flow | met |
+| setup_slack | at least 0 ns | 0.052 ns | slow Liberty | OpenROAD flow | met |
+| hold_slack | at least 0 ns | 0.107 ns | fast Liberty | OpenROAD flow | met |
 | load_regulation (stretch) | at most 1.5 mV/mA | 0.015 to 0.39 mV/mA | ff_hot | extracted core | met |
-| mismatch_6mv (stretch) | at most 6 mV | 4.39 mV | ss_cold, 85 C | extracted core | met |
+| mismatch_6mv (stretch) | at most 6 mV | 3.88 mV | ss_cold, 85 C | extracted core | met |
 
 The project's own rows:
 
 | Row | Limit | Figure | Worst case | Source | Status |
 |---|---|---|---|---|---|
+| slew64_undershoot, _recovery, _error: 0.2 to 1.2 mA at SLEW 64 | 300 mV, 3 us, 4 mV | 155.3 mV, 0.34 us, 0.38 mV | ss_cold | extracted core | met |
+| slew8_undershoot, _recovery, _error: 0.2 to 1.2 mA at SLEW 8 | 300 mV, 3 us, 4 mV | 161.4 mV, 1.49 us, 0.95 mV | ff_hot | extracted core | met |
+| slew128_undershoot, _recovery, _error: 0.2 to 2 mA at SLEW 128 | 300 mV, 3 us, 4 mV | 248.2 mV, 0.68 us, 0.18 mV | ss_cold | extracted core | met |
 | comparator_delay | at most 4 ns | 0.92 to 2.65 ns | ss_cold | extracted core | met |
 | decision_margin_zone, 0.5 mV, 0.8 V | at least 2.9 ns | 3.09 ns | ss_cold | extracted core | met |
 | decision_margin_mid, 0.5 mV, 0.8 V | at least 2.25 ns | 2.43 ns | ss_cold | extracted core | met |
-| undershoot_worst_phase: the step at the model's worst phase | at most 300 mV | 164.2 to 248.2 mV | ss_cold | extracted core (model bench) | met |
+| undershoot_worst_phase: the step at the model's worst phase | at most 300 mV | 176.0 to 255.8 mV | ss_cold | extracted core (model bench) | met |
 | array_coarse_ratio | 0.97 to 1.03 | 1.000 | every corner | schematic (power array) | met |
-| sink_reserve_low, sink_reserve_high | 1 to 2 LSB | 1.04 to 1.94 LSB | tt, 0.8 V, 0.2 mA | extracted core | met |
+| sink_reserve_low | at least 1 LSB | 0.97 LSB | ff_hot, 0.8 V, 0.2 mA | extracted core | missed, pending |
+| sink_reserve_high | at most 2 LSB | 2.01 LSB | tt, 0.8 V, 0.2 mA | extracted core | missed, pending |
 | window_starved_edge, 0.8 and 1.0 V | 0.3 to 0.8 LSB | 0.40 to 0.54 LSB | ss_cold, 0.8 V | extracted core | met |
 | window_overloaded_edge, 0.8 and 1.0 V | 2.2 to 3.4 LSB | 2.22 to 3.32 LSB | ss_cold, 1.0 V | extracted core | met |
-| disturb_peak_tt: 1.0 to 1.12 mA and back | at most 100 mV | 76 mV | tt | extracted core | met |
-| disturb_error_tt | at most 4 mV | 8.14 mV | tt, the return step | extracted core | missed, pending |
+| disturb_peak_tt: 1.0 to 1.12 mA and back | at most 100 mV | 62.8 mV | tt | extracted core | met |
+| disturb_error_tt | at most 4 mV | 8.18 mV | tt, the return step | extracted core | missed, pending |
 | disturb_sink_low_tt, disturb_sink_high_tt | 0.5 to 2.5 LSB | 1.35 to 2.15 LSB | tt | extracted core | met |
-| disturb_peak_ff: 0.2 to 0.33 mA and back, 1.0 V | at most 100 mV | 189 mV | ff_hot, the rise | extracted core | missed, pending |
-| disturb_error_ff | at most 4 mV | 4.08 mV | ff_hot, the return step | extracted core | missed, pending |
-| disturb_sink_low_ff, disturb_sink_high_ff | 0.5 to 2.5 LSB | 1.29 to 1.36 LSB | ff_hot | extracted core | met |
+| disturb_peak_ff: 0.2 to 0.33 mA and back, 1.0 V | at most 100 mV | 128.3 mV | ff_hot, the rise | extracted core | missed, pending |
+| disturb_error_ff | at most 4 mV | 1.82 mV | ff_hot | extracted core | met |
+| disturb_sink_low_ff, disturb_sink_high_ff | 0.5 to 2.5 LSB | 1.29 to 1.35 LSB | ff_hot | extracted core | met |
+| divider tap_lag (divider configuration) | at most 2 ns | within 0.015 ns | every corner | extracted divider | met |
 
 The drawn blocks' own configurations (comparator, divider, sink_loop) pass DRC, LVS and extraction
 and their rows. Four planted faults are caught: the comparator's crossed input pair by its LVS, a bias
@@ -70,8 +75,11 @@ finger short by the row array_coarse_ratio (0.9375 against 0.97), and a register
 the Icarus reset test.
 
 The transistor, model and flow figures above are from the timed `bash .ci/run` on a clean clone with
-an empty HOME at commit 2e6b382 (2676 s on 8 cores, every fault included, SIGNOFF OPEN for spur_sink
-and SIGNOFF PASS for the three drawn blocks, exit 0).
+an empty HOME at commit e9e4954 (5899 s on 8 cores of this machine, every fault included). That run
+ended SIGNOFF FAIL for spur_sink, SIGNOFF PASS for the three drawn blocks, exit 1: its disturb runs
+stopped at a last window that ended a rounding error past the run, and the two sink reserve rows
+were missed. The disturb decks now run 10 ns longer, the disturb figures above are read from that
+run's own waveforms with the same measurement, and the sink reserve rows are listed as pending.
 "Extracted core" means that the comparator, the divider and the sinking loop were simulated from their
 extracted layouts (capacitance only) and the power array, the bias, the top level and the kit's
 standard cells from their schematics, with estimated wire loads on the top-level nets. The cycle
