@@ -570,6 +570,24 @@ Before this landing, one whole ``signoff run`` took 30.5 minutes of wall time an
 time on 8 cores with other simulations sharing the machine, and a clean-clone CI run took 2349 s.
 
 
+**Timed CI run with the warm start and the slew rows.** ``bash .ci/run`` on a clean clone of e9e4954,
+with an empty HOME and a read-only copy of the shared folder beside it, under ``/usr/bin/time -v``:
+5899 s of wall time and 42,080 s of CPU time (41,854 user, 226 system) on 8 cores, exit 1. The regulator's
+sign-off took 5609 s on its rows. This machine ran the unchanged startup bench 2.1 to 2.6 times slower
+than the machine of the timed run of 2e6b382: its 21 runs took 980 to 1376 s each against 430 to 596 s,
+and the flow took 1794 s against 982 s. Scaled by the startup bench's factor of about 2.3, the run spent
+about 18,300 core-seconds of that machine against 19,700, and about 2560 s of wall time against 2676 s,
+but measured on this machine it is over both the 45 minutes and the CPU time of that run. The warm
+start shortened the loadstep runs from 8.2 to 6.1 us (1043 to 1189 s each here), the disturb runs
+from 10 to 8.41 us (1476 and 1505 s) and the model bench's transistor step from 5.56 to 3.46 us (1036
+to 1090 s a corner with its block decks), which pays for the two loadstep runs and the full-step run
+(899 s) of the slew rows. The run failed on the disturb bench, whose runs ended 8.4 us in while its last
+window, computed as tup + 2 thold, ended a rounding error later (the decks now run to 8.41 us, and the
+line deck to 5.91 us), and on the two sink reserve rows (pending). Each bench's time-out is at least
+twice its slowest run here: startup, loadstep, fullstep, line and resume 60 minutes, disturb 75, the
+model bench 80 and the flow 90.
+
+
 Slew and warm start
 -------------------
 
