@@ -7,7 +7,7 @@ lowest code that holds the rail. A sinking loop removes the surplus, so the outp
 set by the sinking loop and not by the array's quantization. While frozen, two current comparisons on
 the sink move the code by one LSB when a small load change starves or overloads it.
 
-Every transistor figure and plot on this page is from the timed CI run of commit 2e6b382 (``bash .ci/run``,
+Every transistor figure and plot on this page is from the timed CI run of commit e9e4954 (``bash .ci/run``,
 ``signoff run``) unless another run is named, with the comparator, the divider and the sinking loop simulated from their extracted layouts (capacitance
 only) and the power array, the bias, the top level and the kit's standard cells from their schematics.
 These are marked "extracted core". Model figures are from ``make records`` (Model records) and the model
@@ -64,10 +64,10 @@ Start-up
 After reset the controller searches with a step of 16 LSB that halves at each crossing of 0.6 V, tracks
 with a 1 LSB proportional term, and freezes once the output has stayed inside the 0.554 to 0.655 V zone
 for 16 counts of a quarter-rate clock. The freeze code is loaded on the clock after the count, and the
-sinking loop takes over one clock later (sink_en). At tt, 0.9 V, 1 mA the output freezes 2.91 us after
-the start of the 1 us supply ramp and rests 0.62 mV from 0.6 V. Over the three corners, 0.8 and 1.0 V
-and 0.2 to 2 mA it settles within 5.34 us, the slowest at tt, 0.8 V, 0.2 mA, which still rests 2.42 mV
-from 0.6 V at the end of the 6.5 us run (startup bench, extracted core).
+sinking loop takes over one clock later (sink_en). At tt, 0.9 V, 1 mA the output rests 0.62 mV from
+0.6 V after the freeze. Over the three corners, 0.8 and 1.0 V and 0.2 to 2 mA it settles within 4.69 us,
+the slowest at ff_hot, 0.8 V, 0.2 mA, which also rests farthest from 0.6 V, 2.98 mV at the end of the
+6.5 us run (startup bench, extracted core).
 
 Fine tracking and freeze
 ------------------------
@@ -83,23 +83,23 @@ Load step
 
 .. image:: plots/loadstep.png
 
-The 0.2 to 1.2 mA step with 5 ns edges is placed so that the lower tap crosses its threshold just after a
-sampling edge. The output dips 158.6 mV at tt, 225.6 mV at ss_cold and 132.7 mV at ff_hot, and recovers
-within 2.23 us (loadstep bench, extracted core). At ff_hot the wake's steps of 8 and 16 LSB overshoot
-the output to about 0.75 V, and the excursion above that follows halves its step on each clock, so the
-code comes back toward the need without a second dip (Controller, Reversal after a wake). The model
-bench places the same step at the cycle model's worst sampling phase and reads 186.9, 248.2 and
-164.2 mV on the transistors at tt, ss_cold and ff_hot, where the model gives 188.7, 246.8 and 165.8 mV
-(model bench, model against extracted core). The release overshoots by 177 to 217 mV and wakes
-the controller after two samples above the zone.
+The 0.2 to 1.2 mA step with 5 ns edges is taken from a warm start (Warm start) and placed so that the
+lower tap crosses its threshold just after a sampling edge. The output dips 163.1 mV at tt, 230.9 mV at
+ss_cold and 137.9 mV at ff_hot, and recovers within 2.27 us (loadstep bench, extracted core). The model
+bench places the same step at the cycle model's worst sampling phase and reads 196.7, 255.8 and
+176.0 mV on the transistors at tt, ss_cold and ff_hot, where the model gives 199.1, 254.4 and 177.7 mV
+(model bench, model against extracted core). The release overshoots by 161.8 to 186.0 mV and wakes the
+controller after two samples above the zone. With the divider's taps compensated, the overshoot at
+ff_hot fell from 215.5 to 181.6 mV (Design notes, Divider).
 
 .. image:: plots/fullstep.png
 
-The full-range step, 0.2 to 2 mA and back, dips 316 mV at tt, 484 mV at ss_cold and 261 mV at ff_hot,
+The full-range step at the default SLEW, 0.2 to 2 mA and back, dips 316 mV at tt, 484 mV at ss_cold and 261 mV at ff_hot,
 and the release overshoots 185 to 312 mV. The step settles within 2.29 us at tt and 0.57 us at ss_cold,
 but at ff_hot, and after the release at tt and ff_hot, the output is not yet within 5 mV at the end of
 the 2.5 us holds. These figures and the plot are from ``signoff sim signoff/spur_sink.toml fullstep``
-at commit 2e6b382 (run build/s4_fullstep, extracted core). The bench has no row, so CI does not run it.
+at commit 2e6b382 (run build/s4_fullstep, extracted core), before the divider's mend and from a cold start.
+At the default the bench has no row. Its row at SLEW 128 is in Slew setting.
 
 Slew setting
 ------------
@@ -119,20 +119,21 @@ corner, since the dead time before the first decision sets most of its undershoo
 =========================  =======  ====  ===============  ==============  =============  ==========
 Step                       Corner   SLEW  Undershoot (mV)  Overshoot (mV)  Recovery (us)  Error (mV)
 =========================  =======  ====  ===============  ==============  =============  ==========
-0.2 to 1.2 mA              ss_cold  16    226.0            161.4           0.58           0.50
-0.2 to 1.2 mA              ss_cold  64    150.2            143.3           0.34           0.38
-0.2 to 1.2 mA              ff_hot   16    132.7                            1.66
-0.2 to 1.2 mA              ff_hot   8     156.6            215.2           1.64           1.01
-0.2 to 2 mA                ss_cold  16    484              262                           
-0.2 to 2 mA                ss_cold  128   242.7            172.8           0.68           0.18
+0.2 to 1.2 mA              ss_cold  16    230.9            161.8           0.58           0.50
+0.2 to 1.2 mA              ss_cold  64    155.3                            0.34           0.38
+0.2 to 1.2 mA              ff_hot   16    137.9            183.9           1.57           0.99
+0.2 to 1.2 mA              ff_hot   8     161.4                            1.49           0.95
+0.2 to 2 mA                ss_cold  16    484
+0.2 to 2 mA                ss_cold  128   248.2                            0.68           0.18
 =========================  =======  ====  ===============  ==============  =============  ==========
 
-The table gives the transistors' figures (extracted core). The rows at SLEW 64, 8 and 128 are the slew
-rows of the sign-off configuration, from ``signoff sim`` runs at commit b057389 (runs
-build/r_loadstep_ss_cold_64, build/r_loadstep_ff_hot_8 and build/r_fullstep_ss_cold_128), and the
-ss_cold row at 16 is the run build/r_loadstep_ss_cold_0 of the same commit. The ff_hot row at 16 is the
-CI run of 2e6b382, and the full-range step at 16 the run build/s4_fullstep at the same commit. The curves
-are the cycle model's worst sampling phase at each corner's own supply (``make sweep-slew``, model).
+The table gives the transistors' figures (extracted core) from the CI run, where the rows at SLEW 64, 8
+and 128 are the slew rows of the sign-off configuration. The run's summary prints no overshoot for
+them: the earlier runs build/r_loadstep_ss_cold_64, build/r_loadstep_ff_hot_8 and
+build/r_fullstep_ss_cold_128 (commit b057389, with the step placed from a 28 mV crossing) gave release
+overshoots of 143.3, 215.2 and 172.8 mV. The full-range step at 16 is the run build/s4_fullstep of
+2e6b382, before the divider's mend. The curves are the cycle model's worst sampling phase at each
+corner's own supply (``make sweep-slew``, model).
 
 The default of 16 suits a load whose steps stay within the specified 1 mA. A load that steps by the
 full 2 mA on a slow die or at 0.8 V is served by 64 or 128, which halve the full-range undershoot at
@@ -167,13 +168,13 @@ Disturbances after freeze
 .. image:: plots/disturb_tt.png
 
 A load rise of two LSB (1.0 to 1.12 mA at tt) wakes the controller, whose first step of 8 LSB takes the
-output to a peak of 76 mV before it freezes again with the sink at 1.35 LSB. The return step stays
+output to a peak of 62.8 mV before it freezes again with the sink at 1.35 LSB. The return step stays
 inside the zone: the sink absorbs it, and the window moves the code one LSB down once the sink passes
-its overloaded edge. The output is still 8.14 mV high 3 us after the step, because the sink is released
-at its park level while it still lags. At ff_hot, 0.2 to 0.33 mA, the rise peaks at 189 mV, and after
-the return, which wakes the controller, the output is still 4.08 mV low at the end of the hold, because
-the sinking loop is still settling from its turn-on at the freeze 1.9 us after the step (disturb bench,
-extracted core). The three misses are open.
+its overloaded edge. The output is still 8.18 mV high 3 us after the step, because the sink is released
+at its park level while it still lags. At ff_hot, 0.2 to 0.33 mA, the rise peaks at 128.3 mV, and the
+output is within 1.82 mV of 0.6 V at the end of each hold (disturb bench, extracted core; these figures
+are read from the waveforms of the CI run, whose disturb bench stopped at its last window). The peak at
+ff_hot and the error at tt are open.
 
 Supply ramp while frozen
 ------------------------
@@ -203,7 +204,7 @@ Sinking loop
 .. image:: plots/bode.png
 
 The sinking loop is broken at the OTA's input with the code frozen one LSB above need. Its phase margin
-is 59.9 to 97.9 degrees at 0.2 and 2 mA over the corners, the least at ff_hot, 0.2 mA (loopgain bench,
+is 62.5 to 98.1 degrees at 0.2 and 2 mA over the corners, the least at ff_hot, 0.2 mA (loopgain bench,
 extracted core). The crossover falls with load, because the array's output conductance grows with the
 code.
 
